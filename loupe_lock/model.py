@@ -208,3 +208,310 @@ class Parameters:
         except json.JSONDecodeError as error:
             raise ValueError(f"{path}: not a parameter file ({error})") from None
         return cls.from_dict(data)
+
+
+# Small-signal loop
+#
+# A phase error e at a reference edge lets the pump put a charge Icp e on the filter. The
+# filter turns it into vctrl through its impedance Z(s), the ring into frequency through Kvco,
+# and the divider into a feedback edge that moves by the ring's phase over N, in reference
+# periods T. So the feedback edge moves by e g(t) after the kick, with g the impulse response
+# of K (1 + s tz) / (s^2 (1 + s tp)), K = Icp Kvco T / (N (C1 + C2)), tz = R C1 and
+# tp = R C1 C2 / (C1 + C2). Sampled at the following reference edges this is
+#   g(t) = K (t + (tz - tp) (1 - exp(-t / tp))),   L(z) = sum over k of g(k T) z^-k.
+
+def loop_constants(parameters, band, ratio, vctrl):
+    """Icp (A), Kvco (Hz/V), K, tz, tp at one lock point, with the code of the band's table."""
+    up, down = parameters.pump.currents(pump_code(band), vctrl)
+    current = 0.5 * (up + down)
+    gain = float(parameters.lock.gain(band, vctrl))
+    if current <= 0 or gain <= 0:
+        raise ValueError(f"no loop gain at band {band}, {vctrl:.3f} V: Icp {current:.3g} A, Kvco {gain:.3g} Hz/V")
+    c1, c2, r = parameters.c1_f, parameters.c2_f, parameters.r_ohm
+    k = current * gain * parameters.period_s / (ratio * (c1 + c2))
+    return current, gain, k, r * c1, r * c1 * c2 / (c1 + c2)
+
+
+def open_loop(parameters, band, ratio, vctrl):
+    """Numerator and denominator of L(z), in powers of 1/z."""
+    _, _, k, tz, tp = loop_constants(parameters, band, ratio, vctrl)
+    period = parameters.period_s
+    a = math.exp(-period / tp)
+    zero = (tz - tp) * (1 - a)
+    numerator = np.array([0.0, k * (period + zero), -k * (a * period + zero)])
+    denominator = np.array([1.0, -(2 + a), 1 + 2 * a, -a])
+    return numerator, denominator
+
+
+def loop_gain(parameters, band, ratio, vctrl, freq_hz):
+    """L(exp(j 2 pi f T)) at each frequency."""
+    numerator, denominator = open_loop(parameters, band, ratio, vctrl)
+    inverse_z = np.exp(-2j * np.pi * np.asarray(freq_hz, dtype=float) * parameters.period_s)
+    return np.polyval(numerator[::-1], inverse_z) / np.polyval(denominator[::-1], inverse_z)
+
+
+def crossover(parameters, band, ratio, vctrl):
+    """Unity-gain bandwidth (Hz) and phase margin (degrees) of the sampled loop."""
+    import control
+
+    numerator, denominator = open_loop(parameters, band, ratio, vctrl)
+    # control takes powers of z; both polynomials are of degree 3 after the z^3 scaling
+    system = control.TransferFunction(np.r_[numerator, 0.0][:4], denominator, parameters.period_s)
+    freq_hz = np.geomspace(1e4, 0.499 * parameters.reference_hz, 4000)
+    response = system.frequency_response(2 * np.pi * freq_hz)
+    magnitude = np.abs(np.squeeze(response.complex))
+    phase = np.unwrap(np.angle(np.squeeze(response.complex)))
+    above = magnitude >= 1
+    if above.all() or not above.any() or not above[0]:
+        raise ValueError(f"the loop gain at band {band}, N = {ratio} does not cross unity once")
+    last = np.flatnonzero(above)[-1]
+    if above[last + 1:].any():
+        raise ValueError("the loop gain crosses unity more than once")
+    # log-linear interpolation between the points either side of unity
+    share = math.log(magnitude[last]) / (math.log(magnitude[last]) - math.log(magnitude[last + 1]))
+    bandwidth = math.exp(math.log(freq_hz[last]) + share * (math.log(freq_hz[last + 1]) - math.log(freq_hz[last])))
+    angle = phase[last] + share * (phase[last + 1] - phase[last])
+    return bandwidth, 180.0 + math.degrees(angle)
+
+
+def phase_step_response(parameters, band, ratio, vctrl, step_s, cycles):
+    """Phase error at each reference edge after the feedback is made later by step_s at edge 0.
+
+    The error is the feedback edge less the reference edge, late positive, so it starts at
+    step_s and the loop pulls it back: E(z) = D(z) / (1 + L(z))."""
+    if cycles < 1:
+        raise ValueError("the response needs at least one cycle")
+    numerator, denominator = open_loop(parameters, band, ratio, vctrl)
+    closed = denominator + np.r_[numerator, np.zeros(len(denominator) - len(numerator))]
+    return signal.lfilter(denominator, closed, np.full(int(cycles), float(step_s)))
+
+
+def model_error_pct(run_errors_s, model_errors_s, step_s):
+    """Largest difference of the run's and the model's phase errors over a step response, in % of the step."""
+    run = _array(run_errors_s, "run errors", 1)
+    model = _array(model_errors_s, "model errors", 1)
+    if len(run) != len(model) or len(run) < 2:
+        raise ValueError(f"the responses must be equal and at least two cycles long, not {len(run)} and {len(model)}")
+    step = float(step_s)
+    if not math.isfinite(step) or step == 0:
+        raise ValueError(f"the step must be finite and non-zero, not {step}")
+    return float(100 * np.max(np.abs(run - model)) / abs(step))
+
+
+# Noise
+
+JITTER_BAND_HZ = (1e6, 100e6)
+
+
+def loop_jitter_s(parameters, band, ratio, vctrl, freq_hz, frequency_psd):
+    """rms jitter (s) from 1 to 100 MHz of a ring frequency noise (one-sided, Hz^2/Hz) in the loop.
+
+    The ring's phase in cycles is the integral of its frequency, so its PSD is S_f / (2 pi f)^2;
+    the loop passes it through 1 / (1 + L), and the output period is 1 / (N f_ref)."""
+    freq_hz = _array(freq_hz, "noise frequencies", 1)
+    frequency_psd = _array(frequency_psd, "frequency noise", 1)
+    if len(freq_hz) != len(frequency_psd) or len(freq_hz) < 2 or np.any(np.diff(freq_hz) <= 0):
+        raise ValueError("noise frequencies must increase and match the PSD point for point")
+    if np.any(frequency_psd < 0):
+        raise ValueError("a noise PSD cannot be negative")
+    low, high = JITTER_BAND_HZ
+    if freq_hz[0] > low or freq_hz[-1] < high:
+        raise ValueError(f"the noise must cover {low:.0e} to {high:.0e} Hz, not {freq_hz[0]:.3g} to {freq_hz[-1]:.3g}")
+    grid = np.geomspace(low, high, 2001)
+    psd = np.exp(np.interp(np.log(grid), np.log(freq_hz), np.log(np.maximum(frequency_psd, 1e-300))))
+    shaping = np.abs(1 / (1 + loop_gain(parameters, band, ratio, vctrl, grid))) ** 2
+    phase_psd = psd / (2 * np.pi * grid) ** 2 * shaping
+    variance = np.trapezoid(phase_psd, grid)
+    return math.sqrt(variance) / (ratio * parameters.reference_hz)
+
+
+# Band search and lock points
+
+def search_outcomes(parameters, ratio, scale=1.0):
+    """Every band that the binary search can end on at the preset, with the count's quantisation.
+
+    A count over W reference cycles of a feedback at f is W f / f_ref within one, so a bit is
+    kept for certain below W edges, dropped for certain at W + 1 and over, and either in between."""
+    target = ratio * parameters.reference_hz
+    outcomes = {0}
+    for bit in (8, 4, 2, 1):
+        following = set()
+        for band in outcomes:
+            trial = band | bit
+            edges = SEARCH_WINDOW * scale * float(parameters.search.frequency(trial, parameters.preset_v)) / target
+            if edges < SEARCH_WINDOW + 1:
+                following.add(trial)
+            if edges > SEARCH_WINDOW:
+                following.add(band)
+        outcomes = following
+    return sorted(outcomes)
+
+
+def lock_vctrl(parameters, band, ratio, scale=1.0):
+    """vctrl at which the band runs at N f_ref in lock, on the measured curve and its straight ends, held to the rails."""
+    target = ratio * parameters.reference_hz / scale
+    frequency = lambda volts: float(parameters.lock.frequency(band, volts)) - target
+    low, high = 0.0, parameters.vdd
+    if frequency(low) >= 0:
+        return low
+    if frequency(high) <= 0:
+        return high
+    return optimise_root(frequency, low, high)
+
+
+def lock_points(parameters):
+    """Lowest and highest lock vctrl that the search can leave, over every ratio, and where each falls."""
+    points = []
+    for ratio in RATIOS:
+        for band in search_outcomes(parameters, ratio):
+            points.append((lock_vctrl(parameters, band, ratio), ratio, band))
+    return min(points), max(points)
+
+
+def lockable(parameters):
+    """(ratio, band, vctrl) for every band that can lock every ratio inside the control range."""
+    found = []
+    for ratio in RATIOS:
+        for band in range(parameters.lock.bands):
+            volts = lock_vctrl(parameters, band, ratio)
+            if CONTROL_RANGE[0] <= volts <= CONTROL_RANGE[1]:
+                found.append((ratio, band, volts))
+    return found
+
+
+# Time-domain loop, one reference period at a time
+
+class Loop:
+    """PFD, pump, filter, ring and divider stepped through each reference period.
+
+    The period is cut into equal steps. In each step the ring advances the feedback phase at
+    its frequency for the step's starting vctrl, a feedback edge is placed where the phase
+    crosses a whole cycle, and the pump's charge for the part of the step that each PFD output
+    was high goes onto C2, which shares it with C1 through R. The tri-state PFD sets up at the
+    reference edge and dn at the feedback edge, and resets both once both are high, leaving
+    both currents on for its reset pulse."""
+
+    GRID_V = 1e-3
+
+    def __init__(self, parameters, ratio, vctrl=None, steps=100, phase=0.5):
+        if ratio not in RATIOS:
+            raise ValueError(f"ratio {ratio} is not one of {RATIOS}")
+        self.parameters = parameters
+        self.ratio = ratio
+        self.vctrl = parameters.preset_v if vctrl is None else float(vctrl)
+        self.c1 = self.vctrl
+        self.time = 0.0
+        self.phase = float(phase)
+        self.line = 0.0
+        self.up = self.dn = False
+        self.frequency_scale = 1.0
+        self.steps = int(steps)
+        self._grid = np.arange(-0.2, parameters.vdd + 0.2, self.GRID_V)
+        self._search = [parameters.search.frequency(band, self._grid) for band in range(parameters.search.bands)]
+        self._lock = [parameters.lock.frequency(band, self._grid) for band in range(parameters.lock.bands)]
+        self._pump = {code: (np.interp(self._grid, parameters.pump.volts, parameters.pump.up[row]),
+                             np.interp(self._grid, parameters.pump.volts, parameters.pump.down[row]))
+                      for row, code in enumerate(parameters.pump.codes)}
+
+    def _look(self, table, volts):
+        position = (volts - self._grid[0]) / self.GRID_V
+        index = min(max(int(position), 0), len(self._grid) - 2)
+        share = min(max(position - index, 0.0), 1.0)
+        return table[index] + share * (table[index + 1] - table[index])
+
+    def frequency(self, band, fast):
+        """Ring frequency now, between the search and lock tunings by the band line's state."""
+        search = self._look(self._search[band], self.vctrl)
+        if fast:
+            return self.frequency_scale * search
+        lock = self._look(self._lock[band], self.vctrl)
+        return self.frequency_scale * (search + self.line * (lock - search))
+
+    def currents(self, code):
+        """Pump up and down currents at vctrl for a code, held to the measured codes."""
+        code = min(max(code, min(self._pump)), max(self._pump))
+        if code not in self._pump:
+            code = min(self._pump, key=lambda measured: abs(measured - code))
+        up, down = self._pump[code]
+        return self._look(up, self.vctrl), self._look(down, self.vctrl)
+
+    def period(self, controls):
+        """Advance one reference period from its reference edge; the feedback rising edges in it.
+
+        controls may also hold delay_s, which makes the feedback later by that much from the
+        middle of this period on, for the response to a phase step."""
+        parameters = self.parameters
+        band, code = int(controls["band"]), int(controls["icp"])
+        if not 0 <= band < parameters.search.bands:
+            raise ValueError(f"band {band} out of range")
+        running, pumping = bool(controls["vco_en"]), bool(controls["cp_en"])
+        delay_cycles = float(controls.get("delay_s", 0.0)) * self.frequency(band, bool(controls["fast"])) / self.ratio
+        preset, fast = bool(controls["pre"]), bool(controls["fast"])
+        period = parameters.period_s
+        step = period / self.steps
+        preset_v = parameters.preset_v
+        preset_2 = 1 - math.exp(-step / (parameters.preset_ohm * parameters.c2_f))
+        preset_1 = 1 - math.exp(-step / (parameters.preset_ohm * parameters.c1_f))
+        line_share = 1 - math.exp(-step / parameters.line_tau_s)
+        reset = parameters.pfd_reset_s
+        edges = []
+
+        if pumping:
+            # reference edge
+            if self.dn:
+                self.dn = False
+                self._kick(code, reset)
+            else:
+                self.up = True
+        else:
+            self.up = self.dn = False
+
+        for index in range(self.steps):
+            start = index * step
+            if delay_cycles and index == self.steps // 2:
+                # a step of the feedback phase, placed mid-period so that no edge is near it
+                self.phase -= delay_cycles
+            frequency = self.frequency(band, fast) if running else 0.0
+            advance = frequency / self.ratio * step
+            charge_time_up = charge_time_dn = step
+            if not self.up:
+                charge_time_up = 0.0
+            if not self.dn:
+                charge_time_dn = 0.0
+            crossing = math.floor(self.phase + advance) - math.floor(self.phase)
+            if crossing >= 1:
+                first = (math.floor(self.phase) + 1 - self.phase) / advance * step
+                edges.append(start + first)
+                if pumping:
+                    if self.up:
+                        # feedback edge ends the up pulse
+                        charge_time_up = first
+                        self.up = False
+                        self._kick(code, reset)
+                    elif not self.dn:
+                        self.dn = True
+                        charge_time_dn = step - first
+                # more than one edge in a step only happens far from lock, with dn already high
+                for extra in range(1, crossing):
+                    edges.append(start + (math.floor(self.phase) + 1 + extra - self.phase) / advance * step)
+            self.phase = (self.phase + advance) % 1.0 if running else self.phase
+
+            if pumping and (charge_time_up or charge_time_dn):
+                up, down = self.currents(code)
+                self.vctrl += (up * charge_time_up - down * charge_time_dn) / parameters.c2_f
+            through = (self.vctrl - self.c1) / parameters.r_ohm * step
+            self.vctrl -= through / parameters.c2_f
+            self.c1 += through / parameters.c1_f
+            if preset:
+                self.vctrl += (preset_v - self.vctrl) * preset_2
+                self.c1 += (preset_v - self.c1) * preset_1
+            self.line = 0.0 if fast else self.line + (1 - self.line) * line_share
+
+        self.time += period
+        return edges
+
+    def _kick(self, code, reset):
+        """Both pump currents on for the PFD's reset pulse."""
+        if reset:
+            up, down = self.currents(code)
+            self.vctrl += (up - down) * reset / self.parameters.c2_f
