@@ -126,6 +126,105 @@ loop model, the controller), the finding stands in ``signoff/pending`` until it 
        the low-pass C is sized so that the line stays within its 1.5 ps budget.
      - The rule is in the loop model's description. The jitter row is pending until the
        model and its noise estimate are built.
+   * - L1
+     - With the band line at 667 k and 1.5 pF, its resistor's 4kTR alone integrates to 3.7 ps
+       rms at tt, and a .noise run of the line gives 5.4 ps at ff, past the 5 ps limit on its
+       own.
+     - serious
+     - The line's capacitor is raised so that (df/dV)^2 4kT/(R C^2) fits the line's 1.5 ps
+       budget at every corner.
+     - Figure ``model.line_jitter_ps`` of the model bench at every corner (the line's .noise
+       with its resistor, through the low-pass, the measured df/dV and the model's loop).
+   * - L2
+     - The line's off switch leaks through the low-pass resistor, so the line sits up to
+       1.1 mV below ibn once fast falls, which moves the ring about 1 % after the search.
+     - serious
+     - No leakage path on the filtered node, and the model takes its lock tuning with fast
+       low.
+     - The oscillator bench's line shift with fast low, and the lock-point rows of the model,
+       which take the shifted tuning.
+   * - L3
+     - At ss with R and C at -20 %, the pump carries 1.25 times its current with the slow
+       corner's headroom, and misses 2 % near 0.5 V at the higher codes.
+     - serious
+     - Headroom for 1.25 times the current at 0.665 V and 0.5 V at every code 4 to 12, and the
+       pump bench covers those codes.
+     - The pump bench at every code 4 to 12, and its project row held at ss with the passives
+       at -20 %.
+   * - L4
+     - The settling run started at the fitted lock point, while the controller releases the
+       loop from the preset, about 150 MHz from lock, so a pull-in fault would pass every row.
+     - serious
+     - The settling run starts from the filter cell's preset with the band and code of the
+       search and a phase error, and runs until settled.
+     - Rows lock_corners, spe_loop and spur, from the loop bench's settling run.
+   * - L5
+     - CI took 25 to 30 minutes on 8 cores and about 110 core-minutes, and the work ahead adds
+       benches and faults, while CI machines may have only 2 cores.
+     - serious
+     - A budget of 200 core-minutes, measured bench by bench.
+     - The CPU table of the loop note, from a clean-clone CI run.
+   * - L6
+     - vctrl jumps about 40 fC within a nanosecond of cp_en rising, before the loop pulls it
+       back.
+     - minor
+     - Find the cause of the kick and bound it.
+     - The pump bench's figure for the charge put on vctrl at enable with up and dn low, and
+       its project row.
+   * - N1
+     - The work ahead at first estimate needs about 450 core-minutes, which a machine of 2
+       cores cannot finish within 120 minutes.
+     - serious
+     - Every bench in a measured CPU table with its sum under 200 core-minutes. The model's
+       tuning uses the fast run plus the line's measured shift, not a second slow sweep.
+     - The CPU table of the loop note, from a clean-clone CI run.
+   * - N2
+     - From the preset the phase error peaks near 860 ps, so comparing the model over that
+       start judges the start-up, not the loop.
+     - serious
+     - After the settling run has settled and been judged, a phase step of a few hundred ps,
+       and the model compared over the response to it.
+     - Row model_agreement, and the unit tests of model_error_pct (loop gain off by two,
+       wrong sign).
+   * - N3
+     - A 1 % drift of the ring after lock is tracked by the loop, so a correct detector stays
+       locked and the planned loss case could not pass.
+     - serious
+     - The loss case drives the ring past the control range so the loop slips, and a 1 %
+       drift inside the range must stay locked.
+     - Both cases in the logic bench (row logic_bench).
+   * - N4
+     - The model took R and C from the corner's scale factors alone, so a filter capacitor a
+       decade off would not move a model row.
+     - serious
+     - Every model parameter is measured on the cells at the corner by the model bench.
+     - The model rows, which read the model bench.
+   * - N5
+     - At 6 pF the band line needs about 340 ns to settle within 2 %, past the bias wait, so
+       the first search count runs on a short line.
+     - serious
+     - The line settles within 0.1 % inside the 300 ns bias wait at every corner.
+     - The oscillator bench's start-up run, timed at the line itself with its final
+       capacitor, and the lock-point rows.
+   * - N6
+     - The static phase error budget took 9 ps as 3 sigma.
+     - minor
+     - With the measured systematic part the random part must stay under about 9.5 ps, worst
+       of 30 seeds.
+     - Row spe_mismatch (pfdcp bench, not built yet, in ``signoff/pending``).
+   * - N7
+     - The settling run's fitted ring holds one band, so the controller cannot search inside
+       it.
+     - minor
+     - With the manual band and pump code set, the controller goes from bias wait straight to
+       acquire.
+     - The logic bench's manual-code case.
+   * - N8
+     - The pump override could set codes 13 to 15, where the pump is not signed for matching.
+     - minor
+     - Every pump code, the override included, is held to 4 to 12.
+     - The logic bench's override case.
 
 Cases S1 and S2 came from a second review of the plan and the specification, by reading
-only.
+only. Cases L1 to L6 came from a review of the first closed loop, and N1 to N8 from a review
+of the plan for the controller, the model, the noise estimate and the mismatch benches.

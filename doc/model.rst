@@ -1,39 +1,134 @@
 Loop model
 ==========
 
-The loop model is not built yet. This page holds the rules it must follow when it is, so that
-the cases found against the plan are not lost. Each rule's case stands in ``signoff/pending``.
+The loop model (``loupe_lock/model.py``) is a sampled model of the charge-pump loop. It takes
+every parameter from simulations of the cells at the corner being judged, made by the same
+script that judges the rows, so that a slip in any cell moves the model's figures. The model
+bench measures them (see ``doc/notes/model_bench.rst``) and writes them as one parameter file.
 
-The model is a sampled z-domain model of the charge-pump loop. It takes its parameters from the
-block benches at the corner being judged: band frequencies and Kvco over the whole control
-range from the oscillator bench, up and down currents from 0.1 to 0.6 V from the pump bench,
-and R and C from the corner.
+Parameters
+----------
+
+==================  ===============================================================
+parameter           measured from
+==================  ===============================================================
+search tuning       every band's frequency over 0.1 to 0.6 V, fast high, as in the
+                    band search (oscillator cell with its bias and loads)
+lock tuning         the search tuning moved by the band line's shift when fast
+                    falls, as the ring runs in lock
+pump                up and down currents of every code 4 to 12 over 0.1 to 0.6 V
+                    (pump cell)
+R, C1, C2           fitted to an .ac of the filter cell with the preset off
+preset              the filter cell's preset level and source resistance
+line time constant  the band line's low-pass with fast low
+PFD reset pulse     the PFD cell with its inputs aligned
+==================  ===============================================================
+
+Small-signal loop
+-----------------
+
+We take the phase error e as the feedback edge less the reference edge, late positive. At a
+reference edge the PFD and pump put the charge Icp e onto the filter. The filter turns it into
+vctrl through its impedance
+
+.. math::
+
+   Z(s) = \frac{1 + s R C_1}{s (C_1 + C_2) (1 + s R C_1 C_2 / (C_1 + C_2))}
+
+and the ring into frequency through Kvco (Hz/V). The feedback edge then moves by the ring's
+phase over N, in reference periods T. A unit error therefore moves the feedback by g(t), the
+impulse response of
+
+.. math::
+
+   G_T(s) = \frac{I_{cp} K_{vco} T}{N} \frac{Z(s)}{s}
+          = K \frac{1 + s \tau_z}{s^2 (1 + s \tau_p)}, \quad
+   g(t) = K \left(t + (\tau_z - \tau_p)(1 - e^{-t/\tau_p})\right)
+
+with K = Icp Kvco T / (N (C1 + C2)), tz = R C1 and tp = R C1 C2 / (C1 + C2). Sampled at the
+following reference edges, the loop gain is
+
+.. math::
+
+   L(z) = \sum_{k \ge 1} g(kT) z^{-k}
+        = K \frac{(T + (\tau_z - \tau_p)(1-a)) z^{-1} - (a T + (\tau_z - \tau_p)(1-a)) z^{-2}}
+                 {(1 - z^{-1})^2 (1 - a z^{-1})}, \quad a = e^{-T/\tau_p}.
+
+Icp is the mean of the measured up and down currents at the lock point, for the code that the
+controller's table gives the band, and Kvco is the slope of the band's lock tuning there. The
+bandwidth is the frequency at which the magnitude of L on the unit circle falls through one,
+and the phase margin is 180 degrees plus its angle there. The charge lands at the reference
+edge, so this loop lags the continuous one by less than the half period that a hold would add
+(about 1.3 degrees at 6.5 MHz with the nominal filter, against 4.7 for a half period).
+
+The bench computes the bandwidth and margin at every ratio and every band that can lock that
+ratio inside 0.2 to 0.5 V, each at its own lock point.
+
+Response to a phase step
+------------------------
+
+A step of the feedback phase by s at reference edge 0 gives the error sequence
+
+.. math::
+
+   E(z) = \frac{D(z)}{1 + L(z)}, \quad D(z) = \frac{s}{1 - z^{-1}}
+
+which starts at s and settles to zero, since the loop has two integrators.
+
+The row ``model_agreement`` reads ``loop.model_error_pct``. The loop bench's settling run
+applies a step of a few hundred picoseconds once it has settled, and measures the error at each
+reference edge after it. The figure is the largest difference between that run's errors and the
+model's E over the response, in percent of the step:
+
+.. math::
+
+   \text{model\_error\_pct} = 100 \max_k |e_\text{run}[k] - e_\text{model}[k]| / |s|
+
+where k = 0 is the first reference edge that sees the step. The model is taken at the run's own
+band, code, ratio and settled vctrl, with parameters measured on the cells at that corner. A
+loop gain off by a factor of two gives over 20 %, and so does a response of the wrong sign
+(``tests/test_model.py``).
+
+Band search and lock points
+---------------------------
+
+The search keeps a band bit when the count of feedback edges over W = 64 reference cycles is
+at most W. The count is W f / (N f_ref) within one, so a trial band is kept for certain below W
+edges, dropped for certain at W + 1 or more, and may go either way in between. The model
+follows both ways at every such step and so finds every band that the search can end on at the
+measured preset level, with the search tuning (fast high). Each of these bands then locks where
+its lock tuning (fast low) runs at N f_ref. The rows ``lock_point_low`` and ``lock_point_high``
+take the lowest and highest of these over the four ratios. A lock point past the measured
+points is found on the curve's straight extension and held to the rails, so a band that cannot
+reach the target shows as a lock point at a rail.
+
+Time-domain loop
+----------------
+
+For the controller bench and the lock time the model also runs in time, one reference period at
+a time, with the PFD as a tri-state state machine and its reset pulse, the measured pump
+currents at vctrl, the filter's two nodes, the preset through its source resistance, the ring
+between its search and lock tunings by the band line's time constant, and an ideal divider. The
+period is cut into 100 steps, and the feedback edge is placed where the ring's phase crosses a
+whole cycle inside a step. Its step response follows the sampled model within 5 % of the step
+(``tests/test_model.py``).
+
+Jitter
+------
+
+A source of ring frequency noise S_f (Hz^2/Hz, one-sided) gives the output phase noise
+S_f / (2 pi f)^2 in cycles squared per hertz, which the loop passes through 1 / (1 + L). The
+jitter is its square root integrated from 1 to 100 MHz, over the output frequency N f_ref.
+The band line's share takes S_f as the line's noise on vb from .noise (the bias cell and the
+low-pass resistor) times the square of the measured df/dV on the line. The ring's own devices,
+the pump, the filter resistor and the PFD and divider are not estimated yet, so the row
+``jitter`` stays open.
 
 Divider
 -------
 
 The model divides by N ideally, and so it cannot see a counter that fails above the lock
 frequency. During the band search the ring can run far above N x 250 MHz (band 12 at the
-preset is about 5.2 GHz at tt, which puts 2.6 GHz on the counter). A counter that drops edges
-there makes the search keep too high a band and the loop never locks. The model therefore
-must not be trusted for the search unless the divider bench shows exactly 2 x (6 + msel) at
-every ratio with the ring at band 15 and vctrl at the supply, at the corner being modelled.
-That bench exists (``divider``) and its row ``divider_top_band`` is held at every corner.
-
-Jitter sources
---------------
-
-The jitter estimate integrates each source from 1 to 100 MHz at 4 GHz after shaping by the
-loop. The band mirror's gate line is one source common to all five stages, and it has two
-parts that both pass through the line's low-pass and the oscillator bench's measured df/dV
-on that line (``vco.dfdv_line_ghz_per_v``):
-
-* the bias cell's output noise on ``ibn``, from ``.noise``;
-* the thermal noise of the low-pass resistor itself, 4kTR.
-
-The second part is easy to forget. With 265 k and 2 pF the resistor gives 66 nV/rtHz, and with
-a line gain about thirty times Kvco (near 63 GHz/V) that is about 4.2 kHz/rtHz before the
-filter's roll-off. The review case put this at about 6 ps rms over 1 to 100 MHz, well past the
-1.5 ps budget of the bias line. R and C of the low-pass are chosen so that both parts together
-fit that budget. Above the pole the resistor's noise on the line falls as 1/(R C^2), so the
-capacitor is the lever, not the resistor.
+preset is about 5.2 GHz at tt, which puts 2.6 GHz on the counter). The divider bench's row
+``divider_top_band`` holds exactly 2 x (6 + msel) at every ratio with the ring at band 15 and
+vctrl at the supply, at every corner, and the model is trusted for the search only with it.
