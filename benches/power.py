@@ -4,7 +4,8 @@ import sys
 
 from benches import loop
 from loupe_lock import measure
-from loupe_lock.spice import Context, SimulationError
+from loupe_lock.model import pump_code
+from loupe_lock.spice import Context, SimulationError, cpu_seconds
 
 RATIO = 18
 CYCLES = 10
@@ -14,7 +15,7 @@ def main():
     context = Context()
     target = RATIO * loop.REFERENCE_HZ
     band = loop.search_band(context, loop.PRESET * context.vdd, target)
-    code = loop.pump_code(band)
+    code = pump_code(band)
     _, vctrl = loop.lock_start(context, band, target)
     print(f"band = {band}\ncode = {code}\nvctrl_start_v = {vctrl:.6g}")
     lines, free = loop.free_running(context, band, code, vctrl, "power_free", ratio=RATIO)
@@ -30,6 +31,7 @@ def main():
     edges = edges[edges <= end * 1e-9]
     print(f"fout_ghz = {(len(edges) - 1) / (edges[-1] - edges[0]) * 1e-9:.6g}")
     print(f"power_mw = {-figures['supply'] * context.vdd * 1e3:.6g}")
+    print(f"cpu_s = {cpu_seconds():.4g}")
 
 
 if __name__ == "__main__":
