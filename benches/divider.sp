@@ -100,5 +100,6 @@ let ratio_errors = 4 - $good
 let fin_ghz = $edges/$span/1e9
 echo "ratio_errors = $&ratio_errors"
 echo "fin_ghz = $&fin_ghz"
+rusage time
 .endc
 .end

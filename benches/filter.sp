@@ -35,5 +35,6 @@ echo "preset_ratio = $&preset_ratio"
 echo "leak_low_na = $&leak_low_na"
 echo "leak_high_na = $&leak_high_na"
 echo "leakage_na = $&leakage_na"
+rusage time
 .endc
 .end

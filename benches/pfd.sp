@@ -112,5 +112,6 @@ meas tran up_held max v(up) from=2.5n to=6.5n
 meas tran dn_held max v(dn) from=2.5n to=6.5n
 let held_mv = (up_held + dn_held + abs(up_held - dn_held))/2*1e3
 echo "held_mv = $&held_mv"
+rusage time
 .endc
 .end
