@@ -1,0 +1,335 @@
+Controller
+==========
+
+The controller is the SystemVerilog in ``rtl/``, one module a file, with ``controller`` as its
+top. It brings the loop up from reset, picks the ring's band by counting divider edges, sets
+the pump code from the band, and watches for lock and loss of lock. Everything runs on the
+250 MHz reference except an 8-bit Gray counter, which is the only logic clocked by the divider
+output ``fb_clk``.
+
+=================  ==============================================================
+module             contents
+=================  ==============================================================
+``controller``     top, Gray-to-binary conversion of the synchronised count
+``reset_sync``     reset asserted at once and released on the second clock edge
+``gray_counter``   divider edge counter in the ``fb_clk`` domain
+``synchronizer``   two flip-flops a bit into the reference domain
+``sequencer``      start-up states, band search, lock wait time-out
+``pump_code``      band-to-code table and the override, held to 4 to 12
+``lock_detector``  lock and loss-of-lock windows
+``registers``      register block on the write bus
+=================  ==============================================================
+
+Ports
+-----
+
+==============================  ===  =====  ==================================================
+port                            dir  width  meaning
+==============================  ===  =====  ==================================================
+``ref_clk``                     in   1      reference clock, 250 MHz
+``rst_n``                       in   1      reset, asserted asynchronously, released synchronously
+``fb_clk``                      in   1      divider output
+``bus_addr``                    in   4      register address
+``bus_wdata``, ``bus_we``       in   8, 1   write data and strobe, reference domain
+``bus_rdata``                   out  8      read data, decoded from ``bus_addr`` without a clock
+``bias_en``, ``vco_en``         out  1      bias and ring enables
+``cp_en``                       out  1      pump enable
+``pre``                         out  1      vctrl and C1 preset
+``fast``                        out  1      band line low-pass bypass
+``band``, ``icp``, ``msel``     out  4,4,2  band, pump code and counter setting
+``locked``, ``cal_fail``        out  1      status
+==============================  ===  =====  ==================================================
+
+Every output is a flip-flop except ``bus_rdata``, so the analog blocks never see a decoding
+glitch. Both clock domains get their own reset synchroniser. The one on ``fb_clk`` only
+releases the counter after two divider edges, and while the ring is stopped the counter simply
+stays at zero.
+
+Counting divider edges
+----------------------
+
+The Gray counter in the ``fb_clk`` domain keeps a binary count and a Gray copy, each in its own
+register, so exactly one bit of the Gray copy moves on each divider edge. The reference domain
+samples the Gray copy through two flip-flops a bit and converts it back to binary. Any sample
+is therefore either the count before an edge or the count after it, never a mixture, and a
+window of W reference cycles taken as the difference of two samples holds the divider's edge
+count within one. The differences telescope: over any run of windows the summed counts are
+within one of the edges that really came, however many windows there are. Both the band search
+and the lock detector rest on that property.
+
+The count is eight bits, so a window can hold at most 255 edges. The longest window (64 cycles)
+would wrap at about 1 GHz on ``fb_clk``. The divider bench measures the ring at band 15 with
+vctrl at the supply at 6.84 GHz at ff (7.2 GHz fast and hot), which is 600 MHz at N = 12, well
+inside that.
+
+The crossing is the ``edges_sync`` synchroniser. The flow must treat ``ref_clk`` and
+``fb_clk`` as asynchronous and keep the skew across the eight Gray bits under one divider
+period (about 1.4 ns at 700 MHz).
+
+Sequencer
+---------
+
+The sequencer leaves reset in idle and, with ``enable`` set (its reset value), enters bias
+wait on the next edge.
+
+==========  ====  =======  ====  ====  =====  =============================================
+state       code  enables  pre   fast  cp_en  leaves for
+==========  ====  =======  ====  ====  =====  =============================================
+idle        0     0        0     0     0      bias wait when ``enable`` is set
+bias wait   1     1        1     1     0      search after 75 cycles, or acquire with the
+                                              manual band set
+search      2     1        1     1     0      acquire after four steps of 72 cycles
+acquire     3     1        0     0     1      lock wait on the next cycle
+lock wait   4     1        0     0     1      locked on lock, cal fail 500 cycles after
+                                              acquire
+locked      5     1        0     0     1      bias wait on a loss with relock set, lock
+                                              wait without
+cal fail    6     1        1     0     0      bias wait on a ratio write
+==========  ====  =======  ====  ====  =====  =============================================
+
+"enables" is ``bias_en`` and ``vco_en`` together. Clearing ``enable`` sends any state to
+idle, and a write to the ratio register sends any other state to bias wait.
+
+Bias wait lasts 75 cycles (300 ns), with the preset and ``fast`` already on, which is the
+budget's 0.3 us for the bias and preset. The band is held at 0 there.
+
+The band search is binary over the four band bits from the MSB, with vctrl held at the preset.
+For each bit the sequencer sets it, lets the ring settle for 8 cycles and then counts divider
+edges over W = 64 cycles. A count of at most 64 means the ring is still at or below
+N x 250 MHz, so the bit stays set; a higher count clears it. The search keeps the highest band
+that is slow at the preset and so puts the lock point above the preset. For example, on the
+nominal ring of the bench at N = 16, band 8 at 0.294 V gives 68.1 edges in a window and is
+cleared, band 4 gives 52.4 and stays, band 6 gives 60.2 and stays, and band 7 gives 64.2, so
+its count is 64 or 65 depending on where the edges fall and the search ends on 6 or 7. Both
+lock, at 0.41 and 0.29 V. The counting sample sits three
+cycles behind the divider (two synchroniser stages and the binary register), which takes the
+same three cycles off both ends of each window, so the settle is really five cycles. Four
+steps take 288 cycles.
+
+A search that ends on band 0 or band 15 goes on to acquire like any other. Band 0 is never
+counted, so a ring too fast for every band and a ring whose lock lies low in band 0 give the
+same four decisions, and only the loop itself can tell them apart. The same holds for band 15.
+
+Acquire releases the preset and ``fast``, loads ``icp`` from the band table and starts the
+pump. The table is (band + 9) / 2 rounded down, held to 4 to 12, which gives 4 at band 0 and 12
+at band 15 and equals ``loupe_lock.model.pump_code``. Lock wait then waits for the lock
+detector, with a time-out of 500 cycles (2 us) counted from acquire. On the time-out the
+sequencer sets ``cal_fail``, turns the pump off and presets vctrl again, and stays there until
+a ratio write, a cleared ``enable`` or a reset.
+
+With the manual band set, bias wait goes straight to acquire with the band override. The pump
+code then comes from the table for that band, or from the pump override when the manual pump
+code is set too. With only the manual pump code set, the search runs as usual and acquire takes
+the override in place of the table. Every code, the override included, is held to 4 to 12,
+because the pump is only signed for matching there (an override of 15 gives 12, and 1 gives
+4). The overrides are read when acquire starts, so a later write to them acts on the next
+start.
+
+A restart always goes back to bias wait, both after a ratio write and after a loss with relock
+set. We chose this over restarting at the search because the search must count at the preset,
+and the preset needs its time to pull vctrl and the C1 node back from the lock point
+(2 k into 17.7 pF is about 35 ns), while ``fast`` must also bring the band line back to its
+search state. The price is 75 cycles on every restart.
+
+The shortest lock from reset is therefore two cycles of reset synchroniser, 75 of bias wait,
+288 of search, one of acquire and four lock windows (128 cycles), about 494 cycles or 1.98 us,
+against the specification's 3 us.
+
+Lock detector
+-------------
+
+The detector runs while ``cp_en`` is high and cuts the time from acquire into windows of 32
+reference cycles. Each window's difference is its divider edge count less 32. Lock is declared
+at the end of a window when the last four differences (the windows to lock field) sum to at
+most one in magnitude. From then on every difference is added to a running sum. In true lock
+that sum stays within one, because the window counts telescope, so a sum of two or more in
+magnitude means the divider has slipped at least a cycle. A single window that differs by
+four or more (the loss threshold field) is also a loss. A loss drops ``locked``, sets the
+sticky loss flag, and restarts the detector on fresh windows.
+
+The running sum is what catches a slow slip. A loop that sits at a rail and slips once every
+hundred cycles shows windows of 0 and -1 only, which no per-window threshold would flag, while
+the running sum reaches -2 within about two hundred cycles.
+
+The windows to lock field is held to 1 to 8, the depth of the detector's history, and the loss
+threshold to at least 2, since a single window can be off by one in true lock.
+
+Registers
+---------
+
+Writes are taken on the rising edge of ``ref_clk`` with ``bus_we`` high. A write to an unused
+address (8 to 15) or to a read-only register changes nothing, and unused addresses read 0.
+
+=======  ==============  ====  =====  ========================================================
+address  register        bits  reset  meaning
+=======  ==============  ====  =====  ========================================================
+0        control         0     1      enable
+0        control         1     1      relock on loss
+0        control         2     0      manual band
+0        control         3     0      manual pump code
+1        ratio           1:0   2      ``msel``, N = 2 x (6 + msel); any write restarts at
+                                      bias wait
+2        band override   3:0   0      band used with the manual band
+3        pump override   3:0   4      pump code used with the manual pump code, held to
+                                      4 to 12 at ``icp``
+4        status          0     0      ``locked`` (read)
+4        status          1     0      loss, sticky; a write of 1 clears it
+4        status          2     0      ``cal_fail`` (read)
+4        status          6:4   0      sequencer state (read), codes as in the state table
+5        band found      3:0   0      the band on ``band``, which during the search is the
+                                      band on trial (read)
+6        last count      7:0   0      difference of the last window, signed: count less 64
+                                      in the search, less 32 in lock (read)
+7        lock settings   3:0   4      windows to lock, held to 1 to 8
+7        lock settings   7:4   4      loss threshold, held to at least 2
+=======  ==============  ====  =====  ========================================================
+
+Bits not listed read 0. A loss in the same cycle as a clear of the loss flag leaves it set.
+
+Synthesis
+---------
+
+``yosys -p "read_slang rtl/*.sv --top controller; synth -top controller"`` gives 1337 cells of
+Yosys's generic library, of which 207 are flip-flops (the lock detector's history of eight
+9-bit differences is 72 of them). Icarus (``iverilog -g2012 -Wall``) compiles the RTL without a
+warning.
+
+Logic bench
+-----------
+
+The logic bench is ``python3 -m benches.logic``. It runs the reset test, then the cocotb cases
+of ``benches/logic_cases.py`` in Icarus, and prints ``unknown_outputs`` and ``failures``. A
+case that misses a check stays in and counts as a failure. A case that crashes, a missing
+result file, a simulator that cannot start or a reset test that prints no count stops the
+bench with a non-zero exit, so none of them can pass as a zero. The RTL is compiled afresh in
+the run folder every time.
+
+In the cocotb cases the reference runs at 4 ns. At each reference edge the bench reads the
+controller's outputs, hands them to one ``Loop.period`` of the loop model, and puts the
+feedback rising edges that it returns onto ``fb_clk``, each followed by a fall half a feedback
+period later. The model's divider follows ``msel``. The edges are placed to the picosecond and
+kept inside their own reference period.
+
+The reset test (``benches/logic_reset_tb.sv``) holds ``rst_n`` low for ten cycles from time
+zero and runs 1200 cycles after the release, with ``fb_clk`` at 238 MHz, a little slower
+than the reference, so that the sequencer goes through the search (ending on band 15) and lock
+wait into cal fail. At every falling edge
+it samples the eleven outputs while stepping ``bus_addr`` through all sixteen addresses, and
+it counts the outputs that showed an x or z bit in any sample.
+
+The model parameters are test inputs written for the bench, in ``tests/cases/logic_*.json``.
+They all share the nominal filter (7.5 k, 17 pF, 0.7 pF), preset (0.294 V through 2 k),
+``line_tau_s`` of 1 us, and a pump of 5 uA a code step that is matched from 0.15 to 0.55 V and
+falls to zero at the rails. The ring's bands are 245 MHz apart with Kvco 2.1 GHz/V above
+0.15 V, flattening towards 0 V where the V-to-I turns off, and its lock tuning is 0.2 % slower
+than its search tuning. Each file scales that ladder.
+
+=============  =====  ======================================================  =========  =========
+file           scale  ring                                                    ratio      outcome
+=============  =====  ======================================================  =========  =========
+nominal        1      2.10 to 6.40 GHz over 0.2 to 0.5 V                      every one  lock
+too_fast       1.75   band 0 above 3.0 GHz even at 0 V                        12         cal_fail
+too_slow       0.55   band 15 below 4.5 GHz even at the supply                18         cal_fail
+band_0         1.335  band 1 too fast at the preset, 3.0 GHz in band 0 at     12         lock
+                      0.27 V
+band_15        0.717  band 15 too slow at the preset, 4.5 GHz in band 15 at   18         lock
+                      0.44 V
+=============  =====  ======================================================  =========  =========
+
+Results
+-------
+
+From ``python3 -m benches.logic`` on the RTL in ``rtl/``, against the loop model (model, no
+transistors): ``unknown_outputs = 0`` and ``failures = 0``. The run takes 16 s of CPU, of
+which about 7 s is the simulator's Python importing numpy and scipy. The same run through
+``signoff sim`` of a configuration holding only this bench printed the same two figures and
+met rows ``logic_bench`` and ``logic_reset``. Lock times are from reset release (or from the
+event named) to ``locked`` rising.
+
+======================  ==========================================================  =========
+case                    checks                                                      result
+======================  ==========================================================  =========
+every_ratio_locks       each ratio from reset locks within 3 us, on a band the      passed
+                        search can give, with ``icp`` = ``pump_code(band)``, the
+                        band register agreeing, and stays locked 256 cycles with
+                        vctrl inside 0.2 to 0.5 V: bands 2, 5, 7, 9 at N = 12, 14,
+                        16, 18, each in 1.986 us
+calibration_fails       too_fast ends on band 0, too_slow on band 15, both in       passed
+                        cal_fail exactly 500 cycles after acquire, never locked,
+                        then held with ``cp_en`` low and ``pre`` high
+end_band_locks          band_0 locks on band 0 in 2.114 us at 0.272 V, band_15 on   passed
+                        band 15 in 1.986 us at 0.446 V, both with ``icp`` from the
+                        table
+loss_of_lock            a 1 % slowing over 256 cycles stays locked 768 cycles more  passed
+                        (vctrl 0.312 V), then a ramp towards 20 % slower puts
+                        vctrl at 0.699 V and is flagged at a scale of 0.816 by the
+                        running sum (last window -1), and the loss flag clears on
+                        a write of 1
+ratio_write_relocks     a write of N = 18 while locked at 16 drops ``locked`` at    passed
+                        once, goes through bias wait and search, and relocks on
+                        band 9 in 1.970 us from the write
+relock_on_loss          with relock, a step to 20 % slower is lost and relocks on   passed
+                        band 11 in 1.968 us; without it, ``cal_fail`` comes 500
+                        cycles after the loss with the pump on and band 7 kept
+                        until then
+manual_codes            the manual band gives the table code at every band 0 to     passed
+                        15 without a search, pump overrides 15, 1 and 9 give 12, 4
+                        and 9, and both overrides go from bias wait to acquire in
+                        75 cycles and lock
+reset_mid_search        ``rst_n`` asserted 100 cycles into the search puts every    passed
+                        output (``msel`` included) at its reset value before the
+                        next edge, and the next start locks in 1.978 us
+unused_address_write    writes of 0xff to addresses 8 to 15, 5 and 6 while          passed
+                        locked change no register or output, unused addresses
+                        read 0, and lock is held
+======================  ==========================================================  =========
+
+To see that the cases can fail, six slips were planted one at a time in a copy of the RTL and
+the bench run on each. Every one was caught.
+
+==================================================  ========  ==============================
+slip                                                failures  cases that missed
+==================================================  ========  ==============================
+no running sum after lock                           2         loss_of_lock, relock_on_loss
+no lock wait time-out                               2         calibration_fails,
+                                                              relock_on_loss
+table (band + 8) / 2                                7         every case that locks, and
+                                                              manual_codes
+address decode ignoring bit 3                       1         unused_address_write
+ratio write without a restart                       2         ratio_write_relocks,
+                                                              manual_codes
+search keeping a bit only below 64 edges            3         every_ratio_locks and two
+                                                              relocks at N = 18
+==================================================  ========  ==============================
+
+The model bench calls ``benches.logic.lock_time_us(parameters_path, ratio, folder)`` at each
+corner. It runs the same start from reset against the corner's parameters in a folder of its
+own (cleared first) and returns the time to ``locked`` rising in us, or raises if lock has not
+come within 6 us. One call takes about 8 s of CPU. On the nominal file it gives 1.986 us at
+N = 18, and on too_fast it raises.
+
+Not run: the controller inside an ngspice deck (``d_cosim``), and the OpenROAD flow, which has
+its own script and note.
+
+Failures met
+------------
+
+**Feedback edges lost on the reference edge.** In lock the feedback edges fall right on the
+reference edges, and an edge that the model put within half a picosecond of the next reference
+edge was rounded onto it and dropped by the bench. Three edges went missing in a row, the
+detector saw a window of -4 and flagged a loss just after lock. The bench now keeps every edge
+inside its own period, a picosecond before the next reference edge at the latest.
+
+**Writes lost after reset.** Register writes made on the first cycle after ``rst_n`` rose were
+lost, because the reset synchroniser holds the register block in reset for two more edges. That
+is the intended behaviour, so the bench waits three cycles before its first write.
+
+**An old lock taken for a new one.** After a ratio write the first few samples still show
+``locked`` from before the restart, and a check that waited for ``locked`` high passed at once.
+The bench now waits for ``locked`` to rise.
+
+**A loss case that never reached the rail.** The first loss case stepped the ring 20 % slower
+at once, and the single-window rule flagged it within 30 cycles, before vctrl had reached the
+rail and without the running sum having to act. The case now ramps the ring down slowly, so
+the loop follows until it sits at the rail and then slips a little each window, which only the
+running sum sees.

@@ -1,0 +1,136 @@
+import json
+import shutil
+
+import pytest
+
+from benches import logic
+
+PERIOD_PS = 4000
+
+
+def samples(locked):
+    return [index * PERIOD_PS for index in range(len(locked))], locked
+
+
+# lock time
+
+def test_lock_time_from_release_to_rise():
+    times, locked = samples([0, 0, 0, 0, 0, 1, 1, 1])
+    assert logic.lock_rise_us(times, locked, 1000) == pytest.approx((5 * PERIOD_PS - 1000) / 1e6)
+
+
+def test_lock_time_skips_a_lock_held_from_before_the_release():
+    times, locked = samples([1, 1, 1, 0, 0, 0, 1, 1])
+    assert logic.lock_rise_us(times, locked, 2000) == pytest.approx((6 * PERIOD_PS - 2000) / 1e6)
+
+
+def test_lock_time_takes_the_first_rise_after_the_release():
+    times, locked = samples([0, 1, 0, 0, 1, 0, 0, 1])
+    assert logic.lock_rise_us(times, locked, 2 * PERIOD_PS) == pytest.approx(2 * PERIOD_PS / 1e6)
+
+
+def test_lock_time_raises_without_a_rise():
+    times, locked = samples([0, 1, 1, 1, 1])
+    with pytest.raises(ValueError, match="never rises"):
+        logic.lock_rise_us(times, locked, 2 * PERIOD_PS)
+
+
+@pytest.mark.parametrize("times, locked", [([0, 4000, 8000], [0, 1]), ([0, 8000, 4000], [0, 0, 1]),
+                                           ([0, 4000, 8000], [0, "x", 1])])
+def test_lock_time_raises_on_a_garbled_trace(times, locked):
+    with pytest.raises(ValueError):
+        logic.lock_rise_us(times, locked, 0)
+
+
+# reset test output
+
+def test_unknown_outputs_read():
+    text = "unknown: icp\nunknown: band\nsamples: 1210 of 11 outputs\nunknown_outputs = 2\n"
+    assert logic.parse_unknown_outputs(text) == 2
+
+
+@pytest.mark.parametrize("text", ["samples: 1210 of 11 outputs\n", "unknown_outputs = x\n", "unknown_outputs = -1\n",
+                                  "unknown_outputs = 0\nunknown_outputs = 0\n", ""])
+def test_unknown_outputs_missing_or_garbled(text):
+    with pytest.raises(ValueError):
+        logic.parse_unknown_outputs(text)
+
+
+# case results
+
+def results(tmp_path, statuses, records=None):
+    """A cocotb results file with one testcase a status, and the cases' own result files."""
+    cases = []
+    for name, status in statuses.items():
+        inner = {"failed": '<failure message="missed" type="AssertionError" />', "error": '<error message="crash" />',
+                 "crashed": '<failure message="planted" type="KeyError" />', "passed": ""}[status]
+        cases.append(f'<testcase classname="benches.logic_cases" name="{name}" time="1.0">{inner}</testcase>')
+    xml = tmp_path / "results.xml"
+    xml.write_text(f'<?xml version="1.0"?><testsuites><testsuite name="benches.logic_cases">{"".join(cases)}'
+                   '</testsuite></testsuites>')
+    folder = tmp_path / "cases"
+    folder.mkdir()
+    for name, passed in (records if records is not None else {n: s == "passed" for n, s in statuses.items()}).items():
+        (folder / f"{name}.json").write_text(json.dumps({"case": name, "passed": passed, "checks": []}))
+    return xml, folder
+
+
+def test_case_outcomes_count_misses(tmp_path):
+    xml, folder = results(tmp_path, {"one": "passed", "two": "failed", "three": "passed"})
+    outcomes = logic.case_outcomes(xml, folder, ["one", "two", "three"])
+    assert outcomes == {"one": True, "two": False, "three": True}
+    assert sum(not passed for passed in outcomes.values()) == 1
+
+
+def test_case_outcomes_crash_raises(tmp_path):
+    xml, folder = results(tmp_path, {"one": "passed", "two": "error"}, {"one": True})
+    with pytest.raises(logic.BenchError, match="two: error"):
+        logic.case_outcomes(xml, folder, ["one", "two"])
+
+
+def test_case_outcomes_exception_other_than_a_miss_raises(tmp_path):
+    xml, folder = results(tmp_path, {"one": "crashed"}, {})
+    with pytest.raises(logic.BenchError, match="one: crashed .KeyError"):
+        logic.case_outcomes(xml, folder, ["one"])
+
+
+def test_case_outcomes_missing_case_raises(tmp_path):
+    xml, folder = results(tmp_path, {"one": "passed"})
+    with pytest.raises(logic.BenchError, match="two: no result"):
+        logic.case_outcomes(xml, folder, ["one", "two"])
+
+
+def test_case_outcomes_missing_result_file_raises(tmp_path):
+    xml, folder = results(tmp_path, {"one": "passed", "two": "failed"}, {"one": True})
+    with pytest.raises(logic.BenchError, match="no readable result file"):
+        logic.case_outcomes(xml, folder, ["one", "two"])
+
+
+def test_case_outcomes_disagreement_raises(tmp_path):
+    xml, folder = results(tmp_path, {"one": "passed"}, {"one": False})
+    with pytest.raises(logic.BenchError, match="says passed"):
+        logic.case_outcomes(xml, folder, ["one"])
+
+
+def test_case_outcomes_garbled_file_raises(tmp_path):
+    xml = tmp_path / "results.xml"
+    xml.write_text("<testsuites><testsuite>")
+    with pytest.raises(logic.BenchError):
+        logic.case_outcomes(xml, tmp_path, ["one"])
+
+
+# reset testbench on the RTL, and on a copy with one reset value taken out
+
+def test_reset_test_of_the_controller(tmp_path):
+    assert logic.reset_test(tmp_path) == 0
+
+
+def test_reset_test_counts_an_output_left_unknown(tmp_path, monkeypatch):
+    copy = tmp_path / "rtl"
+    shutil.copytree(logic.RTL, copy)
+    sequencer = copy / "sequencer.sv"
+    text = sequencer.read_text()
+    assert text.count("icp <= 4'd4;") == 1
+    sequencer.write_text(text.replace("icp <= 4'd4;", ""))
+    monkeypatch.setattr(logic, "RTL", copy)
+    assert logic.reset_test(tmp_path / "run") == 1
