@@ -80,7 +80,13 @@ class Context:
         deck.write_text(f"* {name}\n.include {self.header}\n.include {self.netlist}\n{body}\n.end\n")
         environment = dict(os.environ)
         if "SPICE_USERINIT_DIR" not in environment:
-            (self.folder / ".spiceinit").write_text(SPICEINIT.format(pdk=os.environ["PDK_ROOT"]))
+            # Written once and swapped in whole, since runs in other threads may be reading it.
+            init = self.folder / ".spiceinit"
+            text = SPICEINIT.format(pdk=os.environ["PDK_ROOT"])
+            if not init.is_file() or init.read_text() != text:
+                partial = self.folder / f".spiceinit.{os.getpid()}.{id(self)}"
+                partial.write_text(text)
+                os.replace(partial, init)
             environment["SPICE_USERINIT_DIR"] = str(self.folder)
         try:
             done = subprocess.run(["ngspice", "-b", str(deck)], cwd=self.folder, capture_output=True, text=True,
