@@ -4,7 +4,10 @@ import argparse
 import csv
 import sys
 
-from loupe_lock.spice import Context, SimulationError
+import numpy as np
+
+from loupe_lock.measure import read_columns
+from loupe_lock.spice import Context, SimulationError, cpu_seconds
 
 BANDS = range(16)
 VOLTS = (0.2, 0.35, 0.5)
@@ -30,17 +33,39 @@ STEP_EDGE = 10e-12
 # bias start-up run
 # ngspice rejects no time point on its own with these models, so right after the enable
 # edge it can take a 50 ps step into the start-up kick and abort. The enable source has a
-# corner every 5 ps for 5 ns after its edge, which holds the step down there.
+# corner every 5 ps for 5 ns after its edge, which holds the step down there. The supply
+# ramp has a corner every 20 ps, since a 50 ps step there aborted at ss.
+RAMP = 2e-9
+RAMP_GRID = 20e-12
 ENABLE_AT = 10e-9
-START_STOP = 70e-9
+START_STOP = 500e-9
 START_STEP = "50p"
 EDGE_GRID = 5e-12
 EDGE_SPAN = 5e-9
+CORE_SHARE = 0.02
+LINE_SHARE = 1e-3
+FINAL_SPAN = 20e-9
+
+# band line operating point and noise
+# The leakage on vb is a few pA, while ngspice's default current tolerance is 1 pA, so the
+# line's operating point is solved to tighter tolerances.
+LINE_GUESS_V = 0.4
+LINE_OPTIONS = ".option reltol=1e-6 vntol=1e-9 abstol=1e-15"
+NOISE_POINTS = 20
+NOISE_FROM = 1e5
+NOISE_TO = 1e9
+NOISE_SPAN = (1e6, 100e6)
+
+
+def ramp_points():
+    """pwl points from 0 up to the supply over RAMP, with a corner every RAMP_GRID."""
+    steps = round(RAMP / RAMP_GRID)
+    return "0 0 " + " ".join(f"{k * RAMP_GRID:.6g} {{vdd*{k / steps:.6g}}}" for k in range(1, steps + 1))
 
 
 def driver(node, level, ramp=False):
     """Controller level through an inverter on the bench supply, with its input at the opposite level."""
-    opposite = "0" if level else "pwl(0 0 2n {vdd})" if ramp else "{vdd}"
+    opposite = "0" if level else f"pwl({ramp_points()})" if ramp else "{vdd}"
     return (f"V{node} {node}_in 0 {opposite}\n"
             f"N{node}p {node} {node}_in vdd vdd pmos_lvt l=21n nfin=2\n"
             f"N{node}n {node} {node}_in 0 0 nmos_lvt l=21n nfin=2\n")
@@ -53,11 +78,11 @@ def circuit(band, vctrl, line=0.0, start=False):
     With start, the supply ramps up with the ring held off and the bias enabled at ENABLE_AT.
     """
     bits = "".join(driver(f"band{bit}", band >> bit & 1, start) for bit in range(4))
-    supply = "pwl(0 0 2n {vdd})" if start else "{vdd}"
+    supply = f"pwl({ramp_points()})" if start else "{vdd}"
     if start:
         edge = ENABLE_AT + 20e-12
         grid = " ".join(f"{edge + k * EDGE_GRID:.6g} 0" for k in range(1, round(EDGE_SPAN / EDGE_GRID) + 1))
-        enable = (f"Ven en_in 0 pwl(0 0 2n {{vdd}} {ENABLE_AT} {{vdd}} {edge:.6g} 0 {grid})\n"
+        enable = (f"Ven en_in 0 pwl({ramp_points()} {ENABLE_AT} {{vdd}} {edge:.6g} 0 {grid})\n"
                   "Nenp en en_in vdd vdd pmos_lvt l=21n nfin=2\nNenn en en_in 0 0 nmos_lvt l=21n nfin=2\n"
                   + driver("ring_en", 0, start))
         ring_state = ""
@@ -74,7 +99,7 @@ Vprescaler vdd_prescaler 0 {supply}
 
 * controller levels
 {enable}{driver("fast", 1)}{bits}
-* Fast is held high, so the band line follows the bias line in tens of ns and every run starts settled.
+* Fast is held high, as in the search, so the band line sits on ibn and every run starts settled.
 
 * control voltage behind a resistor, and an offset that can be put on the band line
 Vc vctrl_in 0 {vctrl}
@@ -212,24 +237,138 @@ def kvco_range(found, volts):
     return min(gains), max(gains)
 
 
+def settle_time(time, values, start, share=LINE_SHARE, span=FINAL_SPAN):
+    """Seconds from start until values stay within share of their final level, the mean over the last span."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if time.ndim != 1 or time.shape != values.shape or len(time) < 3:
+        raise SimulationError("settling needs two equal columns of at least three points")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(values))):
+        raise SimulationError("settling waveform holds NaN or infinite values")
+    if np.any(np.diff(time) <= 0):
+        raise SimulationError("settling waveform's time does not increase")
+    if not time[0] <= start < time[-1] - span:
+        raise SimulationError(f"start {start:.6g} s lies outside the waveform or inside its final span")
+
+    tail = time >= time[-1] - span
+    final = values[tail].mean()
+    band = share * abs(final)
+    if band == 0 or np.ptp(values[tail]) > band:
+        raise SimulationError("the waveform is not settled over its final span")
+    after = time >= start
+    error = np.abs(values - final)
+    outside = np.flatnonzero(after & (error > band))
+    if not outside.size:
+        raise SimulationError("the waveform is already at its final level at the start")
+    last = outside[-1]
+    if last + 1 == len(time) or tail[last + 1]:
+        raise SimulationError("the waveform leaves its final level inside the final span")
+
+    # crossing of the band edge between the last point outside and the next
+    fraction = (error[last] - band) / (error[last] - error[last + 1])
+    return float(time[last] + fraction * (time[last + 1] - time[last]) - start)
+
+
 def bias_start(context):
-    """Bias start-up with the ring on its line but held off: time to 98 % of ibn, supply off and on."""
-    # The ring is held off, so the run can take long steps, and its band line then hangs on
-    # ibn through its low-pass resistor alone. The supply ramps up under uic, because the
-    # all-off operating point does not converge at the fast cold corner.
+    """Bias start-up with the ring held off: bias cores and band line settled, supply off and on.
+
+    A disabled ring leaves its band line on ibn, and fast is high, so vb charges through the
+    bypass onto the ring's own line capacitor, as in the bias wait. The bias cell's own start is
+    timed on its PMOS gate lines pg and pc, since ibn now carries the line."""
+    # The ring is held off so that the run can take long steps. The supply ramps up under
+    # uic, because the all-off operating point does not converge at the fast cold corner.
     settled = START_STOP - 10e-9
     control = [f"tran 10p {START_STOP} 0 {START_STEP} uic",
                f"meas tran bias_off avg i(Vbias) from={ENABLE_AT - 5e-9} to={ENABLE_AT - 1e-9}",
                f"meas tran line_final avg v(ibn) from={settled} to={START_STOP}",
                f"meas tran bias_on avg i(Vbias) from={settled} to={START_STOP}",
                "print bias_off bias_on line_final",
-               "let line_mark = 0.98 * line_final",
-               "meas tran line_up when v(ibn)=line_mark rise=1"]
+               "set wr_singlescale",
+               "wrdata vco_bias_start.txt v(xvco.vb) v(xbias.pg) v(xbias.pc)"]
+    context.folder.joinpath("vco_bias_start.txt").unlink(missing_ok=True)
     values = context.run("vco_bias_start", circuit(KVCO_BAND, "0.35", start=True) + "\n.control\n" + "\n".join(control) + "\n.endc\n")
-    if not ENABLE_AT < values["line_up"] < settled:
-        raise SimulationError("ibn not settled inside the start-up run")
-    return {"bias_start_ns": (values["line_up"] - ENABLE_AT) * 1e9, "bias_off_na": -values["bias_off"] * 1e9,
-            "bias_on_uw": -values["bias_on"] * context.vdd * 1e6, "ibn_v": values["line_final"]}
+    try:
+        time, vb, pg, pc = read_columns(context.folder / "vco_bias_start.txt", 4)
+    except (OSError, ValueError) as error:
+        raise SimulationError(f"start-up waveform: {error}") from None
+    core = max(settle_time(time, gate, ENABLE_AT, CORE_SHARE) for gate in (pg, pc))
+    return {"bias_start_ns": core * 1e9, "bias_off_na": -values["bias_off"] * 1e9,
+            "bias_on_uw": -values["bias_on"] * context.vdd * 1e6, "ibn_v": values["line_final"],
+            "line_settle_ns": settle_time(time, vb, ENABLE_AT) * 1e9}
+
+
+def line_settle_ns(context):
+    """Nanoseconds from bias enable until the band line vb stays within LINE_SHARE of its final level."""
+    return bias_start(context)["line_settle_ns"]
+
+
+def line_gain(context, band, below_hz=LOWEST_HZ):
+    """df/dV of the band line in Hz/V, at the band and mid control range, from offsets of +-LINE_STEP_V.
+
+    below_hz is a frequency that the band is known to exceed, as for sweep."""
+    # The band line sits behind the low-pass capacitor, so each offset gets its own operating point.
+    middle = (VOLTS[0] + VOLTS[-1]) / 2
+    low, high = (sweep(context, f"vco_line_band{band}_{side}", band, (middle,), sign * LINE_STEP_V, below_hz)[0]["hz"]
+                 for side, sign in (("low", -1), ("high", 1)))
+    return (high - low) / (2 * LINE_STEP_V)
+
+
+def line_deck(band, vctrl, analysis):
+    """Bias and ring cells alone with fast low, as in lock, and the control lines that follow."""
+    bits = " ".join("vdd" if band >> bit & 1 else "0" for bit in (3, 2, 1, 0))
+    # An odd ring has one operating point, with every stage near its trip level, so it is static
+    # here. Without a starting guess there and on the line, the solution fails at some bands.
+    ring = " ".join(f"v(xvco.n{stage})={{vdd/2}}" for stage in range(5))
+    return f"""{LINE_OPTIONS}
+Vdd vdd 0 {{vdd}}
+Vc vctrl 0 dc {vctrl:.6g} ac 1
+Xbias vdd 0 vdd ibn ibp bias
+Xvco vdd 0 vdd vctrl {bits} ibn 0 ring tap vco
+.nodeset v(ibn)={LINE_GUESS_V} v(xvco.vb)={LINE_GUESS_V} {ring}
+.control
+{analysis}
+.endc
+"""
+
+
+def line_shift(context, band, vctrl):
+    """vb - ibn in volts at the operating point of the bias and ring cells with fast low."""
+    values = context.run(f"vco_line_shift_band{band}_{vctrl * 1e3:.0f}mv", line_deck(band, vctrl, """op
+let line_ibn = v(ibn)
+let line_vb = v(xvco.vb)
+print line_ibn line_vb"""))
+    if "line_ibn" not in values or "line_vb" not in values:
+        raise SimulationError("line shift: ibn or vb missing from the operating point")
+    if not 0 < values["line_ibn"] < context.vdd:
+        raise SimulationError(f"line shift: ibn at {values['line_ibn']:.6g} V is off its line")
+    return values["line_vb"] - values["line_ibn"]
+
+
+def noise_spectrum(path, span=NOISE_SPAN):
+    """(Hz, V^2/Hz) from a wrdata file of ngspice's onoise_spectrum, which is in V/sqrt(Hz)."""
+    try:
+        freq, density = read_columns(path, 2)
+    except (OSError, ValueError) as error:
+        raise SimulationError(f"noise spectrum: {error}") from None
+    if len(freq) < 3 or np.any(np.diff(freq) <= 0):
+        raise SimulationError(f"{path}: frequencies missing or not increasing")
+    if freq[0] > span[0] or freq[-1] < span[1]:
+        raise SimulationError(f"{path}: spans {freq[0]:.3g} to {freq[-1]:.3g} Hz, not {span[0]:.3g} to {span[1]:.3g} Hz")
+    if np.any(density <= 0):
+        raise SimulationError(f"{path}: noise density not positive")
+    return freq, density ** 2
+
+
+def line_noise(context, band, vctrl):
+    """(Hz, V^2/Hz): one-sided noise on vb from the bias cell, the low-pass and the ring's gate load, fast low."""
+    name = f"vco_line_noise_band{band}_{vctrl * 1e3:.0f}mv"
+    context.folder.joinpath(f"{name}.txt").unlink(missing_ok=True)
+    # The solver is left at its default, Sparse 1.3, because .noise fails under KLU.
+    analysis = f"""noise v(xvco.vb) Vc dec {NOISE_POINTS} {NOISE_FROM:g} {NOISE_TO:g}
+setplot noise1
+wrdata {name}.txt onoise_spectrum"""
+    context.run(name, line_deck(band, vctrl, analysis))
+    return noise_spectrum(context.folder / f"{name}.txt")
 
 
 def near_target(found, bands, volts):
@@ -279,10 +418,8 @@ def main():
 
     below = found[KVCO_BAND, VOLTS[0]]
     kvco = sweep(context, "vco_kvco", KVCO_BAND, KVCO_VOLTS, below_hz=below)
-    middle = sum(KVCO_VOLTS) / 2
-    # The band line sits behind the low-pass capacitor, so each offset gets its own operating point.
-    line = [sweep(context, f"vco_line_{side}", KVCO_BAND, (middle,), sign * LINE_STEP_V, below)[0]
-            for side, sign in (("low", -1), ("high", 1))]
+    dfdv_line = line_gain(context, KVCO_BAND, below)
+    shift = line_shift(context, KVCO_BAND, sum(KVCO_VOLTS) / 2)
     band, vctrl = near_target(found, BANDS, VOLTS)
     target = sweep(context, "vco_target", band, (round(vctrl, 4),), below_hz=found[band, VOLTS[0]])[0]
     start = bias_start(context)
@@ -293,7 +430,8 @@ def main():
         "fmax_ghz": found[BANDS[-1], VOLTS[-1]] / 1e9,
         "overlap_min_pct": overlap_min_pct(found),
         "kvco_ghz_per_v": (kvco[1]["hz"] - kvco[0]["hz"]) / (KVCO_VOLTS[1] - KVCO_VOLTS[0]) / 1e9,
-        "dfdv_line_ghz_per_v": (line[1]["hz"] - line[0]["hz"]) / (2 * LINE_STEP_V) / 1e9,
+        "dfdv_line_ghz_per_v": dfdv_line / 1e9,
+        "line_shift_uv": shift * 1e6,
         "band_monotonic": int(all(found[b + 1, v] > found[b, v] for b in BANDS[:-1] for v in VOLTS)),
         "fine_span_steps_min": fine_span_steps(found, VOLTS),
         "kvco_band_min_ghz_per_v": gain_low / 1e9,
@@ -311,6 +449,7 @@ def main():
         print(f"{name} = {value:.6g}")
     if arguments.plot:
         plot(arguments.plot, found, context.corner)
+    print(f"cpu_s = {cpu_seconds():.4g}")
 
 
 if __name__ == "__main__":

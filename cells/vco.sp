@@ -1,24 +1,37 @@
 * vco: five-stage current-starved ring with a 4-bit band and V-to-I on vctrl
 .subckt vco vdd vss en vctrl band3 band2 band1 band0 ibn fast out tap
 
-* enable inverter, and fast gated by enable for the bypass
+* enable and fast inverters
 Nenn enb en vss vss nmos_lvt l=21n nfin=1                $ logic only
 Nenp enb en vdd vdd pmos_lvt l=21n nfin=1                $ logic only
-Nfen1 fastb fast fen vss nmos_lvt l=21n nfin=1           $ logic only
-Nfen2 fen en vss vss nmos_lvt l=21n nfin=1               $ logic only
-Nfep1 fastb fast vdd vdd pmos_lvt l=21n nfin=1           $ logic only
-Nfep2 fastb en vdd vdd pmos_lvt l=21n nfin=1             $ logic only
-Nfan bypass fastb vss vss nmos_lvt l=21n nfin=1          $ logic only
-Nfap bypass fastb vdd vdd pmos_lvt l=21n nfin=1          $ logic only
+Nfn fastb fast vss vss nmos_lvt l=21n nfin=1             $ logic only
+Nfp fastb fast vdd vdd pmos_lvt l=21n nfin=1             $ logic only
+
+* band bits gated by enable
+* The band line stays on ibn while the ring is off, so the band switches are opened
+* instead and a disabled ring draws no band current.
+Nsn0 band0 en sband0 vss nmos_lvt l=21n nfin=1           $ logic only
+Nsp0 band0 enb sband0 vdd pmos_lvt l=21n nfin=1          $ logic only
+Nso0 sband0 enb vss vss nmos_lvt l=21n nfin=1            $ logic only
+Nsn1 band1 en sband1 vss nmos_lvt l=21n nfin=1           $ logic only
+Nsp1 band1 enb sband1 vdd pmos_lvt l=21n nfin=1          $ logic only
+Nso1 sband1 enb vss vss nmos_lvt l=21n nfin=1            $ logic only
+Nsn2 band2 en sband2 vss nmos_lvt l=21n nfin=1           $ logic only
+Nsp2 band2 enb sband2 vdd pmos_lvt l=21n nfin=1          $ logic only
+Nso2 sband2 enb vss vss nmos_lvt l=21n nfin=1            $ logic only
+Nsn3 band3 en sband3 vss nmos_lvt l=21n nfin=1           $ logic only
+Nsp3 band3 enb sband3 vdd pmos_lvt l=21n nfin=1          $ logic only
+Nso3 sband3 enb vss vss nmos_lvt l=21n nfin=1            $ logic only
 
 * band line low-pass
-* The bias line moves every stage at once, so it is filtered to about 0.16 MHz.
-* Above the pole the resistor's own noise on vb falls as 1/(R C^2), so C is large and R small.
-* The gate bypasses the resistor while fast and en are high, so the line settles in tens of ns.
-Rlp ibn vb {667k*rscale}
-Clp vb vss {1.5p*cscale}
-Nbyn ibn bypass vb vss nmos_lvt l=21n nfin=4             $ bypass, a few k against Clp
-Nbyp ibn fastb vb vdd pmos_lvt l=21n nfin=4              $ bypass, PMOS half
+* The line moves every stage at once, so it is filtered to about 10 kHz. Above the pole the
+* resistor's noise on vb goes as 1/(R C^2). C is held to 3 pF so that the bypassed line
+* settles to 0.1 % inside the bias wait, and R carries the rest.
+* Only gates and the bypass touch vb, because a leak I there moves the ring by I R df/dV
+* when fast falls.
+Rlp ibn vb {5Meg*rscale}
+Clp vb vss {3p*cscale}
+Nbyp ibn fastb vb vdd pmos_slvt l=21n nfin=16            $ bypass, 0.5 to 1 k at 0.4 V; PMOS alone, as an NMOS half leaks vb to ground
 
 * band units on the band line
 * The least significant bit is two units, so that no step of the ladder rests on one instance.
@@ -60,7 +73,7 @@ NUband00a gband0 vb uband00 vss nmos_lvt l=21n nfin=1    $ unit, 5 uA
 NUband00b uband00 vb vss vss nmos_lvt l=21n nfin=1       $ unit, 5 uA
 NUband01a gband0 vb uband01 vss nmos_lvt l=21n nfin=1    $ unit, 5 uA
 NUband01b uband01 vb vss vss nmos_lvt l=21n nfin=1       $ unit, 5 uA
-NWband0 vp band0 gband0 vss nmos_slvt l=21n nfin=4       $ switch, slvt and 2 fins a unit for a small drop, the same in every group
+NWband0 vp sband0 gband0 vss nmos_slvt l=21n nfin=4      $ switch, slvt and 2 fins a unit for a small drop, the same in every group
 
 NUband10a gband1 vb uband10 vss nmos_lvt l=21n nfin=1    $ unit, 5 uA
 NUband10b uband10 vb vss vss nmos_lvt l=21n nfin=1       $ unit, 5 uA
@@ -70,7 +83,7 @@ NUband12a gband1 vb uband12 vss nmos_lvt l=21n nfin=1    $ unit, 5 uA
 NUband12b uband12 vb vss vss nmos_lvt l=21n nfin=1       $ unit, 5 uA
 NUband13a gband1 vb uband13 vss nmos_lvt l=21n nfin=1    $ unit, 5 uA
 NUband13b uband13 vb vss vss nmos_lvt l=21n nfin=1       $ unit, 5 uA
-NWband1 vp band1 gband1 vss nmos_slvt l=21n nfin=8       $ switch, slvt and 2 fins a unit for a small drop, the same in every group
+NWband1 vp sband1 gband1 vss nmos_slvt l=21n nfin=8      $ switch, slvt and 2 fins a unit for a small drop, the same in every group
 
 NUband20a gband2 vb uband20 vss nmos_lvt l=21n nfin=1    $ unit, 5 uA
 NUband20b uband20 vb vss vss nmos_lvt l=21n nfin=1       $ unit, 5 uA
@@ -88,7 +101,7 @@ NUband26a gband2 vb uband26 vss nmos_lvt l=21n nfin=1    $ unit, 5 uA
 NUband26b uband26 vb vss vss nmos_lvt l=21n nfin=1       $ unit, 5 uA
 NUband27a gband2 vb uband27 vss nmos_lvt l=21n nfin=1    $ unit, 5 uA
 NUband27b uband27 vb vss vss nmos_lvt l=21n nfin=1       $ unit, 5 uA
-NWband2 vp band2 gband2 vss nmos_slvt l=21n nfin=16      $ switch, slvt and 2 fins a unit for a small drop, the same in every group
+NWband2 vp sband2 gband2 vss nmos_slvt l=21n nfin=16     $ switch, slvt and 2 fins a unit for a small drop, the same in every group
 
 NUband30a gband3 vb uband30 vss nmos_lvt l=21n nfin=1    $ unit, 5 uA
 NUband30b uband30 vb vss vss nmos_lvt l=21n nfin=1       $ unit, 5 uA
@@ -122,7 +135,7 @@ NUband314a gband3 vb uband314 vss nmos_lvt l=21n nfin=1  $ unit, 5 uA
 NUband314b uband314 vb vss vss nmos_lvt l=21n nfin=1     $ unit, 5 uA
 NUband315a gband3 vb uband315 vss nmos_lvt l=21n nfin=1  $ unit, 5 uA
 NUband315b uband315 vb vss vss nmos_lvt l=21n nfin=1     $ unit, 5 uA
-NWband3 vp band3 gband3 vss nmos_slvt l=21n nfin=32      $ switch, slvt and 2 fins a unit for a small drop, the same in every group
+NWband3 vp sband3 gband3 vss nmos_slvt l=21n nfin=32     $ switch, slvt and 2 fins a unit for a small drop, the same in every group
 
 * V-to-I
 NV vp vctrl vs vss nmos_slvt l=21n nfin=16               $ slvt and wide, so it still conducts at vctrl = 0.2 V
@@ -194,7 +207,6 @@ NTp4 out n4 vdd vdd pmos_lvt l=21n nfin=5                $ tap, a small load on 
 NTn4 out n4 vss vss nmos_lvt l=21n nfin=4                $ tap
 
 * off state
-NOffb vb enb vss vss nmos_lvt l=21n nfin=1               $ switch, against Rlp alone since the bypass is off
 NOffp vp en vdd vdd pmos_lvt l=21n nfin=2                $ switch
 NOffn vn enb vss vss nmos_lvt l=21n nfin=2               $ switch
 NOff0 n0 enb vss vss nmos_lvt l=21n nfin=1               $ switch, holds the ring in a known state
@@ -205,9 +217,11 @@ NOff4 n4 enb vss vss nmos_lvt l=21n nfin=1               $ switch, holds the rin
 
 * wire load
 Cwenb enb vss {wire}
-Cwfen fen vss {wire}
 Cwfastb fastb vss {wire}
-Cwbypass bypass vss {wire}
+Cwsband0 sband0 vss {wire}
+Cwsband1 sband1 vss {wire}
+Cwsband2 sband2 vss {wire}
+Cwsband3 sband3 vss {wire}
 Cwvb vb vss {wire}
 Cwufixed0 ufixed0 vss {wire}
 Cwufixed1 ufixed1 vss {wire}

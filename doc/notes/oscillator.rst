@@ -15,8 +15,8 @@ The bias cell adds two currents of 2.5 uA each. A beta multiplier (K = 8, 8-fin 
 weak inversion, R1 = 26 k) gives a current that rises with temperature, and a Vgs/R core (the
 Vgs of a 4-fin device held across R2 = 92 k by a follower) gives one that falls. Four copies
 of each are summed into four diode-connected units, so ``ibn`` carries 20 uA and any unit on
-the line conducts 5 uA. Four units rather than one let the line charge the ring's band-line
-capacitor within 100 ns at every corner. One NMOS unit feeds a PMOS unit diode for ``ibp``.
+the line conducts 5 uA. Four units rather than one charge the ring's 3 pF band line within
+the bias wait (see Band line below). One NMOS unit feeds a PMOS unit diode for ``ibp``.
 
 Each core has its own start-up. A six-high rvt pull-up and a 16-fin detector on the core's NMOS
 gate form an inverter that trips well below the operating point, and while its output is high
@@ -58,7 +58,7 @@ current has four parts, all sunk from the PMOS diode.
 part           devices                     current at tt
 =============  ==========================  =======================================
 fixed          16 units, enabled by en     80 uA
-band bits      2, 4, 8 and 16 units        10 uA per step of the band code
+band bits      2, 4, 8 and 16 units        10 uA per step of the band code, with en
 V-to-I         slvt, 16 fins, 7.5 k        5.4 uA at 0.2 V to 34 uA at 0.5 V
 =============  ==========================  =======================================
 
@@ -74,18 +74,83 @@ Each stage is an inverter of 36 fins between a stacked PMOS source and a stacked
 stacks double the sources' length, which lowers their flicker, and the ring is only lightly
 starved, with its range set by the band current.
 
-The band units' gate line ``vb`` is ``ibn`` through 667 k and 1.5 pF, a pole near 0.16 MHz
-(0.25 MHz with the fast corner's passives). Above the pole the resistor's own noise on the
-line falls as 1/(R C^2), which is why C is the large part. A transmission gate bypasses the
-resistor while ``fast`` and ``en`` are both high. On a scratch deck with the bias enabled
-into the bypassed line, ``vb`` was within 2 % of its final value 54 ns after the enable at
-tt, 84 ns at ss and at ss and -40 C, 33 ns at ff and 34 ns at ff and 100 C.
-
 Every stage drives a tap inverter of 4/5 fins. The tap of stage 4 is ``out`` and that of
 stage 2 is ``tap``. The taps of stages 0, 1 and 3 drive dummy inverters equal to the buffer's
-input. With ``en`` low the band line is pulled to ground (the bypass is off, so only the
-resistor loads ``ibn``), the V-to-I is opened at its foot, the PMOS gate line goes to the
-supply and the ring's nodes are held at alternate levels.
+input. With ``en`` low the band bits are taken off their switches (a transmission gate and a
+pull-down on each), the V-to-I is opened at its foot, the PMOS gate line goes to the supply
+and the ring's nodes are held at alternate levels. The band line stays on ``ibn``.
+
+Band line
+---------
+
+The band units' gate line ``vb`` is ``ibn`` through Rlp = 5 Meg onto Clp = 3 pF, a pole at
+11 kHz (7 kHz at ss and 17 kHz at ff with their passives). The line moves every stage at
+once, with a df/dV of 28 to 43 GHz/V, about fifteen times Kvco. Above the pole the resistor's
+noise on ``vb`` is 4kT/(R (2 pi f C)^2) and the bias cell's noise is divided by
+(2 pi f R C)^2, so the resistor's share of the jitter goes as df/dV / (C sqrt(R)). We hold C
+to 3 pF, because the bypassed line must charge within the bias wait, and let R carry the rest.
+
+While ``fast`` is high a 16-fin slvt PMOS shorts the resistor (0.5 to 1 k at 0.4 V), so the
+line follows ``ibn`` through the bias wait and the search. The bypass is driven by ``fast``
+alone, and a disabled ring is turned off at its band switches rather than by grounding the
+line. The line therefore charges during the bias wait whether or not the ring is enabled yet,
+and a disabled ring draws no band current while the bias is on. Its supply then carries only
+the leakage of the slvt band switches, 2.2 uA at ss and 4.3 uA at ff and 100 C at band 8 (the
+ring's supply current at the end of the start-up run), against 1.5 and 2.5 uA when the off
+state grounded the line.
+
+Nothing on ``vb`` conducts to a rail, because a leak I there moves the ring by I R df/dV when
+``fast`` falls. What remains is the gate leakage of the 92 band unit devices and the bypass's
+own leakage, 0.5 to 13 pA. The bypass is a PMOS alone, since an NMOS half of the same size
+added 13 pA from ``vb`` to ground. The shift below is ``line_shift``, an operating point of
+the bias and ring cells with ``fast`` low. It holds about -2 uV from the 1 Tohm shunt that the
+simulator puts on every node.
+
+=========================  =======  =======  =======  ==========  =================
+vb - ibn (uV), fast low    tt       ss       ff       ss, -40 C   ff, 100 C, 0.665 V
+=========================  =======  =======  =======  ==========  =================
+band 0, vctrl 0.2 V        -28.2    -75.6    -16.0    -16.4       -36.6
+band 8, vctrl 0.35 V       -27.2    -61.8    -6.8     -9.1        -29.2
+band 15, vctrl 0.5 V       -26.9    -38.3    -1.9     -2.5        -22.8
+=========================  =======  =======  =======  ==========  =================
+
+At ss the largest shift, 76 uV, moves the ring by 2.3 MHz (0.06 %). When ``fast`` falls, the
+bypass's gate charge lifts ``vb`` by a further 66 uV at tt, 53 uV at ss and 92 uV at ff (a
+transient of the start-up deck with ``fast`` falling at 400 ns, ring held off), which decays
+with R C, 15 us at tt. The loop follows that drift of at most 4 MHz.
+
+With the bias enabled into the bypassed line (the bench's start-up run), ``vb`` comes within
+0.1 % of its final value 146 ns after the enable at tt, 223 ns at ss and 89 ns at ff, and in
+207 ns at ss and -40 C and 97 ns at ff and 100 C. The bias wait is 300 ns. The four output
+units of the bias cell charge the line with 20 uA, and their 1/gm (4.8 k at tt, 6.2 k at ss)
+with the bypass sets the last time constant, about 25 ns at ss. The band units load the line
+with their gates alone, so the running ring does not change this. The same run at tt with the
+ring enabled at the bias enable and oscillating (2 ps steps, 15 minutes of one core) settled
+in 146.2 ns, as with the ring held off, with 0.35 uV of ripple left on ``vb``.
+
+The line's share of the jitter is the noise on ``vb`` from ``line_noise`` (the bias cell, the
+low-pass with its resistor and the ring's gate load, fast low) times ``line_gain`` squared,
+divided by (2 pi f)^2 and by the squared magnitude of 1 + G, integrated from 1 to 100 MHz
+and divided by 4 GHz. The loop is the loop bench's point: N = 16, code 7, R = 7.5 k,
+C1 = 17 pF and C2 = 0.7 pF scaled by the corner, and Kvco from ``kvco_ghz_per_v``. Icp is 7/4
+of the code-4 pump current of the note Charge pump and loop filter (35.4, 29.9 and 42.7 uA).
+The loop then crosses at 5.9, 5.2 and 6.4 MHz with 67, 67 and 66 degrees. The noise and gain
+are taken at band 6, the loop bench's band, and 0.35 V. The integral was evaluated with numpy
+from the figures below, ahead of the model's own jitter term.
+
+========================================  =======  =======  =======
+line's share, schematic                   tt       ss       ff
+========================================  =======  =======  =======
+df/dV of the line, band 6 (GHz/V)         33.3     27.8     38.4
+Kvco, band 8 (GHz/V)                      2.32     2.05     2.53
+noise on vb at 1 MHz (nV/sqrt(Hz))        3.06     2.62     3.78
+noise on vb at 10 MHz (nV/sqrt(Hz))       0.306    0.262    0.378
+jitter, 1 to 100 MHz at 4 GHz (ps rms)    0.60     0.50     0.71
+========================================  =======  =======  =======
+
+With band 8's larger df/dV the share is 0.67, 0.56 and 0.80 ps. The resistor gives nearly all
+of it. With the resistor shorted, the bias cell's own noise gave about 18 ps at every corner
+in the same calculation.
 
 Buffer
 ------
@@ -112,12 +177,34 @@ the first cycle, so no longer settling is needed. The maximum step is 2 ps, whic
 0.17 % in frequency.
 
 The bench then runs band 8 at 0.3 and 0.4 V for Kvco, band 8 at 0.35 V with the band line
-offset by -2 and +2 mV for its df/dV, the band and control voltage that give 4.5 GHz for the
-duty cycle and the block powers, and a start-up of the bias cell with the ring held off (a
-disabled ring grounds its band line, so this run watches ``ibn``). It writes ``tuning.csv``
-to the run folder, and ``--plot FILE`` draws the tuning curves of every band. A corner takes
-four to six minutes of one core. ``frequency``, ``tuning_curve`` and ``table`` in the bench
-module give other benches the same runs.
+offset by -2 and +2 mV for its df/dV, an operating point of the bias and ring cells with
+``fast`` low for the line's shift, the band and control voltage that give 4.5 GHz for the
+duty cycle and the block powers, and a start-up of the bias cell. The start-up run holds the
+ring off, so it can take 50 ps steps, and runs 500 ns. A disabled ring leaves its line on
+``ibn``, and ``fast`` is high, so the run charges the ring's own line capacitor through the
+bypass as the bias wait does. It writes ``tuning.csv`` to the run folder, and ``--plot FILE``
+draws the tuning curves of every band. A corner takes about three minutes of one core.
+
+Other benches import the same runs from the bench module:
+
+==================================  ===========================================================
+function                            returns
+==================================  ===========================================================
+``frequency``, ``tuning_curve``,    ring frequency at one point, one band's curve, every band
+``table``
+``line_gain(context, band)``        df/dV of the band line in Hz/V, at 0.35 V, from +-2 mV
+``line_shift(context, band, v)``    ``vb`` - ``ibn`` in volts, operating point with ``fast`` low
+``line_noise(context, band, v)``    (Hz, V^2/Hz), one-sided noise on ``vb`` from ``.noise``,
+                                    100 kHz to 1 GHz, 20 points a decade, ``fast`` low
+``line_settle_ns(context)``         bias enable to ``vb`` within 0.1 % of its final level
+==================================  ===========================================================
+
+The ring has one operating point with ``fast`` low, every stage near its trip level, so it is
+static in ``line_shift`` and ``line_noise``. Both are solved from a guess of 0.4 V on the line
+and half the supply on the ring's nodes, and the operating point uses tighter tolerances than
+ngspice's default (reltol 1e-6, abstol 1e-15 A), because the leakage on ``vb`` is only a few
+picoamperes. ``line_noise`` leaves the solver at its default, Sparse 1.3, because ``.noise``
+fails under KLU, and it fails on a missing, garbled or too narrow spectrum.
 
 ========================  =================================================================
 figure                    meaning
@@ -129,42 +216,76 @@ kvco_ghz_per_v            band 8, from 0.3 to 0.4 V
 kvco_band_min/max         smallest and largest mean gain of a band from 0.2 to 0.5 V
 fine_span_steps_min       smallest span of a band from 0.2 to 0.5 V in its own band steps
 dfdv_line_ghz_per_v       band 8 at 0.35 V, df/dV of an offset on the band line, fast high
+line_shift_uv             band 8 at 0.35 V, ``vb`` - ``ibn`` with ``fast`` low
 duty_pct, ring_mw, ...    at the band and vctrl that give 4.5 GHz, buffer loaded
 unit_ua                   a unit on ``ibn`` at 0.35 V, at that same point
-bias_start_ns             enable to 98 % of ``ibn``, ring held off
+bias_start_ns             enable to the bias cell's ``pg`` and ``pc`` within 2 % of final
 bias_off_na, bias_on_uw   bias supply before the enable and after settling
+line_settle_ns            enable to ``vb`` within 0.1 % of final, ring held off, fast high
 ========================  =================================================================
 
 Results
 -------
 
-All runs below are schematic, through ``signoff sim`` on a configuration equal to the
-project's but with the prescaler in the bench's cells. The crossings are ss at -40 C and ff
-at 100 C, and 2x wire is ``wire`` = 0.30 fF.
+The first table is schematic, from ``python3 -m benches.vco --corner CORNER`` with the cells
+as they stand (5 Meg and 3 pF on the band line).
 
-=========================  =======  =======  =======  ========  ========  =======  =======  =======
-figure                     tt       ss       ff       ss -40 C  ff 100 C  tt 2x    ss 2x    ff 2x
-=========================  =======  =======  =======  ========  ========  =======  =======  =======
-fmin_ghz                   2.137    2.189    2.110    2.055     2.309     2.105    2.148    2.086
-fmax_ghz                   6.362    6.196    6.454    5.823     6.882     6.270    6.081    6.385
-overlap_min_pct            6.55     5.34     7.42     6.86      5.88      6.51     5.32     7.42
-kvco_ghz_per_v (band 8)    2.32     2.05     2.53     2.21      2.31      2.28     2.01     2.50
-kvco, lowest band          2.05     1.71     2.28     1.89      2.10      2.01     1.67     2.25
-kvco, highest band         2.44     2.26     2.59     2.42      2.35      2.41     2.23     2.57
-fine_span_steps_min        2.84     2.58     3.02     3.04      2.59      2.83     2.58     3.04
-dfdv_line_ghz_per_v        37.2     30.5     43.1     37.2      34.6      36.6     30.0     42.7
-4.5 GHz at band, vctrl     7, 0.47  7, 0.48  7, 0.46  9, 0.41   6, 0.45   7, 0.49  8, 0.41  7, 0.47
-duty_pct                   50.08    49.69    50.26    50.44     49.84     50.08    49.69    50.25
-ring_mw                    0.358    0.300    0.448    0.269     0.505     0.366    0.308    0.457
-buffer_mw                  0.134    0.119    0.144    0.115     0.147     0.134    0.117    0.151
-bias_uw                    26.4     21.9     33.3     18.6      39.3      26.4     21.9     33.3
-unit_ua                    5.00     4.40     5.95     3.89      6.77      5.00     4.40     5.95
-bias_start_ns              8.1      13.0     5.0      11.3      5.6       8.2      13.1     5.0
-bias_off_na                12       129      1.2      0.47      258       14       144      1.3
-=========================  =======  =======  =======  ========  ========  =======  =======  =======
+=========================  =======  =======  =======
+figure                     tt       ss       ff
+=========================  =======  =======  =======
+fmin_ghz                   2.137    2.189    2.110
+fmax_ghz                   6.361    6.196    6.454
+overlap_min_pct            6.55     5.34     7.43
+kvco_ghz_per_v (band 8)    2.32     2.05     2.53
+kvco, lowest band          2.04     1.71     2.28
+kvco, highest band         2.44     2.26     2.59
+fine_span_steps_min        2.84     2.58     3.02
+dfdv_line_ghz_per_v        37.2     30.5     43.1
+line_shift_uv              -27.2    -61.8    -6.8
+4.5 GHz at band, vctrl     7, 0.47  7, 0.48  7, 0.46
+duty_pct                   50.09    49.69    50.26
+ring_mw                    0.358    0.300    0.448
+buffer_mw                  0.134    0.119    0.144
+bias_uw                    26.4     21.9     33.3
+unit_ua                    5.00     4.40     5.95
+bias_start_ns              8.0      13.1     4.2
+bias_off_na                12       129      1.2
+line_settle_ns             146      223      89
+=========================  =======  =======  =======
+
+The crossings (ss at -40 C, ff at 100 C) and the doubled wire loads (``wire`` = 0.30 fF) were
+last run, through ``signoff sim`` on a configuration equal to the project's but with the
+prescaler in the bench's cells, on the cell before the band line change (667 k and 1.5 pF, an
+NMOS off switch on ``vb``, ``bias_start_ns`` then timed on ``ibn``). They were not run again.
+The change leaves the ring's current path alone, and at tt, ss and ff the band frequencies
+moved by 0.01 % at most.
+
+=========================  ========  ========  =======  =======  =======
+figure, previous line      ss -40 C  ff 100 C  tt 2x    ss 2x    ff 2x
+=========================  ========  ========  =======  =======  =======
+fmin_ghz                   2.055     2.309     2.105    2.148    2.086
+fmax_ghz                   5.823     6.882     6.270    6.081    6.385
+overlap_min_pct            6.86      5.88      6.51     5.32     7.42
+kvco_ghz_per_v (band 8)    2.21      2.31      2.28     2.01     2.50
+kvco, lowest band          1.89      2.10      2.01     1.67     2.25
+kvco, highest band         2.42      2.35      2.41     2.23     2.57
+fine_span_steps_min        3.04      2.59      2.83     2.58     3.04
+dfdv_line_ghz_per_v        37.2      34.6      36.6     30.0     42.7
+4.5 GHz at band, vctrl     9, 0.41   6, 0.45   7, 0.49  8, 0.41  7, 0.47
+duty_pct                   50.44     49.84     50.08    49.69    50.25
+ring_mw                    0.269     0.505     0.366    0.308    0.457
+buffer_mw                  0.115     0.147     0.134    0.117    0.151
+bias_uw                    18.6      39.3      26.4     21.9     33.3
+unit_ua                    3.89      6.77      5.00     4.40     5.95
+bias_start_ns              11.3      5.6       8.2      13.1     5.0
+bias_off_na                0.47      258       14       144      1.3
+=========================  ========  ========  =======  =======  =======
 
 Each band is above the one below it at every control voltage and every corner. The tuning
-curves are drawn by ``python3 -m benches.vco --plot FILE``.
+curves are drawn by ``python3 -m benches.vco --plot FILE``. The divider bench, which runs the
+prescaler and counter on this ring at band 15, was run again at ss after the band line change
+(``signoff sim signoff/loupe_lock.toml divider --corner ss``) and divided exactly at every
+ratio, with the ring at 6.36 GHz.
 
 Design failures met
 -------------------
@@ -207,11 +328,12 @@ points a band.
 An NMOS enable switch in series with the control current had only about 0.35 V of gate drive
 and dropped 90 mV, and lvt band switches dropped 70 mV more. Together they pushed the V-to-I
 device into triode at the top bands, and at ss band 15 gained only 0.16 GHz from 0.35 to 0.5 V.
-The series switch is gone (the band line is pulled down instead when the ring is disabled),
+The series switch is gone (a disabled ring now opens its band switches instead),
 the band switches are slvt with two fins a unit, and the PMOS diode and sources are slvt.
 
-The first start-up run measured the ring's band line, which a disabled ring holds at ground.
-It now measures ``ibn``.
+The first start-up run measured the ring's band line while a disabled ring held it at ground,
+and the run was changed to measure ``ibn``. The line now stays on ``ibn`` with the ring off,
+and the run times ``vb`` itself.
 
 With three-high pull-ups in the start-up, each passed 6.5 uA against its detector at ff and
 100 C, and the cell drew 47 uW there. Six-high stacks bring that to 3 uA each and the cell to
@@ -225,13 +347,75 @@ and ss at -40 C, now with a 50 ps step. ngspice takes a long step straight into 
 enable source now has a corner every 5 ps for 5 ns after its edge, which holds the step down
 while the cores start.
 
+With 667 k and 1.5 pF the band line alone gave 3.8 ps rms at tt, 3.1 ps at ss and 4.5 ps at
+ff (the calculation of the Band line section, band 8), against its budget of 1.5 ps and at ff
+close to the whole 5 ps limit. C of 6 pF alone gave 0.95, 0.79 and 1.14 ps, but the bias cell
+charges the bypassed line with 20 uA, and the line then needs well over the bias wait. The
+attempts are in the table below, and the line is now 5 Meg and 3 pF with a PMOS bypass.
+
+The NMOS that grounded ``vb`` while the ring was off leaked through Rlp while it ran. With
+``fast`` low, ``vb`` sat 69 uV below ``ibn`` at tt, 714 uV at ss, 8.5 uV at ff and 1.1 mV at ff
+and 100 C with 0.665 V (band 8, 0.35 V). The last moves the ring by about 1 %, after the
+search has chosen its band, and with R raised 7.5 times it would have grown in proportion.
+The switch is gone, and a disabled ring opens its band switches instead.
+
+A transmission gate of 16 fins a side as the bypass charged the 3 pF line in 215 ns at ss, but
+its NMOS half leaked 13 pA from ``vb`` to ground, and the line sat 86 uV below ``ibn`` at tt
+and 137 uV at ss. The slvt PMOS alone leaks a third of that and charges the line in 223 ns.
+Its kick when ``fast`` falls is larger (92 uV at ff against 23 uV), but it decays.
+
+With the band-bit gates in the cell the start-up run aborted at ss with a time step too small
+on ``en`` at 0.99 ns, inside the 2 ns supply ramp, with the 50 ps maximum step. The supply and
+the ramped drivers now have a corner every 20 ps.
+
+The operating point of the bias and ring cells with ``fast`` low failed (nan on every node) at
+band 15 and 0.5 V at ff and at band 12 and 0.45 V at ss and -40 C. With ngspice's 1 pA current
+tolerance the shift also moved by up to 5 uV with the route to the solution. It now starts
+from 0.4 V on the line and half the supply on the ring's nodes, with tighter tolerances, and
+converged at bands 0, 4, 8, 12 and 15 at tt, ss, ff and both crossings.
+
+Once the line stayed on ``ibn`` with the ring off, ``ibn`` in the start-up run carried the
+3 pF line, and its 98 % point moved from 8 ns to 94 ns at tt, timing the line rather than the
+bias cell. ``bias_start_ns`` now times the bias cell's gate lines ``pg`` and ``pc`` to 2 %,
+8.0 ns at tt against the 8.1 ns of the old measure.
+
+The attempts on the band line follow. The share is the line's jitter from ``.noise`` of the
+line at band 8 and 0.35 V with the previous bench's df/dV (37.2, 30.5 and 43.1 GHz/V) and
+Kvco, through the loop of the Band line section. The charge time is ``vb`` within 0.1 % at ss
+from the start-up run, with the bypass driven by ``fast`` alone. The shift is at band 8.
+
+=================  ================  ==================  ==========  ===================
+R and C            bypass            share tt, ss, ff    settled at  vb - ibn tt, ss, ff
+                                     (ps)                ss (ns)     (uV)
+=================  ================  ==================  ==========  ===================
+667 k, 1.5 pF      gate, 4 a side    3.77, 3.13, 4.51    137         -69, -714, -8.5
+667 k, 6 pF        gate, 4 a side    0.95, 0.79, 1.14    not run     not run
+667 k, 8 pF        gate, 4 a side    0.71, 0.59, 0.86    not run     not run
+1 Meg, 5 pF        gate, 4 a side    0.91, 0.76, 1.10    not run     not run
+1 Meg, 6 pF        gate, 4 a side    0.76, 0.63, 0.92    not run     not run
+1 Meg, 8 pF        gate, 4 a side    0.57, 0.47, 0.69    not run     not run
+1.5 Meg, 6 pF      gate, 4 a side    0.62, 0.51, 0.74    not run     not run
+2 Meg, 4 pF        gate, 4 a side    0.80, 0.66, 0.96    not run     not run
+6 Meg, 2.5 pF      gate, 16 a side   0.73, 0.60, 0.88    not run     -104, -165, -92
+5 Meg, 3 pF        gate, 4 a side    as below            268         not run
+5 Meg, 3 pF        gate, 16 a side   0.66, 0.55, 0.80    215         -86, -137, -79
+5 Meg, 3 pF        lvt PMOS, 16      as below            234         not run
+5 Meg, 3 pF        slvt PMOS, 8      as below            249         not run
+5 Meg, 3 pF, kept  slvt PMOS, 16     0.66, 0.55, 0.80    223         -27, -62, -7
+=================  ================  ==================  ==========  ===================
+
+The first row's shift is that of the off switch, and the rows after it have none. The 8-fin
+PMOS kicked the line by 32 uV at tt and 44 uV at ff when ``fast`` fell, half the 16-fin one,
+but left only 51 ns of the bias wait at ss.
+
 Rows and targets
 ----------------
 
-No row of the oscillator bench was missed at any corner run, so there is no attempt to
-record. The rows range_low, range_high and band_overlap were met at tt, ss and ff,
-range_high_cold at ss and -40 C, range_low_hot at ff and 100 C, and the stretch rows
-range_low_margin, range_high_margin and range_high_wire2x at every corner.
+No row of the oscillator bench was missed at any corner run. The rows range_low, range_high
+and band_overlap were met at tt, ss and ff with the cells as they stand. range_high_cold at ss
+and -40 C, range_low_hot at ff and 100 C, and the stretch rows range_low_margin,
+range_high_margin and range_high_wire2x were met at every corner with the previous band line
+and were not run again.
 
 The plan's targets that are not rows stand as follows.
 
@@ -244,7 +428,10 @@ fine span over 0.2 to 0.5 V            at least 2.5 band steps     2.58 steps at
 ring power at 4.5 GHz                  at most 4 mW                0.51 mW at ff and 100 C
 buffer at 4.5 GHz                      45 to 55 %, at most 1.5 mW  49.69 %, 0.151 mW
 bias power                             at most 0.05 mW             39 uW at ff and 100 C
-bias start                             within 100 ns of en         13 ns (``ibn``), 84 ns (line)
+bias start                             within 100 ns of en         13 ns at ss (``pg``, ``pc``)
+band line settled to 0.1 %             inside the 300 ns wait      223 ns at ss
+band line's jitter share               at most 1.5 ps              0.71 ps at ff (band 6)
+band line shift when fast falls        no leakage path on ``vb``   -76 uV at ss (band 0)
 =====================================  ==========================  =============================
 
 The gain falls from the lowest band to the highest by up to 25 %, because the ring's
@@ -252,5 +439,7 @@ frequency per microampere drops at high current. The loop takes Kvco from this b
 band, so the spread is carried into the model rather than designed out.
 
 Not run here: the mismatch stretch row band_overlap_mismatch (its bench does not exist yet),
-the ring's noise (impulse sensitivity and ``.noise``), and the line's noise, which the loop
-model takes from ``dfdv_line_ghz_per_v`` and the low-pass values above.
+the ring's noise (impulse sensitivity and ``.noise``), and the line's share through the model,
+whose jitter term takes ``line_noise`` and ``line_gain`` from this bench. The share above was
+evaluated with the same formula outside the model, and the kick when ``fast`` falls was
+measured on a scratch transient only.

@@ -1,0 +1,615 @@
+"""Model bench: every loop-model parameter measured on the cells at the corner, then the model's rows."""
+
+import argparse
+import math
+import os
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+from scipy import optimize
+
+from benches import vco
+from loupe_lock import measure, model
+from loupe_lock.spice import SPICEINIT, Context, SimulationError, cpu_seconds
+
+# Ring tuning points. The gain bends sharply below 0.2 V, where the V-to-I device turns on,
+# and above 0.5 V, where it runs out of headroom, so the points are closer there. Against a
+# 25 mV sweep of bands 0 and 15 at tt and ss these points give the gain within 3.4 % over
+# 0.2 to 0.5 V.
+TUNING_VOLTS = (0.1, 0.15, 0.2, 0.3, 0.4, 0.5, 0.55, 0.6)
+CHECK_BANDS = (0, 15)
+CHECK_VOLTS = (0.25, 0.35, 0.45)
+RESOLVED_GAIN_PCT = 10.0
+
+# pump
+CODES = tuple(range(model.LOWEST_CODE, model.HIGHEST_CODE + 1))
+PUMP_VOLTS = (0.1, 0.6, 0.025)
+
+# filter
+FILTER_AC = (1e4, 1e9, 10)
+FILTER_FIT_PCT = 2.0
+PRESET_VOLTS = (0.2, 0.3)
+
+# band line
+LINE_BAND = 8
+LINE_VCTRL = 0.35
+LINE_AC = (1e2, 1e8, 10)
+LINE_FIT_PCT = 5.0
+LINE_SHIFT_VOLTS = (0.2, 0.5)
+
+# PFD reset run: aligned inputs at 500 MHz, the second cycle measured
+PFD_STOP = 3.5e-9
+PFD_AFTER = 2.5e-9
+
+JITTER_RATIO = 16
+WORKERS = 2
+
+
+LEVEL = """.subckt level vdd vss in out
+Nn out in vss vss nmos_lvt l=21n nfin=1
+Np out in vdd vdd pmos_lvt l=21n nfin=1
+Cout out vss {wire}
+.ends
+xhigh vdd 0 0 high level
+xlow vdd 0 vdd low level
+.nodeset v(high)={vdd} v(low)=0
+"""
+
+
+def _finite(values, name, dimensions=1):
+    array = np.asarray(values)
+    if array.ndim != dimensions or array.size == 0:
+        raise ValueError(f"{name} must be a non-empty array of {dimensions} dimension(s), not shape {array.shape}")
+    if not np.all(np.isfinite(array)):
+        raise ValueError(f"{name} holds NaN or infinite values")
+    return array
+
+
+# Ring tuning
+
+def resolution(volts, hertz, check_volts, check_hertz, low=0.2, high=0.5):
+    """How well the tuning points resolve a band's curve, against extra points measured between them.
+
+    Returns the largest frequency error at the extra points and the largest gain error at the
+    middle of each interval of the merged points within low to high, both in percent. The
+    frequency and gain are the model's interpolation through the tuning points, the reference
+    gain the secant of the merged points."""
+    volts, hertz = _finite(volts, "volts").astype(float), _finite(hertz, "hertz").astype(float)
+    check_volts, check_hertz = _finite(check_volts, "check volts").astype(float), _finite(check_hertz, "check hertz").astype(float)
+    if len(volts) != len(hertz) or len(check_volts) != len(check_hertz):
+        raise ValueError("points and frequencies must pair up")
+    curve = model.Tuning(volts, [hertz])
+    if np.any(check_volts <= volts[0]) or np.any(check_volts >= volts[-1]):
+        raise ValueError("the extra points must lie inside the tuning points")
+    frequency_pct = float(np.max(np.abs(curve.frequency(0, check_volts) / check_hertz - 1)) * 100)
+
+    merged = sorted(zip(np.r_[volts, check_volts], np.r_[hertz, check_hertz]))
+    merged_volts, merged_hertz = np.array(merged).T
+    if np.any(np.diff(merged_volts) <= 0):
+        raise ValueError("an extra point repeats a tuning point")
+    inside = (merged_volts >= low - 1e-9) & (merged_volts <= high + 1e-9)
+    merged_volts, merged_hertz = merged_volts[inside], merged_hertz[inside]
+    if len(merged_volts) < 2:
+        raise ValueError(f"no interval of the merged points lies within {low} to {high} V")
+    middles = (merged_volts[1:] + merged_volts[:-1]) / 2
+    secants = np.diff(merged_hertz) / np.diff(merged_volts)
+    if np.any(secants <= 0):
+        raise ValueError("the band's frequency does not rise with vctrl")
+    gain_pct = float(np.max(np.abs(curve.gain(0, middles) / secants - 1)) * 100)
+    return frequency_pct, gain_pct
+
+
+def band_stream(context, bands, checks):
+    """Each band's frequencies at TUNING_VOLTS, one run a band, in rising band order.
+
+    A band's windows are sized from the lowest frequency of the band before it in this stream.
+    Bands in checks also get CHECK_VOLTS in the same run."""
+    found, below = {}, vco.LOWEST_HZ
+    for band in bands:
+        volts = tuple(sorted(set(TUNING_VOLTS) | (set(CHECK_VOLTS) if band in checks else set())))
+        figures = vco.sweep(context, f"model_band{band}", band, volts, below_hz=below)
+        hertz = {vctrl: point["hz"] for vctrl, point in zip(volts, figures)}
+        found[band] = hertz
+        below = min(hertz.values())
+    return found
+
+
+def search_tuning(found, bands):
+    """Tuning with fast high over the bands, from the streams' frequencies, and the check bands' resolution."""
+    hertz = [[found[band][vctrl] for vctrl in TUNING_VOLTS] for band in bands]
+    resolved = {band: resolution(TUNING_VOLTS, [found[band][v] for v in TUNING_VOLTS], CHECK_VOLTS,
+                                 [found[band][v] for v in CHECK_VOLTS]) for band in CHECK_BANDS if band in bands}
+    return model.Tuning(TUNING_VOLTS, hertz), resolved
+
+
+def carried(bands, measured):
+    """A quantity measured at some bands, carried to every band by straight lines in band number.
+
+    measured maps band to value; outside the measured bands the nearest end value is held."""
+    if not measured:
+        raise ValueError("nothing was measured to carry")
+    known = sorted(measured)
+    values = [float(measured[band]) for band in known]
+    if not all(math.isfinite(value) for value in values):
+        raise ValueError("a carried value is not finite")
+    return np.interp(np.asarray(bands, dtype=float), known, values)
+
+
+def line_gains(search, bands, measured):
+    """Line gain (Hz/V) of every band, carried from the measured bands as a share of the band's Kvco.
+
+    The band line sets the units' current and vctrl the V-to-I's, and both reach the ring through
+    the same current-to-frequency slope. So the line gain over Kvco follows the number of units
+    switched on, which is straight in band number. Both gains are taken at mid control range."""
+    middle = float(np.mean(model.CONTROL_RANGE))
+    rows = {band: row for row, band in enumerate(bands)}
+    if missing := set(measured) - set(rows):
+        raise ValueError(f"line gain measured at bands {sorted(missing)} outside the tuning")
+    kvco = np.array([float(search.gain(row, middle)) for row in range(len(bands))])
+    if np.any(kvco <= 0):
+        raise ValueError("a band's Kvco is not positive at mid control range")
+    shares = {band: gain / kvco[rows[band]] for band, gain in measured.items()}
+    return carried(bands, shares) * kvco
+
+
+def lock_hertz(search, bands, gains, shifts):
+    """Lock tuning: the search tuning moved by each band's line gain times its line shift.
+
+    gains holds each band's Hz/V on the band line; shifts maps (band, vctrl) to the line's shift
+    in V when fast falls. It is carried to other bands by straight lines in band number, and over
+    vctrl by a straight line through its points, held at the ends."""
+    gains = _finite(gains, "line gains").astype(float)
+    if len(gains) != len(bands):
+        raise ValueError(f"{len(gains)} line gains for {len(bands)} bands")
+    if not shifts:
+        raise ValueError("no line shift was measured")
+    shift_volts = sorted({vctrl for _, vctrl in shifts})
+    shift_bands = sorted({band for band, _ in shifts})
+    if {(band, vctrl) for band in shift_bands for vctrl in shift_volts} != set(shifts):
+        raise ValueError("the line shift must be measured at every pairing of its bands and control voltages")
+    rows = []
+    for row, band in enumerate(bands):
+        at_band = [carried([band], {b: shifts[b, vctrl] for b in shift_bands})[0] for vctrl in shift_volts]
+        shift = np.interp(search.volts, shift_volts, at_band)
+        rows.append(search.hertz[row] + gains[row] * shift)
+    return np.array(rows)
+
+
+def line_shifts(context, bands):
+    """Band line's shift with fast low (V) at each band and each of LINE_SHIFT_VOLTS."""
+    return {(band, vctrl): float(vco.line_shift(context, band, vctrl)) for band in bands for vctrl in LINE_SHIFT_VOLTS}
+
+
+def line_gain(context, band, found):
+    """Band line's gain (Hz/V), with windows sized from the band's lowest measured frequency."""
+    return float(vco.line_gain(context, band, below_hz=min(found)))
+
+
+# Pump
+
+def pump_deck(code):
+    """Bias cell and two pumps at one code, one with up held on and one with down, on a swept vctrl.
+
+    A deck holds one code, because the operating point of all nine codes at once takes gmin
+    stepping and costs more than nine small decks together."""
+    bits = " ".join("high" if code >> bit & 1 else "low" for bit in (3, 2, 1, 0))
+    low, high, step = PUMP_VOLTS
+    return f"""vdd vdd 0 {{vdd}}
+{LEVEL}
+xbias vdd 0 high ibn ibp bias
+vsweep sweep 0 0.35
+vup sweep up 0
+vdn sweep dn 0
+xup vdd 0 high high low low high {bits} ibn up cp
+xdn vdd 0 high low high high low {bits} ibn dn cp
+
+* Up flows out of the pump into vctrl and down into the pump.
+.control
+dc vsweep {low} {high} {step}
+let up_current = -i(vup)
+let down_current = i(vdn)
+set wr_singlescale
+wrdata pump_{code}.txt up_current down_current
+.endc
+"""
+
+
+def pump_table(columns, codes):
+    """Pump from the DC sweep's columns: vctrl, then up and down of each code in turn."""
+    if len(columns) != 1 + 2 * len(codes):
+        raise ValueError(f"the pump sweep has {len(columns)} columns, not {1 + 2 * len(codes)}")
+    volts = _finite(columns[0], "pump volts")
+    up = np.array([columns[1 + 2 * row] for row in range(len(codes))])
+    down = np.array([columns[2 + 2 * row] for row in range(len(codes))])
+    inside = (volts >= model.CONTROL_RANGE[0] - 1e-9) & (volts <= model.CONTROL_RANGE[1] + 1e-9)
+    if not inside.any():
+        raise ValueError("the pump sweep holds no point of the control range")
+    if np.any(up[:, inside] <= 0) or np.any(down[:, inside] <= 0):
+        raise ValueError("a pump current is not positive inside the control range (sign or a dead code)")
+    middle = int(np.argmin(np.abs(volts - np.mean(model.CONTROL_RANGE))))
+    order = np.argsort(codes)
+    if np.any(np.diff(up[order, middle]) <= 0) or np.any(np.diff(down[order, middle]) <= 0):
+        raise ValueError("the pump current does not rise with the code")
+    return model.Pump(volts, list(codes), up, down)
+
+
+def pump_currents(context, codes):
+    columns = None
+    for code in codes:
+        context.run(f"model_pump_{code}", pump_deck(code))
+        volts, up, down = measure.read_columns(context.folder / f"pump_{code}.txt", 3)
+        if columns is None:
+            columns = [volts]
+        elif not np.array_equal(volts, columns[0]):
+            raise ValueError(f"the pump sweep at code {code} has other points than the first")
+        columns += [up, down]
+    return pump_table(columns, codes)
+
+
+# Filter
+
+def filter_admittance(freq_hz, r_ohm, c1_f, c2_f):
+    s = 2j * np.pi * np.asarray(freq_hz, dtype=float)
+    return s * c2_f + s * c1_f / (1 + s * r_ohm * c1_f)
+
+
+def fit_filter(freq_hz, impedance):
+    """R, C1 and C2 of an R-C1 branch beside C2, fitted to the impedance, and the worst misfit in percent.
+
+    A linear fit of Y (1 + s R C1) = s (C1 + C2) + s^2 R C1 C2 gives the start, and a fit of
+    log Y refines it."""
+    freq_hz = _finite(freq_hz, "filter frequencies").astype(float)
+    impedance = _finite(impedance, "filter impedance").astype(complex)
+    if len(freq_hz) != len(impedance) or len(freq_hz) < 6:
+        raise ValueError("the fit needs at least six frequencies, each with its impedance")
+    if np.any(freq_hz <= 0) or np.any(np.diff(freq_hz) <= 0) or np.any(impedance == 0):
+        raise ValueError("frequencies must be positive and increasing and impedances non-zero")
+    admittance = 1 / impedance
+    s = 2j * np.pi * freq_hz
+    columns = np.array([s, s ** 2, -s * admittance]).T / np.abs(admittance)[:, None]
+    target = admittance / np.abs(admittance)
+    rows = np.vstack([columns.real, columns.imag])
+    scale = np.linalg.norm(rows, axis=0)
+    solution, *_ = np.linalg.lstsq(rows / scale, np.r_[target.real, target.imag], rcond=None)
+    total, product, tz = solution / scale
+    if not (total > 0 and product > 0 and tz > 0):
+        raise ValueError("the impedance is not that of an R-C1 branch beside C2")
+    c2 = product / tz
+    c1 = total - c2
+    if c1 <= 0:
+        raise ValueError("the impedance is not that of an R-C1 branch beside C2")
+    start = np.log([tz / c1, c1, c2])
+
+    def misfit(logs):
+        ratio = np.log(filter_admittance(freq_hz, *np.exp(logs)) / admittance)
+        return np.r_[ratio.real, ratio.imag]
+
+    solution = optimize.least_squares(misfit, start, x_scale=1.0, xtol=1e-12, ftol=1e-12)
+    r_ohm, c1_f, c2_f = np.exp(solution.x)
+    error = np.abs(1 / filter_admittance(freq_hz, r_ohm, c1_f, c2_f) / impedance - 1)
+    return float(r_ohm), float(c1_f), float(c2_f), float(100 * np.max(error))
+
+
+def preset_source(volts, currents, vdd):
+    """Preset level and Thevenin resistance from the currents out of the filter at two forced vctrl."""
+    (v0, v1), (i0, i1) = _finite(volts, "preset volts"), _finite(currents, "preset currents")
+    if len(volts) != 2 or len(currents) != 2 or v0 == v1:
+        raise ValueError("the preset needs two distinct forced voltages and their currents")
+    if i0 == i1:
+        raise ValueError("the preset currents are equal, so the preset has no finite source resistance")
+    ohm = (v1 - v0) / (i0 - i1)
+    level = v0 + i0 * ohm
+    if ohm <= 0:
+        raise ValueError(f"the preset's source resistance comes out as {ohm:.4g} ohm")
+    if not 0 < level < vdd:
+        raise ValueError(f"the preset level comes out as {level:.4g} V, outside the supply")
+    return float(level), float(ohm)
+
+
+def filter_deck():
+    low, high, points = FILTER_AC
+    first, second = PRESET_VOLTS
+    return f"""vdd vdd 0 {{vdd}}
+{LEVEL}
+* preset off, vctrl driven by the ac source
+vac ac_in 0 dc 0.35 ac 1
+xac vdd 0 high ac_in low filter
+
+* preset on, vctrl forced
+vpreset on 0 {first}
+xon vdd 0 high on high filter
+
+.control
+dc vpreset {first:g} {second:g} {second - first:g}
+let preset_first = i(vpreset)[0]
+let preset_second = i(vpreset)[1]
+print preset_first preset_second
+ac dec {points} {low:g} {high:g}
+let admittance = -i(vac)
+let admittance_real = real(admittance)
+let admittance_imag = imag(admittance)
+set wr_singlescale
+wrdata filter_ac.txt admittance_real admittance_imag
+.endc
+"""
+
+
+def filter_parameters(context):
+    figures = context.run("model_filter", filter_deck())
+    freq, real, imag = ac_columns(context.folder / "filter_ac.txt", 2)
+    r_ohm, c1_f, c2_f, error = fit_filter(freq, 1 / (real + 1j * imag))
+    if error > FILTER_FIT_PCT:
+        raise SimulationError(f"the filter's impedance misses its R-C1-C2 fit by {error:.2f} %")
+    level, ohm = preset_source(PRESET_VOLTS, (figures["preset_first"], figures["preset_second"]), context.vdd)
+    return {"r_ohm": r_ohm, "c1_f": c1_f, "c2_f": c2_f, "preset_v": level, "preset_ohm": ohm, "filter_fit_pct": error}
+
+
+def ac_columns(path, count):
+    """Frequency and count real columns of an .ac wrdata file."""
+    columns = measure.read_columns(path, count + 1)
+    if np.any(columns[0] <= 0) or np.any(np.diff(columns[0]) <= 0):
+        raise ValueError(f"{path}: the first column is not a rising frequency")
+    return columns
+
+
+# Band line
+
+def fit_line(freq_hz, response):
+    """Time constant of a single-pole low-pass from its response, and the worst misfit in percent.
+
+    Points where the response has fallen under 0.1 are left out, since coupling around the
+    resistor sets a floor there."""
+    freq_hz = _finite(freq_hz, "line frequencies").astype(float)
+    response = _finite(response, "line response").astype(complex)
+    if len(freq_hz) != len(response):
+        raise ValueError("each frequency needs its response")
+    used = np.abs(response) >= 0.1
+    if used.sum() < 4 or not np.any(np.abs(response[used]) < 0.8) or np.abs(response[0]) < 0.95:
+        raise ValueError("the response must start flat and fall through the pole")
+    omega = 2 * np.pi * freq_hz[used]
+    inverse = 1 / response[used]
+    tau = float(np.sum(omega * inverse.imag) / np.sum(omega ** 2))
+    if tau <= 0:
+        raise ValueError("the line's response does not lag")
+    error = np.abs((1 + 1j * omega * tau) * response[used] - 1)
+    return tau, float(100 * np.max(error))
+
+
+def line_deck(band, vctrl):
+    low, high, points = LINE_AC
+    bits = " ".join("high" if band >> bit & 1 else "low" for bit in (3, 2, 1, 0))
+    return f"""vdd vdd 0 {{vdd}}
+{LEVEL}
+xbias vdd 0 high ibn ibp bias
+vline line_in ibn dc 0 ac 1
+vc vctrl 0 {vctrl}
+xvco vdd 0 high vctrl {bits} line_in low ring tap vco
+.ic v(xvco.n0)=0 v(xvco.n1)={{vdd}} v(xvco.n2)=0 v(xvco.n3)={{vdd}} v(xvco.n4)=0
+
+.control
+ac dec {points} {low:g} {high:g}
+let line = v(xvco.vb)/v(line_in)
+let line_real = real(line)
+let line_imag = imag(line)
+set wr_singlescale
+wrdata line_ac.txt line_real line_imag
+.endc
+"""
+
+
+def line_time_constant(context, band=LINE_BAND, vctrl=LINE_VCTRL):
+    context.run("model_line", line_deck(band, vctrl))
+    freq, real, imag = ac_columns(context.folder / "line_ac.txt", 2)
+    tau, error = fit_line(freq, real + 1j * imag)
+    if error > LINE_FIT_PCT:
+        raise SimulationError(f"the band line's response misses a single pole by {error:.2f} %")
+    return tau, error
+
+
+# PFD
+
+def reset_width(time, up, dn, level, after=0.0):
+    """Width of the first interval after a time in which up and dn are both above level."""
+    intervals = []
+    for name, wave in (("up", up), ("dn", dn)):
+        rises = measure.crossings(time, wave, level, "rise")
+        rises = rises[rises > after]
+        if len(rises) == 0:
+            raise ValueError(f"{name} does not rise after {after:.4g} s")
+        falls = measure.crossings(time, wave, level, "fall")
+        falls = falls[falls > rises[0]]
+        if len(falls) == 0:
+            raise ValueError(f"{name} does not fall after it rises")
+        intervals.append((rises[0], falls[0]))
+    start = max(rise for rise, _ in intervals)
+    end = min(fall for _, fall in intervals)
+    if end <= start:
+        raise ValueError("up and dn are not high together")
+    return float(end - start)
+
+
+def pfd_deck():
+    return f"""vdd vdd 0 {{vdd}}
+{LEVEL}
+vref rs 0 pulse({{vdd}} 0 1n 30p 30p 0.97n 2n)
+vfb fs 0 pulse({{vdd}} 0 1n 30p 30p 0.97n 2n)
+Nrp ref rs vdd vdd pmos_lvt l=21n nfin=1
+Nrn ref rs 0 0 nmos_lvt l=21n nfin=1
+Nfp fb fs vdd vdd pmos_lvt l=21n nfin=1
+Nfn fb fs 0 0 nmos_lvt l=21n nfin=1
+Cref ref 0 {{8*wire}}
+Cfb fb 0 {{8*wire}}
+xpfd vdd 0 high ref fb up upb dn dnb pfd
+xcp vdd 0 high up upb dn dnb low high low low ibn vctrl cp
+xbias vdd 0 high ibn ibp bias
+vc vctrl 0 0.35
+.options method=trap
+.control
+tran 1p {PFD_STOP:g} 0 2p
+set wr_singlescale
+wrdata pfd.txt v(up) v(dn)
+.endc
+"""
+
+
+def pfd_reset(context):
+    context.run("model_pfd", pfd_deck())
+    time, up, dn = measure.read_columns(context.folder / "pfd.txt", 3)
+    return reset_width(time, up, dn, context.vdd / 2, PFD_AFTER)
+
+
+# Parameters
+
+def measure_parameters(context, bands=None, codes=None, pool=None, figures=None):
+    """Every model parameter from the cells at the context's corner.
+
+    bands and codes narrow the runs to the ones a bench needs. The tuning's rows then follow
+    bands in order, and notes["bands"] names them."""
+    bands = sorted(set(range(model.BANDS) if bands is None else bands))
+    codes = sorted(set(CODES if codes is None else codes))
+    if not bands or not codes:
+        raise ValueError("at least one band and one code are needed")
+    figures = {} if figures is None else figures
+    own = pool is None
+    pool = pool or ThreadPoolExecutor(WORKERS)
+    try:
+        checks = [band for band in CHECK_BANDS if band in bands]
+        ends = sorted({bands[0], bands[-1]})
+        streams = [pool.submit(band_stream, context, bands[start::WORKERS], checks) for start in range(WORKERS)
+                   if bands[start::WORKERS]]
+        jobs = {"pump": pool.submit(pump_currents, context, codes), "filter": pool.submit(filter_parameters, context),
+                "line": pool.submit(line_time_constant, context), "pfd": pool.submit(pfd_reset, context),
+                "shifts": pool.submit(line_shifts, context, ends)}
+        found = {}
+        for stream in streams:
+            found |= stream.result()
+        measured = dict(zip(ends, pool.map(lambda band: line_gain(context, band, found[band].values()), ends)))
+        results = {name: job.result() for name, job in jobs.items()}
+    finally:
+        if own:
+            pool.shutdown()
+
+    search, resolved = search_tuning(found, bands)
+    gains = line_gains(search, bands, measured)
+    lock = model.Tuning(search.volts, lock_hertz(search, bands, gains, results["shifts"]))
+    tau, line_error = results["line"]
+    passive = results["filter"]
+    for band, (frequency_pct, gain_pct) in resolved.items():
+        figures[f"tuning_band{band}_frequency_pct"] = frequency_pct
+        figures[f"tuning_band{band}_gain_pct"] = gain_pct
+        if gain_pct > RESOLVED_GAIN_PCT:
+            raise SimulationError(f"band {band}'s gain between the tuning points is off by {gain_pct:.1f} %")
+    figures |= {"filter_fit_pct": passive.pop("filter_fit_pct"), "line_fit_pct": line_error}
+    notes = {"bands": bands, "line_gain_hz_per_v": dict(zip(map(str, bands), gains.tolist())),
+             "line_gain_measured_bands": ends,
+             "line_shift_v": {f"{band} {vctrl:g}": shift for (band, vctrl), shift in results["shifts"].items()},
+             "tuning_lowest_hz": {str(band): min(found[band].values()) for band in bands}}
+    return model.Parameters(corner=context.corner, vdd=context.vdd, search=search, lock=lock, pump=results["pump"],
+                            line_tau_s=tau, pfd_reset_s=results["pfd"], notes=notes, **passive)
+
+
+# Rows
+
+def loop_rows(parameters):
+    """Bandwidth and margin over every ratio and band that can lock it inside the control range."""
+    cases = model.lockable(parameters)
+    if not cases:
+        raise ValueError("no band can lock any ratio inside the control range")
+    results = [(model.crossover(parameters, band, ratio, vctrl), ratio, band, vctrl) for ratio, band, vctrl in cases]
+    widest = max(results, key=lambda result: result[0][0])
+    narrowest = min(results, key=lambda result: result[0][0])
+    poorest = min(results, key=lambda result: result[0][1])
+    return {"bw_min_mhz": narrowest[0][0] / 1e6, "bw_max_mhz": widest[0][0] / 1e6, "pm_min_deg": poorest[0][1],
+            "bw_min_at": narrowest[1:], "bw_max_at": widest[1:], "pm_min_at": poorest[1:], "cases": len(results)}
+
+
+def line_jitter(context, parameters, ratio=JITTER_RATIO):
+    """Band line's jitter (s) at the worst band that the search can give at the ratio: (jitter, band, vctrl, gain).
+
+    The gain is measured at that band. Its carried value is in the parameters' notes, for comparison."""
+    found = []
+    for band in model.search_outcomes(parameters, ratio):
+        vctrl = model.lock_vctrl(parameters, band, ratio)
+        freq_hz, psd = vco.line_noise(context, band, vctrl)
+        lowest = parameters.notes.get("tuning_lowest_hz", {}).get(str(band), vco.LOWEST_HZ)
+        gain = float(vco.line_gain(context, band, below_hz=lowest))
+        jitter = model.loop_jitter_s(parameters, band, ratio, vctrl, freq_hz, gain ** 2 * np.asarray(psd))
+        found.append((jitter, band, vctrl, gain))
+    return max(found)
+
+
+def lock_time(parameters_path, folder, pool, ratios=model.RATIOS):
+    """Worst lock time in us over the ratios, and its ratio, the controller RTL run against the model.
+
+    Each ratio runs in a folder of its own, because the logic bench clears its folder first."""
+    from benches import logic
+
+    def one(ratio):
+        return logic.lock_time_us(parameters_path, ratio, Path(folder) / f"lock_n{ratio}"), ratio
+
+    return max(pool.map(one, ratios))
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", help="corner when run by hand; signoff sets it otherwise")
+    arguments = parser.parse_args()
+    context = Context(corner=arguments.corner)
+
+    # ngspice reads .spiceinit as each run starts, and the deck runner rewrites it before every
+    # run unless SPICE_USERINIT_DIR is set, so with two runs at once it is written once here.
+    if "SPICE_USERINIT_DIR" not in os.environ:
+        (context.folder / ".spiceinit").write_text(SPICEINIT.format(pdk=os.environ["PDK_ROOT"]))
+        os.environ["SPICE_USERINIT_DIR"] = str(context.folder)
+
+    figures = {}
+    with ThreadPoolExecutor(WORKERS) as pool:
+        parameters = measure_parameters(context, pool=pool, figures=figures)
+        path = context.folder / "model_parameters.json"
+        parameters.save(path)
+
+        rows = loop_rows(parameters)
+        (lowest, low_ratio, low_band), (highest, high_ratio, high_band) = model.lock_points(parameters)
+        jitter_s, jitter_band, jitter_vctrl, jitter_gain = line_jitter(context, parameters)
+        lock_us, lock_ratio = lock_time(path, context.folder, pool)
+
+    for ratio in model.RATIOS:
+        for band in model.search_outcomes(parameters, ratio):
+            print(f"search_n{ratio}_band{band}_lock_v = {model.lock_vctrl(parameters, band, ratio):.6g}")
+    kvco = [float(parameters.lock.gain(band, vctrl)) for _, band, vctrl in model.lockable(parameters)]
+    middle = np.mean(model.CONTROL_RANGE)
+    icp = [np.mean(parameters.pump.currents(code, middle)) for code in parameters.pump.codes]
+    figures |= {
+        "bw_min_mhz": rows["bw_min_mhz"], "bw_max_mhz": rows["bw_max_mhz"], "pm_min_deg": rows["pm_min_deg"],
+        "bw_min_ratio": rows["bw_min_at"][0], "bw_min_band": rows["bw_min_at"][1],
+        "bw_max_ratio": rows["bw_max_at"][0], "bw_max_band": rows["bw_max_at"][1],
+        "pm_min_ratio": rows["pm_min_at"][0], "pm_min_band": rows["pm_min_at"][1],
+        "lockable_cases": rows["cases"],
+        "vctrl_lock_min_v": lowest, "vctrl_lock_min_ratio": low_ratio, "vctrl_lock_min_band": low_band,
+        "vctrl_lock_max_v": highest, "vctrl_lock_max_ratio": high_ratio, "vctrl_lock_max_band": high_band,
+        "lock_us": lock_us, "lock_us_ratio": lock_ratio,
+        "line_jitter_ps": jitter_s * 1e12, "line_jitter_band": jitter_band, "line_jitter_vctrl_v": jitter_vctrl,
+        "line_gain_ghz_per_v": jitter_gain / 1e9,
+        "line_gain_carry_pct": 100 * (parameters.notes["line_gain_hz_per_v"][str(jitter_band)] / jitter_gain - 1),
+        "kvco_lock_min_ghz_per_v": min(kvco) / 1e9, "kvco_lock_max_ghz_per_v": max(kvco) / 1e9,
+        "icp_min_ua": min(icp) * 1e6, "icp_max_ua": max(icp) * 1e6,
+        "r_ohm": parameters.r_ohm, "c1_pf": parameters.c1_f * 1e12, "c2_pf": parameters.c2_f * 1e12,
+        "preset_v": parameters.preset_v, "preset_ratio": parameters.preset_v / parameters.vdd,
+        "preset_ohm": parameters.preset_ohm, "line_tau_us": parameters.line_tau_s * 1e6,
+        "pfd_reset_ps": parameters.pfd_reset_s * 1e12,
+        "cpu_s": cpu_seconds(),
+    }
+    if missing := [name for name, value in figures.items() if not math.isfinite(value)]:
+        raise ValueError(f"figures without a finite value: {', '.join(missing)}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (RuntimeError, ValueError, KeyError, AttributeError, ImportError, OSError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,221 @@
+Model bench
+===========
+
+The model bench measures every parameter of the loop model on the cells at the corner being
+judged, writes them to ``model_parameters.json`` in its run folder, and then computes the
+model's rows from them in the same script. Nothing is taken from another bench or from an
+earlier run, so a change in any cell moves the rows of the next run. It runs by hand as
+``python3 -m benches.model --corner tt``, and sign-off runs it once a corner as a command bench
+with every block in its cell list. The loop bench calls ``measure_parameters`` from it with
+only the band and code that it uses.
+
+Every run is on transistors, one ngspice thread each, at most two at a time. The ring's bands
+run in two streams of alternate bands, and the smaller decks share the two threads.
+
+Parameters
+----------
+
+======================  =============================================================  ==============================
+parameter               run                                                            taken as
+======================  =============================================================  ==============================
+search tuning           oscillator bench circuit (bias, ring, buffer into 50 fF,       buffered output frequency
+                        prescaler) with fast high, one transient a band stepping        at each point
+                        vctrl through 0.1, 0.15, 0.2, 0.3, 0.4, 0.5, 0.55 and 0.6 V
+lock tuning             search tuning, plus the band line's gain times its shift       see below
+                        when fast falls
+pump                    bias cell and two pump cells at one code, up held on in one    up and down currents, amps
+                        and down in the other, DC sweep of vctrl from 0.1 to 0.6 V
+                        in 25 mV steps, one deck a code from 4 to 12
+R, C1, C2               .ac of the filter cell with pre low, 1 V ac on 0.35 V at       fit of the admittance
+                        vctrl, 10 kHz to 1 GHz
+preset level and        filter cell with pre high, vctrl forced to 0.2 and 0.3 V       Thevenin equivalent of the
+source resistance                                                                      two currents
+line time constant      .ac of the bias and ring cells with fast low, 1 V ac in        single-pole fit of vb over
+                        series with ibn, band 8, vctrl at 0.35 V, 100 Hz to 100 MHz    the line's input
+PFD reset pulse         PFD cell into the pump cell (code 4), ref and fb aligned at    time both up and dn are above
+                        500 MHz, second cycle                                          mid supply
+divider delay           not measured, left at 0                                        see below
+======================  =============================================================  ==============================
+
+Ring tuning
+-----------
+
+Each band is one run of the oscillator bench's ``sweep``. A band's windows are sized from the
+lowest frequency of the band two below it, in its own stream, and bands 0 and 1 take the
+bench's 1.5 GHz. The points lie closer below 0.2 V, where the V-to-I device turns on and the
+gain of band 0 at tt rises from 0.47 to 1.87 GHz/V, and above 0.5 V, where the gain falls off.
+At ss the gain of band 15 falls from 1.63 to 0.78 GHz/V between 0.5 and 0.6 V.
+
+The points were chosen from runs of bands 0 and 15 at tt and ss in 25 mV steps from 0.1 to
+0.6 V. We compared the model's interpolation (monotone cubic) through candidate sets of points
+with a spline through all 21, over 0.2 to 0.5 V.
+
+===============================================  =====================  ==========================
+points                                           frequency, worst (%)   gain, worst (%)
+===============================================  =====================  ==========================
+0.1 to 0.6 V in 0.1 V steps                      0.19                   16.3 (tt, band 0, 0.2 V)
+the same and 0.15 V                              0.039                  9.8 (ss, band 15, 0.5 V)
+the same and 0.15 and 0.55 V (the bench's)       0.037                  3.4 (tt, band 0, 0.2 V)
+0.1 to 0.6 V in 50 mV steps                      0.026                  4.3 (tt, band 0, 0.2 V)
+===============================================  =====================  ==========================
+
+Each of the four bands and corners is a run of 21 points in one transient
+(``vco.sweep``), at the cells before the band line's rework.
+
+The last line shows that 50 mV steps do no better. The rest of the gain error comes from how
+the interpolation estimates the slope at a point, not from the spacing.
+
+Each run then checks this. Bands 0 and 15 also get 0.25, 0.35 and 0.45 V in their runs. The
+bench prints the interpolation's largest frequency error at those points
+(``tuning_band0_frequency_pct`` and ``tuning_band15_frequency_pct``) and its largest gain error
+against the secants of the merged 50 mV points over 0.2 to 0.5 V (``tuning_band0_gain_pct`` and
+``tuning_band15_gain_pct``). It stops with an error when either band's gain is off by more than
+10 %, which would move the bandwidth rows by about as much.
+
+Lock tuning
+-----------
+
+The search runs with fast high, and the band line then sits on ``ibn`` through its bypass. In
+lock fast is low, and the leakage onto ``vb`` through the low-pass resistor moves the line by a
+small offset, which it reaches with the line's time constant. The lock tuning is the search
+tuning with each band moved by its line gain times that offset:
+
+.. math::
+
+   f_\text{lock}(b, v) = f_\text{search}(b, v) + G_\text{line}(b) \, \Delta V_\text{line}(b, v)
+
+Both parts come from the oscillator bench's functions for the line. ``line_shift`` gives
+``vb - ibn`` at an operating point of the bias and ring cells with fast low, and ``line_gain``
+gives df/dV of the line from offsets of +-2 mV at 0.35 V. They are carried to every band as
+follows.
+
+* The shift is measured at the lowest and highest band, at 0.2 and 0.5 V. Other bands take a
+  straight line in band number between the two, and vctrl a straight line between the two
+  points, held beyond them. At ss, where the shift is largest, the measured shift at 0.35 V was
+  -69.7, -61.9 and -57.0 uV at bands 3, 7 and 11, against -68.0, -58.1 and -48.1 uV carried. The
+  9 uV miss at band 11 is 0.3 MHz of the ring.
+* The gain is measured at the lowest and highest band, each with windows sized from its own
+  lowest frequency. Other bands take the gain as a share of their own Kvco at 0.35 V, with the
+  share on a straight line in band number. The line sets the band units' current and vctrl the
+  V-to-I's, and both reach the ring through the same current-to-frequency slope, so the share
+  follows the number of units switched on (16 plus 2 a band step). At tt, with the earlier 1.5 pF
+  line, the gain measured at bands 0, 4, 8, 12 and 15 was 20.1, 29.2, 37.2, 43.9 and 48.4 GHz/V.
+  The carried share matched within 0.2 %, where a straight line in the gain itself missed band 8
+  by 5.4 %. Every run measures the gain once more at the band of the jitter figure and prints the
+  carry's error there (``line_gain_carry_pct``).
+
+The gain is taken at 0.35 V over the whole control range. At ss the line gain at 0.2 and 0.5 V
+was within 3.1 % of its value at 0.35 V (38.9, 37.9 and 36.7 GHz/V at band 15, 17.4, 17.3 and
+17.0 GHz/V at band 0), so the shift term is off by under 0.05 MHz at the ends of the range.
+
+Pump, filter and band line
+--------------------------
+
+Each pump code is its own DC deck, with the code bits, ``en``, ``up`` and ``dn`` from inverters
+tied to the rails, as in the pump bench. The bench refuses a sweep whose currents are not
+positive over 0.2 to 0.5 V or do not rise with the code at 0.35 V.
+
+The filter's admittance is Y = s C2 + s C1 / (1 + s R C1). A linear least-squares fit of
+Y (1 + s R C1) = s (C1 + C2) + s^2 R C1 C2 gives the start, and a fit of log Y over the 51
+frequencies refines it. The bench stops when the fitted network misses the simulated impedance
+by more than 2 % at any frequency, because the model's filter would then be the wrong shape.
+The preset's level and source resistance are the Thevenin equivalent of the currents at the two
+forced voltages, as in the filter bench.
+
+The line's time constant is fitted to 1 / (1 + j w tau) over the points where the response is
+above 0.1. Further out, coupling around the resistor sets a floor. The bench stops when the fit
+misses by more than 5 %, since the model's line is a single pole.
+
+The PFD's reset pulse is cheap to run (about 13 s of CPU), so it is measured rather than left at
+0. The model does not use ``divider_delay_s``, and the bench leaves it at 0. A fixed delay of the
+feedback edge would lag the loop by 360 f d degrees, about 0.2 degrees for 100 ps at 7 MHz.
+
+Rows
+----
+
+``bw_min_mhz``, ``bw_max_mhz`` and ``pm_min_deg`` are taken over every ratio and every band whose
+lock tuning reaches that ratio's frequency within 0.2 to 0.5 V, each at its own lock point, with
+the pump code of the controller's table. ``vctrl_lock_min_v`` and ``vctrl_lock_max_v`` are the
+lowest and highest lock points that the band search can leave, over the four ratios and the
+count's quantisation. ``lock_us`` is the worst over the four ratios of the controller RTL run
+against the model with this parameter file, each ratio in a folder of its own, since the logic
+bench clears its folder first. ``line_jitter_ps`` is the band line's share of the jitter at
+N = 16, worst over the bands that the search can give, each at its lock point. The line's noise
+on ``vb`` from .noise, times the square of the line gain measured at that band, is taken as the
+ring's frequency noise and passed through the loop. It is only that share, and the row
+``jitter`` stays open.
+
+Besides these the bench prints each ratio's search outcomes and lock points, the Kvco and pump
+current ranges, the fitted R, C1 and C2, the preset, the line's time constant, the reset pulse,
+the fits' errors and its own CPU time. Any failed run, missing figure or unparsed output makes it
+exit non-zero.
+
+Results
+-------
+
+Schematic, every block on transistors, from
+``SIGNOFF_DIR=build/model_D/CORNER python3 -m benches.model --corner CORNER`` with the cells of
+the reworked band line (5 M and 3 pF).
+
+=====================================  ==============  ==============  ==============
+figure                                 tt              ss              ff
+=====================================  ==============  ==============  ==============
+bandwidth, lowest (MHz)                5.90            5.15            6.48
+bandwidth, highest (MHz)               6.58            5.92            7.15
+phase margin, lowest (deg)             66.9            66.2            64.9
+lockable ratio and band pairs          12              12              12
+lock point, lowest (V)                 0.355           0.240           0.357
+lock point, highest (V)                0.368           0.375           0.365
+lock time, worst ratio (us)            1.986           1.986           1.986
+line jitter at N = 16 (ps)             0.57            0.53            0.69
+search at N = 16, band and lock point  6, 0.359 V      6 or 7,         6, 0.360 V
+                                                       0.356 or 0.240
+Kvco at the lock points (GHz/V)        2.12 to 2.63    1.87 to 2.39    2.34 to 2.80
+pump current, codes 4 to 12 (uA)       20.2 to 59.9    17.2 to 50.8    24.4 to 72.5
+R (k), C1 (pF), C2 (pF)                7.50, 17.0,     9.00, 20.4,     6.00, 13.6,
+                                       0.700           0.840           0.560
+preset level (V, share of VDD)         0.298, 0.426    0.264, 0.398    0.328, 0.447
+preset source (ohm)                    1902            2617            1384
+line time constant (us)                15.0            21.4            9.6
+line shift, bands 0 and 15 (uV)        -28, -27        -76, -38        -16, -2
+line gain at the N = 16 band (GHz/V)   33.3            29.2            38.4
+line gain carry error (%)              0.08            -0.20           0.04
+PFD reset pulse (ps)                   39.0            46.5            33.4
+tuning check, gain (%)                 0.72, 1.59      0.62, 0.97      1.91, 1.48
+bench CPU (s)                          482             505             509
+bench wall time, two threads (s)       245             262             259
+=====================================  ==============  ==============  ==============
+
+Every row that the bench feeds holds at every corner. At ss the N = 16 and N = 18 counts can
+end on two bands each, and the lower lock point of 0.240 V (band 7 at N = 16) is the lowest of
+any corner. The lock time comes out the same at every corner and ratio, so at these corners the
+controller's own steps set it. The stretch row ``lock_fast`` (1.5 us) is missed at 1.986 us.
+
+The CPU times above were taken on a machine shared with other simulations. A second run at tt,
+with a load of about six runs on its eight cores, took 539 s. A run of each part alone at tt
+gave the pump decks 24 s, the PFD run 13 s, the line gains at bands 0 and 15 12 s, the jitter
+figure's line noise and gain 6.5 s, the four lock-time runs 23 s, and the filter, line and
+shift decks 3 s together. The 16 tuning runs take the rest, about 400 to 460 s. Three corners
+cost about 25 core-minutes.
+
+Design failures met
+-------------------
+
+**Pump deck of all codes.** The first pump deck held all nine codes, 18 pump cells on one bias
+cell and one pair of level inverters. Its operating point needed gmin stepping and took 36 s of
+the deck's 50 s, and its currents at the ends of the sweep differed from a deck of one code by up
+to 1.5 % (code 4, up at 0.6 V, 21.72 against 22.04 uA). The shared level and bias lines carried
+the gates of 18 cells, and their gate leakage is the likely cause, which was not traced further.
+Each code now has its own deck, about 3 s each.
+
+**Filter fit.** The linear start of the filter fit first solved for C1 + C2, R C1 C2 and R C1
+without scaling its columns, which differ in size by many decades, and refused the nominal
+network.
+Its columns are now scaled to unit length before the solve.
+
+Not run
+-------
+
+The ring's own noise, the pump's and the filter resistor's noise, and the PFD and divider noise
+are not estimated here, so the bench gives no ``jitter_ps``. The crossings and the doubled wire
+loads were not run through this bench.

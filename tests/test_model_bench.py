@@ -1,0 +1,342 @@
+"""Fits and extractions of the model bench, on inputs with known answers."""
+
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+import pytest
+
+from benches import model as bench
+from benches import vco
+from loupe_lock import model
+
+VOLTS = bench.TUNING_VOLTS
+FREQ_HZ = np.geomspace(1e4, 1e9, 51)
+
+
+def straight(volts, start=3e9, slope=2e9):
+    return start + slope * (np.asarray(volts) - 0.35)
+
+
+def ladder_parameters(gain_of_band=lambda band: 2.2e9, **changes):
+    """Sixteen bands 280 MHz apart, each straight with its own gain, and a flat pump of 5 uA a code."""
+    hertz = [[2.1e9 + 0.28e9 * band + gain_of_band(band) * (v - 0.2) for v in VOLTS] for band in range(16)]
+    tuning = model.Tuning(VOLTS, hertz)
+    pump_volts = np.linspace(0.1, 0.6, 21)
+    codes = list(bench.CODES)
+    currents = np.array([[5e-6 * code] * len(pump_volts) for code in codes])
+    values = dict(corner="tt", vdd=0.7, search=tuning, lock=tuning, pump=model.Pump(pump_volts, codes, currents, currents),
+                  r_ohm=7.5e3, c1_f=17e-12, c2_f=0.7e-12, preset_v=0.294, preset_ohm=1.9e3, line_tau_s=1e-6)
+    return model.Parameters(**(values | changes))
+
+
+# tuning resolution
+
+def test_resolution_of_a_straight_band_is_exact():
+    check = bench.CHECK_VOLTS
+    frequency_pct, gain_pct = bench.resolution(VOLTS, straight(VOLTS), check, straight(check))
+    assert frequency_pct == pytest.approx(0, abs=1e-9)
+    assert gain_pct == pytest.approx(0, abs=1e-9)
+
+
+def test_resolution_sees_a_bump_between_the_points():
+    check = bench.CHECK_VOLTS
+    measured = straight(check)
+    measured[1] *= 1.01
+    frequency_pct, gain_pct = bench.resolution(VOLTS, straight(VOLTS), check, measured)
+    assert frequency_pct == pytest.approx(100 * (1 - 1 / 1.01), rel=1e-6)
+    # the interval 0.35 to 0.40 V loses the bump, so its secant falls furthest below the line's slope
+    secant = (straight(0.4) - measured[1]) / 0.05
+    assert gain_pct == pytest.approx(100 * (2e9 / secant - 1), rel=1e-6)
+
+
+@pytest.mark.parametrize("case", ["nan", "outside", "repeated", "falling", "short"])
+def test_resolution_refuses_bad_points(case):
+    volts, hertz = list(VOLTS), list(straight(VOLTS))
+    check, measured = list(bench.CHECK_VOLTS), list(straight(bench.CHECK_VOLTS))
+    if case == "nan":
+        measured[0] = float("nan")
+    elif case == "outside":
+        check[0] = 0.7
+    elif case == "repeated":
+        check[0] = 0.3
+    elif case == "falling":
+        hertz = hertz[::-1]
+    else:
+        volts, hertz = volts[:2], hertz[:2]
+    with pytest.raises(ValueError):
+        bench.resolution(volts, hertz, check, measured)
+
+
+# lock tuning from the band line
+
+def test_carried_values_run_straight_and_hold_at_the_ends():
+    assert bench.carried([0, 5, 15], {0: 30e9, 15: 45e9}) == pytest.approx([30e9, 35e9, 45e9])
+    assert bench.carried([0, 15], {4: 1.0, 8: 2.0}) == pytest.approx([1.0, 2.0])
+    with pytest.raises(ValueError):
+        bench.carried([3], {})
+    with pytest.raises(ValueError):
+        bench.carried([3], {0: float("nan")})
+
+
+def test_lock_tuning_moves_by_line_gain_times_shift():
+    search = model.Tuning(VOLTS, [straight(VOLTS, 2e9 + 0.3e9 * band) for band in range(16)])
+    gains = np.linspace(30e9, 45e9, 16)
+    shifts = {(band, vctrl): -1e-3 for band in (0, 15) for vctrl in bench.LINE_SHIFT_VOLTS}
+    lock = bench.lock_hertz(search, list(range(16)), gains, shifts)
+    assert lock[0] - search.hertz[0] == pytest.approx(np.full(len(VOLTS), -30e6))
+    assert lock[5] - search.hertz[5] == pytest.approx(np.full(len(VOLTS), -35e6))
+    # a line above ibn speeds the ring up, and the shift follows vctrl between its points
+    shifts = {(0, 0.2): 1e-3, (0, 0.5): 3e-3, (15, 0.2): 1e-3, (15, 0.5): 3e-3}
+    lock = bench.lock_hertz(search, list(range(16)), np.full(16, 30e9), shifts)
+    assert lock[0] - search.hertz[0] == pytest.approx(30e9 * np.interp(VOLTS, (0.2, 0.5), (1e-3, 3e-3)))
+
+
+@pytest.mark.parametrize("case", ["pairing", "gains", "empty"])
+def test_lock_tuning_refuses_incomplete_line_figures(case):
+    search = model.Tuning(VOLTS, [straight(VOLTS), straight(VOLTS, 3.3e9)])
+    gains, shifts = [30e9, 31e9], {(0, 0.2): 1e-3, (0, 0.5): 1e-3}
+    if case == "pairing":
+        shifts = {(0, 0.2): 1e-3, (1, 0.5): 1e-3}
+    elif case == "gains":
+        gains = [30e9]
+    else:
+        shifts = {}
+    with pytest.raises(ValueError):
+        bench.lock_hertz(search, [0, 1], gains, shifts)
+
+
+def test_line_gain_is_carried_as_a_share_of_kvco():
+    # Kvco falls from 2.5 to 2.0 GHz/V over the ladder, and the share of the line rises from 8 to 23
+    kvco = {band: 2.5e9 - 0.5e9 * band / 15 for band in range(16)}
+    share = {band: 8 + band for band in range(16)}
+    rows = [0, 5, 15]
+    search = model.Tuning(VOLTS, [straight(VOLTS, 2e9 + 0.3e9 * band, kvco[band]) for band in rows])
+    gains = bench.line_gains(search, rows, {0: share[0] * kvco[0], 15: share[15] * kvco[15]})
+    assert gains == pytest.approx([share[band] * kvco[band] for band in rows], rel=1e-9)
+    # a straight line in band number through the two ends would miss band 5 by 4 %
+    straight_line = np.interp(5, (0, 15), (share[0] * kvco[0], share[15] * kvco[15]))
+    assert abs(straight_line / (share[5] * kvco[5]) - 1) > 0.03
+
+
+def test_line_gain_refuses_a_band_outside_the_tuning():
+    search = model.Tuning(VOLTS, [straight(VOLTS)])
+    with pytest.raises(ValueError):
+        bench.line_gains(search, [3], {4: 30e9})
+
+
+# pump
+
+def pump_columns(codes=bench.CODES, scale=lambda code: 1.0):
+    volts = np.linspace(0.1, 0.6, 21)
+    columns = [volts]
+    for code in codes:
+        columns += [np.full(len(volts), 5e-6 * code * scale(code)), np.full(len(volts), 5.01e-6 * code)]
+    return columns
+
+
+def test_pump_table_pairs_up_and_down_with_their_codes():
+    pump = bench.pump_table(pump_columns(), bench.CODES)
+    assert pump.currents(7, 0.35) == pytest.approx((35e-6, 35.07e-6))
+    assert pump.currents(12, 0.35) == pytest.approx((60e-6, 60.12e-6))
+
+
+@pytest.mark.parametrize("case", ["sign", "columns", "order", "nan"])
+def test_pump_table_refuses_a_bad_sweep(case):
+    columns = pump_columns()
+    if case == "sign":
+        columns[3] = -columns[3]
+    elif case == "columns":
+        columns = columns[:-1]
+    elif case == "order":
+        columns = pump_columns(scale=lambda code: 2.0 if code == 5 else 1.0)
+    else:
+        columns[0] = columns[0].copy()
+        columns[0][3] = float("nan")
+    with pytest.raises(ValueError):
+        bench.pump_table(columns, bench.CODES)
+
+
+def test_pump_deck_holds_each_code_on_its_bits():
+    assert "xup vdd 0 high high low low high low high low low ibn up cp" in bench.pump_deck(4)
+    assert "xdn vdd 0 high low high high low high low low high ibn dn cp" in bench.pump_deck(9)
+
+
+# filter
+
+def impedance(r_ohm=7.5e3, c1_f=17e-12, c2_f=0.7e-12):
+    return 1 / bench.filter_admittance(FREQ_HZ, r_ohm, c1_f, c2_f)
+
+
+def test_filter_fit_returns_the_network():
+    r_ohm, c1_f, c2_f, error = bench.fit_filter(FREQ_HZ, impedance())
+    assert (r_ohm, c1_f, c2_f) == pytest.approx((7.5e3, 17e-12, 0.7e-12), rel=1e-4)
+    assert error < 0.01
+
+
+@pytest.mark.parametrize("changed", [{"r_ohm": 15e3}, {"c1_f": 34e-12}, {"c2_f": 1.4e-12}])
+def test_filter_fit_sees_each_part_doubled(changed):
+    nominal = {"r_ohm": 7.5e3, "c1_f": 17e-12, "c2_f": 0.7e-12}
+    fitted = dict(zip(nominal, bench.fit_filter(FREQ_HZ, impedance(**(nominal | changed)))))
+    for name, value in (nominal | changed).items():
+        assert fitted[name] == pytest.approx(value, rel=0.01)
+
+
+def test_filter_fit_within_one_percent_on_noisy_data():
+    noise = 1 + 0.002 * np.random.default_rng(1).standard_normal(len(FREQ_HZ))
+    fitted = bench.fit_filter(FREQ_HZ, impedance() * noise)
+    assert fitted[:3] == pytest.approx((7.5e3, 17e-12, 0.7e-12), rel=0.01)
+
+
+@pytest.mark.parametrize("case", ["capacitor", "nan", "short", "mismatched"])
+def test_filter_fit_refuses_a_bad_impedance(case):
+    freq_hz, z = FREQ_HZ, impedance()
+    if case == "capacitor":
+        z = 1 / (2j * np.pi * freq_hz * 17.7e-12)
+    elif case == "nan":
+        z = z.copy()
+        z[10] = complex("nan")
+    elif case == "short":
+        freq_hz, z = freq_hz[:4], z[:4]
+    else:
+        z = z[:-1]
+    with pytest.raises(ValueError):
+        bench.fit_filter(freq_hz, z)
+
+
+def test_preset_source_from_two_forced_voltages():
+    level, ohm = 0.294, 1.9e3
+    currents = [(level - v) / ohm for v in bench.PRESET_VOLTS]
+    assert bench.preset_source(bench.PRESET_VOLTS, currents, 0.7) == pytest.approx((level, ohm))
+    assert bench.preset_source(bench.PRESET_VOLTS[::-1], currents[::-1], 0.7) == pytest.approx((level, ohm))
+
+
+@pytest.mark.parametrize("currents", [(1e-5, 1e-5), (-1e-5, 1e-5), (4e-4, 3.5e-4), (float("nan"), 1e-5)])
+def test_preset_source_refuses_bad_currents(currents):
+    with pytest.raises(ValueError):
+        bench.preset_source(bench.PRESET_VOLTS, currents, 0.7)
+
+
+# band line
+
+@pytest.mark.parametrize("tau", [1e-6, 2e-6])
+def test_line_fit_returns_the_time_constant(tau):
+    freq_hz = np.geomspace(1e3, 1e8, 51)
+    found, error = bench.fit_line(freq_hz, 1 / (1 + 2j * np.pi * freq_hz * tau))
+    assert found == pytest.approx(tau, rel=1e-6)
+    assert error < 1e-6
+
+
+def test_line_fit_shows_a_second_pole():
+    freq_hz = np.geomspace(1e3, 1e8, 51)
+    _, error = bench.fit_line(freq_hz, 1 / (1 + 2j * np.pi * freq_hz * 0.5e-6) ** 2)
+    assert error > bench.LINE_FIT_PCT
+
+
+@pytest.mark.parametrize("case", ["nan", "flat", "late", "mismatched"])
+def test_line_fit_refuses_a_bad_response(case):
+    freq_hz = np.geomspace(1e3, 1e8, 51)
+    response = 1 / (1 + 2j * np.pi * freq_hz * 1e-6)
+    if case == "nan":
+        response[5] = complex("nan")
+    elif case == "flat":
+        response = np.ones(len(freq_hz), complex)
+    elif case == "late":
+        freq_hz = freq_hz[25:]
+        response = response[25:]
+    else:
+        response = response[:-1]
+    with pytest.raises(ValueError):
+        bench.fit_line(freq_hz, response)
+
+
+# PFD reset
+
+def pulse(time, rise, fall, edge=5e-12, level=0.7):
+    return np.interp(time, [0, rise - edge / 2, rise + edge / 2, fall - edge / 2, fall + edge / 2, 1], [0, 0, level, level, 0, 0])
+
+
+@pytest.mark.parametrize("order", ["up first", "dn first"])
+def test_reset_width_from_the_later_rise_to_the_first_fall(order):
+    time = np.linspace(0, 2e-9, 20001)
+    early, late = pulse(time, 1.0e-9, 1.05e-9), pulse(time, 1.01e-9, 1.052e-9)
+    up, dn = (early, late) if order == "up first" else (late, early)
+    assert bench.reset_width(time, up, dn, 0.35, 0.5e-9) == pytest.approx(40e-12, abs=0.2e-12)
+
+
+def test_reset_width_refuses_pulses_that_never_overlap():
+    time = np.linspace(0, 2e-9, 20001)
+    with pytest.raises(ValueError):
+        bench.reset_width(time, pulse(time, 1.0e-9, 1.02e-9), pulse(time, 1.03e-9, 1.06e-9), 0.35)
+    with pytest.raises(ValueError):
+        bench.reset_width(time, pulse(time, 1.0e-9, 1.02e-9), np.zeros(len(time)), 0.35)
+
+
+def test_ac_columns_refuse_a_garbled_file(tmp_path):
+    path = tmp_path / "ac.txt"
+    path.write_text(" 1e4 1 0\n 1e5 1 0\n")
+    assert len(bench.ac_columns(path, 2)) == 3
+    path.write_text(" 1e5 1 0\n 1e4 1 0\n")
+    with pytest.raises(ValueError):
+        bench.ac_columns(path, 2)
+    path.write_text(" 1e4 1 0\n 1e5 1\n")
+    with pytest.raises(ValueError):
+        bench.ac_columns(path, 2)
+
+
+# rows
+
+@pytest.mark.parametrize("fast_band", [3, 8])
+def test_loop_rows_take_the_worst_band_in_either_order(fast_band):
+    parameters = ladder_parameters(lambda band: 4.4e9 if band == fast_band else 2.2e9)
+    rows = bench.loop_rows(parameters)
+    cases = model.lockable(parameters)
+    results = {(ratio, band): model.crossover(parameters, band, ratio, vctrl) for ratio, band, vctrl in cases}
+    assert rows["cases"] == len(cases)
+    assert rows["bw_max_at"][1] == fast_band
+    assert rows["bw_max_mhz"] == pytest.approx(max(bw for bw, _ in results.values()) / 1e6)
+    assert rows["bw_min_mhz"] == pytest.approx(min(bw for bw, _ in results.values()) / 1e6)
+    assert rows["pm_min_deg"] == pytest.approx(min(pm for _, pm in results.values()))
+    assert rows["bw_min_at"][1] != fast_band
+
+
+def test_loop_rows_refuse_a_ladder_that_locks_nothing():
+    parameters = ladder_parameters()
+    far = model.Tuning(VOLTS, parameters.lock.hertz * 10)
+    with pytest.raises(ValueError):
+        bench.loop_rows(ladder_parameters(search=far, lock=far))
+
+
+def test_line_jitter_takes_the_line_gain_squared(monkeypatch):
+    parameters = ladder_parameters()
+    freq_hz = np.geomspace(1e5, 1e9, 41)
+    monkeypatch.setattr(vco, "line_noise", lambda context, band, vctrl: (freq_hz, np.full(len(freq_hz), 1e-16)))
+    jitters = []
+    for gain in (30e9, 60e9):
+        monkeypatch.setattr(vco, "line_gain", lambda context, band, below_hz=0, gain=gain: gain)
+        jitters.append(bench.line_jitter(None, parameters))
+    band = model.search_outcomes(parameters, 16)[-1]
+    vctrl = model.lock_vctrl(parameters, band, 16)
+    expected = model.loop_jitter_s(parameters, band, 16, vctrl, freq_hz, np.full(len(freq_hz), 30e9 ** 2 * 1e-16))
+    assert jitters[0][:3] == pytest.approx((expected, band, vctrl))
+    assert jitters[1][0] == pytest.approx(2 * expected)
+
+
+@pytest.mark.parametrize("slowest", [12, 18])
+def test_lock_time_is_the_worst_ratio_each_in_its_own_folder(monkeypatch, tmp_path, slowest):
+    folders = []
+
+    def lock_time_us(path, ratio, folder):
+        folders.append(folder)
+        return 2.5 if ratio == slowest else 2.0
+
+    from benches import logic
+
+    monkeypatch.setattr(logic, "lock_time_us", lock_time_us)
+    with ThreadPoolExecutor(2) as pool:
+        assert bench.lock_time(tmp_path / "p.json", tmp_path, pool) == (2.5, slowest)
+    assert len(set(folders)) == len(model.RATIOS) and tmp_path not in folders
+
+
+def test_measure_parameters_needs_a_band_and_a_code():
+    with pytest.raises(ValueError):
+        bench.measure_parameters(None, bands=[])

@@ -1,0 +1,222 @@
+"""Band line figures of the oscillator bench: settling, df/dV, shift and noise."""
+
+import math
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from benches import vco
+
+CASES = Path(__file__).parent / "cases"
+BOLTZMANN = 1.380649e-23
+
+
+# settling
+
+def charge(tau=20e-9, start=10e-9, final=0.4, first=0.0, stop=500e-9, step=0.1e-9):
+    time = np.arange(0, stop, step)
+    values = np.where(time < start, first, final + (first - final) * np.exp(-(time - start) / tau))
+    return time, values
+
+
+def test_settle_time_of_an_exponential():
+    time, values = charge()
+    assert vco.settle_time(time, values, 10e-9) == pytest.approx(20e-9 * math.log(1000), abs=0.05e-9)
+    assert vco.settle_time(time, values, 10e-9, share=0.02) == pytest.approx(20e-9 * math.log(50), abs=0.05e-9)
+
+
+def test_settle_time_counts_from_the_start():
+    time, values = charge(start=30e-9)
+    assert vco.settle_time(time, values, 10e-9) == pytest.approx(20e-9 + 20e-9 * math.log(1000), abs=0.05e-9)
+
+
+def test_settle_time_of_a_fall():
+    # from 0.7 V down to 0.4 V: the error is 0.3 V e^(-t/tau) against a band of 0.4 mV
+    time, values = charge(first=0.7)
+    assert vco.settle_time(time, values, 10e-9) == pytest.approx(20e-9 * math.log(0.3 / 0.4e-3), abs=0.05e-9)
+
+
+def test_settle_time_takes_the_last_exit():
+    # settled at 100 ns, then out by 1 % from 200 to 250 ns
+    time = np.arange(0, 500e-9, 0.1e-9)
+    values = np.where(time < 100e-9, 0.0, 0.4)
+    values = np.where((time >= 200e-9) & (time < 250e-9), 0.404, values)
+    assert vco.settle_time(time, values, 10e-9) == pytest.approx(240e-9, abs=0.2e-9)
+
+
+def test_settle_time_refuses_a_waveform_still_moving():
+    time = np.arange(0, 500e-9, 0.1e-9)
+    with pytest.raises(vco.SimulationError):
+        vco.settle_time(time, 0.4 * time / time[-1], 10e-9)
+    time, values = charge(tau=100e-9)
+    with pytest.raises(vco.SimulationError):
+        vco.settle_time(time, values, 10e-9)
+
+
+@pytest.mark.parametrize("garble", ["nan", "backwards", "short", "flat", "late start"])
+def test_settle_time_refuses_garbled_input(garble):
+    time, values = charge()
+    start = 10e-9
+    if garble == "nan":
+        values[100] = math.nan
+    elif garble == "backwards":
+        time[50], time[51] = time[51], time[50]
+    elif garble == "short":
+        values = values[:-1]
+    elif garble == "flat":
+        values = np.full_like(time, 0.4)
+    else:
+        start = 490e-9
+    with pytest.raises(vco.SimulationError):
+        vco.settle_time(time, values, start)
+
+
+# df/dV on the line
+
+def test_line_gain_is_the_slope_between_the_offsets(monkeypatch):
+    calls = []
+
+    def sweep(context, name, band, volts, line=0.0, below_hz=vco.LOWEST_HZ):
+        calls.append((band, volts, line))
+        return [{"hz": 4e9 + 37e9 * line}]
+
+    monkeypatch.setattr(vco, "sweep", sweep)
+    assert vco.line_gain(None, 5) == pytest.approx(37e9, rel=1e-9)
+    assert sorted(line for _, _, line in calls) == pytest.approx([-vco.LINE_STEP_V, vco.LINE_STEP_V])
+    assert all(band == 5 and volts == pytest.approx((0.35,)) for band, volts, _ in calls)
+
+
+def test_line_gain_keeps_its_sign(monkeypatch):
+    monkeypatch.setattr(vco, "sweep", lambda context, name, band, volts, line=0.0, below_hz=0: [{"hz": 4e9 - 10e9 * line}])
+    assert vco.line_gain(None, 8) == pytest.approx(-10e9, rel=1e-9)
+
+
+# shift when fast falls
+
+class FakeContext:
+    def __init__(self, values, folder=None):
+        self.values = values
+        self.vdd = 0.7
+        self.folder = folder
+        self.decks = []
+
+    def run(self, name, body, **options):
+        self.decks.append(body)
+        return dict(self.values)
+
+
+def ring_nodes(deck):
+    line = next(line for line in deck.splitlines() if line.startswith("Xvco"))
+    return dict(zip(["vdd", "vss", "en", "vctrl", "band3", "band2", "band1", "band0", "ibn", "fast", "out", "tap"],
+                    line.split()[1:-1]))
+
+
+def test_line_shift_is_vb_less_ibn_with_fast_low():
+    context = FakeContext({"line_ibn": 0.40012, "line_vb": 0.40007})
+    assert vco.line_shift(context, 1, 0.3) == pytest.approx(-50e-6, abs=1e-12)
+    nodes = ring_nodes(context.decks[0])
+    assert nodes["fast"] == "0"
+    assert [nodes[f"band{bit}"] for bit in (3, 2, 1, 0)] == ["0", "0", "0", "vdd"]
+    assert vco.line_shift(FakeContext({"line_ibn": 0.39, "line_vb": 0.3901}), 8, 0.35) == pytest.approx(100e-6, abs=1e-12)
+
+
+@pytest.mark.parametrize("values", [{"line_ibn": 0.4}, {"line_vb": 0.4}, {"line_ibn": 0.0, "line_vb": 0.0},
+                                    {"line_ibn": 0.9, "line_vb": 0.9}])
+def test_line_shift_refuses_a_missing_or_wrong_point(values):
+    with pytest.raises(vco.SimulationError):
+        vco.line_shift(FakeContext(values), 8, 0.35)
+
+
+# noise spectrum
+
+def write_spectrum(path, freq, density):
+    path.write_text("".join(f" {f:.9e}\t{d:.9e}\t\n" for f, d in zip(freq, density)))
+    return path
+
+
+def test_noise_spectrum_squares_the_density(tmp_path):
+    freq = np.logspace(5, 9, 81)
+    density = 1e-8 * 1e6 / freq
+    found_freq, psd = vco.noise_spectrum(write_spectrum(tmp_path / "noise.txt", freq, density))
+    assert found_freq == pytest.approx(freq, rel=1e-8)
+    assert psd == pytest.approx(density ** 2, rel=1e-8)
+
+
+@pytest.mark.parametrize("garble", ["missing", "text", "nan", "narrow", "backwards", "zero", "one column"])
+def test_noise_spectrum_refuses_garbled_files(tmp_path, garble):
+    freq = np.logspace(5, 9, 81)
+    density = np.full(81, 1e-9)
+    path = tmp_path / "noise.txt"
+    if garble == "missing":
+        pass
+    elif garble == "text":
+        path.write_text(write_spectrum(path, freq, density).read_text().replace("1.000000000e-09", "n/a", 1))
+    elif garble == "nan":
+        density[40] = math.nan
+        write_spectrum(path, freq, density)
+    elif garble == "narrow":
+        write_spectrum(path, freq[freq <= 50e6], density[freq <= 50e6])
+    elif garble == "backwards":
+        write_spectrum(path, freq[::-1], density)
+    elif garble == "zero":
+        density[10] = 0
+        write_spectrum(path, freq, density)
+    else:
+        path.write_text("".join(f"{f:.6e}\n" for f in freq))
+    with pytest.raises(vco.SimulationError):
+        vco.noise_spectrum(path)
+
+
+def test_noise_spectrum_of_an_ngspice_rc(tmp_path):
+    shutil.copy(CASES / "noise_rc.sp", tmp_path)
+    run = subprocess.run(["ngspice", "-b", "noise_rc.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=60)
+    assert run.returncode == 0, run.stdout + run.stderr
+    freq, psd = vco.noise_spectrum(tmp_path / "noise.txt")
+    resistance, capacitance = 1e6, 1e-12
+    expected = 4 * BOLTZMANN * 300.15 * resistance / (1 + (2 * math.pi * freq * resistance * capacitance) ** 2)
+    assert psd == pytest.approx(expected, rel=1e-3)
+
+
+# start-up run
+
+class StartContext(FakeContext):
+    def __init__(self, folder, columns):
+        super().__init__({"bias_off": -12e-9, "bias_on": -38e-6, "line_final": 0.4}, folder)
+        self.columns = columns
+
+    def run(self, name, body, **options):
+        rows = np.column_stack(self.columns)
+        (self.folder / "vco_bias_start.txt").write_text("".join(" ".join(f"{v:.12e}" for v in row) + "\n" for row in rows))
+        return super().run(name, body)
+
+
+def gate(time, tau, first=0.7, final=0.42):
+    return np.where(time < vco.ENABLE_AT, first, final + (first - final) * np.exp(-(time - vco.ENABLE_AT) / tau))
+
+
+@pytest.mark.parametrize("slow", ["pg", "pc"])
+def test_bias_start_takes_the_slower_gate_line(tmp_path, slow):
+    time = np.arange(0, vco.START_STOP, 0.05e-9)
+    _, vb = charge(tau=25e-9, start=vco.ENABLE_AT, stop=vco.START_STOP, step=0.05e-9)
+    fast, late = gate(time, 2e-9), gate(time, 4e-9)
+    pg, pc = (late, fast) if slow == "pg" else (fast, late)
+    figures = vco.bias_start(StartContext(tmp_path, [time, vb, pg, pc]))
+    assert figures["bias_start_ns"] == pytest.approx(4 * math.log(0.28 / (0.02 * 0.42)), abs=0.01)
+    assert figures["line_settle_ns"] == pytest.approx(25 * math.log(1000), abs=0.05)
+    assert figures["bias_off_na"] == pytest.approx(12)
+    assert figures["bias_on_uw"] == pytest.approx(38 * 0.7)
+
+
+def test_bias_start_refuses_a_line_that_never_settles(tmp_path):
+    time = np.arange(0, vco.START_STOP, 0.05e-9)
+    _, vb = charge(tau=200e-9, start=vco.ENABLE_AT, stop=vco.START_STOP, step=0.05e-9)
+    with pytest.raises(vco.SimulationError):
+        vco.bias_start(StartContext(tmp_path, [time, vb, gate(time, 2e-9), gate(time, 2e-9)]))
+
+
+def test_bias_start_refuses_a_missing_waveform(tmp_path):
+    with pytest.raises(vco.SimulationError):
+        vco.bias_start(FakeContext({"bias_off": -12e-9, "bias_on": -38e-6, "line_final": 0.4}, tmp_path))
