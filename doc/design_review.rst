@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before design by reviewers who saw only the requirements and the plan,
 and each finding was worked as a concrete failing case. The table keeps each finding with its
 fix and the test or run that covers it. Where that test belongs to a part not built yet (the
-loop model, the controller), the finding stands in ``signoff/pending`` until it is.
+noise estimate, the mismatch benches), the finding stands in ``signoff/pending`` until it is.
 
 .. list-table::
    :header-rows: 1
@@ -22,15 +22,15 @@ loop model, the controller), the finding stands in ``signoff/pending`` until it 
      - Kvco about 2.1 GHz/V, filter 7.5 k, 17 p, 0.7 p, pump code set from the found band so
        that Icp Kvco / N holds, bias and V-to-I both scaling as 1/R.
      - Rows bandwidth_low, bandwidth_high and phase_margin of the model bench. The model is
-       not built, so these rows are pending.
+       measured on the cells at every corner.
    * - R2
      - The search keeps the highest band slow at the preset, so with the preset at VDD/2 the
        lock point reaches 0.546 V at ss, past the pump's matched range.
      - serious
      - Preset at 0.42 x VDD, W = 64 cycles, measured tuning and pump curves to the rails in
        the model.
-     - Rows lock_point_low and lock_point_high (model, pending), and the controller bench's
-       end-band cases (pending).
+     - Rows lock_point_low and lock_point_high of the model bench, and the logic bench's
+       case ``end_band_locks``.
    * - R3
      - Thermal noise of the 5 uA reference mirrored about 100 to 1 onto the band line moves
        every stage at once and gives 16 to 20 ps rms.
@@ -38,8 +38,9 @@ loop model, the controller), the finding stands in ``signoff/pending`` until it 
      - Band mirror gate line low-passed below 0.3 MHz, its resistor shorted by ``fast``
        during bias wait and search. The jitter estimate adds the line as one common source
        through the measured df/dV.
-     - The oscillator bench prints the line's df/dV (``vco.dfdv_line_ghz_per_v``). The
-       jitter row and the phase-noise plot need the model and are pending.
+     - The oscillator bench prints the line's df/dV (``vco.dfdv_line_ghz_per_v``), and the
+       model bench the line's share of jitter (``model.line_jitter_ps``). The whole jitter
+       row and the phase-noise plot wait for the other sources and are pending.
    * - R4
      - One instance per 4 uA pump unit gives 15 to 20 % current sigma each, and 12 to 14 ps
        random static phase error at ss, past 15 ps with the systematic part.
@@ -65,12 +66,13 @@ loop model, the controller), the finding stands in ``signoff/pending`` until it 
      - End bands go to acquire, lock wait times out after 2 us, sets cal_fail and turns the
        pump off.
      - Controller bench cases (ring too fast, too slow, legal locks on bands 0 and 15). The
-       controller is not built, so they are pending.
+       logic bench's cases ``calibration_fails`` and ``end_band_locks`` hold them.
    * - R7
      - A loop off by 1 % could be declared locked and never flagged.
      - serious
      - Running sum of window differences after lock, and a single-window threshold of four.
-     - Controller bench case with a slow drift after lock (pending).
+     - The logic bench's case ``loss_of_lock`` (a slip at a rail is flagged, a 1 % drift
+       inside the range stays locked), and the planted lock-detector fault, which it catches.
    * - R8
      - Hot with R +20 % and cold with R -20 % nearly cancel the beta multiplier's spread,
        while the slow-cold and fast-hot crossings miss both ends of the ladder.
@@ -88,7 +90,8 @@ loop model, the controller), the finding stands in ``signoff/pending`` until it 
      - The first count of about 690 cycles left under one lock window of margin.
      - minor
      - Windows of 32 cycles from acquire, lock on four of them, 2.3 us budget.
-     - Row lock_time (model with the controller, pending).
+     - Row lock_time (the controller RTL in Icarus against the model, at every corner's
+       parameters).
    * - R11
      - A 0.7 us run leaves up to 8 ps of a 1 ns phase step in the static phase error at ss.
      - minor
@@ -124,8 +127,8 @@ loop model, the controller), the finding stands in ``signoff/pending`` until it 
      - serious
      - The resistor's noise is a source common to all stages through the measured df/dV, and
        the low-pass C is sized so that the line stays within its 1.5 ps budget.
-     - The rule is in the loop model's description. The jitter row is pending until the
-       model and its noise estimate are built.
+     - The model bench's ``line_jitter_ps`` takes the line's .noise with its resistor. The
+       whole jitter row is pending until the other sources are estimated.
    * - L1
      - With the band line at 667 k and 1.5 pF, its resistor's 4kTR alone integrates to 3.7 ps
        rms at tt, and a .noise run of the line gives 5.4 ps at ff, past the 5 ps limit on its
@@ -134,15 +137,16 @@ loop model, the controller), the finding stands in ``signoff/pending`` until it 
      - The line's capacitor is raised so that (df/dV)^2 4kT/(R C^2) fits the line's 1.5 ps
        budget at every corner.
      - Figure ``model.line_jitter_ps`` of the model bench at every corner (the line's .noise
-       with its resistor, through the low-pass, the measured df/dV and the model's loop).
+       with its resistor, through the low-pass, the measured df/dV and the model's loop). The
+       line is now 5 M and 3 pF; the oscillator note keeps the attempts.
    * - L2
      - The line's off switch leaks through the low-pass resistor, so the line sits up to
        1.1 mV below ibn once fast falls, which moves the ring about 1 % after the search.
      - serious
      - No leakage path on the filtered node, and the model takes its lock tuning with fast
        low.
-     - The oscillator bench's line shift with fast low, and the lock-point rows of the model,
-       which take the shifted tuning.
+     - Project row line_shift (vb - ibn with fast low, within 100 uV), and the lock-point
+       rows of the model, which take the shifted tuning.
    * - L3
      - At ss with R and C at -20 %, the pump carries 1.25 times its current with the slow
        corner's headroom, and misses 2 % near 0.5 V at the higher codes.
@@ -204,8 +208,8 @@ loop model, the controller), the finding stands in ``signoff/pending`` until it 
        the first search count runs on a short line.
      - serious
      - The line settles within 0.1 % inside the 300 ns bias wait at every corner.
-     - The oscillator bench's start-up run, timed at the line itself with its final
-       capacitor, and the lock-point rows.
+     - Project row line_settle (the oscillator bench's start-up run, timed at vb with its
+       final capacitor, within 300 ns), and the lock-point rows.
    * - N6
      - The static phase error budget took 9 ps as 3 sigma.
      - minor
