@@ -4,7 +4,7 @@ PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export OPENBLAS_NUM_THREADS := 1
 
-.PHONY: test pytest signoff loop loop-transistor plots clean
+.PHONY: test pytest signoff cpu-table loop loop-transistor plots clean
 
 $(VENV)/installed: requirements.txt
 	python3 -m venv $(VENV)
@@ -18,6 +18,10 @@ pytest: $(VENV)/installed
 
 signoff: $(VENV)/installed
 	signoff run signoff/loupe_lock.toml
+
+# CPU of every bench run that the last sign-off run left
+cpu-table: $(VENV)/installed
+	$(PYTHON) -m loupe_lock.cpu build/signoff/loupe_lock
 
 # the loop at tt, with its lock transient plot
 loop: $(VENV)/installed
