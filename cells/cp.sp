@@ -3,9 +3,9 @@
 * One instance of each array: main source, main sink, replica source, replica sink
 * Every device is a separate instance, so each carries its own threshold offset.
 .subckt cp_slice vdd vss pg nb su sd sur sdr
-NPmain su pg vdd vdd pmos_slvt l=21n nfin=1   $ 1.25 uA; slvt, so pg stays above the amplifier tail at ss
+NPmain su pg vdd vdd pmos_slvt l=21n nfin=2   $ 1.25 uA; two fins keep pg above the amplifier tail at 0.5 V
 NNmain sd nb vss vss nmos_lvt l=21n nfin=1    $ 1.25 uA
-NPrep sur pg vdd vdd pmos_slvt l=21n nfin=1   $ matches NPmain
+NPrep sur pg vdd vdd pmos_slvt l=21n nfin=2   $ matches NPmain
 NNrep sdr nb vss vss nmos_lvt l=21n nfin=1    $ matches NNmain
 .ends
 
@@ -25,7 +25,6 @@ Nenbp enb en vdd vdd pmos_lvt l=21n nfin=1    $ logic only
 Cenb enb vss {wire}
 
 * local lines from one bias unit
-* They stay up while en is low, so that pg can be held near its working level.
 NNr1 pl ibn r1 vss nmos_lvt l=21n nfin=1      $ bias unit, 5 uA
 NNr2 r1 ibn vss vss nmos_lvt l=21n nfin=1     $ bias unit
 NPr1 pl pl r2 vdd pmos_lvt l=21n nfin=1       $ PMOS unit, diode
@@ -42,23 +41,12 @@ Cr1 r1 vss {wire}
 Cr2 r2 vss {wire}
 Cr3 r3 vss {wire}
 
-* pg while off
-* An array source run as a diode at its own 1.25 uA holds pg near its working level, so the
-* amplifier does not have to slew pg from the rail when the pump starts.
-NPh1 pgh pgh vdd vdd pmos_slvt l=21n nfin=1   $ as NPmain
-NNh1 pgh nb vss vss nmos_lvt l=21n nfin=1     $ as NNmain
-NHn pg enb pgh vss nmos_lvt l=21n nfin=2      $ hold switch
-NHp pg en pgh vdd pmos_lvt l=21n nfin=2       $ hold switch
-Cpgh pgh vss {wire}
-
 * code switches, one set a bit
-* Each bit passes nb and pg to its gate lines while it and en are high, and parks them at
-* the rails otherwise. The PMOS line goes through a transmission gate, because pg can sit
-* low at the top of the control range.
-Nk3a k3b icp3 k3m vss nmos_lvt l=21n nfin=1 $ logic only
-Nk3b k3m en vss vss nmos_lvt l=21n nfin=1   $ logic only
+* Each bit passes nb and pg to its gate lines while it is high, and parks them at the rails
+* otherwise. The PMOS line goes through a transmission gate, because pg can sit low at the
+* top of the control range.
+Nk3a k3b icp3 vss vss nmos_lvt l=21n nfin=1 $ logic only
 Nk3c k3b icp3 vdd vdd pmos_lvt l=21n nfin=1 $ logic only
-Nk3d k3b en vdd vdd pmos_lvt l=21n nfin=1   $ logic only
 Nk3e k3 k3b vss vss nmos_lvt l=21n nfin=1  $ logic only
 Nk3f k3 k3b vdd vdd pmos_lvt l=21n nfin=1  $ logic only
 Nn3 nb3 k3 nb vss nmos_lvt l=21n nfin=2     $ static line
@@ -66,15 +54,12 @@ Nn3off nb3 k3b vss vss nmos_lvt l=21n nfin=1
 Np3n pg3 k3 pg vss nmos_lvt l=21n nfin=2    $ static line
 Np3p pg3 k3b pg vdd pmos_lvt l=21n nfin=2   $ static line
 Np3off pg3 k3 vdd vdd pmos_lvt l=21n nfin=1
-Ck3m k3m vss {wire}
 Ck3b k3b vss {wire}
 Ck3 k3 vss {wire}
 Cnb3 nb3 vss {wire}
 Cpg3 pg3 vss {wire}
-Nk2a k2b icp2 k2m vss nmos_lvt l=21n nfin=1 $ logic only
-Nk2b k2m en vss vss nmos_lvt l=21n nfin=1   $ logic only
+Nk2a k2b icp2 vss vss nmos_lvt l=21n nfin=1 $ logic only
 Nk2c k2b icp2 vdd vdd pmos_lvt l=21n nfin=1 $ logic only
-Nk2d k2b en vdd vdd pmos_lvt l=21n nfin=1   $ logic only
 Nk2e k2 k2b vss vss nmos_lvt l=21n nfin=1  $ logic only
 Nk2f k2 k2b vdd vdd pmos_lvt l=21n nfin=1  $ logic only
 Nn2 nb2 k2 nb vss nmos_lvt l=21n nfin=2     $ static line
@@ -82,15 +67,12 @@ Nn2off nb2 k2b vss vss nmos_lvt l=21n nfin=1
 Np2n pg2 k2 pg vss nmos_lvt l=21n nfin=2    $ static line
 Np2p pg2 k2b pg vdd pmos_lvt l=21n nfin=2   $ static line
 Np2off pg2 k2 vdd vdd pmos_lvt l=21n nfin=1
-Ck2m k2m vss {wire}
 Ck2b k2b vss {wire}
 Ck2 k2 vss {wire}
 Cnb2 nb2 vss {wire}
 Cpg2 pg2 vss {wire}
-Nk1a k1b icp1 k1m vss nmos_lvt l=21n nfin=1 $ logic only
-Nk1b k1m en vss vss nmos_lvt l=21n nfin=1   $ logic only
+Nk1a k1b icp1 vss vss nmos_lvt l=21n nfin=1 $ logic only
 Nk1c k1b icp1 vdd vdd pmos_lvt l=21n nfin=1 $ logic only
-Nk1d k1b en vdd vdd pmos_lvt l=21n nfin=1   $ logic only
 Nk1e k1 k1b vss vss nmos_lvt l=21n nfin=1  $ logic only
 Nk1f k1 k1b vdd vdd pmos_lvt l=21n nfin=1  $ logic only
 Nn1 nb1 k1 nb vss nmos_lvt l=21n nfin=2     $ static line
@@ -98,15 +80,12 @@ Nn1off nb1 k1b vss vss nmos_lvt l=21n nfin=1
 Np1n pg1 k1 pg vss nmos_lvt l=21n nfin=2    $ static line
 Np1p pg1 k1b pg vdd pmos_lvt l=21n nfin=2   $ static line
 Np1off pg1 k1 vdd vdd pmos_lvt l=21n nfin=1
-Ck1m k1m vss {wire}
 Ck1b k1b vss {wire}
 Ck1 k1 vss {wire}
 Cnb1 nb1 vss {wire}
 Cpg1 pg1 vss {wire}
-Nk0a k0b icp0 k0m vss nmos_lvt l=21n nfin=1 $ logic only
-Nk0b k0m en vss vss nmos_lvt l=21n nfin=1   $ logic only
+Nk0a k0b icp0 vss vss nmos_lvt l=21n nfin=1 $ logic only
 Nk0c k0b icp0 vdd vdd pmos_lvt l=21n nfin=1 $ logic only
-Nk0d k0b en vdd vdd pmos_lvt l=21n nfin=1   $ logic only
 Nk0e k0 k0b vss vss nmos_lvt l=21n nfin=1  $ logic only
 Nk0f k0 k0b vdd vdd pmos_lvt l=21n nfin=1  $ logic only
 Nn0 nb0 k0 nb vss nmos_lvt l=21n nfin=2     $ static line
@@ -114,7 +93,6 @@ Nn0off nb0 k0b vss vss nmos_lvt l=21n nfin=1
 Np0n pg0 k0 pg vss nmos_lvt l=21n nfin=2    $ static line
 Np0p pg0 k0b pg vdd pmos_lvt l=21n nfin=2   $ static line
 Np0off pg0 k0 vdd vdd pmos_lvt l=21n nfin=1
-Ck0m k0m vss {wire}
 Ck0b k0b vss {wire}
 Ck0 k0 vss {wire}
 Cnb0 nb0 vss {wire}
@@ -142,34 +120,36 @@ Csur sur vss {wire}
 Csdr sdr vss {wire}
 
 * main switches, steered
-* When a switch is off its array's current goes to dump instead. Both arrays meet there with
-* the replica's gates, so dump rests near vctrl and the output node does not jump at turn-on.
-NUn su up vctrl vss nmos_slvt l=21n nfin=8    $ 1 k with its PMOS, 60 mV at code 12
-NUp su upb vctrl vdd pmos_slvt l=21n nfin=8   $ as NUn
-NUsn su upb dump vss nmos_slvt l=21n nfin=8   $ steering, as NUn
-NUsp su up dump vdd pmos_slvt l=21n nfin=8    $ steering, as NUn
-NDn sd dn vctrl vss nmos_slvt l=21n nfin=8    $ as NUn
-NDp sd dnb vctrl vdd pmos_slvt l=21n nfin=8   $ as NUn
-NDsn sd dnb dump vss nmos_slvt l=21n nfin=8   $ steering, as NUn
-NDsp sd dn dump vdd pmos_slvt l=21n nfin=8    $ steering, as NUn
+* When a switch is off its array's current goes to dump instead. Both arrays meet there as in
+* the replica, so dump rests at the replica's level, vctrl, also while the pump is idle. Each
+* path is strong on the side where its array runs short of headroom, the up path's PMOS at the
+* top of the range and the down path's NMOS at the bottom. Those two are lvt, because in a
+* held-on check the idle array's node sits at a rail, and as slvt they leaked 0.7 % of the
+* code 4 current across it at 100 C.
+NUn su up vctrl vss nmos_slvt l=21n nfin=4    $ low in the range, where the source has headroom
+NUp su upb vctrl vdd pmos_lvt l=21n nfin=16   $ 60 mV at 0.5 V, ss, code 12 with 1.25 x current
+NUsn su upb dump vss nmos_slvt l=21n nfin=4   $ steering, as NUn
+NUsp su up dump vdd pmos_lvt l=21n nfin=16    $ steering, as NUp
+NDn sd dn vctrl vss nmos_lvt l=21n nfin=16    $ as NUp, for the bottom of the range
+NDp sd dnb vctrl vdd pmos_slvt l=21n nfin=4   $ as NUn
+NDsn sd dnb dump vss nmos_lvt l=21n nfin=16   $ steering, as NDn
+NDsp sd dn dump vdd pmos_slvt l=21n nfin=4    $ steering, as NDp
 Cdump dump vss {wire}
 
 * replica switches, held on
-NRUn sur vdd rep vss nmos_slvt l=21n nfin=8   $ matches NUn
-NRUp sur vss rep vdd pmos_slvt l=21n nfin=8   $ matches NUp
-NRDn sdr vdd rep vss nmos_slvt l=21n nfin=8   $ matches NDn
-NRDp sdr vss rep vdd pmos_slvt l=21n nfin=8   $ matches NDp
+NRUn sur vdd rep vss nmos_slvt l=21n nfin=4   $ matches NUn
+NRUp sur vss rep vdd pmos_lvt l=21n nfin=16   $ matches NUp
+NRDn sdr vdd rep vss nmos_lvt l=21n nfin=16   $ matches NDn
+NRDp sdr vss rep vdd pmos_slvt l=21n nfin=4   $ matches NDp
 Crep rep vss {wire}
 
 * error amplifier
 * One NMOS pair serves the whole control range: its instances are two fins wide, so its Vgs
 * leaves the tail some headroom at 0.2 V, and the slvt loads leave it 0.15 V at 0.5 V.
-NAg1 nbt en nb vss nmos_lvt l=21n nfin=1      $ tail gate line, on with en
-NAg2 nbt enb vss vss nmos_lvt l=21n nfin=1    $ off
-NAt1 tn nbt vss vss nmos_lvt l=21n nfin=1     $ tail, 4 x 1.25 uA
-NAt2 tn nbt vss vss nmos_lvt l=21n nfin=1     $ as NAt1
-NAt3 tn nbt vss vss nmos_lvt l=21n nfin=1     $ as NAt1
-NAt4 tn nbt vss vss nmos_lvt l=21n nfin=1     $ as NAt1
+NAt1 tn nb vss vss nmos_lvt l=21n nfin=1      $ tail, 4 x 1.25 uA
+NAt2 tn nb vss vss nmos_lvt l=21n nfin=1      $ as NAt1
+NAt3 tn nb vss vss nmos_lvt l=21n nfin=1      $ as NAt1
+NAt4 tn nb vss vss nmos_lvt l=21n nfin=1      $ as NAt1
 NAn1 an rep tn vss nmos_slvt l=21n nfin=2     $ input pair, four instances a side
 NAn2 an rep tn vss nmos_slvt l=21n nfin=2     $ as NAn1
 NAn3 an rep tn vss nmos_slvt l=21n nfin=2     $ as NAn1
@@ -178,21 +158,20 @@ NAn5 pg vctrl tn vss nmos_slvt l=21n nfin=2   $ as NAn1
 NAn6 pg vctrl tn vss nmos_slvt l=21n nfin=2   $ as NAn1
 NAn7 pg vctrl tn vss nmos_slvt l=21n nfin=2   $ as NAn1
 NAn8 pg vctrl tn vss nmos_slvt l=21n nfin=2   $ as NAn1
-NAl1 an an vdd vdd pmos_slvt l=21n nfin=1     $ load
-NAl2 an an vdd vdd pmos_slvt l=21n nfin=1     $ as NAl1
-NAl3 pg an vdd vdd pmos_slvt l=21n nfin=1     $ as NAl1
-NAl4 pg an vdd vdd pmos_slvt l=21n nfin=1     $ as NAl1
-Cnbt nbt vss {wire}
+NAl1 an an vdd vdd pmos_slvt l=21n nfin=2     $ load, as NPmain, so an sits where pg does
+NAl2 an an vdd vdd pmos_slvt l=21n nfin=2     $ as NAl1
+NAl3 pg an vdd vdd pmos_slvt l=21n nfin=2     $ as NAl1
+NAl4 pg an vdd vdd pmos_slvt l=21n nfin=2     $ as NAl1
 Ctn tn vss {wire}
 Can an vss {wire}
 
 * compensation
 Ccomp pg vdd {200f*cscale}                    $ dominant pole on the source gate
 
-* off state
-* With the arrays and the tail off, the output, replica and tail nodes would float, and the
-* operating point then fails to converge when cold. They are parked at ground while off.
-NOffd dump enb vss vss nmos_lvt l=21n nfin=1  $ parks su and sd through the steering switches
-NOffr rep enb vss vss nmos_lvt l=21n nfin=1   $ parks sur and sdr
-NOfft tn enb vss vss nmos_lvt l=21n nfin=1
+* idle
+* The pump keeps running while en is low, and the PFD, which shares the enable, holds up and dn
+* low. dump is then tied to rep, its twin in the replica, so that a deck holding the pump idle
+* at code 0 still has an operating point when cold. The tie draws nothing from vctrl.
+NIdn dump enb rep vss nmos_lvt l=21n nfin=1
+NIdp dump en rep vdd pmos_lvt l=21n nfin=1
 .ends

@@ -3,35 +3,138 @@ Charge pump and loop filter
 
 The pump is a replica-biased current steering pump. Each code step is four slices, and each
 slice holds one instance of the main PMOS source, the main NMOS sink and their two replicas, so
-at the lowest code used (4) every array has 16 instances. The sinks take their gate from a
-local diode fed by one bias unit. A single-stage amplifier with an NMOS input pair drives the
-PMOS gate line ``pg`` so that the replica node ``rep`` sits at vctrl, and the main branch then
-carries equal up and down currents. The code bits and the enable switch the arrays' gate lines,
-while ``pg`` itself is held at a diode level when the pump is off.
+at the lowest code used (4) every array has 16 instances. The sources are two-fin slvt devices
+and the sinks one-fin lvt devices, each carrying 1.25 uA at tt. The sinks take their gate from a
+local diode fed by one bias unit. A single-stage amplifier with an NMOS input pair (four
+instances a side) drives the PMOS gate line ``pg`` so that the replica node ``rep`` sits at
+vctrl, and the main branch then carries equal up and down currents. Its loads are the same
+two-fin devices as the sources, so its own node ``an`` sits where ``pg`` does and its systematic
+offset stays under 1 mV.
+
+Each switch is a complementary pair that is strong on the side where its array runs short of
+headroom. In the up path a 16-fin lvt PMOS carries the current at the top of the control range
+and a 4-fin slvt NMOS carries it low in the range, where the source has headroom to spare. The
+down path is the mirror image. The steering switches to ``dump`` and the replica's switches,
+which are held on, are the same devices. Every one of ``up``, ``upb``, ``dn`` and ``dnb`` drives
+20 fins of switch gate.
+
+The pump does not turn off. Its bias, arrays and replica loop run whenever the bias cell does,
+and while ``en`` is low the PFD, which shares the enable, holds up and dn low, so the arrays'
+current goes to ``dump`` and none reaches vctrl. While ``en`` is low ``dump`` is also tied to
+``rep``, its twin in the replica, which gives a deck that holds the pump idle at code 0 an
+operating point when cold and draws nothing from vctrl. Nothing in the pump has to settle when
+it is enabled, which is what keeps the turn-on kick away (see below). The price is the pump's
+current during the bias wait and the band search.
 
 The filter is the R, C1, C2 network with the preset: a 0.42 x VDD divider switched at both
 rails, and transmission gates from its tap to vctrl and to the C1 node.
 
-Figures of the pump and filter benches, schematic, from ``signoff sim signoff/loupe_lock.toml
-pump filter --corner CORNER``, with the crossings and the doubled wire loads set by ``--at``:
+Pump bench
+----------
+
+The bench holds vctrl from a source through an ammeter and sweeps it from 0.15 to 0.55 V at
+every code from 4 to 12, once with up held on and once with down. For the charge at enable the
+source is cut off by a 1 Tohm resistor, so vctrl rests on the loop filter as in the loop (R, C1
+and C2 with the filter cell's values), and the charge is read as C2 vctrl + C1 v(c1). The pump
+starts from its operating point with en low, en rises at 1 ns with up and dn low, and both
+switches then pulse together for 40 ps every 4 ns, as the PFD's reset pulse does in lock. A
+settled pump gives each cycle the same charge, so the first cycle's charge less the third's is
+what the start adds.
+
+=====================  ===========================================================================
+figure                 meaning
+=====================  ===========================================================================
+mismatch_pct           worst of mismatch_code4_pct to mismatch_code12_pct
+mismatch_codeN_pct     \|Iup - Idn\| over their mean at code N, worst over vctrl = 0.2 to 0.5 V
+icpN_ua                up current at code N and vctrl = 0.35 V
+kick_fc                larger of kick_code4_fc and kick_code12_fc
+kick_codeN_fc          charge on the filter in the first 4 ns cycle after en rises, less that of the
+                       third cycle, at code N (magnitude)
+pulse_codeN_fc         charge of the third cycle, one 40 ps both-high pulse from the bench's own
+                       inverters, at code N (positive into vctrl)
+settle_ns              replica amplifier back within 2 mV of its final offset after 50 mV steps of
+                       vctrl down and up, code 12, switches off
+=====================  ===========================================================================
+
+The bench used 103 to 123 s of CPU a corner in the runs below (the earlier bench, codes 4 and 12
+only, took about 250 s at tt). ``tests/test_pump_bench.py`` runs it around a stand-in pump with
+known currents, kick and settling.
+
+Results
+-------
+
+Schematic, from ``signoff sim signoff/loupe_lock.toml pump -j 1`` with ``--corner tt``, ``ss``
+and ``ff``, and for the crossings ``--corner ss --at rscale=0.8 --at cscale=0.8``, ``--corner ss
+--at temp=-40`` and ``--corner ff --at temp=100 --at vdd=0.665``.
+
+=======================================  =======  =======  =======  =========  =========  ============
+figure                                   tt       ss       ff       ss, R and  ss, -40 C  ff, 100 C,
+                                                                    C -20 %               0.665 V
+=======================================  =======  =======  =======  =========  =========  ============
+mismatch, worst of codes 4 to 12 (%)     0.023    0.38     0.031    0.27       0.057      0.38
+code with the worst mismatch             4        4        12       4          8          4
+mismatch at code 12 (%)                  0.015    0.12     0.031    0.088      0.057      0.13
+pump current at code 4, 0.35 V (uA)      20.2     17.2     24.4     22.4       15.1       26.1
+pump current at code 12, 0.35 V (uA)     59.9     50.9     72.5     66.0       44.7       77.3
+kick, worst of codes 4 and 12 (fC)       0.0002   0.0003   0.0002   0.0004     0.0002     0.0004
+settled pulse charge, code 4 (fC)        -0.099   -0.078   -0.154   -0.047     -0.080     -0.097
+settled pulse charge, code 12 (fC)       0.086    0.115    -0.018   0.144      0.106      0.122
+amplifier settling after 50 mV (ns)      1.14     1.74     0.73     1.19       1.83       1.03
+bench CPU (s)                            113      103      104      117        123        112
+=======================================  =======  =======  =======  =========  =========  ============
+
+At the crossing of slow parts with R and C at -20 %, a DC sweep of the cell alone at code 12 stays
+under 2 % up to 0.55 V (1.76 % there), so the top of the control range has about 50 mV of
+margin. The worst mismatch is now at code 4 and 0.2 V at 100 C, where the off switches' leakage
+in the held-on check dominates (see below).
+
+The settled pulse charge belongs to the static phase error, not to the kick. With the bench's
+inverters driving the switches it is -0.10 fC at code 4 and tt, worth -5 ps at 20 uA, and the
+pfdcp bench, with the real PFD, is the one to judge it. Doubled wire loads were not run for the
+present cell.
+
+The pump draws its current from the supply at any code whether en is high or low. In an
+operating point at code 12 with vctrl at 0.35 V (a deck outside sign-off, the pump on a supply
+of its own) it takes 94 uW at tt, 119 uW at ff and 115 uW at ff with 100 C and 0.665 V, against
+0.2 mW allowed. The earlier cell took the same within 1 uW while enabled.
+
+Filter bench figures, schematic, from the earlier ``signoff sim signoff/loupe_lock.toml filter
+--corner CORNER`` runs with the same crossings (the filter cell has not changed since):
 
 =======================================  =======  =======  =======  =========  ============
 figure                                   tt       ss       ff       ss, -40 C  ff, 100 C,
                                                                                0.665 V
 =======================================  =======  =======  =======  =========  ============
-mismatch, worst over 0.2 to 0.5 V (%)    0.06     0.85     0.04     0.07       0.74
-pump current at code 4, 0.35 V (uA)      20.2     17.1     24.4     15.1       26.0
-amplifier settling after 50 mV (ns)      0.96     1.25     0.61     1.13       0.87
 preset source resistance (ohm)           1902     2617     1384     not run    1672
 preset level (share of VDD)              0.426    0.398    0.447    not run    0.415
 leakage with the preset off (nA)         0.06     0.57     0.08     not run    0.52
 =======================================  =======  =======  =======  =========  ============
 
-With every wire load doubled (0.30 fF) the pump's mismatch and the filter's figures are
-unchanged to the digits shown, and the amplifier settles in 0.97, 1.40 and 0.62 ns at tt, ss
-and ff. The filter bench's operating point does not converge with slow parts cold, at the
-bench's own level inverters, so that crossing is not run for the filter. Passives against
-transistors are not run for either block.
+With every wire load doubled (0.30 fF) the filter's figures were unchanged to the digits shown.
+The filter bench's operating point does not converge with slow parts cold, at the bench's own
+level inverters, so that crossing is not run for the filter. Passives against transistors are
+not run for the filter.
+
+Turn-on kick
+------------
+
+A kick of charge q on the filter moves the loop as a phase error of q / Icp held for one cycle
+would, so the same charge matters most at code 4 and the slow corner, where Icp is 17.2 uA. We
+bound the kick by the charge that the static phase error limit (15 ps) is worth there:
+15 ps x 17.2 uA = 0.26 fC, rounded down to 0.25 fC. A start that meets it disturbs the loop by
+less than the phase error that the specification allows in lock. The present pump gives at most
+0.0004 fC, several hundred times under the bound, while the earlier cell gave 7.9 fC in the
+same bench at tt, and each intermediate attempt below gave 0.4 to 0.5 fC.
+
+The loop bench's settling run enables the pump 10 ns after the supply ramp, which is sooner than
+the pump's own start: ``pg`` comes down from the supply at the amplifier's slew rate and
+reaches its level about 15 ns after the ramp at tt. A deck outside sign-off that starts like
+that run (bias, PFD, pump and filter on transistors, ideal reference and feedback edges with the
+feedback 50 ps late, supply ramped in 1 ns, en at 10 ns, code 7, tt) shows the difference. With
+the earlier cell vctrl jumped from 0.356 to 0.380 V at the first pulse (16 fC on C2). With the
+present cell it fell by 2.6 mV at the first pulse, where ``pg`` was still 50 mV high, and then
+rose by 1.5 mV a cycle, as the 50 ps error asks. In the product the bias wait (100 ns) comes
+first.
 
 Design failures met
 -------------------
@@ -51,16 +154,17 @@ With slvt loads the DC mismatch fell to 0.13 %.
 oscillated in transient with a period of about 5 ns, ``rep`` swinging from rail to rail. The
 replica node adds a gain of about twenty and a pole of its own, so two amplifier stages leave
 no phase margin. The amplifier is now one stage with its dominant pole on ``pg`` (200 fF). It
-settles within 1.3 ns after a 50 mV step at tt and ss.
+then settled within 1.3 ns after a 50 mV step at tt and ss.
 
 **Slewing at turn-on.** With ``pg`` pulled to the supply while off, the 5 uA tail slewed it
-for 17 ns after enable, and the loop took a kick from the down current alone. Now the code
-lines are gated by the enable, so the arrays stop with ``pg`` still live, and ``pg`` is held
-while off at the gate voltage of one array source run as a diode at its working current.
+for 17 ns after enable, and the loop took a kick from the down current alone. The code lines
+were then gated by the enable, and ``pg`` was held while off at the gate voltage of one array
+source run as a diode. The amplifier later turned out to pull that hold down (see the turn-on
+kick below).
 
 **Mismatch at ss, top of range.** The single-stage output cannot go below its tail node, and
 at ss with 0.5 V the lvt sources needed ``pg`` under that level (3.7 % at code 12). The
-sources are now slvt, which lifts ``pg`` by about 0.1 V, and the mismatch at ss is 0.85 %.
+sources are now slvt, which lifts ``pg`` by about 0.1 V, and the mismatch at ss was 0.85 %.
 
 **Preset leakage at 100 C.** The divider's tap floats while the preset is off, and the first
 rail switches leaked 2.7 nA more from the supply than to ground at ss, all of it through the
@@ -71,5 +175,71 @@ the worst of the corners and that crossing is 0.57 nA.
 
 **Operating point of the pump when off.** With the arrays and the amplifier's tail off, the
 pump's output, replica and tail nodes had no path but leakage, and at -40 C the operating point
-of any deck holding the pump off failed to converge. Those nodes are now parked at ground
-while the pump is off.
+of any deck holding the pump off failed to converge. Those nodes were then parked at ground
+while the pump was off. The pump now stays biased, but at code 0 its arrays are still off, and
+an operating point of the idle pump at code 0 (as the loop bench takes for its line levels)
+again failed at ss and -40 C with ``dump`` left floating. Tied to vctrl while idle, ``dump``
+drained the filter after a supply ramp, while ``pg`` was still on its way down from the
+supply (vctrl fell by 80 mV in 4 ns at tt, code 7, with no preset). It is now tied to ``rep``,
+and the operating point converges at tt, ss, ff and at ss with -40 C and ff with 100 C and
+0.665 V.
+
+**Headroom with low passives.** With R and C at -20 % the bias carries 1.25 times its current,
+and at ss (0.665 V, 100 C) the 8-fin slvt up switches dropped 94 mV at code 12 with vctrl at
+0.5 V. That left the source 71 mV, and ``pg`` had to fall to 0.43 V, within 80 mV of the
+amplifier's tail, where the amplifier lost its gain. The replica's offset grew to 4.7 mV and
+the mismatch to 2.18 % at 0.5 V, which the present bench also reads for the earlier cell. The
+earlier bench did not show it. It ran codes 4 and 12 at the three corners only, and its 5 mV
+sweep from 0.1 V ended the window at 0.495 V by rounding, where it reads 1.66 % at this
+crossing. The bench now judges the window through a mask with a margin on the sweep's points.
+The attempts, each a DC sweep of the cell alone at that crossing and code 12:
+
+=============================================================  ===============  ===============
+cell                                                           mismatch at      2 % reached at
+                                                               0.5 V (%)
+=============================================================  ===============  ===============
+earlier cell (8-fin slvt switches, one-fin sources)            2.18             0.50 V
+two-fin sources only                                           1.07             0.54 V
+16-fin slvt switches of both types, one-fin sources            0.29             0.53 V
+two-fin sources and loads, 16 fins on the strong side, slvt    0.02             over 0.55 V
+the same with the strong side lvt (present cell)               0.09             over 0.55 V
+=============================================================  ===============  ===============
+
+The two-fin sources alone lifted ``pg`` above the amplifier's node ``an`` and left a systematic
+offset of 2 to 3 mV, which gave 0.58 % at 0.2 V. Loads of two fins put ``an`` back beside
+``pg``.
+
+**Switch leakage at 100 C.** With the 16-fin switches as slvt, the pump bench read 1.11 % at ss
+and 0.97 % at ff, 100 C, 0.665 V, both at code 4 and 0.2 V (0.85 % at ss for the earlier cell).
+With down held on, the idle up array steers into ``dump``, which rises to the supply, and the
+off up switch then leaks into vctrl across 0.46 V (about 0.2 uA at ss, judging by the
+mismatch). In lock ``dump`` sits at vctrl and no such leak flows, but the held-on check is the
+one that the mismatch row judges. The 16-fin halves are now lvt, which gives 0.38 % at ss and at
+that crossing.
+
+**Turn-on kick.** In the lock transient at tt vctrl jumped by about 40 fC onto C2 soon after en
+rose. In the pump bench the earlier cell gave 7.9 fC at code 4 and 7.6 fC at
+code 12 (tt), while en rising with no pulse at all put only 0.08 fC on a held vctrl at code 12.
+The cause was the off state. The amplifier's tail node was parked at ground while the input
+pair's gates sat at vctrl, so the pair conducted from ``pg`` into the parking switch and pulled
+``pg`` from its hold level of 0.48 V down to 0.17 V, and the hold node itself to 0.23 V. After
+en rose, the 5 uA tail took 11 ns to slew ``pg`` back through its 200 fF, the sources meanwhile
+carrying several times their current, and ``dump`` sat near the supply, so the first pulse met
+a pump far from its balance.
+The attempts, each the kick at code 4 and tt with vctrl held by a source and the present sources
+and loads (16- and 8-fin slvt switches):
+
+=============================================================  ===========
+cell                                                           kick (fC)
+=============================================================  ===========
+tail parked at the supply instead of ground                    0.54
+the same, with ``dump`` and ``rep`` parked at vctrl            0.41
+pump kept biased while off, ``dump`` tied to vctrl             under 0.001
+=============================================================  ===========
+
+With the tail parked at the supply ``pg`` kept its hold level, but the start of the replica
+loop remained: the hold level sat 7 mV under the working ``pg``, and the code lines, parked at
+the rails, shared their charge with ``pg`` and ``nb`` when they were switched in. ``rep``
+overshot by 90 mV and ``dump`` followed it into the first pulse. The pump is now never turned
+off, and the hold circuit, the enable gating of the code lines and the parking of the tail
+and ``rep`` are gone. The present cell gives 0.0002 to 0.0004 fC in the pump bench.
