@@ -1,16 +1,85 @@
 * behavioural stand-ins for the loop's settling run and for first closing
 
 * ring and dividers
-* The phase node holds the ring's phase in cycles less fnom*time, so it stays small and
-* keeps its precision over a long run. f(vctrl) is a cubic fitted to the oscillator bench.
-.subckt ring_model vdd vss vctrl out fb params: fnom=4e9 vmid=0.35 c0=4e9 c1=2e9 c2=0 c3=0 ratio=16 delay=0 edge=70
+* tune carries the ring's frequency less fnom, in GHz, and the phase node holds the ring's
+* phase in cycles less fnom*time. Both stay small and keep their precision over a long run.
+* early is fb advanced by lead, for the step marks.
+.subckt ring_model vdd vss tune out fb early params: fnom=4e9 ratio=16 edge=70 lead=80p tstep=1 pstep=0 ramp=0.4n
 Cphase phase vss 1p
 Rphase phase vss 1e15
 * The phase integrates from zero: the current is held off at the operating point.
-Bphase vss phase I=1p*(c0 + c1*(v(vctrl)-vmid) + c2*(v(vctrl)-vmid)^2 + c3*(v(vctrl)-vmid)^3 - fnom)*(time > 0)
+Bphase vss phase I=1p*1e9*v(tune)*(time > 0)
 Bout out vss V=v(vdd)/2*(1 + tanh(1.5*sin(2*pi*(fnom*time + v(phase)))))
-* fb starts low, a quarter period before its first rising edge, so the PFD starts from a clean level
-Bfb fb vss V=v(vdd)/2*(1 + tanh(edge*sin(2*pi*((fnom*(time - delay) + v(phase))/ratio - 0.25))))
+* fb starts low, a quarter period before its first rising edge, so the PFD starts from a clean level.
+* The feedback phase steps back by pstep cycles over ramp from tstep. The bench places the ramp
+* where fb is low, so the step moves the next rising edge and leaves no glitch.
+Bfb fb vss V=v(vdd)/2*(1 + tanh(edge*sin(2*pi*((fnom*time + v(phase))/ratio - 0.25 -
++ pstep*min(max((time - tstep)/ramp, 0), 1)))))
+Bearly early vss V=v(vdd)/2*(1 + tanh(edge*sin(2*pi*((fnom*(time + lead) + v(phase))/ratio - 0.25 -
++ pstep*min(max((time + lead - tstep)/ramp, 0), 1)))))
+.ends
+
+* step marks
+* A step of more than about 5 ps that lands on a clock edge makes Newton fail in the transistor
+* PFD and pump, and ngspice then cuts the step until it gives up. Each edge of in, a copy of a
+* clock that leads it, starts a chain of events 8 ps apart, and each event is a breakpoint after
+* which ngspice restarts with a short step. Between edges the run can take long steps. The
+* outputs carry no signal (out_high=0).
+.subckt step_marks in params: level=0.35 space=8p
+Ain [in] [m0] mark_adc
+Am1 m0 m1 mark_delay
+Am2 m1 m2 mark_delay
+Am3 m2 m3 mark_delay
+Am4 m3 m4 mark_delay
+Am5 m4 m5 mark_delay
+Am6 m5 m6 mark_delay
+Am7 m6 m7 mark_delay
+Am8 m7 m8 mark_delay
+Am9 m8 m9 mark_delay
+Am10 m9 m10 mark_delay
+Am11 m10 m11 mark_delay
+Am12 m11 m12 mark_delay
+Am13 m12 m13 mark_delay
+Am14 m13 m14 mark_delay
+Am15 m14 m15 mark_delay
+Am16 m15 m16 mark_delay
+Am17 m16 m17 mark_delay
+Am18 m17 m18 mark_delay
+Am19 m18 m19 mark_delay
+Am20 m19 m20 mark_delay
+Am21 m20 m21 mark_delay
+Am22 m21 m22 mark_delay
+Am23 m22 m23 mark_delay
+Am24 m23 m24 mark_delay
+Adac [m0 m1 m2 m3 m4 m5 m6 m7 m8 m9 m10 m11 m12 m13 m14 m15 m16 m17 m18 m19 m20 m21 m22 m23 m24] [a0 a1 a2 a3 a4 a5 a6 a7 a8 a9 a10 a11 a12 a13 a14 a15 a16 a17 a18 a19 a20 a21 a22 a23 a24] mark_dac
+R0 a0 0 1k
+R1 a1 0 1k
+R2 a2 0 1k
+R3 a3 0 1k
+R4 a4 0 1k
+R5 a5 0 1k
+R6 a6 0 1k
+R7 a7 0 1k
+R8 a8 0 1k
+R9 a9 0 1k
+R10 a10 0 1k
+R11 a11 0 1k
+R12 a12 0 1k
+R13 a13 0 1k
+R14 a14 0 1k
+R15 a15 0 1k
+R16 a16 0 1k
+R17 a17 0 1k
+R18 a18 0 1k
+R19 a19 0 1k
+R20 a20 0 1k
+R21 a21 0 1k
+R22 a22 0 1k
+R23 a23 0 1k
+R24 a24 0 1k
+.model mark_adc adc_bridge(in_low={level} in_high={level} rise_delay=1p fall_delay=1p)
+.model mark_delay d_buffer(rise_delay={space} fall_delay={space})
+.model mark_dac dac_bridge(out_low=0 out_high=0 t_rise=1p t_fall=1p)
 .ends
 
 * phase-frequency detector

@@ -1,29 +1,63 @@
-"""Loop bench: the settling run with a fitted ring and dividers, then ten reference cycles on transistors."""
+"""Loop bench: the settling run from the preset with a phase step, then ten reference cycles on transistors."""
 
 import argparse
-import resource
+import math
+import re
 import sys
 import time as clock
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
 from benches import vco
-from loupe_lock import measure
-from loupe_lock.spice import ROOT, Context, SimulationError
+from loupe_lock import measure, model
+from loupe_lock.model import pump_code
+from loupe_lock.spice import ROOT, Context, SimulationError, cpu_seconds
 
-REFERENCE_HZ = 250e6
+REFERENCE_HZ = model.REFERENCE_HZ
+PERIOD_S = 1 / REFERENCE_HZ
 RATIO = 16
 PRESET = 0.42
-ACQUIRE_NS = 10
-BIAS_WAIT_NS = 100
-SETTLE_NS = 600
+BIAS_WAIT_NS = 300
 TRANSISTOR_SETTLE_NS = 800
-# Without a ring on transistors the settling run takes steps of up to 3 ps. At 5 ps it matched
-# the 2 ps run within 0.6 ps at tt, but stopped on the reference driver at ff.
-SETTLING_STEP_PS = 3
-PHASE_STEP_PS = 50.0
+WORKERS = 2
+
+# settling run from the preset
+# pre holds vctrl and the C1 node at the preset from the operating point until acquire. The
+# first reference edge after acquire comes START_ERROR_PS ahead of a feedback edge.
+ACQUIRE_NS = 10
+ACQUIRE_GUARD_NS = 0.3
+START_ERROR_PS = 250.0
+
+# step control of the settling run
+# Steps of up to 40 ps between clock edges, with a chain of breakpoints 8 ps apart from 80 ps
+# ahead of each edge (step_marks). Gear damps the stiff driver nodes over the long steps, and
+# gave the trapezoidal run's figures within 0.2 ps at tt. The feedback's own chain is held off
+# while its edges lie within 20 ps of the reference's, since the reference's chain covers them.
+SETTLING_STEP_PS = 40
+SETTLING_METHOD = "gear"
+MARK_LEAD_PS = 80
+MARK_SPACE_PS = 8
+MARK_GATE_PS = 20
+TABLE_STEP_V = 0.01
+
+# settled judgement and the run's length
 LOCK_CYCLES = 32
-LOCK_TOLERANCE_PS = 10.0
+SETTLED_PS = 1.5
+SETTLE_MARGIN = 1.1
+MODEL_CYCLES = 500
+SHORTEST_SETTLING_CYCLES = 64
+LONGEST_SETTLING_CYCLES = 300
+
+# phase step after settling
+# The step ramps in while fb is low, from 1 ns to 0.6 ns before the reference edge that first
+# sees it, so that a step of up to about 0.8 ns moves the next rising edge without a glitch.
+STEP_PS = 300.0
+STEP_LEAD_NS = 1.0
+STEP_RAMP_NS = 0.4
+RESPONSE_CYCLES = 40
+
+# in-lock transistor runs
 FIT_VOLTS = np.linspace(0.15, 0.55, 6)
 TRANSISTOR_CYCLES = 10
 FILTER_C1 = 17e-12
@@ -34,10 +68,8 @@ OFFSET_PS = 60.0
 # limit, since the pump's own zero-charge offset can stand anywhere inside it.
 SIGN_THRESHOLD_PS = 15.0
 
-
-def pump_code(band):
-    """Pump code from the found band, so that Icp Kvco / N holds over ratio and corner."""
-    return int(np.clip(round((band + 8) / 2), 4, 12))
+NODE_LEVEL = re.compile(r"^(?:v\()?([a-z]\w*(?:\.\w+)*)\)? = ([-+0-9.eE]+)$", re.M)
+ANALYSIS_TIME = re.compile(r"Total analysis time \(seconds\)\s*=\s*([0-9.eE+-]+)")
 
 
 def level(name, high):
@@ -88,66 +120,332 @@ Cout out vss {wire}
 """
 
 
-def settling_deck(ring, band, code, start, behavioural=()):
-    """Transistor bias, PFD, pump and filter around the fitted ring and dividers, from vctrl = start.
+# Preset and band search
 
-    The filter's nodes start at vctrl by .ic, so pre stays low. The fitted feedback rises first
-    at a quarter of its period (1 ns), so the reference is started PHASE_STEP_PS earlier and the
-    loop settles a phase step of that size."""
+def preset_level(context):
+    """The filter cell's preset level: vctrl with pre high and nothing else on the filter."""
+    figures = context.run("preset_level", f"""vdd vdd 0 {{vdd}}
+{level("en", False)}{level("pre", True)}
+xfilter vdd 0 en vctrl pre filter
+{DRIVER}.nodeset v(pre)={{vdd}} v(en)=0
+.control
+op
+let preset_v = v(vctrl)
+print preset_v
+.endc
+""")
+    return figures["preset_v"]
+
+
+def search_band(context, preset, target):
+    """Binary search over the band bits at the preset, keeping a bit while the ring is at most the target."""
+    band = 0
+    for bit in (8, 4, 2, 1):
+        if vco.frequency(context, band | bit, preset) <= target:
+            band |= bit
+    return band
+
+
+def every_band(parameters):
+    """The parameters with a tuning row for every band number.
+
+    The model indexes its tuning by band, while a bench that measures only its own bands gets one
+    row each (named in notes["bands"]). The rows of bands not measured repeat the nearest one
+    measured, and nothing here reads them."""
+    measured = parameters.notes.get("bands")
+    if measured is None or parameters.search.bands == model.BANDS and list(measured) == list(range(model.BANDS)):
+        return parameters
+    if len(measured) != parameters.search.bands:
+        raise ValueError(f"notes name {len(measured)} bands for {parameters.search.bands} tuning rows")
+    rows = [int(np.argmin(np.abs(np.asarray(measured) - band))) for band in range(model.BANDS)]
+    data = parameters.to_dict()
+    for name in ("search", "lock"):
+        data[name]["hertz"] = [data[name]["hertz"][row] for row in rows]
+    data["notes"] = dict(data["notes"], bands=list(range(model.BANDS)), measured_bands=list(measured))
+    return model.Parameters.from_dict(data)
+
+
+# Settling run: timing
+
+def feedback_period(parameters, band, vctrl):
+    return RATIO / float(parameters.search.frequency(band, vctrl))
+
+
+def start_timing(parameters, band, preset_v):
+    """First reference edge after acquire (s), placed START_ERROR_PS ahead of a fitted feedback edge.
+
+    Until acquire the fitted ring runs at its search tuning at the preset, so its feedback rises
+    at (k + 1/4) periods from time zero."""
+    period = feedback_period(parameters, band, preset_v)
+    error = START_ERROR_PS * 1e-12
+    earliest = (ACQUIRE_NS + ACQUIRE_GUARD_NS) * 1e-9 + error
+    feedback = (math.ceil(earliest / period - 0.25) + 0.25) * period
+    return feedback - error
+
+
+def model_errors(parameters, band, code, preset_v, cycles):
+    """Phase error of the time-domain model at each reference edge from acquire, started as the run is."""
+    frequency = float(parameters.search.frequency(band, preset_v))
+    phase = 1 - START_ERROR_PS * 1e-12 * frequency / RATIO
+    loop = model.Loop(parameters, RATIO, vctrl=preset_v, phase=phase)
+    settings = {"vco_en": 1, "cp_en": 1, "pre": 0, "fast": 0, "band": band, "icp": code}
+    edges = []
+    for cycle in range(cycles + 1):
+        edges += [cycle * PERIOD_S + edge for edge in loop.period(settings)]
+    return cycle_errors(PERIOD_S * np.arange(cycles), np.asarray(edges))
+
+
+def plan(parameters, band, code, preset_v):
+    """Times of the settling run, with the step SETTLE_MARGIN times later than the model settles, plus the judged cycles."""
+    settle = settled_cycle(model_errors(parameters, band, code, preset_v, MODEL_CYCLES))
+    model_settle = MODEL_CYCLES if settle is None else settle
+    cycles = math.ceil(SETTLE_MARGIN * model_settle) + LOCK_CYCLES
+    cycles = min(max(cycles, SHORTEST_SETTLING_CYCLES), LONGEST_SETTLING_CYCLES)
+    return run_times(start_timing(parameters, band, preset_v), cycles) | {"model_settle_cycles": model_settle}
+
+
+def run_times(first_s, step_cycle):
+    """First reference edge, the step's reference edge, the start of its ramp, and the stop."""
+    step_edge = first_s + step_cycle * PERIOD_S
+    return {"first_s": first_s, "step_cycle": step_cycle, "step_edge_s": step_edge,
+            "step_at_s": step_edge - STEP_LEAD_NS * 1e-9, "stop_s": step_edge + (RESPONSE_CYCLES - 0.5) * PERIOD_S}
+
+
+def agreement(run, model_response):
+    """model_error_pct of a step response, and where each response turns."""
+    return {"model_error_pct": model.model_error_pct(run, model_response, STEP_PS * 1e-12),
+            "response_undershoot_ps": float(np.min(run)) * 1e12, "model_undershoot_ps": float(np.min(model_response)) * 1e12,
+            "response_cycle1_ps": float(run[1]) * 1e12, "model_cycle1_ps": float(model_response[1]) * 1e12}
+
+
+# Settling run: deck
+
+def table(volts, values):
+    pairs = ", ".join(f"{v:.4f}, {value:.9g}" for v, value in zip(volts, values))
+    return f"pwl(v(vctrl), {pairs})"
+
+
+def tune_source(parameters, band):
+    """The ring's frequency less fnom in GHz against vctrl, moving from search to lock after acquire."""
+    volts = np.arange(0, parameters.vdd + TABLE_STEP_V / 2, TABLE_STEP_V)
+    target = RATIO * REFERENCE_HZ
+    search = table(volts, (parameters.search.frequency(band, volts) - target) / 1e9)
+    lock = table(volts, (parameters.lock.frequency(band, volts) - target) / 1e9)
+    return (f"Btune tune 0 V={lock} +\n+ ({search} - {lock}) *\n"
+            f"+ exp(-max(time - {ACQUIRE_NS}n, 0)/{parameters.line_tau_s:.6g})\n")
+
+
+def ring_line(timing):
+    pstep = STEP_PS * 1e-12 * REFERENCE_HZ
+    return (f"xring vdd 0 tune ring_out fb_ring fb_early ring_model params: fnom={RATIO * REFERENCE_HZ:g} ratio={RATIO} "
+            f"lead={MARK_LEAD_PS}p tstep={timing['step_at_s']:.9g} pstep={pstep:.9g} ramp={STEP_RAMP_NS}n\n")
+
+
+def feedback_marks(timing):
+    """The fitted feedback's early copy, held low while its edges lie within MARK_GATE_PS of the reference's.
+
+    The reference's chain of marks then covers both edges, and the run takes half the points in lock."""
+    lead = f"(time + {MARK_LEAD_PS}p)"
+    feedback = (f"({RATIO * REFERENCE_HZ:g}*{lead} + v(xring.phase))/{RATIO} - 0.25 - "
+                f"{STEP_PS * 1e-12 * REFERENCE_HZ:.9g}*min(max(({lead} - {timing['step_at_s']:.9g})/{STEP_RAMP_NS}n, 0), 1)")
+    reference = f"{REFERENCE_HZ:g}*({lead} - {timing['first_s']:.12g})"
+    gap = f"({feedback} - {reference})"
+    return (f"Bfb_marks fb_marks 0 V=v(fb_early)*(abs({gap} - floor({gap} + 0.5)) > "
+            f"{MARK_GATE_PS * 1e-12 * REFERENCE_HZ:.6g})\n")
+
+
+def clock_source(name, first_s, lead_ps=0.0):
+    """A 250 MHz clock rising at first_s and every period, with edges of about 20 ps, lead_ps early."""
+    return (f"B{name} {name} 0 V={{vdd}}/2*(1 + tanh(70*sin(2*pi*{REFERENCE_HZ:g}*"
+            f"(time + {lead_ps:g}p - {first_s:.12g}))))\n")
+
+
+def control_step(name, at_ns, rising, lead_ps=0.0):
+    """An input that switches once at at_ns with a 10 ps tanh edge, lead_ps early."""
+    sign = "+" if rising else "-"
+    return f"B{name} {name} 0 V={{vdd}}/2*(1 {sign} tanh((time + {lead_ps:g}p - {at_ns}n)/10p))\n"
+
+
+def settling_deck(parameters, band, code, preset_v, timing, behavioural=()):
+    """Transistor bias, PFD, pump and filter around the fitted ring and dividers, from the preset.
+
+    pre holds vctrl and the C1 node at the preset from the operating point on, and pre and
+    fast fall and the pump starts at acquire, as the controller does it."""
     pfd = ("xpfd vdd 0 cp_en ref fb up upb dn dnb pfd_model params: vlogic={vdd}" if "pfd" in behavioural
            else "xpfd vdd 0 cp_en ref fb up upb dn dnb pfd")
     cp = (f"xcp vdd 0 cp_en up dn vctrl cp_model params: icp={5e-6 * code:g}" if "cp" in behavioural
           else "xcp vdd 0 cp_en up upb dn dnb icp3 icp2 icp1 icp0 ibn vctrl cp")
     loop_filter = "filter_model" if "filter" in behavioural else "filter"
-    parameters = " ".join(f"{key}={value:.9g}" for key, value in ring.items())
-    return f"""vdd vdd 0 pwl(0 0 1n {{vdd}})
+    lines = [level("bias_en", True)]
+    lines += [level(f"icp{bit}", code >> bit & 1) for bit in range(4)]
+    lines += [control_step("pre_in", ACQUIRE_NS, True), "xpre vdd 0 pre_in pre logic_driver\n",
+              control_step("cp_en_in", ACQUIRE_NS, False), "xcp_en vdd 0 cp_en_in cp_en logic_driver\n"]
+    marks = [clock_source("ref_early", timing["first_s"], MARK_LEAD_PS), feedback_marks(timing),
+             control_step("acquire_early", ACQUIRE_NS, True, MARK_LEAD_PS)]
+    marks += [f"x{name}_marks {node} step_marks params: level={{vdd/2}} space={MARK_SPACE_PS}p\n"
+              for name, node in (("ref", "ref_early"), ("fb", "fb_marks"), ("acquire", "acquire_early"))]
+    return f"""vdd vdd 0 {{vdd}}
 .include {ROOT}/behavioural/models.sp
-{reference(0.25e9 / REFERENCE_HZ - PHASE_STEP_PS * 1e-3)}{controls(band, code, RATIO // 2 - 6, None, ACQUIRE_NS, ACQUIRE_NS)}
-xbias vdd 0 bias_en ibn ibp bias
+{clock_source("ref_in", timing["first_s"])}xref_driver vdd 0 ref_in ref clock_driver
+{"".join(lines)}xbias vdd 0 bias_en ibn ibp bias
 {pfd}
 {cp}
 xfilter vdd 0 cp_en vctrl pre {loop_filter}
-xring vdd 0 vctrl ring_out fb_ring ring_model params: {parameters}
-xfb_driver vdd 0 fb_ring fb clock_driver
-{DRIVER}
+{tune_source(parameters, band)}{ring_line(timing)}xfb_driver vdd 0 fb_ring fb clock_driver
+{"".join(marks)}{DRIVER}
 Cibn ibn 0 {{wire}}
 Cup up 0 {{wire}}
 Cdn dn 0 {{wire}}
 Cupb upb 0 {{wire}}
 Cdnb dnb 0 {{wire}}
-.ic v(vctrl)={start:.6f} v(xfilter.c1)={start:.6f}
-.options method=trap
-.tran 1p {SETTLE_NS}n 0 {SETTLING_STEP_PS}p
+.options method={SETTLING_METHOD}
+.tran 1p {timing['stop_s'] * 1e9:.4f}n 0 {SETTLING_STEP_PS}p
 .control
 set wr_singlescale
 set wr_vecnames
 run
+rusage time
 wrdata settling.txt v(ref) v(fb) v(vctrl) v(xring.phase)
 .endc
 """
 
 
-def line_levels(context, band, vctrl):
-    """Operating point of the bias and band lines, from the bias, pump and ring cells alone.
+# Settling run: judgement
+
+def rising(time, volts, level, after=0.0):
+    edges = measure.crossings(time, volts, level, "rise")
+    return edges[edges > after]
+
+
+def cycle_errors(reference_edges, feedback_edges):
+    """Feedback edge less reference edge for each reference edge, NaN where no single feedback edge lies within half a period."""
+    reference_edges = np.asarray(reference_edges, dtype=float)
+    feedback_edges = np.asarray(feedback_edges, dtype=float)
+    if len(reference_edges) == 0:
+        raise ValueError("no reference edge to pair")
+    errors = np.full(len(reference_edges), np.nan)
+    for index, edge in enumerate(reference_edges):
+        near = feedback_edges[np.abs(feedback_edges - edge) < PERIOD_S / 2]
+        if len(near) == 1:
+            errors[index] = near[0] - edge
+    return errors
+
+
+def settled_cycle(errors, tolerance=SETTLED_PS * 1e-12, count=LOCK_CYCLES):
+    """First cycle from which every error stays within tolerance of the mean of the last count, or None.
+
+    None means the run had not settled by its end: the last count cycles do not all lie within
+    tolerance of their mean, or one of them has no feedback edge."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or len(errors) < count:
+        raise ValueError(f"a settled judgement needs at least {count} cycles, not {len(errors)}")
+    tail = errors[-count:]
+    if np.isnan(tail).any():
+        return None
+    outside = np.flatnonzero(~(np.abs(errors - tail.mean()) <= tolerance))
+    first = int(outside[-1]) + 1 if len(outside) else 0
+    return first if first <= len(errors) - count else None
+
+
+def reference_cycles(reference_edges, first_s, count):
+    """The measured reference edges of cycles 0 to count - 1, cycle 0 being the one nearest first_s."""
+    reference_edges = np.asarray(reference_edges, dtype=float)
+    start = int(np.argmin(np.abs(reference_edges - first_s)))
+    if abs(reference_edges[start] - first_s) > PERIOD_S / 4:
+        raise ValueError(f"no reference edge lies near {first_s * 1e9:.3f} ns")
+    edges = reference_edges[start:start + count]
+    if len(edges) < count:
+        raise ValueError(f"the run holds {len(edges)} reference cycles from {first_s * 1e9:.3f} ns, not {count}")
+    if np.any(np.abs(np.diff(edges) - PERIOD_S) > PERIOD_S / 100):
+        raise ValueError("the reference edges are not one period apart")
+    return edges
+
+
+def step_response(errors, step_cycle, cycles, baseline):
+    """Errors from the cycle whose reference edge first sees the step, less the settled baseline."""
+    errors = np.asarray(errors, dtype=float)
+    response = errors[step_cycle:step_cycle + cycles]
+    if len(response) < cycles:
+        raise ValueError(f"the run holds {len(response)} cycles of the step response, not {cycles}")
+    if np.isnan(response).any():
+        raise ValueError("a cycle of the step response has no single feedback edge")
+    return response - baseline
+
+
+def judge_settling(path, timing, vdd):
+    """Lock, static phase error, spur and the step response of the settling run.
+
+    The run is settled when the LOCK_CYCLES cycles before the step all lie within SETTLED_PS of
+    their mean. The ring's edges for the spur come from the fitted ring's phase over those cycles."""
+    time, ref, fb, vctrl, phase = measure.read_columns(path, 5)
+    cycles = timing["step_cycle"] + RESPONSE_CYCLES
+    ref_edges = reference_cycles(rising(time, ref, vdd / 2, ACQUIRE_NS * 1e-9), timing["first_s"], cycles)
+    errors = cycle_errors(ref_edges, rising(time, fb, vdd / 2, ACQUIRE_NS * 1e-9))
+    before = errors[:timing["step_cycle"]]
+    settle = settled_cycle(before)
+    window = before[-LOCK_CYCLES:]
+    start, end = ref_edges[timing["step_cycle"] - LOCK_CYCLES], ref_edges[timing["step_cycle"] - 1]
+    inside = (time >= start) & (time <= end)
+    figures = {"settling_locked": int(settle is not None), "start_error_ps": errors[0] * 1e12,
+               "peak_error_ps": np.nanmax(np.abs(before)) * 1e12,
+               "vctrl_lock_v": float(np.mean(vctrl[inside])), "settling_cycles": timing["step_cycle"]}
+    if settle is None:
+        return figures, ref_edges, errors, None
+    cycles_done = RATIO * REFERENCE_HZ * time[inside] + phase[inside]
+    ring_edges = np.interp(np.arange(np.ceil(cycles_done[0]), np.floor(cycles_done[-1])), cycles_done, time[inside])
+    baseline = float(np.mean(window))
+    figures |= {"settle_ns": settle * PERIOD_S * 1e9, "spe_ps": abs(baseline) * 1e12,
+                "spe_signed_ps": baseline * 1e12, "spur_dbc": measure.spur_dbc(ring_edges, REFERENCE_HZ)}
+    response = step_response(errors, timing["step_cycle"], RESPONSE_CYCLES, baseline)
+    return figures, ref_edges, errors, response
+
+
+def settling_run(context, parameters, band, code, preset_v, timing, behavioural=()):
+    started = clock.monotonic()
+    context.run("settling", settling_deck(parameters, band, code, preset_v, timing, behavioural), minutes=45)
+    return {"settling_cpu_s": analysis_seconds(context.folder / "settling.log"),
+            "settling_wall_s": clock.monotonic() - started}
+
+
+def analysis_seconds(log):
+    """ngspice's own analysis time from a run's log."""
+    match = ANALYSIS_TIME.search(log.read_text())
+    if not match:
+        raise SimulationError(f"{log.name} gives no analysis time")
+    return float(match[1])
+
+
+# In-lock transistor runs
+
+def line_levels(context, band, vctrl, code):
+    """Operating point of the bias and band lines and of the pump while off, from the bias, pump and ring cells alone.
 
     The whole top has no operating point at full supply when cold, because the dividers' dynamic
-    nodes float with their clock held, so its short runs start these lines from here instead of
-    waiting the 80 ns that the band line's 1.5 pF takes to charge."""
+    nodes float with their clock held, so its short runs start these nodes from here instead of
+    waiting the microseconds that the band line and the pump's bias take from zero."""
     bits = " ".join("vdd" if band >> bit & 1 else "0" for bit in (3, 2, 1, 0))
-    figures = context.run("line_levels", f"""vdd vdd 0 {{vdd}}
+    codes = " ".join("vdd" if code >> bit & 1 else "0" for bit in (3, 2, 1, 0))
+    context.run("line_levels", f"""vdd vdd 0 {{vdd}}
 vctrl vctrl 0 {vctrl:.6f}
 xbias vdd 0 vdd ibn ibp bias
-xcp vdd 0 0 0 vdd 0 vdd 0 0 0 0 ibn vctrl cp
+xcp vdd 0 0 0 vdd 0 vdd {codes} ibn vctrl cp
 xvco vdd 0 vdd vctrl {bits} ibn vdd ring tap vco
 .ic v(xvco.n0)=0 v(xvco.n1)={{vdd}} v(xvco.n2)=0 v(xvco.n3)={{vdd}} v(xvco.n4)=0
 .control
 op
-let line_ibn = v(ibn)
-let line_vb = v(xvco.vb)
-print line_ibn line_vb
+print v(ibn) v(xvco.vb)
+print all
 .endc
 """)
-    return figures["line_ibn"], figures["line_vb"]
+    return node_levels((context.folder / "line_levels.log").read_text())
+
+
+def node_levels(log):
+    """The bias line, band line and every pump node from an operating point's printed vectors."""
+    levels = {name: float(value) for name, value in NODE_LEVEL.findall(log)}
+    if not {"ibn", "xvco.vb"} <= set(levels) or not any(name.startswith("xcp.") for name in levels):
+        raise SimulationError("the operating point printed no levels for the bias line, band line and pump")
+    return {name: value for name, value in levels.items() if name in ("ibn", "xvco.vb") or name.startswith("xcp.")}
 
 
 def transistor_deck(band, code, vctrl, name, stop_ns, first_ref_ns=None, enable_ns=None, preset=False, ratio=RATIO,
@@ -158,10 +456,10 @@ def transistor_deck(band, code, vctrl, name, stop_ns, first_ref_ns=None, enable_
     measures are control lines that run after the transient.
     From the preset the supply ramps up in 1 ns, and pre and fast stay high for BIAS_WAIT_NS, as
     in the controller's bias wait. The short runs start at full supply without an operating
-    point (uic), from the bias and band line levels of line_levels, with the ring and dividers
-    given a state. fast is low, as in lock, so the band line's 1 us low-pass holds its start.
-    A supply ramp there would pull the band line down through its bypass before the logic is
-    up."""
+    point (uic), from the levels of line_levels (bias line, band line, the pump while off), with
+    the ring and dividers given a state. fast is low, as in lock, so the band line's low-pass
+    holds its start. A supply ramp there would pull the band line down through its bypass before
+    the logic is up."""
     enable = stop_ns + 1 if enable_ns is None else enable_ns
     first = stop_ns + 1 if first_ref_ns is None else first_ref_ns
     if preset:
@@ -170,7 +468,10 @@ def transistor_deck(band, code, vctrl, name, stop_ns, first_ref_ns=None, enable_
     else:
         supply, start_mode = "{vdd}", " uic"
         start = controls(band, code, ratio // 2 - 6, None, None, enable)
-        start += f".ic v(xpll.ibn)={lines[0]:.6f} v(xpll.xvco.vb)={lines[1]:.6f}\n"
+        # Under uic a node without an .ic starts at zero in every capacitor's charge, the
+        # supplies included, which would start the pump's compensation capacitor 0.7 V off.
+        start += ".ic v(vdd)={vdd} v(pll_vdd)={vdd}\n"
+        start += "".join(f".ic v(xpll.{name})={value:.6f}\n" for name, value in lines.items())
         start += ".ic v(xpll.xvco.n0)=0 v(xpll.xvco.n1)={vdd} v(xpll.xvco.n2)=0 v(xpll.xvco.n3)={vdd} v(xpll.xvco.n4)=0\n"
     start += f".ic v(xpll.vctrl)={vctrl:.6f} v(xpll.xfilter.c1)={vctrl:.6f}\n"
     # The dividers have no reset, so they are given a state.
@@ -195,7 +496,7 @@ rusage time totiter traniter trantime
 
 
 def fitted_ring(volts, hertz, vmid=0.35):
-    """Cubic of f(vctrl) about vmid, the form that ring_model takes."""
+    """Cubic of f(vctrl) about vmid."""
     c3, c2, c1, c0 = np.polyfit(np.asarray(volts) - vmid, hertz, 3)
     return {"fnom": RATIO * REFERENCE_HZ, "vmid": vmid, "c0": c0, "c1": c1, "c2": c2, "c3": c3, "ratio": RATIO}
 
@@ -210,36 +511,12 @@ def lock_estimate(ring, target):
     return float(volts[np.argmin(np.abs(hertz - target))])
 
 
-def rising(time, volts, level, after=0.0):
-    edges = measure.crossings(time, volts, level, "rise")
-    return edges[edges > after]
-
-
-def judge_settling(path, ring, vdd):
-    """Lock, static phase error and spur over the settled end of the settling run.
-
-    Lock is a whole number of feedback edges for the reference edges of the last LOCK_CYCLES
-    cycles, each within LOCK_TOLERANCE_PS of their mean. Ring edges come from the fitted ring's phase."""
-    time, ref, fb, vctrl, phase = measure.read_columns(path, 5)
-    ref_edges = rising(time, ref, vdd / 2, ACQUIRE_NS * 1e-9)[-LOCK_CYCLES:]
-    half = 0.5 / REFERENCE_HZ
-    fb_edges = rising(time, fb, vdd / 2, ref_edges[0] - half)
-    fb_edges = fb_edges[fb_edges < ref_edges[-1] + half]
-    errors = measure.edge_errors(ref_edges, fb_edges)
-    locked = len(errors) == len(ref_edges) == LOCK_CYCLES and measure.settled(errors, LOCK_TOLERANCE_PS * 1e-12, LOCK_CYCLES)
-    cycles = ring["fnom"] * time + phase
-    window = time > ref_edges[0]
-    ring_edges = np.interp(np.arange(np.ceil(cycles[window][0]), np.floor(cycles[-1])), cycles[window], time[window])
-    return {"settling_locked": int(locked), "spe_ps": abs(float(np.mean(errors))) * 1e12,
-            "spur_dbc": measure.spur_dbc(ring_edges, REFERENCE_HZ), "vctrl_lock_v": float(np.mean(vctrl[window]))}
-
-
 def free_running(context, band, code, vctrl, name, ratio=RATIO):
     """The whole top on transistors with the pump off: its start lines and its feedback edges in ns.
 
     The runs that follow start alike, so their feedback falls on these edges until the pump starts."""
     period_ns = 1e9 / REFERENCE_HZ
-    lines = line_levels(context, band, vctrl)
+    lines = line_levels(context, band, vctrl, code)
     context.run(name, transistor_deck(band, code, vctrl, name, WARMUP_NS + 3 * period_ns, ratio=ratio, lines=lines),
                 minutes=20)
     time, _, fb, _, _, _ = measure.read_columns(context.folder / f"{name}.txt", 6)
@@ -257,6 +534,7 @@ def lock_start(context, band, target):
 
 def judge_transistors(context, band, code, vctrl):
     """Ten reference cycles on transistors from vctrl, feedback late by about OFFSET_PS: the count and the sign of each correction."""
+    started = clock.monotonic()
     period_ns = 1e9 / REFERENCE_HZ
     lines, free = free_running(context, band, code, vctrl, "free_running")
     first = free[1] - OFFSET_PS * 1e-3
@@ -265,7 +543,9 @@ def judge_transistors(context, band, code, vctrl):
 
     time, ref, fb, vctrl_wave, ring, c1_wave = measure.read_columns(context.folder / "in_lock.txt", 6)
     charge = FILTER_C2 * context.parameters["cscale"] * vctrl_wave + FILTER_C1 * context.parameters["cscale"] * c1_wave
-    return transistor_figures(time, ref, fb, charge, ring, (free[0] + 1) * 1e-9, context.vdd)
+    figures = transistor_figures(time, ref, fb, charge, ring, (free[0] + 1) * 1e-9, context.vdd)
+    cpu = sum(analysis_seconds(context.folder / f"{name}.log") for name in ("free_running", "in_lock"))
+    return figures | {"transistor_cpu_s": cpu, "transistor_wall_s": clock.monotonic() - started}
 
 
 def transistor_figures(time, ref, fb, charge, ring, enable, vdd):
@@ -291,41 +571,55 @@ def transistor_figures(time, ref, fb, charge, ring, enable, vdd):
             "ring_cycles_max": int(counts.max())}
 
 
-def search_band(context, preset, target):
-    """Binary search over the band bits at the preset, keeping a bit while the ring is at most the target."""
-    band = 0
-    for bit in (8, 4, 2, 1):
-        if vco.frequency(context, band | bit, preset) <= target:
-            band |= bit
-    return band
+# Plot
 
-
-def cycle_errors(time, ref, fb, vdd):
-    """Feedback edge less the nearest reference edge, for each reference cycle after acquire."""
-    ref_edges = rising(time, ref, vdd / 2, ACQUIRE_NS * 1e-9)
-    fb_edges = rising(time, fb, vdd / 2, ACQUIRE_NS * 1e-9)
-    nearest = np.clip(np.searchsorted(fb_edges, ref_edges), 1, len(fb_edges) - 1)
-    before, after = fb_edges[nearest - 1], fb_edges[nearest]
-    return ref_edges, np.where(ref_edges - before < after - ref_edges, before, after) - ref_edges
-
-
-def plot(path, figures, settling_file):
+def plot(path, figures, settling_file, timing, ref_edges, errors, model_response):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as pyplot
 
-    time, ref, fb, vctrl, _ = measure.read_columns(settling_file, 5)
-    ref_edges, errors = cycle_errors(time, ref, fb, figures["vdd"])
-    figure, (upper, lower) = pyplot.subplots(2, 1, sharex=True, figsize=(6, 4.2), dpi=100)
-    upper.plot(time * 1e9, vctrl, linewidth=0.8)
+    time, _, _, vctrl, _ = measure.read_columns(settling_file, 5)
+    step_ns = timing["step_edge_s"] * 1e9
+    judged = (ref_edges[timing["step_cycle"] - LOCK_CYCLES] * 1e9, ref_edges[timing["step_cycle"] - 1] * 1e9)
+    figure, (upper, lower) = pyplot.subplots(2, 1, sharex=True, figsize=(6.4, 4.8), dpi=100)
+    upper.plot(time * 1e9, vctrl, linewidth=0.6)
     upper.set_ylabel("vctrl (V)")
-    lower.plot(ref_edges * 1e9, errors * 1e12, ".", markersize=3)
+    lower.plot(ref_edges * 1e9, errors * 1e12, ".", markersize=2.5, label="settling run")
+    if model_response is not None:
+        after = ref_edges[timing["step_cycle"]:timing["step_cycle"] + len(model_response)]
+        lower.plot(after * 1e9, (model_response + figures["spe_signed_ps"] * 1e-12) * 1e12, linewidth=0.9,
+                   color="C1", label="model, same step")
     lower.axhline(0, color="0.6", linewidth=0.6)
+    for axes in (upper, lower):
+        axes.axvspan(*judged, color="0.92", zorder=0, label="judged" if axes is lower else None)
+        axes.axvline(step_ns, color="0.5", linewidth=0.6, linestyle="--")
+    lower.legend(loc="upper right", fontsize=8)
     lower.set_ylabel("fb - ref (ps)")
     lower.set_xlabel("time (ns)")
-    upper.set_title(f"settling run at {figures['corner']}, N = {RATIO}, band {figures['band']}, pump code {figures['code']}")
+    upper.set_title(f"settling run from the preset at {figures['corner']} (schematic bias, PFD, pump, filter; fitted ring)\n"
+                    f"N = {RATIO}, band {figures['band']}, pump code {figures['code']}, {STEP_PS:g} ps step", fontsize=9)
     figure.tight_layout()
     figure.savefig(path)
+
+
+# Bench
+
+def transistor_settling(context, band, code):
+    """The all-transistor run from the preset, timed."""
+    started, cpu = clock.monotonic(), cpu_seconds()
+    stop = BIAS_WAIT_NS + TRANSISTOR_SETTLE_NS
+    figures = context.run("transistor_settling", transistor_deck(band, code, PRESET * context.vdd, "transistor_settling", stop,
+                                                                  0.5, BIAS_WAIT_NS, preset=True), minutes=240)
+    time, ref, fb, vctrl, ring, _ = measure.read_columns(context.folder / "transistor_settling.txt", 6)
+    ref_edges, fb_edges = rising(time, ref, context.vdd / 2, BIAS_WAIT_NS * 1e-9), rising(time, fb, context.vdd / 2, BIAS_WAIT_NS * 1e-9)
+    errors = measure.edge_errors(ref_edges, fb_edges)
+    locked = settled_cycle(errors) is not None and abs(len(fb_edges) - len(ref_edges)) <= 1
+    ring_edges = rising(time, ring, context.vdd / 2, time[-1] - LOCK_CYCLES / REFERENCE_HZ)
+    print(f"transistor_locked = {int(locked)}\ntransistor_spe_ps = {abs(np.mean(errors[-LOCK_CYCLES:])) * 1e12:.4g}")
+    print(f"transistor_spur_dbc = {measure.spur_dbc(ring_edges, REFERENCE_HZ):.4g}")
+    print(f"cpu_s = {cpu_seconds() - cpu:.4g}\nwall_s = {clock.monotonic() - started:.4g}\ntime_points = {len(time)}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
 
 
 def main():
@@ -335,46 +629,58 @@ def main():
     parser.add_argument("--plot", help="PNG of the lock transient")
     parser.add_argument("--transistor-settling", action="store_true", help="the all-transistor settling run, timed")
     arguments = parser.parse_args()
+    started = clock.monotonic()
     context = Context(corner=arguments.corner)
-    target = RATIO * REFERENCE_HZ
-    band = search_band(context, PRESET * context.vdd, target)
-    code = pump_code(band)
-    print(f"band = {band}\ncode = {code}")
 
+    # preset and search
+    target = RATIO * REFERENCE_HZ
+    preset_v = preset_level(context)
+    band = search_band(context, preset_v, target)
+    code = pump_code(band)
+    print(f"band = {band}\ncode = {code}\npreset_v = {preset_v:.6g}")
     if arguments.transistor_settling:
-        started, cpu = clock.monotonic(), resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-        stop = BIAS_WAIT_NS + TRANSISTOR_SETTLE_NS
-        figures = context.run("transistor_settling", transistor_deck(band, code, PRESET * context.vdd, "transistor_settling", stop, 0.5, BIAS_WAIT_NS,
-                                                                      preset=True), minutes=240)
-        time, ref, fb, vctrl, ring, _ = measure.read_columns(context.folder / "transistor_settling.txt", 6)
-        ref_edges, fb_edges = rising(time, ref, context.vdd / 2, BIAS_WAIT_NS * 1e-9), rising(time, fb, context.vdd / 2, BIAS_WAIT_NS * 1e-9)
-        errors = measure.edge_errors(ref_edges, fb_edges)
-        locked = measure.settled(errors, LOCK_TOLERANCE_PS * 1e-12, LOCK_CYCLES) and abs(len(fb_edges) - len(ref_edges)) <= 1
-        ring_edges = rising(time, ring, context.vdd / 2, time[-1] - LOCK_CYCLES / REFERENCE_HZ)
-        print(f"transistor_locked = {int(locked)}\ntransistor_spe_ps = {abs(np.mean(errors[-LOCK_CYCLES:])) * 1e12:.4g}")
-        print(f"transistor_spur_dbc = {measure.spur_dbc(ring_edges, REFERENCE_HZ):.4g}")
-        print(f"ngspice_cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - cpu:.4g}")
-        print(f"wall_s = {clock.monotonic() - started:.4g}\ntime_points = {len(time)}")
-        for name, value in figures.items():
-            print(f"{name} = {value:.6g}")
+        transistor_settling(context, band, code)
         return
 
-    ring, start = lock_start(context, band, target)
-    print(f"vctrl_start_v = {start:.6g}")
-    behavioural = [name for name in arguments.behavioural.split(",") if name]
-    context.run("settling", settling_deck(ring, band, code, start, behavioural), minutes=40)
-    figures = judge_settling(context.folder / "settling.txt", ring, context.vdd)
-    figures |= judge_transistors(context, band, code, figures["vctrl_lock_v"])
-    figures["locked"] = int(figures["settling_locked"] and figures["count_ok"] and figures["correction_ok"])
+    from benches.model import measure_parameters
+
+    figures = {}
+    with ThreadPoolExecutor(WORKERS) as pool:
+        measured = measure_parameters(context, bands=[band], codes=[code], pool=pool, figures=figures)
+        measured.save(context.folder / "loop_parameters.json")
+        parameters = every_band(measured)
+        timing = plan(parameters, band, code, preset_v)
+
+        # The transistor ring's band line starts at its search level, so the short runs start
+        # where the search tuning reaches the target.
+        start = parameters.search.lock_point(band, target)
+        if start is None:
+            raise SimulationError(f"band {band}'s search tuning does not reach {target / 1e9:g} GHz")
+        behavioural = [name for name in arguments.behavioural.split(",") if name]
+        settling = pool.submit(settling_run, context, parameters, band, code, preset_v, timing, behavioural)
+        transistors = pool.submit(judge_transistors, context, band, code, start)
+        figures |= settling.result() | transistors.result()
+
+    settled, ref_edges, errors, response = judge_settling(context.folder / "settling.txt", timing, context.vdd)
+    figures |= settled
+    model_response = None
+    if response is not None:
+        model_response = model.phase_step_response(parameters, band, RATIO, settled["vctrl_lock_v"], STEP_PS * 1e-12,
+                                                   RESPONSE_CYCLES)
+        figures |= agreement(response, model_response)
+    figures["locked"] = int(settled["settling_locked"] and figures["count_ok"] and figures["correction_ok"])
+    figures |= {"model_settle_ns": timing["model_settle_cycles"] * PERIOD_S * 1e9, "step_ns": timing["step_edge_s"] * 1e9,
+                "stop_ns": timing["stop_s"] * 1e9, "transistor_start_v": start, "model_preset_v": parameters.preset_v,
+                "cpu_s": cpu_seconds(), "wall_s": clock.monotonic() - started}
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     if arguments.plot:
-        plot(arguments.plot, figures | {"corner": context.corner, "band": band, "code": code, "vdd": context.vdd},
-             context.folder / "settling.txt")
+        plot(arguments.plot, figures | {"corner": context.corner, "band": band, "code": code},
+             context.folder / "settling.txt", timing, ref_edges, errors, model_response)
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (SimulationError, ValueError) as error:
+    except (SimulationError, ValueError, ImportError) as error:
         sys.exit(f"loop bench: {error}")

@@ -1,12 +1,15 @@
-"""The loop bench's judgement of its settling run and of its in-lock transistor run."""
+"""The loop bench's judgement of its settling run, its phase step and its in-lock transistor run."""
 
 import numpy as np
 import pytest
 
 from benches import loop
+from loupe_lock import model
 
 VDD = 0.7
 PERIOD = 1 / loop.REFERENCE_HZ
+STEP = loop.STEP_PS * 1e-12
+VOLTS = np.linspace(0.1, 0.6, 6)
 
 
 def square(time, rises, width):
@@ -17,51 +20,257 @@ def square(time, rises, width):
     return VDD * level
 
 
-# settling run
+def corners(rises, width):
+    """Times at which a square of 2 ps edges turns, so that a waveform of a few points a cycle holds it exactly."""
+    rises = np.asarray(rises)
+    return np.concatenate([rises - 1e-12, rises + 1e-12, rises + width - 1e-12, rises + width + 1e-12])
 
-def settling_file(path, errors, spur_cycles=0.0):
-    """Reference edges every period from 1 ns, feedback later by errors, a ring at fnom with a phase
-    modulation of spur_cycles at the reference rate."""
+
+def parameters(current_per_code=5e-6, bands=16):
+    """A straight ladder, as in the model's own tests: band b at 2.1 GHz + b 0.28 GHz at 0.2 V, 2.1 GHz/V."""
+    hertz = [[2.1e9 + band * 0.28e9 + 2.1e9 * (volts - 0.2) for volts in VOLTS] for band in range(bands)]
+    return model.Parameters.from_dict({
+        "corner": "tt", "vdd": VDD, "search": {"volts": VOLTS, "hertz": hertz}, "lock": {"volts": VOLTS, "hertz": hertz},
+        "pump": {"volts": VOLTS, "codes": list(range(4, 13)),
+                 "up": [[current_per_code * code] * len(VOLTS) for code in range(4, 13)],
+                 "down": [[current_per_code * code] * len(VOLTS) for code in range(4, 13)]},
+        "r_ohm": 7.5e3, "c1_f": 17e-12, "c2_f": 0.7e-12, "preset_v": 0.294, "preset_ohm": 2e3, "line_tau_s": 1e-6})
+
+
+# settled judgement
+
+def from_preset(cycles, offset=4e-12, peak=850e-12, slow=24.0, fast=6.0):
+    """A pull-in from the preset: the error starts at 250 ps, swings up to about peak and decays with slow cycles."""
+    index = np.arange(cycles)
+    scale = peak / (np.exp(-4.0 / slow) - np.exp(-4.0 / fast))
+    return offset + scale * (np.exp(-index / slow) - np.exp(-index / fast)) + (250e-12 - offset) * np.exp(-index / fast)
+
+
+def last_outside(errors, tolerance):
+    """Index after the last error farther than tolerance from the final value, by brute force."""
+    final = np.mean(errors[-loop.LOCK_CYCLES:])
+    return max(index + 1 for index, error in enumerate(errors) if abs(error - final) > tolerance)
+
+
+def test_a_pull_in_from_the_preset_settles_where_its_tail_enters_the_band():
+    errors = from_preset(300)
+    settle = loop.settled_cycle(errors)
+    assert settle == last_outside(errors, loop.SETTLED_PS * 1e-12)
+    # a tail of 24 cycles falls from about 850 ps to 1.5 ps in 24 ln(570) cycles, about 150
+    assert 140 < settle < 190
+
+
+def test_a_run_that_settles_late_is_not_settled():
+    errors = from_preset(400)
+    settle = loop.settled_cycle(errors)
+    assert loop.settled_cycle(errors[:settle + 8]) is None
+    assert loop.settled_cycle(errors[:settle + 80]) is not None
+    # a last step of 10 ps must lie a whole window before the end
+    steps = np.r_[from_preset(150), np.full(10, 14e-12), np.full(40, 4e-12)]
+    assert loop.settled_cycle(steps[:160 + loop.LOCK_CYCLES]) == 160
+    assert loop.settled_cycle(steps[:160 + loop.LOCK_CYCLES - 1]) is None
+
+
+def test_a_run_that_never_settles_is_not_settled():
+    index = np.arange(300)
+    # a limit cycle of 3 ps, and a drift of 0.1 ps a cycle that spreads 3.1 ps over the window
+    assert loop.settled_cycle(4e-12 + 3e-12 * np.sin(2 * np.pi * index / 7)) is None
+    assert loop.settled_cycle(4e-12 + 0.1e-12 * index) is None
+
+
+def test_a_missing_feedback_edge_in_the_window_is_not_settled():
+    errors = np.full(100, 4e-12)
+    errors[90] = np.nan
+    assert loop.settled_cycle(errors) is None
+    errors[90] = 4e-12
+    errors[10] = np.nan
+    assert loop.settled_cycle(errors) == 11
+
+
+def test_a_settled_judgement_needs_its_window():
+    with pytest.raises(ValueError):
+        loop.settled_cycle(np.zeros(loop.LOCK_CYCLES - 1))
+
+
+def test_errors_pair_each_reference_edge_with_its_own_feedback_edge():
+    ref_edges = PERIOD * np.arange(6)
+    # late, early, none within half a period, two within it, late again
+    fb_edges = np.array([0.3e-9, PERIOD - 0.2e-9, 2 * PERIOD + 2.5e-9, 3 * PERIOD - 1e-9, 3 * PERIOD + 1e-9,
+                         4 * PERIOD + 5e-12, 5 * PERIOD + 7e-12])
+    errors = loop.cycle_errors(ref_edges, fb_edges)
+    assert errors[:2] == pytest.approx([0.3e-9, -0.2e-9])
+    assert np.isnan(errors[2]) and np.isnan(errors[3])
+    assert errors[4:] == pytest.approx([5e-12, 7e-12])
+
+
+# settling run from the file
+
+def settling_file(path, errors, times):
+    """The settling run's columns: reference edges from times["first_s"], feedback later by errors, vctrl at 0.36 V.
+
+    The clocks are piecewise linear, so a few points a cycle, at their corners, hold them exactly."""
     count = len(errors)
-    time = np.arange(0, 1e-9 + count * PERIOD, 1e-12)
-    ref_edges = 1e-9 + PERIOD * np.arange(count)
-    ref = square(time, ref_edges, PERIOD / 2)
-    fb = square(time, ref_edges + np.asarray(errors), PERIOD / 2)
-    vctrl = np.full_like(time, 0.36)
-    phase = spur_cycles * np.sin(2 * np.pi * loop.REFERENCE_HZ * time)
-    np.savetxt(path, np.column_stack([time, ref, fb, vctrl, phase]), header="time v(ref) v(fb) v(vctrl) v(xring.phase)",
-               comments="")
-    return {"fnom": 4e9}
+    ref_edges = times["first_s"] + PERIOD * np.arange(-2, count + 1)
+    fb_edges = ref_edges[2:2 + count] + np.asarray(errors)
+    stop = ref_edges[-1] + PERIOD / 4
+    time = np.unique(np.concatenate([[0.0, stop], corners(ref_edges, PERIOD / 2), corners(fb_edges, PERIOD / 2),
+                                     np.arange(0, stop, 0.1e-9)]))
+    columns = np.column_stack([time, square(time, ref_edges, PERIOD / 2), square(time, fb_edges, PERIOD / 2),
+                               np.full_like(time, 0.36), np.zeros_like(time)])
+    np.savetxt(path, columns, header="time v(ref) v(fb) v(vctrl) v(xring.phase)", comments="")
+    return path
 
 
-def test_settled_run_gives_its_offset_and_spur(tmp_path):
-    errors = np.r_[np.linspace(60e-12, 5e-12, 40), np.full(40, 4e-12)]
-    ring = settling_file(tmp_path / "run.txt", errors, spur_cycles=1e-3)
-    figures = loop.judge_settling(tmp_path / "run.txt", ring, VDD)
+TIMES = loop.run_times(13.2e-9, 220)
+
+
+def test_a_settled_run_gives_its_offset_spur_and_step_response(tmp_path):
+    response = model.phase_step_response(parameters(), 6, 16, 0.35, STEP, loop.RESPONSE_CYCLES)
+    errors = np.r_[from_preset(TIMES["step_cycle"], offset=-4e-12), -4e-12 + response]
+    path = settling_file(tmp_path / "run.txt", errors, TIMES)
+    figures, ref_edges, measured, run = loop.judge_settling(path, TIMES, VDD)
     assert figures["settling_locked"] == 1
-    assert figures["spe_ps"] == pytest.approx(4.0, abs=0.05)
-    # a peak deviation of 2 pi 1e-3 rad puts each sideband at 20 log10(pi 1e-3), -50 dBc
-    assert figures["spur_dbc"] == pytest.approx(20 * np.log10(np.pi * 1e-3), abs=0.5)
+    window = errors[TIMES["step_cycle"] - loop.LOCK_CYCLES:TIMES["step_cycle"]]
+    assert figures["spe_signed_ps"] == pytest.approx(np.mean(window) * 1e12, abs=0.01)
+    assert figures["spe_ps"] == pytest.approx(-np.mean(window) * 1e12, abs=0.01)
+    assert 3.0 < figures["spe_ps"] < 4.0
+    assert figures["start_error_ps"] == pytest.approx(250.0, abs=0.02)
+    assert figures["settle_ns"] == pytest.approx(last_outside(errors[:TIMES["step_cycle"]], loop.SETTLED_PS * 1e-12) * 4.0, abs=1e-6)
+    # the ring holds its phase, so its edges carry no spur
+    assert figures["spur_dbc"] < -150
+    assert len(ref_edges) == TIMES["step_cycle"] + loop.RESPONSE_CYCLES
+    assert np.max(np.abs(run - (response - 4e-12 - np.mean(window)))) < 0.02e-12
 
 
-def test_feedback_early_gives_the_same_offset(tmp_path):
-    ring = settling_file(tmp_path / "run.txt", np.full(80, -4e-12))
-    assert loop.judge_settling(tmp_path / "run.txt", ring, VDD)["spe_ps"] == pytest.approx(4.0, abs=0.05)
-
-
-def test_a_drifting_tail_is_not_locked(tmp_path):
-    # 1 ps a cycle over the judged 32 cycles spreads 31 ps, past the tolerance
-    ring = settling_file(tmp_path / "run.txt", np.linspace(0, 79e-12, 80))
-    assert loop.judge_settling(tmp_path / "run.txt", ring, VDD)["settling_locked"] == 0
+def test_a_run_still_moving_at_the_step_is_not_locked(tmp_path):
+    errors = np.r_[from_preset(TIMES["step_cycle"], slow=60.0), np.zeros(loop.RESPONSE_CYCLES)]
+    path = settling_file(tmp_path / "run.txt", errors, TIMES)
+    figures, _, _, run = loop.judge_settling(path, TIMES, VDD)
+    assert figures["settling_locked"] == 0
+    assert run is None
+    assert "spe_ps" not in figures and "spur_dbc" not in figures
 
 
 def test_a_garbled_settling_file_fails(tmp_path):
     (tmp_path / "run.txt").write_text("time v(ref) v(fb) v(vctrl) v(xring.phase)\n1e-9 0.0 0.7 x 0\n")
     with pytest.raises(ValueError):
-        loop.judge_settling(tmp_path / "run.txt", {"fnom": 4e9}, VDD)
+        loop.judge_settling(tmp_path / "run.txt", TIMES, VDD)
+
+
+def test_a_run_cut_short_fails(tmp_path):
+    errors = from_preset(TIMES["step_cycle"] + 10)
+    path = settling_file(tmp_path / "run.txt", errors, TIMES)
+    with pytest.raises(ValueError):
+        loop.judge_settling(path, TIMES, VDD)
+
+
+# step alignment and agreement
+
+def test_the_response_starts_at_the_cycle_that_first_sees_the_step():
+    errors = np.r_[np.full(40, 5e-12), 5e-12 + np.array([300e-12, 200e-12, 120e-12]), np.full(20, 5e-12)]
+    run = loop.step_response(errors, 40, 3, 5e-12)
+    assert run == pytest.approx([300e-12, 200e-12, 120e-12], abs=1e-18)
+
+
+def test_a_response_one_cycle_off_disagrees_with_the_model():
+    response = model.phase_step_response(parameters(), 6, 16, 0.35, STEP, loop.RESPONSE_CYCLES + 1)
+    errors = np.r_[np.zeros(40), response]
+    assert loop.agreement(loop.step_response(errors, 40, loop.RESPONSE_CYCLES, 0.0),
+                          response[:-1])["model_error_pct"] < 1e-9
+    late = loop.step_response(np.r_[0.0, errors], 40, loop.RESPONSE_CYCLES, 0.0)
+    assert loop.agreement(late, response[:-1])["model_error_pct"] > 20
+
+
+def test_the_agreement_of_a_known_pair():
+    nominal = model.phase_step_response(parameters(), 6, 16, 0.35, STEP, loop.RESPONSE_CYCLES)
+    assert loop.agreement(nominal, nominal)["model_error_pct"] == 0.0
+    # 3 ps off at one cycle is 1 % of the step
+    shifted = nominal.copy()
+    shifted[7] += 3e-12
+    assert loop.agreement(shifted, nominal)["model_error_pct"] == pytest.approx(1.0, rel=1e-9)
+
+
+@pytest.mark.parametrize("order", ["run doubled", "model doubled"])
+def test_a_loop_gain_off_by_two_disagrees(order):
+    nominal = model.phase_step_response(parameters(), 6, 16, 0.35, STEP, loop.RESPONSE_CYCLES)
+    doubled = model.phase_step_response(parameters(current_per_code=10e-6), 6, 16, 0.35, STEP, loop.RESPONSE_CYCLES)
+    run, expected = (doubled, nominal) if order == "run doubled" else (nominal, doubled)
+    assert loop.agreement(run, expected)["model_error_pct"] > 20
+
+
+def test_a_response_of_the_wrong_sign_disagrees():
+    nominal = model.phase_step_response(parameters(), 6, 16, 0.35, STEP, loop.RESPONSE_CYCLES)
+    assert loop.agreement(-nominal, nominal)["model_error_pct"] == pytest.approx(200.0)
+
+
+def test_a_response_with_a_missing_edge_fails():
+    errors = np.zeros(100)
+    errors[60] = np.nan
+    with pytest.raises(ValueError):
+        loop.step_response(errors, 50, 20, 0.0)
+    with pytest.raises(ValueError):
+        loop.step_response(np.zeros(60), 50, 20, 0.0)
+
+
+# start and length of the run
+
+def test_the_first_reference_edge_leads_a_fitted_feedback_edge():
+    values = parameters()
+    first = loop.start_timing(values, 6, 0.294)
+    period = loop.feedback_period(values, 6, 0.294)
+    feedback = first + loop.START_ERROR_PS * 1e-12
+    assert (feedback / period - 0.25) == pytest.approx(round(feedback / period - 0.25), abs=1e-9)
+    assert loop.ACQUIRE_NS * 1e-9 + loop.ACQUIRE_GUARD_NS * 1e-9 <= first < loop.ACQUIRE_NS * 1e-9 + period + 1e-9
+
+
+def test_the_run_is_planned_past_the_model_settling():
+    values = parameters()
+    times = loop.plan(values, 6, model.pump_code(6), 0.294)
+    settle = times["model_settle_cycles"]
+    assert settle == loop.settled_cycle(loop.model_errors(values, 6, model.pump_code(6), 0.294, loop.MODEL_CYCLES))
+    assert times["step_cycle"] == min(max(int(np.ceil(loop.SETTLE_MARGIN * settle)) + loop.LOCK_CYCLES,
+                                          loop.SHORTEST_SETTLING_CYCLES), loop.LONGEST_SETTLING_CYCLES)
+    assert times["step_edge_s"] == pytest.approx(times["first_s"] + times["step_cycle"] * PERIOD)
+    assert times["step_edge_s"] - times["step_at_s"] == pytest.approx(loop.STEP_LEAD_NS * 1e-9)
+
+
+def test_one_measured_band_is_spread_over_every_band_number():
+    full = parameters()
+    data = full.to_dict()
+    for name in ("search", "lock"):
+        data[name]["hertz"] = [data[name]["hertz"][6]]
+    data["notes"] = {"bands": [6]}
+    spread = loop.every_band(model.Parameters.from_dict(data))
+    assert spread.lock.bands == 16
+    assert np.allclose(spread.lock.hertz[6], full.lock.hertz[6])
+    assert np.allclose(model.phase_step_response(spread, 6, 16, 0.35, STEP, 20),
+                       model.phase_step_response(full, 6, 16, 0.35, STEP, 20))
+    data["notes"] = {"bands": [5, 6]}
+    with pytest.raises(ValueError):
+        loop.every_band(model.Parameters.from_dict(data))
 
 
 # in-lock transistor run
+
+def test_the_start_levels_come_from_the_printed_operating_point():
+    log = """v(ibn) = 3.993658813e-01
+v(xvco.vb) = 3.993658716e-01
+n.xcp.nal1#di = 6.9999999734e-01
+xcp.pg = 5.148790017e-01
+xcp.su = 3.864465075e-01
+xvco.n0 = 1.0e-03
+"""
+    levels = loop.node_levels(log)
+    assert levels == {"ibn": pytest.approx(0.3993658813), "xvco.vb": pytest.approx(0.3993658716),
+                      "xcp.pg": pytest.approx(0.5148790017), "xcp.su": pytest.approx(0.3864465075)}
+
+
+@pytest.mark.parametrize("log", ["", "v(ibn) = 0.4\nv(xvco.vb) = 0.4\n", "v(ibn) = 0.4\nxcp.pg = 0.5\n",
+                                 "v(ibn) = 0.4\nv(xvco.vb) = x\nxcp.pg = 0.5\n"])
+def test_start_levels_missing_from_the_log_fail(log):
+    with pytest.raises(loop.SimulationError):
+        loop.node_levels(log)
+
 
 def in_lock(errors, steps, ring_counts=None):
     """Ten reference cycles with feedback later by errors, the filter's charge stepping by steps
