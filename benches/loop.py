@@ -36,6 +36,10 @@ START_ERROR_PS = 250.0
 # while its edges lie within 20 ps of the reference's, since the reference's chain covers them.
 SETTLING_STEP_PS = 40
 SETTLING_METHOD = "gear"
+# At ff (-40 C) Newton fails within 20 ps of a reference or feedback edge under the default
+# tolerances, often on the reference driver's middle node, and the step collapses. Only the
+# tighter reltol carried a whole ff run.
+SETTLING_TOLERANCES = "reltol=1e-4 abstol=1e-13 vntol=1e-7"
 MARK_LEAD_PS = 80
 MARK_SPACE_PS = 8
 MARK_GATE_PS = 20
@@ -298,7 +302,7 @@ Cup up 0 {{wire}}
 Cdn dn 0 {{wire}}
 Cupb upb 0 {{wire}}
 Cdnb dnb 0 {{wire}}
-.options method={SETTLING_METHOD}
+.options method={SETTLING_METHOD} {SETTLING_TOLERANCES}
 .tran 1p {timing['stop_s'] * 1e9:.4f}n 0 {SETTLING_STEP_PS}p
 .control
 set wr_singlescale

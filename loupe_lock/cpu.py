@@ -20,19 +20,26 @@ def run_seconds(log):
     raise ValueError(f"{log}: no cpu_s and no analysis time")
 
 
+LOGS = ("run.log", "command.log")
+
+
 def collect(folder):
-    """{(bench, run): seconds} for every run.log under the folder's spec and fault runs."""
+    """{(bench, run): seconds} for every bench run under the folder's spec and fault runs.
+
+    A deck bench leaves run.log in spec/BENCH/RUN, a command bench command.log."""
     folder = Path(folder)
-    logs = sorted(folder.rglob("run.log"))
+    logs = sorted(log for name in LOGS for log in folder.rglob(name))
     if not logs:
-        raise ValueError(f"{folder}: no run.log found")
+        raise ValueError(f"{folder}: no run.log or command.log found")
     table = {}
     for log in logs:
         parts = log.relative_to(folder).parts[:-1]
-        if "spec" not in parts:
+        if "spec" not in parts or len(parts) - parts.index("spec") != 3:
             continue
         where = parts.index("spec")
         bench = parts[where + 1]
+        if (bench, "/".join(parts[:where] + parts[where + 2:])) in table:
+            raise ValueError(f"{log.parent}: holds both a run.log and a command.log")
         run = "/".join(parts[:where] + parts[where + 2:]) or "-"
         table[bench, run] = run_seconds(log)
     if not table:
