@@ -48,7 +48,9 @@ TABLE_STEP_V = 0.01
 # settled judgement and the run's length
 LOCK_CYCLES = 32
 SETTLED_PS = 1.5
-SETTLE_MARGIN = 1.1
+# The run's slow tail after its undershoot lasts longer than the model's (at ff it settled near
+# twice the model's cycle count), so the step waits twice the model's settling.
+SETTLE_MARGIN = 2.0
 MODEL_CYCLES = 500
 SHORTEST_SETTLING_CYCLES = 64
 LONGEST_SETTLING_CYCLES = 300
@@ -406,7 +408,7 @@ def judge_settling(path, timing, vdd):
 
 def settling_run(context, parameters, band, code, preset_v, timing, behavioural=()):
     started = clock.monotonic()
-    context.run("settling", settling_deck(parameters, band, code, preset_v, timing, behavioural), minutes=45)
+    context.run("settling", settling_deck(parameters, band, code, preset_v, timing, behavioural), minutes=80)
     return {"settling_cpu_s": analysis_seconds(context.folder / "settling.log"),
             "settling_wall_s": clock.monotonic() - started}
 
@@ -522,7 +524,7 @@ def free_running(context, band, code, vctrl, name, ratio=RATIO):
     period_ns = 1e9 / REFERENCE_HZ
     lines = line_levels(context, band, vctrl, code)
     context.run(name, transistor_deck(band, code, vctrl, name, WARMUP_NS + 3 * period_ns, ratio=ratio, lines=lines),
-                minutes=20)
+                minutes=40)
     time, _, fb, _, _, _ = measure.read_columns(context.folder / f"{name}.txt", 6)
     free = rising(time, fb, context.vdd / 2, WARMUP_NS * 1e-9) * 1e9
     if len(free) < 2:
@@ -543,7 +545,7 @@ def judge_transistors(context, band, code, vctrl):
     lines, free = free_running(context, band, code, vctrl, "free_running")
     first = free[1] - OFFSET_PS * 1e-3
     stop = first + TRANSISTOR_CYCLES * period_ns + 1
-    context.run("in_lock", transistor_deck(band, code, vctrl, "in_lock", stop, first, free[0] + 1, lines=lines), minutes=20)
+    context.run("in_lock", transistor_deck(band, code, vctrl, "in_lock", stop, first, free[0] + 1, lines=lines), minutes=40)
 
     time, ref, fb, vctrl_wave, ring, c1_wave = measure.read_columns(context.folder / "in_lock.txt", 6)
     charge = FILTER_C2 * context.parameters["cscale"] * vctrl_wave + FILTER_C1 * context.parameters["cscale"] * c1_wave
