@@ -1,51 +1,79 @@
 Loop bench and its settling run
 ===============================
 
-The loop bench runs in two parts at every corner. The settling run closes the loop with the
-bias cell, PFD, pump and filter on transistors around a fitted ring and dividers
-(``ring_model`` in ``behavioural/models.sp``). The ring's tuning curve comes from the
-oscillator bench at the same corner, for the band that the search picks at the preset
-(0.42 x VDD), as a cubic in vctrl over 0.15 to 0.55 V. The ring's phase is integrated on a
-capacitor as cycles less ``fnom * time``, so the node stays small and keeps its precision, and
-the feedback edge is where the phase divided by N crosses a whole number. The run starts at the
-fitted lock point with the feedback 50 ps late, enables the PFD and pump at 10 ns, and lasts
-600 ns. Lock, ``spe_ps`` and ``spur_dbc`` are judged on its last 32 reference cycles.
+The loop bench (``benches/loop.py``) runs at tt, ss and ff in two parts, as the architecture's
+bench table has it.
 
-The second part runs the whole top on transistors. A first run with the pump off finds where
-the feedback edges fall, and a second run starts the reference so that the feedback is about
-60 ps late, enables the pump, and runs ten reference cycles. Every feedback period must hold
-exactly 16 ring periods, and on every cycle whose phase error is over 15 ps vctrl must move with
-the sign of the error. The row ``locked`` is 1 only when the settling run locked and both checks
-of the transistor run hold.
+**Preset, search and parameters.** It reads the filter cell's preset level (pre high, the pump
+off), runs the controller's binary band search on the ring cell at that level for N = 16, and
+takes the pump code that the controller's table gives for the band found. It then measures the
+model's parameters for that band and code on the cells at the corner, by the model bench's
+own script: the ring's tuning from its fast run and the band line's shift, the pump's up and
+down currents, R, C1 and C2 fitted from an .ac of the filter cell, the preset level and the
+band line's time constant. Nothing is shared with the model bench or kept between runs.
+
+**Settling run.** The bias cell, PFD, pump and filter are on transistors around a fitted ring
+and dividers (``ring_model`` in ``behavioural/models.sp``). The ring's frequency is a table of
+the measured tuning against vctrl: the search tuning until acquire, then the lock tuning,
+reached with the band line's measured time constant, as when fast falls. pre holds vctrl and
+the filter's C1 node at the preset from the operating point until acquire at 10 ns, when pre
+falls and the pump starts, as the controller does it. The first reference edge after acquire
+comes 250 ps ahead of a feedback edge. The run lasts until 1.1 times the cycle at which the
+time-domain model (``model.Loop``) settles from the same start, plus 32 cycles (64 to 300
+cycles). It is settled when those last 32 cycles lie within 1.5 ps of their mean, and lock, the
+static phase error and the reference spur are judged on them. The fitted feedback then steps
+back by 300 ps, ramped in while the feedback is low, and the run goes on for 40 cycles.
+model_error_pct is the largest difference between that response and the z-domain model's
+response to the same step at the run's lock voltage, as a share of the step (defined in
+Loop model, section Response to a phase step).
+
+The ring's phase is integrated on a capacitor as cycles less ``fnom * time``, so the node stays
+small and keeps its precision. The run takes gear steps of up to 40 ps between clock edges.
+A chain of XSPICE delay events, 8 ps apart from 80 ps ahead of each reference and feedback
+edge, puts breakpoints there, so that ngspice takes short steps across each edge. The chain
+carries no signal into the loop.
+
+**In-lock transistor runs.** The whole top runs on transistors. A first run with the pump off
+finds where the feedback edges fall, and a second starts the reference so that the feedback
+source is 60 ps late (about 41 ps at the PFD, after the reference's two driver inverters),
+enables the pump, and runs ten reference cycles. Every feedback period must hold exactly 16
+ring periods, and on every cycle whose phase error is over 15 ps the filter's charge must move
+with the sign of the error. The figure ``locked`` is 1 only when the settling run settled and
+both checks of the transistor run hold.
 
 Results
 -------
 
-Schematic, N = 16, band 6 and pump code 7 at every corner. The tt column is ``make loop``, the
-others ``signoff sim signoff/loupe_lock.toml loop --corner CORNER``, all with the cells as
-committed.
+Schematic, N = 16, from the loop bench of the clean-clone CI run recorded under CPU below, with
+the cells as committed. The plot ``doc/plots/lock_tt.png`` comes from an earlier ``make loop`` at
+tt, which took the step after 1.1 times the model's settling (214 cycles) and gave the same
+pull-in, 1.45 ps, -100.1 dBc and 10.8 %.
 
 =====================================  ========  ========  ========
 figure                                 tt        ss        ff
 =====================================  ========  ========  ========
-fitted lock point (V)                  0.359     0.356     0.360
-settling run locked                    yes       yes       yes
-static phase error, settling run (ps)  3.44      4.23      5.52
-reference spur, settling run (dBc)     -99.4     -97.6     -95.0
-first and last error, transistor (ps)  41, 35    39, 64    43, -0.4
+band, pump code                        6, 7      6, 7      6, 7
+preset level (V)                       0.298     0.264     0.329
+peak phase error from the preset (ps)  820       1270      429
+settled after (ns from acquire)        576       936       448
+cycles before the step                 300       300       178
+lock voltage (V)                       0.359     0.355     0.360
+static phase error (ps)                1.23      0.44      1.16
+reference spur (dBc)                   -104.8    -89.4     -102.2
+model_error_pct, 300 ps step           10.8      8.8       12.9
+undershoot, run and model (ps)         -64, -41  -55, -36  -78, -52
+first cycle, run and model (ps)        276, 274  282, 282  267, 264
 transistor run: count                  16 each   16 each   16 each
 transistor run: correction sign        right     right     right
-bench time (min, 5 or 6 runs at once)  23.2      22.8      23.3
 =====================================  ========  ========  ========
 
-The feedback was meant to start 60 ps late in the transistor run, and starts about 40 ps late,
-since the pump's start moves vctrl in the first cycle. At tt and ss the error then grows again
-(at tt after 12 ps), because the fitted lock point leaves the transistor ring about 0.1 % slow
-and ten cycles are a quarter of the loop's time constant. The filter's charge still moves up on
-every cycle.
+The model's first cycle after the step agrees within 3 ps at every corner. The largest
+difference comes in the undershoot, which the run takes 20 to 26 ps deeper than the model, and
+its slow tail after the undershoot also lasts longer than the model's. We have not traced the
+cause of that difference yet.
 
 The reference spur is computed from the fitted ring's edges, so it holds the ripple on vctrl
-that the transistor pump and filter make, through the fitted Kvco. It does not hold the
+that the transistor pump and filter make, through the fitted tuning. It does not hold the
 ring's own response to supply or substrate coupling, which a noiseless run has none of.
 
 Design failures met
@@ -61,6 +89,30 @@ faster, but it stopped on the reference driver at ff; 4 ps passed there over 60 
 integration at 5 ps drifted by 3 ps from the trapezoidal runs, and neither ``itl4=100``,
 ``trtol=1``, ``xmu=0.4`` nor 1 fF on the driver's nodes cured the 5 ps failure. Runs with the
 ring on transistors keep 2 ps.
+
+**Step collapse at the clock edges, longer runs.** The settling run from the preset runs up to
+300 cycles, and at 3 ps steps a corner took over 20 minutes for the settling run alone. A step
+of more than about 5 ps that lands on a clock edge makes Newton fail in the transistor PFD and
+pump, and ngspice then cuts the step until it gives up. The run now takes gear steps of up to
+40 ps between edges, with a chain of XSPICE delay events 8 ps apart from 80 ps ahead of each
+reference and feedback edge, whose breakpoints make ngspice restart with a short step there.
+Gear damps the stiff driver nodes over the long steps, and gave the trapezoidal run's figures
+within 0.2 ps at tt. The feedback's own chain is held off while its edges lie within 20 ps of
+the reference's, whose chain covers both, and that halves the points in lock.
+
+**Step collapse at ff.** With gear steps of 40 ps and the default tolerances the settling run
+stopped at ff (-40 C) with "timestep too small", 8 to 20 ps after a reference or feedback edge
+(at 21.4 ns in the CI run, and at 13 to 45 ns in variants), the trouble node mostly the
+reference driver's middle node. Trapezoidal steps, a 20 ps or 10 ps maximum step, marks 4 ps
+apart, ``itl4=40``, ``gmin=1e-14``, ``cshunt=1e-17`` and first-order gear each failed as well,
+the 10 ps step only at 121 ns. ``abstol=1e-13 vntol=1e-7`` carried the run to 45 ns, and with
+``reltol=1e-4`` as well the whole 623 ns run at ff completed in 569 s of CPU. The settling run
+now uses those three tolerances at every corner.
+
+**Step taken before the run settled.** With the step placed at 1.1 times the model's settling
+the ff run was judged not settled (CI run, 113 cycles before the step): its error undershot to
+-5.9 ps and crept back by 3.4 ps over the last 40 cycles, while the model had settled in 73. The
+step now waits twice the model's settling, at most 300 cycles, which gave 178 cycles at ff.
 
 **Operating point with the PFD.** The operating point did not converge with the transistor PFD
 and a feedback input that starts at mid-rail, so the settling run ramps the supply from zero
@@ -78,14 +130,15 @@ its runs started from zero while the bench reported the fitted start. It now set
 
 **Slow band line in the short runs.** The transistor runs first found no second feedback edge,
 since the ring ran at 0.45 GHz for tens of nanoseconds: the bias cell's four units charge the
-band line's 1.5 pF at about 14 mV/ns, and the ring reached 4.09 GHz only after 80 ns. That is
+band line's capacitor (then 1.5 pF) at about 14 mV/ns, and the ring reached 4.09 GHz only after 80 ns. That is
 within the bias cell's 100 ns start budget and the controller's bias wait, but too long for a
 bench.
 
 **No operating point when cold.** An operating point of the whole top at full supply gave the
 ring its exact frequency from the first cycle at tt (4.0015 GHz against 4.0 GHz fitted), but at
 ff (-40 C) it failed to converge. Two causes were found: the pump's output, replica and tail
-nodes float while it is off, which the pump cell now parks at ground, and the TSPC counter's
+nodes floated while it was off (the pump now stays biased while off, with its steering node
+tied to its replica), and the TSPC counter's
 dynamic nodes float with its clock held, which is inherent to it (at tt its first stage rests
 near mid-rail). Starting the bias and band lines by ``.ic`` under a supply ramp did not serve
 either: until the logic is up the band line's bypass conducts and pulls the line down with the
@@ -93,6 +146,16 @@ bias line, and the ring then ran 3 to 5 % slow. The short runs now start at full
 an operating point (``uic``), with the bias and band lines at the levels of an operating point
 of the bias, pump and ring cells alone, ``fast`` low, and the ring and dividers given a state.
 At ff the ring is within 0.1 % of the fitted frequency after 1 ns.
+
+**Pump started 0.7 V off under uic.** After the pump was made to stay biased while off, the
+in-lock run gave correction_ok = 0 at tt: for three cycles after the pump's enable the filter
+lost about 4 fC a cycle while the feedback was 41 to 50 ps late. Under ``uic`` every node
+without an ``.ic`` starts at zero in each capacitor's initial charge, the supplies included, so
+the 200 fF compensation capacitor between the source gate pg and the supply started with
+0.5 V across it instead of 0.19 V, and pg began near 1.2 V with the source array off. The short
+runs now give the supplies an ``.ic`` too. With it pg sits at its operating level (0.515 V at
+tt) from the start, the up pulses shrink from 80 to 56 ps over the first four cycles and the
+correction sign holds (``make loop`` at tt).
 
 **Feedback count.** The in-lock check compared ten feedback edges with the eleven reference
 edges that its run held, so it failed on any run. It now takes the first ten reference edges.
@@ -108,34 +171,47 @@ stand anywhere inside it (the settling runs put it 3 to 6 ps from zero).
 Timing
 ------
 
-Wall-clock times on this machine, with other simulations running on its other cores, one
-thread each.
+In the CI run below the loop bench took 1632 s of CPU at tt, of which the settling run (300
+cycles) took 1322 s and the two in-lock transistor runs 593 s, with two runs at once and the
+parameter runs alongside. The settling run takes about 4.4 s of CPU a reference cycle at tt and
+5.3 s at ff, where the tighter tolerances cost about a quarter more.
 
-=====================================================================  ========  ==========
-run                                                                    settling  time
-=====================================================================  ========  ==========
-settling run, bias, PFD and behavioural pump and filter, 2 ps steps    300 ns    11 min 16 s
-settling run, transistor pump and filter, 2 ps steps (tt)              300 ns    11 min
-settling run, transistor pump and filter, 2 ps steps (tt)              100 ns    3 min 39 s
-settling run, transistor pump and filter, 5 ps steps (tt)              100 ns    1 min 33 s
-whole loop bench, 3 ps settling steps (tt, ss, ff)                     600 ns    23 to 25 min
-all-transistor settling from the preset, make loop-transistor (tt)     900 ns    92 min 48 s
-=====================================================================  ========  ==========
+The all-transistor run from the preset (``make loop-transistor``, outside CI) holds every block
+on transistors, 2 ps steps, with the supply ramped at the start, ``pre`` and ``fast`` high for
+the bias wait and then the pump enabled, for 800 ns more. Its last recorded run, with a 100 ns
+bias wait and the cells of the first transistor pump and filter, used 5505 s of ngspice CPU
+(92 min 48 s) for 452,718 time points. It locked: vctrl came from the preset (0.294 V) to
+0.361 V within 60 ns of the pump's start, the phase error stayed within 15 ps from 460 ns after
+it, and the last 32 cycles gave a static phase error of 6.2 ps and a reference spur of
+-83.6 dBc from the transistor ring's own edges. It has not been run again since the pump, the
+band line and the filter changed, and the target now holds the controller's 300 ns bias wait.
+At over 90 minutes a corner it cannot replace the two-run form, which stays at every corner.
 
-The all-transistor run holds every block on transistors, 2 ps steps, with the supply ramped at
-the start, ``pre`` and ``fast`` high for a 100 ns bias wait and then the pump enabled, for
-800 ns more. It used 5505 s of ngspice CPU for 452,718 time points and 1,589,573 Newton
-iterations. It locked: vctrl came from the preset (0.294 V) to 0.361 V within 60 ns of the
-pump's start, the phase error stayed within 15 ps from 460 ns after it, and the last 32 cycles
-gave a static phase error of 6.2 ps and a reference spur of -83.6 dBc from the transistor
-ring's own edges. It ran with the cells of the first transistor pump and filter, before the
-pump parked its nodes when off and before the filter's rail switches were stacked; neither
-change acts while the loop runs. At over 90 minutes a corner it cannot replace the two-run
-form, which stays at every corner.
+CPU of every bench in CI
+------------------------
 
-The pump's 334 transistors added little to the settling run's cost, since its nodes move
-little between PFD edges.
+Core-minutes of each bench run in the clean-clone CI run of the commit that gave the loop bench its present form, as ``make cpu-table``
+printed them from its sign-off logs (each bench's own ``cpu_s`` figure or ngspice's analysis
+time). The sum, the planted fault included, must stay under 200 core-minutes so that CI also
+lands on a machine of two cores within its 120 minutes.
 
-In CI the loop bench runs at tt, ss and ff side by side with the other benches on eight cores.
-A clean-clone ``.ci/run`` with these benches took 31 min 37 s, of which the sign-off run was
-31 minutes and its spec group 1863 s, the three loop corners finishing last.
+=================  ====  =========  ===============================================
+bench              runs  core-min   runs (s)
+=================  ====  =========  ===============================================
+divider            3     3.6        ff 65, ss 60, tt 91
+filter             3     0.0        ff 0, ss 0, tt 0
+logic              2     0.6        planted fault 16, tt 17
+loop               3     77.0       ff 1315, ss 1675, tt 1632
+model              3     24.6       ff 502, ss 480, tt 495
+pfd                3     0.5        ff 12, ss 10, tt 9
+power              1     8.8        tt 529
+pump               4     9.7        ff 159, ss 131, ss with R and C at -20 % 141, tt 152
+vco                8     26.4       ff 207, ff 100 C 188, ff doubled wires 204, ss 193,
+                                    ss -40 C 204, ss doubled wires 192, tt 202,
+                                    tt doubled wires 195
+total              30    151.3
+=================  ====  =========  ===============================================
+
+The whole ``.ci/run`` took 31 min 14 s of wall time on eight cores (157.7 CPU-minutes of user
+time with the tests and the Python around the benches), and the sign-off's spec group 1769 s.
+The loop's three corners finish last.

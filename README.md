@@ -24,46 +24,60 @@ flat across the band.
 
 ## Results
 
-Every figure below is from the schematic (transistors, with 0.15 fF on every local net). The
-oscillator, divider and PFD rows come from a whole `signoff run signoff/loupe_lock.toml`, the
-loop figures at tt from `make loop`, and the others from
-`signoff sim signoff/loupe_lock.toml BENCH --corner CORNER` on the benches as committed. The
-sign-off run ends SIGNOFF OPEN: the rows that are not met yet, and the parts not built yet,
-are listed in `signoff/pending`.
+Every figure below is from the schematic (transistors, with 0.15 fF on every local net) unless
+its run says otherwise. The figures at tt, ss and ff come from `signoff run
+signoff/loupe_lock.toml` in a `.ci/run` on a clean clone of the commit that gave the loop bench
+its present form, whose CPU table is in the Loop bench note. The model rows come from the loop
+model, with parameters measured on the cells at that corner by the same script (the model
+bench). The sign-off run ends SIGNOFF OPEN: the rows that are not met yet, and the parts not
+built yet, are listed in `signoff/pending`.
 
 | row | limit | tt | ss | ff | run |
 |---|---|---|---|---|---|
-| lowest band at 0.2 V (GHz) | at most 3.0 | 2.14 | 2.19 | 2.11 | oscillator bench `vco`, sign-off run |
-| highest band at 0.5 V (GHz) | at least 4.5 | 6.36 | 6.20 | 6.45 | oscillator bench `vco`, sign-off run |
-| worst adjacent-band overlap (%) | at least 0 | 6.55 | 5.34 | 7.42 | oscillator bench `vco`, sign-off run |
-| highest band, slow and cold (GHz) | at least 4.5 | | 5.82 at -40 C | | oscillator bench `vco`, sign-off run |
-| lowest band, fast and hot (GHz) | at most 3.0 | | | 2.31 at 100 C | oscillator bench `vco`, sign-off run |
+| lowest band at 0.2 V (GHz) | at most 3.0 | 2.14 | 2.19 | 2.11 | oscillator bench `vco` |
+| highest band at 0.5 V (GHz) | at least 4.5 | 6.36 | 6.20 | 6.45 | oscillator bench `vco` |
+| worst adjacent-band overlap (%) | at least 0 | 6.55 | 5.34 | 7.43 | oscillator bench `vco` |
+| highest band, slow and cold (GHz) | at least 4.5 | | 5.82 at -40 C | | oscillator bench `vco` |
+| lowest band, fast and hot (GHz) | at most 3.0 | | | 2.31 at 100 C | oscillator bench `vco` |
 | highest band, doubled wire loads (GHz, stretch) | at least 4.5 | 6.27 | 6.08 | 6.39 | oscillator bench `vco` at wire = 0.30 fF |
-| Kvco at band 8 (GHz/V) | | 2.32 | 2.05 | 2.53 | oscillator bench `vco` |
-| band line df/dV (GHz/V) | | 37.2 | 30.5 | 43.1 | oscillator bench `vco` |
-| divider miscounts at band 15, vctrl at supply | at most 0 | 0 | 0 | 0 | divider bench `divider`, sign-off run |
-| PFD reset pulse (ps) | 30 to 50 | 38.6 | 46.5 | 33.0 | PFD bench `pfd`, sign-off run |
-| pump up/down mismatch over 0.2 to 0.5 V (%) | at most 2.0 | 0.06 | 0.85 | 0.04 | pump bench `pump`, codes 4 and 12 |
-| pump amplifier settling after 50 mV (ns) | at most 4 | 0.96 | 1.25 | 0.61 | pump bench `pump` |
+| band line settling to 0.1 % (ns) | at most 300 | 146 | 223 | 89.5 | oscillator bench `vco` |
+| band line shift when fast falls (uV) | -100 to 100 | -27.2 | -61.8 | -6.8 | oscillator bench `vco` |
+| divider miscounts at band 15, vctrl at supply | at most 0 | 0 | 0 | 0 | divider bench `divider` |
+| PFD reset pulse (ps) | 30 to 50 | 38.6 | 46.5 | 33.0 | PFD bench `pfd` |
+| pump up/down mismatch over 0.2 to 0.5 V, codes 4 to 12 (%) | at most 2.0 | 0.023 | 0.38 | 0.031 | pump bench `pump` |
+| pump mismatch, R and C at -20 % (%) | at most 2.0 | | 0.27 | | pump bench `pump`, rscale = cscale = 0.8 |
+| pump turn-on kick (fC) | at most 0.25 | 0.0002 | 0.0003 | 0.0002 | pump bench `pump` |
+| pump amplifier settling after 50 mV (ns) | at most 4 | 1.14 | 1.74 | 0.73 | pump bench `pump` |
 | preset source resistance (ohm) | at most 3000 | 1902 | 2617 | 1384 | filter bench `filter` |
 | filter leakage, preset off (nA) | at most 1 | 0.06 | 0.57 | 0.08 | filter bench `filter` |
+| loop bandwidth, lowest (MHz) | at least 4 | 5.90 | 5.15 | 6.48 | model bench `model` (model) |
+| loop bandwidth, highest (MHz) | at most 10 | 6.58 | 5.92 | 7.15 | model bench `model` (model) |
+| phase margin, lowest (deg) | at least 50 | 66.9 | 66.2 | 64.9 | model bench `model` (model) |
+| lowest lock point from the search (V) | at least 0.2 | 0.355 | 0.240 | 0.357 | model bench `model` (model) |
+| highest lock point from the search (V) | at most 0.5 | 0.368 | 0.375 | 0.365 | model bench `model` (model) |
+| lock time from reset, worst ratio (us) | at most 3 | 1.986 | 1.986 | 1.986 | model bench `model`, controller RTL against the model |
+| lock time (us, stretch) | at most 1.5 | 1.986 | 1.986 | 1.986 | missed, as above |
+| band line's share of jitter (ps rms) | | 0.57 | 0.53 | 0.69 | model bench `model` (estimate) |
 | locked | 1 | 1 | 1 | 1 | loop bench `loop`, settling run and transistor run |
-| static phase error (ps) | at most 15 | 3.44 | 4.23 | 5.52 | loop bench `loop`, settling run (behavioural ring and dividers) |
-| reference spur (dBc) | at most -35 | -99.4 | -97.6 | -95.0 | loop bench `loop`, settling run (behavioural ring and dividers) |
-| locked from the preset, every block on transistors | | 1, 6.2 ps, -83.6 dBc | | | `make loop-transistor`, 900 ns in 93 minutes |
-| power at 4.5 GHz (mW) | at most 12.5 | 0.597 at 4.495 GHz | | | power bench `power`, whole top on transistors in lock |
-| bandwidth, phase margin, lock points, jitter, lock time | | not run | not run | not run | the loop model is not built |
-| static phase error over mismatch seeds | at most 15 ps | not run | not run | not run | the pfdcp bench is not built |
+| static phase error (ps) | at most 15 | 1.23 | 0.44 | 1.16 | loop bench `loop`, settling run (fitted ring and dividers) |
+| reference spur (dBc) | at most -35 | -104.8 | -89.4 | -102.2 | loop bench `loop`, settling run (fitted ring and dividers) |
+| model against the run, 300 ps phase step (%) | at most 20 | 10.8 | 8.8 | 12.9 | loop bench `loop` |
+| power at 4.5 GHz (mW) | at most 12.5 | 0.596 | | | power bench `power`, whole top on transistors in lock |
+| controller bench failures | at most 0 | 0 | | | logic bench `logic`, cocotb and Icarus, no corner |
+| outputs unknown after reset | at most 0 | 0 | | | logic bench `logic`, Icarus reset test |
+| random jitter 1 to 100 MHz (ps rms) | at most 5 | not estimated | | | pending: only the band line's share exists |
+| static phase error over mismatch seeds (ps) | at most 15 | not run | | | pending: the pfdcp bench is not built |
 
-The loop bench is the two-run form at every corner. Its settling run closes the loop with the
-bias cell, PFD, pump and filter on transistors around a ring and dividers fitted to the
-oscillator bench at the same corner, from the fitted lock point with a 50 ps phase step, for
-600 ns. Its second run puts the whole top on transistors for ten reference cycles from lock,
-with the feedback about 40 ps late, and checks that each feedback period holds 16 ring periods
-and that the filter's charge moves with the sign of each phase error over 15 ps. The
-all-transistor settling run is timed in `doc/notes/loop.rst`. The reference spur comes from the
-fitted ring, so it holds the ripple that the transistor pump and filter put on vctrl and no
-supply or substrate coupling; random jitter is not estimated yet.
+The loop bench runs at every corner in two parts. Its settling run starts from the preset with
+the band and pump code that the search gives, and closes the loop with the bias cell, PFD,
+pump and filter on transistors around a ring and dividers fitted to the ring cell at the same
+corner. Once it has settled it takes a 300 ps phase step, and the model's response to the same
+step is compared with the run's. Its second part puts the whole top on transistors for ten
+reference cycles from lock and checks the count and the sign of each correction. The
+reference spur comes from the fitted ring, so it holds the ripple that the transistor pump and
+filter put on vctrl and no supply or substrate coupling. The lock time misses its stretch row
+(1.5 us), and random jitter is not estimated yet beyond the band line's share. The loop bench
+and its CPU per bench in CI are described in the Loop bench note, the model in Loop model.
 
 ## Using it
 
@@ -88,8 +102,9 @@ open, the run ends SIGNOFF OPEN and `signoff/pending` lists each one with its re
 |---|---|
 | `cells/` | one SPICE subcircuit a block, and `pll.sp`, the top that wires them |
 | `behavioural/` | the fitted ring and dividers of the settling run, and the models used to close the loop first |
-| `benches/` | the benches that signoff runs: `vco`, `divider`, `pfd`, `pump`, `filter`, `loop` and `power` |
-| `loupe_lock/` | the deck runner and the measurement code |
-| `tests/` | pytest tests of the measurement code and of the benches' figures; inputs in `tests/cases/` |
+| `benches/` | the benches that signoff runs: `vco`, `divider`, `pfd`, `pump`, `filter`, `model`, `loop`, `power` and `logic` |
+| `rtl/` | the controller, one SystemVerilog module a file |
+| `loupe_lock/` | the deck runner, the measurement code, the loop model and the CPU table |
+| `tests/` | pytest tests of the measurement code, the model and the benches' figures, with inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | cell conventions, design review, design notes and plots |
