@@ -22,6 +22,11 @@ voff_high off_high 0 0.55
 xoff_low vdd 0 high off_low low filter
 xoff_high vdd 0 high off_high low filter
 
+* With slow parts cold the operating point stalls at the default reltol: Newton steps around
+* the levels' nodes by more than 0.1 % and fails at any start but the answer itself. At 1 %
+* it converges, and the figures agree with a run started at the answer to five digits.
+.option reltol=1e-2
+
 * Source currents are positive out of the filter.
 .control
 dc vpreset 0.2 0.3 0.1

@@ -1,6 +1,7 @@
 """Model bench: every loop-model parameter measured on the cells at the corner, then the model's rows."""
 
 import argparse
+import json
 import math
 import os
 import sys
@@ -10,7 +11,7 @@ from pathlib import Path
 import numpy as np
 from scipy import optimize
 
-from benches import vco
+from benches import ring_noise, vco
 from loupe_lock import measure, model
 from loupe_lock.spice import SPICEINIT, Context, SimulationError, cpu_seconds
 
@@ -450,6 +451,7 @@ vc vctrl 0 0.35
 tran 1p {PFD_STOP:g} 0 2p
 set wr_singlescale
 wrdata pfd.txt v(up) v(dn)
+wrdata pfd_path.txt {" ".join(f"v({node})" for node, _, _ in ring_noise.PFD_PATH)}
 .endc
 """
 
@@ -540,6 +542,93 @@ def line_jitter(context, parameters, ratio=JITTER_RATIO):
     return max(found)
 
 
+def jitter(context, parameters, pool, ratio=JITTER_RATIO):
+    """Random-jitter estimate at the worst band that the search can give at the ratio, at its lock point.
+
+    Returns the worst band's figures, with each source's output time noise for the plot."""
+    bands = model.search_outcomes(parameters, ratio)
+
+    def one(band):
+        vctrl = model.lock_vctrl(parameters, band, ratio)
+        freq_hz, psd = vco.line_noise(context, band, vctrl)
+        lowest = parameters.notes.get("tuning_lowest_hz", {}).get(str(band), vco.LOWEST_HZ)
+        gain = float(vco.line_gain(context, band, below_hz=lowest))
+        line = gain ** 2 * np.asarray(psd)
+        free, found = ring_noise.band_sources(context, parameters, band, ratio, vctrl, (freq_hz, line))
+        found["line_only_s"] = model.loop_jitter_s(parameters, band, ratio, vctrl, freq_hz, line)
+        return band, vctrl, gain, free, found
+
+    edges = pool.submit(ring_noise.edge_sources, context, parameters, ratio, context.folder / "pfd_path.txt")
+    results = list(pool.map(one, bands))
+    edge_free, edge_found = edges.result()
+
+    worst = None
+    for band, vctrl, gain, free, found in results:
+        output = ring_noise.shaped(parameters, band, ratio, vctrl, free | edge_free)
+        total, shares = ring_noise.figures(output)
+        if worst is None or total > worst["total_s"]:
+            worst = {"total_s": total, "shares_s": shares, "band": band, "vctrl": vctrl, "gain": gain,
+                     "output": output, "found": found | edge_found}
+    # the band line alone, as the line_jitter figure
+    worst["line"] = max((found["line_only_s"], band, vctrl, gain) for band, vctrl, gain, _, found in results)
+    return worst
+
+
+def jitter_figures(worst):
+    found = worst["found"]
+    figures = {"jitter_ps": worst["total_s"] * 1e12}
+    figures |= {f"jitter_{name}_ps": share * 1e12 for name, share in worst["shares_s"].items()}
+    figures |= {"jitter_band": worst["band"], "jitter_vctrl_v": worst["vctrl"],
+                "ring_period_ps": found["period_s"] * 1e12, "isf_fit_residual_ps": found["residual_s"] * 1e12,
+                "isf_peak_ps_per_fc": float(np.max(np.abs(found["isf"]))) * 1e-3,
+                "isf_mean_ps_per_fc": float(np.mean(found["isf"])) * 1e-3,
+                "pump_on_share": found["duty"],
+                "pfd_path_ps": sum(found["pfd_delays_s"]) * 1e12,
+                "divider_path_ps": sum(found["divider_delays_s"]) * 1e12}
+    return figures
+
+
+def save_noise(path, worst, corner, ratio=JITTER_RATIO):
+    data = {"generated_by": "benches/model.py, the model bench", "corner": corner, "ratio": ratio,
+            "band": worst["band"], "vctrl": worst["vctrl"],
+            "jitter_ps": worst["total_s"] * 1e12, "freq_hz": ring_noise.GRID_HZ.tolist(),
+            "output_s2_per_hz": {name: psd.tolist() for name, psd in worst["output"].items()},
+            "shares_ps": {name: share * 1e12 for name, share in worst["shares_s"].items()}}
+    Path(path).write_text(json.dumps(data, indent=1))
+
+
+def plot_noise(source, target):
+    """Phase noise at the output by source, from a file of save_noise."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as pyplot
+
+    data = json.loads(Path(source).read_text())
+    freq = np.asarray(data["freq_hz"])
+    carrier = data["ratio"] * model.REFERENCE_HZ
+    figure, axes = pyplot.subplots(figsize=(5.6, 3.8), dpi=100)
+    total = np.zeros(len(freq))
+    for name, psd in data["output_s2_per_hz"].items():
+        psd = np.asarray(psd)
+        total += psd
+        # single-sideband phase noise from the one-sided time noise
+        axes.semilogx(freq, 10 * np.log10((2 * np.pi * carrier) ** 2 * psd / 2), linewidth=0.9,
+                      label=f"{name}, {data['shares_ps'][name]:.2f} ps")
+    axes.semilogx(freq, 10 * np.log10((2 * np.pi * carrier) ** 2 * total / 2), color="black", linewidth=1.4,
+                  label=f"total, {data['jitter_ps']:.2f} ps")
+    axes.axvspan(*model.JITTER_BAND_HZ, color="0.93", zorder=0)
+    axes.set_xlabel("offset (Hz)")
+    axes.set_ylabel("phase noise (dBc/Hz)")
+    axes.set_title(f"estimated phase noise by source, {data['corner']}, "
+                   f"{carrier / 1e9:.0f} GHz, band {data['band']}", fontsize=9)
+    axes.legend(fontsize=6.5, loc="lower left", ncol=2)
+    figure.text(0.01, 0.01, "generated by benches/model.py --plot (make phase-noise-plot); schematic, "
+                "noise from .noise and charge kicks", fontsize=5, color="0.4")
+    axes.grid(True, which="major", linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(target)
+
+
 def lock_time(parameters_path, folder, pool, ratios=model.RATIOS):
     """Worst lock time in us over the ratios, and its ratio, the controller RTL run against the model.
 
@@ -555,7 +644,14 @@ def lock_time(parameters_path, folder, pool, ratios=model.RATIOS):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", help="corner when run by hand; signoff sets it otherwise")
+    parser.add_argument("--plot", help="PNG of the estimated phase noise by source")
+    parser.add_argument("--replot", metavar="JSON", help="only draw --plot from the phase_noise.json of a run")
     arguments = parser.parse_args()
+    if arguments.replot:
+        if not arguments.plot:
+            parser.error("--replot needs --plot")
+        plot_noise(arguments.replot, arguments.plot)
+        return
     context = Context(corner=arguments.corner)
 
     # ngspice reads .spiceinit as each run starts, and the deck runner rewrites it before every
@@ -572,8 +668,10 @@ def main():
 
         rows = loop_rows(parameters)
         (lowest, low_ratio, low_band), (highest, high_ratio, high_band) = model.lock_points(parameters)
-        jitter_s, jitter_band, jitter_vctrl, jitter_gain = line_jitter(context, parameters)
+        worst = jitter(context, parameters, pool)
         lock_us, lock_ratio = lock_time(path, context.folder, pool)
+    save_noise(context.folder / "phase_noise.json", worst, context.corner)
+    jitter_s, jitter_band, jitter_vctrl, jitter_gain = worst["line"]
 
     for ratio in model.RATIOS:
         for band in model.search_outcomes(parameters, ratio):
@@ -600,11 +698,13 @@ def main():
         "preset_ohm": parameters.preset_ohm, "line_tau_us": parameters.line_tau_s * 1e6,
         "pfd_reset_ps": parameters.pfd_reset_s * 1e12,
         "cpu_s": cpu_seconds(),
-    }
+    } | jitter_figures(worst)
     if missing := [name for name, value in figures.items() if not math.isfinite(value)]:
         raise ValueError(f"figures without a finite value: {', '.join(missing)}")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    if arguments.plot:
+        plot_noise(context.folder / "phase_noise.json", arguments.plot)
 
 
 if __name__ == "__main__":

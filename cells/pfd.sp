@@ -28,10 +28,10 @@ Nnub2 ubm1 u2 vss vss nmos_slvt l=21n nfin=1 $ minimum size
 Cwubm1 ubm1 vss {wire}
 Npuc1 u2 u1 vdd vdd pmos_slvt l=21n nfin=4 $ NAND3 in the set path and the reset loop
 Npuc2 u2 rck vdd vdd pmos_slvt l=21n nfin=4 $ NAND3 in the set path and the reset loop
-Npuc3 u2 clrb vdd vdd pmos_slvt l=21n nfin=4 $ NAND3 in the set path and the reset loop
-Nnuc1 u2 u1 ucm1 vss nmos_slvt l=21n nfin=4 $ three in series, four fins keep the set edge fast
+Npuc3 u2 clrb vdd vdd pmos_slvt l=21n nfin=8 $ raises u2 on clear, eight fins for a wire-insensitive reset
+Nnuc3 u2 clrb ucm1 vss nmos_slvt l=21n nfin=4 $ clear on top, so u2 rises on clear without the stack nodes
 Nnuc2 ucm1 rck ucm2 vss nmos_slvt l=21n nfin=4 $ three in series, four fins keep the set edge fast
-Nnuc3 ucm2 clrb vss vss nmos_slvt l=21n nfin=4 $ three in series, four fins keep the set edge fast
+Nnuc1 ucm2 u1 vss vss nmos_slvt l=21n nfin=4 $ three in series, four fins keep the set edge fast
 Cwucm1 ucm1 vss {wire}
 Cwucm2 ucm2 vss {wire}
 Npud1 u3 u2 vdd vdd pmos_slvt l=21n nfin=1 $ lock-out NAND3, off the critical paths
@@ -44,15 +44,15 @@ Cwudm1 udm1 vss {wire}
 Cwudm2 udm2 vss {wire}
 Npue1 uq u2 vdd vdd pmos_slvt l=21n nfin=5 $ output NAND2, loads of the clear gate and drivers
 Npue2 uq uqb vdd vdd pmos_slvt l=21n nfin=5 $ output NAND2, loads of the clear gate and drivers
-Nnue1 uq u2 uem1 vss nmos_slvt l=21n nfin=5 $ two in series, five fins for a short reset loop
-Nnue2 uem1 uqb vss vss nmos_slvt l=21n nfin=5 $ two in series, five fins for a short reset loop
+Nnue1 uq u2 uem1 vss nmos_slvt l=21n nfin=8 $ two in series, eight fins for a short reset loop
+Nnue2 uem1 uqb vss vss nmos_slvt l=21n nfin=8 $ two in series, eight fins for a short reset loop
 Cwuem1 uem1 vss {wire}
 Npuf1 uqb uq vdd vdd pmos_slvt l=21n nfin=2 $ output latch NAND3 with clear
 Npuf2 uqb u3 vdd vdd pmos_slvt l=21n nfin=2 $ output latch NAND3 with clear
-Npuf3 uqb clrb vdd vdd pmos_slvt l=21n nfin=2 $ output latch NAND3 with clear
-Nnuf1 uqb uq ufm1 vss nmos_slvt l=21n nfin=2 $ three in series, two fins keep the loop short
-Nnuf2 ufm1 u3 ufm2 vss nmos_slvt l=21n nfin=2 $ three in series, two fins keep the loop short
-Nnuf3 ufm2 clrb vss vss nmos_slvt l=21n nfin=2 $ three in series, two fins keep the loop short
+Npuf3 uqb clrb vdd vdd pmos_slvt l=21n nfin=8 $ raises uqb on clear as fast as u2
+Nnuf3 uqb clrb ufm1 vss nmos_slvt l=21n nfin=2 $ clear on top, as in the set NAND3
+Nnuf1 ufm1 uq ufm2 vss nmos_slvt l=21n nfin=2 $ three in series, off the reset loop
+Nnuf2 ufm2 u3 vss vss nmos_slvt l=21n nfin=2 $ three in series, off the reset loop
 Cwufm1 ufm1 vss {wire}
 Cwufm2 ufm2 vss {wire}
 Cwu1 u1 vss {wire}
@@ -75,10 +75,10 @@ Nndb2 dbm1 d2 vss vss nmos_slvt l=21n nfin=1 $ minimum size
 Cwdbm1 dbm1 vss {wire}
 Npdc1 d2 d1 vdd vdd pmos_slvt l=21n nfin=4 $ NAND3 in the set path and the reset loop
 Npdc2 d2 fck vdd vdd pmos_slvt l=21n nfin=4 $ NAND3 in the set path and the reset loop
-Npdc3 d2 clrb vdd vdd pmos_slvt l=21n nfin=4 $ NAND3 in the set path and the reset loop
-Nndc1 d2 d1 dcm1 vss nmos_slvt l=21n nfin=4 $ three in series, four fins keep the set edge fast
+Npdc3 d2 clrb vdd vdd pmos_slvt l=21n nfin=8 $ raises d2 on clear, eight fins for a wire-insensitive reset
+Nndc3 d2 clrb dcm1 vss nmos_slvt l=21n nfin=4 $ clear on top, so d2 rises on clear without the stack nodes
 Nndc2 dcm1 fck dcm2 vss nmos_slvt l=21n nfin=4 $ three in series, four fins keep the set edge fast
-Nndc3 dcm2 clrb vss vss nmos_slvt l=21n nfin=4 $ three in series, four fins keep the set edge fast
+Nndc1 dcm2 d1 vss vss nmos_slvt l=21n nfin=4 $ three in series, four fins keep the set edge fast
 Cwdcm1 dcm1 vss {wire}
 Cwdcm2 dcm2 vss {wire}
 Npdd1 d3 d2 vdd vdd pmos_slvt l=21n nfin=1 $ lock-out NAND3, off the critical paths
@@ -91,15 +91,15 @@ Cwddm1 ddm1 vss {wire}
 Cwddm2 ddm2 vss {wire}
 Npde1 dq d2 vdd vdd pmos_slvt l=21n nfin=5 $ output NAND2, loads of the clear gate and drivers
 Npde2 dq dqb vdd vdd pmos_slvt l=21n nfin=5 $ output NAND2, loads of the clear gate and drivers
-Nnde1 dq d2 dem1 vss nmos_slvt l=21n nfin=5 $ two in series, five fins for a short reset loop
-Nnde2 dem1 dqb vss vss nmos_slvt l=21n nfin=5 $ two in series, five fins for a short reset loop
+Nnde1 dq d2 dem1 vss nmos_slvt l=21n nfin=8 $ two in series, eight fins for a short reset loop
+Nnde2 dem1 dqb vss vss nmos_slvt l=21n nfin=8 $ two in series, eight fins for a short reset loop
 Cwdem1 dem1 vss {wire}
 Npdf1 dqb dq vdd vdd pmos_slvt l=21n nfin=2 $ output latch NAND3 with clear
 Npdf2 dqb d3 vdd vdd pmos_slvt l=21n nfin=2 $ output latch NAND3 with clear
-Npdf3 dqb clrb vdd vdd pmos_slvt l=21n nfin=2 $ output latch NAND3 with clear
-Nndf1 dqb dq dfm1 vss nmos_slvt l=21n nfin=2 $ three in series, two fins keep the loop short
-Nndf2 dfm1 d3 dfm2 vss nmos_slvt l=21n nfin=2 $ three in series, two fins keep the loop short
-Nndf3 dfm2 clrb vss vss nmos_slvt l=21n nfin=2 $ three in series, two fins keep the loop short
+Npdf3 dqb clrb vdd vdd pmos_slvt l=21n nfin=8 $ raises dqb on clear as fast as d2
+Nndf3 dqb clrb dfm1 vss nmos_slvt l=21n nfin=2 $ clear on top, as in the set NAND3
+Nndf1 dfm1 dq dfm2 vss nmos_slvt l=21n nfin=2 $ three in series, off the reset loop
+Nndf2 dfm2 d3 vss vss nmos_slvt l=21n nfin=2 $ three in series, off the reset loop
 Cwdfm1 dfm1 vss {wire}
 Cwdfm2 dfm2 vss {wire}
 Cwd1 d1 vss {wire}
@@ -110,22 +110,29 @@ Cwdq dq vss {wire}
 Cwdqb dqb vss {wire}
 
 * reset path
-* Most of the reset pulse is the resistor charging the clear line's gates. That delay
-* moves by about 15 % from the fast to the slow corner, where a gate delay moves by
-* about 55 %, so the pulse stays within 30 to 50 ps.
+* Part of the reset pulse is the resistor charging the buffer's gates, which moves less
+* over the corners and wire loads than a gate delay does. The buffer gives the clear line
+* a full swing: with the resistor driving the clear line itself, the loop let go before
+* the line was low, the lock-out latch never set and the flip-flops set again.
 Npe enb en vdd vdd pmos_lvt l=21n nfin=1 $ enable inverter, static, minimum size
 Nne enb en vss vss nmos_lvt l=21n nfin=1 $ enable inverter, static, minimum size
 Cwenb enb vss {wire}
-Npx1 rxp uq vdd vdd pmos_slvt l=21n nfin=5 $ clear AOI21, five fins drive the delay resistor
-Npx2 rxp dq vdd vdd pmos_slvt l=21n nfin=5 $ as its pair
-Npx3 rx enb rxp vdd pmos_slvt l=21n nfin=5 $ in series with the pair, same size
-Nnx1 rx uq rxm vss nmos_slvt l=21n nfin=5 $ two in series on the asserting edge
-Nnx2 rxm dq vss vss nmos_slvt l=21n nfin=5 $ as its pair
+Npx3 rxp enb vdd vdd pmos_slvt l=21n nfin=5 $ enable device at the supply, so rxp stays off rx
+Npx1 rx uq rxp vdd pmos_slvt l=21n nfin=5 $ clear AOI21, five fins release the clear line
+Npx2 rx dq rxp vdd pmos_slvt l=21n nfin=5 $ as its pair
+Nnx1 rx uq rxm vss nmos_slvt l=21n nfin=12 $ two in series on the asserting edge, twelve fins keep the AOI's share of the loop short
+Nnx2 rxm dq vss vss nmos_slvt l=21n nfin=12 $ as its pair
 Nnx3 rx enb vss vss nmos_slvt l=21n nfin=1 $ enable leg, static, minimum size
 Cwrx rx vss {wire}
 Cwrxm rxm vss {wire}
 Cwrxp rxp vss {wire}
-Rd rx clrb {8k*rscale}
+Rd rx rd {15k*rscale} $ centres the pulse between ff at 0.15 fF and ss at 0.30 fF
+Cwrd rd vss {wire}
+Npb1 rdb rd vdd vdd pmos_slvt l=21n nfin=8 $ eight fins of gate are most of the delay's capacitance
+Nnb1 rdb rd vss vss nmos_slvt l=21n nfin=8 $ equal fins
+Cwrdb rdb vss {wire}
+Npb2 clrb rdb vdd vdd pmos_slvt l=21n nfin=16 $ drives the clear line's 48 fins of gate
+Nnb2 clrb rdb vss vss nmos_slvt l=21n nfin=16 $ equal fins
 Cwclr clrb vss {wire}
 
 * up and its complement

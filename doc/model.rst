@@ -4,7 +4,7 @@ Loop model
 The loop model (``loupe_lock/model.py``) is a sampled model of the charge-pump loop. It takes
 every parameter from simulations of the cells at the corner being judged, made by the same
 script that judges the rows, so that a slip in any cell moves the model's figures. The model
-bench measures them (see ``doc/notes/model_bench.rst``) and writes them as one parameter file.
+bench measures them (see Model bench) and writes them as one parameter file.
 
 Parameters
 ----------
@@ -113,16 +113,19 @@ period is cut into 100 steps, and the feedback edge is placed where the ring's p
 whole cycle inside a step. Its step response follows the sampled model within 5 % of the step
 (``tests/test_model.py``).
 
-Jitter
-------
+Noise and jitter
+----------------
 
-A source of ring frequency noise S_f (Hz^2/Hz, one-sided) gives the output phase noise
-S_f / (2 pi f)^2 in cycles squared per hertz, which the loop passes through 1 / (1 + L). The
-jitter is its square root integrated from 1 to 100 MHz, over the output frequency N f_ref.
-The band line's share takes S_f as the line's noise on vb from .noise (the bias cell and the
-low-pass resistor) times the square of the measured df/dV on the line. The ring's own devices,
-the pump, the filter resistor and the PFD and divider are not estimated yet, so the row
-``jitter`` stays open.
+The jitter is an estimate from simulated sensitivities and device noise, since ngspice has no
+periodic noise analysis and its devices are silent in transient. The reference is taken as
+noiseless. Every source is written as a one-sided time-noise PSD, and the loop at the lock point
+shapes it. A source on the ring side (the ring's devices, its control path, the band line and the
+filter resistor) is left as 1 / (1 + L) of itself at the output. A source at the PFD input (the
+pump, the PFD and the divider) reaches the output as L / (1 + L) of itself, in time, which is
+N L / (1 + L) in phase. A frequency noise S_f of the ring is S_f / (2 pi f)^2 in cycles squared
+per hertz, over the output frequency N f_ref squared in seconds. The jitter is the root of the
+shaped sum integrated from 1 to 100 MHz. How each source is measured is in the Jitter estimate
+note.
 
 Divider
 -------

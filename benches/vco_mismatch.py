@@ -1,0 +1,161 @@
+"""Band ladder over fixed mismatch seeds: the overlap of adjacent bands at their control-range edges."""
+
+import argparse
+import csv
+import sys
+
+import numpy as np
+
+from benches import vco
+from benches.pfdcp import SIGMA_V, check_offsets, devices, seed_loop
+from loupe_lock.spice import Context, SimulationError, cpu_seconds
+
+SEEDS = range(1, 11)
+CELLS = {"xbias": "bias", "xvco": "vco", "xbuffer": "buffer", "xprescaler": "prescaler"}
+BOTTOM_V, TOP_V = 0.2, 0.5
+POINTS = ("bottom", "top")
+
+# Each point is its own transient from an operating point, as long as its lowest expected
+# frequency needs. The bottom of a band is expected above BELOW_SHARE of the bottom of the
+# band under it, and its top above BELOW_SHARE of its bottom times the band under it's
+# top-to-bottom ratio. A point that runs slower fails its measure.
+BELOW_SHARE = 0.9
+# Over the seeds band 0 ran as low as 1.34 GHz at 0.2 V, under the oscillator bench's 1.5 GHz.
+LOWEST_HZ = 1.0e9
+
+
+def circuit():
+    """The oscillator bench's circuit, with its control voltage stepping up from BOTTOM_V when vselect is 1.
+
+    Every operating point is then taken at BOTTOM_V, as in the oscillator bench, because one at
+    TOP_V once left a transient that would not start. The step comes STEP_EDGE into the run and
+    lasts as long again, well inside the settling time before the first measured edge."""
+    text = vco.circuit(vco.BANDS[0], f"{BOTTOM_V:g}")
+    source = f"Vc vctrl_in 0 {BOTTOM_V:g}\n"
+    if text.count(source) != 1:
+        raise ValueError("the oscillator bench's circuit has no single control source")
+    step = (f"Bc vctrl_in 0 V={BOTTOM_V:g} + v(vselect)*v(vshape)\nVselect vselect 0 0\n"
+            f"Vshape vshape 0 pwl(0 0 {vco.STEP_EDGE:g} 0 {2 * vco.STEP_EDGE:g} {TOP_V - BOTTOM_V:g})\n")
+    return text.replace(source, step)
+
+
+def band_steps(band, vdd):
+    """Control lines that set the band bits, whose sources sit at the opposite level behind an inverter."""
+    return [f"alter vband{bit} dc = {0 if band >> bit & 1 else vdd:g}" for bit in range(4)]
+
+
+def point_block(band, point, selected, vdd):
+    """One transient at one band and control voltage, its frequency echoed under the tag as hz_TAG_bBAND_POINT."""
+    half = vdd / 2
+    last = vco.PERIODS + 1
+    return [f"alter vselect dc = {selected:d}",
+            f"let stop = {vco.SETTLE:g} + {vco.PERIODS + 1.3:g}/below",
+            f"tran {vco.MAX_STEP} $&stop 0 {vco.MAX_STEP}",
+            "set run_plot = $curplot",
+            f"meas tran rise1 when v(clk)={half:.6g} rise=1 td={vco.SETTLE:g}",
+            f"meas tran rise{last} when v(clk)={half:.6g} rise={last} td={vco.SETTLE:g}",
+            f"let hz = {vco.PERIODS}/(rise{last} - rise1)",
+            f"set name = hz_{{$tag}}_b{band}_{point}", 'echo "$name = $&hz"',
+            'set hz_text = "$&hz"',
+            "setplot $figures",
+            "destroy $run_plot",
+            f"let {point}_hz = $hz_text"]
+
+
+def ladder_block(vdd, bands=vco.BANDS):
+    """Every band's bottom and top, each band's bottom setting the windows of the next."""
+    lines = [f"let bottom_hz = {LOWEST_HZ / BELOW_SHARE:g}", f"let ratio = {1 / BELOW_SHARE:g}"]
+    for band in bands:
+        lines += band_steps(band, vdd)
+        lines += [f"let below = {BELOW_SHARE:g}*bottom_hz"] + point_block(band, "bottom", 0, vdd)
+        lines += [f"let below = {BELOW_SHARE:g}*bottom_hz*ratio"] + point_block(band, "top", 1, vdd)
+        lines += ["let ratio = top_hz/bottom_hz"]
+    return lines
+
+
+def control(names, vdd, seeds=SEEDS, bands=vco.BANDS):
+    lines = ["option noinit", "save v(clk)"] + seed_loop(names, seeds, lambda: ladder_block(vdd, bands))
+    return ".control\n" + "\n".join(lines) + "\n.endc\n"
+
+
+def ladder_of(values, tag, bands=vco.BANDS):
+    """{(band, point): Hz} of one pass from the run's figures."""
+    found = {}
+    for band in bands:
+        for point in POINTS:
+            name = f"hz_{tag}_b{band}_{point}"
+            if name not in values:
+                raise SimulationError(f"{tag}: no figure {name} in the run")
+            if not values[name] > 0:
+                raise SimulationError(f"{tag}: {name} is {values[name]:g}")
+            found[band, point] = values[name]
+    return found
+
+
+def overlaps_pct(ladder):
+    """{lower band: top of that band over the bottom of the next, less one, in %}; positive is overlap."""
+    bands = sorted({band for band, _ in ladder})
+    if len(bands) < 2 or bands != list(range(bands[0], bands[-1] + 1)):
+        raise ValueError("overlap needs a run of adjacent bands")
+    return {band: 100 * (ladder[band, "top"] / ladder[band + 1, "bottom"] - 1) for band in bands[:-1]}
+
+
+def worst_overlap(passes):
+    """(smallest overlap, its pass, its lower band) over {pass: {lower band: %}}."""
+    found = [(value, tag, band) for tag, overlaps in passes.items() for band, value in overlaps.items()]
+    if not found or not all(np.isfinite(value) for value, _, _ in found):
+        raise ValueError("the worst overlap needs finite overlaps")
+    return min(found, key=lambda entry: entry[0])
+
+
+def figures(values, seeds=SEEDS, bands=vco.BANDS):
+    """The bench's figures and each pass's ladder, from the run's printed values."""
+    tags = ["nominal"] + [f"s{seed}" for seed in seeds]
+    check_offsets(values, tags)
+    ladders = {tag: ladder_of(values, tag, bands) for tag in tags}
+    overlaps = {tag: overlaps_pct(ladder) for tag, ladder in ladders.items()}
+    seeded = {tag: overlaps[tag] for tag in tags[1:]}
+    if len(seeded) > 1 and len({tuple(ladder.values()) for tag, ladder in ladders.items() if tag != "nominal"}) == 1:
+        raise SimulationError("every seed gave the same ladder, so the threshold offsets moved nothing")
+    worst, tag, band = worst_overlap(seeded)
+    per_seed = [min(values.values()) for values in seeded.values()]
+    low, high = bands[0], bands[-1]
+    return ladders, {"overlap_worst_pct": worst, "overlap_worst_seed": int(tag[1:]), "overlap_worst_band": band,
+                     "overlap_mean_pct": float(np.mean(per_seed)),
+                     "overlap_nominal_pct": min(overlaps["nominal"].values()),
+                     "fmin_worst_ghz": max(ladders[tag][low, "bottom"] for tag in seeded) / 1e9,
+                     "fmax_worst_ghz": min(ladders[tag][high, "top"] for tag in seeded) / 1e9,
+                     "seeds": len(seeded), "sigma_mv": SIGMA_V * 1e3}
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", help="corner when run by hand; signoff sets it otherwise")
+    parser.add_argument("--seeds", type=int, default=len(SEEDS), help="the first N of the fixed seeds, for a quick run by hand")
+    arguments = parser.parse_args()
+    context = Context(corner=arguments.corner)
+    seeds = SEEDS[:arguments.seeds]
+
+    names = devices(context.netlist.read_text(), CELLS)
+    body = circuit() + control(names, context.vdd, seeds)
+    values = context.run("vco_mismatch", body, minutes=40)
+    ladders, found = figures(values, seeds)
+
+    with open(context.folder / "vco_mismatch_ladders.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["pass", "band", "bottom_hz", "top_hz"])
+        for tag, ladder in ladders.items():
+            for band in vco.BANDS:
+                writer.writerow([tag, band, f"{ladder[band, 'bottom']:.6g}", f"{ladder[band, 'top']:.6g}"])
+    found["devices"] = len(names)
+    for name, value in found.items():
+        print(f"{name} = {value:.6g}")
+    print(f"cpu_s = {cpu_seconds():.4g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimulationError, ValueError, KeyError, OSError) as error:
+        print(f"vco_mismatch bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

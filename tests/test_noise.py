@@ -1,0 +1,287 @@
+"""Jitter estimate: integration, loop shaping, ring sensitivity and the noise files, on known answers."""
+
+import math
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from benches import model as bench
+from benches import ring_noise, vco
+from loupe_lock import model, noise
+from loupe_lock.spice import SimulationError
+
+CASES = Path(__file__).parent / "cases"
+FREQ = np.geomspace(1e5, 1e9, 81)
+LOW, HIGH = model.JITTER_BAND_HZ
+
+
+def ladder():
+    volts = (0.1, 0.2, 0.3, 0.4, 0.5, 0.6)
+    hertz = [[2.1e9 + 0.28e9 * band + 2.2e9 * (v - 0.2) for v in volts] for band in range(16)]
+    tuning = model.Tuning(volts, hertz)
+    pump_volts = np.linspace(0.1, 0.6, 11)
+    codes = list(range(4, 13))
+    currents = np.array([[5e-6 * code] * len(pump_volts) for code in codes])
+    return model.Parameters(corner="tt", vdd=0.7, search=tuning, lock=tuning,
+                            pump=model.Pump(pump_volts, codes, currents, currents), r_ohm=7.5e3, c1_f=17e-12,
+                            c2_f=0.7e-12, preset_v=0.294, preset_ohm=1.9e3, line_tau_s=1e-6, pfd_reset_s=40e-12)
+
+
+# integration
+
+@pytest.mark.parametrize("level", [1e-30, 4e-30])
+def test_white_time_noise_integrates_over_the_band(level):
+    assert noise.jitter_s(FREQ, np.full(len(FREQ), level)) == pytest.approx(math.sqrt(level * (HIGH - LOW)), rel=1e-6)
+
+
+def test_flicker_time_noise_integrates_to_a_log():
+    assert noise.jitter_s(FREQ, 1e-22 / FREQ) == pytest.approx(math.sqrt(1e-22 * math.log(HIGH / LOW)), rel=1e-4)
+
+
+def test_white_frequency_noise_becomes_time_noise():
+    carrier = 4e9
+    psd = noise.frequency_to_time(FREQ, np.full(len(FREQ), 1e3), carrier)
+    expected = 1e3 / (2 * math.pi * carrier) ** 2 * (1 / LOW - 1 / HIGH)
+    assert noise.jitter_s(FREQ, psd) == pytest.approx(math.sqrt(expected), rel=1e-3)
+
+
+def test_integration_refuses_a_spectrum_short_of_the_band():
+    inside = FREQ <= 50e6
+    with pytest.raises(ValueError):
+        noise.jitter_s(FREQ[inside], np.ones(inside.sum()))
+    with pytest.raises(ValueError):
+        noise.jitter_s(FREQ, np.r_[np.ones(80), np.nan])
+    with pytest.raises(ValueError):
+        noise.jitter_s(FREQ[::-1], np.ones(81))
+
+
+# loop shaping
+
+def first_order(bandwidth):
+    return lambda parameters, band, ratio, vctrl, freq: bandwidth / (1j * np.asarray(freq))
+
+
+def test_a_known_loop_shapes_both_sides(monkeypatch):
+    bandwidth = 6e6
+    monkeypatch.setattr(model, "loop_gain", first_order(bandwidth))
+    grid = np.geomspace(1e5, 1e9, 2001)
+    spread = math.atan(HIGH / bandwidth) - math.atan(LOW / bandwidth)
+
+    # white input time noise through L / (1 + L) = B^2 / (f^2 + B^2)
+    level = 1e-30
+    shaped = level * noise.input_side(None, 0, 16, 0.35, grid)
+    assert noise.jitter_s(grid, shaped) == pytest.approx(math.sqrt(level * bandwidth * spread), rel=1e-4)
+
+    # ring time noise c / f^2 through 1 / (1 + L) = f^2 / (f^2 + B^2)
+    shaped = 1e-16 / grid ** 2 * noise.ring_side(None, 0, 16, 0.35, grid)
+    assert noise.jitter_s(grid, shaped) == pytest.approx(math.sqrt(1e-16 / bandwidth * spread), rel=1e-4)
+
+
+def test_ring_side_agrees_with_the_loop_model():
+    parameters = ladder()
+    band, ratio = 6, 16
+    vctrl = model.lock_vctrl(parameters, band, ratio)
+    frequency = np.full(len(FREQ), 2e4)
+    time = noise.frequency_to_time(FREQ, frequency, ratio * parameters.reference_hz)
+    estimate = noise.jitter_s(FREQ, time * noise.ring_side(parameters, band, ratio, vctrl, FREQ))
+    assert estimate == pytest.approx(model.loop_jitter_s(parameters, band, ratio, vctrl, FREQ, frequency), rel=2e-3)
+
+
+def test_resistor_noise_reaches_vctrl_through_the_capacitor_divider():
+    psd = noise.resistor_vctrl([1e3, 1e11], 7.5e3, 17e-12, 0.7e-12, 300.0)
+    assert psd[0] == pytest.approx(4 * noise.BOLTZMANN * 300 * 7.5e3 * (17 / 17.7) ** 2, rel=1e-4)
+    assert psd[1] < psd[0] / 1e3
+
+
+def test_switched_noise_keeps_its_share():
+    duty = 0.01
+    white = noise.switched(FREQ, np.full(len(FREQ), 1e-22), duty, 1e-22)
+    assert white == pytest.approx(np.full(len(FREQ), duty * 1e-22))
+    flicker = noise.switched(FREQ, 1e-16 / FREQ, duty, 0.0)
+    assert flicker == pytest.approx(duty ** 2 * 1e-16 / FREQ)
+    with pytest.raises(ValueError):
+        noise.switched(FREQ, np.ones(len(FREQ)), 0.0, 1.0)
+
+
+def test_charge_noise_is_referred_through_the_pump_current():
+    assert noise.charge_to_time(1e-22, 20e-6, 4e-9) == pytest.approx(1e-22 * (4e-9 / 20e-6) ** 2)
+    with pytest.raises(ValueError):
+        noise.charge_to_time(1e-22, 0.0, 4e-9)
+
+
+def test_edge_noise_of_a_white_stage():
+    delay, current, reference = 10e-12, 20e-6, 250e6
+    psd = noise.edge(FREQ, np.full(len(FREQ), 1e-23), 1e-23, delay, current, reference)
+    # each edge moves by the noise charge over its delay, sigma^2 = S delay / (2 I^2), sampled at the reference
+    sigma2 = 1e-23 * delay / (2 * current ** 2)
+    assert psd == pytest.approx(np.full(len(FREQ), 2 * sigma2 / reference))
+    slow = noise.edge(FREQ, 1e-23 + 1e-17 / FREQ, 1e-23, delay, current, reference)
+    assert slow - psd == pytest.approx((delay / current) ** 2 * 1e-17 / FREQ)
+
+
+# ring sensitivity
+
+def kicked_edges(sensitivity, charge=1e-16, period=250e-12, settling_error=3e-12):
+    kicks = ring_noise.kick_times(period)
+    count = int((kicks[-1] / period) + 10)
+    edges = 17e-12 + period * np.arange(count)
+    steps, phases = [], []
+    for kick in kicks:
+        before = np.searchsorted(edges, kick) - 1
+        phase = (kick - edges[before]) / period
+        step = sensitivity(phase) * charge
+        steps.append(step)
+        phases.append(phase)
+        edges[before + 2:] += step
+        # the edge after a kick is disturbed and must be left out
+        edges[before + 1] += settling_error
+    return edges, kicks, np.array(steps) / charge, np.array(phases)
+
+
+def test_isf_of_a_known_ring():
+    sensitivity = lambda phase: 2e3 * np.sin(2 * np.pi * phase) + 5e2
+    edges, kicks, expected, expected_phases = kicked_edges(sensitivity)
+    phases, isf, period, residual = noise.isf_from_edges(edges, kicks, 1e-16, skip=1)
+    assert period == pytest.approx(250e-12, rel=1e-9)
+    assert residual < 1e-18
+    assert isf == pytest.approx(expected, rel=1e-6, abs=1e-3)
+    assert phases == pytest.approx(expected_phases, abs=1e-9)
+    assert np.ptp(phases) > 0.9
+    assert np.max(isf) == pytest.approx(2.5e3, rel=0.02)
+
+
+def test_isf_is_positive_when_edges_come_later():
+    edges, kicks, *_ = kicked_edges(lambda phase: 1e3)
+    assert np.all(noise.isf_from_edges(edges, kicks, 1e-16)[1] == pytest.approx(1e3))
+    assert np.all(noise.isf_from_edges(edges, kicks, -1e-16)[1] == pytest.approx(-1e3))
+
+
+def test_isf_refuses_kicks_that_share_a_cycle():
+    edges, kicks, *_ = kicked_edges(lambda phase: 1e3)
+    crowded = np.sort(np.r_[kicks, kicks[3] + 1e-12])
+    with pytest.raises(ValueError):
+        noise.isf_from_edges(edges, crowded, 1e-16)
+    with pytest.raises(ValueError):
+        noise.isf_from_edges(edges[: len(edges) // 2], kicks, 1e-16)
+
+
+def test_ring_noise_of_a_flat_sensitivity():
+    phases = (np.arange(8) + 0.5) / 8
+    bias = (np.arange(4) + 0.5) / 4
+    white = [np.full(len(FREQ), 1e-24)] * 4
+    psd = noise.ring_time(FREQ, phases, np.full(8, 1e3), bias, FREQ, [white], 1e9, 5)
+    assert psd == pytest.approx(5 * 1e6 * 1e-24 / (2 * np.pi * FREQ) ** 2, rel=1e-9)
+
+
+def test_ring_flicker_comes_in_through_the_mean_sensitivity():
+    phases = (np.arange(16) + 0.5) / 16
+    bias = (np.arange(4) + 0.5) / 4
+    flicker = [1e-16 / FREQ] * 4
+    symmetric = noise.ring_time(FREQ, phases, 1e3 * np.cos(2 * np.pi * phases), bias, FREQ, [flicker], 1e9, 5)
+    offset = noise.ring_time(FREQ, phases, 1e3 * np.cos(2 * np.pi * phases) + 2e2, bias, FREQ, [flicker], 1e9, 5)
+    low = FREQ < 1e6
+    # with a zero mean only the harmonics' share at 1 GHz is left
+    harmonics = 5 * 0.5e6 * 1e-25 / (2 * np.pi * FREQ[low]) ** 2
+    assert symmetric[low] == pytest.approx(harmonics, rel=0.02)
+    assert offset[low] - symmetric[low] == pytest.approx(5 * 4e4 * 1e-16 / FREQ[low] / (2 * np.pi * FREQ[low]) ** 2,
+                                                        rel=0.02)
+
+
+def test_ring_noise_adds_independent_sources():
+    phases = (np.arange(8) + 0.5) / 8
+    bias = (np.arange(2) + 0.5) / 2
+    one = [np.full(len(FREQ), 1e-24)] * 2
+    single = noise.ring_time(FREQ, phases, np.full(8, 1e3), bias, FREQ, [one], 1e9, 5)
+    double = noise.ring_time(FREQ, phases, np.full(8, 1e3), bias, FREQ, [one, one], 1e9, 5)
+    assert double == pytest.approx(2 * single)
+
+
+# edge paths
+
+def ramp(time, at, rising, width=10e-12, vdd=0.7):
+    share = np.clip((time - at) / width + 0.5, 0, 1)
+    return vdd * (share if rising else 1 - share)
+
+
+def test_stage_delays_walk_back_from_the_output():
+    time = np.arange(0, 400e-12, 0.5e-12)
+    path = (("a", None, "rise"), ("b", ("cell", "b", ("N1",)), "fall"), ("c", ("cell", "c", ("N2",)), "rise"))
+    columns = {"time": time, "a": ramp(time, 100e-12, True), "b": ramp(time, 112e-12, False),
+               "c": ramp(time, 130e-12, True)}
+    assert ring_noise.stage_delays(columns, path, 0.7) == pytest.approx([12e-12, 18e-12], abs=0.01e-12)
+    swapped = dict(columns, b=ramp(time, 112e-12, True))
+    with pytest.raises(SimulationError):
+        ring_noise.stage_delays(swapped, path, 0.7)
+
+
+# noise files
+
+def test_a_noise_file_is_read_and_squared():
+    freq, psd = ring_noise.read_spectrum(CASES / "noise_held.txt")
+    assert freq[0] == pytest.approx(1e3) and freq[-1] == pytest.approx(1e10)
+    assert psd[-1] == pytest.approx(4e-24 * (1 + 1e-4), rel=1e-6)
+    assert psd[0] == pytest.approx(4e-24 * (1 + 1e3), rel=1e-6)
+
+
+@pytest.mark.parametrize("name", ["noise_garbled.txt", "noise_narrow.txt", "noise_absent.txt"])
+def test_a_missing_or_garbled_noise_file_fails(name):
+    with pytest.raises(SimulationError):
+        ring_noise.read_spectrum(CASES / name)
+
+
+class SilentContext:
+    """A run that prints its figures but writes no noise file."""
+
+    def __init__(self, folder):
+        self.folder = folder
+
+    def run(self, name, body, **options):
+        return {"held_current_0": -2e-5}
+
+
+def test_held_noise_fails_without_its_spectrum(tmp_path):
+    with pytest.raises(SimulationError):
+        ring_noise.held_noise(SilentContext(tmp_path), "held", [(["N1 held 0 vdd 0 nmos_lvt l=21n nfin=1"], "held", 0.35)])
+
+
+# the bench picks the worst band
+
+@pytest.mark.parametrize("order", [(6, 7), (7, 6)])
+def test_jitter_takes_the_worst_band(monkeypatch, order):
+    parameters = ladder()
+    level = {6: 1e-30, 7: 4e-30}
+    monkeypatch.setattr(model, "search_outcomes", lambda parameters, ratio: list(order))
+    monkeypatch.setattr(vco, "line_noise", lambda context, band, vctrl: (FREQ, np.full(len(FREQ), 1e-16)))
+    monkeypatch.setattr(vco, "line_gain", lambda context, band, below_hz=0: 30e9)
+    free = lambda band: {name: np.full(len(ring_noise.GRID_HZ), level[band] if name == "ring" else 0.0)
+                         for name in ("ring", "control", "line", "filter", "pump")}
+    monkeypatch.setattr(ring_noise, "band_sources",
+                        lambda context, parameters, band, ratio, vctrl, line: (free(band), {"band": band}))
+    monkeypatch.setattr(ring_noise, "edge_sources", lambda context, parameters, ratio, path: (
+        {"pfd": np.zeros(len(ring_noise.GRID_HZ)), "divider": np.zeros(len(ring_noise.GRID_HZ))}, {}))
+
+    class Folder:
+        folder = Path("/nonexistent")
+
+    with ThreadPoolExecutor(2) as pool:
+        worst = bench.jitter(Folder(), parameters, pool)
+    assert worst["band"] == 7
+    assert worst["total_s"] == pytest.approx(worst["shares_s"]["ring"])
+    vctrl = model.lock_vctrl(parameters, 7, 16)
+    shaping = noise.ring_side(parameters, 7, 16, vctrl, ring_noise.GRID_HZ)
+    assert worst["shares_s"]["ring"] == pytest.approx(noise.jitter_s(ring_noise.GRID_HZ, level[7] * shaping))
+
+
+class RunawayContext(SilentContext):
+    """A run whose operating point puts an absurd current through its hold."""
+
+    def run(self, name, body, **options):
+        (self.folder / f"{name}_0.txt").write_text((CASES / "noise_held.txt").read_text())
+        return {"held_current_0": -6.8e6}
+
+
+def test_held_noise_fails_on_an_absurd_operating_point(tmp_path):
+    with pytest.raises(SimulationError):
+        ring_noise.held_noise(RunawayContext(tmp_path), "held", [(["N1 held 0 vdd 0 nmos_lvt l=21n nfin=1"], "held", 0.35)])

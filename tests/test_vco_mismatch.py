@@ -1,0 +1,119 @@
+"""Band edges and overlaps of the mismatch ladder bench."""
+
+from pathlib import Path
+
+import pytest
+
+from benches import vco_mismatch
+from benches.pfdcp import devices
+from loupe_lock.spice import Context, SimulationError, parse
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def ladder(*bands):
+    return {(band, point): hz * 1e9 for band, edges in enumerate(bands) for point, hz in zip(("bottom", "top"), edges)}
+
+
+def test_overlap_is_the_top_over_the_next_bottom():
+    overlaps = vco_mismatch.overlaps_pct(ladder((2.0, 2.6), (2.4, 3.0), (3.1, 3.6)))
+    assert overlaps == pytest.approx({0: 100 * (2.6 / 2.4 - 1), 1: 100 * (3.0 / 3.1 - 1)})
+    assert overlaps[1] < 0
+
+
+def test_overlap_needs_adjacent_bands():
+    with pytest.raises(ValueError):
+        vco_mismatch.overlaps_pct(ladder((2.0, 2.6)))
+    found = ladder((2.0, 2.6), (2.4, 3.0), (3.1, 3.6))
+    del found[1, "bottom"], found[1, "top"]
+    with pytest.raises(ValueError):
+        vco_mismatch.overlaps_pct(found)
+
+
+@pytest.mark.parametrize("passes, worst", [
+    ({"s1": {0: 3.0, 1: -1.0}, "s2": {0: 2.0, 1: 5.0}}, (-1.0, "s1", 1)),
+    ({"s2": {1: 5.0, 0: 2.0}, "s1": {1: -1.0, 0: 3.0}}, (-1.0, "s1", 1)),
+    ({"s1": {0: -2.0, 1: 4.0}, "s2": {0: 1.0, 1: -0.5}}, (-2.0, "s1", 0)),
+    ({"s2": {1: -0.5, 0: 1.0}, "s1": {1: 4.0, 0: -2.0}}, (-2.0, "s1", 0)),
+])
+def test_worst_overlap_in_both_orders(passes, worst):
+    assert vco_mismatch.worst_overlap(passes) == worst
+
+
+def test_worst_overlap_of_nothing_fails():
+    with pytest.raises(ValueError):
+        vco_mismatch.worst_overlap({})
+    with pytest.raises(ValueError):
+        vco_mismatch.worst_overlap({"s1": {0: float("nan")}})
+
+
+def run_values():
+    return parse((CASES / "mismatch_vco_run.txt").read_text())
+
+
+def test_figures_of_a_known_run():
+    ladders, found = vco_mismatch.figures(run_values(), seeds=range(1, 3), bands=range(3))
+    assert found["overlap_worst_pct"] == pytest.approx(100 * (2.5 / 2.55 - 1), abs=1e-4)
+    assert found["overlap_worst_seed"] == 1
+    assert found["overlap_worst_band"] == 0
+    assert found["overlap_mean_pct"] == pytest.approx(50 * (2.5 / 2.55 - 1) + 50 * (3.0 / 3.05 - 1), abs=1e-4)
+    assert found["overlap_nominal_pct"] == pytest.approx(100 * (3.0 / 2.8 - 1), abs=1e-4)
+    assert found["fmin_worst_ghz"] == pytest.approx(2.1)
+    assert found["fmax_worst_ghz"] == pytest.approx(3.5)
+    assert ladders["s2"][2, "bottom"] == pytest.approx(3.05e9)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda values: values.pop("hz_s2_b1_top"), "hz_s2_b1_top"),
+    (lambda values: values.pop("offset_rms_mv_s1"), "read-back"),
+    (lambda values: values.update(offset_rms_mv_s2=15.0), "mV rms"),
+    (lambda values: values.update(hz_s1_b0_bottom=-2e9), "hz_s1_b0_bottom"),
+])
+def test_figures_of_a_broken_run_fail(change, message):
+    values = run_values()
+    change(values)
+    with pytest.raises(SimulationError, match=message):
+        vco_mismatch.figures(values, seeds=range(1, 3), bands=range(3))
+
+
+def test_figures_of_a_garbled_log_fail():
+    text = (CASES / "mismatch_vco_run.txt").read_text().replace("hz_s2_b2_top = 3.6E+09", "hz_s2_b2_top = 3.6E+0?")
+    with pytest.raises(SimulationError, match="hz_s2_b2_top"):
+        vco_mismatch.figures(parse(text), seeds=range(1, 3), bands=range(3))
+
+
+def test_figures_of_seeds_that_moved_nothing_fail():
+    values = run_values()
+    for band in range(3):
+        for point in ("bottom", "top"):
+            values[f"hz_s2_b{band}_{point}"] = values[f"hz_s1_b{band}_{point}"]
+    with pytest.raises(SimulationError, match="moved nothing"):
+        vco_mismatch.figures(values, seeds=range(1, 3), bands=range(3))
+
+
+def test_band_bits_are_set_at_the_opposite_level():
+    assert vco_mismatch.band_steps(5, 0.7) == ["alter vband0 dc = 0", "alter vband1 dc = 0.7",
+                                               "alter vband2 dc = 0", "alter vband3 dc = 0.7"]
+
+
+def test_ladder_of_a_stand_in_clock(tmp_path):
+    # the stand-in runs at 2 GHz + 0.5 GHz a band + 4 GHz/V above 0.2 V
+    context = Context(folder=tmp_path, corner="tt")
+    context.netlist = CASES / "mismatch_clock_stub.sp"
+    names = devices(context.netlist.read_text(), {"xstand_in": "stand_in"})
+    control = vco_mismatch.control(names, 0.7, seeds=range(1, 2), bands=range(3))
+    values = context.run("stand_in", control, minutes=5)
+    for tag in ("nominal", "s1"):
+        found = vco_mismatch.ladder_of(values, tag, bands=range(3))
+        for band in range(3):
+            assert found[band, "bottom"] == pytest.approx(2e9 + 0.5e9 * band, rel=1e-4)
+            assert found[band, "top"] == pytest.approx(2e9 + 0.5e9 * band + 4e9 * 0.3, rel=1e-3)
+
+
+def test_every_operating_point_is_at_the_bottom_of_the_range():
+    text = vco_mismatch.circuit()
+    assert "Vc vctrl_in" not in text
+    assert "Bc vctrl_in 0 V=0.2 + v(vselect)*v(vshape)" in text
+    assert "Vselect vselect 0 0\n" in text
+    assert vco_mismatch.point_block(3, "top", 1, 0.7)[0] == "alter vselect dc = 1"
+    assert vco_mismatch.point_block(3, "bottom", 0, 0.7)[0] == "alter vselect dc = 0"
