@@ -39,8 +39,10 @@ noise estimate, the mismatch benches), the finding stands in ``signoff/pending``
        during bias wait and search. The jitter estimate adds the line as one common source
        through the measured df/dV.
      - The oscillator bench prints the line's df/dV (``vco.dfdv_line_ghz_per_v``), and the
-       model bench the line's share of jitter (``model.line_jitter_ps``). The whole jitter
-       row and the phase-noise plot wait for the other sources and are pending.
+       model bench the line's share of jitter (``model.line_jitter_ps``) and, among the other
+       sources, ``model.jitter_line_ps`` (0.57 ps at tt). Row jitter is estimated at every
+       corner and missed (6.10 ps at tt), from the ring's own devices and control path, and
+       stays pending.
    * - R4
      - One instance per 4 uA pump unit gives 15 to 20 % current sigma each, and 12 to 14 ps
        random static phase error at ss, past 15 ps with the systematic part.
@@ -49,7 +51,8 @@ noise estimate, the mismatch benches), the finding stands in ``signoff/pending``
        pair at least 4 a side.
      - The pump cell has 16 instances in each array at code 4 and four two-fin instances a
        side in the amplifier's pair. Row spe_mismatch of the pfdcp bench (30 seeds, lowest
-       code) is pending, since that bench is not built.
+       code) misses at every corner (343.6 ps at tt) from the pump's steering node, not from
+       the unit counts, and is pending.
    * - R5
      - A 1 us all-transistor settling run takes 30 to 55 minutes a corner, and a fault
        aimed at it would push CI past its time.
@@ -97,14 +100,16 @@ noise estimate, the mismatch benches), the finding stands in ``signoff/pending``
      - minor
      - The settling run is long enough for its step and spe_ps is taken only over its
        settled end.
-     - The loop bench's settling run starts from a 50 ps step, lasts 600 ns, and judges
-       lock and spe_ps on its last 32 cycles (rows spe_loop and lock_corners).
+     - The loop bench's settling run starts from the preset and takes its phase step only
+       after twice the model's settling, and judges lock and spe_ps on the 32 cycles before
+       the step (rows spe_loop and lock_corners).
    * - R12
      - A single-instance band MSB leaves a hole between bands 7 and 8 in 14 to 26 % of parts.
      - minor
      - Every band unit is several instances.
-     - Stretch row band_overlap_mismatch, whose bench is not built (a stretch row gates nothing). The oscillator cell's
-       instance counts.
+     - The oscillator cell's instance counts, and the ladder over 10 seeds of the
+       vco_mismatch bench, which ran over seeds 1 to 3 (worst overlap 5.44 %, no hole). It is
+       not in CI yet for want of CPU, so stretch row band_overlap_mismatch has no value.
    * - R13
      - The -35 dBc ripple limit is 4.4 mV only at 2 GHz/V.
      - minor
@@ -127,8 +132,9 @@ noise estimate, the mismatch benches), the finding stands in ``signoff/pending``
      - serious
      - The resistor's noise is a source common to all stages through the measured df/dV, and
        the low-pass C is sized so that the line stays within its 1.5 ps budget.
-     - The model bench's ``line_jitter_ps`` takes the line's .noise with its resistor. The
-       whole jitter row is pending until the other sources are estimated.
+     - The model bench's ``line_jitter_ps`` takes the line's .noise with its resistor, and
+       the jitter estimate carries it as one source. Row jitter misses from other sources
+       and is pending.
    * - L1
      - With the band line at 667 k and 1.5 pF, its resistor's 4kTR alone integrates to 3.7 ps
        rms at tt, and a .noise run of the line gives 5.4 ps at ff, past the 5 ps limit on its
@@ -215,7 +221,7 @@ noise estimate, the mismatch benches), the finding stands in ``signoff/pending``
      - minor
      - With the measured systematic part the random part must stay under about 9.5 ps, worst
        of 30 seeds.
-     - Row spe_mismatch (pfdcp bench, not built yet, in ``signoff/pending``).
+     - Row spe_mismatch of the pfdcp bench, which misses and is pending (see R4).
    * - N7
      - The settling run's fitted ring holds one band, so the controller cannot search inside
        it.

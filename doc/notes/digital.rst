@@ -11,17 +11,18 @@ PFD
 Each input passes through the same two-inverter buffer into a static flip-flop with its data
 tied high. The flip-flop is the classic six-NAND edge-triggered structure with an active-low
 clear, so an output that was set stays set however long the other input takes. When both
-outputs are high an AOI21 pulls the clear line low through an 8 k resistor, and the clear line
-is also held low while ``en`` is low. ``upb`` and ``dnb`` come from the flip-flop's output
-through an always-on pass gate and one inverter, which matches the two inverters of the true
-path, so each complement crosses within 4 ps of its output.
+outputs are high an AOI21 starts the clear, through a 15 k resistor into a two-inverter buffer
+that drives the clear line, and the clear line is also held low while ``en`` is low. ``upb``
+and ``dnb`` come from the flip-flop's output through an always-on pass gate and one inverter,
+which matches the two inverters of the true path, so each complement crosses within a few
+picoseconds of its output.
 
-The reset pulse must be 30 to 50 ps at every corner. Gate delays move by about 55 % from the
-fast to the slow corner, which is more than that window allows, so the loop is made as short
-as the gates permit (slvt devices, a five-fin output NAND2 and AOI21) and the rest of the pulse
-is the resistor charging the clear line's gates. That part was measured to move by only about
-15 % over the corners, although the resistor alone moves by 50 % from ff to ss. The cell draws
-about 3 uW at 250 MHz.
+The reset pulse must be 30 to 50 ps at every corner, with 0.15 fF and with 0.30 fF of wire
+load. Gate delays move by about 55 % from the fast to the slow corner, which is more than that
+window allows, so the loop is made as short as the gates permit and the rest of the pulse is
+the resistor charging the buffer's input. The present cell, its figures at both wire loads and
+every attempt at it are in the PFD reset path note. The tables below and the attempts at the
+end of this note are those of the earlier cell with 8 k driving the clear line directly.
 
 Prescaler
 ---------
@@ -81,8 +82,8 @@ power at 250 MHz (uW)                     3.0     2.9     3.7     2.3         4.
 largest level with en low (mV)            0.01    0.04    0.02    0.01        0.05
 ========================================  ======  ======  ======  ==========  ==========
 
-With every wire load doubled (0.30 fF) the reset pulse is 44.1 ps at tt, 54.1 ps at ss and
-37.0 ps at ff, so at ss it leaves the 30 to 50 ps window by 4 ps. The dividers were not run
+With every wire load doubled (0.30 fF) that earlier cell gave 44.1 ps at tt, 54.1 ps at ss and
+37.0 ps at ff, and at ss it left the 30 to 50 ps window by 4 ps, which led to the present cell. The dividers were not run
 with doubled wire loads.
 
 The divider bench (``benches/divider.sp``) runs the ring at band 15 with ``fast`` high and

@@ -67,6 +67,10 @@ transistor run: count                  16 each   16 each   16 each
 transistor run: correction sign        right     right     right
 =====================================  ========  ========  ========
 
+The CI run after the PFD's reset path was rebuilt (reset pulse 36.3, 42.4 and 31.7 ps) gave
+static phase errors of 1.45, 0.77 and 1.18 ps, spurs of -102.2, -92.0 and -93.3 dBc and
+model_error_pct of 11.3, 9.4 and 13.2 % at tt, ss and ff, locked at each.
+
 The model's first cycle after the step agrees within 3 ps at every corner. The largest
 difference comes in the undershoot, which the run takes 20 to 26 ps deeper than the model, and
 its slow tail after the undershoot also lasts longer than the model's. We have not traced the
@@ -212,6 +216,11 @@ vco                8     26.4       ff 207, ff 100 C 188, ff doubled wires 204, 
 total              30    151.3
 =================  ====  =========  ===============================================
 
-The whole ``.ci/run`` took 31 min 14 s of wall time on eight cores (157.7 CPU-minutes of user
+The CI run after the jitter estimate, the pfdcp and bias benches and the rebuilt PFD came in
+took 171.5 core-minutes: loop 72.7, pfdcp 27.9, model 27.4, vco 23.1, pump 8.9, power 7.9,
+divider 2.3, bias 0.5, logic 0.5, pfd 0.3, filter 0.0. The ladder over mismatch seeds
+(about 18 core-minutes at tt) would take it past 200 and is not in CI yet.
+
+The whole ``.ci/run`` of the table above took 31 min 14 s of wall time on eight cores (157.7 CPU-minutes of user
 time with the tests and the Python around the benches), and the sign-off's spec group 1769 s.
 The loop's three corners finish last.

@@ -216,6 +216,5 @@ Its columns are now scaled to unit length before the solve.
 Not run
 -------
 
-The ring's own noise, the pump's and the filter resistor's noise, and the PFD and divider noise
-are not estimated here, so the bench gives no ``jitter_ps``. The crossings and the doubled wire
-loads were not run through this bench.
+The crossings and the doubled wire loads were not run through this bench. Its jitter estimate
+is described in the Jitter estimate note, and adds about 60 to 90 s of CPU a corner.

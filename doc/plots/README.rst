@@ -9,8 +9,12 @@ file             generator                                                  sour
 tuning_tt.png    ``python3 -m benches.vco --corner tt --plot FILE``         schematic
 lock_tt.png      ``make loop`` (``python3 -m benches.loop --corner tt       settling
                  --plot FILE``)                                             run
+phase_noise_     ``make phase-noise-plot`` (``python3 -m benches.model      estimate
+tt.png           --corner tt --plot FILE``)                                 from the
+                                                                            schematic
 ===============  =========================================================  ==========
 
-The lock transient is the loop bench's settling run: bias, PFD, pump and filter on
-transistors around the fitted ring and dividers. The phase noise by source is not here yet,
-since it needs the loop model's noise estimate.
+The lock transient is the loop bench's settling run, with bias, PFD, pump and filter on
+transistors around the fitted ring and dividers. The phase noise by source is the model
+bench's jitter estimate at tt, from .noise and the ring's impulse sensitivity, shaped by the
+loop model.

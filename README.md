@@ -26,8 +26,9 @@ flat across the band.
 
 Every figure below is from the schematic (transistors, with 0.15 fF on every local net) unless
 its run says otherwise. The figures at tt, ss and ff come from `signoff run
-signoff/loupe_lock.toml` in a `.ci/run` on a clean clone of the commit that gave the loop bench
-its present form, whose CPU table is in the Loop bench note. The model rows come from the loop
+signoff/loupe_lock.toml` in a `.ci/run` on a clean clone of the commit that added the jitter
+estimate, the pfdcp and bias benches and the present PFD (171.5 core-minutes of bench CPU,
+28 min 25 s on eight cores). The model rows come from the loop
 model, with parameters measured on the cells at that corner by the same script (the model
 bench). The sign-off run ends SIGNOFF OPEN: the rows that are not met yet, and the parts not
 built yet, are listed in `signoff/pending`.
@@ -43,7 +44,9 @@ built yet, are listed in `signoff/pending`.
 | band line settling to 0.1 % (ns) | at most 300 | 146 | 223 | 89.5 | oscillator bench `vco` |
 | band line shift when fast falls (uV) | -100 to 100 | -27.2 | -61.8 | -6.8 | oscillator bench `vco` |
 | divider miscounts at band 15, vctrl at supply | at most 0 | 0 | 0 | 0 | divider bench `divider` |
-| PFD reset pulse (ps) | 30 to 50 | 38.6 | 46.5 | 33.0 | PFD bench `pfd` |
+| PFD reset pulse (ps) | 30 to 50 | 36.3 | 42.4 | 31.7 | PFD bench `pfd` |
+| PFD reset pulse, doubled wire loads (ps) | 30 to 50 | 40.0 | 47.3 | 34.5 | PFD bench `pfd` at wire = 0.30 fF, `make wire-loads` |
+| bias start-up (ns) | at most 100 | 10.3 | 16.4 | 5.9 | bias bench `bias` |
 | pump up/down mismatch over 0.2 to 0.5 V, codes 4 to 12 (%) | at most 2.0 | 0.023 | 0.38 | 0.031 | pump bench `pump` |
 | pump mismatch, R and C at -20 % (%) | at most 2.0 | | 0.27 | | pump bench `pump`, rscale = cscale = 0.8 |
 | pump turn-on kick (fC) | at most 0.25 | 0.0002 | 0.0003 | 0.0002 | pump bench `pump` |
@@ -59,14 +62,14 @@ built yet, are listed in `signoff/pending`.
 | lock time (us, stretch) | at most 1.5 | 1.986 | 1.986 | 1.986 | missed, as above |
 | band line's share of jitter (ps rms) | | 0.57 | 0.53 | 0.69 | model bench `model` (estimate) |
 | locked | 1 | 1 | 1 | 1 | loop bench `loop`, settling run and transistor run |
-| static phase error (ps) | at most 15 | 1.23 | 0.44 | 1.16 | loop bench `loop`, settling run (fitted ring and dividers) |
-| reference spur (dBc) | at most -35 | -104.8 | -89.4 | -102.2 | loop bench `loop`, settling run (fitted ring and dividers) |
-| model against the run, 300 ps phase step (%) | at most 20 | 10.8 | 8.8 | 12.9 | loop bench `loop` |
-| power at 4.5 GHz (mW) | at most 12.5 | 0.596 | | | power bench `power`, whole top on transistors in lock |
+| static phase error (ps) | at most 15 | 1.45 | 0.77 | 1.18 | loop bench `loop`, settling run (fitted ring and dividers) |
+| reference spur (dBc) | at most -35 | -102.2 | -92.0 | -93.3 | loop bench `loop`, settling run (fitted ring and dividers) |
+| model against the run, 300 ps phase step (%) | at most 20 | 11.3 | 9.4 | 13.2 | loop bench `loop` |
+| power at 4.5 GHz (mW) | at most 12.5 | 0.598 | | | power bench `power`, whole top on transistors in lock |
 | controller bench failures | at most 0 | 0 | | | logic bench `logic`, cocotb and Icarus, no corner |
 | outputs unknown after reset | at most 0 | 0 | | | logic bench `logic`, Icarus reset test |
-| random jitter 1 to 100 MHz (ps rms) | at most 5 | not estimated | | | pending: only the band line's share exists |
-| static phase error over mismatch seeds (ps) | at most 15 | not run | | | pending: the pfdcp bench is not built |
+| random jitter 1 to 100 MHz (ps rms) | at most 5 | 6.10 | 7.12 | 5.36 | model bench `model` (estimate from .noise and the ring's impulse sensitivity), missed and pending |
+| static phase error, worst of 30 mismatch seeds (ps) | at most 15 | 344 | 268 | 687 | mismatch bench `pfdcp`, 10 mV sigma, missed and pending |
 
 The loop bench runs at every corner in two parts. Its settling run starts from the preset with
 the band and pump code that the search gives, and closes the loop with the bias cell, PFD,
@@ -76,7 +79,12 @@ step is compared with the run's. Its second part puts the whole top on transisto
 reference cycles from lock and checks the count and the sign of each correction. The
 reference spur comes from the fitted ring, so it holds the ripple that the transistor pump and
 filter put on vctrl and no supply or substrate coupling. The lock time misses its stretch row
-(1.5 us), and random jitter is not estimated yet beyond the band line's share. The loop bench
+(1.5 us). Two binding rows miss and stay pending: the jitter estimate, from the ring's own
+devices and its control path, and the static phase error over mismatch seeds, from the pump's
+steering node, which drifts from vctrl between pulses when the arrays do not match. The
+crossings and the doubled wire loads are run by `make crossings` and `make wire-loads`, and
+their generated tables (Crossings run, Wire-load sensitivity) show what has been run and what
+missed. The loop bench
 and its CPU per bench in CI are described in the Loop bench note, the model in Loop model.
 
 ## Using it
@@ -88,6 +96,9 @@ of `requirements.txt`):
 |---|---|
 | `make loop` | the loop bench at tt, and its lock transient plot in `doc/plots/lock_tt.png` |
 | `make test` | the tests (`pytest`) and the sign-off (`signoff run signoff/loupe_lock.toml`) |
+| `make crossings` | each block's bench at the four crossings of process with temperature, supply and passives, and the Crossings run table (outside CI) |
+| `make wire-loads` | every bench at tt, ss and ff with every wire load doubled, and the Wire-load sensitivity table (outside CI) |
+| `make phase-noise-plot` | the model bench at tt and its phase noise by source in `doc/plots/phase_noise_tt.png` |
 
 `make loop-transistor` runs the whole loop on transistors from the preset at tt, which takes
 far longer than CI allows (see `doc/notes/loop.rst`).
@@ -102,9 +113,9 @@ open, the run ends SIGNOFF OPEN and `signoff/pending` lists each one with its re
 |---|---|
 | `cells/` | one SPICE subcircuit a block, and `pll.sp`, the top that wires them |
 | `behavioural/` | the fitted ring and dividers of the settling run, and the models used to close the loop first |
-| `benches/` | the benches that signoff runs: `vco`, `divider`, `pfd`, `pump`, `filter`, `model`, `loop`, `power` and `logic` |
+| `benches/` | the benches that signoff runs: `vco`, `divider`, `pfd`, `pump`, `filter`, `bias`, `model`, `loop`, `power`, `pfdcp` and `logic`, and the mismatch ladder `vco_mismatch`, which is not in the sign-off yet |
 | `rtl/` | the controller, one SystemVerilog module a file |
 | `loupe_lock/` | the deck runner, the measurement code, the loop model and the CPU table |
 | `tests/` | pytest tests of the measurement code, the model and the benches' figures, with inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | cell conventions, design review, design notes and plots |
+| `doc/` | cell conventions, design review, design notes, plots, and the generated crossings and wire-load tables |
