@@ -72,9 +72,9 @@ Misses
   is therefore a miss.
 - The 0.15 fF side of the table was run here for the PFD bench and, at tt, for the pump and
   model benches only, so the table shows the other benches' 0.15 fF figures as misses.
-- The runs of ``make wire-loads`` not finished when this note was written were pfdcp (running
-  at tt and ss), power, vco_mismatch, model and loop, in that order, so their rows show as
-  misses in the table until ``make wire-table`` writes it again.
+- The run of ``make wire-loads`` was stopped before pfdcp finished, to free the cores for CI,
+  so pfdcp, power, vco_mismatch, model and loop have no figures at 0.30 fF and their rows
+  show as misses in the table. A whole run of the target has not been made.
 
 CPU
 ---
