@@ -38,9 +38,9 @@ def collect(folder):
             continue
         where = parts.index("spec")
         bench = parts[where + 1]
-        if (bench, "/".join(parts[:where] + parts[where + 2:])) in table:
+        run = "/".join(parts[:where] + parts[where + 2:])
+        if (bench, run) in table:
             raise ValueError(f"{log.parent}: holds both a run.log and a command.log")
-        run = "/".join(parts[:where] + parts[where + 2:]) or "-"
         table[bench, run] = run_seconds(log)
     if not table:
         raise ValueError(f"{folder}: no bench runs under a spec folder")
