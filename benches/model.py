@@ -13,7 +13,7 @@ from scipy import optimize
 
 from benches import ring_noise, vco
 from loupe_lock import measure, model
-from loupe_lock.spice import SPICEINIT, Context, SimulationError, cpu_seconds
+from loupe_lock.spice import LEVEL, SPICEINIT, Context, SimulationError, cpu_seconds
 
 # Ring tuning points. The gain bends sharply below 0.2 V, where the V-to-I device turns on,
 # and above 0.5 V, where it runs out of headroom, so the points are closer there. Against a
@@ -46,17 +46,6 @@ PFD_AFTER = 2.5e-9
 
 JITTER_RATIO = 16
 WORKERS = 2
-
-
-LEVEL = """.subckt level vdd vss in out
-Nn out in vss vss nmos_lvt l=21n nfin=1
-Np out in vdd vdd pmos_lvt l=21n nfin=1
-Cout out vss {wire}
-.ends
-xhigh vdd 0 0 high level
-xlow vdd 0 vdd low level
-.nodeset v(high)={vdd} v(low)=0
-"""
 
 
 def _finite(values, name, dimensions=1):

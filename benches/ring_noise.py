@@ -6,7 +6,7 @@ import numpy as np
 
 from benches import vco
 from loupe_lock import measure, model, noise
-from loupe_lock.spice import SimulationError, corner_table
+from loupe_lock.spice import LEVEL, SimulationError, corner_table
 
 # ring sensitivity run
 # Every kick is a 2 ps triangle in a cycle of its own, KICK_SPACING cycles apart, and the phase
@@ -58,16 +58,6 @@ RING_PULL_DOWN = ("NIn0", "NSn0b", "NSn0a")
 RING_NODES = {"n4": "in", "n0": "out", "vp": "vp", "vn": "vn"}
 RING_INSIDE = ("sp0a", "sp0", "sn0", "sn0a")
 HELD_CURRENT_LIMIT_A = 1e-3
-
-LEVEL = """.subckt level vdd vss in out
-Nn out in vss vss nmos_lvt l=21n nfin=1
-Np out in vdd vdd pmos_lvt l=21n nfin=1
-Cout out vss {wire}
-.ends
-xhigh vdd 0 0 high level
-xlow vdd 0 vdd low level
-.nodeset v(high)={vdd} v(low)=0
-"""
 
 
 def kelvin(context):

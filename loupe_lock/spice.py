@@ -18,6 +18,17 @@ ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too sm
 FAILED = re.compile(r"^\s*(\w+)\s*=\s*failed|measure\s+(\w+)\s+failed|^\s*\.?meas\w*\s+\w+\s+(\w+).*failed", re.I | re.M)
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nosdi {pdk}/asap7/models/osdi/bsimcmg.osdi\n"
 
+# static high and low levels for a deck, each from an inverter tied to the other rail
+LEVEL = """.subckt level vdd vss in out
+Nn out in vss vss nmos_lvt l=21n nfin=1
+Np out in vdd vdd pmos_lvt l=21n nfin=1
+Cout out vss {wire}
+.ends
+xhigh vdd 0 0 high level
+xlow vdd 0 vdd low level
+.nodeset v(high)={vdd} v(low)=0
+"""
+
 
 class SimulationError(RuntimeError):
     pass
