@@ -218,7 +218,9 @@ total              30    151.3
 
 The CI run after the jitter estimate, the pfdcp and bias benches and the rebuilt PFD came in
 took 171.5 core-minutes: loop 72.7, pfdcp 27.9, model 27.4, vco 23.1, pump 8.9, power 7.9,
-divider 2.3, bias 0.5, logic 0.5, pfd 0.3, filter 0.0. The ladder over mismatch seeds
+divider 2.3, bias 0.5, logic 0.5, pfd 0.3, filter 0.0. A later clean-clone run of 3706c0c, with
+../shared beside it, was green in 28 min 50 s at 173.0 core-minutes (loop 75.0, pfdcp 29.1,
+model 25.9, vco 22.9). The ladder over mismatch seeds
 (about 18 core-minutes at tt) would take it past 200 and is not in CI yet.
 
 The whole ``.ci/run`` of the table above took 31 min 14 s of wall time on eight cores (157.7 CPU-minutes of user
