@@ -50,6 +50,11 @@ Cwfb2 fb2 0 {wire}
 .ic v(xvco.n0)=0 v(xvco.n1)={vdd} v(xvco.n2)=0 v(xvco.n3)={vdd} v(xvco.n4)=0
 .ic v(xprescaler.q)=0 v(xcounter.q1)=0 v(xcounter.q2)=0 v(xcounter.q3)={vdd} v(xcounter.q4)=0
 
+* With slow parts cold the operating point stalls at the default reltol, as in the filter
+* bench, at the enable level inverter. The step is held to 2 ps, so the looser tolerance
+* leaves the counts and the ring frequency as they were.
+.option reltol=1e-2
+
 * A short first run finds the ring period, which sets the length of the others.
 * Each msel then gets its own run. The ratio is the count of tap rising edges
 * between the third and the fifth rising edge of fb, over two.

@@ -88,7 +88,10 @@ def circuit(band, vctrl, line=0.0, start=False):
         ring_state = ""
     else:
         enable = driver("en", 1) + driver("ring_en", 1)
-        ring_state = ".ic v(xvco.n0)=0 v(xvco.n1)={vdd} v(xvco.n2)=0 v(xvco.n3)={vdd} v(xvco.n4)=0\n"
+        # Without a guess on the band line, the operating point failed at ss and -40 C (band 8).
+        # The guess must carry the line's offset, or it fails at ff instead.
+        ring_state = (".ic v(xvco.n0)=0 v(xvco.n1)={vdd} v(xvco.n2)=0 v(xvco.n3)={vdd} v(xvco.n4)=0\n"
+                      f".nodeset v(ibn)={LINE_GUESS_V} v(xvco.vb)={LINE_GUESS_V + line:.6g}\n")
     return f"""
 * supplies, one a block for its power
 Vdd vdd 0 {supply}

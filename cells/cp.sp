@@ -19,10 +19,8 @@ xs4 vdd vss pg nb su sd sur sdr cp_slice
 
 .subckt cp vdd vss en up upb dn dnb icp3 icp2 icp1 icp0 ibn vctrl
 
-* enable
-Nenbn enb en vss vss nmos_lvt l=21n nfin=1    $ logic only
-Nenbp enb en vdd vdd pmos_lvt l=21n nfin=1    $ logic only
-Cenb enb vss {wire}
+* The pump runs whenever the bias cell does, and en goes to nothing here. While en is low the
+* PFD, which shares it, holds up and dn low, so every array's current goes to dump.
 
 * local lines from one bias unit
 NNr1 pl ibn r1 vss nmos_lvt l=21n nfin=1      $ bias unit, 5 uA
@@ -120,27 +118,28 @@ Csur sur vss {wire}
 Csdr sdr vss {wire}
 
 * main switches, steered
-* When a switch is off its array's current goes to dump instead. Both arrays meet there as in
-* the replica, so dump rests at the replica's level, vctrl, also while the pump is idle. Each
-* path is strong on the side where its array runs short of headroom, the up path's PMOS at the
-* top of the range and the down path's NMOS at the bottom. Those two are lvt, because in a
-* held-on check the idle array's node sits at a rail, and as slvt they leaked 0.7 % of the
-* code 4 current across it at 100 C.
+* When a switch is off its array's current goes to dump, which the buffer below holds at vctrl.
+* Each path is strong on the side where its array runs short of headroom, the up path's PMOS at
+* the top of the range and the down path's NMOS at the bottom. Those two are lvt, because in a
+* held-on check the idle array's node can sit at a rail, and as slvt they leaked 0.7 % of the
+* code 4 current across it at 100 C. NUsn and NDp have twice the fins of NUn so that the
+* switches' channel charge cancels over a reset pulse. With four fins each the pump gave
+* vctrl 0.09 fC of up charge a pulse at tt, a static phase error of -4.4 ps.
 NUn su up vctrl vss nmos_slvt l=21n nfin=4    $ low in the range, where the source has headroom
 NUp su upb vctrl vdd pmos_lvt l=21n nfin=16   $ 60 mV at 0.5 V, ss, code 12 with 1.25 x current
-NUsn su upb dump vss nmos_slvt l=21n nfin=4   $ steering, as NUn
+NUsn su upb dump vss nmos_slvt l=21n nfin=8   $ steering, charge balance
 NUsp su up dump vdd pmos_lvt l=21n nfin=16    $ steering, as NUp
 NDn sd dn vctrl vss nmos_lvt l=21n nfin=16    $ as NUp, for the bottom of the range
-NDp sd dnb vctrl vdd pmos_slvt l=21n nfin=4   $ as NUn
+NDp sd dnb vctrl vdd pmos_slvt l=21n nfin=8   $ as NUn, charge balance
 NDsn sd dnb dump vss nmos_lvt l=21n nfin=16   $ steering, as NDn
-NDsp sd dn dump vdd pmos_slvt l=21n nfin=4    $ steering, as NDp
+NDsp sd dn dump vdd pmos_slvt l=21n nfin=4    $ steering, as NUn
 Cdump dump vss {wire}
 
 * replica switches, held on
 NRUn sur vdd rep vss nmos_slvt l=21n nfin=4   $ matches NUn
 NRUp sur vss rep vdd pmos_lvt l=21n nfin=16   $ matches NUp
 NRDn sdr vdd rep vss nmos_lvt l=21n nfin=16   $ matches NDn
-NRDp sdr vss rep vdd pmos_slvt l=21n nfin=4   $ matches NDp
+NRDp sdr vss rep vdd pmos_slvt l=21n nfin=8   $ matches NDp
 Crep rep vss {wire}
 
 * error amplifier
@@ -168,10 +167,94 @@ Can an vss {wire}
 * compensation
 Ccomp pg vdd {200f*cscale}                    $ dominant pole on the source gate
 
-* idle
-* The pump keeps running while en is low, and the PFD, which shares the enable, holds up and dn
-* low. dump is then tied to rep, its twin in the replica, so that a deck holding the pump idle
-* at code 0 still has an operating point when cold. The tie draws nothing from vctrl.
-NIdn dump enb rep vss nmos_lvt l=21n nfin=1
-NIdp dump en rep vdd pmos_lvt l=21n nfin=1
+* dump buffer
+* A two-stage follower holds dump at vctrl whatever the arrays' difference. Its offset is what
+* dump keeps from vctrl, hence the wide input pair. The output source and sink carry the loads'
+* current density, so bo rests where bd does and the follower has no systematic offset. It
+* can source far more than the 15 uA that it can sink.
+NBt1 bt nb vss vss nmos_lvt l=21n nfin=1      $ tail, 8 x 1.25 uA
+NBt2 bt nb vss vss nmos_lvt l=21n nfin=1      $ as NBt1
+NBt3 bt nb vss vss nmos_lvt l=21n nfin=1      $ as NBt1
+NBt4 bt nb vss vss nmos_lvt l=21n nfin=1      $ as NBt1
+NBt5 bt nb vss vss nmos_lvt l=21n nfin=1      $ as NBt1
+NBt6 bt nb vss vss nmos_lvt l=21n nfin=1      $ as NBt1
+NBt7 bt nb vss vss nmos_lvt l=21n nfin=1      $ as NBt1
+NBt8 bt nb vss vss nmos_lvt l=21n nfin=1      $ as NBt1
+NBn1 bd dump bt vss nmos_slvt l=21n nfin=2    $ input pair, sixteen instances a side
+NBn2 bd dump bt vss nmos_slvt l=21n nfin=2    $ as NBn1
+NBn3 bd dump bt vss nmos_slvt l=21n nfin=2    $ as NBn1
+NBn4 bd dump bt vss nmos_slvt l=21n nfin=2    $ as NBn1
+NBn5 bd dump bt vss nmos_slvt l=21n nfin=2    $ as NBn1
+NBn6 bd dump bt vss nmos_slvt l=21n nfin=2    $ as NBn1
+NBn7 bd dump bt vss nmos_slvt l=21n nfin=2    $ as NBn1
+NBn8 bd dump bt vss nmos_slvt l=21n nfin=2    $ as NBn1
+NBn9 bd dump bt vss nmos_slvt l=21n nfin=2    $ as NBn1
+NBn10 bd dump bt vss nmos_slvt l=21n nfin=2   $ as NBn1
+NBn11 bd dump bt vss nmos_slvt l=21n nfin=2   $ as NBn1
+NBn12 bd dump bt vss nmos_slvt l=21n nfin=2   $ as NBn1
+NBn13 bd dump bt vss nmos_slvt l=21n nfin=2   $ as NBn1
+NBn14 bd dump bt vss nmos_slvt l=21n nfin=2   $ as NBn1
+NBn15 bd dump bt vss nmos_slvt l=21n nfin=2   $ as NBn1
+NBn16 bd dump bt vss nmos_slvt l=21n nfin=2   $ as NBn1
+NBn17 bo vctrl bt vss nmos_slvt l=21n nfin=2  $ as NBn1
+NBn18 bo vctrl bt vss nmos_slvt l=21n nfin=2  $ as NBn1
+NBn19 bo vctrl bt vss nmos_slvt l=21n nfin=2  $ as NBn1
+NBn20 bo vctrl bt vss nmos_slvt l=21n nfin=2  $ as NBn1
+NBn21 bo vctrl bt vss nmos_slvt l=21n nfin=2  $ as NBn1
+NBn22 bo vctrl bt vss nmos_slvt l=21n nfin=2  $ as NBn1
+NBn23 bo vctrl bt vss nmos_slvt l=21n nfin=2  $ as NBn1
+NBn24 bo vctrl bt vss nmos_slvt l=21n nfin=2  $ as NBn1
+NBn25 bo vctrl bt vss nmos_slvt l=21n nfin=2  $ as NBn1
+NBn26 bo vctrl bt vss nmos_slvt l=21n nfin=2  $ as NBn1
+NBn27 bo vctrl bt vss nmos_slvt l=21n nfin=2  $ as NBn1
+NBn28 bo vctrl bt vss nmos_slvt l=21n nfin=2  $ as NBn1
+NBn29 bo vctrl bt vss nmos_slvt l=21n nfin=2  $ as NBn1
+NBn30 bo vctrl bt vss nmos_slvt l=21n nfin=2  $ as NBn1
+NBn31 bo vctrl bt vss nmos_slvt l=21n nfin=2  $ as NBn1
+NBn32 bo vctrl bt vss nmos_slvt l=21n nfin=2  $ as NBn1
+NBl1 bd bd vdd vdd pmos_slvt l=21n nfin=1     $ load, 0.625 uA, NBo's density
+NBl2 bd bd vdd vdd pmos_slvt l=21n nfin=1     $ as NBl1
+NBl3 bd bd vdd vdd pmos_slvt l=21n nfin=1     $ as NBl1
+NBl4 bd bd vdd vdd pmos_slvt l=21n nfin=1     $ as NBl1
+NBl5 bd bd vdd vdd pmos_slvt l=21n nfin=1     $ as NBl1
+NBl6 bd bd vdd vdd pmos_slvt l=21n nfin=1     $ as NBl1
+NBl7 bd bd vdd vdd pmos_slvt l=21n nfin=1     $ as NBl1
+NBl8 bd bd vdd vdd pmos_slvt l=21n nfin=1     $ as NBl1
+NBl9 bo bd vdd vdd pmos_slvt l=21n nfin=1     $ as NBl1
+NBl10 bo bd vdd vdd pmos_slvt l=21n nfin=1    $ as NBl1
+NBl11 bo bd vdd vdd pmos_slvt l=21n nfin=1    $ as NBl1
+NBl12 bo bd vdd vdd pmos_slvt l=21n nfin=1    $ as NBl1
+NBl13 bo bd vdd vdd pmos_slvt l=21n nfin=1    $ as NBl1
+NBl14 bo bd vdd vdd pmos_slvt l=21n nfin=1    $ as NBl1
+NBl15 bo bd vdd vdd pmos_slvt l=21n nfin=1    $ as NBl1
+NBl16 bo bd vdd vdd pmos_slvt l=21n nfin=1    $ as NBl1
+NBo1 dump bo vdd vdd pmos_slvt l=21n nfin=2   $ output source, as NPmain
+NBo2 dump bo vdd vdd pmos_slvt l=21n nfin=2   $ as NBo1
+NBo3 dump bo vdd vdd pmos_slvt l=21n nfin=2   $ as NBo1
+NBo4 dump bo vdd vdd pmos_slvt l=21n nfin=2   $ as NBo1
+NBo5 dump bo vdd vdd pmos_slvt l=21n nfin=2   $ as NBo1
+NBo6 dump bo vdd vdd pmos_slvt l=21n nfin=2   $ as NBo1
+NBo7 dump bo vdd vdd pmos_slvt l=21n nfin=2   $ as NBo1
+NBo8 dump bo vdd vdd pmos_slvt l=21n nfin=2   $ as NBo1
+NBo9 dump bo vdd vdd pmos_slvt l=21n nfin=2   $ as NBo1
+NBo10 dump bo vdd vdd pmos_slvt l=21n nfin=2  $ as NBo1
+NBo11 dump bo vdd vdd pmos_slvt l=21n nfin=2  $ as NBo1
+NBo12 dump bo vdd vdd pmos_slvt l=21n nfin=2  $ as NBo1
+NBs1 dump nb vss vss nmos_lvt l=21n nfin=1    $ output sink, 12 x 1.25 uA, above the arrays' difference
+NBs2 dump nb vss vss nmos_lvt l=21n nfin=1    $ as NBs1
+NBs3 dump nb vss vss nmos_lvt l=21n nfin=1    $ as NBs1
+NBs4 dump nb vss vss nmos_lvt l=21n nfin=1    $ as NBs1
+NBs5 dump nb vss vss nmos_lvt l=21n nfin=1    $ as NBs1
+NBs6 dump nb vss vss nmos_lvt l=21n nfin=1    $ as NBs1
+NBs7 dump nb vss vss nmos_lvt l=21n nfin=1    $ as NBs1
+NBs8 dump nb vss vss nmos_lvt l=21n nfin=1    $ as NBs1
+NBs9 dump nb vss vss nmos_lvt l=21n nfin=1    $ as NBs1
+NBs10 dump nb vss vss nmos_lvt l=21n nfin=1   $ as NBs1
+NBs11 dump nb vss vss nmos_lvt l=21n nfin=1   $ as NBs1
+NBs12 dump nb vss vss nmos_lvt l=21n nfin=1   $ as NBs1
+Cbt bt vss {wire}
+Cbd bd vss {wire}
+Cbo bo vss {wire}
+Cbc bo dump {100f*cscale}                     $ Miller compensation
+Cbh dump vss {100f*cscale}                    $ holds dump through a pulse
 .ends

@@ -24,169 +24,172 @@ Nsp3 band3 enb sband3 vdd pmos_lvt l=21n nfin=1          $ logic only
 Nso3 sband3 enb vss vss nmos_lvt l=21n nfin=1            $ logic only
 
 * band line low-pass
-* The line moves every stage at once, so it is filtered to about 10 kHz. Above the pole the
+* The line moves every stage at once, so it is filtered to about 20 kHz. Above the pole the
 * resistor's noise on vb goes as 1/(R C^2). C is held to 3 pF so that the bypassed line
-* settles to 0.1 % inside the bias wait, and R carries the rest.
-* Only gates and the bypass touch vb, because a leak I there moves the ring by I R df/dV
-* when fast falls.
-Rlp ibn vb {5Meg*rscale}
+* settles to 0.1 % inside the bias wait. R is held to 2.5 Meg by the units' own gate leakage,
+* about 0.1 pA a fin at ss, which flows through it and moves the ring by I R df/dV when fast
+* falls. Nothing else but the bypass touches vb.
+Rlp ibn vb {2.5Meg*rscale}
 Clp vb vss {3p*cscale}
 Nbyp ibn fastb vb vdd pmos_slvt l=21n nfin=16            $ bypass, 0.5 to 1 k at 0.4 V; PMOS alone, as an NMOS half leaks vb to ground
 
 * band units on the band line
-* The least significant bit is two units, so that no step of the ladder rests on one instance.
-NUfixed0a gfixed vb ufixed0 vss nmos_lvt l=21n nfin=1    $ unit, 5 uA
-NUfixed0b ufixed0 vb vss vss nmos_lvt l=21n nfin=1       $ unit, 5 uA
-NUfixed1a gfixed vb ufixed1 vss nmos_lvt l=21n nfin=1    $ unit, 5 uA
-NUfixed1b ufixed1 vb vss vss nmos_lvt l=21n nfin=1       $ unit, 5 uA
-NUfixed2a gfixed vb ufixed2 vss nmos_lvt l=21n nfin=1    $ unit, 5 uA
-NUfixed2b ufixed2 vb vss vss nmos_lvt l=21n nfin=1       $ unit, 5 uA
-NUfixed3a gfixed vb ufixed3 vss nmos_lvt l=21n nfin=1    $ unit, 5 uA
-NUfixed3b ufixed3 vb vss vss nmos_lvt l=21n nfin=1       $ unit, 5 uA
-NUfixed4a gfixed vb ufixed4 vss nmos_lvt l=21n nfin=1    $ unit, 5 uA
-NUfixed4b ufixed4 vb vss vss nmos_lvt l=21n nfin=1       $ unit, 5 uA
-NUfixed5a gfixed vb ufixed5 vss nmos_lvt l=21n nfin=1    $ unit, 5 uA
-NUfixed5b ufixed5 vb vss vss nmos_lvt l=21n nfin=1       $ unit, 5 uA
-NUfixed6a gfixed vb ufixed6 vss nmos_lvt l=21n nfin=1    $ unit, 5 uA
-NUfixed6b ufixed6 vb vss vss nmos_lvt l=21n nfin=1       $ unit, 5 uA
-NUfixed7a gfixed vb ufixed7 vss nmos_lvt l=21n nfin=1    $ unit, 5 uA
-NUfixed7b ufixed7 vb vss vss nmos_lvt l=21n nfin=1       $ unit, 5 uA
-NUfixed8a gfixed vb ufixed8 vss nmos_lvt l=21n nfin=1    $ unit, 5 uA
-NUfixed8b ufixed8 vb vss vss nmos_lvt l=21n nfin=1       $ unit, 5 uA
-NUfixed9a gfixed vb ufixed9 vss nmos_lvt l=21n nfin=1    $ unit, 5 uA
-NUfixed9b ufixed9 vb vss vss nmos_lvt l=21n nfin=1       $ unit, 5 uA
-NUfixed10a gfixed vb ufixed10 vss nmos_lvt l=21n nfin=1  $ unit, 5 uA
-NUfixed10b ufixed10 vb vss vss nmos_lvt l=21n nfin=1     $ unit, 5 uA
-NUfixed11a gfixed vb ufixed11 vss nmos_lvt l=21n nfin=1  $ unit, 5 uA
-NUfixed11b ufixed11 vb vss vss nmos_lvt l=21n nfin=1     $ unit, 5 uA
-NUfixed12a gfixed vb ufixed12 vss nmos_lvt l=21n nfin=1  $ unit, 5 uA
-NUfixed12b ufixed12 vb vss vss nmos_lvt l=21n nfin=1     $ unit, 5 uA
-NUfixed13a gfixed vb ufixed13 vss nmos_lvt l=21n nfin=1  $ unit, 5 uA
-NUfixed13b ufixed13 vb vss vss nmos_lvt l=21n nfin=1     $ unit, 5 uA
-NUfixed14a gfixed vb ufixed14 vss nmos_lvt l=21n nfin=1  $ unit, 5 uA
-NUfixed14b ufixed14 vb vss vss nmos_lvt l=21n nfin=1     $ unit, 5 uA
-NUfixed15a gfixed vb ufixed15 vss nmos_lvt l=21n nfin=1  $ unit, 5 uA
-NUfixed15b ufixed15 vb vss vss nmos_lvt l=21n nfin=1     $ unit, 5 uA
-NWfixed vp en gfixed vss nmos_slvt l=21n nfin=32         $ enable, slvt and 2 fins a unit for a small drop, the same in every group
+* A pair of 3-fin devices is three of the bias cell's 5 uA units. The least significant bit is
+* two pairs, so that no step of the ladder rests on one instance. Bit 1 is 65 uA rather than
+* 60 uA and bits 2 and 3 double it, so the steps alternate between 30 and 35 uA and the 15
+* steps span 97 units instead of 90. With the fixed group cut to 43 units this keeps 3.0 to
+* 4.5 GHz inside the range when R and C move against the transistors.
+NUfixed0a gfixed vb ufixed0 vss nmos_lvt l=21n nfin=3    $ 3 units, 15 uA
+NUfixed0b ufixed0 vb vss vss nmos_lvt l=21n nfin=3       $ 3 units, 15 uA
+NUfixed1a gfixed vb ufixed1 vss nmos_lvt l=21n nfin=3    $ 3 units, 15 uA
+NUfixed1b ufixed1 vb vss vss nmos_lvt l=21n nfin=3       $ 3 units, 15 uA
+NUfixed2a gfixed vb ufixed2 vss nmos_lvt l=21n nfin=3    $ 3 units, 15 uA
+NUfixed2b ufixed2 vb vss vss nmos_lvt l=21n nfin=3       $ 3 units, 15 uA
+NUfixed3a gfixed vb ufixed3 vss nmos_lvt l=21n nfin=3    $ 3 units, 15 uA
+NUfixed3b ufixed3 vb vss vss nmos_lvt l=21n nfin=3       $ 3 units, 15 uA
+NUfixed4a gfixed vb ufixed4 vss nmos_lvt l=21n nfin=3    $ 3 units, 15 uA
+NUfixed4b ufixed4 vb vss vss nmos_lvt l=21n nfin=3       $ 3 units, 15 uA
+NUfixed5a gfixed vb ufixed5 vss nmos_lvt l=21n nfin=3    $ 3 units, 15 uA
+NUfixed5b ufixed5 vb vss vss nmos_lvt l=21n nfin=3       $ 3 units, 15 uA
+NUfixed6a gfixed vb ufixed6 vss nmos_lvt l=21n nfin=3    $ 3 units, 15 uA
+NUfixed6b ufixed6 vb vss vss nmos_lvt l=21n nfin=3       $ 3 units, 15 uA
+NUfixed7a gfixed vb ufixed7 vss nmos_lvt l=21n nfin=3    $ 3 units, 15 uA
+NUfixed7b ufixed7 vb vss vss nmos_lvt l=21n nfin=3       $ 3 units, 15 uA
+NUfixed8a gfixed vb ufixed8 vss nmos_lvt l=21n nfin=3    $ 3 units, 15 uA
+NUfixed8b ufixed8 vb vss vss nmos_lvt l=21n nfin=3       $ 3 units, 15 uA
+NUfixed9a gfixed vb ufixed9 vss nmos_lvt l=21n nfin=3    $ 3 units, 15 uA
+NUfixed9b ufixed9 vb vss vss nmos_lvt l=21n nfin=3       $ 3 units, 15 uA
+NUfixed10a gfixed vb ufixed10 vss nmos_lvt l=21n nfin=3  $ 3 units, 15 uA
+NUfixed10b ufixed10 vb vss vss nmos_lvt l=21n nfin=3     $ 3 units, 15 uA
+NUfixed11a gfixed vb ufixed11 vss nmos_lvt l=21n nfin=3  $ 3 units, 15 uA
+NUfixed11b ufixed11 vb vss vss nmos_lvt l=21n nfin=3     $ 3 units, 15 uA
+NUfixed12a gfixed vb ufixed12 vss nmos_lvt l=21n nfin=3  $ 3 units, 15 uA
+NUfixed12b ufixed12 vb vss vss nmos_lvt l=21n nfin=3     $ 3 units, 15 uA
+NUfixed13a gfixed vb ufixed13 vss nmos_lvt l=21n nfin=4  $ 4 units, 20 uA
+NUfixed13b ufixed13 vb vss vss nmos_lvt l=21n nfin=4     $ 4 units, 20 uA
+NWfixed vp en gfixed vss nmos_slvt l=21n nfin=86         $ switch, slvt and 2 fins a unit for a small drop, the same in every group
 
-NUband00a gband0 vb uband00 vss nmos_lvt l=21n nfin=1    $ unit, 5 uA
-NUband00b uband00 vb vss vss nmos_lvt l=21n nfin=1       $ unit, 5 uA
-NUband01a gband0 vb uband01 vss nmos_lvt l=21n nfin=1    $ unit, 5 uA
-NUband01b uband01 vb vss vss nmos_lvt l=21n nfin=1       $ unit, 5 uA
-NWband0 vp sband0 gband0 vss nmos_slvt l=21n nfin=4      $ switch, slvt and 2 fins a unit for a small drop, the same in every group
+NUband00a gband0 vb uband00 vss nmos_lvt l=21n nfin=3    $ 3 units, 15 uA
+NUband00b uband00 vb vss vss nmos_lvt l=21n nfin=3       $ 3 units, 15 uA
+NUband01a gband0 vb uband01 vss nmos_lvt l=21n nfin=3    $ 3 units, 15 uA
+NUband01b uband01 vb vss vss nmos_lvt l=21n nfin=3       $ 3 units, 15 uA
+NWband0 vp sband0 gband0 vss nmos_slvt l=21n nfin=12     $ switch, slvt and 2 fins a unit for a small drop, the same in every group
 
-NUband10a gband1 vb uband10 vss nmos_lvt l=21n nfin=1    $ unit, 5 uA
-NUband10b uband10 vb vss vss nmos_lvt l=21n nfin=1       $ unit, 5 uA
-NUband11a gband1 vb uband11 vss nmos_lvt l=21n nfin=1    $ unit, 5 uA
-NUband11b uband11 vb vss vss nmos_lvt l=21n nfin=1       $ unit, 5 uA
-NUband12a gband1 vb uband12 vss nmos_lvt l=21n nfin=1    $ unit, 5 uA
-NUband12b uband12 vb vss vss nmos_lvt l=21n nfin=1       $ unit, 5 uA
-NUband13a gband1 vb uband13 vss nmos_lvt l=21n nfin=1    $ unit, 5 uA
-NUband13b uband13 vb vss vss nmos_lvt l=21n nfin=1       $ unit, 5 uA
-NWband1 vp sband1 gband1 vss nmos_slvt l=21n nfin=8      $ switch, slvt and 2 fins a unit for a small drop, the same in every group
+NUband10a gband1 vb uband10 vss nmos_lvt l=21n nfin=3    $ 3 units, 15 uA
+NUband10b uband10 vb vss vss nmos_lvt l=21n nfin=3       $ 3 units, 15 uA
+NUband11a gband1 vb uband11 vss nmos_lvt l=21n nfin=3    $ 3 units, 15 uA
+NUband11b uband11 vb vss vss nmos_lvt l=21n nfin=3       $ 3 units, 15 uA
+NUband12a gband1 vb uband12 vss nmos_lvt l=21n nfin=3    $ 3 units, 15 uA
+NUband12b uband12 vb vss vss nmos_lvt l=21n nfin=3       $ 3 units, 15 uA
+NUband13a gband1 vb uband13 vss nmos_lvt l=21n nfin=4    $ 4 units, 20 uA
+NUband13b uband13 vb vss vss nmos_lvt l=21n nfin=4       $ 4 units, 20 uA
+NWband1 vp sband1 gband1 vss nmos_slvt l=21n nfin=26     $ switch, slvt and 2 fins a unit for a small drop, the same in every group
 
-NUband20a gband2 vb uband20 vss nmos_lvt l=21n nfin=1    $ unit, 5 uA
-NUband20b uband20 vb vss vss nmos_lvt l=21n nfin=1       $ unit, 5 uA
-NUband21a gband2 vb uband21 vss nmos_lvt l=21n nfin=1    $ unit, 5 uA
-NUband21b uband21 vb vss vss nmos_lvt l=21n nfin=1       $ unit, 5 uA
-NUband22a gband2 vb uband22 vss nmos_lvt l=21n nfin=1    $ unit, 5 uA
-NUband22b uband22 vb vss vss nmos_lvt l=21n nfin=1       $ unit, 5 uA
-NUband23a gband2 vb uband23 vss nmos_lvt l=21n nfin=1    $ unit, 5 uA
-NUband23b uband23 vb vss vss nmos_lvt l=21n nfin=1       $ unit, 5 uA
-NUband24a gband2 vb uband24 vss nmos_lvt l=21n nfin=1    $ unit, 5 uA
-NUband24b uband24 vb vss vss nmos_lvt l=21n nfin=1       $ unit, 5 uA
-NUband25a gband2 vb uband25 vss nmos_lvt l=21n nfin=1    $ unit, 5 uA
-NUband25b uband25 vb vss vss nmos_lvt l=21n nfin=1       $ unit, 5 uA
-NUband26a gband2 vb uband26 vss nmos_lvt l=21n nfin=1    $ unit, 5 uA
-NUband26b uband26 vb vss vss nmos_lvt l=21n nfin=1       $ unit, 5 uA
-NUband27a gband2 vb uband27 vss nmos_lvt l=21n nfin=1    $ unit, 5 uA
-NUband27b uband27 vb vss vss nmos_lvt l=21n nfin=1       $ unit, 5 uA
-NWband2 vp sband2 gband2 vss nmos_slvt l=21n nfin=16     $ switch, slvt and 2 fins a unit for a small drop, the same in every group
+NUband20a gband2 vb uband20 vss nmos_lvt l=21n nfin=3    $ 3 units, 15 uA
+NUband20b uband20 vb vss vss nmos_lvt l=21n nfin=3       $ 3 units, 15 uA
+NUband21a gband2 vb uband21 vss nmos_lvt l=21n nfin=3    $ 3 units, 15 uA
+NUband21b uband21 vb vss vss nmos_lvt l=21n nfin=3       $ 3 units, 15 uA
+NUband22a gband2 vb uband22 vss nmos_lvt l=21n nfin=3    $ 3 units, 15 uA
+NUband22b uband22 vb vss vss nmos_lvt l=21n nfin=3       $ 3 units, 15 uA
+NUband23a gband2 vb uband23 vss nmos_lvt l=21n nfin=3    $ 3 units, 15 uA
+NUband23b uband23 vb vss vss nmos_lvt l=21n nfin=3       $ 3 units, 15 uA
+NUband24a gband2 vb uband24 vss nmos_lvt l=21n nfin=3    $ 3 units, 15 uA
+NUband24b uband24 vb vss vss nmos_lvt l=21n nfin=3       $ 3 units, 15 uA
+NUband25a gband2 vb uband25 vss nmos_lvt l=21n nfin=3    $ 3 units, 15 uA
+NUband25b uband25 vb vss vss nmos_lvt l=21n nfin=3       $ 3 units, 15 uA
+NUband26a gband2 vb uband26 vss nmos_lvt l=21n nfin=4    $ 4 units, 20 uA
+NUband26b uband26 vb vss vss nmos_lvt l=21n nfin=4       $ 4 units, 20 uA
+NUband27a gband2 vb uband27 vss nmos_lvt l=21n nfin=4    $ 4 units, 20 uA
+NUband27b uband27 vb vss vss nmos_lvt l=21n nfin=4       $ 4 units, 20 uA
+NWband2 vp sband2 gband2 vss nmos_slvt l=21n nfin=52     $ switch, slvt and 2 fins a unit for a small drop, the same in every group
 
-NUband30a gband3 vb uband30 vss nmos_lvt l=21n nfin=1    $ unit, 5 uA
-NUband30b uband30 vb vss vss nmos_lvt l=21n nfin=1       $ unit, 5 uA
-NUband31a gband3 vb uband31 vss nmos_lvt l=21n nfin=1    $ unit, 5 uA
-NUband31b uband31 vb vss vss nmos_lvt l=21n nfin=1       $ unit, 5 uA
-NUband32a gband3 vb uband32 vss nmos_lvt l=21n nfin=1    $ unit, 5 uA
-NUband32b uband32 vb vss vss nmos_lvt l=21n nfin=1       $ unit, 5 uA
-NUband33a gband3 vb uband33 vss nmos_lvt l=21n nfin=1    $ unit, 5 uA
-NUband33b uband33 vb vss vss nmos_lvt l=21n nfin=1       $ unit, 5 uA
-NUband34a gband3 vb uband34 vss nmos_lvt l=21n nfin=1    $ unit, 5 uA
-NUband34b uband34 vb vss vss nmos_lvt l=21n nfin=1       $ unit, 5 uA
-NUband35a gband3 vb uband35 vss nmos_lvt l=21n nfin=1    $ unit, 5 uA
-NUband35b uband35 vb vss vss nmos_lvt l=21n nfin=1       $ unit, 5 uA
-NUband36a gband3 vb uband36 vss nmos_lvt l=21n nfin=1    $ unit, 5 uA
-NUband36b uband36 vb vss vss nmos_lvt l=21n nfin=1       $ unit, 5 uA
-NUband37a gband3 vb uband37 vss nmos_lvt l=21n nfin=1    $ unit, 5 uA
-NUband37b uband37 vb vss vss nmos_lvt l=21n nfin=1       $ unit, 5 uA
-NUband38a gband3 vb uband38 vss nmos_lvt l=21n nfin=1    $ unit, 5 uA
-NUband38b uband38 vb vss vss nmos_lvt l=21n nfin=1       $ unit, 5 uA
-NUband39a gband3 vb uband39 vss nmos_lvt l=21n nfin=1    $ unit, 5 uA
-NUband39b uband39 vb vss vss nmos_lvt l=21n nfin=1       $ unit, 5 uA
-NUband310a gband3 vb uband310 vss nmos_lvt l=21n nfin=1  $ unit, 5 uA
-NUband310b uband310 vb vss vss nmos_lvt l=21n nfin=1     $ unit, 5 uA
-NUband311a gband3 vb uband311 vss nmos_lvt l=21n nfin=1  $ unit, 5 uA
-NUband311b uband311 vb vss vss nmos_lvt l=21n nfin=1     $ unit, 5 uA
-NUband312a gband3 vb uband312 vss nmos_lvt l=21n nfin=1  $ unit, 5 uA
-NUband312b uband312 vb vss vss nmos_lvt l=21n nfin=1     $ unit, 5 uA
-NUband313a gband3 vb uband313 vss nmos_lvt l=21n nfin=1  $ unit, 5 uA
-NUband313b uband313 vb vss vss nmos_lvt l=21n nfin=1     $ unit, 5 uA
-NUband314a gband3 vb uband314 vss nmos_lvt l=21n nfin=1  $ unit, 5 uA
-NUband314b uband314 vb vss vss nmos_lvt l=21n nfin=1     $ unit, 5 uA
-NUband315a gband3 vb uband315 vss nmos_lvt l=21n nfin=1  $ unit, 5 uA
-NUband315b uband315 vb vss vss nmos_lvt l=21n nfin=1     $ unit, 5 uA
-NWband3 vp sband3 gband3 vss nmos_slvt l=21n nfin=32     $ switch, slvt and 2 fins a unit for a small drop, the same in every group
+NUband30a gband3 vb uband30 vss nmos_lvt l=21n nfin=3    $ 3 units, 15 uA
+NUband30b uband30 vb vss vss nmos_lvt l=21n nfin=3       $ 3 units, 15 uA
+NUband31a gband3 vb uband31 vss nmos_lvt l=21n nfin=3    $ 3 units, 15 uA
+NUband31b uband31 vb vss vss nmos_lvt l=21n nfin=3       $ 3 units, 15 uA
+NUband32a gband3 vb uband32 vss nmos_lvt l=21n nfin=3    $ 3 units, 15 uA
+NUband32b uband32 vb vss vss nmos_lvt l=21n nfin=3       $ 3 units, 15 uA
+NUband33a gband3 vb uband33 vss nmos_lvt l=21n nfin=3    $ 3 units, 15 uA
+NUband33b uband33 vb vss vss nmos_lvt l=21n nfin=3       $ 3 units, 15 uA
+NUband34a gband3 vb uband34 vss nmos_lvt l=21n nfin=3    $ 3 units, 15 uA
+NUband34b uband34 vb vss vss nmos_lvt l=21n nfin=3       $ 3 units, 15 uA
+NUband35a gband3 vb uband35 vss nmos_lvt l=21n nfin=3    $ 3 units, 15 uA
+NUband35b uband35 vb vss vss nmos_lvt l=21n nfin=3       $ 3 units, 15 uA
+NUband36a gband3 vb uband36 vss nmos_lvt l=21n nfin=3    $ 3 units, 15 uA
+NUband36b uband36 vb vss vss nmos_lvt l=21n nfin=3       $ 3 units, 15 uA
+NUband37a gband3 vb uband37 vss nmos_lvt l=21n nfin=3    $ 3 units, 15 uA
+NUband37b uband37 vb vss vss nmos_lvt l=21n nfin=3       $ 3 units, 15 uA
+NUband38a gband3 vb uband38 vss nmos_lvt l=21n nfin=3    $ 3 units, 15 uA
+NUband38b uband38 vb vss vss nmos_lvt l=21n nfin=3       $ 3 units, 15 uA
+NUband39a gband3 vb uband39 vss nmos_lvt l=21n nfin=3    $ 3 units, 15 uA
+NUband39b uband39 vb vss vss nmos_lvt l=21n nfin=3       $ 3 units, 15 uA
+NUband310a gband3 vb uband310 vss nmos_lvt l=21n nfin=3  $ 3 units, 15 uA
+NUband310b uband310 vb vss vss nmos_lvt l=21n nfin=3     $ 3 units, 15 uA
+NUband311a gband3 vb uband311 vss nmos_lvt l=21n nfin=3  $ 3 units, 15 uA
+NUband311b uband311 vb vss vss nmos_lvt l=21n nfin=3     $ 3 units, 15 uA
+NUband312a gband3 vb uband312 vss nmos_lvt l=21n nfin=4  $ 4 units, 20 uA
+NUband312b uband312 vb vss vss nmos_lvt l=21n nfin=4     $ 4 units, 20 uA
+NUband313a gband3 vb uband313 vss nmos_lvt l=21n nfin=4  $ 4 units, 20 uA
+NUband313b uband313 vb vss vss nmos_lvt l=21n nfin=4     $ 4 units, 20 uA
+NUband314a gband3 vb uband314 vss nmos_lvt l=21n nfin=4  $ 4 units, 20 uA
+NUband314b uband314 vb vss vss nmos_lvt l=21n nfin=4     $ 4 units, 20 uA
+NUband315a gband3 vb uband315 vss nmos_lvt l=21n nfin=4  $ 4 units, 20 uA
+NUband315b uband315 vb vss vss nmos_lvt l=21n nfin=4     $ 4 units, 20 uA
+NWband3 vp sband3 gband3 vss nmos_slvt l=21n nfin=104    $ switch, slvt and 2 fins a unit for a small drop, the same in every group
 
 * V-to-I
-NV vp vctrl vs vss nmos_slvt l=21n nfin=16               $ slvt and wide, so it still conducts at vctrl = 0.2 V
-Rv vs vw {7.5k*rscale}
-NVw vw en vss vss nmos_lvt l=21n nfin=16                 $ enable, a few hundred ohms against Rv
+NV vp vctrl vs vss nmos_slvt l=21n nfin=51               $ slvt and wide, so it still conducts at vctrl = 0.2 V
+Rv vs vw {2.35k*rscale}
+NVw vw en vss vss nmos_lvt l=21n nfin=51                 $ enable, scaled with NV to stay small against Rv
 
 * control current: PMOS diode, then a copy into the NMOS diode
-NDp0a dp0 vp vdd vdd pmos_slvt l=21n nfin=64             $ two ring PMOS sources, so the ring copies half
-NDp0b vp vp dp0 vdd pmos_slvt l=21n nfin=64              $ as NDp0a
-NDp1a dp1 vp vdd vdd pmos_slvt l=21n nfin=64             $ two ring PMOS sources, so the ring copies half
-NDp1b vp vp dp1 vdd pmos_slvt l=21n nfin=64              $ as NDp1a
-NCp0a cp0 vp vdd vdd pmos_slvt l=21n nfin=64             $ copy, as NDp0a
-NCp0b vn vp cp0 vdd pmos_slvt l=21n nfin=64              $ copy, as NDp0a
-NDn0b vn vn dn0 vss nmos_lvt l=21n nfin=64               $ two ring NMOS sinks
-NDn0a dn0 vn vss vss nmos_lvt l=21n nfin=64              $ as NDn0b
-NCp1a cp1 vp vdd vdd pmos_slvt l=21n nfin=64             $ copy, as NDp1a
-NCp1b vn vp cp1 vdd pmos_slvt l=21n nfin=64              $ copy, as NDp1a
-NDn1b vn vn dn1 vss nmos_lvt l=21n nfin=64               $ two ring NMOS sinks
-NDn1a dn1 vn vss vss nmos_lvt l=21n nfin=64              $ as NDn1b
+NDp0a dp0 vp vdd vdd pmos_slvt l=21n nfin=192            $ two ring PMOS sources, so the ring copies half
+NDp0b vp vp dp0 vdd pmos_slvt l=21n nfin=192             $ as NDp0a
+NDp1a dp1 vp vdd vdd pmos_slvt l=21n nfin=192            $ two ring PMOS sources, so the ring copies half
+NDp1b vp vp dp1 vdd pmos_slvt l=21n nfin=192             $ as NDp1a
+NCp0a cp0 vp vdd vdd pmos_slvt l=21n nfin=192            $ copy, as NDp0a
+NCp0b vn vp cp0 vdd pmos_slvt l=21n nfin=192             $ copy, as NDp0a
+NDn0b vn vn dn0 vss nmos_lvt l=21n nfin=192              $ two ring NMOS sinks
+NDn0a dn0 vn vss vss nmos_lvt l=21n nfin=192             $ as NDn0b
+NCp1a cp1 vp vdd vdd pmos_slvt l=21n nfin=192            $ copy, as NDp1a
+NCp1b vn vp cp1 vdd pmos_slvt l=21n nfin=192             $ copy, as NDp1a
+NDn1b vn vn dn1 vss nmos_lvt l=21n nfin=192              $ two ring NMOS sinks
+NDn1a dn1 vn vss vss nmos_lvt l=21n nfin=192             $ as NDn1b
 
 * ring
-NSp0a sp0a vp vdd vdd pmos_slvt l=21n nfin=64            $ stacked source, wide for headroom, slvt for the V-to-I below vp
-NSp0b sp0 vp sp0a vdd pmos_slvt l=21n nfin=64            $ as NSp0a
-NIp0 n0 n4 sp0 vdd pmos_lvt l=21n nfin=36                $ inverter, stronger than its source so the source sets the delay
-NIn0 n0 n4 sn0 vss nmos_lvt l=21n nfin=36                $ as NIp0
-NSn0b sn0 vn sn0a vss nmos_lvt l=21n nfin=64             $ stacked sink, matches NSp0a
-NSn0a sn0a vn vss vss nmos_lvt l=21n nfin=64             $ as NSn0b
-NSp1a sp1a vp vdd vdd pmos_slvt l=21n nfin=64            $ stacked source, wide for headroom, slvt for the V-to-I below vp
-NSp1b sp1 vp sp1a vdd pmos_slvt l=21n nfin=64            $ as NSp1a
-NIp1 n1 n0 sp1 vdd pmos_lvt l=21n nfin=36                $ inverter, stronger than its source so the source sets the delay
-NIn1 n1 n0 sn1 vss nmos_lvt l=21n nfin=36                $ as NIp1
-NSn1b sn1 vn sn1a vss nmos_lvt l=21n nfin=64             $ stacked sink, matches NSp1a
-NSn1a sn1a vn vss vss nmos_lvt l=21n nfin=64             $ as NSn1b
-NSp2a sp2a vp vdd vdd pmos_slvt l=21n nfin=64            $ stacked source, wide for headroom, slvt for the V-to-I below vp
-NSp2b sp2 vp sp2a vdd pmos_slvt l=21n nfin=64            $ as NSp2a
-NIp2 n2 n1 sp2 vdd pmos_lvt l=21n nfin=36                $ inverter, stronger than its source so the source sets the delay
-NIn2 n2 n1 sn2 vss nmos_lvt l=21n nfin=36                $ as NIp2
-NSn2b sn2 vn sn2a vss nmos_lvt l=21n nfin=64             $ stacked sink, matches NSp2a
-NSn2a sn2a vn vss vss nmos_lvt l=21n nfin=64             $ as NSn2b
-NSp3a sp3a vp vdd vdd pmos_slvt l=21n nfin=64            $ stacked source, wide for headroom, slvt for the V-to-I below vp
-NSp3b sp3 vp sp3a vdd pmos_slvt l=21n nfin=64            $ as NSp3a
-NIp3 n3 n2 sp3 vdd pmos_lvt l=21n nfin=36                $ inverter, stronger than its source so the source sets the delay
-NIn3 n3 n2 sn3 vss nmos_lvt l=21n nfin=36                $ as NIp3
-NSn3b sn3 vn sn3a vss nmos_lvt l=21n nfin=64             $ stacked sink, matches NSp3a
-NSn3a sn3a vn vss vss nmos_lvt l=21n nfin=64             $ as NSn3b
-NSp4a sp4a vp vdd vdd pmos_slvt l=21n nfin=64            $ stacked source, wide for headroom, slvt for the V-to-I below vp
-NSp4b sp4 vp sp4a vdd pmos_slvt l=21n nfin=64            $ as NSp4a
-NIp4 n4 n3 sp4 vdd pmos_lvt l=21n nfin=36                $ inverter, stronger than its source so the source sets the delay
-NIn4 n4 n3 sn4 vss nmos_lvt l=21n nfin=36                $ as NIp4
-NSn4b sn4 vn sn4a vss nmos_lvt l=21n nfin=64             $ stacked sink, matches NSp4a
-NSn4a sn4a vn vss vss nmos_lvt l=21n nfin=64             $ as NSn4b
+* The stage and mirror devices are wide because the ring's thermal noise power, relative to its
+* current, falls as the current rises. The inverters' width sets the node capacitance along with
+* the fixed tap and wire loads, and so the frequency a microampere.
+NSp0a sp0a vp vdd vdd pmos_slvt l=21n nfin=192           $ stacked source, wide for headroom, slvt for the V-to-I below vp
+NSp0b sp0 vp sp0a vdd pmos_slvt l=21n nfin=192           $ as NSp0a
+NIp0 n0 n4 sp0 vdd pmos_lvt l=21n nfin=116               $ inverter, stronger than its source so the source sets the delay
+NIn0 n0 n4 sn0 vss nmos_lvt l=21n nfin=116               $ as NIp0
+NSn0b sn0 vn sn0a vss nmos_lvt l=21n nfin=192            $ stacked sink, matches NSp0a
+NSn0a sn0a vn vss vss nmos_lvt l=21n nfin=192            $ as NSn0b
+NSp1a sp1a vp vdd vdd pmos_slvt l=21n nfin=192           $ stacked source, wide for headroom, slvt for the V-to-I below vp
+NSp1b sp1 vp sp1a vdd pmos_slvt l=21n nfin=192           $ as NSp1a
+NIp1 n1 n0 sp1 vdd pmos_lvt l=21n nfin=116               $ inverter, stronger than its source so the source sets the delay
+NIn1 n1 n0 sn1 vss nmos_lvt l=21n nfin=116               $ as NIp1
+NSn1b sn1 vn sn1a vss nmos_lvt l=21n nfin=192            $ stacked sink, matches NSp1a
+NSn1a sn1a vn vss vss nmos_lvt l=21n nfin=192            $ as NSn1b
+NSp2a sp2a vp vdd vdd pmos_slvt l=21n nfin=192           $ stacked source, wide for headroom, slvt for the V-to-I below vp
+NSp2b sp2 vp sp2a vdd pmos_slvt l=21n nfin=192           $ as NSp2a
+NIp2 n2 n1 sp2 vdd pmos_lvt l=21n nfin=116               $ inverter, stronger than its source so the source sets the delay
+NIn2 n2 n1 sn2 vss nmos_lvt l=21n nfin=116               $ as NIp2
+NSn2b sn2 vn sn2a vss nmos_lvt l=21n nfin=192            $ stacked sink, matches NSp2a
+NSn2a sn2a vn vss vss nmos_lvt l=21n nfin=192            $ as NSn2b
+NSp3a sp3a vp vdd vdd pmos_slvt l=21n nfin=192           $ stacked source, wide for headroom, slvt for the V-to-I below vp
+NSp3b sp3 vp sp3a vdd pmos_slvt l=21n nfin=192           $ as NSp3a
+NIp3 n3 n2 sp3 vdd pmos_lvt l=21n nfin=116               $ inverter, stronger than its source so the source sets the delay
+NIn3 n3 n2 sn3 vss nmos_lvt l=21n nfin=116               $ as NIp3
+NSn3b sn3 vn sn3a vss nmos_lvt l=21n nfin=192            $ stacked sink, matches NSp3a
+NSn3a sn3a vn vss vss nmos_lvt l=21n nfin=192            $ as NSn3b
+NSp4a sp4a vp vdd vdd pmos_slvt l=21n nfin=192           $ stacked source, wide for headroom, slvt for the V-to-I below vp
+NSp4b sp4 vp sp4a vdd pmos_slvt l=21n nfin=192           $ as NSp4a
+NIp4 n4 n3 sp4 vdd pmos_lvt l=21n nfin=116               $ inverter, stronger than its source so the source sets the delay
+NIn4 n4 n3 sn4 vss nmos_lvt l=21n nfin=116               $ as NIp4
+NSn4b sn4 vn sn4a vss nmos_lvt l=21n nfin=192            $ stacked sink, matches NSp4a
+NSn4a sn4a vn vss vss nmos_lvt l=21n nfin=192            $ as NSn4b
 
 * taps on every stage, with dummy loads on the three that are not used
 NTp0 d0 n0 vdd vdd pmos_lvt l=21n nfin=5                 $ tap, a small load on the ring node
@@ -237,8 +240,6 @@ Cwufixed10 ufixed10 vss {wire}
 Cwufixed11 ufixed11 vss {wire}
 Cwufixed12 ufixed12 vss {wire}
 Cwufixed13 ufixed13 vss {wire}
-Cwufixed14 ufixed14 vss {wire}
-Cwufixed15 ufixed15 vss {wire}
 Cwgfixed gfixed vss {wire}
 Cwuband00 uband00 vss {wire}
 Cwuband01 uband01 vss {wire}

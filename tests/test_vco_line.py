@@ -94,6 +94,19 @@ def test_line_gain_keeps_its_sign(monkeypatch):
     assert vco.line_gain(None, 8) == pytest.approx(-10e9, rel=1e-9)
 
 
+# starting guess of the sweeps
+
+@pytest.mark.parametrize("line, guess", [(0.0, 0.4), (-2e-3, 0.398), (2e-3, 0.402)])
+def test_sweep_guess_on_vb_carries_the_line_offset(line, guess):
+    deck = vco.circuit(8, "0.35", line)
+    guesses = [text for text in deck.splitlines() if text.startswith(".nodeset")]
+    assert guesses == [f".nodeset v(ibn)=0.4 v(xvco.vb)={guess:g}"]
+
+
+def test_start_up_run_has_no_guess():
+    assert ".nodeset" not in vco.circuit(8, "0.35", start=True)
+
+
 # shift when fast falls
 
 class FakeContext:
