@@ -90,13 +90,19 @@ pump mismatch, codes 4 to 12 (%)  0.057           0.38        0.27          0.02
 pump amplifier settling (ns)      1.83            1.03        1.19          1.21
 divider miscounts at band 15      0 (hand, 1e-2)  0           0 (hand)      0 (hand)
 divider input at band 15 (GHz)    6.02 (hand)                 8.35 (hand)   4.78 (hand)
-lowest band at 0.2 V (GHz)        2.06            2.58        **3.23**      1.41
-highest band at 0.5 V (GHz)       5.82            7.33        8.22          **4.47**
-worst band overlap (%)            6.86            5.70        3.96          bench failed
-fine span (band steps)            3.04            2.65        2.38          bench failed
-band line settling (ns)           207             98.8        119.5         bench failed
-band line shift (uV)              -9.1            -29.2       -51.8         bench failed
+lowest band at 0.2 V (GHz)        1.87            2.37        2.95          1.29
+highest band at 0.5 V (GHz)       5.98            7.52        8.48          4.57
+worst band overlap (%)            7.25            5.97        4.22          8.59
+fine span (band steps)            3.01            2.63        2.38          3.12
+band line settling (ns)           208             99.2        119.9         169.3
+band line shift (uV)              -23.9           -46.5       -89.7         -11.6
 ================================  ==============  ==========  ============  ============
+
+The oscillator's rows are from the present ring, through ``signoff sim`` with the settings of
+the first table, run folders ``build/ring_vco_ss_c`` (its run at -40 C),
+``build/ring_vco_ff_hot_low_supply``, ``build/ring_vco_ss_low_passives`` and
+``build/ring_vco_ff_high_passives``. The first ring missed the lowest band with slow parts and
+passives at -20 % (3.23 GHz) and the highest with fast parts and passives at +20 % (4.47 GHz).
 
 Misses and their fixes
 ----------------------
@@ -130,26 +136,65 @@ crossings outside signoff, unchanged, through the project's deck runner (``loupe
 with the header that it writes for the corner and the two parameters). Those figures are marked
 "hand" above. They met every limit that the rows set.
 
-**Ring range with R and C at -20 %, slow transistors.** The oscillator bench misses
-``range_low`` there: the lowest band at 0.2 V runs at 3.23 GHz, above the 3.0 GHz that the
-specification's range needs, so N = 12 cannot lock at the bottom of the control range. The
-band units and the V-to-I both go as 1/R, and the slow corner is sized with R at +20 %, so this
-crossing carries 1.5 times the ss corner's ring current (2.19 GHz there). The fine span also
-falls to 2.38 band steps, under the architecture's 2.5. The ladder was sized at the temperature
-crossings only. This miss is not mended here (the ring cell is outside this change), so it is
-reported for the pending list with its figure.
+**Ring range at the passive crossings.** With slow transistors and R and C at -20 % the first
+ring missed ``range_low``: its lowest band at 0.2 V ran at 3.23 GHz, above the 3.0 GHz that the
+specification's range needs, so N = 12 could not lock at the bottom of the control range. With
+fast transistors and R and C at +20 % its highest band at 0.5 V reached only 4.47 GHz, and the
+oscillator bench then stopped ("no band reaches the target inside the control range"). The
+band units and the V-to-I both go as 1/R, and the corners pair slow parts with R at +20 % and
+fast parts with R at -20 %, so each of these crossings moves every band by about 1.5 times
+against the nearer corner. The ladder had been sized at the temperature crossings only.
 
-**Ring range with R and C at +20 %, fast transistors.** The mirror case: the ring carries 2/3 of
-the ff corner's current, and the highest band at 0.5 V reaches 4.47 GHz (``tuning.csv`` of that
-run), short of 4.5 GHz. The oscillator bench then stops ("no band reaches the target inside the
-control range"), so every row of that run has no value except ``range_low_hot``, whose own run
-adds 100 C. This miss is reported for the pending list as well.
+The fix is a wider ladder with the same control span in band steps. The bias cell sets the
+units and was left alone, and a V-to-I that did not go as 1/R would have broken the 1/R scaling
+of Kvco that the pump table relies on. Widening the range at a fixed step would have taken a
+fifth bit, and a larger step alone would have pushed the fine span at ss (2.59 steps) under
+2.5. The least significant bit stays at 6 units (30 uA), bit 1 becomes 13 units and bits 2 and
+3 double it, so the steps alternate between 6 and 7 units and span 97 units instead of 90. The
+fixed group falls from 48 to 43 units, and the V-to-I's resistor from 2.5 to 2.35 k so that the
+fine span keeps pace with the longer mean step. Kvco rises by about 7 %, which the model bench
+follows (see the note Jitter estimate). The attempts, all on the ring already widened three
+times for jitter (see the note Oscillator, bias and output buffer), are below. The first two
+rows and the third's tt and ss figures are tuning tables alone (``benches.vco.table`` on the
+variant's netlist, run folders under ``build/ring_dbg``). The kept row's crossing figures are
+from the ``signoff sim`` runs above, and its tt and ss figures from those of the corners.
+
+============================  ========  ========  ===========  ==========================
+ladder (units), Rv            slow,     fast,     fine span    Kvco, band 8, 0.2 to 0.5 V
+                              -20 %     +20 %     at ss        at tt (GHz/V)
+                              (GHz)     (GHz)     (steps)
+============================  ========  ========  ===========  ==========================
+48 fixed, 6/12/24/48, 2.5 k   3.247     4.480     2.59         2.26
+42 fixed, 6/13/26/52, 2.3 k   2.891     4.558     2.62         2.46
+43 fixed, 6/13/26/52, 2.35 k  2.949     4.571     2.56         2.41
+============================  ========  ========  ===========  ==========================
+
+The first row is the miss (run folders ``build/ring_dbg/x0_ssl`` and ``build/ring_dbg/x0_ffh``),
+the second ``build/ring_dbg/L1`` and the third, kept, ``build/ring_dbg/L2``. The kept ladder
+meets both rows with a margin of 1.7 and 1.6 %, and every oscillator row at tt, ss and ff. The
+fine span with slow parts and passives at -20 % stays at 2.38 steps, under the architecture's
+2.5, as before. The stretch rows range_low_margin and range_high_margin are missed at these two
+crossings (2.949 and 4.571 GHz against 2.7 and 4.95 GHz).
 
 Not run
 -------
 
-The model bench was not run at the crossings in this pass, for lack of time after the block
-benches, so the bandwidth, phase margin, lock-point and lock-time rows have no crossing figures
-yet. ``make crossings`` runs it last, alone. With the ring missing the range at both passive
-crossings, the lock points there would be expected to leave the control range as well. The loop
-bench was not run at the crossings.
+The model bench was run at the two passive crossings on the present ring, with
+``signoff sim signoff/loupe_lock.toml model`` and the settings of the first table (run folders
+``build/ring_model_ss_low_passives`` and ``build/ring_model_ff_high_passives``), and met every
+row that gates there. The loop model's figures come from parameters measured on the schematic.
+
+==================================  ==============  ==============
+figure                              ss, R and C     ff, R and C
+                                    -20 %           +20 %
+==================================  ==============  ==============
+bandwidth (MHz)                     4.79 to 5.79    6.61 to 7.72
+phase margin, least (deg)           61.7            63.7
+lock points (V)                     0.220 to 0.342  0.329 to 0.464
+lock time (us)                      1.986           2.114
+jitter, N = 16 (ps rms)             4.21            3.11
+==================================  ==============  ==============
+
+It was not run at the temperature crossings. ``make crossings`` runs it last, alone. The loop
+bench was not run at the crossings, and the divider deck was not run again at the passive
+crossings on the present ring, whose band 15 is about 3 % faster there than the first ring's.

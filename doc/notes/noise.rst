@@ -152,11 +152,48 @@ Results
 -------
 
 Schematic with the corner's wire loads, model bench at N = 16, from
-``signoff sim signoff/loupe_lock.toml model --corner C --out build/signoff_jitter_C``. Every figure
-is an estimate from simulated sensitivities and device noise.
+``signoff sim signoff/loupe_lock.toml model --corner C --out build/ring_model_C_c``. Every
+figure is an estimate from simulated sensitivities and device noise. Where the band search can
+end on two bands, the table gives the worse one.
 
 ====================================  ============  ============  ============
 figure                                tt            ss            ff
+====================================  ============  ============  ============
+band, lock point (V)                  7, 0.273      7, 0.259      6, 0.373
+ring devices (ps rms)                 2.40          2.79          2.13
+control path (ps rms)                 2.40          2.73          2.05
+band line (ps rms)                    0.80          0.67          0.88
+filter resistor (ps rms)              0.50          0.56          0.46
+pump (ps rms)                         0.24          0.33          0.20
+PFD (ps rms)                          0.07          0.09          0.04
+divider (ps rms)                      0.08          0.12          0.05
+total, 1 to 100 MHz (ps rms)          3.53          4.02          3.13
+ISF peak and mean (ps/fC)             4.18, -0.02   4.63, -0.07   3.69, -0.02
+ISF fit residual (fs)                 1.0           0.3           1.3
+bench CPU (s)                         563           562           601
+====================================  ============  ============  ============
+
+The plot ``doc/plots/phase_noise_tt.png`` shows each source at the output at tt, made by
+``make phase-noise-plot`` (or from a run's ``phase_noise.json`` by
+``python3 -m benches.model --replot FILE --plot PNG``). The present plot was drawn from the
+tt run above (``build/ring_model_tt_c``, band 7). Inside the loop's bandwidth the ring and control path are held down by the loop,
+and both peak near 3 MHz, where the loop's 1 / (1 + L) rises above one.
+
+The row ``jitter`` (5 ps) is met at every corner, worst at ss with 4.02 ps, and the stretch row
+``jitter_low`` (1.5 ps) is missed. At the passive crossings the same bench gave 4.21 ps with
+slow parts and R and C at -20 % and 3.11 ps with fast parts and R and C at +20 % (see the note
+Crossings). The ring's own stage devices and its control path still set
+most of it, in about equal parts, and both are thermal noise.
+
+Attempts at the jitter row
+--------------------------
+
+The first ring (64-fin sources, 36-fin inverters, 16 fixed units and 10 uA steps, 7.5 k in the
+V-to-I, 5 Meg on the band line) missed the row at every corner, in runs of the same bench
+(``build/signoff_jitter_C``).
+
+====================================  ============  ============  ============
+figure, first ring                    tt            ss            ff
 ====================================  ============  ============  ============
 band, lock point (V)                  6, 0.359      7, 0.240      6, 0.360
 ring devices (ps rms)                 4.29          5.06          3.77
@@ -164,30 +201,14 @@ control path (ps rms)                 4.26          4.95          3.70
 band line (ps rms)                    0.57          0.53          0.69
 filter resistor (ps rms)              0.53          0.54          0.45
 pump (ps rms)                         0.24          0.32          0.20
-PFD (ps rms)                          0.06          0.09          0.04
-divider (ps rms)                      0.08          0.11          0.05
 total, 1 to 100 MHz (ps rms)          6.10          7.12          5.36
-ISF peak and mean (ps/fC)             12.4, 0.18    13.8, 0.21    10.6, 0.07
-ISF fit residual (fs)                 1.4           0.3           1.3
-bench CPU (s)                         545           593           563
 ====================================  ============  ============  ============
 
-The plot ``doc/plots/phase_noise_tt.png`` shows each source at the output at tt, made by
-``make phase-noise-plot`` (or from a run's ``phase_noise.json`` by
-``python3 -m benches.model --replot FILE --plot PNG``). Inside the loop's bandwidth the ring and
-control path are held down by the loop, and both peak near 3 MHz, where the loop's
-1 / (1 + L) rises above one.
-
-The row ``jitter`` (5 ps) is missed at every corner, worst at ss, and so is the stretch row
-``jitter_low`` (1.5 ps). Two sources of about equal size set it. One is the ring's own stage
-devices, which are thermal noise (the stage's flicker corner is near 10 kHz). The other is the
-control path, in which the mirror diodes of vp and vn and the copy into vn carry over half the
-noise power and the band units and the V-to-I most of the rest. That split is from the .noise
-contributions at vn at 1 MHz, tt, band 6, in the first form of the control deck.
-
-No circuit was changed for this estimate, so there were no design attempts at the row. The
-following figures are the loop model's, at tt, with the run's sources held and the loop changed
-around them (``phase_noise.json`` and ``model_parameters.json`` of the tt run):
+In the control path the mirror diodes of vp and vn and the copy into vn carried over half the
+noise power, and the band units and the V-to-I most of the rest (the .noise contributions at vn
+at 1 MHz, tt, band 6, in the first form of the control deck). The loop model, with the tt run's
+sources held and the loop changed around them (``phase_noise.json`` and
+``model_parameters.json`` of that run), gave these figures:
 
 ===============================================  ===========  =============
 change                                           bandwidth    jitter (ps)
@@ -200,12 +221,49 @@ control path's noise power halved                6.16 MHz     5.30
 both halved                                      6.16 MHz     4.35
 ===============================================  ===========  =============
 
-So the row needs both ring-side sources lowered, or one of them and a wider loop. We propose, in
-this order: stacked (longer) devices or source resistors for the vp and vn mirror diodes and the
-copy, since a mirror passes on its reference's noise as gm / I^2 of it and a higher overdrive
-lowers that; more current a stage for the ring's own noise; and one or two pump codes up in the
-controller's table, within the 10 MHz bandwidth row. Each of the first two changes the ring's
-tuning, so every other bench must be run again after it.
+So both ring-side sources had to fall. A ring scaled by k, with k times the fins on its stage
+devices and mirrors, k times the band and V-to-I currents and Rv divided by k, keeps its
+tuning curves and lowers both noise powers by about k. The other sources stay as they are, so
+k = 3 was taken to bring ss near 4.2 ps. The attempts, each a model bench run as above:
+
+===========================================  ==============  ========  =========  ======  =====  ============================
+ring                                         corner          ring      control    line    total  run folder
+                                                             (ps)      (ps)       (ps)    (ps)
+===========================================  ==============  ========  =========  ======  =====  ============================
+x 3, 117-fin inverters, Rlp 2.5 Meg          tt, band 6      2.47      2.44       0.81    3.61   ``build/ring_model_tt_a1``
+x 3, 116-fin inverters, Rlp 2.5 Meg          tt, band 6      2.49      2.46       0.82    3.65   ``build/ring_model_tt_a2``
+as above                                     ss, band 6      2.85      2.79       0.68    4.10   ``build/ring_model_ss``
+as above                                     ff, band 6      2.20      2.14       0.98    3.26   ``build/ring_model_ff``
+as above, wider ladder (kept)                tt, band 7      2.40      2.40       0.80    3.53   ``build/ring_model_tt_c``
+as above                                     ss, band 7      2.79      2.73       0.67    4.02   ``build/ring_model_ss_c``
+as above                                     ff, band 6      2.13      2.05       0.88    3.13   ``build/ring_model_ff_c``
+===========================================  ==============  ========  =========  ======  =====  ============================
+
+The ring and control figures fell by the square root of three, as expected. The band line's
+share rose by the square root of two, because the band units' gate leakage grew with their
+width and Rlp was halved to hold the line's shift (see the note Oscillator, bias and output
+buffer). The inverters are 116 fins rather than 108, since the taps and wire loads did not
+grow, and at ss the band search no longer ends on band 7 at N = 16 with this ring, so ss is
+given at band 6. The kept cell adds the wider band ladder of the note Crossings, which raises
+Kvco by about 7 % and the bandwidth with it. Its search ends on two bands at N = 14 and 16 at
+tt, and the worse, band 7 at 0.273 V, is the one in the table.
+
+The loop figures of the kept cell, from the same runs, against the first ring:
+
+=====================================  ====================  ====================  ====================
+figure                                 tt                    ss                    ff
+=====================================  ====================  ====================  ====================
+lock points (V), first ring            0.355 to 0.368        0.240 to 0.375        0.357 to 0.365
+lock points (V)                        0.273 to 0.384        0.256 to 0.367        0.364 to 0.400
+Kvco at lock (GHz/V), first ring       2.12 to 2.63          1.87 to 2.39          2.34 to 2.80
+Kvco at lock (GHz/V)                   2.27 to 2.73          2.00 to 2.48          2.51 to 2.98
+bandwidth (MHz), first ring            5.90 to 6.58          5.15 to 5.92          6.48 to 7.15
+bandwidth (MHz)                        6.30 to 7.10          5.55 to 6.35          6.93 to 7.69
+phase margin (deg), least              66.7                  65.7                  65.4
+=====================================  ====================  ====================  ====================
+
+The first ring's phase margins were 66.9, 66.2 and 64.9 degrees. The pump cell changed
+between some of these runs, and each run read it as it stood.
 
 Failures met
 ------------

@@ -52,27 +52,45 @@ Ring
 
 The control current flows into a PMOS diode made of two copies of a ring stage's source, so
 each stage carries half of it. A PMOS copy feeds the NMOS diode for the stages' sinks. The
-current has four parts, all sunk from the PMOS diode.
+current has three parts, all sunk from the PMOS diode. A unit is the bias cell's 5 uA, and the
+ladder is built of stacked pairs of 3-fin devices (three units), with one 4-fin pair in each
+group that needs it.
 
-=============  ==========================  =======================================
-part           devices                     current at tt
-=============  ==========================  =======================================
-fixed          16 units, enabled by en     80 uA
-band bits      2, 4, 8 and 16 units        10 uA per step of the band code, with en
-V-to-I         slvt, 16 fins, 7.5 k        5.4 uA at 0.2 V to 34 uA at 0.5 V
-=============  ==========================  =======================================
+=============  ==============================  ==========================================
+part           devices                         current at tt
+=============  ==============================  ==========================================
+fixed          43 units, enabled by en         215 uA
+band bits      6, 13, 26 and 52 units          30 and 35 uA per step, in turn, with en
+V-to-I         slvt, 51 fins, 2.35 k           17 uA at 0.2 V to 110 uA at 0.5 V
+=============  ==============================  ==========================================
 
-The least significant bit is two units, so no step of the ladder rests on a single instance.
-Each group has its own slvt switch with two fins a unit, so every group sees the same small
-drop. The V-to-I device is slvt and wide so that it still conducts at 0.2 V, and its gain is
-close to 1/R because the degeneration is several times 1/gm. Its span over 0.2 to 0.5 V is
-29 uA at tt and 23 uA at ss (R + 20 %), the same within 1 % in band 0 and band 15.
+The least significant bit is two pairs, so no step of the ladder rests on a single instance.
+Bit 1 is 13 units rather than 12, and bits 2 and 3 double it. The steps then alternate between
+6 and 7 units, and the 15 steps span 97 units instead of 90. Together with a fixed group of 43
+units rather than 48, this widens the range by about 8 % for the same step, which the passive
+crossings need (see Rows and targets), while the fine span stays above 2.5 steps. Each group
+has its own slvt switch with two fins a unit, so every group sees the same small drop. The
+V-to-I device is slvt and wide so that it still conducts at 0.2 V, and its gain is close to
+1/R because the degeneration is several times 1/gm. Its span over 0.2 to 0.5 V is 92 uA at tt
+and 75 uA at ss (R + 20 %), the same within 1 % in band 0 and band 15 (operating points of the
+bias and ring cells with ``fast`` low).
 
-Each stage is an inverter of 36 fins between a stacked PMOS source and a stacked NMOS sink of
-2 x 64 fins. The sources and the diodes are slvt, which lifts the PMOS gate line by about
-60 mV and leaves the V-to-I device and the band units room to stay saturated at 0.665 V. The
-stacks double the sources' length, which lowers their flicker, and the ring is only lightly
-starved, with its range set by the band current.
+Each stage is an inverter of 116 fins between a stacked PMOS source and a stacked NMOS sink of
+2 x 192 fins, and the diodes and the copy are 2 x 192 fins as well. The sources and the diodes
+are slvt, which lifts the PMOS gate line by about 60 mV and leaves the V-to-I device and the
+band units room to stay saturated at 0.665 V. The stacks double the sources' length, which
+lowers their flicker, and the ring is only lightly starved, with its range set by the band
+current.
+
+The sizes come from the jitter. The ring's stage devices and its control path each set about
+half of it, and both are thermal noise, whose power relative to the current falls as the
+current rises. So every device that carries the control current is three times as wide as in
+the first ring (64-fin sources, 36-fin inverters, 16 units of fixed current, 10 uA steps and
+7.5 k), with three times the currents and a third of the V-to-I's resistor, which keeps the
+tuning curves and lowers both noise powers by about three. The ring takes about 1.0 mW at
+4.5 GHz at tt instead of 0.36 mW. The taps and the wire loads on the ring's nodes did not grow,
+so inverters of 108 fins ran 8.9 % faster in every band, and 116 fins bring the bands back to
+within 0.9 % of the first ring at tt (117 fins gave -0.4 %).
 
 Every stage drives a tap inverter of 4/5 fins. The tap of stage 4 is ``out`` and that of
 stage 2 is ``tap``. The taps of stages 0, 1 and 3 drive dummy inverters equal to the buffer's
@@ -83,12 +101,14 @@ and the ring's nodes are held at alternate levels. The band line stays on ``ibn`
 Band line
 ---------
 
-The band units' gate line ``vb`` is ``ibn`` through Rlp = 5 Meg onto Clp = 3 pF, a pole at
-11 kHz (7 kHz at ss and 17 kHz at ff with their passives). The line moves every stage at
-once, with a df/dV of 28 to 43 GHz/V, about fifteen times Kvco. Above the pole the resistor's
+The band units' gate line ``vb`` is ``ibn`` through Rlp = 2.5 Meg onto Clp = 3 pF, a pole at
+21 kHz (15 kHz at ss and 33 kHz at ff with their passives). The line moves every stage at
+once, with a df/dV of 30 to 43 GHz/V, about fifteen times Kvco. Above the pole the resistor's
 noise on ``vb`` is 4kT/(R (2 pi f C)^2) and the bias cell's noise is divided by
 (2 pi f R C)^2, so the resistor's share of the jitter goes as df/dV / (C sqrt(R)). We hold C
-to 3 pF, because the bypassed line must charge within the bias wait, and let R carry the rest.
+to 3 pF, because the bypassed line must charge within the bias wait. R would be larger for
+noise, but the gate leakage of the band units flows through it (see below), and 2.5 Meg keeps
+the shift within its row.
 
 While ``fast`` is high a 16-fin slvt PMOS shorts the resistor (0.5 to 1 k at 0.4 V), so the
 line follows ``ibn`` through the bias wait and the search. The bypass is driven by ``fast``
@@ -100,28 +120,34 @@ ring's supply current at the end of the start-up run), against 1.5 and 2.5 uA wh
 state grounded the line.
 
 Nothing on ``vb`` conducts to a rail, because a leak I there moves the ring by I R df/dV when
-``fast`` falls. What remains is the gate leakage of the 92 band unit devices and the bypass's
-own leakage, 0.5 to 13 pA. The bypass is a PMOS alone, since an NMOS half of the same size
-added 13 pA from ``vb`` to ground. The shift below is ``line_shift``, an operating point of
-the bias and ring cells with ``fast`` low. It holds about -2 uV from the 1 Tohm shunt that the
-simulator puts on every node.
+``fast`` falls. What remains is the gate leakage of the band unit devices, 280 fins in all,
+and the bypass's own leakage. At ss a 1-fin lvt device with its gate at 0.4 V leaks about
+0.06 pA with its drain high and 0.14 pA with its drain at ground, so the units of a group
+that is switched off leak more than those that conduct, and band 0 shifts the most. The
+bypass is a PMOS alone, since an NMOS half of the same size added 13 pA from ``vb`` to
+ground. The shift below is ``line_shift``, an operating point of the bias and ring cells with
+``fast`` low. It holds about -2 uV from the 1 Tohm shunt that the simulator puts on every
+node.
 
 =========================  =======  =======  =======  ==========  =================
 vb - ibn (uV), fast low    tt       ss       ff       ss, -40 C   ff, 100 C, 0.665 V
 =========================  =======  =======  =======  ==========  =================
-band 0, vctrl 0.2 V        -28.2    -75.6    -16.0    -16.4       -36.6
-band 8, vctrl 0.35 V       -27.2    -61.8    -6.8     -9.1        -29.2
-band 15, vctrl 0.5 V       -26.9    -38.3    -1.9     -2.5        -22.8
+band 0, vctrl 0.2 V        -44.9    -107.8   -17.2    -28.5       -61.9
+band 8, vctrl 0.35 V       -36.0    -84.0    -12.3    -23.9       -46.5
+band 15, vctrl 0.5 V       -28.3    -64.7    -9.5     -20.5       -32.9
 =========================  =======  =======  =======  ==========  =================
 
-At ss the largest shift, 76 uV, moves the ring by 2.3 MHz (0.06 %). When ``fast`` falls, the
-bypass's gate charge lifts ``vb`` by a further 66 uV at tt, 53 uV at ss and 92 uV at ff (a
-transient of the start-up deck with ``fast`` falling at 400 ns, ring held off), which decays
-with R C, 15 us at tt. The loop follows that drift of at most 4 MHz.
+The row ``line_shift`` reads band 8, where ss gives -84 uV against 100 uV (-89.7 uV with R and
+C at -20 %). Band 0 at ss goes past 100 uV and moves the ring by about 3 MHz, which the model's
+lock tuning carries. When ``fast`` falls, the bypass's gate charge lifts ``vb`` by a
+further 66 uV at tt, 53 uV at ss and 92 uV at ff (a transient of the start-up deck with
+``fast`` falling at 400 ns, ring held off, measured with the 5 Meg line). That kick is charge
+on Clp and does not depend on R. It decays with R C, now 7.5 us at tt, and the loop follows
+that drift of at most 4 MHz.
 
 With the bias enabled into the bypassed line (the bench's start-up run), ``vb`` comes within
-0.1 % of its final value 146 ns after the enable at tt, 223 ns at ss and 89 ns at ff, and in
-207 ns at ss and -40 C and 97 ns at ff and 100 C. The bias wait is 300 ns. The four output
+0.1 % of its final value 147 ns after the enable at tt, 223 ns at ss and 90 ns at ff, and in
+208 ns at ss and -40 C and 99 ns at ff, 100 C and 0.665 V. The bias wait is 300 ns. The four output
 units of the bias cell charge the line with 20 uA, and their 1/gm (4.8 k at tt, 6.2 k at ss)
 with the bypass sets the last time constant, about 25 ns at ss. The band units load the line
 with their gates alone, so the running ring does not change this. The same run at tt with the
@@ -130,27 +156,24 @@ in 146.2 ns, as with the ring held off, with 0.35 uV of ripple left on ``vb``.
 
 The line's share of the jitter is the noise on ``vb`` from ``line_noise`` (the bias cell, the
 low-pass with its resistor and the ring's gate load, fast low) times ``line_gain`` squared,
-divided by (2 pi f)^2 and by the squared magnitude of 1 + G, integrated from 1 to 100 MHz
-and divided by 4 GHz. The loop is the loop bench's point: N = 16, code 7, R = 7.5 k,
-C1 = 17 pF and C2 = 0.7 pF scaled by the corner, and Kvco from ``kvco_ghz_per_v``. Icp is 7/4
-of the code-4 pump current of the note Charge pump and loop filter (35.4, 29.9 and 42.7 uA).
-The loop then crosses at 5.9, 5.2 and 6.4 MHz with 67, 67 and 66 degrees. The noise and gain
-are taken at band 6, the loop bench's band, and 0.35 V. The integral was evaluated with numpy
-from the figures below, ahead of the model's own jitter term.
+divided by (2 pi f)^2 and by the squared magnitude of 1 + L, integrated from 1 to 100 MHz
+and divided by 4 GHz. The model bench prints it as ``jitter_line_ps`` at the lock point of
+N = 16 (see the note Jitter estimate). The resistor gives nearly all of it, so halving R
+raised it by about the square root of two.
 
-========================================  =======  =======  =======
-line's share, schematic                   tt       ss       ff
-========================================  =======  =======  =======
-df/dV of the line, band 6 (GHz/V)         33.3     27.8     38.4
-Kvco, band 8 (GHz/V)                      2.32     2.05     2.53
-noise on vb at 1 MHz (nV/sqrt(Hz))        3.06     2.62     3.78
-noise on vb at 10 MHz (nV/sqrt(Hz))       0.306    0.262    0.378
-jitter, 1 to 100 MHz at 4 GHz (ps rms)    0.60     0.50     0.71
-========================================  =======  =======  =======
+========================================  =========  =========  =========
+line's share, schematic                   tt         ss         ff
+========================================  =========  =========  =========
+df/dV of the line, band 8 (GHz/V)         37.0       30.7       42.7
+band at N = 16, lock point (V)            7, 0.273   7, 0.259   6, 0.373
+jitter, 1 to 100 MHz at 4 GHz (ps rms)    0.80       0.67       0.88
+with Rlp = 5 Meg, first ring (ps rms)     0.57       0.53       0.69
+========================================  =========  =========  =========
 
-With band 8's larger df/dV the share is 0.67, 0.56 and 0.80 ps. The resistor gives nearly all
-of it. With the resistor shorted, the bias cell's own noise gave about 18 ps at every corner
-in the same calculation.
+The figures are from ``signoff sim signoff/loupe_lock.toml model --corner C --out
+build/ring_model_C_c`` and, for df/dV, the oscillator bench
+runs of the Results section. With the resistor shorted, the bias cell's own noise gave about
+18 ps at every corner in an earlier calculation with the first ring.
 
 Buffer
 ------
@@ -174,7 +197,8 @@ gets a window of 0.12 ns to settle and then two periods of the buffered output, 
 mid supply. The ring starts from alternating levels and its period is steady to 0.01 ps from
 the first cycle, so no longer settling is needed. The maximum step is 2 ps, which is 75 to
 240 steps a cycle. Larger steps abort on ASAP7 (see below), and a run at 0.5 ps differed by
-0.17 % in frequency.
+0.17 % in frequency. The operating point at the start of each run is given a guess of 0.4 V on
+``ibn`` and on ``vb`` (the latter plus any offset put on the line).
 
 The bench then runs band 8 at 0.3 and 0.4 V for Kvco, band 8 at 0.35 V with the band line
 offset by -2 and +2 mV for its df/dV, an operating point of the bias and ring cells with
@@ -227,65 +251,75 @@ line_settle_ns            enable to ``vb`` within 0.1 % of final, ring held off,
 Results
 -------
 
-The first table is schematic, from ``python3 -m benches.vco --corner CORNER`` with the cells
-as they stand (5 Meg and 3 pF on the band line).
+Schematic, from ``signoff sim signoff/loupe_lock.toml vco --corner C -j 2 --out
+build/ring_vco_C_c``.
 
 =========================  =======  =======  =======
 figure                     tt       ss       ff
 =========================  =======  =======  =======
-fmin_ghz                   2.137    2.189    2.110
-fmax_ghz                   6.361    6.196    6.454
-overlap_min_pct            6.55     5.34     7.43
-kvco_ghz_per_v (band 8)    2.32     2.05     2.53
-kvco, lowest band          2.04     1.71     2.28
-kvco, highest band         2.44     2.26     2.59
-fine_span_steps_min        2.84     2.58     3.02
-dfdv_line_ghz_per_v        37.2     30.5     43.1
-line_shift_uv              -27.2    -61.8    -6.8
+fmin_ghz                   1.948    2.001    1.922
+fmax_ghz                   6.520    6.371    6.600
+overlap_min_pct            6.85     5.61     7.77
+kvco_ghz_per_v (band 8)    2.48     2.21     2.69
+kvco, least band mean      2.19     1.85     2.44
+kvco, largest band mean    2.60     2.42     2.76
+fine_span_steps_min        2.79     2.56     2.99
+dfdv_line_ghz_per_v        37.0     30.7     42.7
+line_shift_uv              -36.0    -84.0    -12.3
 4.5 GHz at band, vctrl     7, 0.47  7, 0.48  7, 0.46
-duty_pct                   50.09    49.69    50.26
-ring_mw                    0.358    0.300    0.448
-buffer_mw                  0.134    0.119    0.144
+duty_pct                   50.11    49.72    50.32
+ring_mw                    1.039    0.868    1.305
+buffer_mw                  0.130    0.117    0.151
 bias_uw                    26.4     21.9     33.3
 unit_ua                    5.00     4.40     5.95
 bias_start_ns              8.0      13.1     4.2
 bias_off_na                12       129      1.2
-line_settle_ns             146      223      89
+line_settle_ns             147      223      90
+cpu_s                      170      182      181
 =========================  =======  =======  =======
 
-The crossings (ss at -40 C, ff at 100 C) and the doubled wire loads (``wire`` = 0.30 fF) were
-last run, through ``signoff sim`` on a configuration equal to the project's but with the
-prescaler in the bench's cells, on the cell before the band line change (667 k and 1.5 pF, an
-NMOS off switch on ``vb``, ``bias_start_ns`` then timed on ``ibn``). They were not run again.
-The change leaves the ring's current path alone, and at tt, ss and ff the band frequencies
-moved by 0.01 % at most.
+Against the first ring (16 fixed units, 10 uA steps, 7.5 k, 36-fin inverters), Kvco at band 8
+rose from 2.32, 2.05 and 2.53 GHz/V by 6.7, 7.6 and 6.4 %, fmin fell from 2.137, 2.189 and
+2.110 GHz, and fmax rose from 6.361, 6.196 and 6.454 GHz. The model's lock points and its Kvco
+at lock are in the note Jitter estimate.
 
-=========================  ========  ========  =======  =======  =======
-figure, previous line      ss -40 C  ff 100 C  tt 2x    ss 2x    ff 2x
-=========================  ========  ========  =======  =======  =======
-fmin_ghz                   2.055     2.309     2.105    2.148    2.086
-fmax_ghz                   5.823     6.882     6.270    6.081    6.385
-overlap_min_pct            6.86      5.88      6.51     5.32     7.42
-kvco_ghz_per_v (band 8)    2.21      2.31      2.28     2.01     2.50
-kvco, lowest band          1.89      2.10      2.01     1.67     2.25
-kvco, highest band         2.42      2.35      2.41     2.23     2.57
-fine_span_steps_min        3.04      2.59      2.83     2.58     3.04
-dfdv_line_ghz_per_v        37.2      34.6      36.6     30.0     42.7
-4.5 GHz at band, vctrl     9, 0.41   6, 0.45   7, 0.49  8, 0.41  7, 0.47
-duty_pct                   50.44     49.84     50.08    49.69    50.25
-ring_mw                    0.269     0.505     0.366    0.308    0.457
-buffer_mw                  0.115     0.147     0.134    0.117    0.151
-bias_uw                    18.6      39.3      26.4     21.9     33.3
-unit_ua                    3.89      6.77      5.00     4.40     5.95
-bias_start_ns              11.3      5.6       8.2      13.1     5.0
-bias_off_na                0.47      258       14       144      1.3
-=========================  ========  ========  =======  =======  =======
+The crossings and the doubled wire loads (``wire`` = 0.30 fF) follow, from the runs that the
+rows range_high_cold and range_high_wire2x add to the corner runs above and from
+``build/ring_vco_ff_hot_low_supply`` (``--corner ff --at temp=100 --at vdd=0.665``),
+``build/ring_vco_ss_low_passives`` (``--corner ss --at rscale=0.8 --at cscale=0.8``),
+``build/ring_vco_ff_high_passives`` (``--corner ff --at rscale=1.2 --at cscale=1.2``) and
+``build/ring_vco_tt_wire030_c`` (``--corner tt --at wire=0.30e-15``).
+
+=========================  ========  ========  ========  ========  =======  =======  =======
+figure                     ss        ff 100 C  ss, R C   ff, R C   tt 2x    ss 2x    ff 2x
+                           -40 C     0.665 V   -20 %     +20 %
+=========================  ========  ========  ========  ========  =======  =======  =======
+fmin_ghz                   1.866     2.367     2.949     1.291     1.937    1.987    1.914
+fmax_ghz                   5.975     7.525     8.481     4.571     6.488    6.331    6.575
+overlap_min_pct            7.25      5.97      4.22      8.59      6.83     5.61     7.77
+kvco_ghz_per_v (band 8)    2.38      2.66      2.63      1.96      2.47     2.19     2.68
+kvco, least band mean      2.05      2.28      1.92      1.83      2.18     1.83     2.42
+kvco, largest band mean    2.61      2.85      3.22      1.94      2.60     2.41     2.75
+fine_span_steps_min        3.01      2.63      2.38      3.12      2.79     2.56     2.99
+dfdv_line_ghz_per_v        37.4      35.6      29.0      38.0      36.8     30.5     42.5
+line_shift_uv              -23.9     -46.5     -89.7     -11.6     -36.0    -84.0    -12.3
+4.5 GHz at band, vctrl     8, 0.49   5, 0.41   2, 0.45   15, 0.46  7, 0.48  7, 0.49  7, 0.47
+duty_pct                   50.50     49.89     49.72     50.32     50.11    49.72    50.29
+ring_mw                    0.784     1.124     0.868     1.305     1.047    0.876    1.312
+buffer_mw                  0.115     0.120     0.117     0.151     0.130    0.120    0.145
+bias_uw                    18.6      32.9      32.1      23.2      26.4     21.9     33.3
+unit_ua                    3.89      6.50      6.57      3.97      5.00     4.40     5.95
+bias_start_ns              11.0      5.9       6.6       4.9       8.1      13.2     4.2
+bias_off_na                0.47      248       130       1.2       14       144      1.3
+line_settle_ns             208       99        120       169       147      223      90
+=========================  ========  ========  ========  ========  =======  =======  =======
 
 Each band is above the one below it at every control voltage and every corner. The tuning
 curves are drawn by ``python3 -m benches.vco --plot FILE``. The divider bench, which runs the
-prescaler and counter on this ring at band 15, was run again at ss after the band line change
-(``signoff sim signoff/loupe_lock.toml divider --corner ss``) and divided exactly at every
-ratio, with the ring at 6.36 GHz.
+prescaler and counter on this ring at band 15, was run again on the present ring
+(``signoff sim signoff/loupe_lock.toml divider --corner C``, run folders
+``build/ring_divider_ss`` and ``build/ring_divider_ff``) and divided exactly at every ratio,
+with the ring at 6.55 GHz at ss and 7.01 GHz at ff.
 
 Design failures met
 -------------------
@@ -379,6 +413,27 @@ Once the line stayed on ``ibn`` with the ring off, ``ibn`` in the start-up run c
 bias cell. ``bias_start_ns`` now times the bias cell's gate lines ``pg`` and ``pc`` to 2 %,
 8.0 ns at tt against the 8.1 ns of the old measure.
 
+Three times the fins on every device of the ring and its control path, with the band units
+tripled as 3-fin pairs, tripled the units' gate leakage on ``vb`` too. With Rlp at 5 Meg the
+shift reached -158 uV at ss in band 8 (-199 uV in band 0) against the row's 100 uV. Rlp is
+now 2.5 Meg, which gives -84 uV, and the line's share of the jitter rose from 0.57 to 0.80 ps
+at tt.
+
+The widened ring with inverters of 108 fins, three times 36, ran 8.9 % faster than the first
+ring at tt (band 0 at 0.2 V, 2.327 against 2.137 GHz), because the taps and wire loads on its
+nodes stayed as they were. 120 fins gave 2.077 GHz, 117 fins put every band 0.1 to 0.4 % below
+the first ring and 116 fins 0.5 to 0.8 % above. At 117 fins the model's band search could end
+on band 9 at N = 18 (lock at 0.272 V), which the first ring did not, so 116 was kept.
+
+With the widened ring the operating point of the bench's band 8 run failed at ss and -40 C
+("timestep too small", trouble with the supply's branch), and passed when started from 0.4 V
+on ``ibn`` and ``vb``. The same guess without the line's offset then failed the model bench's
+line-gain run at ff (band 6, line at -2 mV, trouble with ``en``), which passed once the guess
+on ``vb`` carried the offset. The bench now gives that guess in every sweep. The operating
+point of band 15 at tt and -40 C with 0.30 fF wires, which failed on the first ring (trouble
+with ``en``), passed on the widened ring before the ladder change, without the guess
+(``build/ring_vco_tt_wire030``), and on the present cell with it (``build/ring_vco_tt_wire030_c``).
+
 The attempts on the band line follow. The share is the line's jitter from ``.noise`` of the
 line at band 8 and 0.35 V with the previous bench's df/dV (37.2, 30.5 and 43.1 GHz/V) and
 Kvco, through the loop of the Band line section. The charge time is ``vb`` within 0.1 % at ss
@@ -411,35 +466,45 @@ but left only 51 ns of the bias wait at ss.
 Rows and targets
 ----------------
 
-No row of the oscillator bench was missed at any corner run. The rows range_low, range_high
-and band_overlap were met at tt, ss and ff with the cells as they stand. range_high_cold at ss
-and -40 C, range_low_hot at ff and 100 C, and the stretch rows range_low_margin,
-range_high_margin and range_high_wire2x were met at every corner with the previous band line
-and were not run again.
+No row of the oscillator bench was missed at tt, ss or ff, nor at the four crossings of the
+note Crossings. The rows range_low, range_high, band_overlap, line_settle and line_shift, and
+range_high_cold, range_low_hot and range_high_wire2x in their own runs, were met in every run
+of the Results section. The stretch row range_low_margin (at most 2.7 GHz) is missed with slow
+parts and R and C at -20 % (2.949 GHz), and range_high_margin (at least 4.95 GHz) with fast
+parts and R and C at +20 % (4.571 GHz). Stretch rows gate nothing.
+
+The passive crossings set the ladder. The band units and the V-to-I both go as 1/R, and the
+corners pair slow parts with R at +20 % and fast parts with R at -20 %, so each passive
+crossing moves every band by about 1.5 times against the nearer corner. With 48 fixed units
+and binary steps of 6 units the widened ring ran at 3.247 GHz in its lowest band at 0.2 V with
+slow parts and passives at -20 %, and reached 4.480 GHz in its highest band at 0.5 V with fast
+parts and passives at +20 %. The present ladder gives 2.949 and 4.571 GHz there, a margin of
+1.7 and 1.6 %. The attempts are in the note Crossings.
 
 The plan's targets that are not rows stand as follows.
 
-=====================================  ==========================  =============================
+=====================================  ==========================  =================================
 target                                 plan                        worst measured
-=====================================  ==========================  =============================
-Kvco at band 8                         about 2.1 GHz/V             2.05 to 2.53 GHz/V
-Kvco over the bands                    nearly equal                1.67 to 2.23 GHz/V at ss 2x
-fine span over 0.2 to 0.5 V            at least 2.5 band steps     2.58 steps at ss
-ring power at 4.5 GHz                  at most 4 mW                0.51 mW at ff and 100 C
-buffer at 4.5 GHz                      45 to 55 %, at most 1.5 mW  49.69 %, 0.151 mW
+=====================================  ==========================  =================================
+Kvco at band 8                         about 2.1 GHz/V             2.21 to 2.69 GHz/V
+Kvco over the bands                    nearly equal                1.83 to 2.41 GHz/V at ss 2x
+fine span over 0.2 to 0.5 V            at least 2.5 band steps     2.56 steps at ss
+ring power at 4.5 GHz                  at most 4 mW                1.46 mW at ff and 100 C
+buffer at 4.5 GHz                      45 to 55 %, at most 1.5 mW  49.72 %, 0.151 mW
 bias power                             at most 0.05 mW             39 uW at ff and 100 C
 bias start                             within 100 ns of en         13 ns at ss (``pg``, ``pc``)
 band line settled to 0.1 %             inside the 300 ns wait      223 ns at ss
-band line's jitter share               at most 1.5 ps              0.71 ps at ff (band 6)
-band line shift when fast falls        no leakage path on ``vb``   -76 uV at ss (band 0)
-=====================================  ==========================  =============================
+band line's jitter share               at most 1.5 ps              0.88 ps at ff (band 6)
+band line shift when fast falls        no leakage path on ``vb``   -84 uV at ss (band 8, the row),
+                                                                   -108 uV at ss (band 0)
+=====================================  ==========================  =================================
 
-The gain falls from the lowest band to the highest by up to 25 %, because the ring's
-frequency per microampere drops at high current. The loop takes Kvco from this bench at every
-band, so the spread is carried into the model rather than designed out.
+With slow parts and passives at -20 % the fine span falls to 2.38 steps and the band means of
+Kvco spread from 1.92 to 3.22 GHz/V. The gain falls from the lowest band to the highest by up
+to 24 % at the corners, because the ring's frequency per microampere drops at high current.
+The loop takes Kvco from this bench at every band, so the spread is carried into the model
+rather than designed out.
 
-Not run here: the mismatch stretch row band_overlap_mismatch (its bench does not exist yet),
-the ring's noise (impulse sensitivity and ``.noise``), and the line's share through the model,
-whose jitter term takes ``line_noise`` and ``line_gain`` from this bench. The share above was
-evaluated with the same formula outside the model, and the kick when ``fast`` falls was
-measured on a scratch transient only.
+Not run here: the mismatch stretch row band_overlap_mismatch, whose bench was not run on
+this ring. The kick when ``fast`` falls was measured on a scratch
+transient only, with the 5 Meg line.
