@@ -408,7 +408,7 @@ def judge_settling(path, timing, vdd):
 
 def settling_run(context, parameters, band, code, preset_v, timing, behavioural=()):
     started = clock.monotonic()
-    context.run("settling", settling_deck(parameters, band, code, preset_v, timing, behavioural), minutes=80)
+    context.run("settling", settling_deck(parameters, band, code, preset_v, timing, behavioural))
     return {"settling_cpu_s": analysis_seconds(context.folder / "settling.log"),
             "settling_wall_s": clock.monotonic() - started}
 
@@ -523,8 +523,7 @@ def free_running(context, band, code, vctrl, name, ratio=RATIO):
     The runs that follow start alike, so their feedback falls on these edges until the pump starts."""
     period_ns = 1e9 / REFERENCE_HZ
     lines = line_levels(context, band, vctrl, code)
-    context.run(name, transistor_deck(band, code, vctrl, name, WARMUP_NS + 3 * period_ns, ratio=ratio, lines=lines),
-                minutes=40)
+    context.run(name, transistor_deck(band, code, vctrl, name, WARMUP_NS + 3 * period_ns, ratio=ratio, lines=lines))
     time, _, fb, _, _, _ = measure.read_columns(context.folder / f"{name}.txt", 6)
     free = rising(time, fb, context.vdd / 2, WARMUP_NS * 1e-9) * 1e9
     if len(free) < 2:
@@ -545,7 +544,7 @@ def judge_transistors(context, band, code, vctrl):
     lines, free = free_running(context, band, code, vctrl, "free_running")
     first = free[1] - OFFSET_PS * 1e-3
     stop = first + TRANSISTOR_CYCLES * period_ns + 1
-    context.run("in_lock", transistor_deck(band, code, vctrl, "in_lock", stop, first, free[0] + 1, lines=lines), minutes=40)
+    context.run("in_lock", transistor_deck(band, code, vctrl, "in_lock", stop, first, free[0] + 1, lines=lines))
 
     time, ref, fb, vctrl_wave, ring, c1_wave = measure.read_columns(context.folder / "in_lock.txt", 6)
     charge = FILTER_C2 * context.parameters["cscale"] * vctrl_wave + FILTER_C1 * context.parameters["cscale"] * c1_wave
@@ -615,7 +614,7 @@ def transistor_settling(context, band, code):
     started, cpu = clock.monotonic(), cpu_seconds()
     stop = BIAS_WAIT_NS + TRANSISTOR_SETTLE_NS
     figures = context.run("transistor_settling", transistor_deck(band, code, PRESET * context.vdd, "transistor_settling", stop,
-                                                                  0.5, BIAS_WAIT_NS, preset=True), minutes=240)
+                                                                  0.5, BIAS_WAIT_NS, preset=True))
     time, ref, fb, vctrl, ring, _ = measure.read_columns(context.folder / "transistor_settling.txt", 6)
     ref_edges, fb_edges = rising(time, ref, context.vdd / 2, BIAS_WAIT_NS * 1e-9), rising(time, fb, context.vdd / 2, BIAS_WAIT_NS * 1e-9)
     errors = measure.edge_errors(ref_edges, fb_edges)

@@ -344,7 +344,7 @@ def main():
 
     names = devices(context.netlist.read_text(), CELLS)
     body = circuit() + control(names, context.vdd, seeds)
-    values = context.run("pfdcp", body, minutes=25)
+    values = context.run("pfdcp", body)
     rows, found = figures(values, seeds)
 
     with open(context.folder / "pfdcp_seeds.csv", "w", newline="") as handle:

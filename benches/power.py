@@ -25,7 +25,7 @@ def main():
     end = begin + CYCLES * 1e9 / loop.REFERENCE_HZ
     measures = f"meas tran supply avg i(vpll) from={begin:.6f}n to={end:.6f}n\nprint supply\n"
     figures = context.run("power", loop.transistor_deck(band, code, vctrl, "power", end + 0.1, free[1], free[0] + 1,
-                                                         ratio=RATIO, measures=measures, lines=lines), minutes=20)
+                                                         ratio=RATIO, measures=measures, lines=lines))
     time, _, _, _, ring_wave, _ = measure.read_columns(context.folder / "power.txt", 6)
     edges = loop.rising(time, ring_wave, context.vdd / 2, begin * 1e-9)
     edges = edges[edges <= end * 1e-9]

@@ -138,7 +138,7 @@ def main():
 
     names = devices(context.netlist.read_text(), CELLS)
     body = circuit() + control(names, context.vdd, seeds)
-    values = context.run("vco_mismatch", body, minutes=40)
+    values = context.run("vco_mismatch", body)
     ladders, found = figures(values, seeds)
 
     with open(context.folder / "vco_mismatch_ladders.csv", "w", newline="") as handle:

@@ -85,7 +85,7 @@ class Context:
         self.vdd = float(os.environ.get("SIGNOFF_VDD", corner_table(self.corner)["vdd"])) if not overrides or "vdd" not in overrides \
             else float(overrides["vdd"])
 
-    def run(self, name, body, minutes=30, may_fail=()):
+    def run(self, name, body, may_fail=()):
         """Run one deck and return its printed figures. Any ngspice error or failed measure raises."""
         deck = self.folder / f"{name}.sp"
         deck.write_text(f"* {name}\n.include {self.header}\n.include {self.netlist}\n{body}\n.end\n")
@@ -99,11 +99,10 @@ class Context:
                 partial.write_text(text)
                 os.replace(partial, init)
             environment["SPICE_USERINIT_DIR"] = str(self.folder)
-        try:
-            done = subprocess.run(["ngspice", "-b", str(deck)], cwd=self.folder, capture_output=True, text=True,
-                                  timeout=minutes * 60, env=environment)
-        except subprocess.TimeoutExpired:
-            raise SimulationError(f"{name}: ngspice ran past {minutes} minutes") from None
+        # No wall-clock limit here: on a loaded machine a run takes longer without being wrong.
+        # The bench's own time-out in the sign-off configuration bounds the whole bench.
+        done = subprocess.run(["ngspice", "-b", str(deck)], cwd=self.folder, capture_output=True, text=True,
+                              env=environment)
         log = done.stdout + done.stderr
         (self.folder / f"{name}.log").write_text(log)
         if match := ERROR.search(log):

@@ -20,7 +20,7 @@ def run_bench(folder, **changes):
     stub.write_text("".join(f".param {name}={value:g}\n" for name, value in values.items())
                     + (CASES / "bias_stub.sp").read_text())
     context.netlist = stub
-    return context.run("bias", BENCH.read_text().split("\n", 1)[1], minutes=5)
+    return context.run("bias", BENCH.read_text().split("\n", 1)[1])
 
 
 def unit_currents(folder, ibn_level, ibp_level):

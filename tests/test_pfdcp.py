@@ -187,7 +187,7 @@ def twin_currents(tmp_path, seeds):
     block = ["op", "let drain = -i(vd)", "set name = drain_{$tag}", 'echo "$name = $&drain"', "setplot $figures"]
     deck = ("vdd vdd 0 0.7\nvg g 0 0.35\nvd d 0 0.35\nxtwin vdd 0 g d twin\n.control\n"
             + "\n".join(pfdcp.seed_loop(names, seeds, lambda: block)) + "\n.endc\n")
-    return names, context.run("twin", deck, minutes=2)
+    return names, context.run("twin", deck)
 
 
 def test_delvtrand_moves_the_drain_current(tmp_path):
@@ -196,7 +196,7 @@ def test_delvtrand_moves_the_drain_current(tmp_path):
     deck = ("vdd vdd 0 0.7\nvg g 0 0.35\nvd d 0 0.35\nxtwin vdd 0 g d twin\n.control\n"
             "op\nlet before = -i(vd)\nprint before\nalter @n.xtwin.na[delvtrand] = 0.01\n"
             "op\nlet after = -i(vd)\nprint after\n.endc\n")
-    values = context.run("twin_step", deck, minutes=2)
+    values = context.run("twin_step", deck)
     # one of the two devices 10 mV off: near threshold its current moves by 5 to 30 %
     change = values["after"] / values["before"] - 1
     assert 0.025 < abs(change) < 0.15
@@ -227,4 +227,4 @@ def test_an_unknown_device_fails_the_run(tmp_path):
     deck = ("vdd vdd 0 0.7\nvg g 0 0.35\nvd d 0 0.35\nxtwin vdd 0 g d twin\n.control\n"
             + "\n".join(pfdcp.offset_lines(["n.xtwin.nc"])) + "\nop\n.endc\n")
     with pytest.raises(SimulationError, match="ngspice: Error"):
-        context.run("unknown", deck, minutes=2)
+        context.run("unknown", deck)

@@ -25,7 +25,7 @@ def run_bench(tmp_path, **changes):
                     + (CASES / "pump_stub.sp").read_text())
     context.netlist = stub
     body = BENCH.read_text().split("\n", 1)[1]
-    return context.run("pump", body, minutes=10)
+    return context.run("pump", body)
 
 
 def mismatch(share):
@@ -98,4 +98,4 @@ def test_a_pump_without_its_replica_node_fails(tmp_path):
     stub.write_text("".join(f".param {name}={value:g}\n" for name, value in QUIET.items()) + text)
     context.netlist = stub
     with pytest.raises(SimulationError):
-        context.run("pump", BENCH.read_text().split("\n", 1)[1], minutes=10)
+        context.run("pump", BENCH.read_text().split("\n", 1)[1])

@@ -102,7 +102,7 @@ def test_ladder_of_a_stand_in_clock(tmp_path):
     context.netlist = CASES / "mismatch_clock_stub.sp"
     names = devices(context.netlist.read_text(), {"xstand_in": "stand_in"})
     control = vco_mismatch.control(names, 0.7, seeds=range(1, 2), bands=range(3))
-    values = context.run("stand_in", control, minutes=5)
+    values = context.run("stand_in", control)
     for tag in ("nominal", "s1"):
         found = vco_mismatch.ladder_of(values, tag, bands=range(3))
         for band in range(3):
