@@ -25,7 +25,9 @@ flat across the band.
 ## Results
 
 Every figure below is from the schematic (transistors, with 0.15 fF on every local net) unless
-its run says otherwise. The figures at tt, ss and ff come from `signoff run
+its run says otherwise. The rows of jitter, power and the mismatch benches come from the runs that they name, on the
+scaled ring and the pump with its dump follower; the other rows are from the earlier cells, and
+the note of the last clean-clone run (Loop bench note) gives where they moved. The figures at tt, ss and ff come from `signoff run
 signoff/loupe_lock.toml` in a `.ci/run` on a clean clone of the commit that added the jitter
 estimate, the pfdcp and bias benches and the present PFD (171.5 core-minutes of bench CPU,
 28 min 25 s on eight cores). The model rows come from the loop
@@ -65,11 +67,12 @@ built yet, are listed in `signoff/pending`.
 | static phase error (ps) | at most 15 | 1.45 | 0.77 | 1.18 | loop bench `loop`, settling run (fitted ring and dividers) |
 | reference spur (dBc) | at most -35 | -102.2 | -92.0 | -93.3 | loop bench `loop`, settling run (fitted ring and dividers) |
 | model against the run, 300 ps phase step (%) | at most 20 | 11.3 | 9.4 | 13.2 | loop bench `loop` |
-| power at 4.5 GHz (mW) | at most 12.5 | 0.598 | | | power bench `power`, whole top on transistors in lock |
+| power at 4.5 GHz (mW) | at most 12.5 | 1.296 | | | power bench `power` in the clean-clone run of 501971b, whole top on transistors in lock |
+| worst band overlap over 10 mismatch seeds (%, stretch) | at least 0 | 5.28 | | | ladder mismatch bench `vco_mismatch` in the clean-clone run of 501971b |
 | controller bench failures | at most 0 | 0 | | | logic bench `logic`, cocotb and Icarus, no corner |
 | outputs unknown after reset | at most 0 | 0 | | | logic bench `logic`, Icarus reset test |
-| random jitter 1 to 100 MHz (ps rms) | at most 5 | 6.10 | 7.12 | 5.36 | model bench `model` (estimate from .noise and the ring's impulse sensitivity), missed and pending |
-| static phase error, worst of 30 mismatch seeds (ps) | at most 15 | 344 | 268 | 687 | mismatch bench `pfdcp`, 10 mV sigma, missed and pending |
+| random jitter 1 to 100 MHz (ps rms) | at most 5 | 3.53 | 4.02 | 3.13 | model bench `model` in the clean-clone run of 501971b (estimate from .noise and the ring's impulse sensitivity; ring devices 2.40 / 2.79 / 2.13, control path 2.40 / 2.73 / 2.05, band line 0.80 / 0.67 / 0.88, filter resistor 0.50 / 0.56 / 0.46, pump 0.24 / 0.33 / 0.20 ps) |
+| static phase error, worst of 30 mismatch seeds (ps) | at most 15 | 13.0 | 10.9 | 15.3 | mismatch bench `pfdcp` by `signoff sim` on the present pump (runs pump_pfdcp_tt2, _ss, _ff), 10 mV sigma; missed at ff and pending (the clean-clone run's pfdcp stopped at a wall-clock limit since removed) |
 
 The loop bench runs at every corner in two parts. Its settling run starts from the preset with
 the band and pump code that the search gives, and closes the loop with the bias cell, PFD,
