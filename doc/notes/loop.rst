@@ -226,3 +226,16 @@ model 25.9, vco 22.9). The ladder over mismatch seeds
 The whole ``.ci/run`` of the table above took 31 min 14 s of wall time on eight cores (157.7 CPU-minutes of user
 time with the tests and the Python around the benches), and the sign-off's spec group 1769 s.
 The loop's three corners finish last.
+
+The clean-clone run of 501971b (the ring scaled three times, the pump's dump follower and the
+ladder over mismatch seeds in the sign-off) ran on a machine shared with other simulations, at
+a load of 12 to 15 on eight cores, and took about 62 minutes. pytest passed (433), and the
+sign-off ended SIGNOFF FAIL with 28 of 36 spec items passed. The loop locked at every corner
+(static phase error 0.97, 2.67 and 0.43 ps, spur -95.1, -81.6 and -97.1 dBc, model against the
+run 0.48, 0.54 and 0.75 % at tt, ss and ff), and the jitter estimate met its row (3.53, 4.02
+and 3.13 ps). The failures were the pump bench's operating point at ff, the divider bench's
+first time point at tt, and the pfdcp bench at every corner, which stopped at the deck runner's
+25-minute wall-clock limit under that load. The runner has no wall-clock limit since, and the
+first two are on the pending list. The CPU table of that run could not be made, because the
+pfdcp runs left no CPU figure, and the loop bench alone took 94.5 core-minutes (1990, 2043
+and 1639 s), against 75.0 in the earlier run on an idle machine. No run after it has been made.
