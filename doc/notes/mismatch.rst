@@ -244,4 +244,15 @@ attempt                                                worst zero-charge offset
 =====================================================  ==========================================
 pump cell as it stands                                 343.6 ps at tt over 30 seeds
 ``dump`` held at vctrl by an ideal source (a check)    12.1 ps at tt over 10 seeds, sigma 5.3 ps
+two-stage follower on ``dump``, first sizing           14.86 ps at tt over 30 seeds, sigma 5.25 ps
+                                                       (``build/pump_pfdcp_tt``)
+follower with charge-balanced steering switches        13.00 / 10.89 / 15.34 ps at tt / ss / ff,
+(the cell in the tree)                                 sigma 4.34 / 3.91 / 5.00 ps
+                                                       (``build/pump_pfdcp_tt2``, ``_ss``, ``_ff``)
 =====================================================  ==========================================
+
+The two follower rows are ``signoff sim signoff/loupe_lock.toml pfdcp --corner C`` runs of the
+cell as it stood at the time, 30 seeds each. With the follower the row is met at tt and ss and
+missed at ff by 0.3 ps. The pump bench's operating point fails at ff with this cell (the
+clean-clone run of 501971b), so the follower's start at ff is still to be mended, and only two
+design attempts at the row are recorded so far.
