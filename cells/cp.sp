@@ -118,7 +118,7 @@ Csur sur vss {wire}
 Csdr sdr vss {wire}
 
 * main switches, steered
-* When a switch is off its array's current goes to dump, which the buffer below holds at vctrl.
+* When a switch is off its array's current goes to dump, which the follower below holds at vctrl.
 * Each path is strong on the side where its array runs short of headroom, the up path's PMOS at
 * the top of the range and the down path's NMOS at the bottom. Those two are lvt, because in a
 * held-on check the idle array's node can sit at a rail, and as slvt they leaked 0.7 % of the
@@ -167,11 +167,13 @@ Can an vss {wire}
 * compensation
 Ccomp pg vdd {200f*cscale}                    $ dominant pole on the source gate
 
-* dump buffer
+* dump follower
 * A two-stage follower holds dump at vctrl whatever the arrays' difference. Its offset is what
 * dump keeps from vctrl, hence the wide input pair. The output source and sink carry the loads'
-* current density, so bo rests where bd does and the follower has no systematic offset. It
-* can source far more than the 15 uA that it can sink.
+* current density, so bo rests where bd does and the follower has no systematic offset. It can
+* source far more than the 15 uA that it can sink, so with dn held on the idle up array still
+* drives dump to the supply. NBc then keeps bo off the supply, without which the pump bench's
+* operating point failed at ff.
 NBt1 bt nb vss vss nmos_lvt l=21n nfin=1      $ tail, 8 x 1.25 uA
 NBt2 bt nb vss vss nmos_lvt l=21n nfin=1      $ as NBt1
 NBt3 bt nb vss vss nmos_lvt l=21n nfin=1      $ as NBt1
@@ -252,6 +254,7 @@ NBs9 dump nb vss vss nmos_lvt l=21n nfin=1    $ as NBs1
 NBs10 dump nb vss vss nmos_lvt l=21n nfin=1   $ as NBs1
 NBs11 dump nb vss vss nmos_lvt l=21n nfin=1   $ as NBs1
 NBs12 dump nb vss vss nmos_lvt l=21n nfin=1   $ as NBs1
+NBc bo bo bd vss nmos_rvt l=21n nfin=1        $ clamp, holds bo within a threshold of bd
 Cbt bt vss {wire}
 Cbd bd vss {wire}
 Cbo bo vss {wire}

@@ -86,48 +86,70 @@ Results
 -------
 
 Schematic, from ``signoff sim signoff/loupe_lock.toml pfdcp --corner C --out
-build/signoff_mismatch_pfdcp_C`` with C = tt, ss and ff, 30 seeds each, the bench and cells as
-in the tree at the time of the runs (the PFD with 473 devices in all).
+build/pump_pfdcp_C3`` with C = tt, ss and ff, 30 seeds each, the bench and cells as in the
+tree (550 devices in all, the pump with its dump follower).
 
 =============================================  ========  ========  ========
 figure                                         tt        ss        ff
 =============================================  ========  ========  ========
-spe_worst_ps, worst of 30 seeds                343.6     268.3     687.4
-seed of the worst                              9         9         24
-spe_mean_ps                                    -3.0      -16.6     26.9
-spe_sigma_ps                                   132.3     98.8      220.6
-seeds within 15 ps                             2         1         4
-spe_nominal_ps, no offsets                     -7.85     -8.28     -7.35
-charge slope, nominal pass (uA)                10.0      9.0       11.3
-charge slope, smallest seed (uA)               6.2       7.3       6.6
-bench CPU (s)                                  598       571       601
+spe_worst_ps, worst of 30 seeds                9.36      9.44      9.04
+seed of the worst                              14        14        14
+second worst (ps)                              7.02      7.05      7.98
+spe_mean_ps                                    0.00      0.65      -0.96
+spe_sigma_ps                                   4.23      3.98      4.61
+spe_nominal_ps, no offsets                     -0.41     0.45      -1.64
+charge slope, nominal pass (uA)                21.1      18.5      24.7
+charge slope, smallest seed (uA)               13.6      12.9      14.7
+bench CPU (s)                                  807       822       804
 =============================================  ========  ========  ========
 
-The tt column is the run in ``build/signoff_mismatch_pfdcp_tt2`` (a first tt run, with the
-grid that failed at ss and the PFD before its latest change, gave 358.8 ps worst and
--6.56 ps nominal).
+The row spe_mismatch (15 ps) is met at every corner and the stretch row spe_tight (5 ps) is
+missed. The nominal pass is within 1.7 ps of zero and the charge rises with the offset at about
+the pump's current. The worst of 30 seeds is a sample, though, and its margin depends on which
+offsets the seeds happen to draw. The same cell without the clamp on the follower's ``bo`` has
+one device fewer ahead of the arrays in the draw order, so every array instance draws the offset
+of its neighbour. It gave 13.00, 10.89 and 15.34 ps (``build/pump_pfdcp_tt2``, ``_ss`` and
+``_ff``, seed 1 the worst at every corner), which misses the row at ff by 0.34 ps. With a sigma
+of 4 to 4.6 ps a worst of 30 is usually 9 to 12 ps, and a seed of three sigma reaches the limit.
 
-The row spe_mismatch (15 ps) and its stretch row spe_tight (5 ps) are missed by far at every
-corner. The nominal pass agrees with the loop bench's systematic part (a few ps), but the
-offsets spread the zero-charge point by about 100 ps rms, some ten times what the design
-review's budget expected (about 3 ps rms). The charge also rises more slowly with the offset
-than the pump's DC current would give: the nominal pass gives 10.0 uA at tt against the 20.2 uA
-that the pump bench measures at code 4 and 0.35 V, and the slope between two of the three
-points ranges from 2.5 to 19.7 uA over the seeds. Where the charge has one sign at all three
-points, the zero-charge offset is carried on along the end segment beyond the 20 ps points,
-which is how the worst figures reach several hundred picoseconds.
+Before the follower the offsets spread the zero-charge point by about 100 ps rms (343.6, 268.3
+and 687.4 ps worst at tt, ss and ff, ``build/signoff_mismatch_pfdcp_C``). The cause was the
+pump's ``dump`` node, which rested at vctrl only while the main source and sink arrays carried
+equal currents. Their difference (2.5 uA rms at code 4, see below) pulled ``dump`` and the
+array drains towards a rail between pulses, and each pulse then shared that charge with vctrl.
+The follower that now holds ``dump`` at vctrl is described in the note Charge pump and loop
+filter.
 
-The cause is the pump's ``dump`` node. It rests at vctrl only while the main source and sink
-arrays carry equal currents, and nothing else holds it there. With 16 instances a side at
-10 mV each the arrays differ by about 1 % (0.2 uA), which pulls the few femtofarads on
-``dump`` and the array drains towards a rail between pulses, and each pulse then shares that
-charge with vctrl. As a check (not a design) we ran the bench at tt with the pump cell's
-``dump`` held at vctrl by an ideal voltage-controlled source that draws nothing from vctrl,
-over seeds 1 to 10 (a script outside sign-off, ``build/mismatch_pfdcp_trials/edump``). The
-worst zero-charge offset fell to 12.1 ps (seed 5), the sigma to 5.3 ps and the nominal pass
-gave -4.37 ps, with a mean slope of 22.1 uA, as the pump's current gives. A unity-gain buffer
-that holds ``dump`` at vctrl is the fix that this points to. It changes the pump cell, which
-this work did not touch, and 12.1 ps over 10 seeds leaves little margin for the worst of 30.
+Where the spread comes from
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+We split the spread by giving offsets to one group of devices at a time, 15 seeds each at tt
+(scripts outside sign-off around the bench's own deck, ``build/pump_trials/g_*``). The cell was
+the one with the first follower (eight input instances a side), whose offset then came second.
+
+===============================================  ==================
+devices with offsets                             spe_sigma_ps
+===============================================  ==================
+pump arrays, main and replica                    3.82
+dump follower, eight input instances a side      2.02
+PFD                                              1.21
+code switches and local bias lines               0.46
+bias cell                                        0.43
+main and replica switches                        0.41
+error amplifier                                  0.36
+===============================================  ==================
+
+The arrays set the spread. Over 30 seeds with offsets on the arrays alone (present follower,
+``build/pump_trials/ga30_base``) the zero-charge offset followed the arrays' DC difference
+current at -1.73 ps per uA, with a correlation of -0.997. That is the difference current over
+the 21.5 uA pump current, held for 37 ps, the width of the PFD's reset pulse: in lock both
+switches are on for the reset pulse, and a difference in the arrays' currents during it must be
+paid back by a phase offset. The difference is 2.5 uA rms at code 4 (12 % of the current),
+because each instance sits in weak inversion at 1.25 uA and carries 27 % more current for
+10 mV. Four arrays of 16 instances give 13 %. The PFD's own offsets (1.2 ps rms) do not
+dominate. The follower's offset moves the charge that the array drains share with vctrl at
+each pulse (-0.19 ps per mV of ``dump`` above vctrl at tt), so it was widened to sixteen input
+instances a side, which took its offset from 7.0 to 5.1 mV rms.
 
 Band ladder under mismatch (vco_mismatch)
 -----------------------------------------
@@ -199,11 +221,13 @@ frequency.
 CPU
 ---
 
-The pfdcp bench took 598, 571 and 601 s of CPU at tt, ss and ff (its ``cpu_s``), about
-10 core-minutes a corner and twice what we aimed at. The grid that halved it failed at ss (see
-below). The failed vco_mismatch run printed no ``cpu_s``. The present bench took 396 s for the nominal
-pass and seeds 1 to 3, about 99 s a pass, so ten seeds come to about 18 core-minutes (an
-estimate). Together the two benches add about 48 core-minutes to a CI run.
+The pfdcp bench took 807, 822 and 804 s of CPU at tt, ss and ff (its ``cpu_s``) with the dump
+follower, two runs at a time on a machine shared with other simulations. The same bench took
+662 s at tt with one run at a time, and 598, 571 and 601 s before the follower, which added 77
+devices. That is 11 to 14 core-minutes a corner, more than twice what we aimed at. The grid that
+halved it failed at ss (see below). The failed vco_mismatch run printed no ``cpu_s``. The present
+bench took 396 s for the nominal pass and seeds 1 to 3, about 99 s a pass, so ten seeds come to
+about 18 core-minutes (an estimate).
 
 Design failures met
 -------------------
@@ -236,23 +260,49 @@ band 3 at 0.5 V was measured, the smallest overlap was 5.44 % (seed 3, bands 14 
 nominal pass gave 6.995 % against 7.001 % with the operating point at 0.5 V. The full run of ten
 seeds with the present bench has not been made.
 
-**Zero-charge offset over mismatch.** spe_mismatch is missed at every corner (343.6, 268.3
-and 687.4 ps at tt, ss and ff). Attempts so far:
+**Zero-charge offset over mismatch.** spe_mismatch was missed at every corner before the pump
+had a follower on ``dump`` (343.6, 268.3 and 687.4 ps at tt, ss and ff). Each row below is 30
+seeds unless it says otherwise, from ``signoff sim signoff/loupe_lock.toml pfdcp --corner C``
+where the folder is a ``build/pump_pfdcp_*`` one, and from scripts outside sign-off around the
+bench's deck (``build/pump_trials``) otherwise.
 
-=====================================================  ==========================================
-attempt                                                worst zero-charge offset
-=====================================================  ==========================================
-pump cell as it stands                                 343.6 ps at tt over 30 seeds
-``dump`` held at vctrl by an ideal source (a check)    12.1 ps at tt over 10 seeds, sigma 5.3 ps
-two-stage follower on ``dump``, first sizing           14.86 ps at tt over 30 seeds, sigma 5.25 ps
-                                                       (``build/pump_pfdcp_tt``)
-follower with charge-balanced steering switches        13.00 / 10.89 / 15.34 ps at tt / ss / ff,
-(the cell in the tree)                                 sigma 4.34 / 3.91 / 5.00 ps
-                                                       (``build/pump_pfdcp_tt2``, ``_ss``, ``_ff``)
-=====================================================  ==========================================
+=========================================================  ==========================================
+attempt                                                    worst zero-charge offset
+=========================================================  ==========================================
+pump cell without a follower                               343.6 ps at tt, sigma 132.3 ps
+``dump`` held at vctrl by an ideal source (a check)        12.1 ps at tt over 10 seeds, sigma 5.3 ps,
+                                                           and 14.2 ps over 30 seeds, sigma 4.4 ps,
+                                                           nominal -4.4 ps (``ideal_30``)
+two-stage follower, eight input instances a side           11.9 ps at tt, sigma 5.4 ps, nominal
+                                                           -4.4 ps (``b1_30``)
+the same with NUsn and NDp at eight fins (charge balance)  14.86 ps at tt, sigma 5.25 ps, nominal
+                                                           -0.24 ps (``build/pump_pfdcp_tt``)
+sixteen input instances a side, no idle tie of ``dump``    13.00 / 10.89 / 15.34 ps at tt / ss / ff,
+                                                           sigma 4.34 / 3.91 / 5.00 ps
+                                                           (``build/pump_pfdcp_tt2``, ``_ss``, ``_ff``)
+the same with a clamp on ``bo`` (the cell in the tree)     9.36 / 9.44 / 9.04 ps at tt / ss / ff,
+                                                           sigma 4.23 / 3.98 / 4.61 ps
+                                                           (``build/pump_pfdcp_tt3``, ``_ss3``, ``_ff3``)
+bit 2's array instances as stacked pairs (not kept)        spread of the arrays alone 4.29 ps rms
+                                                           against 4.34 ps at tt (``ga30_stack``)
+NDp and NRDp at ten fins (not kept)                        seed 1 of the cell without the clamp
+                                                           -14.42 ps at ff and -12.00 ps at tt
+                                                           (``d10_ff_s1``, ``d10_tt_s1``)
+=========================================================  ==========================================
 
-The two follower rows are ``signoff sim signoff/loupe_lock.toml pfdcp --corner C`` runs of the
-cell as it stood at the time, 30 seeds each. With the follower the row is met at tt and ss and
-missed at ff by 0.3 ps. The pump bench's operating point fails at ff with this cell (the
-clean-clone run of 501971b), so the follower's start at ff is still to be mended, and only two
-design attempts at the row are recorded so far.
+The 11.9 ps of the first follower came with a systematic -4.4 ps that happened to pull its worst
+seeds back. The clamp on ``bo`` changed nothing in the follower's working range (the nominal
+pass moved by 0.17 ps at tt), but it is the last device of the pump's own list, so every array
+instance drew the offset of its neighbour, and seed 1's large difference current was gone. The
+last two follower rows differ by the clamp alone, and the change between them is the spread of
+a worst of 30.
+
+Each stacked pair was two devices of twice the fins in series, so each instance of bit 2's
+arrays drew two offsets. Per device the current moved 0.13 to 0.16 uA for 10 mV against 0.34 uA,
+but over 80 seeds at DC the arrays' difference current fell only from 2.51 to 2.03 uA rms
+(``mmB_base``, ``mmB_stack``), the code-4 current fell by 7 %, the pairs add 64 devices to every
+bench that holds the pump, and the zero-charge spread did not move. Ten fins on NDp and NRDp
+pull the nominal pass at ff and 0.35 V from -1.64 to -0.91 ps, but lift it at ss and 0.5 V from
+1.69 to 3.45 ps (see the note Charge pump and loop filter), so the balance that is kept is the
+one centred over the control range.
+

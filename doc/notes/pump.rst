@@ -1,5 +1,5 @@
 Charge pump and loop filter
-==========================
+===========================
 
 The pump is a replica-biased current steering pump. Each code step is four slices, and each
 slice holds one instance of the main PMOS source, the main NMOS sink and their two replicas, so
@@ -15,19 +15,126 @@ Each switch is a complementary pair that is strong on the side where its array r
 headroom. In the up path a 16-fin lvt PMOS carries the current at the top of the control range
 and a 4-fin slvt NMOS carries it low in the range, where the source has headroom to spare. The
 down path is the mirror image. The steering switches to ``dump`` and the replica's switches,
-which are held on, are the same devices. Every one of ``up``, ``upb``, ``dn`` and ``dnb`` drives
-20 fins of switch gate.
+which are held on, are the same devices, except that the up path's steering NMOS (NUsn) and the
+down path's PMOS (NDp, and NRDp in the replica) have eight fins instead of four, which balances
+the switches' charge over a reset pulse (see Static phase error below). ``up`` and ``dn`` drive
+20 fins of switch gate each, ``upb`` and ``dnb`` 24.
 
-The pump does not turn off. Its bias, arrays and replica loop run whenever the bias cell does,
-and while ``en`` is low the PFD, which shares the enable, holds up and dn low, so the arrays'
-current goes to ``dump`` and none reaches vctrl. While ``en`` is low ``dump`` is also tied to
-``rep``, its twin in the replica, which gives a deck that holds the pump idle at code 0 an
-operating point when cold and draws nothing from vctrl. Nothing in the pump has to settle when
-it is enabled, which is what keeps the turn-on kick away (see below). The price is the pump's
-current during the bias wait and the band search.
+While a switch is off its array's current goes to ``dump``, and a follower holds ``dump`` at
+vctrl. Both arrays meet there whenever both switches are off, so in lock the follower carries
+only their difference.
+
+The pump does not turn off, and ``en`` goes to nothing inside it. Its bias, arrays, replica
+loop and follower run whenever the bias cell does, and while ``en`` is low the PFD, which shares
+the enable, holds up and dn low, so the arrays' current goes to ``dump`` and none reaches vctrl.
+Nothing in the pump has to settle when it is enabled, which is what keeps the turn-on kick away
+(see below). The price is the pump's current during the bias wait and the band search.
 
 The filter is the R, C1, C2 network with the preset: a 0.42 x VDD divider switched at both
 rails, and transmission gates from its tap to vctrl and to the C1 node.
+
+Dump follower
+-------------
+
+Without the follower ``dump`` rested at vctrl only while the main arrays carried equal
+currents. With offsets they differ by 2.5 uA rms at code 4 (tt), which pulled ``dump`` and the
+idle array's drain towards a rail between pulses, and each pulse then shared that charge with
+vctrl. The zero-charge offset over the mismatch seeds spread by about 100 ps rms (see the note
+Mismatch benches).
+
+The follower is a two-stage amplifier in unity gain from vctrl to ``dump``. Its first stage is
+the error amplifier's, doubled in current: a 10 uA tail from ``nb``, an NMOS input pair of
+sixteen two-fin slvt instances a side, and one-fin slvt loads, eight a side. The second stage
+is twelve two-fin slvt sources driven from ``bo`` against twelve one-fin lvt sinks on ``nb``.
+Loads and sources run at the same current per fin, as do the sinks and the bias diode, so
+``bo`` rests where ``bd`` does and the follower has no systematic offset. A 100 fF Miller
+capacitor from ``bo`` to ``dump`` compensates it, and 100 fF on ``dump`` holds the node through
+a switching edge. Its gate input draws nothing from vctrl.
+
+The sources can supply far more than the array current, so ``dump`` is held whichever way the
+arrays differ and while up is held on. The sinks take at most 15 uA at tt, more than the arrays'
+difference (8.7 uA at code 12 in the worst of 30 seeds at tt), but less than a whole array, so
+while dn is held on the idle up array still drives ``dump`` towards the supply, as it did
+without the follower. An rvt diode from ``bo`` to ``bd`` then keeps ``bo`` within a threshold of
+``bd`` instead of at the supply. Without it the pump bench's operating point failed at ff at
+code 9 with dn held on (gmin and source stepping both failed), while the same operating point
+from a cold start converged. The diode carries no more than leakage while the follower holds
+``dump``.
+
+The offset of the follower is what ``dump`` keeps from vctrl, and it matters: at tt each mV of
+``dump`` above vctrl moves the zero-charge offset by -0.19 ps, because the array drains share
+the difference with vctrl at each pulse. Sixteen input instances a side hold it to 5.1 mV rms.
+
+Figures of the follower, schematic, from scripts outside sign-off around the bias and pump
+cells (``build/pump_trials``: ``fin_dc4`` and ``fin_dc12`` with the seed loop of the pfdcp
+bench, and ``fs_*``, ``fpw``, ``fidle_*`` for the rest):
+
+=====================================================  =====================================
+figure                                                 value
+=====================================================  =====================================
+``dump`` less vctrl over 30 seeds, code 4, tt          mean -1.8 mV, 5.1 mV rms, worst -10.3 mV
+the same at code 12                                    mean -1.6 mV, 5.1 mV rms, worst -10.6 mV
+the same with eight input instances a side             7.0 mV rms, worst 21.1 mV
+``dump`` less vctrl, no offsets, 0.2 to 0.5 V          0 to 0.9 mV (largest at ff, 100 C)
+settling within 2 mV after a 50 mV step of vctrl       2.8 ns at tt (code 12), 3.9 ns at ss
+                                                       and -40 C (code 4), 2.0 ns at ff,
+                                                       100 C, 0.665 V, 2.5 ns at ss with R
+                                                       and C at -20 %
+overshoot after that step                              13 %, 24 %, 9 % and 13 %
+``dump`` after a 1 ns lone up pulse, code 12, tt       74 mV low, within 2 mV 3 ns after it
+pump at code 12, 0.35 V, pump on its own supply        111 uW at tt, 141 uW at ff, 137 uW at
+                                                       ff with 100 C and 0.665 V, 117 uW at ss
+                                                       with R and C at -20 %
+=====================================================  =====================================
+
+The follower adds 17 to 22 uW to the pump, which stays under the 0.2 mW allowed. An operating
+point of the idle pump at code 0 (en low, the loop bench's line levels) converges at tt, at ss
+and -40 C and at ff and 100 C, with ``dump`` within 1 mV of vctrl.
+
+Static phase error
+------------------
+
+With ``dump`` held, the pump's systematic part of the static phase error is the charge that its
+switches leave on vctrl over a reset pulse. With four fins on every weak switch half the pump
+gave vctrl 0.09 fC of up charge a pulse at tt, a zero-charge offset of -4.4 ps in the pfdcp
+bench's nominal pass (with the first follower, eight input instances a side). Each switch moved
+it, a main switch one way and its steering twin the other, as the channel charge of a switch
+that turns off would. The sensitivities, each the nominal pass at tt with one switch changed
+(``build/pump_trials``, ``nom.py``):
+
+=============================================  ===================
+change from four fins on every weak half       zero-charge offset
+=============================================  ===================
+none                                           -4.39 ps
+NUn at 2 fins, or at 8                         -1.88, -8.47 ps
+NUsn at 8 fins                                 -1.83 ps
+NDp at 8 fins                                  -2.78 ps
+NDsp at 8 fins                                 -6.69 ps
+NUp at 20 fins                                 -3.13 ps
+NUsp at 20 fins                                -5.72 ps
+NDn at 20 fins                                 -5.64 ps
+NDsn at 20 fins                                -3.34 ps
+NUsn and NDp at 8 fins (the cell)              -0.21 ps
+=============================================  ===================
+
+The balance holds over the corners and the control range. The nominal pass of the pfdcp bench
+with the present cell, at vctrl held at each level (0.35 V from the sign-off runs in the note
+Mismatch benches, the rest from ``nom.py``):
+
+=======  ===========  ===========  ===========
+corner   0.2 V        0.35 V       0.5 V
+=======  ===========  ===========  ===========
+tt       1.06 ps      -0.41 ps     0.90 ps
+ss       1.34 ps      0.45 ps      1.69 ps
+ff       0.75 ps      -1.64 ps     -0.24 ps
+=======  ===========  ===========  ===========
+
+With doubled wire loads it was -0.43 ps at tt and 0.35 V. Ten fins on NDp and NRDp would take
+ff at 0.35 V to -0.91 ps but ss at 0.5 V to 3.45 ps, and tt at 0.5 V to 2.31 ps. The balance
+depends on the PFD driving each switch and its complement together, as the PFD's pass gate
+does. The pump bench's own inverters delay ``upb`` and ``dnb`` by a gate, and there the settled
+pulse charge at code 4 is -0.48 fC (it was -0.10 fC with four fins), which is not a figure of
+the product.
 
 Pump bench
 ----------
@@ -56,47 +163,50 @@ settle_ns              replica amplifier back within 2 mV of its final offset af
                        vctrl down and up, code 12, switches off
 =====================  ===========================================================================
 
-The bench used 103 to 123 s of CPU a corner in the runs below (the earlier bench, codes 4 and 12
-only, took about 250 s at tt). ``tests/test_pump_bench.py`` runs it around a stand-in pump with
-known currents, kick and settling.
+The bench used 123 to 168 s of CPU a corner in the runs below, some of them beside a pfdcp run
+(103 to 123 s without the follower, and about 250 s for the earlier bench with codes 4 and 12
+only). ``tests/test_pump_bench.py`` runs it around a stand-in pump with known currents, kick and
+settling.
 
 Results
 -------
 
-Schematic, from ``signoff sim signoff/loupe_lock.toml pump -j 1`` with ``--corner tt``, ``ss``
-and ``ff``, and for the crossings ``--corner ss --at rscale=0.8 --at cscale=0.8``, ``--corner ss
---at temp=-40`` and ``--corner ff --at temp=100 --at vdd=0.665``.
+Schematic, from ``signoff sim signoff/loupe_lock.toml pump`` with ``--corner tt`` (``--out
+build/pump_pump_tt3``), ``--corner ss`` (``build/pump_pump_ss3``, whose run of the row
+pump_mismatch_low_passives gives the column of R and C at -20 %), ``--corner ff``
+(``build/pump_pump_ff2``), ``--corner ss --at temp=-40`` (``build/pump_pump_sscold``) and
+``--corner ff --at temp=100 --at vdd=0.665`` (``build/pump_pump_ffhot``).
 
 =======================================  =======  =======  =======  =========  =========  ============
 figure                                   tt       ss       ff       ss, R and  ss, -40 C  ff, 100 C,
                                                                     C -20 %               0.665 V
 =======================================  =======  =======  =======  =========  =========  ============
-mismatch, worst of codes 4 to 12 (%)     0.023    0.38     0.031    0.27       0.057      0.38
-code with the worst mismatch             4        4        12       4          8          4
-mismatch at code 12 (%)                  0.015    0.12     0.031    0.088      0.057      0.13
-pump current at code 4, 0.35 V (uA)      20.2     17.2     24.4     22.4       15.1       26.1
-pump current at code 12, 0.35 V (uA)     59.9     50.9     72.5     66.0       44.7       77.3
-kick, worst of codes 4 and 12 (fC)       0.0002   0.0003   0.0002   0.0004     0.0002     0.0004
-settled pulse charge, code 4 (fC)        -0.099   -0.078   -0.154   -0.047     -0.080     -0.097
-settled pulse charge, code 12 (fC)       0.086    0.115    -0.018   0.144      0.106      0.122
-amplifier settling after 50 mV (ns)      1.14     1.74     0.73     1.19       1.83       1.03
-bench CPU (s)                            113      103      104      117        123        112
+mismatch, worst of codes 4 to 12 (%)     0.015    0.10     0.030    0.13       0.058      0.13
+code with the worst mismatch             4        7        12       12         8          7
+mismatch at code 12 (%)                  0.015    0.089    0.030    0.13       0.057      0.12
+pump current at code 4, 0.35 V (uA)      20.2     17.3     24.4     22.4       15.1       26.3
+pump current at code 12, 0.35 V (uA)     60.0     51.1     72.6     66.2       44.8       77.6
+kick, worst of codes 4 and 12 (fC)       0.0006   0.0002   0.0005   0.0006     0.0001     0.0006
+settled pulse charge, code 4 (fC)        -0.483   -0.428   -0.547   -0.410     -0.422     -0.500
+settled pulse charge, code 12 (fC)       -0.327   -0.261   -0.431   -0.192     -0.235     -0.333
+amplifier settling after 50 mV (ns)      0.84     1.21     0.75     0.91       1.52       0.76
+bench CPU (s)                            168      145      123      150        127        154
 =======================================  =======  =======  =======  =========  =========  ============
 
-At the crossing of slow parts with R and C at -20 %, a DC sweep of the cell alone at code 12 stays
-under 2 % up to 0.55 V (1.76 % there), so the top of the control range has about 50 mV of
-margin. The worst mismatch is now at code 4 and 0.2 V at 100 C, where the off switches' leakage
-in the held-on check dominates (see below).
+The held-on check at 100 C gives 0.13 % where the cell without the follower gave 0.38 %. With up
+held on, the follower now supplies the idle down array, so ``dump`` stays at vctrl and the off
+switches see no voltage across them. With down held on ``dump`` still rises to the supply, and
+the off up switch's leakage into vctrl is the rest of the figure. The earlier DC sweep of the
+cell alone at the crossing of slow parts with R and C at -20 % (under 2 % up to 0.55 V, 1.76 %
+there) was not repeated for the present cell.
 
-The settled pulse charge belongs to the static phase error, not to the kick. With the bench's
-inverters driving the switches it is -0.10 fC at code 4 and tt, worth -5 ps at 20 uA, and the
-pfdcp bench, with the real PFD, is the one to judge it. Doubled wire loads were not run for the
-present cell.
+The settled pulse charge comes from the bench's inverters, which delay each complement by a
+gate (see Static phase error above). The pfdcp bench, with the real PFD, judges the static
+phase error. Doubled wire loads were not run through the pump bench for the present cell.
 
-The pump draws its current from the supply at any code whether en is high or low. In an
-operating point at code 12 with vctrl at 0.35 V (a deck outside sign-off, the pump on a supply
-of its own) it takes 94 uW at tt, 119 uW at ff and 115 uW at ff with 100 C and 0.665 V, against
-0.2 mW allowed. The earlier cell took the same within 1 uW while enabled.
+The pump draws its current from the supply at any code whether en is high or low, 111 uW at tt
+and at most 141 uW (ff) at code 12 with the follower (see Dump follower above), against 0.2 mW
+allowed.
 
 Filter bench figures, schematic, from the earlier ``signoff sim signoff/loupe_lock.toml filter
 --corner CORNER`` runs with the same crossings (the filter cell has not changed since):
@@ -123,18 +233,18 @@ would, so the same charge matters most at code 4 and the slow corner, where Icp 
 bound the kick by the charge that the static phase error limit (15 ps) is worth there:
 15 ps x 17.2 uA = 0.26 fC, rounded down to 0.25 fC. A start that meets it disturbs the loop by
 less than the phase error that the specification allows in lock. The present pump gives at most
-0.0004 fC, several hundred times under the bound, while the earlier cell gave 7.9 fC in the
+0.0006 fC, several hundred times under the bound, while the earlier cell gave 7.9 fC in the
 same bench at tt, and each intermediate attempt below gave 0.4 to 0.5 fC.
 
 The loop bench's settling run enables the pump 10 ns after the supply ramp, which is sooner than
-the pump's own start: ``pg`` comes down from the supply at the amplifier's slew rate and
-reaches its level about 15 ns after the ramp at tt. A deck outside sign-off that starts like
-that run (bias, PFD, pump and filter on transistors, ideal reference and feedback edges with the
-feedback 50 ps late, supply ramped in 1 ns, en at 10 ns, code 7, tt) shows the difference. With
-the earlier cell vctrl jumped from 0.356 to 0.380 V at the first pulse (16 fC on C2). With the
-present cell it fell by 2.6 mV at the first pulse, where ``pg`` was still 50 mV high, and then
-rose by 1.5 mV a cycle, as the 50 ps error asks. In the product the bias wait (100 ns) comes
-first.
+the pump's own start: ``pg`` comes down from the supply at the amplifier's slew rate and reaches
+its level about 15 ns after the ramp at tt. A deck outside sign-off that starts like that run
+(bias, PFD, pump and filter on transistors, ideal reference and feedback edges with the feedback
+50 ps late, supply ramped in 1 ns, en at 10 ns, code 7, tt) shows the difference. With the
+earlier cell vctrl jumped from 0.356 to 0.380 V at the first pulse (16 fC on C2). With the cell
+before the follower (not rerun since) it fell by 2.6 mV at the first pulse, where ``pg`` was
+still 50 mV high, and then rose by 1.5 mV a cycle, as the 50 ps error asks. In the product the
+bias wait (100 ns) comes first.
 
 Design failures met
 -------------------
@@ -180,9 +290,25 @@ while the pump was off. The pump now stays biased, but at code 0 its arrays are 
 an operating point of the idle pump at code 0 (as the loop bench takes for its line levels)
 again failed at ss and -40 C with ``dump`` left floating. Tied to vctrl while idle, ``dump``
 drained the filter after a supply ramp, while ``pg`` was still on its way down from the
-supply (vctrl fell by 80 mV in 4 ns at tt, code 7, with no preset). It is now tied to ``rep``,
-and the operating point converges at tt, ss, ff and at ss with -40 C and ff with 100 C and
-0.665 V.
+supply (vctrl fell by 80 mV in 4 ns at tt, code 7, with no preset). It was then tied to
+``rep`` while idle, and the operating point converged at tt, ss, ff and at ss with -40 C and ff
+with 100 C and 0.665 V. The follower now drives ``dump`` at every code, the tie and the pump's
+enable inverter are gone, and the idle operating point converges without them (see Dump
+follower above).
+
+**Follower's operating point in a held-on check.** With the follower's second stage free to run
+to the supply, the pump bench's DC sweep at ff (-40 C) failed its operating point at code 9 with
+dn held on (``build/pump_pump_ff``, and the clean-clone run of the cell without the clamp). The
+idle up array drove ``dump`` to the supply, ``bo`` went to the supply with it, and Newton
+started from the up-held sweep's last point failed, with gmin and source stepping too. A cold
+operating point of the same state converged, and 50 gmin and source steps instead of the
+default did not help. The rvt diode from ``bo`` to ``bd`` keeps ``bo`` within a threshold of
+``bd``, and the bench then ran at ff, at ss with -40 C and at ff with 100 C and 0.665 V.
+
+**Offset of the follower.** With eight input instances a side and four two-fin loads a side the
+follower kept ``dump`` 7.0 mV rms from vctrl (worst 21.1 mV over 30 seeds at tt), and with
+offsets on the follower alone the zero-charge offset spread by 2.0 ps rms. Sixteen input
+instances and eight one-fin loads a side, at the same current, took it to 5.1 mV rms.
 
 **Headroom with low passives.** With R and C at -20 % the bias carries 1.25 times its current,
 and at ss (0.665 V, 100 C) the 8-fin slvt up switches dropped 94 mV at code 12 with vctrl at
@@ -242,4 +368,4 @@ loop remained: the hold level sat 7 mV under the working ``pg``, and the code li
 the rails, shared their charge with ``pg`` and ``nb`` when they were switched in. ``rep``
 overshot by 90 mV and ``dump`` followed it into the first pulse. The pump is now never turned
 off, and the hold circuit, the enable gating of the code lines and the parking of the tail
-and ``rep`` are gone. The present cell gives 0.0002 to 0.0004 fC in the pump bench.
+and ``rep`` are gone. The present cell gives 0.0001 to 0.0006 fC in the pump bench.

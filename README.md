@@ -72,7 +72,7 @@ built yet, are listed in `signoff/pending`.
 | controller bench failures | at most 0 | 0 | | | logic bench `logic`, cocotb and Icarus, no corner |
 | outputs unknown after reset | at most 0 | 0 | | | logic bench `logic`, Icarus reset test |
 | random jitter 1 to 100 MHz (ps rms) | at most 5 | 3.53 | 4.02 | 3.13 | model bench `model` in the clean-clone run of 501971b (estimate from .noise and the ring's impulse sensitivity; ring devices 2.40 / 2.79 / 2.13, control path 2.40 / 2.73 / 2.05, band line 0.80 / 0.67 / 0.88, filter resistor 0.50 / 0.56 / 0.46, pump 0.24 / 0.33 / 0.20 ps) |
-| static phase error, worst of 30 mismatch seeds (ps) | at most 15 | 13.0 | 10.9 | 15.3 | mismatch bench `pfdcp` by `signoff sim` on the present pump (runs pump_pfdcp_tt2, _ss, _ff), 10 mV sigma; missed at ff and pending (the clean-clone run's pfdcp stopped at a wall-clock limit since removed) |
+| static phase error, worst of 30 mismatch seeds (ps) | at most 15 | 9.36 | 9.44 | 9.04 | mismatch bench `pfdcp` by `signoff sim` on the present pump (runs pump_pfdcp_tt3, _ss3, _ff3), 10 mV sigma; not yet judged by a clean-clone run |
 
 The loop bench runs at every corner in two parts. Its settling run starts from the preset with
 the band and pump code that the search gives, and closes the loop with the bias cell, PFD,
