@@ -46,13 +46,16 @@ Cwfb2 fb2 0 {wire}
 
 * The ring starts from alternating levels. The dividers are dynamic, and with the
 * clock held for the operating point their nodes have no defined level, so ngspice
-* is given one legal state to start from.
+* is given one legal state to start from. The 2/3 cell's OAI stack nodes (ta, tb) sit
+* between devices that are all off in that state; left floating, the first time step
+* fails on ta at tt with the ring scaled three times, so they are given their levels too.
 .ic v(xvco.n0)=0 v(xvco.n1)={vdd} v(xvco.n2)=0 v(xvco.n3)={vdd} v(xvco.n4)=0
 .ic v(xprescaler.q)=0 v(xcounter.q1)=0 v(xcounter.q2)=0 v(xcounter.q3)={vdd} v(xcounter.q4)=0
+.ic v(xcounter.ta)={vdd} v(xcounter.tb)=0
 
 * With slow parts cold the operating point stalls at the default reltol, as in the filter
-* bench, at the enable level inverter. The step is held to 2 ps, so the looser tolerance
-* leaves the counts and the ring frequency as they were.
+* bench, at the enable level inverter. The step is held to 2 ps; at tt on the present
+* cells reltol 1e-3 gives the same counts and 6.806 GHz against 6.807 GHz here.
 .option reltol=1e-2
 
 * A short first run finds the ring period, which sets the length of the others.

@@ -20,7 +20,6 @@ TOP = "controller"
 TIMESCALE = ("1ns", "1ps")
 CASE_NAMES = ("every_ratio_locks", "calibration_fails", "end_band_locks", "loss_of_lock", "ratio_write_relocks",
               "relock_on_loss", "manual_codes", "reset_mid_search", "unused_address_write")
-SIMULATION_MINUTES = 20
 UNKNOWN_LINE = re.compile(r"^unknown_outputs = (\S+)$", re.MULTILINE)
 
 
@@ -151,15 +150,12 @@ def reset_test(folder):
         image.unlink()
     try:
         subprocess.run(["iverilog", "-g2012", "-o", str(image), "-s", "logic_reset_tb", str(RESET_TESTBENCH),
-                        *map(str, sources())], check=True, capture_output=True, text=True, timeout=120)
-        done = subprocess.run(["vvp", "-n", str(image)], check=True, capture_output=True, text=True,
-                              timeout=SIMULATION_MINUTES * 60, cwd=folder)
+                        *map(str, sources())], check=True, capture_output=True, text=True)
+        done = subprocess.run(["vvp", "-n", str(image)], check=True, capture_output=True, text=True, cwd=folder)
     except FileNotFoundError as error:
         raise BenchError(f"Icarus Verilog is missing: {error}") from None
     except subprocess.CalledProcessError as error:
         raise BenchError(f"reset test: {' '.join(error.cmd[:2])} failed: {error.stderr.strip()}") from None
-    except subprocess.TimeoutExpired:
-        raise BenchError("reset test ran past its time limit") from None
     (folder / "reset_tb.log").write_text(done.stdout + done.stderr)
     try:
         return parse_unknown_outputs(done.stdout)

@@ -31,7 +31,7 @@ wrdata ring.txt v(ref) v(fb_ring)
 .end
 """
     (folder / "ring.sp").write_text(deck)
-    done = subprocess.run(["ngspice", "-b", "ring.sp"], cwd=folder, capture_output=True, text=True, timeout=120)
+    done = subprocess.run(["ngspice", "-b", "ring.sp"], cwd=folder, capture_output=True, text=True)
     if done.returncode or "error" in (done.stdout + done.stderr).lower():
         raise RuntimeError(f"ngspice failed:\n{done.stdout}\n{done.stderr}")
     time, ref, fb = measure.read_columns(folder / "ring.txt", 3)

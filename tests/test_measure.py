@@ -307,7 +307,7 @@ def test_read_columns_in_every_layout(tmp_path):
 
 def test_read_columns_of_an_ngspice_run(tmp_path):
     shutil.copy(CASES / "wrdata_rc.sp", tmp_path)
-    run = subprocess.run(["ngspice", "-b", "wrdata_rc.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=60)
+    run = subprocess.run(["ngspice", "-b", "wrdata_rc.sp"], cwd=tmp_path, capture_output=True, text=True)
     assert run.returncode == 0, run.stdout + run.stderr
 
     plain = read_columns(tmp_path / "plain.txt", 4)

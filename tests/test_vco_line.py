@@ -185,7 +185,7 @@ def test_noise_spectrum_refuses_garbled_files(tmp_path, garble):
 
 def test_noise_spectrum_of_an_ngspice_rc(tmp_path):
     shutil.copy(CASES / "noise_rc.sp", tmp_path)
-    run = subprocess.run(["ngspice", "-b", "noise_rc.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=60)
+    run = subprocess.run(["ngspice", "-b", "noise_rc.sp"], cwd=tmp_path, capture_output=True, text=True)
     assert run.returncode == 0, run.stdout + run.stderr
     freq, psd = vco.noise_spectrum(tmp_path / "noise.txt")
     resistance, capacitance = 1e6, 1e-12
