@@ -39,7 +39,10 @@ RAMP = 2e-9
 RAMP_GRID = 20e-12
 ENABLE_AT = 10e-9
 START_STOP = 500e-9
-START_STEP = "50p"
+# Past the edge grid the run takes steps of up to 200 ps. Against 50 ps, the start-up and line
+# settling times moved by at most 0.4 % (0.04 ns) at tt, ss, ff, both temperature crossings and
+# ss with doubled wire loads, in about two thirds of the CPU.
+START_STEP = "200p"
 EDGE_GRID = 5e-12
 EDGE_SPAN = 5e-9
 CORE_SHARE = 0.02
@@ -90,8 +93,13 @@ def circuit(band, vctrl, line=0.0, start=False):
         enable = driver("en", 1) + driver("ring_en", 1)
         # Without a guess on the band line, the operating point failed at ss and -40 C (band 8).
         # The guess must carry the line's offset, or it fails at ff instead.
+        # With slow parts cold and doubled wire loads the operating point also failed at the
+        # enable inverter ("trouble with node en"), so every controller level is given its value.
+        levels = {"en": 1, "ring_en": 1, "fast": 1, **{f"band{bit}": band >> bit & 1 for bit in range(4)}}
+        guesses = " ".join(f"v({node})={{vdd}}" if high else f"v({node})=0" for node, high in levels.items())
         ring_state = (".ic v(xvco.n0)=0 v(xvco.n1)={vdd} v(xvco.n2)=0 v(xvco.n3)={vdd} v(xvco.n4)=0\n"
-                      f".nodeset v(ibn)={LINE_GUESS_V} v(xvco.vb)={LINE_GUESS_V + line:.6g}\n")
+                      f".nodeset v(ibn)={LINE_GUESS_V} v(xvco.vb)={LINE_GUESS_V + line:.6g}\n"
+                      f".nodeset {guesses}\n")
     return f"""
 * supplies, one a block for its power
 Vdd vdd 0 {supply}
@@ -168,25 +176,50 @@ def window_figures(values, index, vdd, end):
 def sweep(context, name, band, volts, line=0.0, below_hz=LOWEST_HZ):
     """One run of one band, stepping vctrl through volts; hz, duty_pct and block powers at each.
 
-    below_hz is a frequency that the band is known to exceed, which sets the window length.
-    A run whose windows are too short for their edges is repeated once with windows twice as long.
+    below_hz is a frequency that the band is known to exceed, or one for each of volts, which
+    sets each window's length. A run whose windows are too short for their edges is repeated
+    once with windows twice as long.
     """
+    lows = window_floors(below_hz, len(volts))
     attempts = 2
     for attempt in range(attempts):
-        window = SETTLE + (PERIODS + 1.3) / below_hz * 2 ** attempt
-        starts = [index * window for index in range(len(volts))]
+        windows = [SETTLE + (PERIODS + 1.3) / low * 2 ** attempt for low in lows]
+        starts = [sum(windows[:index]) for index in range(len(volts))]
         steps = " ".join(f"{start + STEP_EDGE:.6g} {vctrl} {start + window:.6g} {vctrl}"
-                         for start, vctrl in zip(starts, volts))
+                         for start, window, vctrl in zip(starts, windows, volts))
         body = circuit(band, f"pwl(0 {volts[0]} {steps})", line)
-        control = [f"tran {MAX_STEP} {len(volts) * window:.6g} 0 {MAX_STEP}"]
+        control = [f"tran {MAX_STEP} {sum(windows):.6g} 0 {MAX_STEP}"]
         for index, start in enumerate(starts):
             control += window_measures(index, context.vdd, start)
         try:
             values = context.run(name, body + "\n.control\n" + "\n".join(control) + "\n.endc\n")
-            return [window_figures(values, index, context.vdd, start + window) for index, start in enumerate(starts)]
+            return [window_figures(values, index, context.vdd, start + window)
+                    for index, (start, window) in enumerate(zip(starts, windows))]
         except SimulationError as error:
             if attempt == attempts - 1 or "measure" not in str(error) and "window" not in str(error):
                 raise
+
+
+def window_floors(below_hz, count):
+    """One positive, finite frequency floor for each of count windows, from one floor or one for each."""
+    floors = np.atleast_1d(np.asarray(below_hz, dtype=float))
+    if floors.ndim != 1 or len(floors) not in (1, count):
+        raise ValueError(f"{len(floors)} frequency floors for {count} windows")
+    if not np.all(np.isfinite(floors)) or np.any(floors <= 0):
+        raise ValueError("a window's frequency floor is not a positive number")
+    return [float(floor) for floor in np.broadcast_to(floors, (count,))]
+
+
+def floors_below(found, volts):
+    """Each of volts' frequency floor from the band below: its frequency at the highest of its
+    control voltages at or under that one (bands rise with the band code and with vctrl), or its
+    lowest frequency where it has none."""
+    measured = sorted(found)
+    floors = []
+    for vctrl in volts:
+        under = [volts_below for volts_below in measured if volts_below <= vctrl + 1e-12]
+        floors.append(found[under[-1]] if under else min(found.values()))
+    return floors
 
 
 def tuning_curve(context, band, volts=VOLTS, below_hz=LOWEST_HZ):
@@ -205,7 +238,7 @@ def table(context, bands=BANDS, volts=VOLTS):
     for band in bands:
         for vctrl, figures in zip(volts, tuning_curve(context, band, volts, below)):
             found[band, vctrl] = figures["hz"]
-        below = min(found[band, vctrl] for vctrl in volts)
+        below = floors_below({vctrl: found[band, vctrl] for vctrl in volts}, volts)
     return found
 
 

@@ -22,6 +22,9 @@ POINTS = ("bottom", "top")
 BELOW_SHARE = 0.9
 # Over the seeds band 0 ran as low as 1.34 GHz at 0.2 V, under the oscillator bench's 1.5 GHz.
 LOWEST_HZ = 1.0e9
+# Each point's frequency is one ring period after the settling time, where the oscillator bench
+# averages two: the run is noiseless, and the row judges overlaps of several percent.
+PERIODS = 1
 
 
 def circuit():
@@ -47,14 +50,14 @@ def band_steps(band, vdd):
 def point_block(band, point, selected, vdd):
     """One transient at one band and control voltage, its frequency echoed under the tag as hz_TAG_bBAND_POINT."""
     half = vdd / 2
-    last = vco.PERIODS + 1
+    last = PERIODS + 1
     return [f"alter vselect dc = {selected:d}",
-            f"let stop = {vco.SETTLE:g} + {vco.PERIODS + 1.3:g}/below",
+            f"let stop = {vco.SETTLE:g} + {PERIODS + 1.3:g}/below",
             f"tran {vco.MAX_STEP} $&stop 0 {vco.MAX_STEP}",
             "set run_plot = $curplot",
             f"meas tran rise1 when v(clk)={half:.6g} rise=1 td={vco.SETTLE:g}",
             f"meas tran rise{last} when v(clk)={half:.6g} rise={last} td={vco.SETTLE:g}",
-            f"let hz = {vco.PERIODS}/(rise{last} - rise1)",
+            f"let hz = {PERIODS}/(rise{last} - rise1)",
             f"set name = hz_{{$tag}}_b{band}_{point}", 'echo "$name = $&hz"',
             'set hz_text = "$&hz"',
             "setplot $figures",

@@ -41,8 +41,8 @@ noise estimate, the mismatch benches), the finding stands in ``signoff/pending``
      - The oscillator bench prints the line's df/dV (``vco.dfdv_line_ghz_per_v``), and the
        model bench the line's share of jitter (``model.line_jitter_ps``) and, among the other
        sources, ``model.jitter_line_ps`` (0.80 ps at tt with the present ring). Row jitter is
-       met at every corner (3.53, 4.02 and 3.13 ps at tt, ss and ff, model bench runs noted in
-       the Jitter estimate note).
+       met at every corner in the clean-clone CI run of 41c8cf5 (3.53, 4.02 and 3.13 ps at tt,
+       ss and ff, an estimate from the schematic; the band line 0.80, 0.67 and 0.88 ps).
    * - R4
      - One instance per 4 uA pump unit gives 15 to 20 % current sigma each, and 12 to 14 ps
        random static phase error at ss, past 15 ps with the systematic part.
@@ -50,9 +50,10 @@ noise estimate, the mismatch benches), the finding stands in ``signoff/pending``
      - Each matched array is at least 16 unit instances at the lowest code, amplifier input
        pair at least 4 a side.
      - The pump cell has 16 instances in each array at code 4 and four two-fin instances a
-       side in the amplifier's pair, and a follower holds the steering node at vctrl. Row
-       spe_mismatch of the pfdcp bench (30 seeds, lowest code) gives 13.0, 10.9 and 15.3 ps
-       at tt, ss and ff (signoff sim runs of that bench), so it misses at ff and is pending.
+       side in the amplifier's pair, and a follower with a clamp holds the steering node at
+       vctrl. Row spe_mismatch of the pfdcp bench (30 seeds, lowest code, 10 mV sigma) is met
+       at every corner in the clean-clone CI run of 41c8cf5: 9.36, 9.44 and 9.04 ps at tt, ss
+       and ff, against 15 ps (schematic).
    * - R5
      - A 1 us all-transistor settling run takes 30 to 55 minutes a corner, and a fault
        aimed at it would push CI past its time.
@@ -102,13 +103,16 @@ noise estimate, the mismatch benches), the finding stands in ``signoff/pending``
        settled end.
      - The loop bench's settling run starts from the preset and takes its phase step only
        after twice the model's settling, and judges lock and spe_ps on the 32 cycles before
-       the step (rows spe_loop and lock_corners).
+       the step (rows spe_loop and lock_corners). In the clean-clone CI run of 41c8cf5 the run
+       settled at 684, 1016 and 316 ns at tt, ss and ff, the step came at 300, 300 and 198
+       cycles, and spe_ps was 1.00, 2.64 and 0.44 ps.
    * - R12
      - A single-instance band MSB leaves a hole between bands 7 and 8 in 14 to 26 % of parts.
      - minor
      - Every band unit is several instances.
      - The oscillator cell's instance counts, and stretch row band_overlap_mismatch of the
-       vco_mismatch bench (ten seeds at tt), which runs in the sign-off.
+       vco_mismatch bench (ten seeds at tt), which runs in the sign-off: worst overlap 5.28 %
+       in the clean-clone CI run of 41c8cf5 (schematic).
    * - R13
      - The -35 dBc ripple limit is 4.4 mV only at 2 GHz/V.
      - minor
@@ -132,7 +136,8 @@ noise estimate, the mismatch benches), the finding stands in ``signoff/pending``
      - The resistor's noise is a source common to all stages through the measured df/dV, and
        the low-pass C is sized so that the line stays within its 1.5 ps budget.
      - The model bench's ``line_jitter_ps`` takes the line's .noise with its resistor, and
-       the jitter estimate carries it as one source. Row jitter is met at every corner.
+       the jitter estimate carries it as one source. Row jitter is met at every corner in the
+       clean-clone CI run of 41c8cf5 (3.53, 4.02 and 3.13 ps, estimate).
    * - L1
      - With the band line at 667 k and 1.5 pF, its resistor's 4kTR alone integrates to 3.7 ps
        rms at tt, and a .noise run of the line gives 5.4 ps at ff, past the 5 ps limit on its
@@ -142,8 +147,8 @@ noise estimate, the mismatch benches), the finding stands in ``signoff/pending``
        budget at every corner.
      - Figure ``model.line_jitter_ps`` of the model bench at every corner (the line's .noise
        with its resistor, through the low-pass, the measured df/dV and the model's loop). The
-       line is now 2.5 M and 3 pF (0.80, 0.67 and 0.88 ps at tt, ss and ff with the present
-       ring); the oscillator note keeps the attempts.
+       line is now 2.5 M and 3 pF (0.80, 0.67 and 0.88 ps at tt, ss and ff in the clean-clone
+       CI run of 41c8cf5, an estimate); the oscillator note keeps the attempts.
    * - L2
      - The line's off switch leaks through the low-pass resistor, so the line sits up to
        1.1 mV below ibn once fast falls, which moves the ring about 1 % after the search.
@@ -220,8 +225,9 @@ noise estimate, the mismatch benches), the finding stands in ``signoff/pending``
      - minor
      - With the measured systematic part the random part must stay under about 9.5 ps, worst
        of 30 seeds.
-     - Row spe_mismatch of the pfdcp bench, which misses at ff by 0.3 ps and is pending
-       (see R4).
+     - Row spe_mismatch of the pfdcp bench, met at every corner in the clean-clone CI run of
+       41c8cf5 (see R4). The worst seed sits 5.6 ps inside the limit, about 1.3 sigma of the
+       seeds' spread, so the margin is a statistical one.
    * - N7
      - The settling run's fitted ring holds one band, so the controller cannot search inside
        it.

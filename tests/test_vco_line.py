@@ -100,7 +100,16 @@ def test_line_gain_keeps_its_sign(monkeypatch):
 def test_sweep_guess_on_vb_carries_the_line_offset(line, guess):
     deck = vco.circuit(8, "0.35", line)
     guesses = [text for text in deck.splitlines() if text.startswith(".nodeset")]
-    assert guesses == [f".nodeset v(ibn)=0.4 v(xvco.vb)={guess:g}"]
+    assert guesses[0] == f".nodeset v(ibn)=0.4 v(xvco.vb)={guess:g}"
+    assert len(guesses) == 2
+
+
+@pytest.mark.parametrize("band, bits", [(5, ("{vdd}", "0", "{vdd}", "0")), (10, ("0", "{vdd}", "0", "{vdd}"))])
+def test_sweep_guess_on_levels_follows_the_band_bits(band, bits):
+    deck = vco.circuit(band, "0.35")
+    levels = [text for text in deck.splitlines() if text.startswith(".nodeset v(en)")]
+    expected = " ".join(f"v(band{bit})={level}" for bit, level in enumerate(bits))
+    assert levels == [f".nodeset v(en)={{vdd}} v(ring_en)={{vdd}} v(fast)={{vdd}} {expected}"]
 
 
 def test_start_up_run_has_no_guess():
@@ -233,3 +242,63 @@ def test_bias_start_refuses_a_line_that_never_settles(tmp_path):
 def test_bias_start_refuses_a_missing_waveform(tmp_path):
     with pytest.raises(vco.SimulationError):
         vco.bias_start(FakeContext({"bias_off": -12e-9, "bias_on": -38e-6, "line_final": 0.4}, tmp_path))
+
+
+# window lengths of a sweep
+
+class DeckCatcher:
+    """A context that keeps each deck and answers with the edges of a ring at a fixed frequency."""
+
+    vdd = 0.7
+
+    def __init__(self, hertz):
+        self.hertz = hertz
+        self.decks = []
+
+    def run(self, name, body):
+        self.decks.append(body)
+        ends = [float(value) for value in __import__("re").findall(r"td=([0-9.e+-]+)", body)]
+        starts = sorted(set(ends))
+        values = {}
+        for index, after in enumerate(starts):
+            first = after + 0.1 / self.hertz
+            for count in range(1, vco.PERIODS + 2):
+                values[f"rise{count}_{index}"] = first + (count - 1) / self.hertz
+            for count in (1, 2):
+                values[f"fall{count}_{index}"] = first + (count - 0.5) / self.hertz
+            for supply in ("bias", "ring", "buffer", "unit"):
+                values[f"{supply}_{index}"] = -1e-6
+        return values
+
+
+def run_length(deck):
+    line = next(text for text in deck.splitlines() if text.startswith("tran "))
+    return float(line.split()[2])
+
+
+def test_sweep_sizes_each_window_from_its_own_floor():
+    context = DeckCatcher(5e9)
+    found = vco.sweep(context, "band", 8, (0.2, 0.5), below_hz=(2e9, 4e9))
+    assert [point["hz"] for point in found] == pytest.approx([5e9, 5e9])
+    low, high = (vco.SETTLE + (vco.PERIODS + 1.3) / floor for floor in (2e9, 4e9))
+    assert run_length(context.decks[0]) == pytest.approx(low + high, rel=1e-5)
+    assert f"{low + vco.STEP_EDGE:.6g} 0.5" in context.decks[0]
+
+
+def test_sweep_with_one_floor_gives_equal_windows():
+    context = DeckCatcher(5e9)
+    vco.sweep(context, "band", 8, (0.2, 0.35, 0.5), below_hz=2e9)
+    assert run_length(context.decks[0]) == pytest.approx(3 * (vco.SETTLE + (vco.PERIODS + 1.3) / 2e9), rel=1e-5)
+
+
+@pytest.mark.parametrize("floors", [(2e9,) * 3, (2e9, -1.0), (2e9, float("nan")), ()])
+def test_window_floors_refuse_a_wrong_count_or_value(floors):
+    with pytest.raises(ValueError):
+        vco.window_floors(floors, 2)
+
+
+def test_floors_below_take_the_band_below_at_or_under_each_voltage():
+    below = {0.2: 2.0e9, 0.35: 2.5e9, 0.5: 3.0e9}
+    assert vco.floors_below(below, (0.1, 0.2, 0.3, 0.35, 0.6)) == [2.0e9, 2.0e9, 2.0e9, 2.5e9, 3.0e9]
+    # the same points given in the other order
+    assert vco.floors_below(dict(reversed(list(below.items()))), (0.5, 0.2)) == [3.0e9, 2.0e9]

@@ -106,7 +106,8 @@ def test_ladder_of_a_stand_in_clock(tmp_path):
     for tag in ("nominal", "s1"):
         found = vco_mismatch.ladder_of(values, tag, bands=range(3))
         for band in range(3):
-            assert found[band, "bottom"] == pytest.approx(2e9 + 0.5e9 * band, rel=1e-4)
+            # one period between edges interpolated on 2 ps steps: within 0.05 %
+            assert found[band, "bottom"] == pytest.approx(2e9 + 0.5e9 * band, rel=5e-4)
             assert found[band, "top"] == pytest.approx(2e9 + 0.5e9 * band + 4e9 * 0.3, rel=1e-3)
 
 

@@ -142,7 +142,7 @@ bench.
 ring its exact frequency from the first cycle at tt (4.0015 GHz against 4.0 GHz fitted), but at
 ff (-40 C) it failed to converge. Two causes were found: the pump's output, replica and tail
 nodes floated while it was off (the pump now stays biased while off, with its steering node
-tied to its replica), and the TSPC counter's
+then tied to its replica; it is now held at the filter's voltage by a follower, as the Pump note says), and the TSPC counter's
 dynamic nodes float with its clock held, which is inherent to it (at tt its first stage rests
 near mid-rail). Starting the bias and band lines by ``.ic`` under a supply ramp did not serve
 either: until the logic is up the band line's bypass conducts and pulls the line down with the
