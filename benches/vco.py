@@ -3,6 +3,7 @@
 import argparse
 import csv
 import sys
+from pathlib import Path
 
 import numpy as np
 
@@ -74,11 +75,12 @@ def driver(node, level, ramp=False):
             f"N{node}n {node} {node}_in 0 0 nmos_lvt l=21n nfin=2\n")
 
 
-def circuit(band, vctrl, line=0.0, start=False):
+def circuit(band, vctrl, line=0.0, start=False, guess_enable=False):
     """The bench circuit: bias into the ring's band line, ring into the buffer and the prescaler.
 
     vctrl is the control source's value, a level or a pwl.
     With start, the supply ramps up with the ring held off and the bias enabled at ENABLE_AT.
+    With guess_enable, the operating point starts from the enable line high (see sweep).
     """
     bits = "".join(driver(f"band{bit}", band >> bit & 1, start) for bit in range(4))
     supply = f"pwl({ramp_points()})" if start else "{vdd}"
@@ -93,13 +95,9 @@ def circuit(band, vctrl, line=0.0, start=False):
         enable = driver("en", 1) + driver("ring_en", 1)
         # Without a guess on the band line, the operating point failed at ss and -40 C (band 8).
         # The guess must carry the line's offset, or it fails at ff instead.
-        # With slow parts cold and doubled wire loads the operating point also failed at the
-        # enable inverter ("trouble with node en"), so every controller level is given its value.
-        levels = {"en": 1, "ring_en": 1, "fast": 1, **{f"band{bit}": band >> bit & 1 for bit in range(4)}}
-        guesses = " ".join(f"v({node})={{vdd}}" if high else f"v({node})=0" for node, high in levels.items())
         ring_state = (".ic v(xvco.n0)=0 v(xvco.n1)={vdd} v(xvco.n2)=0 v(xvco.n3)={vdd} v(xvco.n4)=0\n"
                       f".nodeset v(ibn)={LINE_GUESS_V} v(xvco.vb)={LINE_GUESS_V + line:.6g}\n"
-                      f".nodeset {guesses}\n")
+                      + (".nodeset v(en)={vdd}\n" if guess_enable else ""))
     return f"""
 * supplies, one a block for its power
 Vdd vdd 0 {supply}
@@ -181,13 +179,37 @@ def sweep(context, name, band, volts, line=0.0, below_hz=LOWEST_HZ):
     once with windows twice as long.
     """
     lows = window_floors(below_hz, len(volts))
+    try:
+        return sweep_windows(context, name, band, volts, line, lows, guess_enable=False)
+    except SimulationError:
+        if not operating_point_failed(context.folder / f"{name}.log"):
+            raise
+    # With doubled wire loads the operating point failed at the enable inverter ("trouble with
+    # node en") in the target run with slow parts cold. A guess on every controller level mended
+    # that run but broke the loop bench's band 6 run at ff; a guess on en alone converged in both.
+    # So a run whose operating point fails is run once more with that guess, and every run that
+    # converged before is unchanged.
+    return sweep_windows(context, name, band, volts, line, lows, guess_enable=True)
+
+
+def operating_point_failed(log):
+    """Whether a run's log shows that its operating point, before any time step, did not converge."""
+    try:
+        text = Path(log).read_text()
+    except OSError:
+        return False
+    return "operating point could not be simulated" in text or "initial timepoint" in text
+
+
+def sweep_windows(context, name, band, volts, line, lows, guess_enable):
+    """The runs of sweep, with one frequency floor for each window."""
     attempts = 2
     for attempt in range(attempts):
         windows = [SETTLE + (PERIODS + 1.3) / low * 2 ** attempt for low in lows]
         starts = [sum(windows[:index]) for index in range(len(volts))]
         steps = " ".join(f"{start + STEP_EDGE:.6g} {vctrl} {start + window:.6g} {vctrl}"
                          for start, window, vctrl in zip(starts, windows, volts))
-        body = circuit(band, f"pwl(0 {volts[0]} {steps})", line)
+        body = circuit(band, f"pwl(0 {volts[0]} {steps})", line, guess_enable=guess_enable)
         control = [f"tran {MAX_STEP} {sum(windows):.6g} 0 {MAX_STEP}"]
         for index, start in enumerate(starts):
             control += window_measures(index, context.vdd, start)

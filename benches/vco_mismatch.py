@@ -15,7 +15,8 @@ CELLS = {"xbias": "bias", "xvco": "vco", "xbuffer": "buffer", "xprescaler": "pre
 BOTTOM_V, TOP_V = 0.2, 0.5
 POINTS = ("bottom", "top")
 
-# Each point is its own transient from an operating point, as long as its lowest expected
+# Each band is one transient from an operating point at the bottom of the control range, with
+# a window there and a window after a step to the top, each as long as its lowest expected
 # frequency needs. The bottom of a band is expected above BELOW_SHARE of the bottom of the
 # band under it, and its top above BELOW_SHARE of its bottom times the band under it's
 # top-to-bottom ratio. A point that runs slower fails its measure.
@@ -28,17 +29,16 @@ PERIODS = 1
 
 
 def circuit():
-    """The oscillator bench's circuit, with its control voltage stepping up from BOTTOM_V when vselect is 1.
+    """The oscillator bench's circuit, with its control voltage stepping from BOTTOM_V to TOP_V at the time held by vat.
 
     Every operating point is then taken at BOTTOM_V, as in the oscillator bench, because one at
-    TOP_V once left a transient that would not start. The step comes STEP_EDGE into the run and
-    lasts as long again, well inside the settling time before the first measured edge."""
+    TOP_V once left a transient that would not start. The step ramps over STEP_EDGE."""
     text = vco.circuit(vco.BANDS[0], f"{BOTTOM_V:g}")
     source = f"Vc vctrl_in 0 {BOTTOM_V:g}\n"
     if text.count(source) != 1:
         raise ValueError("the oscillator bench's circuit has no single control source")
-    step = (f"Bc vctrl_in 0 V={BOTTOM_V:g} + v(vselect)*v(vshape)\nVselect vselect 0 0\n"
-            f"Vshape vshape 0 pwl(0 0 {vco.STEP_EDGE:g} 0 {2 * vco.STEP_EDGE:g} {TOP_V - BOTTOM_V:g})\n")
+    step = (f"Bc vctrl_in 0 V={BOTTOM_V:g} + {TOP_V - BOTTOM_V:g}*min(max((time - v(vat))/{vco.STEP_EDGE:g}, 0), 1)\n"
+            "Vat vat 0 1\n")
     return text.replace(source, step)
 
 
@@ -47,31 +47,50 @@ def band_steps(band, vdd):
     return [f"alter vband{bit} dc = {0 if band >> bit & 1 else vdd:g}" for bit in range(4)]
 
 
-def point_block(band, point, selected, vdd):
-    """One transient at one band and control voltage, its frequency echoed under the tag as hz_TAG_bBAND_POINT."""
+def window_lines(band, point, start, vdd):
+    """Measures of one window that starts at start, a number or an expression of string variables; its
+    frequency echoed as hz_TAG_bBAND_POINT.
+
+    The window's PERIODS + 1 rising edges are counted from SETTLE after its start."""
     half = vdd / 2
     last = PERIODS + 1
-    return [f"alter vselect dc = {selected:d}",
-            f"let stop = {vco.SETTLE:g} + {PERIODS + 1.3:g}/below",
-            f"tran {vco.MAX_STEP} $&stop 0 {vco.MAX_STEP}",
-            "set run_plot = $curplot",
-            f"meas tran rise1 when v(clk)={half:.6g} rise=1 td={vco.SETTLE:g}",
-            f"meas tran rise{last} when v(clk)={half:.6g} rise={last} td={vco.SETTLE:g}",
-            f"let hz = {PERIODS}/(rise{last} - rise1)",
+    return [f"let after = {start} + {vco.SETTLE:g}",
+            'set after_text = "$&after"',
+            f"meas tran {point}_rise1 when v(clk)={half:.6g} rise=1 td=$after_text",
+            f"meas tran {point}_rise{last} when v(clk)={half:.6g} rise={last} td=$after_text",
+            f"let hz = {PERIODS}/({point}_rise{last} - {point}_rise1)",
             f"set name = hz_{{$tag}}_b{band}_{point}", 'echo "$name = $&hz"',
-            'set hz_text = "$&hz"',
-            "setplot $figures",
-            "destroy $run_plot",
-            f"let {point}_hz = $hz_text"]
+            f'set {point}_text = "$&hz"']
+
+
+def band_block(band, vdd):
+    """One transient of one band: a window at BOTTOM_V, the step, a window at TOP_V.
+
+    The bottom window is sized from below_bottom and the top window from below_top, frequencies
+    that the band is expected to exceed there. A bottom window whose edges reach the step is an
+    error."""
+    last = PERIODS + 1
+    return (band_steps(band, vdd)
+            + [f"let first = {vco.SETTLE:g} + {PERIODS + 1.3:g}/below_bottom",
+               'set first_text = "$&first"',
+               "alter vat dc = $first_text",
+               f"let stop = first + {vco.STEP_EDGE:g} + {vco.SETTLE:g} + {PERIODS + 1.3:g}/below_top",
+               f"tran {vco.MAX_STEP} $&stop 0 {vco.MAX_STEP}",
+               "set run_plot = $curplot"]
+            + window_lines(band, "bottom", "0", vdd)
+            + [f"if bottom_rise{last} ge $first_text",
+               f'  echo "Error: the bottom window of band {band} ran into the step"',
+               "end"]
+            + window_lines(band, "top", f"$first_text + {vco.STEP_EDGE:g}", vdd)
+            + ["setplot $figures", "destroy $run_plot", "let bottom_hz = $bottom_text", "let top_hz = $top_text"])
 
 
 def ladder_block(vdd, bands=vco.BANDS):
     """Every band's bottom and top, each band's bottom setting the windows of the next."""
     lines = [f"let bottom_hz = {LOWEST_HZ / BELOW_SHARE:g}", f"let ratio = {1 / BELOW_SHARE:g}"]
     for band in bands:
-        lines += band_steps(band, vdd)
-        lines += [f"let below = {BELOW_SHARE:g}*bottom_hz"] + point_block(band, "bottom", 0, vdd)
-        lines += [f"let below = {BELOW_SHARE:g}*bottom_hz*ratio"] + point_block(band, "top", 1, vdd)
+        lines += [f"let below_bottom = {BELOW_SHARE:g}*bottom_hz", f"let below_top = {BELOW_SHARE:g}*bottom_hz*ratio"]
+        lines += band_block(band, vdd)
         lines += ["let ratio = top_hz/bottom_hz"]
     return lines
 

@@ -100,16 +100,51 @@ def test_line_gain_keeps_its_sign(monkeypatch):
 def test_sweep_guess_on_vb_carries_the_line_offset(line, guess):
     deck = vco.circuit(8, "0.35", line)
     guesses = [text for text in deck.splitlines() if text.startswith(".nodeset")]
-    assert guesses[0] == f".nodeset v(ibn)=0.4 v(xvco.vb)={guess:g}"
-    assert len(guesses) == 2
+    assert guesses == [f".nodeset v(ibn)=0.4 v(xvco.vb)={guess:g}"]
 
 
-@pytest.mark.parametrize("band, bits", [(5, ("{vdd}", "0", "{vdd}", "0")), (10, ("0", "{vdd}", "0", "{vdd}"))])
-def test_sweep_guess_on_levels_follows_the_band_bits(band, bits):
-    deck = vco.circuit(band, "0.35")
-    levels = [text for text in deck.splitlines() if text.startswith(".nodeset v(en)")]
-    expected = " ".join(f"v(band{bit})={level}" for bit, level in enumerate(bits))
-    assert levels == [f".nodeset v(en)={{vdd}} v(ring_en)={{vdd}} v(fast)={{vdd}} {expected}"]
+def test_enable_guess_only_when_asked():
+    assert ".nodeset v(en)" not in vco.circuit(8, "0.35")
+    assert ".nodeset v(en)={vdd}\n" in vco.circuit(8, "0.35", guess_enable=True)
+
+
+class FailingContext:
+    """A context whose first run fails with the given log text, and whose later runs give edges at 4 GHz."""
+
+    vdd = 0.7
+
+    def __init__(self, folder, first_log):
+        self.folder = folder
+        self.first_log = first_log
+        self.decks = []
+
+    def run(self, name, body):
+        self.decks.append(body)
+        if len(self.decks) == 1:
+            (self.folder / f"{name}.log").write_text(self.first_log)
+            raise vco.SimulationError(f"{name}: ngspice: Error")
+        return DeckCatcher(4e9).run(name, body)
+
+
+def test_sweep_runs_again_with_the_enable_guess_after_a_failed_operating_point(tmp_path):
+    context = FailingContext(tmp_path, "Error: The operating point could not be simulated successfully.\n")
+    found = vco.sweep(context, "band", 8, (0.35,), below_hz=2e9)
+    assert found[0]["hz"] == pytest.approx(4e9)
+    assert len(context.decks) == 2
+    assert ".nodeset v(en)" not in context.decks[0] and ".nodeset v(en)={vdd}" in context.decks[1]
+
+
+def test_sweep_does_not_run_again_after_another_failure(tmp_path):
+    context = FailingContext(tmp_path, "Error: measure rise1_0 failed\n")
+    with pytest.raises(vco.SimulationError):
+        vco.sweep(context, "band", 8, (0.35,), below_hz=2e9)
+    assert all(".nodeset v(en)" not in deck for deck in context.decks)
+
+
+def test_operating_point_failure_needs_its_log(tmp_path):
+    assert not vco.operating_point_failed(tmp_path / "missing.log")
+    (tmp_path / "run.log").write_text("doAnalyses: TRAN:  Timestep too small; initial timepoint: trouble with node \"en\"\n")
+    assert vco.operating_point_failed(tmp_path / "run.log")
 
 
 def test_start_up_run_has_no_guess():

@@ -114,7 +114,18 @@ def test_ladder_of_a_stand_in_clock(tmp_path):
 def test_every_operating_point_is_at_the_bottom_of_the_range():
     text = vco_mismatch.circuit()
     assert "Vc vctrl_in" not in text
-    assert "Bc vctrl_in 0 V=0.2 + v(vselect)*v(vshape)" in text
-    assert "Vselect vselect 0 0\n" in text
-    assert vco_mismatch.point_block(3, "top", 1, 0.7)[0] == "alter vselect dc = 1"
-    assert vco_mismatch.point_block(3, "bottom", 0, 0.7)[0] == "alter vselect dc = 0"
+    assert "Bc vctrl_in 0 V=0.2 + 0.3*min(max((time - v(vat))/1e-11, 0), 1)" in text
+    # the step's time is set before each band's run, after the bottom window
+    block = vco_mismatch.band_block(3, 0.7)
+    assert block.index("alter vat dc = $first_text") < block.index("tran 2p $&stop 0 2p")
+    assert any(line.startswith("if bottom_rise2 ge $first_text") for line in block)
+
+
+def test_a_bottom_window_that_reaches_the_step_is_an_error(tmp_path):
+    # the stand-in runs band 0 at 2 GHz; a floor of 4 GHz makes the bottom window too short
+    context = Context(folder=tmp_path, corner="tt")
+    context.netlist = CASES / "mismatch_clock_stub.sp"
+    lines = ["setplot new", "set figures = $curplot", "set tag = nominal", "let below_bottom = 4.4e9",
+             "let below_top = 4.4e9"] + vco_mismatch.band_block(0, 0.7)
+    with pytest.raises(SimulationError):
+        context.run("short_window", ".control\n" + "\n".join(lines) + "\n.endc\n")

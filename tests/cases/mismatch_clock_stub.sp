@@ -3,9 +3,8 @@
 .subckt stand_in vdd vss g d
 Nload d g vss vss nmos_lvt l=21n nfin=1
 .ends
-Bc vctrl_in 0 V=0.2 + v(vselect)*v(vshape)
-Vselect vselect 0 0
-Vshape vshape 0 pwl(0 0 10p 0 20p 0.3)
+Bc vctrl_in 0 V=0.2 + 0.3*min(max((time - v(vat))/1e-11, 0), 1)
+Vat vat 0 1
 Vband0 band0_in 0 0.7
 Vband1 band1_in 0 0.7
 Vband2 band2_in 0 0.7
