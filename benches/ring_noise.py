@@ -331,6 +331,15 @@ def stage_delays(columns, path, vdd, after=0.0, last=False):
     return delays[::-1]
 
 
+# With slow parts cold the divider deck's operating point failed on the level node high with the
+# levels' guess ("trouble with node high"), and converged without it; without it the deck also
+# converged at tt, ss, ff and the three other crossings. So this deck takes the levels unguessed.
+LEVEL_GUESS = ".nodeset v(high)={vdd} v(low)=0\n"
+if LEVEL_GUESS not in LEVEL:
+    raise ImportError("the level block has changed: its guess line is not where the divider deck expects it")
+DIVIDER_LEVEL = LEVEL.replace(LEVEL_GUESS, "")
+
+
 def divider_deck(ratio, carrier_hz, name):
     period = 1 / carrier_hz
     select = ratio // 2 - 6
@@ -340,7 +349,7 @@ def divider_deck(ratio, carrier_hz, name):
     stop = DIVIDER_CYCLES * period
     nodes = " ".join(f"v({node})" for node, _, _ in DIVIDER_PATH)
     return f"""vdd vdd 0 {{vdd}}
-{LEVEL}
+{DIVIDER_LEVEL}
 * ring node and the ring's tap inverter
 vsrc src 0 pulse(0 {{vdd}} 0.1n 40p 40p {period / 2 - 40e-12:.6g} {period:.6g})
 Ntp tap src vdd vdd pmos_lvt l=21n nfin=5

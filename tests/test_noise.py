@@ -285,3 +285,10 @@ class RunawayContext(SilentContext):
 def test_held_noise_fails_on_an_absurd_operating_point(tmp_path):
     with pytest.raises(SimulationError):
         ring_noise.held_noise(RunawayContext(tmp_path), "held", [(["N1 held 0 vdd 0 nmos_lvt l=21n nfin=1"], "held", 0.35)])
+
+
+def test_divider_deck_leaves_the_levels_unguessed():
+    from benches import ring_noise
+    deck = ring_noise.divider_deck(16, 4e9, "noise_divider")
+    assert "xhigh vdd 0 0 high level" in deck
+    assert ".nodeset v(high)" not in deck

@@ -122,8 +122,27 @@ the solver's convergence at -40 C on the slow models, not in the cell, which was
 **Divider bench, slow parts cold.** The same failure stops the divider bench's operating point
 ("trouble with node en", at the enable level inverter). A copy of the deck outside the project
 with ``.option reltol=1e-2`` (``loupe_lock.spice`` at ss and -40 C) divided exactly at every ratio
-with the ring at 6.02 GHz. The divider bench itself is not mended here, so through signoff the
-row ``divider_top_band`` has no figure at that crossing and stays open.
+with the ring at 6.02 GHz, and the bench now sets that option. Once the ring was scaled three
+times, the divider bench also stopped at its first time point at tt ("trouble with node
+xcounter.ta"): the 2/3 cell's OAI stack nodes ta and tb sit between devices that are all off in
+the start state, and were left floating. The deck now gives them their levels with the other
+start states, and at tt it divides exactly with the ring at 6.807 GHz (6.806 GHz at the default
+reltol of 1e-3, the same counts).
+
+**Model bench, slow parts cold.** The model bench's own filter deck failed its operating point
+at ss and -40 C in the same way as the filter bench, so the model rows had no value at that
+crossing. It now sets ``reltol=1e-2`` as the filter bench does. At tt, ss, ff and fast parts hot
+on the low supply, R, C1, C2, the preset level and its source resistance agree with those at the
+default reltol to 0.02 % or better (1902.35 against 1902.13 ohm at tt; run folders under
+``build/fdeck``).
+
+**Oscillator bench, slow parts cold with doubled wire loads.** The target run (the band that
+reaches 4.5 GHz at 0.5 V) failed its operating point at ss and -40 C with every wire load
+doubled ("trouble with node en"), so the stretch row range_high_wire2x had no value there. A
+guess on every controller level mended that run but broke the loop bench's band 6 run at ff
+with doubled wire loads, and a guess on ``en`` alone converged in both (copies of the two
+decks, run by hand). The bench now runs a sweep whose operating point fails
+once more with that guess, so every run that converged before is unchanged.
 
 **Passives against transistors on the deck benches.** ``signoff sim`` refuses ``--at rscale``
 and ``--at cscale`` on a deck that does not name those parameters itself ("the deck of bench

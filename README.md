@@ -82,12 +82,13 @@ step is compared with the run's. Its second part puts the whole top on transisto
 reference cycles from lock and checks the count and the sign of each correction. The
 reference spur comes from the fitted ring, so it holds the ripple that the transistor pump and
 filter put on vctrl and no supply or substrate coupling. The lock time misses its stretch row
-(1.5 us). Two binding rows miss and stay pending: the jitter estimate, from the ring's own
-devices and its control path, and the static phase error over mismatch seeds, from the pump's
-steering node, which drifts from vctrl between pulses when the arrays do not match. The
-crossings and the doubled wire loads are run by `make crossings` and `make wire-loads`, and
-their generated tables (Crossings run, Wire-load sensitivity) show what has been run and what
-missed. The loop bench
+(1.5 us). The jitter row is an estimate from .noise of the devices and the ring's impulse
+sensitivity, with the reference taken as noiseless; the stretch row jitter_low (1.5 ps) is
+missed. The static phase error over mismatch takes 30 fixed seeds with a 10 mV sigma threshold
+offset on every transistor of the bias, PFD and pump cells at the lowest pump code; the stretch
+row spe_tight (5 ps) is missed. The crossings and the doubled wire loads are run by
+`make crossings` and `make wire-loads`, and their generated tables (Crossings run, Wire-load
+sensitivity) show what has been run and what missed. The loop bench
 and its CPU per bench in CI are described in the Loop bench note, the model in Loop model.
 
 ## Using it
@@ -116,7 +117,7 @@ open, the run ends SIGNOFF OPEN and `signoff/pending` lists each one with its re
 |---|---|
 | `cells/` | one SPICE subcircuit a block, and `pll.sp`, the top that wires them |
 | `behavioural/` | the fitted ring and dividers of the settling run, and the models used to close the loop first |
-| `benches/` | the benches that signoff runs: `vco`, `divider`, `pfd`, `pump`, `filter`, `bias`, `model`, `loop`, `power`, `pfdcp` and `logic`, and the mismatch ladder `vco_mismatch`, which is not in the sign-off yet |
+| `benches/` | the benches that signoff runs: `vco`, `divider`, `pfd`, `pump`, `filter`, `bias`, `model`, `loop`, `power`, `pfdcp`, `vco_mismatch` and `logic` |
 | `rtl/` | the controller, one SystemVerilog module a file |
 | `loupe_lock/` | the deck runner, the measurement code, the loop model and the CPU table |
 | `tests/` | pytest tests of the measurement code, the model and the benches' figures, with inputs in `tests/cases/` and the planted faults in `tests/faults/` |
