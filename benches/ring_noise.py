@@ -251,10 +251,10 @@ Ecurrents currents 0 vol='{up:.6g}*v(xvco.vp)+{down:.6g}*v(xvco.vn)'
 
 def control_noise(context, band, vctrl):
     """(Hz, V^2/Hz): the V-to-I, mirrors and band units' noise, as the ring sees it, referred to vctrl."""
-    values = context.run(f"noise_line_level_band{band}", vco.line_deck(band, vctrl, """op
+    values = vco.run_line(context, f"noise_line_level_band{band}", band, vctrl, """op
 let line_ibn = v(ibn)
 let line_vb = v(xvco.vb)
-print line_ibn line_vb"""))
+print line_ibn line_vb""")
     if not ("line_ibn" in values and "line_vb" in values and 0 < values["line_ibn"] < context.vdd):
         raise SimulationError("control noise: no band line level from the operating point")
     levels = {"ibn": values["line_ibn"], "vb": values["line_vb"]}

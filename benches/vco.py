@@ -371,30 +371,44 @@ def line_gain(context, band, below_hz=LOWEST_HZ):
     return (high - low) / (2 * LINE_STEP_V)
 
 
-def line_deck(band, vctrl, analysis):
+def line_deck(band, vctrl, analysis, guess_ring=True):
     """Bias and ring cells alone with fast low, as in lock, and the control lines that follow."""
     bits = " ".join("vdd" if band >> bit & 1 else "0" for bit in (3, 2, 1, 0))
     # An odd ring has one operating point, with every stage near its trip level, so it is static
     # here. Without a starting guess there and on the line, the solution fails at some bands.
-    ring = " ".join(f"v(xvco.n{stage})={{vdd/2}}" for stage in range(5))
+    ring = " ".join(f"v(xvco.n{stage})={{vdd/2}}" for stage in range(5)) if guess_ring else ""
     return f"""{LINE_OPTIONS}
 Vdd vdd 0 {{vdd}}
 Vc vctrl 0 dc {vctrl:.6g} ac 1
 Xbias vdd 0 vdd ibn ibp bias
 Xvco vdd 0 vdd vctrl {bits} ibn 0 ring tap vco
-.nodeset v(ibn)={LINE_GUESS_V} v(xvco.vb)={LINE_GUESS_V} {ring}
+.nodeset v(ibn)={LINE_GUESS_V} v(xvco.vb)={LINE_GUESS_V}{" " + ring if ring else ""}
 .control
 {analysis}
 .endc
 """
 
 
+def run_line(context, name, band, vctrl, analysis):
+    """Run a line deck; one whose operating point fails is run once more without the ring's guess.
+
+    At tt the noise deck of band 6 at 0.371604 V failed its operating point with the guess and
+    converged without it, and at 0.3716 V converged with it: the guess serves at most points but
+    not all, so a run that fails with it gets the other start."""
+    try:
+        return context.run(name, line_deck(band, vctrl, analysis))
+    except SimulationError:
+        if not operating_point_failed(context.folder / f"{name}.log"):
+            raise
+    return context.run(name, line_deck(band, vctrl, analysis, guess_ring=False))
+
+
 def line_shift(context, band, vctrl):
     """vb - ibn in volts at the operating point of the bias and ring cells with fast low."""
-    values = context.run(f"vco_line_shift_band{band}_{vctrl * 1e3:.0f}mv", line_deck(band, vctrl, """op
+    values = run_line(context, f"vco_line_shift_band{band}_{vctrl * 1e3:.0f}mv", band, vctrl, """op
 let line_ibn = v(ibn)
 let line_vb = v(xvco.vb)
-print line_ibn line_vb"""))
+print line_ibn line_vb""")
     if "line_ibn" not in values or "line_vb" not in values:
         raise SimulationError("line shift: ibn or vb missing from the operating point")
     if not 0 < values["line_ibn"] < context.vdd:
@@ -425,7 +439,7 @@ def line_noise(context, band, vctrl):
     analysis = f"""noise v(xvco.vb) Vc dec {NOISE_POINTS} {NOISE_FROM:g} {NOISE_TO:g}
 setplot noise1
 wrdata {name}.txt onoise_spectrum"""
-    context.run(name, line_deck(band, vctrl, analysis))
+    run_line(context, name, band, vctrl, analysis)
     return noise_spectrum(context.folder / f"{name}.txt")
 
 

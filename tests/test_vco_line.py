@@ -337,3 +337,22 @@ def test_floors_below_take_the_band_below_at_or_under_each_voltage():
     assert vco.floors_below(below, (0.1, 0.2, 0.3, 0.35, 0.6)) == [2.0e9, 2.0e9, 2.0e9, 2.5e9, 3.0e9]
     # the same points given in the other order
     assert vco.floors_below(dict(reversed(list(below.items()))), (0.5, 0.2)) == [3.0e9, 2.0e9]
+
+
+def test_line_run_drops_the_ring_guess_after_a_failed_operating_point(tmp_path):
+    class LineContext:
+        folder = tmp_path
+        vdd = 0.7
+        decks = []
+
+        def run(self, name, body):
+            self.decks.append(body)
+            if len(self.decks) == 1:
+                (tmp_path / f"{name}.log").write_text("Error: The operating point could not be simulated successfully.\n")
+                raise vco.SimulationError(f"{name}: ngspice: Error")
+            return {"line_ibn": 0.4, "line_vb": 0.39}
+
+    context = LineContext()
+    assert vco.line_shift(context, 6, 0.3716) == pytest.approx(-0.01)
+    assert "v(xvco.n0)={vdd/2}" in context.decks[0]
+    assert "v(xvco.n0)" not in context.decks[1] and ".nodeset v(ibn)=0.4 v(xvco.vb)=0.4\n" in context.decks[1]
