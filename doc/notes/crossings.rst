@@ -73,8 +73,9 @@ power_uw            26.4     21.9     33.3
 start_ns            10.3     16.4     5.9
 ==================  =======  =======  =======
 
-The generated page holds the crossings as signoff judged them. In short, schematic, with
-"hand" marking the runs outside signoff described below and the misses in bold:
+The generated page holds the crossings as signoff judged them, the latest run of each bench and
+crossing. The table below is the earlier set of runs, before the pump's clamp and the mends
+described below, schematic, with "hand" marking the runs outside signoff described below:
 
 ================================  ==============  ==========  ============  ============
 figure                            ss, -40 C       ff, 100 C,  ss, R and C   ff, R and C
@@ -195,25 +196,32 @@ fine span with slow parts and passives at -20 % stays at 2.38 steps, under the a
 2.5, as before. The stretch rows range_low_margin and range_high_margin are missed at these two
 crossings (2.949 and 4.571 GHz against 2.7 and 4.95 GHz).
 
-Not run
--------
+Model bench at the crossings
+----------------------------
 
-The model bench was run at the two passive crossings on the present ring, with
-``signoff sim signoff/loupe_lock.toml model`` and the settings of the first table (run folders
-``build/ring_model_ss_low_passives`` and ``build/ring_model_ff_high_passives``), and met every
-row that gates there. The loop model's figures come from parameters measured on the schematic.
+The model bench has now run at all four crossings (``signoff sim signoff/loupe_lock.toml model``
+with the settings of the first table, through ``make crossings``), and meets every row that
+gates there. Its figures come from the loop model with parameters measured on the schematic at
+that crossing:
 
-==================================  ==============  ==============
-figure                              ss, R and C     ff, R and C
-                                    -20 %           +20 %
-==================================  ==============  ==============
-bandwidth (MHz)                     4.79 to 5.79    6.61 to 7.72
-phase margin, least (deg)           61.7            63.7
-lock points (V)                     0.220 to 0.342  0.329 to 0.464
-lock time (us)                      1.986           2.114
-jitter, N = 16 (ps rms)             4.21            3.11
-==================================  ==============  ==============
+==================================  ==============  ==============  ==============  ==============
+figure                              ss, -40 C       ff, 100 C,      ss, R and C     ff, R and C
+                                                    0.665 V         -20 %           +20 %
+==================================  ==============  ==============  ==============  ==============
+bandwidth (MHz)                     5.30 to 6.73    6.20 to 7.32    4.79 to 5.79    6.61 to 7.72
+phase margin, least (deg)           65.2            64.6            61.7            63.7
+lock points (V)                     0.264 to 0.384  0.277 to 0.336  0.220 to 0.342  0.329 to 0.464
+lock time (us)                      2.114           1.986           1.986           2.114
+jitter, N = 16 (ps rms, estimate)   3.85            3.61            4.21            3.11
+==================================  ==============  ==============  ==============  ==============
 
-It was not run at the temperature crossings. ``make crossings`` runs it last, alone. The loop
-bench was not run at the crossings, and the divider deck was not run again at the passive
-crossings on the present ring, whose band 15 is about 3 % faster there than the first ring's.
+Which run made each figure of the generated page: the pump bench at all four crossings, the
+divider bench at the two temperature crossings, and the oscillator and model benches with slow
+parts cold were run on the present cells (the pump with the clamp in its dump follower) after
+the mends above. The bias, filter and PFD benches, the oscillator bench at the other three
+crossings and the model bench at the other three are the earlier runs on the same ring, bias,
+filter and PFD, before the clamp and before the oscillator bench's sweep windows were sized
+from the band below; the model bench's pump parameters at those three therefore come from the
+pump without its clamp. The loop bench is not run at the crossings, because one run costs over
+20 core-minutes, and the divider deck was not run again at the passive crossings (the tool item
+on the pending list).

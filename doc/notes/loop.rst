@@ -238,4 +238,47 @@ first time point at tt, and the pfdcp bench at every corner, which stopped at th
 25-minute wall-clock limit under that load. The runner has no wall-clock limit since, and the
 first two are on the pending list. The CPU table of that run could not be made, because the
 pfdcp runs left no CPU figure, and the loop bench alone took 94.5 core-minutes (1990, 2043
-and 1639 s), against 75.0 in the earlier run on an idle machine. No run after it has been made.
+and 1639 s), against 75.0 in the earlier run on an idle machine.
+
+Cutting the CPU
+---------------
+
+The clean-clone run of 41c8cf5, on an idle machine, was green (SIGNOFF OPEN, 33 of 36 spec items
+passed, pytest 433 passed) in 41 minutes of wall time, but took 220.6 core-minutes of bench CPU, past the 200 that a machine of two cores allows: loop 89.7, pfdcp
+35.2, model 29.1, vco 23.4, vco_mismatch 18.1, pump 12.1, power 9.4, divider 2.1, logic 0.6,
+bias 0.5, pfd 0.3, filter 0.0. The dump follower and its clamp had added about a fifth to every
+run that holds the pump (loop, pfdcp, pump, power). A deck with the PFD, pump and bias cells
+took 32.7 s of CPU for 3.5 ns, against 2.7 s without the pump, at six Newton iterations a
+time point. Each change below was tried on a copy of that run's decks (run folders under
+``build/steptest``), with the figures compared against the run's own:
+
+=========================================  ==========================================================  =========
+change                                     result                                                      kept
+=========================================  ==========================================================  =========
+settling run, steps of up to 80 ps         "timestep too small" at 33 ns at tt                          no
+settling run, reltol 3e-4                  ff took 1132 s of CPU against 1100 s, no saving              no
+settling run, KLU                          past 1560 s of CPU at tt without finishing (1513 s before)   no
+in-lock run, steps of up to 3 ps           stopped at 0.11 ns at ff (trouble with the reference         no
+                                           driver's middle node)
+in-lock run, abstol 1e-10                  85,424 iterations against 85,920, no saving                  no
+in-lock run, KLU                           477 s against 565 s beside it, feedback edges within         yes
+                                           0.01 ps of Sparse 1.3's
+model bench's PFD deck, KLU                19.4 s against 32.6 s, 5,814 iterations against 10,970       yes
+pfdcp, KLU                                 995 s at tt against 700 s, gmin stepping at every seed       no
+ring sweep decks, KLU                      30.3 s both ways                                             no
+ring sweep decks, steps of up to 3 ps      24 % less CPU, but frequencies 0.1 to 0.18 % lower           no
+                                           (4 ps stopped at the vctrl step)
+pump bench, dc steps of 0.02 V             no saving, and the solver moved code 4's mismatch            no
+                                           from 0.015 to 0.033 %
+oscillator start-up run, steps of up to    start-up and line settling within 0.4 % at tt, ss, ff,       yes
+200 ps past the enable's edge grid         both temperature crossings and doubled wires, about two
+                                           thirds of the CPU
+sweep windows sized from the band below    6 to 17 % shorter decks; the model bench at tt gave          yes
+at each control voltage                    bandwidth 6.305 against 6.296 MHz and the same phase
+                                           margin and lock points to 0.1 %
+free run of 11 ns in place of 14 ns        two feedback edges still inside it at every corner           yes
+                                           (power bench at tt, ss, ff with doubled wires)
+ladder over mismatch seeds: both points    83 s of CPU a pass against 99 s in CI; band edges within     yes
+of a band in one run, one ring period a    0.06 % and worst overlaps within 0.02 points of the CI
+point                                      run's, seeds 1 and 2 at tt (``build/vmm2``)
+=========================================  ==========================================================  =========
