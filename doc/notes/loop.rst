@@ -194,10 +194,41 @@ At over 90 minutes a corner it cannot replace the two-run form, which stays at e
 CPU of every bench in CI
 ------------------------
 
-Core-minutes of each bench run in the clean-clone CI run of the commit that gave the loop bench its present form, as ``make cpu-table``
-printed them from its sign-off logs (each bench's own ``cpu_s`` figure or ngspice's analysis
-time). The sum, the planted fault included, must stay under 200 core-minutes so that CI also
-lands on a machine of two cores within its 120 minutes.
+Core-minutes of each bench run in the clean-clone CI run of a604e91 (empty HOME, an otherwise
+idle machine of eight cores, 39 minutes of wall time, SIGNOFF OPEN with 33 of 36 spec items
+passed), as ``make cpu-table`` printed them from its sign-off logs (each bench's own ``cpu_s``
+figure or ngspice's analysis time). The sum, the planted fault included, must stay under 200
+core-minutes so that CI also lands on a machine of two cores within its 120 minutes. **It does
+not: 244.9 core-minutes.** The budget is on the pending list.
+
+=================  ====  =========  ===============================================
+bench              runs  core-min   runs (s)
+=================  ====  =========  ===============================================
+bias               3     0.7        ff 14, ss 14, tt 12
+divider            3     3.1        ff 66, ss 64, tt 57
+filter             3     0.0        ff 0, ss 0, tt 0
+logic              2     0.6        planted fault 18, tt 16
+loop               3     102.6      ff 1823, ss 2199, tt 2133
+model              3     31.6       ff 577, ss 620, tt 700
+pfd                3     0.6        ff 12, ss 8, tt 14
+pfdcp              3     42.0       ff 845, ss 844, tt 831
+power              1     9.8        tt 589
+pump               4     13.7       ff 204, ss 199, ss with R and C at -20 % 207, tt 214
+vco                8     23.5       ff 184, ff 100 C 160, ff doubled wires 179, ss 166,
+                                    ss -40 C 188, ss doubled wires 182, tt 177,
+                                    tt doubled wires 175
+vco_mismatch       1     16.8       tt 1006
+total              37    244.9
+=================  ====  =========  ===============================================
+
+The same benches took 220.6 core-minutes in the run of 41c8cf5 before the cuts below, and the
+runs that hold the pump (loop, pfdcp) took more CPU here, not less: loop 2133 s at tt against
+1907 s, pfdcp 831 s against 700 s, for decks whose cuts were measured beside the earlier ones
+at 12 to 40 % less. The CPU that a run records moves by 10 to 20 % with what else runs on the
+machine (the model bench took 615 s at tt in one run and 716 s in a run with more beside it),
+so the table measures the benches to about that. The earlier table, from the commit that gave
+the loop bench its present form (before the jitter estimate, the mismatch benches and the
+pump's follower), summed to 151.3:
 
 =================  ====  =========  ===============================================
 bench              runs  core-min   runs (s)

@@ -25,54 +25,49 @@ flat across the band.
 ## Results
 
 Every figure below is from the schematic (transistors, with 0.15 fF on every local net) unless
-its run says otherwise. The rows of jitter, power and the mismatch benches come from the runs that they name, on the
-scaled ring and the pump with its dump follower; the other rows are from the earlier cells, and
-the note of the last clean-clone run (Loop bench note) gives where they moved. The figures at tt, ss and ff come from `signoff run
-signoff/loupe_lock.toml` in a `.ci/run` on a clean clone of the commit that added the jitter
-estimate, the pfdcp and bias benches and the present PFD (171.5 core-minutes of bench CPU,
-28 min 25 s on eight cores). The model rows come from the loop
-model, with parameters measured on the cells at that corner by the same script (the model
-bench). The sign-off run ends SIGNOFF OPEN: the rows that are not met yet, and the parts not
-built yet, are listed in `signoff/pending`.
+its run says otherwise. The figures at tt, ss and ff come from `signoff run
+signoff/loupe_lock.toml` in a `.ci/run` on a clean clone of a604e91 with an empty HOME
+(pytest 447 passed; 33 of 36 spec items passed, the other three being the flow rows not built
+yet; 39 minutes on eight cores, 244.9 core-minutes of bench CPU, see the Loop bench note). The
+model rows come from the loop model, with parameters measured on the cells at that corner by the
+same script (the model bench). The sign-off run ends SIGNOFF OPEN: the rows that are not met
+yet, and the parts not built yet, are listed in `signoff/pending`.
 
 | row | limit | tt | ss | ff | run |
 |---|---|---|---|---|---|
-| lowest band at 0.2 V (GHz) | at most 3.0 | 2.14 | 2.19 | 2.11 | oscillator bench `vco` |
-| highest band at 0.5 V (GHz) | at least 4.5 | 6.36 | 6.20 | 6.45 | oscillator bench `vco` |
-| worst adjacent-band overlap (%) | at least 0 | 6.55 | 5.34 | 7.43 | oscillator bench `vco` |
-| highest band, slow and cold (GHz) | at least 4.5 | | 5.82 at -40 C | | oscillator bench `vco` |
-| lowest band, fast and hot (GHz) | at most 3.0 | | | 2.31 at 100 C | oscillator bench `vco` |
-| highest band, doubled wire loads (GHz, stretch) | at least 4.5 | 6.27 | 6.08 | 6.39 | oscillator bench `vco` at wire = 0.30 fF |
-| band line settling to 0.1 % (ns) | at most 300 | 146 | 223 | 89.5 | oscillator bench `vco` |
-| band line shift when fast falls (uV) | -100 to 100 | -27.2 | -61.8 | -6.8 | oscillator bench `vco` |
+| lowest band at 0.2 V (GHz) | at most 3.0 | 1.948 | 2.001 | 1.922 | oscillator bench `vco` |
+| highest band at 0.5 V (GHz) | at least 4.5 | 6.519 | 6.371 | 6.599 | oscillator bench `vco` |
+| worst adjacent-band overlap (%) | at least 0 | 6.84 | 5.61 | 7.76 | oscillator bench `vco` |
+| highest band, slow and cold (GHz) | at least 4.5 |  | 5.975 |  | oscillator bench `vco` |
+| lowest band, fast and hot (GHz) | at most 3.0 |  |  | 2.116 | oscillator bench `vco` |
+| highest band, doubled wire loads (GHz, stretch) | at least 4.5 | 6.488 | 6.331 | 6.575 | oscillator bench `vco` at wire = 0.30 fF |
+| band line settling to 0.1 % (ns) | at most 300 | 146.6 | 223.1 | 89.9 | oscillator bench `vco` |
+| band line shift when fast falls (uV) | -100 to 100 | -36.0 | -84.0 | -12.3 | oscillator bench `vco` |
 | divider miscounts at band 15, vctrl at supply | at most 0 | 0 | 0 | 0 | divider bench `divider` |
 | PFD reset pulse (ps) | 30 to 50 | 36.3 | 42.4 | 31.7 | PFD bench `pfd` |
-| PFD reset pulse, doubled wire loads (ps) | 30 to 50 | 40.0 | 47.3 | 34.5 | PFD bench `pfd` at wire = 0.30 fF, `make wire-loads` |
 | bias start-up (ns) | at most 100 | 10.3 | 16.4 | 5.9 | bias bench `bias` |
-| pump up/down mismatch over 0.2 to 0.5 V, codes 4 to 12 (%) | at most 2.0 | 0.023 | 0.38 | 0.031 | pump bench `pump` |
-| pump mismatch, R and C at -20 % (%) | at most 2.0 | | 0.27 | | pump bench `pump`, rscale = cscale = 0.8 |
-| pump turn-on kick (fC) | at most 0.25 | 0.0002 | 0.0003 | 0.0002 | pump bench `pump` |
-| pump amplifier settling after 50 mV (ns) | at most 4 | 1.14 | 1.74 | 0.73 | pump bench `pump` |
+| pump up/down mismatch over 0.2 to 0.5 V, codes 4 to 12 (%) | at most 2.0 | 0.015 | 0.101 | 0.030 | pump bench `pump` |
+| pump mismatch, R and C at -20 % (%) | at most 2.0 |  | 0.127 |  | pump bench `pump`, rscale = cscale = 0.8 |
+| pump turn-on kick (fC) | at most 0.25 | 0.0006 | 0.0002 | 0.0005 | pump bench `pump` |
+| pump amplifier settling after 50 mV (ns) | at most 4 | 0.84 | 1.21 | 0.75 | pump bench `pump` |
 | preset source resistance (ohm) | at most 3000 | 1902 | 2617 | 1384 | filter bench `filter` |
 | filter leakage, preset off (nA) | at most 1 | 0.06 | 0.57 | 0.08 | filter bench `filter` |
-| loop bandwidth, lowest (MHz) | at least 4 | 5.90 | 5.15 | 6.48 | model bench `model` (model) |
-| loop bandwidth, highest (MHz) | at most 10 | 6.58 | 5.92 | 7.15 | model bench `model` (model) |
-| phase margin, lowest (deg) | at least 50 | 66.9 | 66.2 | 64.9 | model bench `model` (model) |
-| lowest lock point from the search (V) | at least 0.2 | 0.355 | 0.240 | 0.357 | model bench `model` (model) |
-| highest lock point from the search (V) | at most 0.5 | 0.368 | 0.375 | 0.365 | model bench `model` (model) |
+| loop bandwidth, lowest (MHz) | at least 4 | 6.31 | 5.56 | 6.91 | model bench `model` (model) |
+| loop bandwidth, highest (MHz) | at most 10 | 7.10 | 6.35 | 7.70 | model bench `model` (model) |
+| phase margin, lowest (deg) | at least 50 | 66.7 | 65.7 | 65.4 | model bench `model` (model) |
+| lowest lock point from the search (V) | at least 0.2 | 0.273 | 0.256 | 0.364 | model bench `model` (model) |
+| highest lock point from the search (V) | at most 0.5 | 0.384 | 0.366 | 0.400 | model bench `model` (model) |
 | lock time from reset, worst ratio (us) | at most 3 | 1.986 | 1.986 | 1.986 | model bench `model`, controller RTL against the model |
-| lock time (us, stretch) | at most 1.5 | 1.986 | 1.986 | 1.986 | missed, as above |
-| band line's share of jitter (ps rms) | | 0.57 | 0.53 | 0.69 | model bench `model` (estimate) |
+| random jitter 1 to 100 MHz (ps rms, estimate) | at most 5 | 3.52 | 4.01 | 3.13 | model bench `model` (estimate from .noise and the ring's impulse sensitivity) (sources at tt / ss / ff: ring devices 2.38 / 2.78 / 2.13, control path 2.40 / 2.74 / 2.05, band line 0.80 / 0.67 / 0.88, filter resistor 0.50 / 0.56 / 0.46, pump 0.24 / 0.33 / 0.20, PFD 0.07 / 0.10 / 0.04, divider 0.08 / 0.12 / 0.05 ps; the reference taken as noiseless) |
 | locked | 1 | 1 | 1 | 1 | loop bench `loop`, settling run and transistor run |
-| static phase error (ps) | at most 15 | 1.45 | 0.77 | 1.18 | loop bench `loop`, settling run (fitted ring and dividers) |
-| reference spur (dBc) | at most -35 | -102.2 | -92.0 | -93.3 | loop bench `loop`, settling run (fitted ring and dividers) |
-| model against the run, 300 ps phase step (%) | at most 20 | 11.3 | 9.4 | 13.2 | loop bench `loop` |
-| power at 4.5 GHz (mW) | at most 12.5 | 1.296 | | | power bench `power` in the clean-clone run of 501971b, whole top on transistors in lock |
-| worst band overlap over 10 mismatch seeds (%, stretch) | at least 0 | 5.28 | | | ladder mismatch bench `vco_mismatch` in the clean-clone run of 501971b |
-| controller bench failures | at most 0 | 0 | | | logic bench `logic`, cocotb and Icarus, no corner |
-| outputs unknown after reset | at most 0 | 0 | | | logic bench `logic`, Icarus reset test |
-| random jitter 1 to 100 MHz (ps rms) | at most 5 | 3.53 | 4.02 | 3.13 | model bench `model` in the clean-clone run of 501971b (estimate from .noise and the ring's impulse sensitivity; ring devices 2.40 / 2.79 / 2.13, control path 2.40 / 2.73 / 2.05, band line 0.80 / 0.67 / 0.88, filter resistor 0.50 / 0.56 / 0.46, pump 0.24 / 0.33 / 0.20 ps) |
-| static phase error, worst of 30 mismatch seeds (ps) | at most 15 | 9.36 | 9.44 | 9.04 | mismatch bench `pfdcp` by `signoff sim` on the present pump (runs pump_pfdcp_tt3, _ss3, _ff3), 10 mV sigma; not yet judged by a clean-clone run |
+| static phase error (ps) | at most 15 | 1.00 | 2.64 | 0.44 | loop bench `loop`, settling run (fitted ring and dividers) |
+| reference spur (dBc) | at most -35 | -96.0 | -81.5 | -96.9 | loop bench `loop`, settling run (fitted ring and dividers) |
+| model against the run, 300 ps phase step (%) | at most 20 | 0.46 | 0.38 | 0.76 | loop bench `loop` |
+| static phase error, worst of 30 mismatch seeds (ps) | at most 15 | 9.36 | 9.44 | 9.04 | mismatch bench `pfdcp`, 30 seeds, 10 mV sigma |
+| power at 4.5 GHz (mW) | at most 12.5 | 1.296 |  |  | power bench `power`, whole top on transistors in lock |
+| worst band overlap over 10 mismatch seeds (%, stretch) | at least 0 | 5.27 |  |  | ladder mismatch bench `vco_mismatch`, 10 seeds |
+| controller bench failures | at most 0 | 0 |  |  | logic bench `logic`, cocotb and Icarus, no corner |
+| outputs unknown after reset | at most 0 | 0 |  |  | logic bench `logic`, Icarus reset test |
 
 The loop bench runs at every corner in two parts. Its settling run starts from the preset with
 the band and pump code that the search gives, and closes the loop with the bias cell, PFD,
