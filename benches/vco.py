@@ -179,17 +179,24 @@ def sweep(context, name, band, volts, line=0.0, below_hz=LOWEST_HZ):
     once with windows twice as long.
     """
     lows = window_floors(below_hz, len(volts))
-    try:
-        return sweep_windows(context, name, band, volts, line, lows, guess_enable=False)
-    except SimulationError:
-        if not operating_point_failed(context.folder / f"{name}.log"):
-            raise
     # With doubled wire loads the operating point failed at the enable inverter ("trouble with
     # node en") in the target run with slow parts cold. A guess on every controller level mended
     # that run but broke the loop bench's band 6 run at ff; a guess on en alone converged in both.
     # So a run whose operating point fails is run once more with that guess, and every run that
     # converged before is unchanged.
-    return sweep_windows(context, name, band, volts, line, lows, guess_enable=True)
+    return with_second_start(context, name,
+                             lambda: sweep_windows(context, name, band, volts, line, lows, guess_enable=False),
+                             lambda: sweep_windows(context, name, band, volts, line, lows, guess_enable=True))
+
+
+def with_second_start(context, name, first, second):
+    """first(), or second() where first's run of the deck name failed its operating point."""
+    try:
+        return first()
+    except SimulationError:
+        if not operating_point_failed(context.folder / f"{name}.log"):
+            raise
+    return second()
 
 
 def operating_point_failed(log):
@@ -395,12 +402,8 @@ def run_line(context, name, band, vctrl, analysis):
     At tt the noise deck of band 6 at 0.371604 V failed its operating point with the guess and
     converged without it, and at 0.3716 V converged with it: the guess serves at most points but
     not all, so a run that fails with it gets the other start."""
-    try:
-        return context.run(name, line_deck(band, vctrl, analysis))
-    except SimulationError:
-        if not operating_point_failed(context.folder / f"{name}.log"):
-            raise
-    return context.run(name, line_deck(band, vctrl, analysis, guess_ring=False))
+    return with_second_start(context, name, lambda: context.run(name, line_deck(band, vctrl, analysis)),
+                             lambda: context.run(name, line_deck(band, vctrl, analysis, guess_ring=False)))
 
 
 def line_shift(context, band, vctrl):
