@@ -271,6 +271,14 @@ first two are on the pending list. The CPU table of that run could not be made, 
 pfdcp runs left no CPU figure, and the loop bench alone took 94.5 core-minutes (1990, 2043
 and 1639 s), against 75.0 in the earlier run on an idle machine.
 
+**Band line noise deck at tt.** The clean-clone run of a12202d ended SIGNOFF FAIL: the model
+bench's noise deck of the band line (band 6 at 0.371604 V, the lock point at tt) failed its
+operating point ("trouble with node xbias.enb"), so the model rows had no value at tt. The same
+deck converged at 0.3716 V, and at 0.371604 V without the guess on the ring's nodes. The lock
+point had moved in the fifth digit with the sweep windows below. The band line decks now run
+once more without the ring's guess when their operating point fails (a604e91), and the next
+clean-clone run was green.
+
 Cutting the CPU
 ---------------
 
