@@ -30,9 +30,10 @@ ACQUIRE_GUARD_NS = 0.3
 START_ERROR_PS = 250.0
 
 # step control of the settling run
-# Steps of up to 40 ps between clock edges, with a chain of breakpoints 8 ps apart from 80 ps
-# ahead of each edge (step_marks). Gear damps the stiff driver nodes over the long steps, and
-# gave the trapezoidal run's figures within 0.2 ps at tt. The feedback's own chain is held off
+# Steps of up to 40 ps between clock edges, with a chain of breakpoints 8 ps apart from 48 ps
+# ahead of each edge (step_marks), to 112 ps after a rising edge and 48 ps after a falling one.
+# The drivers' edges start about 20 ps ahead of the clock's mid-level. Gear damps the stiff
+# driver nodes over the long steps, and gave the trapezoidal run's figures within 0.2 ps at tt. The feedback's own chain is held off
 # while its edges lie within 20 ps of the reference's, since the reference's chain covers them.
 SETTLING_STEP_PS = 40
 SETTLING_METHOD = "gear"
@@ -40,7 +41,7 @@ SETTLING_METHOD = "gear"
 # tolerances, often on the reference driver's middle node, and the step collapses. Only the
 # tighter reltol carried a whole ff run.
 SETTLING_TOLERANCES = "reltol=1e-4 abstol=1e-13 vntol=1e-7"
-MARK_LEAD_PS = 80
+MARK_LEAD_PS = 48
 MARK_SPACE_PS = 8
 MARK_GATE_PS = 20
 TABLE_STEP_V = 0.01
@@ -48,9 +49,10 @@ TABLE_STEP_V = 0.01
 # settled judgement and the run's length
 LOCK_CYCLES = 32
 SETTLED_PS = 1.5
-# The run's slow tail after its undershoot lasts longer than the model's (at ff it settled near
-# twice the model's cycle count), so the step waits twice the model's settling.
-SETTLE_MARGIN = 2.0
+# The step waits 1.3 times the model's settling. The runs settled at 0.91 to 0.98 of the model's
+# time at tt, ss and ff once the pump had its follower, and the margin leaves the run about 30
+# cycles to spare. Before the follower the ff run's slow tail outlasted 1.1 times the model's.
+SETTLE_MARGIN = 1.3
 MODEL_CYCLES = 500
 SHORTEST_SETTLING_CYCLES = 64
 LONGEST_SETTLING_CYCLES = 300
