@@ -34,17 +34,22 @@ EDGE_PS = 20.0
 OFFSET_TOLERANCE_PS = 2.0
 
 # step control
-# Steps of up to 40 ps between the edges, and a grid of source corners 4 ps apart around each
-# edge and the enable, since a long step that lands on an edge, or on the PFD and pump still
-# switching after it, makes Newton fail and ngspice then cuts the step until it gives up. A
-# grid that ended 140 ps after the rising edges failed that way at ss. At tt the grid gave a
-# run at 2 ps steps' zero-charge offsets within 0.06 ps, where corners 8 ps apart were 0.7 ps
-# off.
+# Steps of up to 40 ps between the edges, and corners on the reference and enable sources that
+# force time points near each edge, since a long step that lands on an edge, or on the PFD and
+# pump still switching after it, makes Newton fail and ngspice then cuts the step until it gives
+# up. Each segment is (from, to, spacing) in ps from its edge. In the nominal pass the pump's
+# charge flows from 20 to 150 ps after the rising edges at ss, tt and ff, so the corners are 4 ps
+# apart up to 200 ps and 20 ps apart on to 400 ps. A grid that ended 140 ps after the rising
+# edges failed at ss, and one 20 ps apart from 40 ps after the falling edges, with steps of up
+# to 100 ps, failed at tt. Every corner costs four or five time points, because ngspice cuts the
+# step after a breakpoint to a tenth of the gap to the next one, so the grid is kept short.
+# At tt, corners 1 ps apart up to 200 ps moved seed 1's zero-charge offset by 0.03 ps and the
+# nominal pass's by 0.12 ps. The nominal pass is the most sensitive to where the time points
+# fall, because its two edges meet exactly at zero offset.
 MAX_STEP_PS = 40
-GRID_SPACE_PS = 4
-GRID_LEAD_PS = 80
-RISE_SPAN_PS = 400
-FALL_SPAN_PS = 160
+RISE_GRID = ((-40, 200, 4), (200, 400, 20))
+FALL_GRID = ((-20, 80, 4),)
+ENABLE_GRID = ((-40, 200, 4), (200, 400, 20))
 METHOD = "trap"
 
 
@@ -180,12 +185,14 @@ def clock_corners(edges, stop):
     return corners + [(stop, 0.0)]
 
 
-def grid(edges, lead_ps, span_ps):
-    """Times every GRID_SPACE_PS from lead_ps ahead of each edge to span_ps after it."""
-    if not GRID_SPACE_PS:
-        return []
-    points = np.arange(-lead_ps, span_ps + GRID_SPACE_PS / 2, GRID_SPACE_PS) * 1e-12
-    return sorted({edge + point for edge in edges for point in points})
+def grid(edges, segments):
+    """Times around each edge, one run of (from ps, to ps, spacing ps) a segment, ends included."""
+    points = set()
+    for start, end, space in segments:
+        if space <= 0 or end < start:
+            raise ValueError(f"grid segment {start} to {end} ps by {space} ps")
+        points |= set(np.round(np.arange(start, end + space / 2, space), 6).tolist())
+    return sorted({edge + point * 1e-12 for edge in edges for point in points})
 
 
 def pwl(corners, extra=()):
@@ -206,7 +213,7 @@ def circuit(offsets_ps=OFFSETS_PS):
     """Bias, PFD and pump at the pump code, vctrl held at LOCK_V through the ammeter vcharge."""
     reference, feedback = edge_times(offsets_ps)
     falls = [edge + PERIOD_NS * 0.5e-9 for edge in reference]
-    marks = grid(reference, GRID_LEAD_PS, RISE_SPAN_PS) + grid(falls, GRID_LEAD_PS, FALL_SPAN_PS)
+    marks = grid(reference, RISE_GRID) + grid(falls, FALL_GRID)
     enable = [(0.0, 1.0), (ENABLE_NS * 1e-9, 1.0), (ENABLE_NS * 1e-9 + EDGE_PS * 1e-12, 0.0), (stop_s(), 0.0)]
     codes = "".join(level(f"icp{bit}", CODE >> bit & 1) for bit in range(4))
     return f"""vdd vdd 0 {{vdd}}
@@ -218,7 +225,7 @@ xref_driver vdd 0 ref_in ref clock_driver
 xfb_driver vdd 0 fb_in fb clock_driver
 
 * controller levels, and the enable after the operating point
-{level("bias_en", True)}{codes}vcp_en cp_en_in 0 {pwl(enable, grid([ENABLE_NS * 1e-9], GRID_LEAD_PS, RISE_SPAN_PS))}
+{level("bias_en", True)}{codes}vcp_en cp_en_in 0 {pwl(enable, grid([ENABLE_NS * 1e-9], ENABLE_GRID))}
 xcp_en vdd 0 cp_en_in cp_en logic_driver
 
 xbias vdd 0 bias_en ibn ibp bias
@@ -243,7 +250,8 @@ def cycle_block(vdd, cycles=len(OFFSETS_PS)):
     """One transient and each cycle's charge and measured offset, echoed under the tag."""
     reference, _ = edge_times([0.0] * cycles)
     half = vdd / 2
-    lines = [f"tran 1p {stop_s(cycles):.6g} 0 {MAX_STEP_PS}p", "set run_plot = $curplot"]
+    lines = [f"tran 1p {stop_s(cycles):.6g} 0 {MAX_STEP_PS}p", "set run_plot = $curplot",
+             "rusage totiter traniter tranpoints rejected trantime"]
     for cycle, edge in enumerate(reference, 1):
         start = edge - WINDOW_LEAD_NS * 1e-9
         lines += [f"meas tran charge{cycle} integ i(vcharge) from={start:.6g} to={start + PERIOD_NS * 1e-9:.6g}",

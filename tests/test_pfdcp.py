@@ -228,3 +228,49 @@ def test_an_unknown_device_fails_the_run(tmp_path):
             + "\n".join(pfdcp.offset_lines(["n.xtwin.nc"])) + "\nop\n.endc\n")
     with pytest.raises(SimulationError, match="ngspice: Error"):
         context.run("unknown", deck)
+
+
+# step grid
+
+def test_grid_of_graded_segments():
+    times = pfdcp.grid([1e-9], ((-8, 8, 4), (8, 48, 20)))
+    assert [round(t * 1e12 - 1000, 6) for t in times] == [-8, -4, 0, 4, 8, 28, 48]
+
+
+def test_grid_merges_edges_in_order():
+    times = pfdcp.grid([2e-9, 1e-9], ((0, 4, 4),))
+    assert [round(t * 1e12) for t in times] == [1000, 1004, 2000, 2004]
+
+
+@pytest.mark.parametrize("segments", [((0, 40, 0),), ((0, 40, -4),), ((40, 0, 4),)])
+def test_grid_of_a_bad_segment_fails(segments):
+    with pytest.raises(ValueError, match="grid segment"):
+        pfdcp.grid([1e-9], segments)
+
+
+def reference_corners_ps():
+    source = re.search(r"^vref ref_in 0 pwl\((.*)\)$", pfdcp.circuit(), re.M)[1].split()
+    return [float(token[:-1]) for token in source[::2]]
+
+
+def test_reference_grid_is_dense_where_the_charge_flows():
+    times = reference_corners_ps()
+    for edge in pfdcp.edge_times()[0]:
+        edge *= 1e12
+        dense = [t - edge for t in times if edge - 40.5 < t < edge + 200.5]
+        assert dense == pytest.approx(sorted({*range(-40, 201, 4), -10, 10}))
+        tail = [t - edge for t in times if edge + 200.5 < t < edge + 400.5]
+        assert tail == pytest.approx(list(range(220, 401, 20)))
+        assert not [t for t in times if edge - 100 < t < edge - 40.5]
+    falls = [edge * 1e12 + pfdcp.PERIOD_NS * 500 for edge in pfdcp.edge_times()[0]]
+    for fall in falls:
+        near = [t - fall for t in times if fall - 100 < t < fall + 200]
+        assert min(near) == pytest.approx(-20) and max(near) == pytest.approx(80)
+
+
+def test_enable_carries_its_own_grid():
+    source = re.search(r"^vcp_en cp_en_in 0 pwl\((.*)\)$", pfdcp.circuit(), re.M)[1].split()
+    times = [float(token[:-1]) for token in source[::2]]
+    enable = pfdcp.ENABLE_NS * 1e3
+    assert [t - enable for t in times if enable - 40.5 < t < enable + 40.5] == pytest.approx(list(range(-40, 41, 4)))
+    assert [t - enable for t in times if enable + 200.5 < t < enable + 400.5] == pytest.approx(list(range(220, 401, 20)))
