@@ -20,6 +20,10 @@ from loupe_lock.spice import LEVEL, SPICEINIT, Context, SimulationError, cpu_sec
 # 25 mV sweep of bands 0 and 15 at tt and ss these points give the gain within 3.4 % over
 # 0.2 to 0.5 V.
 TUNING_VOLTS = (0.1, 0.15, 0.2, 0.3, 0.4, 0.5, 0.55, 0.6)
+# The monotone cubic takes its slope at a point from the points either side, so the curve over
+# the control range rests on 0.15 to 0.55 V alone. The rows of this bench read the curves only
+# there, so it leaves out 0.1 and 0.6 V, the longest and a short window of every band.
+RANGE_VOLTS = TUNING_VOLTS[1:-1]
 CHECK_BANDS = (0, 15)
 CHECK_VOLTS = (0.25, 0.35, 0.45)
 RESOLVED_GAIN_PCT = 10.0
@@ -40,9 +44,10 @@ LINE_AC = (1e2, 1e8, 10)
 LINE_FIT_PCT = 5.0
 LINE_SHIFT_VOLTS = (0.2, 0.5)
 
-# PFD reset run: aligned inputs at 500 MHz, the second cycle measured
-PFD_STOP = 3.5e-9
-PFD_AFTER = 2.5e-9
+# PFD reset run: aligned inputs at 500 MHz from 0.2 ns, the second cycle measured
+PFD_START = 0.2e-9
+PFD_AFTER = ring_noise.PFD_AFTER
+PFD_STOP = PFD_START + 2.3e-9
 
 JITTER_RATIO = 16
 WORKERS = 2
@@ -91,28 +96,28 @@ def resolution(volts, hertz, check_volts, check_hertz, low=0.2, high=0.5):
     return frequency_pct, gain_pct
 
 
-def band_stream(context, bands, checks):
-    """Each band's frequencies at TUNING_VOLTS, one run a band, in rising band order.
+def band_stream(context, bands, checks, volts=TUNING_VOLTS, below=None):
+    """Each band's frequencies at volts, one run a band, in rising band order.
 
-    Each window of a band is sized from the band before it in this stream at the same or the next
-    lower control voltage.
+    Each window of a band is sized from the band before it in this stream, or for the first from
+    below ({vctrl: Hz} of a lower band), at the same or the next lower control voltage. Without
+    below the first band takes the oscillator bench's LOWEST_HZ.
     Bands in checks also get CHECK_VOLTS in the same run."""
-    found, below = {}, vco.LOWEST_HZ
+    found = {}
     for band in bands:
-        volts = tuple(sorted(set(TUNING_VOLTS) | (set(CHECK_VOLTS) if band in checks else set())))
-        floors = below if band == bands[0] else vco.floors_below(found[previous], volts)
-        figures = vco.sweep(context, f"model_band{band}", band, volts, below_hz=floors)
-        found[band] = {vctrl: point["hz"] for vctrl, point in zip(volts, figures)}
-        previous = band
+        points = tuple(sorted(set(volts) | (set(CHECK_VOLTS) if band in checks else set())))
+        floors = vco.LOWEST_HZ if below is None else vco.floors_below(below, points)
+        figures = vco.sweep(context, f"model_band{band}", band, points, below_hz=floors)
+        found[band] = below = {vctrl: point["hz"] for vctrl, point in zip(points, figures)}
     return found
 
 
-def search_tuning(found, bands):
+def search_tuning(found, bands, volts=TUNING_VOLTS):
     """Tuning with fast high over the bands, from the streams' frequencies, and the check bands' resolution."""
-    hertz = [[found[band][vctrl] for vctrl in TUNING_VOLTS] for band in bands]
-    resolved = {band: resolution(TUNING_VOLTS, [found[band][v] for v in TUNING_VOLTS], CHECK_VOLTS,
+    hertz = [[found[band][vctrl] for vctrl in volts] for band in bands]
+    resolved = {band: resolution(volts, [found[band][v] for v in volts], CHECK_VOLTS,
                                  [found[band][v] for v in CHECK_VOLTS]) for band in CHECK_BANDS if band in bands}
-    return model.Tuning(TUNING_VOLTS, hertz), resolved
+    return model.Tuning(volts, hertz), resolved
 
 
 def carried(bands, measured):
@@ -195,6 +200,9 @@ vup sweep up 0
 vdn sweep dn 0
 xup vdd 0 high high low low high {bits} ibn up cp
 xdn vdd 0 high low high high low {bits} ibn dn cp
+* KLU: the sweep takes about a quarter fewer iterations than under Sparse 1.3, and the
+* currents agree to 1e-5.
+.options klu
 
 * Up flows out of the pump into vctrl and down into the pump.
 .control
@@ -429,8 +437,8 @@ def reset_width(time, up, dn, level, after=0.0):
 def pfd_deck():
     return f"""vdd vdd 0 {{vdd}}
 {LEVEL}
-vref rs 0 pulse({{vdd}} 0 1n 30p 30p 0.97n 2n)
-vfb fs 0 pulse({{vdd}} 0 1n 30p 30p 0.97n 2n)
+vref rs 0 pulse({{vdd}} 0 {PFD_START:g} 30p 30p 0.97n 2n)
+vfb fs 0 pulse({{vdd}} 0 {PFD_START:g} 30p 30p 0.97n 2n)
 Nrp ref rs vdd vdd pmos_lvt l=21n nfin=1
 Nrn ref rs 0 0 nmos_lvt l=21n nfin=1
 Nfp fb fs vdd vdd pmos_lvt l=21n nfin=1
@@ -461,11 +469,11 @@ def pfd_reset(context):
 
 # Parameters
 
-def measure_parameters(context, bands=None, codes=None, pool=None, figures=None):
+def measure_parameters(context, bands=None, codes=None, pool=None, figures=None, volts=TUNING_VOLTS):
     """Every model parameter from the cells at the context's corner.
 
     bands and codes narrow the runs to the ones a bench needs. The tuning's rows then follow
-    bands in order, and notes["bands"] names them."""
+    bands in order, and notes["bands"] names them. volts are the tuning's control voltages."""
     bands = sorted(set(range(model.BANDS) if bands is None else bands))
     codes = sorted(set(CODES if codes is None else codes))
     if not bands or not codes:
@@ -476,12 +484,16 @@ def measure_parameters(context, bands=None, codes=None, pool=None, figures=None)
     try:
         checks = [band for band in CHECK_BANDS if band in bands]
         ends = sorted({bands[0], bands[-1]})
-        streams = [pool.submit(band_stream, context, bands[start::WORKERS], checks) for start in range(WORKERS)
-                   if bands[start::WORKERS]]
+        # The lowest band runs beside the other decks, and the streams of the rest start from it,
+        # so that only its windows are sized from LOWEST_HZ.
+        lowest = pool.submit(band_stream, context, bands[:1], checks, volts)
         jobs = {"pump": pool.submit(pump_currents, context, codes), "filter": pool.submit(filter_parameters, context),
                 "line": pool.submit(line_time_constant, context), "pfd": pool.submit(pfd_reset, context),
                 "shifts": pool.submit(line_shifts, context, ends)}
-        found = {}
+        found = lowest.result()
+        rest = bands[1:]
+        streams = [pool.submit(band_stream, context, rest[start::WORKERS], checks, volts, found[bands[0]])
+                   for start in range(WORKERS) if rest[start::WORKERS]]
         for stream in streams:
             found |= stream.result()
         measured = dict(zip(ends, pool.map(lambda band: line_gain(context, band, found[band].values()), ends)))
@@ -490,7 +502,7 @@ def measure_parameters(context, bands=None, codes=None, pool=None, figures=None)
         if own:
             pool.shutdown()
 
-    search, resolved = search_tuning(found, bands)
+    search, resolved = search_tuning(found, bands, volts)
     gains = line_gains(search, bands, measured)
     lock = model.Tuning(search.volts, lock_hertz(search, bands, gains, results["shifts"]))
     tau, line_error = results["line"]
@@ -547,11 +559,11 @@ def jitter(context, parameters, pool, ratio=JITTER_RATIO):
 
     def one(band):
         vctrl = model.lock_vctrl(parameters, band, ratio)
-        freq_hz, psd = vco.line_noise(context, band, vctrl)
+        levels, (freq_hz, psd) = ring_noise.line_state(context, band, vctrl)
         lowest = parameters.notes.get("tuning_lowest_hz", {}).get(str(band), vco.LOWEST_HZ)
         gain = float(vco.line_gain(context, band, below_hz=lowest))
         line = gain ** 2 * np.asarray(psd)
-        free, found = ring_noise.band_sources(context, parameters, band, ratio, vctrl, (freq_hz, line))
+        free, found = ring_noise.band_sources(context, parameters, band, ratio, vctrl, (freq_hz, line), levels)
         found["line_only_s"] = model.loop_jitter_s(parameters, band, ratio, vctrl, freq_hz, line)
         return band, vctrl, gain, free, found
 
@@ -659,7 +671,7 @@ def main():
 
     figures = {}
     with ThreadPoolExecutor(WORKERS) as pool:
-        parameters = measure_parameters(context, pool=pool, figures=figures)
+        parameters = measure_parameters(context, pool=pool, figures=figures, volts=RANGE_VOLTS)
         path = context.folder / "model_parameters.json"
         parameters.save(path)
 

@@ -10,9 +10,10 @@ from loupe_lock.spice import LEVEL, SimulationError, corner_table
 
 # ring sensitivity run
 # Every kick is a 2 ps triangle in a cycle of its own, KICK_SPACING cycles apart, and the phase
-# of each moves on by 1 / KICKS of a cycle. The edge after a kick is left out of the fit.
+# of each moves on by 1 / KICKS of a cycle. The edge after a kick is left out of the fit, and the
+# edge after that, the one before the next kick, is the kick's own measure of its step.
 KICKS = 24
-KICK_SPACING = 3
+KICK_SPACING = 2
 KICK_SETTLING_EDGES = 1
 KICK_CHARGE_C = 0.1e-15
 KICK_WIDTH_S = 2e-12
@@ -51,7 +52,8 @@ DIVIDER_PATH = (("src", None, "rise"),
                 ("xcounter.q3n", ("counter", "q3n", ("Nn36",)), "fall"),
                 ("fb", ("counter", "out", ("Npo",)), "rise"))
 LONGEST_STAGE_S = 150e-12
-DIVIDER_CYCLES = 40
+# The first feedback edge, at about 2.7 ns, gives the same stage delays as the second to 1 fs.
+DIVIDER_CYCLES = 20
 
 RING_PULL_UP = ("NSp0a", "NSp0b", "NIp0")
 RING_PULL_DOWN = ("NIn0", "NSn0b", "NSn0a")
@@ -249,15 +251,33 @@ Ecurrents currents 0 vol='{up:.6g}*v(xvco.vp)+{down:.6g}*v(xvco.vn)'
 """
 
 
-def control_noise(context, band, vctrl):
-    """(Hz, V^2/Hz): the V-to-I, mirrors and band units' noise, as the ring sees it, referred to vctrl."""
-    values = vco.run_line(context, f"noise_line_level_band{band}", band, vctrl, """op
+def line_state(context, band, vctrl):
+    """Band line at a lock point, fast low: ibn and vb of the operating point, and vb's noise (Hz, V^2/Hz).
+
+    One run gives both, the noise as the oscillator bench's line_noise takes it."""
+    name = f"vco_line_noise_band{band}_{vctrl * 1e3:.0f}mv"
+    context.folder.joinpath(f"{name}.txt").unlink(missing_ok=True)
+    analysis = f"""op
 let line_ibn = v(ibn)
 let line_vb = v(xvco.vb)
-print line_ibn line_vb""")
+print line_ibn line_vb
+noise v(xvco.vb) Vc dec {vco.NOISE_POINTS} {vco.NOISE_FROM:g} {vco.NOISE_TO:g}
+setplot noise1
+wrdata {name}.txt onoise_spectrum"""
+    # The ring's guess comes second here. At tt it failed at band 6's lock point after 27 s of
+    # stepping, and the start without it converged at every lock point of tt and ss.
+    values = vco.with_second_start(context, name,
+                                   lambda: context.run(name, vco.line_deck(band, vctrl, analysis, guess_ring=False)),
+                                   lambda: context.run(name, vco.line_deck(band, vctrl, analysis)))
     if not ("line_ibn" in values and "line_vb" in values and 0 < values["line_ibn"] < context.vdd):
-        raise SimulationError("control noise: no band line level from the operating point")
-    levels = {"ibn": values["line_ibn"], "vb": values["line_vb"]}
+        raise SimulationError("band line: no level from the operating point")
+    return {"ibn": values["line_ibn"], "vb": values["line_vb"]}, vco.noise_spectrum(context.folder / f"{name}.txt")
+
+
+def control_noise(context, band, vctrl, levels):
+    """(Hz, V^2/Hz): the V-to-I, mirrors and band units' noise, as the ring sees it, referred to vctrl.
+
+    levels holds ibn and vb of the band line at the lock point, from line_state."""
     gains = context.run(f"noise_control_gain_band{band}", control_deck(band, vctrl, levels, """ac lin 1 1e3 1e3
 let gain_vp = real(v(xvco.vp))
 let gain_vn = real(v(xvco.vn))
@@ -423,7 +443,8 @@ def edge_time_noise(context, name, stages, delays, freq_hz, reference_hz):
 # Every source
 
 GRID_HZ = np.geomspace(1e5, 1e8, 301)
-PFD_AFTER = 2.5e-9
+# the model bench's PFD run: its second cycle starts after this
+PFD_AFTER = 1.7e-9
 
 
 def edge_sources(context, parameters, ratio, pfd_path):
@@ -440,11 +461,11 @@ def edge_sources(context, parameters, ratio, pfd_path):
     return {"pfd": pfd, "divider": divider}, {"pfd_delays_s": pfd_delays, "divider_delays_s": divider_path}
 
 
-def band_sources(context, parameters, band, ratio, vctrl, line_frequency):
+def band_sources(context, parameters, band, ratio, vctrl, line_frequency, levels):
     """Free-running or input time noise (s^2/Hz) on GRID_HZ of each source at one band's lock point.
 
-    line_frequency is (Hz, Hz^2/Hz) of the band line. Returns the sources and the ring's
-    sensitivity figures."""
+    line_frequency is (Hz, Hz^2/Hz) of the band line and levels its ibn and vb (line_state).
+    Returns the sources and the ring's sensitivity figures."""
     grid = GRID_HZ
     carrier = ratio * parameters.reference_hz
     kvco = float(parameters.lock.gain(band, vctrl))
@@ -455,7 +476,7 @@ def band_sources(context, parameters, band, ratio, vctrl, line_frequency):
 
     ring, found = ring_time_noise(context, band, vctrl, period_s, grid)
 
-    freq, control = control_noise(context, band, vctrl)
+    freq, control = control_noise(context, band, vctrl, levels)
     control = noise.frequency_to_time(grid, kvco ** 2 * noise.on_grid(freq, control, grid, "control"), carrier)
 
     freq, line = line_frequency

@@ -126,8 +126,8 @@ def isf_from_edges(edges_s, kick_times_s, charge_c, skip=1):
         raise ValueError("the fit needs at least two edges before the first kick")
     if before[-1] + skip + 2 >= len(edges):
         raise ValueError("the fit needs two settled edges after the last kick")
-    if np.any(np.diff(before) < skip + 2):
-        raise ValueError(f"each kick needs a cycle of its own and {skip} settling edges after it")
+    if np.any(np.diff(before) < skip + 1):
+        raise ValueError(f"each kick needs a cycle of its own and {skip} settling edges before the next kick")
 
     index = np.arange(len(edges))
     used = np.ones(len(edges), dtype=bool)

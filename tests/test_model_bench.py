@@ -29,6 +29,58 @@ def ladder_parameters(gain_of_band=lambda band: 2.2e9, **changes):
     return model.Parameters(**(values | changes))
 
 
+# tuning points and windows
+
+def curved(volts, band=0):
+    volts = np.asarray(volts, dtype=float)
+    return 2e9 + 0.3e9 * band + 3e9 * volts - 2e9 * (volts - 0.3) ** 2 + 4e9 * np.maximum(0.2 - volts, 0) ** 2
+
+
+def test_range_points_give_the_same_curve_over_the_control_range():
+    full = model.Tuning(VOLTS, [curved(VOLTS)])
+    narrow = model.Tuning(bench.RANGE_VOLTS, [curved(bench.RANGE_VOLTS)])
+    inside = np.linspace(*model.CONTROL_RANGE, 61)
+    assert narrow.frequency(0, inside) == pytest.approx(full.frequency(0, inside), rel=1e-12)
+    assert narrow.gain(0, inside) == pytest.approx(full.gain(0, inside), rel=1e-12)
+    # outside the range the two differ, so the comparison above can see a change
+    assert abs(narrow.frequency(0, 0.12) / full.frequency(0, 0.12) - 1) > 1e-4
+
+
+class SweepRecorder:
+    """vco.sweep stand-in: each band's frequency from curved(), and the floors that each run was given."""
+
+    def __init__(self):
+        self.floors = {}
+
+    def __call__(self, context, name, band, volts, line=0.0, below_hz=vco.LOWEST_HZ):
+        self.floors[band] = below_hz
+        return [{"hz": float(curved(vctrl, band))} for vctrl in volts]
+
+
+def test_band_stream_sizes_each_band_from_the_one_below(monkeypatch):
+    sweeps = SweepRecorder()
+    monkeypatch.setattr(vco, "sweep", sweeps)
+    lowest = bench.band_stream(None, [0], [0], bench.RANGE_VOLTS)
+    assert sweeps.floors[0] == vco.LOWEST_HZ
+    assert sorted(lowest[0]) == sorted(bench.RANGE_VOLTS + bench.CHECK_VOLTS)
+
+    found = bench.band_stream(None, [1, 3], [0], bench.RANGE_VOLTS, lowest[0])
+    points = bench.RANGE_VOLTS
+    assert sweeps.floors[1] == pytest.approx(vco.floors_below(lowest[0], points))
+    assert sweeps.floors[3] == pytest.approx(vco.floors_below(found[1], points))
+    assert sweeps.floors[3] == pytest.approx(curved(points, 1))
+    assert all(floor < hz for floor, hz in zip(sweeps.floors[1], curved(points, 1)))
+
+
+def test_pfd_run_measures_its_second_cycle():
+    deck = bench.pfd_deck()
+    assert f"pulse({{vdd}} 0 {bench.PFD_START:g} 30p" in deck
+    # the first cycle's reset is over well before PFD_AFTER, and the second edge comes after it
+    assert bench.PFD_START + 0.5e-9 < bench.PFD_AFTER < bench.PFD_START + 2e-9
+    assert bench.PFD_STOP > bench.PFD_START + 2e-9 + 0.2e-9
+    assert f"tran 1p {bench.PFD_STOP:g} 0 2p" in deck
+
+
 # tuning resolution
 
 def test_resolution_of_a_straight_band_is_exact():

@@ -167,6 +167,21 @@ def test_isf_refuses_kicks_that_share_a_cycle():
         noise.isf_from_edges(edges[: len(edges) // 2], kicks, 1e-16)
 
 
+def test_isf_needs_a_settled_edge_between_kicks():
+    sensitivity = lambda phase: 2e3 * np.sin(2 * np.pi * phase)
+    edges, kicks, expected, _ = kicked_edges(sensitivity)
+    # the kicked cycle, the disturbed edge left out, then the edge before the next kick
+    assert ring_noise.KICK_SPACING == 2
+    assert np.min(np.diff(np.searchsorted(edges, kicks) - 1)) == 2
+    assert noise.isf_from_edges(edges, kicks, 1e-16, skip=1)[1] == pytest.approx(expected, rel=1e-6, abs=1e-3)
+    # two edges left out would leave none settled between these kicks
+    with pytest.raises(ValueError):
+        noise.isf_from_edges(edges, kicks, 1e-16, skip=2)
+    every_cycle = edges[3:15] + 0.3 * 250e-12
+    with pytest.raises(ValueError):
+        noise.isf_from_edges(edges, every_cycle, 1e-16, skip=1)
+
+
 def test_ring_noise_of_a_flat_sensitivity():
     phases = (np.arange(8) + 0.5) / 8
     bias = (np.arange(4) + 0.5) / 4
@@ -246,6 +261,53 @@ def test_held_noise_fails_without_its_spectrum(tmp_path):
         ring_noise.held_noise(SilentContext(tmp_path), "held", [(["N1 held 0 vdd 0 nmos_lvt l=21n nfin=1"], "held", 0.35)])
 
 
+# band line at the lock point
+
+class LineContext:
+    """Runs of the line deck: the first may fail its operating point; the others print values and write a spectrum."""
+
+    vdd = 0.7
+
+    def __init__(self, folder, values, first_fails=False, spectrum=True):
+        self.folder, self.values, self.first_fails, self.spectrum = folder, values, first_fails, spectrum
+        self.decks = []
+
+    def run(self, name, body, **options):
+        self.decks.append(body)
+        if self.first_fails and len(self.decks) == 1:
+            (self.folder / f"{name}.log").write_text("Error: The operating point could not be simulated successfully.\n")
+            raise SimulationError(f"{name}: ngspice: Error")
+        if self.spectrum:
+            (self.folder / f"{name}.txt").write_text((CASES / "noise_held.txt").read_text())
+        return dict(self.values)
+
+
+RING_GUESS = "v(xvco.n0)={vdd/2}"
+
+
+def test_line_state_gives_levels_and_noise_from_one_run(tmp_path):
+    context = LineContext(tmp_path, {"line_ibn": 0.4001, "line_vb": 0.3999})
+    levels, (freq, psd) = ring_noise.line_state(context, 6, 0.3716)
+    assert levels == {"ibn": 0.4001, "vb": 0.3999}
+    assert len(context.decks) == 1 and RING_GUESS not in context.decks[0]
+    assert "\nop\n" in context.decks[0] and "noise v(xvco.vb) Vc" in context.decks[0]
+    expected = np.loadtxt(CASES / "noise_held.txt")
+    assert freq == pytest.approx(expected[:, 0]) and psd == pytest.approx(expected[:, 1] ** 2)
+
+
+def test_line_state_takes_the_ring_guess_after_a_failed_operating_point(tmp_path):
+    context = LineContext(tmp_path, {"line_ibn": 0.4001, "line_vb": 0.3999}, first_fails=True)
+    assert ring_noise.line_state(context, 6, 0.3716)[0]["vb"] == 0.3999
+    assert len(context.decks) == 2 and RING_GUESS in context.decks[1]
+
+
+@pytest.mark.parametrize("values, spectrum", [({"line_ibn": 0.4}, True), ({"line_ibn": 0.0, "line_vb": 0.0}, True),
+                                              ({"line_ibn": 0.4, "line_vb": 0.4}, False)])
+def test_line_state_refuses_a_missing_level_or_spectrum(tmp_path, values, spectrum):
+    with pytest.raises(SimulationError):
+        ring_noise.line_state(LineContext(tmp_path, values, spectrum=spectrum), 6, 0.3716)
+
+
 # the bench picks the worst band
 
 @pytest.mark.parametrize("order", [(6, 7), (7, 6)])
@@ -253,12 +315,13 @@ def test_jitter_takes_the_worst_band(monkeypatch, order):
     parameters = ladder()
     level = {6: 1e-30, 7: 4e-30}
     monkeypatch.setattr(model, "search_outcomes", lambda parameters, ratio: list(order))
-    monkeypatch.setattr(vco, "line_noise", lambda context, band, vctrl: (FREQ, np.full(len(FREQ), 1e-16)))
+    monkeypatch.setattr(ring_noise, "line_state", lambda context, band, vctrl: (
+        {"ibn": 0.4, "vb": 0.4}, (FREQ, np.full(len(FREQ), 1e-16))))
     monkeypatch.setattr(vco, "line_gain", lambda context, band, below_hz=0: 30e9)
     free = lambda band: {name: np.full(len(ring_noise.GRID_HZ), level[band] if name == "ring" else 0.0)
                          for name in ("ring", "control", "line", "filter", "pump")}
     monkeypatch.setattr(ring_noise, "band_sources",
-                        lambda context, parameters, band, ratio, vctrl, line: (free(band), {"band": band}))
+                        lambda context, parameters, band, ratio, vctrl, line, levels: (free(band), {"band": band}))
     monkeypatch.setattr(ring_noise, "edge_sources", lambda context, parameters, ratio, path: (
         {"pfd": np.zeros(len(ring_noise.GRID_HZ)), "divider": np.zeros(len(ring_noise.GRID_HZ))}, {}))
 
@@ -285,6 +348,13 @@ class RunawayContext(SilentContext):
 def test_held_noise_fails_on_an_absurd_operating_point(tmp_path):
     with pytest.raises(SimulationError):
         ring_noise.held_noise(RunawayContext(tmp_path), "held", [(["N1 held 0 vdd 0 nmos_lvt l=21n nfin=1"], "held", 0.35)])
+
+
+def test_divider_run_holds_a_whole_feedback_period():
+    deck = ring_noise.divider_deck(16, 4e9, "noise_divider")
+    stop = float(next(line for line in deck.splitlines() if line.startswith("tran")).split()[2])
+    assert stop == pytest.approx(ring_noise.DIVIDER_CYCLES / 4e9)
+    assert stop > 1.2 * 16 / 4e9
 
 
 def test_divider_deck_leaves_the_levels_unguessed():
