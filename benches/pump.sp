@@ -100,7 +100,10 @@ echo "mismatch_pct = $&worst"
 * and both switches then pulse together for 40 ps every 4 ns from 1.5 ns, as the PFD's reset
 * does in lock. The kick is the charge that the filter takes over the first cycle (1 to 5 ns)
 * less that of the third (9 to 13 ns), at codes 4 and 12. The third cycle's charge is printed
-* too.
+* too. The step is held to 3 ps all through. The charges here are far under chgtol, so ngspice
+* never narrows the step of its own accord, and the pulse charge rests on that limit alone (it
+* reads up to 2 % larger than at 2 ps, at ff). The kick compares two cycles on the same grid and
+* does not move.
 alter rhold = 1e12
 alter vup dc = supply
 alter vdn dc = supply
@@ -109,7 +112,7 @@ alter vcode3 dc = supply
 alter vcode2 dc = 0
 alter vcode1 dc = supply
 alter vcode0 dc = supply
-tran 2p 13n
+tran 2p 13n 0 3p
 let charge = (@cfilter2[capacitance]*v(vctrl) + @cfilter1[capacitance]*v(c1))*1e15
 let charge = charge - charge[0]
 meas tran first_start find charge at=1n
@@ -126,7 +129,7 @@ echo "kick_code4_fc = $&kick4"
 echo "pulse_code4_fc = $&pulse4"
 
 alter vcode3 dc = 0
-tran 2p 13n
+tran 2p 13n 0 3p
 let charge = (@cfilter2[capacitance]*v(vctrl) + @cfilter1[capacitance]*v(c1))*1e15
 let charge = charge - charge[0]
 meas tran first_start find charge at=1n
@@ -145,14 +148,15 @@ let kick_fc = max(kick4, kick12)
 echo "kick_fc = $&kick_fc"
 
 * amplifier settling to within 2 mV of its final offset after 50 mV steps of vctrl, code 12
-* The switches stay off and en stays high throughout.
+* The switches stay off and en stays high throughout. Steps of up to 20 ps are enough for a
+* settling of about a nanosecond, and the corners of vsweep are breakpoints.
 alter rhold = 1m
 alter vsweep dc = 0.35
 alter ven dc = 0
 alter @ven[pwl] = [ 0 0 21n 0 ]
 alter @vup[pwl] = [ 0 $supply_text 21n $supply_text ]
 alter @vdn[pwl] = [ 0 $supply_text 21n $supply_text ]
-tran 2p 21n
+tran 2p 21n 0 20p
 let offset = v(xcp.rep) - v(sweep)
 meas tran fall_final find offset at=10.9n
 meas tran rise_final find offset at=20.9n
