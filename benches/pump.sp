@@ -166,6 +166,6 @@ meas tran fall_settled when fall_error=2m fall=last from=1n to=11n
 meas tran rise_settled when rise_error=2m fall=last from=11n to=21n
 let settle_ns = max(fall_settled - 1n, rise_settled - 11n)*1e9
 echo "settle_ns = $&settle_ns"
-rusage time
+rusage totiter traniter tranpoints time
 .endc
 .end
