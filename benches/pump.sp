@@ -100,10 +100,9 @@ echo "mismatch_pct = $&worst"
 * and both switches then pulse together for 40 ps every 4 ns from 1.5 ns, as the PFD's reset
 * does in lock. The kick is the charge that the filter takes over the first cycle (1 to 5 ns)
 * less that of the third (9 to 13 ns), at codes 4 and 12. The third cycle's charge is printed
-* too. The step is held to 3 ps all through. The charges here are far under chgtol, so ngspice
-* never narrows the step of its own accord, and the pulse charge rests on that limit alone (it
-* reads up to 2 % larger than at 2 ps, at ff). The kick compares two cycles on the same grid and
-* does not move.
+* too. The step is held to 2 ps. The charges here are far under chgtol, so ngspice never narrows
+* the step of its own accord, and the charges rest on that limit alone. At 3 ps the kick moved by
+* 2 % at tt and 3.5 % at ff.
 alter rhold = 1e12
 alter vup dc = supply
 alter vdn dc = supply
@@ -112,7 +111,7 @@ alter vcode3 dc = supply
 alter vcode2 dc = 0
 alter vcode1 dc = supply
 alter vcode0 dc = supply
-tran 2p 13n 0 3p
+tran 2p 13n
 let charge = (@cfilter2[capacitance]*v(vctrl) + @cfilter1[capacitance]*v(c1))*1e15
 let charge = charge - charge[0]
 meas tran first_start find charge at=1n
@@ -129,7 +128,7 @@ echo "kick_code4_fc = $&kick4"
 echo "pulse_code4_fc = $&pulse4"
 
 alter vcode3 dc = 0
-tran 2p 13n 0 3p
+tran 2p 13n
 let charge = (@cfilter2[capacitance]*v(vctrl) + @cfilter1[capacitance]*v(c1))*1e15
 let charge = charge - charge[0]
 meas tran first_start find charge at=1n
