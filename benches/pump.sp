@@ -100,7 +100,9 @@ echo "mismatch_pct = $&worst"
 * and both switches then pulse together for 40 ps every 4 ns from 1.5 ns, as the PFD's reset
 * does in lock. The kick is the charge that the filter takes over the first cycle (1 to 5 ns)
 * less that of the third (9 to 13 ns), at codes 4 and 12. The third cycle's charge is printed
-* too.
+* too. The step is held to 2 ps. The charges here are far under chgtol, so ngspice never narrows
+* the step of its own accord, and the charges rest on that limit alone. At 3 ps the kick moved by
+* 2 % at tt and 3.5 % at ff.
 alter rhold = 1e12
 alter vup dc = supply
 alter vdn dc = supply
@@ -145,14 +147,15 @@ let kick_fc = max(kick4, kick12)
 echo "kick_fc = $&kick_fc"
 
 * amplifier settling to within 2 mV of its final offset after 50 mV steps of vctrl, code 12
-* The switches stay off and en stays high throughout.
+* The switches stay off and en stays high throughout. Steps of up to 20 ps are enough for a
+* settling of about a nanosecond, and the corners of vsweep are breakpoints.
 alter rhold = 1m
 alter vsweep dc = 0.35
 alter ven dc = 0
 alter @ven[pwl] = [ 0 0 21n 0 ]
 alter @vup[pwl] = [ 0 $supply_text 21n $supply_text ]
 alter @vdn[pwl] = [ 0 $supply_text 21n $supply_text ]
-tran 2p 21n
+tran 2p 21n 0 20p
 let offset = v(xcp.rep) - v(sweep)
 meas tran fall_final find offset at=10.9n
 meas tran rise_final find offset at=20.9n
@@ -162,6 +165,6 @@ meas tran fall_settled when fall_error=2m fall=last from=1n to=11n
 meas tran rise_settled when rise_error=2m fall=last from=11n to=21n
 let settle_ns = max(fall_settled - 1n, rise_settled - 11n)*1e9
 echo "settle_ns = $&settle_ns"
-rusage time
+rusage totiter traniter tranpoints time
 .endc
 .end
