@@ -25,9 +25,6 @@ Bearly early vss V=v(vdd)/2*(1 + tanh(edge*sin(2*pi*((fnom*(time + lead) + v(pha
 * clock that leads it, starts a chain of events 8 ps apart, and each event is a breakpoint after
 * which ngspice restarts with a short step. Between edges the run can take long steps. The
 * outputs carry no signal (out_high=0).
-* A rising edge marks 21 events, through the PFD's reset and the pump's pulses. A falling edge
-* moves only the drivers, so it marks the first 13: stages 13 to 20 pass the chain's rise but
-* fall with m1, through an and with m0, and so add no breakpoint of their own.
 .subckt step_marks in params: level=0.35 space=8p
 Ain [in] [m0] mark_adc
 Am1 m0 m1 mark_delay
@@ -50,15 +47,11 @@ Am17 m16 m17 mark_delay
 Am18 m17 m18 mark_delay
 Am19 m18 m19 mark_delay
 Am20 m19 m20 mark_delay
-Ag13 [m12 m0] g13 mark_and
-Ag14 [m13 m0] g14 mark_and
-Ag15 [m14 m0] g15 mark_and
-Ag16 [m15 m0] g16 mark_and
-Ag17 [m16 m0] g17 mark_and
-Ag18 [m17 m0] g18 mark_and
-Ag19 [m18 m0] g19 mark_and
-Ag20 [m19 m0] g20 mark_and
-Adac [m0 m1 m2 m3 m4 m5 m6 m7 m8 m9 m10 m11 m12 g13 g14 g15 g16 g17 g18 g19 g20] [a0 a1 a2 a3 a4 a5 a6 a7 a8 a9 a10 a11 a12 a13 a14 a15 a16 a17 a18 a19 a20] mark_dac
+Am21 m20 m21 mark_delay
+Am22 m21 m22 mark_delay
+Am23 m22 m23 mark_delay
+Am24 m23 m24 mark_delay
+Adac [m0 m1 m2 m3 m4 m5 m6 m7 m8 m9 m10 m11 m12 m13 m14 m15 m16 m17 m18 m19 m20 m21 m22 m23 m24] [a0 a1 a2 a3 a4 a5 a6 a7 a8 a9 a10 a11 a12 a13 a14 a15 a16 a17 a18 a19 a20 a21 a22 a23 a24] mark_dac
 R0 a0 0 1k
 R1 a1 0 1k
 R2 a2 0 1k
@@ -80,11 +73,15 @@ R17 a17 0 1k
 R18 a18 0 1k
 R19 a19 0 1k
 R20 a20 0 1k
+R21 a21 0 1k
+R22 a22 0 1k
+R23 a23 0 1k
+R24 a24 0 1k
 .model mark_adc adc_bridge(in_low={level} in_high={level} rise_delay=1p fall_delay=1p)
 .model mark_delay d_buffer(rise_delay={space} fall_delay={space})
-.model mark_and d_and(rise_delay={space} fall_delay={space})
 .model mark_dac dac_bridge(out_low=0 out_high=0 t_rise=1p t_fall=1p)
 .ends
+
 * phase-frequency detector
 * Digital flip-flops with explicit delays, since XSPICE defaults to 1 ns.
 .subckt pfd_model vdd vss en ref fb up upb dn dnb params: reset=40p vlogic=0.7

@@ -102,10 +102,11 @@ noise estimate, the mismatch benches), the finding stands in ``signoff/pending``
      - The settling run is long enough for its step and spe_ps is taken only over its
        settled end.
      - The loop bench's settling run starts from the preset and takes its phase step only
-       after twice the model's settling, and judges lock and spe_ps on the 32 cycles before
-       the step (rows spe_loop and lock_corners). In the clean-clone CI run of 41c8cf5 the run
-       settled at 684, 1016 and 316 ns at tt, ss and ff, the step came at 300, 300 and 198
-       cycles, and spe_ps was 1.00, 2.64 and 0.44 ps.
+       after 1.3 times the model's settling (at most 300 cycles), and judges lock and spe_ps
+       on the 32 cycles before the step (rows spe_loop and lock_corners). In the clean-clone
+       CI run of 41c8cf5, with the step at twice the model's settling, the run settled at 684,
+       1016 and 316 ns at tt, ss and ff, the step came at 300, 300 and 198 cycles, and spe_ps
+       was 1.00, 2.64 and 0.44 ps.
    * - R12
      - A single-instance band MSB leaves a hole between bands 7 and 8 in 14 to 26 % of parts.
      - minor

@@ -99,7 +99,8 @@ ring on transistors keep 2 ps.
 of more than about 5 ps that lands on a clock edge makes Newton fail in the transistor PFD and
 pump, and ngspice then cuts the step until it gives up. The run now takes gear steps of up to
 40 ps between edges, with a chain of XSPICE delay events 8 ps apart from 80 ps ahead of each
-reference and feedback edge, whose breakpoints make ngspice restart with a short step there.
+reference and feedback edge, whose breakpoints make ngspice
+restart with a short step there.
 Gear damps the stiff driver nodes over the long steps, and gave the trapezoidal run's figures
 within 0.2 ps at tt. The feedback's own chain is held off while its edges lie within 20 ps of
 the reference's, whose chain covers both, and that halves the points in lock.
@@ -116,7 +117,10 @@ now uses those three tolerances at every corner.
 **Step taken before the run settled.** With the step placed at 1.1 times the model's settling
 the ff run was judged not settled (CI run, 113 cycles before the step): its error undershot to
 -5.9 ps and crept back by 3.4 ps over the last 40 cycles, while the model had settled in 73. The
-step now waits twice the model's settling, at most 300 cycles, which gave 178 cycles at ff.
+step then waited twice the model's settling, at most 300 cycles, which gave 178 cycles at ff.
+Once the pump had its follower the runs settled at 0.91 to 0.98 of the model's time (684 against
+696 ns at tt, 1016 against 1112 ns at ss, 316 against 332 ns at ff, CI run of 41c8cf5), and the
+step now waits 1.3 times the model's settling, still at most 300 cycles.
 
 **Operating point with the PFD.** The operating point did not converge with the transistor PFD
 and a feedback input that starts at mid-rail, so the settling run ramps the supply from zero
@@ -320,4 +324,52 @@ free run of 11 ns in place of 14 ns        two feedback edges still inside it at
 ladder over mismatch seeds: both points    83 s of CPU a pass against 99 s in CI; band edges within     yes
 of a band in one run, one ring period a    0.06 % and worst overlaps within 0.02 points of the CI
 point                                      run's, seeds 1 and 2 at tt (``build/vmm2``)
+=========================================  ==========================================================  =========
+
+The clean-clone run of a604e91 then took 244.9 core-minutes (CPU of every bench in CI above).
+The changes below were measured on copies of a bench's decks or on a run of the bench at one
+corner beside a run of the base, with ngspice's own time points and iterations beside the CPU,
+since the CPU moves with the load:
+
+=========================================  ==========================================================  =========
+change                                     result                                                      kept
+=========================================  ==========================================================  =========
+settling run, step at 1.3 times the        step at 259 cycles at tt and 140 at ff in place of 300      yes
+model's settling in place of twice         and 198, ss still at 300; the runs below settled at 676
+                                           and 316 ns at tt and ff, 32 cycles well inside that
+settling run, each mark's ramp as long     23,016 time points over 150 ns at tt either way: each       no
+as the marks' spacing                      mark makes one breakpoint already
+settling run, marks from 48 ps ahead of    over 150 ns, 17,970 time points against 23,016 at tt,       no
+each edge, 13 after a falling edge, the    19,145 against 24,200 at ff, 16,760 against 21,734 at ss,
+later stages falling with m1               phase errors within 0.5 ps of the base while acquiring;
+                                           the whole tt run stopped with "timestep too small" at
+                                           1101 ns, 47 ps ahead of a reference edge
+the same, with all 21 marks on both        20,420 time points over 150 ns at tt; the whole run          no
+edges                                      stopped at the same time point
+marks from 48 ps ahead, 13 after a         whole runs: tt 828 s of CPU for 299 cycles (settled at      no
+falling edge, the later stages falling     676 ns, spe_ps 1.06, spur -93.1 dBc, against 684 ns,
+half a space after m0                      1.00 ps and -96.0 dBc in the base's 340 cycles), ff 571 s
+                                           for 180 cycles (316 ns, 0.49 ps, -93.8 dBc), but ss
+                                           stopped with "timestep too small" at 1273 ns on the
+                                           reference driver's middle node
+19 marks after a rising edge and 11        16,809 time points over 150 ns at tt against 17,970; not     no
+after a falling one                        kept, for the margin after the PFD's reset
+pfdcp, grid 4 ps apart only from 40 ps     62,273 time points against 104,295 at tt, 423 s against      yes
+before to 200 ps after a rising edge       694 s; every seed within 0.0004 ps (see Mismatch, step
+(then 20 ps apart to 400 ps) and from      collapse after a short grid)
+20 ps before to 80 ps after a falling one
+model bench: tuning points 0.15 to 0.55 V, 353,214 iterations against 549,604 at tt, 421 s against      yes
+line level and noise in one run, KLU on    567 s; rows within 0.07 %, jitter shares within 0.25 %
+the pump decks, shorter PFD and divider
+runs, kicks two cycles apart
+pump bench, settling run at steps of up    14,185 time points against 23,632 at tt; settle_ns moved     yes
+to 20 ps                                   by 0.8 ps at tt and 4.4 ps at ff, every other figure
+                                           unchanged
+pump bench, charge-at-enable runs at       kick_fc moved by 2.0 % at tt and 3.5 % at ff                 no
+steps of up to 3 ps
+oscillator sweeps, source stepping first   125.8 s against 155.7 s at tt, but 178.6 s against 158.9 s   no
+for the operating point                    at -40 C, where it fails and falls back; about 1
+                                           core-minute a CI run
+oscillator sweeps, windows that halt on    band 8 at tt ran past 11 minutes of CPU without finishing,  no
+their own clock edges                      against 5.9 s
 =========================================  ==========================================================  =========

@@ -242,13 +242,28 @@ edges.
 **Step collapse without the grid.** With steps of up to 40 ps and no grid the runs stopped on
 the first rising edge and on the enable edge. A grid of corners 8 ps apart ran but moved the
 zero-charge offsets by 0.4 to 0.7 ps from a run at 2 ps steps, and 4 ps apart agreed within
-0.06 ps.
+0.06 ps on the seeds compared then (the nominal pass at tt moves by 0.1 ps between corners 4 and
+2 ps apart).
 
 **Step collapse after a short grid.** A grid that ended 140 ps after each rising edge (and
 60 ps after each falling one) halved the CPU at tt, but at ss every pass stopped at 2.15 to
 2.18 ns, just past the grid of the first rising edge, with the PFD and pump still switching.
-The grid now runs from 80 ps before each edge to 400 ps after a rising edge and 160 ps after a
+The grid then ran from 80 ps before each edge to 400 ps after a rising edge and 160 ps after a
 falling one.
+
+**Grid where nothing flows.** After every source corner ngspice cuts its next step to a tenth of
+the gap to the following corner, so each corner costs four or five time points, and half of the
+grid above lay where the pump carries no charge (the nominal pass's charge flows from 20 to
+150 ps after the rising edge at ss, tt and ff). The grid now runs 4 ps apart from 40 ps before to
+200 ps after each rising edge and the enable, then 20 ps apart to 400 ps, and 4 ps apart from
+20 ps before to 80 ps after each falling edge. A pass takes 2006 time points in place of 3364,
+and the tt run 423 s of CPU against 694 s beside it. Every seed's offset moved by at most
+0.0004 ps at tt and ss, and spe_worst_ps stayed at 9.360 and 9.442 ps. The nominal pass at tt,
+whose edges meet at zero offset, moved from -0.409 to -0.240 ps. That pass is the most sensitive
+to where the points fall: corners 2 ps and 1 ps apart give -0.309 and -0.357 ps there, so both
+grids lie within about 0.1 ps of the finer ones. A grid that went to 20 ps corners from 40 ps
+after each falling edge stopped with "timestep too small" on the reference driver's middle node
+45 ps after a falling edge, in the nominal pass and seed 1.
 
 **Ladder point that would not start.** In the vco_mismatch run one transient of the 352 (seed
 3, band 3, 0.5 V) stopped at its first time point, after an operating point at 0.5 V that needed

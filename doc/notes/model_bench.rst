@@ -20,7 +20,7 @@ parameter               run                                                     
 ======================  =============================================================  ==============================
 search tuning           oscillator bench circuit (bias, ring, buffer into 50 fF,       buffered output frequency
                         prescaler) with fast high, one transient a band stepping        at each point
-                        vctrl through 0.1, 0.15, 0.2, 0.3, 0.4, 0.5, 0.55 and 0.6 V
+                        vctrl through 0.15, 0.2, 0.3, 0.4, 0.5 and 0.55 V
 lock tuning             search tuning, plus the band line's gain times its shift       see below
                         when fast falls
 pump                    bias cell and two pump cells at one code, up held on in one    up and down currents, amps
@@ -40,9 +40,10 @@ divider delay           not measured, left at 0                                 
 Ring tuning
 -----------
 
-Each band is one run of the oscillator bench's ``sweep``. A band's windows are sized from the
-lowest frequency of the band two below it, in its own stream, and bands 0 and 1 take the
-bench's 1.5 GHz. The points lie closer below 0.2 V, where the V-to-I device turns on and the
+Each band is one run of the oscillator bench's ``sweep``. Band 0 runs first, beside the other
+parameter decks, with windows sized from the bench's 1.5 GHz. The other bands then run in two
+streams, and a band's windows are sized from the band before it in its stream (two below it),
+or from band 0 for the first of each stream. The points lie closer below 0.2 V, where the V-to-I device turns on and the
 gain of band 0 at tt rises from 0.47 to 1.87 GHz/V, and above 0.5 V, where the gain falls off.
 At ss the gain of band 15 falls from 1.63 to 0.78 GHz/V between 0.5 and 0.6 V.
 
@@ -64,6 +65,13 @@ Each of the four bands and corners is a run of 21 points in one transient
 
 The last line shows that 50 mV steps do no better. The rest of the gain error comes from how
 the interpolation estimates the slope at a point, not from the spacing.
+
+The monotone cubic takes its slope at a point from the points on either side, so its curve over
+0.2 to 0.5 V rests on the points from 0.15 to 0.55 V alone. The model bench reads its rows only
+there, so it leaves out 0.1 and 0.6 V, whose windows are the longest of each band's run. The
+loop bench keeps all eight points. Against the eight points at tt the bandwidths moved by 0.07 %
+or less, the lock voltages by 0.05 % and the jitter estimate by 0.11 % (runs of the model bench
+at tt beside each other, 567 s and 421 s of CPU).
 
 Each run then checks this. Bands 0 and 15 also get 0.25, 0.35 and 0.45 V in their runs. The
 bench prints the interpolation's largest frequency error at those points

@@ -53,7 +53,7 @@ Ring sensitivity
 
 The ring runs at the band and lock voltage in the oscillator bench's circuit (bias, ring, buffer
 into 50 fF, prescaler), with fast high. A current source puts 24 triangles of 0.1 fC and 2 ps on
-the first ring node n0, three cycles apart, each a 24th of a cycle later in phase than the last.
+the first ring node n0, two cycles apart, each a 24th of a cycle later in phase than the last.
 The run is trapezoidal with a step of a 200th of the period. The rising crossings of n0 at half
 the supply are fitted by
 
@@ -65,6 +65,10 @@ where j_k is the edge before kick k. The edge right after each kick is left out,
 node's own edge is disturbed there. The sensitivity is h(tau_k) = s_k / q in s/C, positive when
 the edges come later, at the phase tau_k of the kick after edge j_k. The bench prints the largest
 and the mean of h and the fit's rms residual (``isf_fit_residual_ps``).
+With the kicks two cycles apart, one edge measures each kick's step, so the fit takes it exactly
+and the residual no longer shows an unsettled edge. Against kicks three cycles apart the run
+takes 23,342 time points in place of 32,872, and the ring's share of the jitter at tt moved by
+0.11 % (model bench runs at tt beside each other).
 
 Ring device noise
 -----------------

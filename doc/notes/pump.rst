@@ -168,6 +168,14 @@ The bench used 123 to 168 s of CPU a corner in the runs below, some of them besi
 only). ``tests/test_pump_bench.py`` runs it around a stand-in pump with known currents, kick and
 settling.
 
+The charge-at-enable runs step at 2 ps at most, and the amplifier's settling run at 20 ps. The
+pump's charges are far under chgtol, so ngspice never narrows the step by itself, and the pulse
+charge rests on the step limit alone. At 3 ps the kick moved by 2 % at tt and 3.5 % at ff,
+while 2 ps gave a 1 ps run's kick and pulse charges within 0.5 %, so those runs keep 2 ps. The
+settling run at 20 ps moved settle_ns from 0.835 to 0.836 ns at tt and from 0.755 to 0.759 ns
+at ff and left every other figure as it was, for about half the bench's time points (14,185
+against 23,632 at tt).
+
 Results
 -------
 
