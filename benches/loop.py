@@ -31,7 +31,8 @@ START_ERROR_PS = 250.0
 
 # step control of the settling run
 # Steps of up to 40 ps between clock edges, with a chain of breakpoints 8 ps apart from 80 ps
-# ahead of each edge (step_marks). Gear damps the stiff driver nodes over the long steps, and gave the trapezoidal run's figures within 0.2 ps at tt. The feedback's own chain is held off
+# ahead of each edge (step_marks). Gear damps the stiff driver nodes over the long steps, and
+# gave the trapezoidal run's figures within 0.2 ps at tt. The feedback's own chain is held off
 # while its edges lie within 20 ps of the reference's, since the reference's chain covers them.
 SETTLING_STEP_PS = 40
 SETTLING_METHOD = "gear"
@@ -48,8 +49,9 @@ TABLE_STEP_V = 0.01
 LOCK_CYCLES = 32
 SETTLED_PS = 1.5
 # The step waits 1.3 times the model's settling. The runs settled at 0.91 to 0.98 of the model's
-# time at tt, ss and ff once the pump had its follower, and the margin leaves the run about 30
-# cycles to spare. Before the follower the ff run's slow tail outlasted 1.1 times the model's.
+# time at tt, ss and ff once the pump had its follower, and the margin leaves about 55 cycles
+# past the settled window at tt and 30 at ff. ss stays at the 300-cycle cap, 14 cycles past it.
+# Before the follower the ff run's slow tail outlasted 1.1 times the model's.
 SETTLE_MARGIN = 1.3
 MODEL_CYCLES = 500
 SHORTEST_SETTLING_CYCLES = 64
