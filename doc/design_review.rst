@@ -192,8 +192,9 @@ noise estimate, the mismatch benches), the finding stands in ``signoff/pending``
      - serious
      - Every bench in a measured CPU table with its sum under 200 core-minutes. The model's
        tuning uses the fast run plus the line's measured shift, not a second slow sweep.
-     - The CPU table of the loop note, from a clean-clone CI run. The run of a604e91 summed to
-       244.9 core-minutes, past the budget, which stands on the pending list with the cuts tried.
+     - The CPU table of the loop note, from a clean-clone CI run. The run of adb4aac summed to
+       178.1 core-minutes, after the run of a604e91 had taken 244.9 and the cuts tried were
+       recorded there.
    * - N2
      - From the preset the phase error peaks near 860 ps, so comparing the model over that
        start judges the start-up, not the loop.

@@ -198,12 +198,34 @@ At over 90 minutes a corner it cannot replace the two-run form, which stays at e
 CPU of every bench in CI
 ------------------------
 
-Core-minutes of each bench run in the clean-clone CI run of a604e91 (empty HOME, an otherwise
-idle machine of eight cores, 39 minutes of wall time, SIGNOFF OPEN with 33 of 36 spec items
+Core-minutes of each bench run in the clean-clone CI run of adb4aac (empty HOME, an otherwise
+idle machine of eight cores, 31 minutes of wall time, SIGNOFF OPEN with 35 of 38 spec items
 passed), as ``make cpu-table`` printed them from its sign-off logs (each bench's own ``cpu_s``
 figure or ngspice's analysis time). The sum, the planted fault included, must stay under 200
-core-minutes so that CI also lands on a machine of two cores within its 120 minutes. **It does
-not: 244.9 core-minutes.** The budget is on the pending list.
+core-minutes so that CI also lands on a machine of two cores within its 120 minutes. It does:
+178.1 core-minutes, with the cuts of Cutting the CPU below in and two oscillator runs (tt and
+ff with doubled wire loads) out of CI.
+
+=================  ====  =========  ===============================================
+bench              runs  core-min   runs (s)
+=================  ====  =========  ===============================================
+bias               3     0.6        ff 12, ss 11, tt 12
+divider            3     2.3        ff 49, ss 44, tt 45
+filter             3     0.0        ff 0, ss 0, tt 0
+logic              2     0.6        planted fault 14, tt 19
+loop               3     79.0       ff 1283, ss 1801, tt 1658
+model              3     24.2       ff 457, ss 490, tt 506
+pfd                3     0.3        ff 6, ss 6, tt 6
+pfdcp              3     24.3       ff 490, ss 478, tt 491
+power              1     8.7        tt 520
+pump               4     7.9        ff 134, ss 121, ss with R and C at -20 % 86, tt 132
+vco                6     17.8       ff 190, ff 100 C 174, ss 172, ss -40 C 189,
+                                    ss doubled wires 165, tt 180
+vco_mismatch       1     12.4       tt 746
+total              35    178.1
+=================  ====  =========  ===============================================
+
+The run of a604e91 before those cuts took 244.9 core-minutes:
 
 =================  ====  =========  ===============================================
 bench              runs  core-min   runs (s)
@@ -226,7 +248,7 @@ total              37    244.9
 =================  ====  =========  ===============================================
 
 The same benches took 220.6 core-minutes in the run of 41c8cf5 before the cuts below, and the
-runs that hold the pump (loop, pfdcp) took more CPU here, not less: loop 2133 s at tt against
+runs that hold the pump (loop, pfdcp) took more CPU in the run of a604e91, not less: loop 2133 s at tt against
 1907 s, pfdcp 831 s against 700 s, for decks whose cuts were measured beside the earlier ones
 at 12 to 40 % less. The CPU that a run records moves by 10 to 20 % with what else runs on the
 machine (the model bench took 615 s at tt in one run and 716 s in a run with more beside it),
@@ -373,3 +395,8 @@ for the operating point                    at -40 C, where it fails and falls ba
 oscillator sweeps, windows that halt on    band 8 at tt ran past 11 minutes of CPU without finishing,  no
 their own clock edges                      against 5.9 s
 =========================================  ==========================================================  =========
+
+With the kept cuts in, and the oscillator bench's runs at tt and ff with doubled wire loads left
+to ``make wire-loads``, the clean-clone run of adb4aac took 178.1 core-minutes (CPU of every
+bench in CI above). Against a604e91 the loop took 79.0 core-minutes in place of 102.6, pfdcp
+24.3 in place of 42.0, the model 24.2 in place of 31.6 and the pump 7.9 in place of 13.7.

@@ -26,9 +26,9 @@ flat across the band.
 
 Every figure below is from the schematic (transistors, with 0.15 fF on every local net) unless
 its run says otherwise. The figures at tt, ss and ff come from `signoff run
-signoff/loupe_lock.toml` in a `.ci/run` on a clean clone of a604e91 with an empty HOME
-(pytest 447 passed; 33 of 36 spec items passed, the other three being the flow rows not built
-yet; 39 minutes on eight cores, 244.9 core-minutes of bench CPU, see the Loop bench note). The
+signoff/loupe_lock.toml` in a `.ci/run` on a clean clone of adb4aac with an empty HOME
+(pytest 464 passed; 35 of 38 spec items passed, the other three being the flow rows not built
+yet; 31 minutes on eight cores, 178.1 core-minutes of bench CPU, see the Loop bench note). The
 model rows come from the loop model, with parameters measured on the cells at that corner by the
 same script (the model bench). The sign-off run ends SIGNOFF OPEN: the rows that are not met
 yet, and the parts not built yet, are listed in `signoff/pending`.
@@ -40,7 +40,7 @@ yet, and the parts not built yet, are listed in `signoff/pending`.
 | worst adjacent-band overlap (%) | at least 0 | 6.84 | 5.61 | 7.76 | oscillator bench `vco` |
 | highest band, slow and cold (GHz) | at least 4.5 |  | 5.975 |  | oscillator bench `vco` |
 | lowest band, fast and hot (GHz) | at most 3.0 |  |  | 2.116 | oscillator bench `vco` |
-| highest band, doubled wire loads (GHz, stretch) | at least 4.5 | 6.488 | 6.331 | 6.575 | oscillator bench `vco` at wire = 0.30 fF |
+| highest band, doubled wire loads (GHz, stretch) | at least 4.5 |  | 6.331 |  | oscillator bench `vco` at wire = 0.30 fF |
 | band line settling to 0.1 % (ns) | at most 300 | 146.6 | 223.1 | 89.9 | oscillator bench `vco` |
 | band line shift when fast falls (uV) | -100 to 100 | -36.0 | -84.0 | -12.3 | oscillator bench `vco` |
 | divider miscounts at band 15, vctrl at supply | at most 0 | 0 | 0 | 0 | divider bench `divider` |
@@ -49,23 +49,25 @@ yet, and the parts not built yet, are listed in `signoff/pending`.
 | pump up/down mismatch over 0.2 to 0.5 V, codes 4 to 12 (%) | at most 2.0 | 0.015 | 0.101 | 0.030 | pump bench `pump` |
 | pump mismatch, R and C at -20 % (%) | at most 2.0 |  | 0.127 |  | pump bench `pump`, rscale = cscale = 0.8 |
 | pump turn-on kick (fC) | at most 0.25 | 0.0006 | 0.0002 | 0.0005 | pump bench `pump` |
-| pump amplifier settling after 50 mV (ns) | at most 4 | 0.84 | 1.21 | 0.75 | pump bench `pump` |
+| pump amplifier settling after 50 mV (ns) | at most 4 | 0.84 | 1.21 | 0.76 | pump bench `pump` |
 | preset source resistance (ohm) | at most 3000 | 1902 | 2617 | 1384 | filter bench `filter` |
 | filter leakage, preset off (nA) | at most 1 | 0.06 | 0.57 | 0.08 | filter bench `filter` |
-| loop bandwidth, lowest (MHz) | at least 4 | 6.31 | 5.56 | 6.91 | model bench `model` (model) |
-| loop bandwidth, highest (MHz) | at most 10 | 7.10 | 6.35 | 7.70 | model bench `model` (model) |
+| loop bandwidth, lowest (MHz) | at least 4 | 6.30 | 5.57 | 6.94 | model bench `model` (model) |
+| loop bandwidth, highest (MHz) | at most 10 | 7.09 | 6.35 | 7.69 | model bench `model` (model) |
 | phase margin, lowest (deg) | at least 50 | 66.7 | 65.7 | 65.4 | model bench `model` (model) |
 | lowest lock point from the search (V) | at least 0.2 | 0.273 | 0.256 | 0.364 | model bench `model` (model) |
 | highest lock point from the search (V) | at most 0.5 | 0.384 | 0.366 | 0.400 | model bench `model` (model) |
 | lock time from reset, worst ratio (us) | at most 3 | 1.986 | 1.986 | 1.986 | model bench `model`, controller RTL against the model |
-| random jitter 1 to 100 MHz (ps rms, estimate) | at most 5 | 3.52 | 4.01 | 3.13 | model bench `model` (estimate from .noise and the ring's impulse sensitivity) (sources at tt / ss / ff: ring devices 2.38 / 2.78 / 2.13, control path 2.40 / 2.74 / 2.05, band line 0.80 / 0.67 / 0.88, filter resistor 0.50 / 0.56 / 0.46, pump 0.24 / 0.33 / 0.20, PFD 0.07 / 0.10 / 0.04, divider 0.08 / 0.12 / 0.05 ps; the reference taken as noiseless) |
+| random jitter 1 to 100 MHz (ps rms, estimate) | at most 5 | 3.53 | 4.01 | 3.10 | model bench `model` (estimate from .noise and the ring's impulse sensitivity) (sources at tt / ss / ff: ring devices 2.39 / 2.77 / 2.09, control path 2.41 / 2.74 / 2.06, band line 0.79 / 0.67 / 0.88, filter resistor 0.50 / 0.57 / 0.46, pump 0.24 / 0.33 / 0.20, PFD 0.07 / 0.10 / 0.04, divider 0.08 / 0.12 / 0.05 ps; the reference taken as noiseless) |
 | locked | 1 | 1 | 1 | 1 | loop bench `loop`, settling run and transistor run |
-| static phase error (ps) | at most 15 | 1.00 | 2.64 | 0.44 | loop bench `loop`, settling run (fitted ring and dividers) |
-| reference spur (dBc) | at most -35 | -96.0 | -81.5 | -96.9 | loop bench `loop`, settling run (fitted ring and dividers) |
-| model against the run, 300 ps phase step (%) | at most 20 | 0.46 | 0.38 | 0.76 | loop bench `loop` |
+| static phase error (ps) | at most 15 | 1.08 | 2.64 | 0.48 | loop bench `loop`, settling run (fitted ring and dividers) |
+| reference spur (dBc) | at most -35 | -93.0 | -81.5 | -92.6 | loop bench `loop`, settling run (fitted ring and dividers) |
+| model against the run, 300 ps phase step (%) | at most 20 | 0.47 | 0.38 | 0.76 | loop bench `loop` |
 | static phase error, worst of 30 mismatch seeds (ps) | at most 15 | 9.36 | 9.44 | 9.04 | mismatch bench `pfdcp`, 30 seeds, 10 mV sigma |
 | power at 4.5 GHz (mW) | at most 12.5 | 1.296 |  |  | power bench `power`, whole top on transistors in lock |
 | worst band overlap over 10 mismatch seeds (%, stretch) | at least 0 | 5.27 |  |  | ladder mismatch bench `vco_mismatch`, 10 seeds |
+| highest bottom of band 0 at 0.2 V over 10 mismatch seeds (GHz) | at most 3.0 | 2.770 |  |  | ladder mismatch bench `vco_mismatch`, 10 seeds |
+| lowest top of band 15 at 0.5 V over 10 mismatch seeds (GHz) | at least 4.5 | 4.619 |  |  | ladder mismatch bench `vco_mismatch`, 10 seeds |
 | controller bench failures | at most 0 | 0 |  |  | logic bench `logic`, cocotb and Icarus, no corner |
 | outputs unknown after reset | at most 0 | 0 |  |  | logic bench `logic`, Icarus reset test |
 
