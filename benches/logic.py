@@ -19,8 +19,9 @@ RESET_TESTBENCH = ROOT / "benches" / "logic_reset_tb.sv"
 TOP = "controller"
 TIMESCALE = ("1ns", "1ps")
 CASE_NAMES = ("every_ratio_locks", "calibration_fails", "end_band_locks", "loss_of_lock", "ratio_write_relocks",
-              "relock_on_loss", "manual_codes", "reset_mid_search", "unused_address_write")
+              "relock_on_loss", "manual_codes", "code_leads_enable", "reset_mid_search", "unused_address_write")
 UNKNOWN_LINE = re.compile(r"^unknown_outputs = (\S+)$", re.MULTILINE)
+LEAD_FIGURE = ("code_leads_enable", "code_lead_ns")
 
 
 class BenchError(RuntimeError):
@@ -32,6 +33,23 @@ def sources():
     if not files:
         raise BenchError(f"no SystemVerilog sources in {RTL}")
     return files
+
+
+def sequencer_count(name):
+    """A count that the sequencer declares as localparam int NAME, read from its source.
+
+    The benches take the code's lead before cp_en from here, so that the RTL holds the only copy."""
+    path = RTL / "sequencer.sv"
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise BenchError(f"sequencer source: {error}") from None
+    found = re.findall(rf"^\s*localparam\s+int\s+{re.escape(name)}\s*=\s*([^;]*?)\s*;", text, re.MULTILINE)
+    if len(found) != 1:
+        raise BenchError(f"{path} declares {name} {len(found)} times, not once")
+    if not found[0].isdigit():
+        raise BenchError(f"{name} in {path} is {found[0]!r}, not a plain count")
+    return int(found[0])
 
 
 # Measurements
@@ -51,6 +69,52 @@ def lock_rise_us(times_ps, locked, release_ps):
         if times_ps[index] > release_ps and locked[index] and not locked[index - 1]:
             return (times_ps[index] - release_ps) / 1e6
     raise ValueError(f"locked never rises after {release_ps / 1e6:.3f} us")
+
+
+def enable_rises(samples, lead, load_state):
+    """Each rise of cp_en in a trace as (time in ps, lead in ps, misses), misses empty when it keeps the sequence.
+
+    samples have time_ps, state, band, icp, pre, fast and cp_en, one a reference edge. The band
+    and icp must be loaded in a run of exactly lead samples in load_state, with the preset and
+    fast on and cp_en low, and must then hold until cp_en falls. The preset and fast fall with
+    the rise."""
+    for index, sample in enumerate(samples):
+        if sample.cp_en not in (0, 1, False, True):
+            raise ValueError(f"cp_en sample {sample.cp_en!r} is not 0 or 1")
+        if index and sample.time_ps < samples[index - 1].time_ps:
+            raise ValueError("sample times must not go backwards")
+    rises = []
+    for index in range(1, len(samples)):
+        sample = samples[index]
+        if not sample.cp_en or samples[index - 1].cp_en:
+            continue
+        misses = []
+        loading = 0
+        while index - loading > 0 and samples[index - loading - 1].state == load_state:
+            loading += 1
+        if loading != lead:
+            misses.append(f"{loading} cycles in load, not {lead}")
+        before = samples[index - loading:index]
+        codes = (sample.band, sample.icp)
+        if any((s.band, s.icp) != codes for s in before):
+            misses.append("band or icp moved in load")
+        if not all(s.pre and s.fast and not s.cp_en for s in before):
+            misses.append("preset or fast released in load")
+        if sample.pre or sample.fast:
+            misses.append("preset or fast still on with cp_en")
+        end = next((later for later in range(index, len(samples)) if not samples[later].cp_en), len(samples))
+        if any((s.band, s.icp) != codes for s in samples[index:end]):
+            misses.append("band or icp moved with cp_en high")
+        lead_ps = sample.time_ps - samples[index - loading].time_ps if loading else 0
+        rises.append((sample.time_ps, lead_ps, misses))
+    return rises
+
+
+def shortest_lead_ns(rises):
+    """The shortest lead of the code before cp_en over the rises that enable_rises gives, in ns."""
+    if not rises:
+        raise ValueError("no rise of cp_en")
+    return min(lead_ps for _, lead_ps, _ in rises) / 1e3
 
 
 def parse_unknown_outputs(text):
@@ -195,10 +259,13 @@ def main():
         print(f"logic bench: {error}", file=sys.stderr)
         return 1
 
-    for name in CASE_NAMES:
-        record = json.loads((folder / "cases" / "results" / f"{name}.json").read_text())
+    records = {name: json.loads((folder / "cases" / "results" / f"{name}.json").read_text()) for name in CASE_NAMES}
+    for name, record in records.items():
         missed = [check["check"] for check in record["checks"] if not check["ok"]]
         print(f"case {name}: {'passed' if outcomes[name] else 'missed ' + '; '.join(missed)}")
+    case, figure = LEAD_FIGURE
+    if figure in records[case]["figures"]:
+        print(f"{figure} = {records[case]['figures'][figure]:.6g}")
     print(f"failures = {sum(not passed for passed in outcomes.values())}")
     print(f"cpu_s = {cpu_seconds():.4g}")
     return 0

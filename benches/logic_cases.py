@@ -16,13 +16,14 @@ from loupe_lock import model
 PERIOD_PS = 4000
 BIAS_CYCLES = 75
 TIMEOUT_CYCLES = 500
+LEAD_CYCLES = logic.sequencer_count("LEAD_CYCLES")
 LOCK_BUDGET_US = 3.0
 # fb_clk transitions are placed at least this far after the reference edge that planned them
 EARLIEST_PS = 1
 
 CONTROL, RATIO, BAND_OVERRIDE, PUMP_OVERRIDE, STATUS, BAND_FOUND, LAST_COUNT, LOCK_SETTINGS = range(8)
 ENABLE, RELOCK, MANUAL_BAND, MANUAL_PUMP = 1, 2, 4, 8
-IDLE, BIAS, SEARCH, ACQUIRE, LOCK_WAIT, LOCKED, FAILED = range(7)
+IDLE, BIAS, SEARCH, LOAD, ACQUIRE, LOCK_WAIT, LOCKED, FAILED = range(8)
 OUTPUTS = ("bias_en", "vco_en", "cp_en", "pre", "fast", "band", "icp", "msel", "locked", "cal_fail")
 
 Sample = namedtuple("Sample", ("time_ps", "state") + OUTPUTS + ("vctrl", "edges"))
@@ -286,7 +287,7 @@ async def calibration_fails(dut):
         if bench.loop is None:
             await bench.start(parameters, ratio)
         release = await start_at(bench, parameters, ratio)
-        limit = BIAS_CYCLES + 4 * 72 + TIMEOUT_CYCLES + 50
+        limit = BIAS_CYCLES + 4 * 72 + LEAD_CYCLES + TIMEOUT_CYCLES + 50
         failed = await bench.wait_rise("cal_fail", release, limit)
         if not record.check(f"{name}: cal_fail", failed is not None, f"within {limit} cycles"):
             continue
@@ -448,7 +449,7 @@ async def manual_codes(dut):
         await bench.write(PUMP_OVERRIDE, pump)
         await bench.write(CONTROL, control)
         written = await bench.write(RATIO, msel_of(16))
-        sample = await bench.wait_rise("cp_en", written, BIAS_CYCLES + 20)
+        sample = await bench.wait_rise("cp_en", written, BIAS_CYCLES + LEAD_CYCLES + 20)
         states = {s.state for s in bench.since(written)}
         return written, sample, states
 
@@ -469,12 +470,76 @@ async def manual_codes(dut):
     written, sample, states = await acquire(band, 12, ENABLE | RELOCK | MANUAL_BAND | MANUAL_PUMP)
     if record.check("both overrides: acquire", sample is not None):
         waited = (sample.time_ps - written) // PERIOD_PS
-        record.check("both overrides: straight from bias wait", SEARCH not in states and waited <= BIAS_CYCLES + 4,
+        record.check("both overrides: straight from bias wait",
+                     SEARCH not in states and waited <= BIAS_CYCLES + LEAD_CYCLES + 4,
                      f"{waited} cycles, states {sorted(states)}")
         record.check("both overrides: band and icp", sample.band == band and sample.icp == 12,
                      f"band {sample.band}, icp {sample.icp}")
         locked = await bench.wait_rise("locked", written, TIMEOUT_CYCLES)
         record.check("both overrides: locks", locked is not None)
+    record.finish()
+
+
+@cocotb.test()
+async def code_leads_enable(dut):
+    """Band and pump code loaded LEAD_CYCLES before cp_en rises and held while it is high, on every way into acquire."""
+    record = Record("code_leads_enable")
+    bench = Bench(dut)
+    parameters = case_parameters("nominal")
+    await bench.start(parameters)
+    record.check("lead of at least one cycle", LEAD_CYCLES >= 1, f"LEAD_CYCLES = {LEAD_CYCLES}")
+    limit = int((LOCK_BUDGET_US + 1.0) * 1e6 / PERIOD_PS)
+    starts = 0
+
+    async def restart(control, ratio=16):
+        await bench.write(CONTROL, control)
+        written = await bench.write(RATIO, msel_of(ratio))
+        bench.new_model(parameters, ratio)
+        return written
+
+    # search from reset, then a relock after a loss
+    release = await start_at(bench, parameters, 16)
+    locked = await lock_from(bench, record, "search", release, 16)
+    if locked:
+        starts += 1
+        await bench.cycles(64)
+        bench.loop.frequency_scale = 0.8
+        lost = await bench.wait_for(lambda s: not s.locked, 512)
+        if record.check("relock: lock lost", lost is not None):
+            locked = await lock_from(bench, record, "relock", lost.time_ps, 16, scale=0.8)
+            starts += locked is not None
+
+    # pump override written with the pump running, taken at the next start only
+    if locked:
+        await bench.write(PUMP_OVERRIDE, 12)
+        await bench.write(CONTROL, ENABLE | RELOCK | MANUAL_PUMP)
+        await bench.cycles(64)
+        now = bench.trace[-1]
+        record.check("override written while locked: icp kept", now.locked and now.icp == locked.icp,
+                     f"icp {locked.icp} then {now.icp}, locked {now.locked}")
+    written = await restart(ENABLE | RELOCK | MANUAL_PUMP)
+    sample = await bench.wait_rise("locked", written, limit)
+    if record.check("pump override: locks", sample is not None):
+        starts += 1
+        record.figures["pump override lock_us"] = round(lock_us(bench, written), 3)
+        record.check("pump override: icp 12", sample.icp == 12, f"icp {sample.icp}")
+
+    # manual band, straight from bias wait
+    band = model.search_outcomes(parameters, 16)[0]
+    await bench.write(BAND_OVERRIDE, band)
+    written = await restart(ENABLE | RELOCK | MANUAL_BAND)
+    sample = await lock_from(bench, record, "manual band", written, 16)
+    if sample:
+        starts += 1
+        record.check("manual band: band override", sample.band == band, f"band {sample.band}")
+
+    rises = logic.enable_rises(bench.since(release), LEAD_CYCLES, LOAD)
+    record.check("a cp_en rise for every start", len(rises) == starts, f"{len(rises)} rises, {starts} starts")
+    for time_ps, _, misses in rises:
+        record.check(f"cp_en rise at {time_ps / 1e6:.3f} us: code loaded ahead and held", not misses,
+                     "; ".join(misses))
+    if rises:
+        record.figures["code_lead_ns"] = logic.shortest_lead_ns(rises)
     record.finish()
 
 

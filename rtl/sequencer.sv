@@ -1,9 +1,10 @@
 // Start-up sequencer with the binary band search and the lock wait time-out.
 // After a bias wait with the preset and fast on, each band bit from the MSB is tried: the
 // bit is set, the ring settles for 8 cycles, and the divider edges are counted over 64
-// reference cycles, the bit staying set when the count is at most 64. Acquire then releases
-// the preset and fast and starts the pump, and lock wait either sees the lock detector's lock
-// or times out into cal_fail with the pump off and vctrl preset.
+// reference cycles, the bit staying set when the count is at most 64. The found band and its
+// pump code are loaded with the preset and fast still on, and LEAD_CYCLES later acquire
+// releases both and starts the pump. Lock wait then either sees the lock detector's lock or
+// times out into cal_fail with the pump off and vctrl preset.
 module sequencer (
     input  logic        clk,
     input  logic        rst_n,
@@ -36,14 +37,21 @@ module sequencer (
     localparam int SEARCH_WINDOW = 64;
     localparam int TIMEOUT_CYCLES = 500;
 
+    // A new code shares charge from the pump's parked bit lines onto its pg and nb gate lines,
+    // so the code is loaded this many cycles (16 ns) ahead of cp_en and those lines settle
+    // before the pump drives the filter. The pump bench's turn-on kick is measured at this
+    // lead, so change the two together.
+    localparam int LEAD_CYCLES = 4;
+
     typedef enum logic [2:0] {
         IDLE      = 3'd0,
         BIAS      = 3'd1,
         SEARCH    = 3'd2,
-        ACQUIRE   = 3'd3,
-        LOCK_WAIT = 3'd4,
-        LOCKED    = 3'd5,
-        FAILED    = 3'd6
+        LOAD      = 3'd3,
+        ACQUIRE   = 3'd4,
+        LOCK_WAIT = 3'd5,
+        LOCKED    = 3'd6,
+        FAILED    = 3'd7
     } state_t;
 
     state_t state_q, state_d;
@@ -105,7 +113,7 @@ module sequencer (
                     if (timer_q == 10'(BIAS_CYCLES - 1)) begin
                         timer_d = '0;
                         if (manual_band) begin
-                            state_d = ACQUIRE;
+                            state_d = LOAD;
                             band_d = acquire_band;
                             icp_d = acquire_code;
                         end else begin
@@ -128,7 +136,7 @@ module sequencer (
                         search_done = 1'b1;
                         timer_d = '0;
                         if (bit_q == 2'd0) begin
-                            state_d = ACQUIRE;
+                            state_d = LOAD;
                             band_d = acquire_band;
                             icp_d = acquire_code;
                         end else begin
@@ -136,6 +144,14 @@ module sequencer (
                             counting_d = 1'b0;
                             band_d = found | (4'b0001 << (bit_q - 2'd1));
                         end
+                    end
+                end
+
+                // band and code held, preset and fast still on
+                LOAD: begin
+                    if (timer_q == 10'(LEAD_CYCLES - 1)) begin
+                        state_d = ACQUIRE;
+                        timer_d = '0;
                     end
                 end
 
@@ -196,8 +212,10 @@ module sequencer (
             bias_en <= state_d != IDLE;
             vco_en <= state_d != IDLE;
             cp_en <= state_d == ACQUIRE || state_d == LOCK_WAIT || state_d == LOCKED;
-            pre <= state_d == BIAS || state_d == SEARCH || state_d == FAILED;
-            fast <= state_d == BIAS || state_d == SEARCH;
+            // The preset holds through LOAD because the filter would float with the pump
+            // off, and fast holds so that the band line settles on the band just loaded.
+            pre <= state_d == BIAS || state_d == SEARCH || state_d == LOAD || state_d == FAILED;
+            fast <= state_d == BIAS || state_d == SEARCH || state_d == LOAD;
             locked <= state_d == LOCKED;
         end
     end

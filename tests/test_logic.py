@@ -1,5 +1,7 @@
 import json
+import re
 import shutil
+from collections import namedtuple
 
 import pytest
 
@@ -40,6 +42,109 @@ def test_lock_time_raises_without_a_rise():
 def test_lock_time_raises_on_a_garbled_trace(times, locked):
     with pytest.raises(ValueError):
         logic.lock_rise_us(times, locked, 0)
+
+
+# code lead before cp_en
+
+Edge = namedtuple("Edge", "time_ps state band icp pre fast cp_en")
+SEARCH, LOAD, ACQUIRE = 2, 3, 4
+
+
+def start(lead=4, code=7, band=6, settle=2, run=3, first_ps=0):
+    """Samples of one start: search on band 7 code 8, lead cycles of load, then run cycles with cp_en high."""
+    edges = ([(SEARCH, 7, 8, 1, 1, 0)] * settle + [(LOAD, band, code, 1, 1, 0)] * lead
+             + [(ACQUIRE, band, code, 0, 0, 1)] * run)
+    return [Edge(first_ps + index * PERIOD_PS, *edge) for index, edge in enumerate(edges)]
+
+
+def test_enable_rise_with_its_lead():
+    rises = logic.enable_rises(start(), 4, LOAD)
+    assert rises == [(6 * PERIOD_PS, 4 * PERIOD_PS, [])]
+    assert logic.shortest_lead_ns(rises) == pytest.approx(16.0)
+
+
+def test_enable_rise_with_a_short_load_missed():
+    (_, lead_ps, misses), = logic.enable_rises(start(lead=3), 4, LOAD)
+    assert lead_ps == 3 * PERIOD_PS
+    assert misses == ["3 cycles in load, not 4"]
+
+
+def test_enable_rise_with_the_code_loaded_on_the_enable_edge_missed():
+    samples = [edge._replace(band=7, icp=8) if edge.state == LOAD else edge for edge in start()]
+    assert logic.enable_rises(samples, 4, LOAD)[0][2] == ["band or icp moved in load"]
+
+
+def test_enable_rise_with_the_code_moved_while_enabled_missed():
+    samples = start()
+    samples[-1] = samples[-1]._replace(icp=9)
+    assert logic.enable_rises(samples, 4, LOAD)[0][2] == ["band or icp moved with cp_en high"]
+
+
+@pytest.mark.parametrize("index, field, expected", [(3, "pre", "preset or fast released in load"),
+                                                    (6, "fast", "preset or fast still on with cp_en")])
+def test_enable_rise_with_the_preset_out_of_step_missed(index, field, expected):
+    samples = start()
+    samples[index] = samples[index]._replace(**{field: 1 - getattr(samples[index], field)})
+    assert expected in logic.enable_rises(samples, 4, LOAD)[0][2]
+
+
+@pytest.mark.parametrize("leads", [(4, 3), (3, 4)])
+def test_shortest_lead_is_taken_in_either_order(leads):
+    first = start(lead=leads[0])
+    samples = first + start(lead=leads[1], first_ps=first[-1].time_ps + PERIOD_PS)
+    rises = logic.enable_rises(samples, 4, LOAD)
+    assert len(rises) == 2
+    assert logic.shortest_lead_ns(rises) == pytest.approx(12.0)
+
+
+def test_shortest_lead_without_a_rise_raises():
+    with pytest.raises(ValueError, match="no rise"):
+        logic.shortest_lead_ns(logic.enable_rises(start(run=0), 4, LOAD))
+
+
+@pytest.mark.parametrize("change", [{"cp_en": "x"}, {"time_ps": -1}])
+def test_enable_rises_raise_on_a_garbled_trace(change):
+    samples = start()
+    samples[4] = samples[4]._replace(**change)
+    with pytest.raises(ValueError):
+        logic.enable_rises(samples, 4, LOAD)
+
+
+# sequencer counts read from the RTL
+
+def sequencer_copy(tmp_path, monkeypatch, line):
+    """A copy of the RTL with the sequencer's LEAD_CYCLES line replaced by line."""
+    copy = tmp_path / "rtl"
+    shutil.copytree(logic.RTL, copy)
+    sequencer = copy / "sequencer.sv"
+    text, count = re.subn(r"^ *localparam int LEAD_CYCLES = .*$", line, sequencer.read_text(), flags=re.MULTILINE)
+    assert count == 1
+    sequencer.write_text(text)
+    monkeypatch.setattr(logic, "RTL", copy)
+
+
+def test_sequencer_counts_read():
+    assert logic.sequencer_count("BIAS_CYCLES") == 75
+    assert logic.sequencer_count("LEAD_CYCLES") >= 1
+
+
+def test_sequencer_count_follows_the_source(tmp_path, monkeypatch):
+    sequencer_copy(tmp_path, monkeypatch, "    localparam int LEAD_CYCLES = 11;")
+    assert logic.sequencer_count("LEAD_CYCLES") == 11
+
+
+@pytest.mark.parametrize("line", ["    localparam int LEAD_CYCLES = 2 * 2;", "    localparam int LEAD_STEPS = 4;",
+                                  "    localparam int LEAD_CYCLES = 4;\n    localparam int LEAD_CYCLES = 5;"])
+def test_sequencer_count_garbled_or_missing(tmp_path, monkeypatch, line):
+    sequencer_copy(tmp_path, monkeypatch, line)
+    with pytest.raises(logic.BenchError):
+        logic.sequencer_count("LEAD_CYCLES")
+
+
+def test_sequencer_count_without_a_source(tmp_path, monkeypatch):
+    monkeypatch.setattr(logic, "RTL", tmp_path)
+    with pytest.raises(logic.BenchError):
+        logic.sequencer_count("LEAD_CYCLES")
 
 
 # reset test output
