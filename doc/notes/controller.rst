@@ -14,7 +14,7 @@ module             contents
 ``reset_sync``     reset asserted at once and released on the second clock edge
 ``gray_counter``   divider edge counter in the ``fb_clk`` domain
 ``synchronizer``   two flip-flops a bit into the reference domain
-``sequencer``      start-up states, band search, lock wait time-out
+``sequencer``      start-up states, band search, code load, lock wait time-out
 ``pump_code``      band-to-code table and the override, held to 4 to 12
 ``lock_detector``  lock and loss-of-lock windows
 ``registers``      register block on the write bus
@@ -76,15 +76,16 @@ wait on the next edge.
 state       code  enables  pre   fast  cp_en  leaves for
 ==========  ====  =======  ====  ====  =====  =============================================
 idle        0     0        0     0     0      bias wait when ``enable`` is set
-bias wait   1     1        1     1     0      search after 75 cycles, or acquire with the
+bias wait   1     1        1     1     0      search after 75 cycles, or load with the
                                               manual band set
-search      2     1        1     1     0      acquire after four steps of 72 cycles
-acquire     3     1        0     0     1      lock wait on the next cycle
-lock wait   4     1        0     0     1      locked on lock, cal fail 500 cycles after
+search      2     1        1     1     0      load after four steps of 72 cycles
+load        3     1        1     1     0      acquire after 4 cycles (16 ns)
+acquire     4     1        0     0     1      lock wait on the next cycle
+lock wait   5     1        0     0     1      locked on lock, cal fail 500 cycles after
                                               acquire
-locked      5     1        0     0     1      bias wait on a loss with relock set, lock
+locked      6     1        0     0     1      bias wait on a loss with relock set, lock
                                               wait without
-cal fail    6     1        1     0     0      bias wait on a ratio write
+cal fail    7     1        1     0     0      bias wait on a ratio write
 ==========  ====  =======  ====  ====  =====  =============================================
 
 "enables" is ``bias_en`` and ``vco_en`` together. Clearing ``enable`` sends any state to
@@ -106,24 +107,42 @@ cycles behind the divider (two synchroniser stages and the binary register), whi
 same three cycles off both ends of each window, so the settle is really five cycles. Four
 steps take 288 cycles.
 
-A search that ends on band 0 or band 15 goes on to acquire like any other. Band 0 is never
-counted, so a ring too fast for every band and a ring whose lock lies low in band 0 give the
-same four decisions, and only the loop itself can tell them apart. The same holds for band 15.
+A search that ends on band 0 or band 15 goes on to load and acquire like any other. Band 0 is
+never counted, so a ring too fast for every band and a ring whose lock lies low in band 0 give
+the same four decisions, and only the loop itself can tell them apart. The same holds for band
+15.
 
-Acquire releases the preset and ``fast``, loads ``icp`` from the band table and starts the
-pump. The table is (band + 9) / 2 rounded down, held to 4 to 12, which gives 4 at band 0 and 12
-at band 15 and equals ``loupe_lock.model.pump_code``. Lock wait then waits for the lock
-detector, with a time-out of 500 cycles (2 us) counted from acquire. On the time-out the
-sequencer sets ``cal_fail``, turns the pump off and presets vctrl again, and stays there until
-a ratio write, a cleared ``enable`` or a reset.
+Load puts the found band on ``band`` and its pump code on ``icp``, and acquire raises
+``cp_en`` ``LEAD_CYCLES`` = 4 reference cycles (16 ns) later. The code comes from a table,
+(band + 9) / 2 rounded down and held to 4 to 12, which gives 4 at band 0 and 12 at band 15 and
+equals ``loupe_lock.model.pump_code``.
 
-With the manual band set, bias wait goes straight to acquire with the band override. The pump
+The lead is there for the pump. A new code switches slices of the pump in, and the code lines
+parked at the rails share their charge with the pump's ``pg`` and ``nb`` gate lines. Loaded on
+the edge that starts the pump, that charge would reach the filter as a kick (the design
+review, case M6). With the lead, the gate lines have settled before the pump drives the
+filter. The pump bench's turn-on kick must therefore be measured with the code switched this
+lead ahead of ``en``. The lead is set by one localparam in ``rtl/sequencer.sv``, which the
+logic bench reads, so a change of the lead touches only that line and the pump bench.
+
+The preset and ``fast`` stay on through load, and acquire releases both on the edge that
+raises ``cp_en``. The preset must hold, because with the pump off and the preset released
+nothing would hold the filter and vctrl would float for the lead. ``fast`` holds so that the
+band line settles on the band just loaded, which can differ from the last band on trial by
+bit 0, or for the manual band from the band 0 of bias wait.
+
+Lock wait then waits for the lock detector, with a time-out of 500 cycles (2 us) counted from
+acquire. On the time-out the sequencer sets ``cal_fail``, turns the pump off and presets
+vctrl again, and stays there until a ratio write, a cleared ``enable`` or a reset. The band
+and code do not change while ``cp_en`` is high. A relock loads new ones only after ``cp_en``
+has fallen, in the load state of the next start.
+
+With the manual band set, bias wait goes straight to load with the band override. The pump
 code then comes from the table for that band, or from the pump override when the manual pump
-code is set too. With only the manual pump code set, the search runs as usual and acquire takes
+code is set too. With only the manual pump code set, the search runs as usual and load takes
 the override in place of the table. Every code, the override included, is held to 4 to 12,
 because the pump is only signed for matching there (an override of 15 gives 12, and 1 gives
-4). The overrides are read when acquire starts, so a later write to them acts on the next
-start.
+4). The overrides are read when load starts, so a later write to them acts on the next start.
 
 A restart always goes back to bias wait, both after a ratio write and after a loss with relock
 set. We chose this over restarting at the search because the search must count at the preset,
@@ -132,8 +151,8 @@ and the preset needs its time to pull vctrl and the C1 node back from the lock p
 search state. The price is 75 cycles on every restart.
 
 The shortest lock from reset is therefore two cycles of reset synchroniser, 75 of bias wait,
-288 of search, one of acquire and four lock windows (128 cycles), about 494 cycles or 1.98 us,
-against the specification's 3 us.
+288 of search, four of load, one of acquire and four lock windows (128 cycles), about 498
+cycles or 1.99 us, against the specification's 3 us.
 
 Lock detector
 -------------
@@ -169,13 +188,15 @@ address  register        bits  reset  meaning
 0        control         3     0      manual pump code
 1        ratio           1:0   2      ``msel``, N = 2 x (6 + msel); any write restarts at
                                       bias wait
-2        band override   3:0   0      band used with the manual band
+2        band override   3:0   0      band used with the manual band, put on ``band`` at
+                                      load, ahead of ``cp_en``
 3        pump override   3:0   4      pump code used with the manual pump code, held to
-                                      4 to 12 at ``icp``
+                                      4 to 12 and put on ``icp`` at load, ahead of ``cp_en``
 4        status          0     0      ``locked`` (read)
 4        status          1     0      loss, sticky; a write of 1 clears it
 4        status          2     0      ``cal_fail`` (read)
 4        status          6:4   0      sequencer state (read), codes as in the state table
+                                      (3 is load)
 5        band found      3:0   0      the band on ``band``, which during the search is the
                                       band on trial (read)
 6        last count      7:0   0      difference of the last window, signed: count less 64
@@ -189,16 +210,19 @@ Bits not listed read 0. A loss in the same cycle as a clear of the loss flag lea
 Synthesis
 ---------
 
-``yosys -p "read_slang rtl/*.sv --top controller; synth -top controller"`` gives 1337 cells of
-Yosys's generic library, of which 207 are flip-flops (the lock detector's history of eight
-9-bit differences is 72 of them). Icarus (``iverilog -g2012 -Wall``) compiles the RTL without a
-warning.
+At commit 8c45857, ``yosys -p "read_slang rtl/*.sv --top controller; synth -top controller"``
+gives 1341 cells of Yosys's generic library, of which 207 are flip-flops (the lock detector's
+history of eight 9-bit differences is 72 of them). The load state adds 4 cells and no
+flip-flop, since it uses the sequencer's own timer and the three state bits already had a
+free code. Icarus (``iverilog -g2012 -Wall``) compiles the RTL without a warning.
 
 Logic bench
 -----------
 
 The logic bench is ``python3 -m benches.logic``. It runs the reset test, then the cocotb cases
-of ``benches/logic_cases.py`` in Icarus, and prints ``unknown_outputs`` and ``failures``. A
+of ``benches/logic_cases.py`` in Icarus, and prints ``unknown_outputs``, ``failures`` and
+``code_lead_ns``, the shortest time from the load of a code to the rise of ``cp_en`` in the
+case that checks it. A
 case that misses a check stays in and counts as a failure. A case that crashes, a missing
 result file, a simulator that cannot start or a reset test that prints no count stops the
 bench with a non-zero exit, so none of them can pass as a zero. The RTL is compiled afresh in
@@ -212,8 +236,8 @@ kept inside their own reference period.
 
 The reset test (``benches/logic_reset_tb.sv``) holds ``rst_n`` low for ten cycles from time
 zero and runs 1200 cycles after the release, with ``fb_clk`` at 238 MHz, a little slower
-than the reference, so that the sequencer goes through the search (ending on band 15) and lock
-wait into cal fail. At every falling edge
+than the reference, so that the sequencer goes through the search (ending on band 15), load
+and lock wait into cal fail. At every falling edge
 it samples the eleven outputs while stepping ``bus_addr`` through all sixteen addresses, and
 it counts the outputs that showed an x or z bit in any sample.
 
@@ -239,10 +263,11 @@ band_15        0.717  band 15 too slow at the preset, 4.5 GHz in band 15 at   18
 Results
 -------
 
-From ``python3 -m benches.logic`` on the RTL in ``rtl/``, against the loop model (model, no
-transistors): ``unknown_outputs = 0`` and ``failures = 0``. The run takes 16 s of CPU, of
-which about 7 s is the simulator's Python importing numpy and scipy. The same run through
-``signoff sim`` of a configuration holding only this bench printed the same two figures and
+From ``python3 -m benches.logic`` at commit 8c45857, against the loop model (model, no
+transistors): ``unknown_outputs = 0``, ``failures = 0`` and ``code_lead_ns = 16``. The run
+takes 15 s of CPU (14.5 s for the RTL before the load state, on the same machine), of which
+about 7 s is the simulator's Python importing numpy and scipy. ``signoff sim
+signoff/loupe_lock.toml logic --corner tt`` on the same commit printed the same figures and
 met rows ``logic_bench`` and ``logic_reset``. Lock times are from reset release (or from the
 event named) to ``locked`` rising.
 
@@ -253,12 +278,12 @@ every_ratio_locks       each ratio from reset locks within 3 us, on a band the  
                         search can give, with ``icp`` = ``pump_code(band)``, the
                         band register agreeing, and stays locked 256 cycles with
                         vctrl inside 0.2 to 0.5 V: bands 2, 5, 7, 9 at N = 12, 14,
-                        16, 18, each in 1.986 us
+                        16, 18, each in 2.002 us
 calibration_fails       too_fast ends on band 0, too_slow on band 15, both in       passed
                         cal_fail exactly 500 cycles after acquire, never locked,
                         then held with ``cp_en`` low and ``pre`` high
-end_band_locks          band_0 locks on band 0 in 2.114 us at 0.272 V, band_15 on   passed
-                        band 15 in 1.986 us at 0.446 V, both with ``icp`` from the
+end_band_locks          band_0 locks on band 0 in 2.002 us at 0.272 V, band_15 on   passed
+                        band 15 in 2.002 us at 0.446 V, both with ``icp`` from the
                         table
 loss_of_lock            a 1 % slowing over 256 cycles stays locked 768 cycles more  passed
                         (vctrl 0.312 V), then a ramp towards 20 % slower puts
@@ -267,22 +292,38 @@ loss_of_lock            a 1 % slowing over 256 cycles stays locked 768 cycles mo
                         a write of 1
 ratio_write_relocks     a write of N = 18 while locked at 16 drops ``locked`` at    passed
                         once, goes through bias wait and search, and relocks on
-                        band 9 in 1.970 us from the write
+                        band 9 in 1.986 us from the write
 relock_on_loss          with relock, a step to 20 % slower is lost and relocks on   passed
-                        band 11 in 1.968 us; without it, ``cal_fail`` comes 500
+                        band 11 in 1.984 us; without it, ``cal_fail`` comes 500
                         cycles after the loss with the pump on and band 7 kept
                         until then
 manual_codes            the manual band gives the table code at every band 0 to     passed
                         15 without a search, pump overrides 15, 1 and 9 give 12, 4
-                        and 9, and both overrides go from bias wait to acquire in
-                        75 cycles and lock
+                        and 9, and both overrides go from bias wait through load
+                        to acquire without a search and lock
+code_leads_enable       on a search from reset (band 7, 2.002 us), a relock after   passed
+                        a step to 20 % slower (band 11, 1.984 us), a ratio write
+                        with the pump override (code 12, 1.986 us) and the manual
+                        band (band 6, 0.834 us from the write), the band and
+                        ``icp`` are loaded exactly 4 cycles (16 ns) before
+                        ``cp_en`` rises, with ``pre`` and ``fast`` high until that
+                        edge, and do not move while ``cp_en`` is high, a pump
+                        override written while locked included
 reset_mid_search        ``rst_n`` asserted 100 cycles into the search puts every    passed
                         output (``msel`` included) at its reset value before the
-                        next edge, and the next start locks in 1.978 us
+                        next edge, and the next start locks in 1.994 us
 unused_address_write    writes of 0xff to addresses 8 to 15, 5 and 6 while          passed
                         locked change no register or output, unused addresses
                         read 0, and lock is held
 ======================  ==========================================================  =========
+
+With the load state every start takes four cycles more, so every lock time from a start moves
+by 16 ns, except band_0's, which fell from 2.114 to 2.002 us. The lock detector decides on whole
+windows of 32 cycles (128 ns), and band_0's first windows depend on the feedback phase at which
+the pump starts, which the lead moves. Copies of that RTL with leads of 1 to 8 cycles put that
+lock in 2.118 and 2.122 us at leads of 1 and 2 (one window more), and in 1.998 us plus 4 ns a
+cycle of lead from 3 cycles on, while every other lock of end_band_locks and every_ratio_locks
+moved by exactly 4 ns a cycle of lead.
 
 To see that the cases can fail, six slips were planted one at a time in a copy of the RTL and
 the bench run on each. Every one was caught.
@@ -302,11 +343,26 @@ search keeping a bit only below 64 edges            3         every_ratio_locks 
                                                               relocks at N = 18
 ==================================================  ========  ==============================
 
+Four more slips, each in the load state, were planted in the same way at commit 8c45857, and
+each was caught.
+
+==================================================  ========  ==============================
+slip                                                failures  cases that missed
+==================================================  ========  ==============================
+search and manual band straight to acquire, the     1         code_leads_enable
+code loaded on the edge that raises ``cp_en``
+load one cycle short                                1         code_leads_enable
+preset released at the start of load               1         code_leads_enable
+code taken from the table again while locked        2         code_leads_enable,
+                                                              unused_address_write
+==================================================  ========  ==============================
+
 The model bench calls ``benches.logic.lock_time_us(parameters_path, ratio, folder)`` at each
 corner. It runs the same start from reset against the corner's parameters in a folder of its
 own (cleared first) and returns the time to ``locked`` rising in us, or raises if lock has not
-come within 6 us. One call takes about 8 s of CPU. On the nominal file it gives 1.986 us at
-N = 18, and on too_fast it raises.
+come within 6 us. One call takes about 8 s of CPU. At commit 8c45857 it gives 2.002 us at
+N = 18 on the nominal file, and raises on too_fast at N = 12. The lock time therefore holds
+the load state's lead at every corner without a change to the model bench.
 
 Not run: the controller inside an ngspice deck (``d_cosim``), and the OpenROAD flow, which has
 its own script and note.
