@@ -39,8 +39,8 @@ module sequencer (
 
     // A new code shares charge from the pump's parked bit lines onto its pg and nb gate lines,
     // so the code is loaded this many cycles (16 ns) ahead of cp_en and those lines settle
-    // before the pump drives the filter. The pump bench's turn-on kick is measured at this
-    // lead, so change the two together.
+    // before the pump drives the filter. The pump bench must time its turn-on kick at this
+    // lead, so change the two together. The logic bench reads the value from here.
     localparam int LEAD_CYCLES = 4;
 
     typedef enum logic [2:0] {
