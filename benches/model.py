@@ -536,21 +536,6 @@ def loop_rows(parameters):
             "bw_min_at": narrowest[1:], "bw_max_at": widest[1:], "pm_min_at": poorest[1:], "cases": len(results)}
 
 
-def line_jitter(context, parameters, ratio=JITTER_RATIO):
-    """Band line's jitter (s) at the worst band that the search can give at the ratio: (jitter, band, vctrl, gain).
-
-    The gain is measured at that band. Its carried value is in the parameters' notes, for comparison."""
-    found = []
-    for band in model.search_outcomes(parameters, ratio):
-        vctrl = model.lock_vctrl(parameters, band, ratio)
-        freq_hz, psd = vco.line_noise(context, band, vctrl)
-        lowest = parameters.notes.get("tuning_lowest_hz", {}).get(str(band), vco.LOWEST_HZ)
-        gain = float(vco.line_gain(context, band, below_hz=lowest))
-        jitter = model.loop_jitter_s(parameters, band, ratio, vctrl, freq_hz, gain ** 2 * np.asarray(psd))
-        found.append((jitter, band, vctrl, gain))
-    return max(found)
-
-
 def jitter(context, parameters, pool, ratio=JITTER_RATIO):
     """Random-jitter estimate at the worst band that the search can give at the ratio, at its lock point.
 
@@ -559,7 +544,7 @@ def jitter(context, parameters, pool, ratio=JITTER_RATIO):
 
     def one(band):
         vctrl = model.lock_vctrl(parameters, band, ratio)
-        levels, (freq_hz, psd) = ring_noise.line_state(context, band, vctrl)
+        levels, (freq_hz, psd) = vco.line_noise(context, band, vctrl)
         lowest = parameters.notes.get("tuning_lowest_hz", {}).get(str(band), vco.LOWEST_HZ)
         gain = float(vco.line_gain(context, band, below_hz=lowest))
         line = gain ** 2 * np.asarray(psd)

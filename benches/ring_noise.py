@@ -251,33 +251,10 @@ Ecurrents currents 0 vol='{up:.6g}*v(xvco.vp)+{down:.6g}*v(xvco.vn)'
 """
 
 
-def line_state(context, band, vctrl):
-    """Band line at a lock point, fast low: ibn and vb of the operating point, and vb's noise (Hz, V^2/Hz).
-
-    One run gives both, the noise as the oscillator bench's line_noise takes it."""
-    name = f"vco_line_noise_band{band}_{vctrl * 1e3:.0f}mv"
-    context.folder.joinpath(f"{name}.txt").unlink(missing_ok=True)
-    analysis = f"""op
-let line_ibn = v(ibn)
-let line_vb = v(xvco.vb)
-print line_ibn line_vb
-noise v(xvco.vb) Vc dec {vco.NOISE_POINTS} {vco.NOISE_FROM:g} {vco.NOISE_TO:g}
-setplot noise1
-wrdata {name}.txt onoise_spectrum"""
-    # The ring's guess comes second here. At tt it failed at band 6's lock point after 27 s of
-    # stepping, and the start without it converged at every lock point of tt and ss.
-    values = vco.with_second_start(context, name,
-                                   lambda: context.run(name, vco.line_deck(band, vctrl, analysis, guess_ring=False)),
-                                   lambda: context.run(name, vco.line_deck(band, vctrl, analysis)))
-    if not ("line_ibn" in values and "line_vb" in values and 0 < values["line_ibn"] < context.vdd):
-        raise SimulationError("band line: no level from the operating point")
-    return {"ibn": values["line_ibn"], "vb": values["line_vb"]}, vco.noise_spectrum(context.folder / f"{name}.txt")
-
-
 def control_noise(context, band, vctrl, levels):
     """(Hz, V^2/Hz): the V-to-I, mirrors and band units' noise, as the ring sees it, referred to vctrl.
 
-    levels holds ibn and vb of the band line at the lock point, from line_state."""
+    levels holds ibn and vb of the band line at the lock point, from vco.line_noise."""
     gains = context.run(f"noise_control_gain_band{band}", control_deck(band, vctrl, levels, """ac lin 1 1e3 1e3
 let gain_vp = real(v(xvco.vp))
 let gain_vn = real(v(xvco.vn))
@@ -464,7 +441,7 @@ def edge_sources(context, parameters, ratio, pfd_path):
 def band_sources(context, parameters, band, ratio, vctrl, line_frequency, levels):
     """Free-running or input time noise (s^2/Hz) on GRID_HZ of each source at one band's lock point.
 
-    line_frequency is (Hz, Hz^2/Hz) of the band line and levels its ibn and vb (line_state).
+    line_frequency is (Hz, Hz^2/Hz) of the band line and levels its ibn and vb (vco.line_noise).
     Returns the sources and the ring's sensitivity figures."""
     grid = GRID_HZ
     carrier = ratio * parameters.reference_hz

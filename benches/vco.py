@@ -406,17 +406,26 @@ def run_line(context, name, band, vctrl, analysis):
                              lambda: context.run(name, line_deck(band, vctrl, analysis, guess_ring=False)))
 
 
-def line_shift(context, band, vctrl):
-    """vb - ibn in volts at the operating point of the bias and ring cells with fast low."""
-    values = run_line(context, f"vco_line_shift_band{band}_{vctrl * 1e3:.0f}mv", band, vctrl, """op
+LEVEL_LINES = """op
 let line_ibn = v(ibn)
 let line_vb = v(xvco.vb)
-print line_ibn line_vb""")
+print line_ibn line_vb"""
+
+
+def line_levels(values, vdd, what):
+    """{"ibn", "vb"} in volts from a line deck's printed operating point."""
     if "line_ibn" not in values or "line_vb" not in values:
-        raise SimulationError("line shift: ibn or vb missing from the operating point")
-    if not 0 < values["line_ibn"] < context.vdd:
-        raise SimulationError(f"line shift: ibn at {values['line_ibn']:.6g} V is off its line")
-    return values["line_vb"] - values["line_ibn"]
+        raise SimulationError(f"{what}: ibn or vb missing from the operating point")
+    if not 0 < values["line_ibn"] < vdd:
+        raise SimulationError(f"{what}: ibn at {values['line_ibn']:.6g} V is off its line")
+    return {"ibn": values["line_ibn"], "vb": values["line_vb"]}
+
+
+def line_shift(context, band, vctrl):
+    """vb - ibn in volts at the operating point of the bias and ring cells with fast low."""
+    values = run_line(context, f"vco_line_shift_band{band}_{vctrl * 1e3:.0f}mv", band, vctrl, LEVEL_LINES)
+    levels = line_levels(values, context.vdd, "line shift")
+    return levels["vb"] - levels["ibn"]
 
 
 def noise_spectrum(path, span=NOISE_SPAN):
@@ -435,15 +444,22 @@ def noise_spectrum(path, span=NOISE_SPAN):
 
 
 def line_noise(context, band, vctrl):
-    """(Hz, V^2/Hz): one-sided noise on vb from the bias cell, the low-pass and the ring's gate load, fast low."""
+    """({"ibn", "vb"}, (Hz, V^2/Hz)): the band line's levels at the operating point, fast low, and the
+    one-sided noise on vb from the bias cell, the low-pass and the ring's gate load, from one run."""
     name = f"vco_line_noise_band{band}_{vctrl * 1e3:.0f}mv"
     context.folder.joinpath(f"{name}.txt").unlink(missing_ok=True)
     # The solver is left at its default, Sparse 1.3, because .noise fails under KLU.
-    analysis = f"""noise v(xvco.vb) Vc dec {NOISE_POINTS} {NOISE_FROM:g} {NOISE_TO:g}
+    analysis = f"""{LEVEL_LINES}
+noise v(xvco.vb) Vc dec {NOISE_POINTS} {NOISE_FROM:g} {NOISE_TO:g}
 setplot noise1
 wrdata {name}.txt onoise_spectrum"""
-    run_line(context, name, band, vctrl, analysis)
-    return noise_spectrum(context.folder / f"{name}.txt")
+    # The ring's guess comes second here. At tt it failed at band 6's lock point after 27 s of
+    # stepping, and the start without it converged at every lock point of tt and ss.
+    values = with_second_start(context, name,
+                               lambda: context.run(name, line_deck(band, vctrl, analysis, guess_ring=False)),
+                               lambda: context.run(name, line_deck(band, vctrl, analysis)))
+    levels = line_levels(values, context.vdd, "band line")
+    return levels, noise_spectrum(context.folder / f"{name}.txt")
 
 
 def near_target(found, bands, volts):

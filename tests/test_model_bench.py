@@ -358,21 +358,6 @@ def test_loop_rows_refuse_a_ladder_that_locks_nothing():
         bench.loop_rows(ladder_parameters(search=far, lock=far))
 
 
-def test_line_jitter_takes_the_line_gain_squared(monkeypatch):
-    parameters = ladder_parameters()
-    freq_hz = np.geomspace(1e5, 1e9, 41)
-    monkeypatch.setattr(vco, "line_noise", lambda context, band, vctrl: (freq_hz, np.full(len(freq_hz), 1e-16)))
-    jitters = []
-    for gain in (30e9, 60e9):
-        monkeypatch.setattr(vco, "line_gain", lambda context, band, below_hz=0, gain=gain: gain)
-        jitters.append(bench.line_jitter(None, parameters))
-    band = model.search_outcomes(parameters, 16)[-1]
-    vctrl = model.lock_vctrl(parameters, band, 16)
-    expected = model.loop_jitter_s(parameters, band, 16, vctrl, freq_hz, np.full(len(freq_hz), 30e9 ** 2 * 1e-16))
-    assert jitters[0][:3] == pytest.approx((expected, band, vctrl))
-    assert jitters[1][0] == pytest.approx(2 * expected)
-
-
 @pytest.mark.parametrize("slowest", [12, 18])
 def test_lock_time_is_the_worst_ratio_each_in_its_own_folder(monkeypatch, tmp_path, slowest):
     folders = []

@@ -285,9 +285,9 @@ class LineContext:
 RING_GUESS = "v(xvco.n0)={vdd/2}"
 
 
-def test_line_state_gives_levels_and_noise_from_one_run(tmp_path):
+def test_line_noise_gives_levels_and_noise_from_one_run(tmp_path):
     context = LineContext(tmp_path, {"line_ibn": 0.4001, "line_vb": 0.3999})
-    levels, (freq, psd) = ring_noise.line_state(context, 6, 0.3716)
+    levels, (freq, psd) = vco.line_noise(context, 6, 0.3716)
     assert levels == {"ibn": 0.4001, "vb": 0.3999}
     assert len(context.decks) == 1 and RING_GUESS not in context.decks[0]
     assert "\nop\n" in context.decks[0] and "noise v(xvco.vb) Vc" in context.decks[0]
@@ -295,17 +295,17 @@ def test_line_state_gives_levels_and_noise_from_one_run(tmp_path):
     assert freq == pytest.approx(expected[:, 0]) and psd == pytest.approx(expected[:, 1] ** 2)
 
 
-def test_line_state_takes_the_ring_guess_after_a_failed_operating_point(tmp_path):
+def test_line_noise_takes_the_ring_guess_after_a_failed_operating_point(tmp_path):
     context = LineContext(tmp_path, {"line_ibn": 0.4001, "line_vb": 0.3999}, first_fails=True)
-    assert ring_noise.line_state(context, 6, 0.3716)[0]["vb"] == 0.3999
+    assert vco.line_noise(context, 6, 0.3716)[0]["vb"] == 0.3999
     assert len(context.decks) == 2 and RING_GUESS in context.decks[1]
 
 
 @pytest.mark.parametrize("values, spectrum", [({"line_ibn": 0.4}, True), ({"line_ibn": 0.0, "line_vb": 0.0}, True),
                                               ({"line_ibn": 0.4, "line_vb": 0.4}, False)])
-def test_line_state_refuses_a_missing_level_or_spectrum(tmp_path, values, spectrum):
+def test_line_noise_refuses_a_missing_level_or_spectrum(tmp_path, values, spectrum):
     with pytest.raises(SimulationError):
-        ring_noise.line_state(LineContext(tmp_path, values, spectrum=spectrum), 6, 0.3716)
+        vco.line_noise(LineContext(tmp_path, values, spectrum=spectrum), 6, 0.3716)
 
 
 # the bench picks the worst band
@@ -315,7 +315,7 @@ def test_jitter_takes_the_worst_band(monkeypatch, order):
     parameters = ladder()
     level = {6: 1e-30, 7: 4e-30}
     monkeypatch.setattr(model, "search_outcomes", lambda parameters, ratio: list(order))
-    monkeypatch.setattr(ring_noise, "line_state", lambda context, band, vctrl: (
+    monkeypatch.setattr(vco, "line_noise", lambda context, band, vctrl: (
         {"ibn": 0.4, "vb": 0.4}, (FREQ, np.full(len(FREQ), 1e-16))))
     monkeypatch.setattr(vco, "line_gain", lambda context, band, below_hz=0: 30e9)
     free = lambda band: {name: np.full(len(ring_noise.GRID_HZ), level[band] if name == "ring" else 0.0)
@@ -335,6 +335,31 @@ def test_jitter_takes_the_worst_band(monkeypatch, order):
     vctrl = model.lock_vctrl(parameters, 7, 16)
     shaping = noise.ring_side(parameters, 7, 16, vctrl, ring_noise.GRID_HZ)
     assert worst["shares_s"]["ring"] == pytest.approx(noise.jitter_s(ring_noise.GRID_HZ, level[7] * shaping))
+
+
+def test_line_jitter_takes_the_line_gain_squared(monkeypatch):
+    parameters = ladder()
+    monkeypatch.setattr(model, "search_outcomes", lambda parameters, ratio: [7])
+    monkeypatch.setattr(vco, "line_noise", lambda context, band, vctrl: (
+        {"ibn": 0.4, "vb": 0.4}, (FREQ, np.full(len(FREQ), 1e-16))))
+    zero = {name: np.zeros(len(ring_noise.GRID_HZ)) for name in ("ring", "control", "line", "filter", "pump")}
+    monkeypatch.setattr(ring_noise, "band_sources",
+                        lambda context, parameters, band, ratio, vctrl, line, levels: (zero, {"band": band}))
+    monkeypatch.setattr(ring_noise, "edge_sources", lambda context, parameters, ratio, path: (
+        {"pfd": np.zeros(len(ring_noise.GRID_HZ)), "divider": np.zeros(len(ring_noise.GRID_HZ))}, {}))
+
+    class Folder:
+        folder = Path("/nonexistent")
+
+    lines = []
+    for gain in (30e9, 60e9):
+        monkeypatch.setattr(vco, "line_gain", lambda context, band, below_hz=0, gain=gain: gain)
+        with ThreadPoolExecutor(2) as pool:
+            lines.append(bench.jitter(Folder(), parameters, pool)["line"])
+    vctrl = model.lock_vctrl(parameters, 7, 16)
+    expected = model.loop_jitter_s(parameters, 7, 16, vctrl, FREQ, np.full(len(FREQ), 30e9 ** 2 * 1e-16))
+    assert lines[0] == pytest.approx((expected, 7, vctrl, 30e9))
+    assert lines[1][0] == pytest.approx(2 * expected)
 
 
 class RunawayContext(SilentContext):
