@@ -4,7 +4,7 @@ PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export OPENBLAS_NUM_THREADS := 1
 
-.PHONY: test pytest signoff cpu-table loop loop-transistor crossings plots clean
+.PHONY: test pytest signoff cpu-table loop loop-transistor crossings follower-seeds plots clean
 
 $(VENV)/installed: requirements.txt
 	python3 -m venv $(VENV)
@@ -30,6 +30,11 @@ loop: $(VENV)/installed
 # whole transistor loop from the preset at tt, timed; outside CI
 loop-transistor: $(VENV)/installed
 	$(PYTHON) -m benches.loop --corner tt --transistor-settling
+
+# the dump follower's steps at codes 4 and 12 on the three mismatch seeds with the strongest up
+# array, slow parts at -40 C; outside CI
+follower-seeds: $(VENV)/installed
+	$(PYTHON) -m benches.follower --corner ss --temp -40
 
 # each block's shortest bench at the crossings that the corners leave out; outside CI
 crossings: $(VENV)/installed

@@ -301,6 +301,15 @@ def worst_magnitude(values):
     return float(abs(values[index])), index
 
 
+def smallest(values):
+    """(smallest value, index of it)."""
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or not len(values) or not np.all(np.isfinite(values)):
+        raise ValueError("the smallest needs a list of finite values")
+    index = int(np.argmin(values))
+    return float(values[index]), index
+
+
 def cycles_of(values, tag, planned_ps=OFFSETS_PS):
     """(offsets, charges) of one pass from the run's figures, each offset near its plan."""
     offsets, charges = [], []
@@ -334,7 +343,10 @@ def figures(values, seeds=SEEDS):
     if len(spread) > 1 and np.ptp(spread) < 0.01:
         raise SimulationError("every seed gave the same offset, so the threshold offsets moved nothing")
     worst, index = worst_magnitude(spread)
+    weakest, weakest_index = smallest([row["slope_ua"] for row in rows[1:]])
     return rows, {"spe_worst_ps": worst, "spe_worst_seed": list(seeds)[index],
+                  "icp_nominal_ua": rows[0]["slope_ua"], "icp_weakest_ua": weakest,
+                  "icp_weakest_seed": list(seeds)[weakest_index], "icp_weakest_share": weakest / rows[0]["slope_ua"],
                   "spe_mean_ps": float(spread.mean()),
                   "spe_sigma_ps": float(spread.std(ddof=1)) if len(spread) > 1 else 0.0,
                   "spe_nominal_ps": rows[0]["spe_ps"],

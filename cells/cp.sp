@@ -22,22 +22,53 @@ xs4 vdd vss pg nb su sd sur sdr cp_slice
 * The pump runs whenever the bias cell does, and en goes to nothing here. While en is low the
 * PFD, which shares it, holds up and dn low, so every array's current goes to dump.
 
-* local lines from one bias unit
-NNr1 pl ibn r1 vss nmos_lvt l=21n nfin=1      $ bias unit, 5 uA
-NNr2 r1 ibn vss vss nmos_lvt l=21n nfin=1     $ bias unit
-NPr1 pl pl r2 vdd pmos_lvt l=21n nfin=1       $ PMOS unit, diode
-NPr2 r2 pl vdd vdd pmos_lvt l=21n nfin=1      $ PMOS unit
-NPs1 nb pl r3 vdd pmos_lvt l=21n nfin=1       $ PMOS unit, 5 uA into the sink diode
-NPs2 r3 pl vdd vdd pmos_lvt l=21n nfin=1      $ PMOS unit
-NNd1 nb nb vss vss nmos_lvt l=21n nfin=1      $ four sink instances, diode
+* local lines from two bias units
+* Every device here sets the current of every slice, so each is a repeated unit and its offset
+* averages with its neighbours'. With single units and four sink diodes the code 4 current moved
+* by 16 % rms from this stage alone, over half of it from the diodes.
+NNr1 pl ibn r1a vss nmos_lvt l=21n nfin=1     $ bias unit, 5 uA
+NNr2 r1a ibn vss vss nmos_lvt l=21n nfin=1    $ bias unit
+NNr3 pl ibn r1b vss nmos_lvt l=21n nfin=1     $ second bias unit, halves the copy's offset power
+NNr4 r1b ibn vss vss nmos_lvt l=21n nfin=1    $ as NNr3
+NPr1 pl pl r2a vdd pmos_lvt l=21n nfin=1      $ PMOS unit, diode, one for each bias unit
+NPr2 r2a pl vdd vdd pmos_lvt l=21n nfin=1     $ PMOS unit
+NPr3 pl pl r2b vdd pmos_lvt l=21n nfin=1      $ as NPr1
+NPr4 r2b pl vdd vdd pmos_lvt l=21n nfin=1     $ as NPr2
+NPs1 nb pl r3a vdd pmos_lvt l=21n nfin=1      $ four PMOS units, 20 uA into the sink diodes
+NPs2 r3a pl vdd vdd pmos_lvt l=21n nfin=1     $ PMOS unit
+NPs3 nb pl r3b vdd pmos_lvt l=21n nfin=1      $ as NPs1
+NPs4 r3b pl vdd vdd pmos_lvt l=21n nfin=1     $ as NPs2
+NPs5 nb pl r3c vdd pmos_lvt l=21n nfin=1      $ as NPs1
+NPs6 r3c pl vdd vdd pmos_lvt l=21n nfin=1     $ as NPs2
+NPs7 nb pl r3d vdd pmos_lvt l=21n nfin=1      $ as NPs1
+NPs8 r3d pl vdd vdd pmos_lvt l=21n nfin=1     $ as NPs2
+NNd1 nb nb vss vss nmos_lvt l=21n nfin=1      $ sixteen sink instances, diode, as many as the arrays at code 4
 NNd2 nb nb vss vss nmos_lvt l=21n nfin=1      $ as NNd1
 NNd3 nb nb vss vss nmos_lvt l=21n nfin=1      $ as NNd1
 NNd4 nb nb vss vss nmos_lvt l=21n nfin=1      $ as NNd1
+NNd5 nb nb vss vss nmos_lvt l=21n nfin=1      $ as NNd1
+NNd6 nb nb vss vss nmos_lvt l=21n nfin=1      $ as NNd1
+NNd7 nb nb vss vss nmos_lvt l=21n nfin=1      $ as NNd1
+NNd8 nb nb vss vss nmos_lvt l=21n nfin=1      $ as NNd1
+NNd9 nb nb vss vss nmos_lvt l=21n nfin=1      $ as NNd1
+NNd10 nb nb vss vss nmos_lvt l=21n nfin=1     $ as NNd1
+NNd11 nb nb vss vss nmos_lvt l=21n nfin=1     $ as NNd1
+NNd12 nb nb vss vss nmos_lvt l=21n nfin=1     $ as NNd1
+NNd13 nb nb vss vss nmos_lvt l=21n nfin=1     $ as NNd1
+NNd14 nb nb vss vss nmos_lvt l=21n nfin=1     $ as NNd1
+NNd15 nb nb vss vss nmos_lvt l=21n nfin=1     $ as NNd1
+NNd16 nb nb vss vss nmos_lvt l=21n nfin=1     $ as NNd1
 Cdnb nb vss {50f*cscale}                      $ holds the line against the sinks' drain kicks
+Cnb nb vss {wire}
 Cpl pl vss {wire}
-Cr1 r1 vss {wire}
-Cr2 r2 vss {wire}
-Cr3 r3 vss {wire}
+Cr1a r1a vss {wire}
+Cr1b r1b vss {wire}
+Cr2a r2a vss {wire}
+Cr2b r2b vss {wire}
+Cr3a r3a vss {wire}
+Cr3b r3b vss {wire}
+Cr3c r3c vss {wire}
+Cr3d r3d vss {wire}
 
 * code switches, one set a bit
 * Each bit passes nb and pg to its gate lines while it is high, and parks them at the rails
@@ -166,14 +197,19 @@ Can an vss {wire}
 
 * compensation
 Ccomp pg vdd {200f*cscale}                    $ dominant pole on the source gate
+Cpg pg vss {wire}
 
 * dump follower
 * A two-stage follower holds dump at vctrl whatever the arrays' difference. Its offset is what
 * dump keeps from vctrl, hence the wide input pair. The output source and sink carry the loads'
 * current density, so bo rests where bd does and the follower has no systematic offset. It can
-* source far more than the 15 uA that it can sink, so with dn held on the idle up array still
-* drives dump to the supply. NBc then keeps bo off the supply, without which the pump bench's
-* operating point failed at ff.
+* source far more than it can sink, so with dn held on the idle up array still drives dump to
+* the supply. NBc then keeps bo off the supply, without which the pump bench's operating point
+* failed at ff.
+* In lock the output source carries the sink's current less the arrays' difference, which
+* reached 8.7 uA at code 12 on the worst of 30 seeds. The sink therefore grows with the code,
+* 15 uA and 1.25 uA a code step from the bits' own lines, so the source keeps about 15 uA at
+* every code and seed. With a fixed 15 uA sink the follower rang on such a seed at ss and -40 C.
 NBt1 bt nb vss vss nmos_lvt l=21n nfin=1      $ tail, 8 x 1.25 uA
 NBt2 bt nb vss vss nmos_lvt l=21n nfin=1      $ as NBt1
 NBt3 bt nb vss vss nmos_lvt l=21n nfin=1      $ as NBt1
@@ -242,7 +278,7 @@ NBo9 dump bo vdd vdd pmos_slvt l=21n nfin=2   $ as NBo1
 NBo10 dump bo vdd vdd pmos_slvt l=21n nfin=2  $ as NBo1
 NBo11 dump bo vdd vdd pmos_slvt l=21n nfin=2  $ as NBo1
 NBo12 dump bo vdd vdd pmos_slvt l=21n nfin=2  $ as NBo1
-NBs1 dump nb vss vss nmos_lvt l=21n nfin=1    $ output sink, 12 x 1.25 uA, above the arrays' difference
+NBs1 dump nb vss vss nmos_lvt l=21n nfin=1    $ output sink, 12 x 1.25 uA at every code
 NBs2 dump nb vss vss nmos_lvt l=21n nfin=1    $ as NBs1
 NBs3 dump nb vss vss nmos_lvt l=21n nfin=1    $ as NBs1
 NBs4 dump nb vss vss nmos_lvt l=21n nfin=1    $ as NBs1
@@ -254,10 +290,16 @@ NBs9 dump nb vss vss nmos_lvt l=21n nfin=1    $ as NBs1
 NBs10 dump nb vss vss nmos_lvt l=21n nfin=1   $ as NBs1
 NBs11 dump nb vss vss nmos_lvt l=21n nfin=1   $ as NBs1
 NBs12 dump nb vss vss nmos_lvt l=21n nfin=1   $ as NBs1
+NBk0 dump nb0 vss vss nmos_lvt l=21n nfin=1   $ code-following sink, 1.25 uA a code step; no matching needed
+NBk1 dump nb1 vss vss nmos_lvt l=21n nfin=2   $ as NBk0, bit 1
+NBk2 dump nb2 vss vss nmos_lvt l=21n nfin=4   $ as NBk0, bit 2
+NBk3 dump nb3 vss vss nmos_lvt l=21n nfin=8   $ as NBk0, bit 3
 NBc bo bo bd vss nmos_rvt l=21n nfin=1        $ clamp, holds bo within a threshold of bd
 Cbt bt vss {wire}
 Cbd bd vss {wire}
 Cbo bo vss {wire}
-Cbc bo dump {100f*cscale}                     $ Miller compensation
+Cbc bo bz {100f*cscale}                       $ Miller compensation
+Rbz bz dump {2k*rscale}                       $ puts the Miller zero on the left, near the output pole at 15 uA
+Cbz bz vss {wire}
 Cbh dump vss {100f*cscale}                    $ holds dump through a pulse
 .ends

@@ -30,7 +30,7 @@ HEADINGS = {
 
 # Shortest first, so that a run cut short still leaves the block benches. The model bench
 # keeps two simulations going on its own, so it takes both slots.
-BENCHES = {"bias": 1, "filter": 1, "pfd": 1, "pump": 1, "divider": 1, "vco": 1, "model": 2}
+BENCHES = {"bias": 1, "filter": 1, "pfd": 1, "pump": 1, "pump_start": 1, "divider": 1, "vco": 1, "model": 2}
 SLOTS = 2
 
 # figures that no row reads, shown beside the rows

@@ -122,6 +122,43 @@ def test_figures_of_a_known_run():
     assert found["seeds"] == 3
 
 
+def scaled(values, tag, factor):
+    """The run's values with one pass's charges scaled, so its current scales and its zero stays."""
+    for cycle in (1, 2, 3):
+        values[f"charge_{tag}_c{cycle}"] *= factor
+    return values
+
+
+@pytest.mark.parametrize("weak, other", [("s1", "s3"), ("s3", "s1")])
+def test_weakest_pump_current_in_both_orders(weak, other):
+    values = scaled(scaled(run_values(), weak, 0.6), other, 0.8)
+    rows, found = pfdcp.figures(values, seeds=range(1, 4))
+    assert found["icp_nominal_ua"] == pytest.approx(20.0, rel=1e-6)
+    assert found["icp_weakest_ua"] == pytest.approx(12.0, rel=1e-6)
+    assert found["icp_weakest_seed"] == int(weak[1:])
+    assert found["icp_weakest_share"] == pytest.approx(0.6, rel=1e-6)
+    assert found["spe_worst_ps"] == pytest.approx(9.0, abs=1e-6)
+
+
+def test_weakest_pump_current_against_a_stronger_nominal():
+    values = scaled(run_values(), "nominal", 2.0)
+    _, found = pfdcp.figures(values, seeds=range(1, 4))
+    assert found["icp_nominal_ua"] == pytest.approx(40.0, rel=1e-6)
+    assert found["icp_weakest_share"] == pytest.approx(0.5, rel=1e-6)
+
+
+@pytest.mark.parametrize("values, smallest, index", [([3.0, -1.0, 2.0], -1.0, 1), ([2.0, 5.0, 1.5], 1.5, 2)])
+def test_smallest_in_both_orders(values, smallest, index):
+    assert pfdcp.smallest(values) == (smallest, index)
+    assert pfdcp.smallest(values[::-1]) == (smallest, len(values) - 1 - index)
+
+
+@pytest.mark.parametrize("values", [[], [1.0, float("nan")], [[1.0, 2.0]]])
+def test_smallest_of_bad_values_fails(values):
+    with pytest.raises(ValueError):
+        pfdcp.smallest(values)
+
+
 @pytest.mark.parametrize("change, message", [
     (lambda values: values.pop("charge_s2_c3"), "charge_s2_c3"),
     (lambda values: values.pop("offset_s1_c1"), "offset_s1_c1"),
