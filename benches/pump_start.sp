@@ -7,7 +7,8 @@ xbias vdd 0 bias_en ibn ibp bias
 
 * control lines
 * Each line is an inverter driven by a source, so a source at 0 sets its line high. ngspice takes
-* a source's dc value for the operating point, so each run sets it to the start of its pwl.
+* a source's dc value for the operating point, so the dc values are where every run's pwl starts:
+* code 4, en low.
 .subckt level vdd vss in out
 Nn out in vss vss nmos_lvt l=21n nfin=1
 Np out in vdd vdd pmos_lvt l=21n nfin=1

@@ -373,3 +373,31 @@ for the operating point                    at -40 C, where it fails and falls ba
 oscillator sweeps, windows that halt on    band 8 at tt ran past 11 minutes of CPU without finishing,  no
 their own clock edges                      against 5.9 s
 =========================================  ==========================================================  =========
+
+The pump's start, its follower and its local bias stage (see the notes Charge pump and loop
+filter and Mismatch benches) were costed at tt on an otherwise quiet machine, each run beside
+its base (ngspice's analysis time and time points):
+
+=========================================  ==========================================================
+change                                     cost
+=========================================  ==========================================================
+charge at enable moved to the pump start   pump bench 36.7 s and 2,146 time points against 82.4 s and
+bench, with the PFD, the code loaded       14,185 (the base with its old kick case); pump start bench
+16 ns ahead of en for codes 8 and 12,      154.1 s and 30,972 time points, three runs of up to 24.5 ns
+and the code switched on en                at 2 ps; the pump bench runs four times in CI and the pump
+                                           start bench three, about +110 % on this pair of benches
+amplifier and follower steps at code 4     about 1,000 time points at 20 ps, inside the pump bench
+                                           figure above
+26 devices in the pump (22 in the local    pump bench 36.7 s against 35.4 s with the cells of adb4aac;
+bias stage, 4 in the follower's sink)      pfdcp 431 s of cpu_s against 411 s (386 s of transient
+                                           analysis against 370 s, 62,258 time points against 62,273);
+                                           about 4 % on every run that holds the pump
+=========================================  ==========================================================
+
+Scaled by the CI run of a604e91, these add about 12 core-minutes to the pump benches (13.7
+before) and about 5 to the loop, pfdcp, model and power benches, some 17 in all. Most of it
+is the 16 ns of lead that the start runs step through at 2 ps before anything is measured. The
+start bench's case with the code switched on en is about a fifth of that bench. Devices that
+set no matched current (the amplifier's and follower's tails, the follower's output source and
+its fixed sink, 32 instances) could each be one instance of many fins, which would take back
+more than the 26 added here, but that change has not been made or measured.

@@ -75,6 +75,9 @@ spe_mean_ps        mean over the seeds, signed (positive: feedback late)
 spe_sigma_ps       standard deviation over the seeds
 spe_nominal_ps     the nominal pass, every offset at zero
 icp_ua             mean slope of the charge against the offset over all passes
+icp_nominal_ua     that slope in the nominal pass, the pump current at code 4
+icp_weakest_ua     the smallest slope over the seeds, and icp_weakest_seed its seed
+icp_weakest_share  icp_weakest_ua over icp_nominal_ua
 seeds, devices     number of seeds, and of instances given an offset
 cpu_s              CPU of the bench and its ngspice run
 =================  ===================================================================
@@ -150,6 +153,102 @@ because each instance sits in weak inversion at 1.25 uA and carries 27 % more cu
 dominate. The follower's offset moves the charge that the array drains share with vctrl at
 each pulse (-0.19 ps per mV of ``dump`` above vctrl at tt), so it was widened to sixteen input
 instances a side, which took its offset from 7.0 to 5.1 mV rms.
+
+Pump current and its local bias stage
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The same offsets move the pump's current, and with it the loop's bandwidth. The bench reads
+the current of each pass from the slope of its charge against the phase offset
+(``icp_nominal_ua``, ``icp_weakest_ua``). In the run of the cells of adb4aac at tt the slope
+was 21.1 uA in the nominal pass and 13.6 uA on seed 8, a share of 0.645.
+
+Every slice takes its gate line ``nb`` from a local stage: a copy of one bias unit on ``ibn``
+(NNr1, NNr2), a PMOS diode (NPr1, NPr2), a PMOS mirror (NPs1, NPs2) and four sink diodes (NNd1
+to NNd4). Each sets the current of all 60 slices. We gave each device alone a 10 mV offset
+and read the up current at code 4 and 0.35 V with up held on, at tt (scripts outside sign-off,
+``build/study/m1_*``, operating points of the bias and pump cells):
+
+=================================  ===================  ===================
+device                             cells of adb4aac     present cell
+=================================  ===================  ===================
+NNr1, NNr2 (bias unit copy)        +5.83, +2.64 %       +2.93, +1.32 % each
+                                                        of two units
+NPr1, NPr2 (PMOS diode)            -4.52, -2.45 %       -2.29, -1.23 % each
+                                                        of two units
+NPs1, NPs2 (PMOS mirror)           +4.97, +2.64 %       +1.24, +0.66 % each
+                                                        of four units
+each sink diode NNd                -6.28 % (four)       -1.62 % (sixteen)
+rss of the stage                   16.0 %               9.2 %
+=================================  ===================  ===================
+
+The four sink diodes were the largest term: nb is set by their mean offset, 5 mV rms, and a
+one-fin sink at 1.25 uA sits in weak inversion, so the slices moved by 13 % rms. The stage now
+has sixteen diodes (as many as the arrays at code 4) fed with 20 uA by four PMOS units, and two
+bias unit copies with two PMOS diodes. Every unit still runs at its old current, so the pump's
+current is unchanged (20.21 uA at code 4, tt). The stage has 22 more devices and draws 20 uA
+more.
+
+Degeneration was tried first, since resistors cost less CPU than devices. Ideal resistors on the
+sources of NPr2 and NPs2 helped little, because the PMOS units run in moderate inversion at
+5 uA, and their drop took the headroom of the bias unit copy at ``pl``:
+
+=============================  =======================  =======================  ==============
+resistor on NPr2 and NPs2      NPr1, NPs1 at tt         code 4 current, tt / ss  ``pl``, tt / ss
+=============================  =======================  =======================  ==============
+none                           -4.52, +4.97 %           20.21 / 17.25 uA         0.259 / 0.221 V
+10 k                           -3.11, +3.58 %           19.65 / 16.38 uA         0.214 / 0.180 V
+20 k                           -2.17, +2.84 %           18.90 / 15.27 uA         0.174 / 0.148 V
+=============================  =======================  =======================  ==============
+
+A seed loop with offsets on one group of devices at a time (the pfdcp bench's draw, the other
+devices at zero, operating points at code 4 and tt, ``build/study/mc_*``) gives the spread of
+the current as a share of the nominal:
+
+==========================================  =========================  =========================
+devices with offsets                        cells of adb4aac           present cell
+                                            (sigma, lowest share)      (sigma, lowest share)
+==========================================  =========================  =========================
+local bias stage, 100 seeds                 14.5 %, 0.670              8.3 %, 0.789
+whole pump, 100 seeds                       17.5 %, 0.691              12.2 %, 0.662
+bias cell, 30 seeds                         14.6 %, 0.697 (seed 8)     the same cell
+bias cell, PFD and pump, 30 seeds           21.6 %, 0.643 (seed 8)     19.0 %, 0.541 (seed 8)
+==========================================  =========================  =========================
+
+The stage's spread fell as the sensitivities said. The whole pump's lowest seed stays near 0.66,
+since the arrays (16 instances a side at code 4) and the replica's own offsets remain. Seed 8
+is the weakest of the full draw on both cells because of the bias cell, which alone takes it
+to 0.697; the bias cell's devices come first in the draw and keep their offsets when the pump
+changes.
+
+With the present cell the pfdcp bench gave (schematic, ``signoff sim signoff/loupe_lock.toml
+pfdcp --corner tt`` and ``--corner ss``, ``--out build/new_pfdcp_tt`` and ``build/new_pfdcp_ss``,
+576 devices. The column before is ``build/base_pfdcp_tt``, the cells of adb4aac run on the
+same machine. The CPU moves by 10 to 20 % with what else runs beside a bench):
+
+=============================================  ===========  ===========  ===========
+figure                                         tt before    tt           ss
+=============================================  ===========  ===========  ===========
+spe_worst_ps, worst of 30 seeds                9.36 (s14)   10.03 (s26)  10.70 (s26)
+second worst (ps)                              7.02         8.63         8.79
+spe_sigma_ps                                   4.23         4.56         4.14
+spe_nominal_ps                                 -0.24        -0.14        0.65
+icp_nominal_ua                                 21.11        21.12        18.53
+icp_weakest_ua (seed 8)                        13.62        12.02        12.37
+icp_weakest_share                              0.645        0.569        0.668
+bench CPU, cpu_s (s)                           411          431          462
+=============================================  ===========  ===========  ===========
+
+spe_mismatch stays met. The 22 devices and the four sink devices added to the pump come before
+the arrays in the draw, so every array instance now draws another offset, and the worst of 30 is
+a new sample: 10.0 ps against 9.4 ps, with a sigma within the spread of earlier samples (see
+above). The ss figures before this change are the table above (9.44 ps, 12.9 against 18.5 uA).
+
+The loop's bandwidth goes nearly as the pump current, so the weakest seed's share scales the
+model bench's lowest bandwidth at ss (5.56 MHz in the clean-clone run of a604e91). That is an
+estimate by scaling, not a model run: 5.56 x 0.668 = 3.7 MHz, under the 4 MHz of bandwidth_low,
+as it was before (5.56 x 0.697 = 3.9 MHz). Seed 8 takes it there through the bias cell, whose
+own offsets move ``ibn`` by 14.6 % rms, so this part of case M1 of the design review waits on
+the bias cell.
 
 Band ladder under mismatch (vco_mismatch)
 -----------------------------------------

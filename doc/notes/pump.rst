@@ -4,8 +4,9 @@ Charge pump and loop filter
 The pump is a replica-biased current steering pump. Each code step is four slices, and each
 slice holds one instance of the main PMOS source, the main NMOS sink and their two replicas, so
 at the lowest code used (4) every array has 16 instances. The sources are two-fin slvt devices
-and the sinks one-fin lvt devices, each carrying 1.25 uA at tt. The sinks take their gate from a
-local diode fed by one bias unit. A single-stage amplifier with an NMOS input pair (four
+and the sinks one-fin lvt devices, each carrying 1.25 uA at tt. The sinks take their gate line
+``nb`` from sixteen diode instances of the same device, fed with 20 uA from two copies of the
+bias unit through a PMOS mirror (see the note Mismatch benches). A single-stage amplifier with an NMOS input pair (four
 instances a side) drives the PMOS gate line ``pg`` so that the replica node ``rep`` sits at
 vctrl, and the main branch then carries equal up and down currents. Its loads are the same
 two-fin devices as the sources, so its own node ``an`` sits where ``pg`` does and its systematic
@@ -28,7 +29,9 @@ The pump does not turn off, and ``en`` goes to nothing inside it. Its bias, arra
 loop and follower run whenever the bias cell does, and while ``en`` is low the PFD, which shares
 the enable, holds up and dn low, so the arrays' current goes to ``dump`` and none reaches vctrl.
 Nothing in the pump has to settle when it is enabled, which is what keeps the turn-on kick away
-(see below). The price is the pump's current during the bias wait and the band search.
+(see below). The price is the pump's current during the bias wait and the band search. The
+controller loads the pump code four reference cycles before it raises ``cp_en``, so the code's
+own switching has settled by then too.
 
 The filter is the R, C1, C2 network with the preset: a 0.42 x VDD divider switched at both
 rails, and transmission gates from its tap to vctrl and to the C1 node.
@@ -45,16 +48,29 @@ Mismatch benches).
 The follower is a two-stage amplifier in unity gain from vctrl to ``dump``. Its first stage is
 the error amplifier's, doubled in current: a 10 uA tail from ``nb``, an NMOS input pair of
 sixteen two-fin slvt instances a side, and one-fin slvt loads, eight a side. The second stage
-is twelve two-fin slvt sources driven from ``bo`` against twelve one-fin lvt sinks on ``nb``.
-Loads and sources run at the same current per fin, as do the sinks and the bias diode, so
-``bo`` rests where ``bd`` does and the follower has no systematic offset. A 100 fF Miller
-capacitor from ``bo`` to ``dump`` compensates it, and 100 fF on ``dump`` holds the node through
-a switching edge. Its gate input draws nothing from vctrl.
+is twelve two-fin slvt sources driven from ``bo`` against a sink on ``nb``. The sink is twelve
+one-fin lvt instances (15 uA) and one device on each bit's gate line, one fin for bit 0 up to
+eight for bit 3, so it grows by 1.25 uA a code step: 20 uA at code 4 and 30 uA at code 12. A
+100 fF Miller capacitor in series with 2 k from ``bo`` to ``dump`` compensates it, and 100 fF
+on ``dump`` holds the node through a switching edge. Its gate input draws nothing from vctrl.
+
+In lock the sources carry the sink's current less the arrays' difference, the up array's
+excess current into ``dump``. That difference reaches 8.7 uA at code 12 on the worst of 30
+seeds at tt. With the earlier fixed 15 uA sink, such a seed left the sources about 6 uA, their
+transconductance fell and the output pole came down onto the first stage's crossover. The sink
+that follows the code keeps the sources at about 15 uA or more at every code on such a seed,
+which is what the follower had at nominal before. The 2 k resistor moves the Miller zero from
+the right half-plane to the left, near the output pole, which the follower's step at ss and
+-40 C needed even at nominal (see Stability below).
+
+Loads and sources run at the same current per fin at 15 uA, so the extra sink current moves
+``bo`` a little below ``bd``. This leaves ``dump`` 0.4 mV under vctrl at code 4 and 1.2 mV
+under at code 12 (tt, no offsets), about 0.1 and 0.2 ps of static phase error by the
+sensitivity below.
 
 The sources can supply far more than the array current, so ``dump`` is held whichever way the
-arrays differ and while up is held on. The sinks take at most 15 uA at tt, more than the arrays'
-difference (8.7 uA at code 12 in the worst of 30 seeds at tt), but less than a whole array, so
-while dn is held on the idle up array still drives ``dump`` towards the supply, as it did
+arrays differ and while up is held on. The sink takes less than a whole array, so while dn is
+held on the idle up array still drives ``dump`` towards the supply, as it did
 without the follower. An rvt diode from ``bo`` to ``bd`` then keeps ``bo`` within a threshold of
 ``bd`` instead of at the supply. Without it the pump bench's operating point failed at ff at
 code 9 with dn held on (gmin and source stepping both failed), while the same operating point
@@ -65,9 +81,9 @@ The offset of the follower is what ``dump`` keeps from vctrl, and it matters: at
 ``dump`` above vctrl moves the zero-charge offset by -0.19 ps, because the array drains share
 the difference with vctrl at each pulse. Sixteen input instances a side hold it to 5.1 mV rms.
 
-Figures of the follower, schematic, from scripts outside sign-off around the bias and pump
-cells (``build/pump_trials``: ``fin_dc4`` and ``fin_dc12`` with the seed loop of the pfdcp
-bench, and ``fs_*``, ``fpw``, ``fidle_*`` for the rest):
+Figures of the follower before the code-following sink, schematic, from scripts outside
+sign-off around the bias and pump cells (``build/pump_trials``: ``fin_dc4`` and ``fin_dc12``
+with the seed loop of the pfdcp bench, and ``fs_*``, ``fpw``, ``fidle_*`` for the rest):
 
 =====================================================  =====================================
 figure                                                 value
@@ -87,9 +103,78 @@ pump at code 12, 0.35 V, pump on its own supply        111 uW at tt, 141 uW at f
                                                        with R and C at -20 %
 =====================================================  =====================================
 
-The follower adds 17 to 22 uW to the pump, which stays under the 0.2 mW allowed. An operating
-point of the idle pump at code 0 (en low, the loop bench's line levels) converges at tt, at ss
-and -40 C and at ff and 100 C, with ``dump`` within 1 mV of vctrl.
+The follower added 17 to 22 uW to the pump, and its code-following sink now adds up to 15 uA
+more at code 12 (see Results for the pump's power now). An operating point of the idle
+pump at code 0 (en low, the loop bench's line levels) converged at tt, at ss and -40 C and at
+ff and 100 C, with ``dump`` within 1 mV of vctrl, in the cell before the code-following sink.
+
+Stability
+~~~~~~~~~
+
+The pump bench steps vctrl by 50 mV down and back up with the switches off, at codes 4 and 12,
+and prints the follower's overshoot past its final level and the time until ``dump`` stays
+within 2 mV of it. ``make follower-seeds`` (``benches/follower.py``) runs the same step at ss
+and -40 C on the three pfdcp seeds whose main up array most exceeds the down array at each code,
+found from an operating point with up held on and one with down held on at 0.35 V. Its offsets
+are the pfdcp bench's draw (bias cell, PFD and pump, netlist order), so a seed here is the seed
+of that bench with the same cells. Adding devices to the pump moves every later device's draw,
+so the cell before and after this change were judged on different seeds. The target takes
+about 290 s of CPU.
+
+Schematic, ``make follower-seeds`` at ss and -40 C, on the cells of adb4aac
+(``build/follower_base_sscold``) and on the present cell (``build/follower_new_sscold``):
+
+=============  ====================  =============  ===============  =============  ===============
+code           pass                  difference     overshoot,       settling,      overshoot,
+                                     (uA, up less   follower (%)     follower (ns)  amplifier (%)
+                                     down)
+=============  ====================  =============  ===============  =============  ===============
+before
+4              nominal               0.0            24.4             3.91           32.7
+4              s25, s20, s19         3.86, 3.70,    115.9, 73.3,     9.46, 6.82,    29.1, 33.0,
+                                     3.29           105.7            8.50           33.2
+12             nominal               0.0            16.7             3.86           20.0
+12             s10, s7, s25          8.23, 7.86,    63.2, 177.6,     7.10, 9.65,    16.6, 26.2,
+                                     5.36           109.4            9.70           19.0
+after
+4              nominal               0.0            0.7              2.41           37.0
+4              s14, s15, s3          3.81, 3.23,    3.4, 11.2,       2.92, 4.46,    36.4, 34.2,
+                                     2.40           0.0              2.76           43.0
+12             nominal               0.0            0.0              2.73           28.9
+12             s6, s22, s3           6.98, 6.62,    0.0, 0.0,        2.69, 2.54,    31.2, 32.4,
+                                     5.55           0.0              3.25           34.1
+=============  ====================  =============  ===============  =============  ===============
+
+A settling time near 9.5 ns is the end of the step's window: those seeds were still ringing
+10 ns after the step, and seed 7 at code 12 swung past twice the step. On the cell before, every
+one of the six seeds rang, at code 4 as well, where the difference is under 4 uA, because the
+nominal follower already had little margin there. With the present cell the worst is 11 %
+(seed 15, code 4). The replica amplifier (``rep``) overshoots by 29 to 43 % at code 4 on both
+cells at this crossing and settles within 2.8 ns, inside its 4 ns row; its load grows with the
+code while its 200 fF does not.
+
+The seeds above need the worst arrays of a draw that the cell itself sets. As a check that does
+not depend on the draw, a current source into ``dump`` stood in for the arrays' difference on
+the nominal cell (scripts outside sign-off, ``build/study/fstep_*``, ss and -40 C):
+
+=========================================  =====================  =====================
+follower                                   code 4, 8.7 uA in      code 12, 8.7 uA in
+                                           (overshoot, settling)  (overshoot, settling)
+=========================================  =====================  =====================
+fixed 15 uA sink (the cell before)         99 %, past 9.8 ns      34 %, past 9.8 ns
+sink following the code, 1.25 uA a step    83 %, 8.6 ns           9.7 %, 3.5 ns
+the same with 2.5 uA a step                31 %, 5.4 ns           0.9 %, 2.1 ns
+3 k in series with the Miller capacitor,   15 %, past 9.7 ns      41 %, past 9.8 ns
+fixed sink
+1.25 uA a step and 2 k (the cell)          53 %, 7.4 ns           0.8 %, 2.5 ns
+1.25 uA a step and 4 k                     31 %, 5.5 ns           0 %, 3.1 ns
+1.25 uA a step and 150 fF Miller           79 %, 9.3 ns           2.9 %, 3.1 ns
+2.5 uA a step and 2 k                      12 %, 3.9 ns           0 %, 2.7 ns
+=========================================  =====================  =====================
+
+With 5 uA into ``dump`` at code 4, nearer the worst seed's 3.9 uA, the cell gives 11.9 % and
+3.9 ns, and 2.5 uA a step with 2 k gives 2.0 %. We kept 1.25 uA a step, since 2.5 uA would add
+another 15 uA at code 12 for a margin that the seeds do not need.
 
 Static phase error
 ------------------
@@ -132,89 +217,127 @@ ff       0.75 ps      -1.64 ps     -0.24 ps
 With doubled wire loads it was -0.43 ps at tt and 0.35 V. Ten fins on NDp and NRDp would take
 ff at 0.35 V to -0.91 ps but ss at 0.5 V to 3.45 ps, and tt at 0.5 V to 2.31 ps. The balance
 depends on the PFD driving each switch and its complement together, as the PFD's pass gate
-does. The pump bench's own inverters delay ``upb`` and ``dnb`` by a gate, and there the settled
-pulse charge at code 4 is -0.48 fC (it was -0.10 fC with four fins), which is not a figure of
-the product.
+does. Inverters that delay ``upb`` and ``dnb`` by a gate, as the pump bench's charge case once
+had, gave -0.48 fC a pulse at code 4 (-0.10 fC with four fins), which is not a figure of the
+product. The pump start bench drives the switches from the PFD.
 
 Pump bench
 ----------
 
-The bench holds vctrl from a source through an ammeter and sweeps it from 0.15 to 0.55 V at
-every code from 4 to 12, once with up held on and once with down. For the charge at enable the
-source is cut off by a 1 Tohm resistor, so vctrl rests on the loop filter as in the loop (R, C1
-and C2 with the filter cell's values), and the charge is read as C2 vctrl + C1 v(c1). The pump
-starts from its operating point with en low, en rises at 1 ns with up and dn low, and both
-switches then pulse together for 40 ps every 4 ns, as the PFD's reset pulse does in lock. A
-settled pump gives each cycle the same charge, so the first cycle's charge less the third's is
-what the start adds.
+The bench holds vctrl from a source through an ammeter, with the loop filter on it, and sweeps
+it from 0.15 to 0.55 V at every code from 4 to 12, once with up held on and once with down.
+Then, with the switches off, it steps vctrl by 50 mV down at 1 ns and back up at 11 ns, at
+codes 12 and 4, and times the replica amplifier (``rep``) and the follower (``dump``).
+
+============================  =======================================================================
+figure                        meaning
+============================  =======================================================================
+mismatch_pct                  worst of mismatch_code4_pct to mismatch_code12_pct
+mismatch_codeN_pct            \|Iup - Idn\| over their mean at code N, worst over vctrl = 0.2 to 0.5 V
+icpN_ua                       up current at code N and vctrl = 0.35 V
+settle_codeN_ns               ``rep`` back within 2 mV of its final offset from vctrl after the steps
+                              down and up, the slower of the two, at code N
+settle_ns                     worse of settle_code4_ns and settle_code12_ns (row pump_settle)
+follower_settle_codeN_ns      ``dump`` back within 2 mV of its final level, the slower step, code N
+follower_overshoot_codeN_pct  ``dump``'s swing past its final level as a share of the step, the
+                              larger of the two steps, code N
+follower_settle_ns            worse of the two codes
+follower_overshoot_pct        worse of the two codes
+============================  =======================================================================
+
+The charge at enable has a bench of its own, the pump start bench (below), because the pump
+bench runs once more at ss for the crossing with R and C at -20 %, which judges the sweeps
+alone. The step runs take time steps of up to 20 ps, which moved settle_ns by under 5 ps against
+2 ps at tt and ff. ``tests/test_pump_bench.py`` runs both benches around a stand-in pump with
+known currents, settling, follower damping and kick.
+
+Pump start bench
+----------------
+
+The bench puts the bias cell, the PFD and the pump on the loop filter (R, C1 and C2 with the
+filter cell's values), and reads the charge as C2 vctrl + C1 v(c1). Reference and feedback come
+in lock through their own two-inverter drivers, and the PFD, which shares en with the pump, is
+cleared while en is low. The pump starts from its operating point at code 4 with en low. The
+controller loads the code four reference cycles before cp_en, so the code switches to 8 or 12
+and en rises 16 ns later, 1 ns after a reference edge, as a flip-flop clocked by the reference
+would raise it. The PFD's first reset pulse comes on the next reference edge, 3 ns after en.
+
+A settled pump gives every cycle the same charge, so the kick is the charge of the first cycle
+after en less that of the second. A third run switches the code on the enable edge itself, as
+the controller did before the lead, and prints its kick without a row.
 
 =====================  ===========================================================================
 figure                 meaning
 =====================  ===========================================================================
-mismatch_pct           worst of mismatch_code4_pct to mismatch_code12_pct
-mismatch_codeN_pct     \|Iup - Idn\| over their mean at code N, worst over vctrl = 0.2 to 0.5 V
-icpN_ua                up current at code N and vctrl = 0.35 V
-kick_fc                larger of kick_code4_fc and kick_code12_fc
-kick_codeN_fc          charge on the filter in the first 4 ns cycle after en rises, less that of the
-                       third cycle, at code N (magnitude)
-pulse_codeN_fc         charge of the third cycle, one 40 ps both-high pulse from the bench's own
-                       inverters, at code N (positive into vctrl)
-settle_ns              replica amplifier back within 2 mV of its final offset after 50 mV steps of
-                       vctrl down and up, code 12, switches off
+kick_fc                larger of kick_code8_fc and kick_code12_fc (row pump_kick)
+kick_codeN_fc          first cycle's charge after en less the second's, the code switched from 4
+                       to N 16 ns before en (magnitude)
+kick_edge_fc           the same with the code switched from 4 to 12 on the enable edge
+pulse_codeN_fc         the second cycle's charge, one reset pulse of the PFD in lock (positive
+                       into vctrl), and pulse_edge_fc the same in the third run
 =====================  ===========================================================================
 
-The bench used 123 to 168 s of CPU a corner in the runs below, some of them beside a pfdcp run
-(103 to 123 s without the follower, and about 250 s for the earlier bench with codes 4 and 12
-only). ``tests/test_pump_bench.py`` runs it around a stand-in pump with known currents, kick and
-settling.
-
-The charge-at-enable runs step at 2 ps at most, and the amplifier's settling run at 20 ps. The
-pump's charges are far under chgtol, so ngspice never narrows the step by itself, and the pulse
-charge rests on the step limit alone. At 3 ps the kick moved by 2 % at tt and 3.5 % at ff,
-while 2 ps gave a 1 ps run's kick and pulse charges within 0.5 %, so those runs keep 2 ps. The
-settling run at 20 ps moved settle_ns from 0.835 to 0.836 ns at tt and from 0.755 to 0.759 ns
-at ff and left every other figure as it was, for about half the bench's time points (14,185
-against 23,632 at tt).
+The runs step at 2 ps at most. The pump's charges are far under chgtol, so ngspice never
+narrows the step by itself, and the charge rests on the step limit alone. At 3 ps the kick moved
+by 2 % at tt and 3.5 % at ff in the earlier form of this case, while 2 ps gave a 1 ps run's kick
+and pulse charges within 0.5 %.
 
 Results
 -------
 
 Schematic, from ``signoff sim signoff/loupe_lock.toml pump`` with ``--corner tt`` (``--out
-build/pump_pump_tt3``), ``--corner ss`` (``build/pump_pump_ss3``, whose run of the row
+build/new_pump_tt``), ``--corner ss`` (``build/new_pump_ss``, whose run of the row
 pump_mismatch_low_passives gives the column of R and C at -20 %), ``--corner ff``
-(``build/pump_pump_ff2``), ``--corner ss --at temp=-40`` (``build/pump_pump_sscold``) and
-``--corner ff --at temp=100 --at vdd=0.665`` (``build/pump_pump_ffhot``).
+(``build/new_pump_ff``) and ``--corner ss --at temp=-40`` (``build/new_pump_sscold``), and
+``signoff sim signoff/loupe_lock.toml pump_start --corner C`` (``build/new_start_C``). The
+crossing of fast parts with 100 C and 0.665 V was not run for the present cell.
 
-=======================================  =======  =======  =======  =========  =========  ============
-figure                                   tt       ss       ff       ss, R and  ss, -40 C  ff, 100 C,
-                                                                    C -20 %               0.665 V
-=======================================  =======  =======  =======  =========  =========  ============
-mismatch, worst of codes 4 to 12 (%)     0.015    0.10     0.030    0.13       0.058      0.13
-code with the worst mismatch             4        7        12       12         8          7
-mismatch at code 12 (%)                  0.015    0.089    0.030    0.13       0.057      0.12
-pump current at code 4, 0.35 V (uA)      20.2     17.3     24.4     22.4       15.1       26.3
-pump current at code 12, 0.35 V (uA)     60.0     51.1     72.6     66.2       44.8       77.6
-kick, worst of codes 4 and 12 (fC)       0.0006   0.0002   0.0005   0.0006     0.0001     0.0006
-settled pulse charge, code 4 (fC)        -0.483   -0.428   -0.547   -0.410     -0.422     -0.500
-settled pulse charge, code 12 (fC)       -0.327   -0.261   -0.431   -0.192     -0.235     -0.333
-amplifier settling after 50 mV (ns)      0.84     1.21     0.75     0.91       1.52       0.76
-bench CPU (s)                            168      145      123      150        127        154
-=======================================  =======  =======  =======  =========  =========  ============
+=======================================  =======  =======  =======  =========  =========
+figure                                   tt       ss       ff       ss, R and  ss, -40 C
+                                                                    C -20 %
+=======================================  =======  =======  =======  =========  =========
+mismatch, worst of codes 4 to 12 (%)     0.018    0.062    0.031    0.157      0.058
+code with the worst mismatch             12       12       12       12         8
+pump current at code 4, 0.35 V (uA)      20.2     17.3     24.4     22.5       15.1
+pump current at code 12, 0.35 V (uA)     60.0     51.1     72.6     66.3       44.8
+amplifier settling, code 12 (ns)         1.22     1.39     0.84     0.99       1.55
+amplifier settling, code 4 (ns)          2.03     2.32     1.39     2.13       2.49
+follower overshoot, code 12 (%)          0.0      0.0      0.0      0.0        0.0
+follower overshoot, code 4 (%)           0.9      1.0      0.8      3.2        0.7
+follower settling, code 12 (ns)          2.05     3.34     1.17     1.65       2.73
+follower settling, code 4 (ns)           1.78     2.89     1.04     1.45       2.41
+kick, code switched 16 ns ahead (fC)     0.00014  0.00012  0.00064  not run    not run
+kick, code switched on en (fC)           0.0071   0.013    0.0051   not run    not run
+settled pulse charge, code 8 (fC)        -0.070   -0.090   -0.045   not run    not run
+settled pulse charge, code 12 (fC)       -0.134   -0.156   -0.112   not run    not run
+pump bench, analysis time (s)            36.7     30.0     32.8     31.8       38.3
+pump start bench, analysis time (s)      154.1    150.6    151.4    not run    not run
+=======================================  =======  =======  =======  =========  =========
 
-The held-on check at 100 C gives 0.13 % where the cell without the follower gave 0.38 %. With up
-held on, the follower now supplies the idle down array, so ``dump`` stays at vctrl and the off
-switches see no voltage across them. With down held on ``dump`` still rises to the supply, and
-the off up switch's leakage into vctrl is the rest of the figure. The earlier DC sweep of the
-cell alone at the crossing of slow parts with R and C at -20 % (under 2 % up to 0.55 V, 1.76 %
-there) was not repeated for the present cell.
+The cells of adb4aac in the same pump bench at tt (``build/study/deck_pumpdeck_basecell_tt``)
+gave the same currents and an amplifier settling of 0.84 and 2.18 ns at codes 12 and 4, and
+the follower overshot by 13.3 and 21.3 % and settled in 2.86 and 2.90 ns. The amplifier at code
+12 now settles in 1.22 ns against 0.84 ns, inside the 4 ns of pump_settle, and code 4 is the
+slower code at every corner, as case M7 of the design review expected.
 
-The settled pulse charge comes from the bench's inverters, which delay each complement by a
-gate (see Static phase error above). The pfdcp bench, with the real PFD, judges the static
-phase error. Doubled wire loads were not run through the pump bench for the present cell.
+The held-on check with R and C at -20 % gives 0.157 % at code 12 where the cells of adb4aac gave
+0.127 %. With dn held on the idle up array drives ``dump`` towards the supply, and the sink that
+now grows with the code holds it lower there, which changes the leak across the off up switch.
 
-The pump draws its current from the supply at any code whether en is high or low, 111 uW at tt
-and at most 141 uW (ff) at code 12 with the follower (see Dump follower above), against 0.2 mW
-allowed.
+The settled pulse charge with the PFD is -0.070 fC at code 8 and -0.134 fC at code 12 at tt,
+-1.7 and -2.2 ps of static phase error at the 40 and 60 uA of those codes; the pfdcp bench
+judges the static phase error at code 4. Doubled wire loads were not run through either bench
+for the present cell.
+
+The pump draws its current from the supply at any code whether en is high or low. At code 12
+and 0.35 V, on its own supply, it takes 135.6 uW at tt and 171.9 uW at ff (operating points,
+``build/study/power_*``), against 111.3 and 141.1 uW for the cells of adb4aac and 0.2 mW
+allowed: the local stage draws 20 uA more and the follower's sink 15 uA more at code 12.
+
+The other benches that hold the pump were not run whole for the present cell. Their pump decks
+were: the model bench's sweeps of codes 4 to 12 and the loop bench's operating point of the
+idle pump at code 0 ran at tt, ss, ff, ss with -40 C and ff with 100 C and 0.665 V
+(``build/study/other_*``), the idle ``dump`` within 0.9 mV of vctrl.
 
 Filter bench figures, schematic, from the earlier ``signoff sim signoff/loupe_lock.toml filter
 --corner CORNER`` runs with the same crossings (the filter cell has not changed since):
@@ -240,9 +363,22 @@ A kick of charge q on the filter moves the loop as a phase error of q / Icp held
 would, so the same charge matters most at code 4 and the slow corner, where Icp is 17.2 uA. We
 bound the kick by the charge that the static phase error limit (15 ps) is worth there:
 15 ps x 17.2 uA = 0.26 fC, rounded down to 0.25 fC. A start that meets it disturbs the loop by
-less than the phase error that the specification allows in lock. The present pump gives at most
-0.0006 fC, several hundred times under the bound, while the earlier cell gave 7.9 fC in the
-same bench at tt, and each intermediate attempt below gave 0.4 to 0.5 fC.
+less than the phase error that the specification allows in lock. The earlier form of the case,
+with the code held and the bench's own inverters pulsing the switches, gave at most 0.0006 fC,
+while the earlier cell gave 7.9 fC in it at tt, and each intermediate attempt below gave 0.4 to
+0.5 fC. That form could not see the code being loaded, which the controller then did on the
+edge that raised cp_en, so the case now loads it and takes the switches from the PFD.
+
+With the code loaded 16 ns ahead the kick is at most 0.00064 fC (ff), and on the enable edge
+itself at most 0.013 fC (ss), both far under the bound. The present pump never turns off, so
+loading the code only shares the parked bit lines' charge with ``pg`` and ``nb``, and the
+switches send the arrays' current to ``dump`` until the PFD's first pulse, 3 ns after en. The
+lines recover well within that. After a switch from 4 to 12 with the switches off (scripts
+outside sign-off, ``build/study/lead_*``), ``nb`` dipped by 8 mV, ``pg`` moved by 4 mV, ``dump`` by 12 mV
+and ``rep`` by up to 56 mV, and every one of them was back within 0.1 mV of its final level
+4.1 ns after the switch, for 4 to 8 and 4 to 12, at tt and at ss with -40 C. Nothing was left
+16 ns on. One reference cycle of lead would do for this pump; four leave room for a pump whose
+lines settle more slowly, at no cost in lock time worth counting.
 
 The loop bench's settling run enables the pump 10 ns after the supply ramp, which is sooner than
 the pump's own start: ``pg`` comes down from the supply at the amplifier's slew rate and reaches
@@ -256,6 +392,20 @@ bias wait (100 ns) comes first.
 
 Design failures met
 -------------------
+
+**Follower ringing on a strong up array.** With a fixed 15 uA sink the follower's sources
+carried 15 uA less the arrays' difference. At ss and -40 C the nominal step overshot by 24 %
+at code 4, and on each of the three seeds with the strongest up array at codes 4 and 12 the
+follower rang for the whole 10 ns after the step, up to 178 % at code 12 (``make
+follower-seeds``, ``build/follower_base_sscold``). The attempts, with a current into ``dump``
+standing in for the difference, are in the second table under Stability. The sink now grows by
+1.25 uA a code step and 2 k sits in series with the Miller capacitor, and the worst of the
+present cell's seeds overshoots by 11 %.
+
+**A kick case that could not see the code.** The charge-at-enable case held the code and pulsed
+the switches from the bench's own inverters, so it read 0.0006 fC whatever the code lines did,
+while the controller loaded the code on the edge that raised cp_en. The case now loads the code
+with the controller's lead and takes the switches from the PFD (see Turn-on kick).
 
 **Amplifier output range.** The first amplifier had an NMOS and a PMOS input pair, each a
 five-transistor stage, with their outputs tied at ``pg``. The PMOS half cannot lift its output
