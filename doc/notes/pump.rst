@@ -6,11 +6,11 @@ slice holds one instance of the main PMOS source, the main NMOS sink and their t
 at the lowest code used (4) every array has 16 instances. The sources are two-fin slvt devices
 and the sinks one-fin lvt devices, each carrying 1.25 uA at tt. The sinks take their gate line
 ``nb`` from sixteen diode instances of the same device, fed with 20 uA from two copies of the
-bias unit through a PMOS mirror (see the note Mismatch benches). A single-stage amplifier with an NMOS input pair (four
-instances a side) drives the PMOS gate line ``pg`` so that the replica node ``rep`` sits at
-vctrl, and the main branch then carries equal up and down currents. Its loads are the same
-two-fin devices as the sources, so its own node ``an`` sits where ``pg`` does and its systematic
-offset stays under 1 mV.
+bias unit through a PMOS mirror (see the note Mismatch benches). A single-stage amplifier with
+an NMOS input pair (four instances a side) drives the PMOS gate line ``pg`` so that the replica
+node ``rep`` sits at vctrl, and the main branch then carries equal up and down currents. Its
+loads are the same two-fin devices as the sources, so its own node ``an`` sits where ``pg`` does
+and its systematic offset stays under 1 mV.
 
 Each switch is a complementary pair that is strong on the side where its array runs short of
 headroom. In the up path a 16-fin lvt PMOS carries the current at the top of the control range
@@ -374,11 +374,11 @@ itself at most 0.013 fC (ss), both far under the bound. The present pump never t
 loading the code only shares the parked bit lines' charge with ``pg`` and ``nb``, and the
 switches send the arrays' current to ``dump`` until the PFD's first pulse, 3 ns after en. The
 lines recover well within that. After a switch from 4 to 12 with the switches off (scripts
-outside sign-off, ``build/study/lead_*``), ``nb`` dipped by 8 mV, ``pg`` moved by 4 mV, ``dump`` by 12 mV
-and ``rep`` by up to 56 mV, and every one of them was back within 0.1 mV of its final level
-4.1 ns after the switch, for 4 to 8 and 4 to 12, at tt and at ss with -40 C. Nothing was left
-16 ns on. One reference cycle of lead would do for this pump; four leave room for a pump whose
-lines settle more slowly, at no cost in lock time worth counting.
+outside sign-off, ``build/study/lead_*``), ``nb`` dipped by 8 mV, ``pg`` moved by 4 mV, ``dump``
+by 12 mV and ``rep`` by up to 56 mV, and every one of them was back within 0.1 mV of its final
+level 4.1 ns after the switch, for 4 to 8 and 4 to 12, at tt and at ss with -40 C. Nothing was
+left 16 ns on. One reference cycle of lead would do for this pump, and four leave room for a pump
+whose lines settle more slowly, at no cost in lock time worth counting.
 
 The loop bench's settling run enables the pump 10 ns after the supply ramp, which is sooner than
 the pump's own start: ``pg`` comes down from the supply at the amplifier's slew rate and reaches
