@@ -208,8 +208,8 @@ Cpg pg vss {wire}
 * failed at ff.
 * In lock the output source carries the sink's current less the arrays' difference, which
 * reached 8.7 uA at code 12 on the worst of 30 seeds. The sink therefore grows with the code,
-* 15 uA and 1.25 uA a code step from the bits' own lines, so the source keeps about 15 uA at
-* every code and seed. With a fixed 15 uA sink the follower rang on such a seed at ss and -40 C.
+* 15 uA and 1.25 uA a code step from the bits' own lines, so the source keeps 15 uA or more at
+* every code on such a seed. With a fixed 15 uA sink the follower rang on such a seed at ss and -40 C.
 NBt1 bt nb vss vss nmos_lvt l=21n nfin=1      $ tail, 8 x 1.25 uA
 NBt2 bt nb vss vss nmos_lvt l=21n nfin=1      $ as NBt1
 NBt3 bt nb vss vss nmos_lvt l=21n nfin=1      $ as NBt1
@@ -290,7 +290,7 @@ NBs9 dump nb vss vss nmos_lvt l=21n nfin=1    $ as NBs1
 NBs10 dump nb vss vss nmos_lvt l=21n nfin=1   $ as NBs1
 NBs11 dump nb vss vss nmos_lvt l=21n nfin=1   $ as NBs1
 NBs12 dump nb vss vss nmos_lvt l=21n nfin=1   $ as NBs1
-NBk0 dump nb0 vss vss nmos_lvt l=21n nfin=1   $ code-following sink, 1.25 uA a code step; no matching needed
+NBk0 dump nb0 vss vss nmos_lvt l=21n nfin=1   $ code-following sink, 1.25 uA a code step, one instance a bit as it matches nothing
 NBk1 dump nb1 vss vss nmos_lvt l=21n nfin=2   $ as NBk0, bit 1
 NBk2 dump nb2 vss vss nmos_lvt l=21n nfin=4   $ as NBk0, bit 2
 NBk3 dump nb3 vss vss nmos_lvt l=21n nfin=8   $ as NBk0, bit 3
