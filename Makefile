@@ -31,7 +31,8 @@ loop: $(VENV)/installed
 loop-transistor: $(VENV)/installed
 	$(PYTHON) -m benches.loop --corner tt --transistor-settling
 
-# each block's shortest bench at the crossings that the corners leave out; outside CI
+# each block's shortest bench at the crossings that the corners leave out, and the dividers at
+# their slowest clock; outside CI
 crossings: $(VENV)/installed
 	$(PYTHON) -m loupe_lock.crossings all
 

@@ -3,7 +3,7 @@ Divider bench: prescaler and counter on the ring at the top of its reach
 * supplies, the divider on its own
 vdd vdd 0 {vdd}
 vdiv vdiv 0 {vdd}
-.param mselect=0
+.param mselect=0 slow_clock=0
 
 * controller levels through inverters, band 15 with fast high and the ring enabled
 ven en_in 0 0
@@ -12,7 +12,7 @@ Nenn en en_in 0 0 nmos_lvt l=21n nfin=2
 vfast fast_in 0 0
 Nfastp fast fast_in vdd vdd pmos_lvt l=21n nfin=2
 Nfastn fast fast_in 0 0 nmos_lvt l=21n nfin=2
-vband band_in 0 0
+vband band_in 0 {vdd*slow_clock}
 Nbandp band band_in vdd vdd pmos_lvt l=21n nfin=2
 Nbandn band band_in 0 0 nmos_lvt l=21n nfin=2
 vsel1 msel1_in 0 {vdd*(1 - floor(mselect/2))}
@@ -22,8 +22,9 @@ vsel0 msel0_in 0 {vdd*(1 - mselect + 2*floor(mselect/2))}
 Nsel0p msel0 msel0_in vdd vdd pmos_lvt l=21n nfin=2
 Nsel0n msel0 msel0_in 0 0 nmos_lvt l=21n nfin=2
 
-* control voltage at the supply
-vctrl vctrl 0 {vdd}
+* control voltage at the supply, or at the bottom of the control range for the slow clock
+vctrl vctrl 0 {slow_clock > 0.5 ? 0.2 : vdd}
+vslow slow_level 0 {slow_clock}
 
 xbias vdd 0 en ibn ibp bias
 xvco vdd 0 en vctrl band band band band ibn fast ring tap vco
@@ -53,34 +54,50 @@ Cwfb2 fb2 0 {wire}
 .ic v(xprescaler.q)=0 v(xcounter.q1)=0 v(xcounter.q2)=0 v(xcounter.q3)={vdd} v(xcounter.q4)=0
 .ic v(xcounter.ta)={vdd} v(xcounter.tb)=0
 
-* With slow parts cold the operating point stalls at the default reltol, as in the filter
-* bench, at the enable level inverter. The step is held to 2 ps; at tt on the present
-* cells reltol 1e-3 gives the same counts and 6.806 GHz against 6.807 GHz here.
-.option reltol=1e-2
+* With slow parts cold the operating point at the default tolerances needs both a guess on
+* the band line, as in the oscillator bench, and more Newton iterations in each gmin step than
+* the default 100. Either alone left one msel setting without an operating point.
+.nodeset v(ibn)=0.4 v(xvco.vb)=0.4
+.option itl1=1000
 
 * A short first run finds the ring period, which sets the length of the others.
 * Each msel then gets its own run. The ratio is the count of tap rising edges
-* between the third and the fifth rising edge of fb, over two.
+* between the third and the fifth rising edge of fb, over two. With slow_clock set,
+* the ring runs at band 0 with vctrl at 0.2 V and only msel 0 (N = 12) is run, with a
+* longer first run for the slower ring.
+* ngspice's analysis time starts again at each reset, so it is printed after every run
+* and the CPU table sums the runs.
 .control
 set good = 0
 set edges = 0
 set span = 0
+set tried = 0
 
 alterparam mselect = 0
 reset
 tran 2p 3n
+rusage time
+let slow_case = v(slow_level)[0]
+if slow_case
+  set selects = ( 0 )
+  reset
+  tran 2p 6n
+  rusage time
+else
+  set selects = ( 0 1 2 3 )
+end
 let half = v(vdd)[length(time)-1]/2
 meas tran probe_start when v(tap)=$&half rise=3
 meas tran probe_stop when v(tap)=$&half rise=9
 let period = (probe_stop - probe_start)/6
 set period = "$&period"
-
-foreach select 0 1 2 3
+foreach select $selects
   alterparam mselect = $select
   let stop = 0.6e-9 + 6*(12 + 2*$select)*$period
   set stop = "$&stop"
   reset
   tran 2p $stop
+  rusage time
   let half = v(vdd)[length(time)-1]/2
   meas tran window_start when v(fb)=$&half rise=3
   meas tran window_stop when v(fb)=$&half rise=5
@@ -95,6 +112,8 @@ foreach select 0 1 2 3
   let wanted = 12 + 2*$select
   echo "ratio$&wanted = $&ratio"
   let good = $good + (ratio eq wanted)
+  let tried = $tried + 1
+  set tried = "$&tried"
   set good = "$&good"
   let edges = $edges + count
   set edges = "$&edges"
@@ -104,10 +123,9 @@ foreach select 0 1 2 3
   echo "divider_uw_$select = $&power"
 end
 
-let ratio_errors = 4 - $good
+let ratio_errors = $tried - $good
 let fin_ghz = $edges/$span/1e9
 echo "ratio_errors = $&ratio_errors"
 echo "fin_ghz = $&fin_ghz"
-rusage time
 .endc
 .end

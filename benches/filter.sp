@@ -22,10 +22,11 @@ voff_high off_high 0 0.55
 xoff_low vdd 0 high off_low low filter
 xoff_high vdd 0 high off_high low filter
 
-* With slow parts cold the operating point stalls at the default reltol: Newton steps around
-* the levels' nodes by more than 0.1 % and fails at any start but the answer itself. At 1 %
-* it converges, and the figures agree with a run started at the answer to five digits.
-.option reltol=1e-2
+* With slow parts cold the operating point fails at the default options, and converges at
+* the default reltol with more Newton iterations in each gmin step and a lower gmin floor.
+* Either alone fails. Any gmin from 1e-15 to 3e-13 gives the same figures, and at the other
+* corners they move by at most 0.2 % from those at the defaults.
+.option itl1=1000 gmin=1e-13
 
 * Source currents are positive out of the filter.
 .control

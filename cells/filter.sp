@@ -5,6 +5,7 @@
 R1 vctrl c1 {7.5k*rscale}
 C1 c1 vss {17p*cscale}
 C2 vctrl vss {0.7p*cscale}
+Cc1 c1 vss {wire}
 
 * preset control
 Nprebn preb pre vss vss nmos_lvt l=21n nfin=1  $ logic only

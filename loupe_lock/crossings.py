@@ -20,13 +20,20 @@ CROSSINGS = {
     "fast_hot_low_supply": ("ff", ("temp=100", "vdd=0.665")),
     "slow_low_passives": ("ss", ("rscale=0.8", "cscale=0.8")),
     "fast_high_passives": ("ff", ("rscale=1.2", "cscale=1.2")),
+    "fast_hot_slow_clock": ("ff", ("temp=100", "vdd=0.665", "slow_clock=1")),
 }
 HEADINGS = {
     "slow_cold": "ss, -40 C",
     "fast_hot_low_supply": "ff, 100 C, 0.665 V",
     "slow_low_passives": "ss, R and C -20 %",
     "fast_high_passives": "ff, R and C +20 %",
+    "fast_hot_slow_clock": "ff, 100 C, 0.665 V, N = 12, band 0 at 0.2 V",
 }
+
+# A crossing with a setting of one bench's own deck runs on that bench alone. The divider's
+# slow clock is the ring's lowest band at the bottom of the control range, below the 3.0 GHz of
+# N = 12 in lock, where the counter's dynamic nodes float longest.
+ONLY = {"fast_hot_slow_clock": ("divider",)}
 
 # Shortest first, so that a run cut short still leaves the block benches. The model bench
 # keeps two simulations going on its own, so it takes both slots.
@@ -36,6 +43,7 @@ SLOTS = 2
 # figures that no row reads, shown beside the rows
 FIGURES = {
     "bias": ("ibn_ua", "ibp_ua", "power_uw"),
+    "divider": ("fin_ghz",),
     "filter": ("preset_ratio",),
     "pump": ("icp4_ua", "icp12_ua"),
     "vco": ("unit_ua", "bias_start_ns", "fine_span_steps_min", "band_monotonic", "duty_pct"),
@@ -61,6 +69,10 @@ class Run:
     @property
     def failed(self):
         return not self.rows and self.exit_code != 0
+
+
+def covers(bench, crossing):
+    return bench in ONLY.get(crossing, (bench,))
 
 
 def name(bench, crossing):
@@ -106,7 +118,7 @@ def run_all(benches, crossings, folder, slots=SLOTS):
 
     for bench in benches:
         weight = min(BENCHES[bench], slots)
-        for crossing in crossings:
+        for crossing in filter(lambda crossing: covers(bench, crossing), crossings):
             with ready:
                 ready.wait_for(lambda: free[0] >= weight)
                 free[0] -= weight
@@ -227,6 +239,8 @@ def passed(status):
 
 
 def cell(run, key):
+    if run is False:
+        return ""
     if run is None:
         return "not run"
     if run.failed:
@@ -284,23 +298,29 @@ def document(runs, rows, crossings):
     """The generated rst page of every run's rows, figures, misses and CPU."""
     by_key = {(run.bench, run.crossing): run for run in runs}
     benches = list(dict.fromkeys(run.bench for run in runs))
+    crossings = [crossing for crossing in crossings if any(covers(bench, crossing) for bench in benches)]
+
+    def find(bench, crossing):
+        """The run of a bench at a crossing, False where the crossing does not cover the bench."""
+        return by_key.get((bench, crossing)) if covers(bench, crossing) else False
+
     header = ["bench", "row", "limit"] + [HEADINGS[crossing] for crossing in crossings]
     body = []
     for bench in benches:
         for key in bench_rows(bench, rows):
             shown = f"{key} (stretch)" if rows[key].get("stretch") else key
-            body.append([bench, shown, limit_text(rows[key])] + [cell(by_key.get((bench, crossing)), key) for crossing in crossings])
+            body.append([bench, shown, limit_text(rows[key])] + [cell(find(bench, crossing), key) for crossing in crossings])
     figures = []
     for bench in benches:
         for figure in FIGURES.get(bench, ()):
             values = []
             for crossing in crossings:
-                run = by_key.get((bench, crossing))
-                value = None if run is None else run.figures.get(figure)
-                values.append("not run" if run is None else "run failed" if run.failed
+                run = find(bench, crossing)
+                value = None if not run else run.figures.get(figure)
+                values.append("" if run is False else "not run" if run is None else "run failed" if run.failed
                               else "not printed" if value is None else f"{value:.4g}")
             figures.append([bench, figure] + values)
-    cpu_body = [[bench] + [seconds(by_key.get((bench, crossing))) for crossing in crossings] for bench in benches]
+    cpu_body = [[bench] + [seconds(find(bench, crossing) or None) for crossing in crossings] for bench in benches]
     missed = misses(runs, rows)
     settings = "\n".join(f"{HEADINGS[crossing]}: ``--corner {CROSSINGS[crossing][0]} "
                          + " ".join(f"--at {setting}" for setting in CROSSINGS[crossing][1]) + "``"
@@ -347,7 +367,7 @@ def document(runs, rows, crossings):
 
 def collect(folder, benches, crossings, rows=None):
     rows = configured_rows() if rows is None else rows
-    return [read_run(folder, bench, crossing, rows) for bench in benches for crossing in crossings]
+    return [read_run(folder, bench, crossing, rows) for bench in benches for crossing in crossings if covers(bench, crossing)]
 
 
 def main():

@@ -77,3 +77,17 @@ def test_a_line_that_never_comes_up_gives_no_start(tmp_path, line):
     values = run_bench(tmp_path, **{line: 0.0})
     assert "start_ns" not in values
     assert "ibn_start_ns" not in values and "ibp_start_ns" not in values
+
+
+def test_a_late_start_is_timed_to_the_end_of_the_run(tmp_path):
+    # The stand-in's edge is an RC crossing, which takes a few ns at this delay.
+    values = run_bench(tmp_path, ibn_delay=250e-9)
+    assert values["ibn_start_ns"] == pytest.approx(252, abs=3)
+    assert values["start_ns"] == values["ibn_start_ns"]
+
+
+def test_a_line_still_moving_at_the_end_gives_no_start(tmp_path):
+    values = run_bench(tmp_path, ibp_delay=370e-9)
+    assert values["ibp_ua"] > 2.5
+    assert "start_ns" not in values and "ibp_start_ns" not in values
+    assert "did not settle" in (tmp_path / "bias.log").read_text()

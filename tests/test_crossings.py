@@ -125,3 +125,45 @@ def test_a_garbled_table_fails(folder, garble):
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(ValueError):
         crossings.read_run(folder, "pump", "slow_low_passives", ROWS)
+
+
+def test_a_bench_only_crossing_runs_on_its_bench_alone(tmp_path, monkeypatch):
+    started = []
+    monkeypatch.setattr(crossings, "run_one", lambda bench, crossing, folder: started.append((bench, crossing)))
+    crossings.run_all(["bias", "divider"], ["slow_cold", "fast_hot_slow_clock"], tmp_path)
+    assert sorted(started) == [("bias", "slow_cold"), ("divider", "fast_hot_slow_clock"), ("divider", "slow_cold")]
+
+
+def test_the_slow_clock_runs_the_divider_fast_and_hot_on_the_low_supply(tmp_path):
+    line = crossings.command("divider", "fast_hot_slow_clock", tmp_path)
+    assert line[line.index("--corner") + 1] == "ff"
+    settings = [line[index + 1] for index, word in enumerate(line) if word == "--at"]
+    assert settings == ["temp=100", "vdd=0.665", "slow_clock=1"]
+
+
+def test_the_table_reads_no_run_where_a_crossing_leaves_the_bench_out(folder):
+    runs = crossings.collect(folder, ["bias"], ["slow_cold", "fast_hot_slow_clock"], ROWS)
+    assert [(run.bench, run.crossing) for run in runs] == [("bias", "slow_cold")]
+    text = crossings.document(runs, ROWS, ["slow_cold", "fast_hot_slow_clock"])
+    assert crossings.HEADINGS["fast_hot_slow_clock"] not in text
+    assert "not run" not in text.split("\nRows\n")[1]
+
+
+def test_the_slow_clock_column_holds_the_divider_alone(folder):
+    rows = {**ROWS, "divider_top_band": {
+        "figure": "divider.ratio_errors", "max": 0,
+        "about": "msel settings of 0 to 3 whose ratio is not exactly 2 x (6 + msel), ring at band 15 with vctrl at the supply"}}
+    runs = crossings.collect(folder, ["bias"], ["slow_cold"], rows) + \
+        crossings.collect(folder, ["divider"], ["fast_hot_slow_clock"], rows)
+    divider = runs[-1]
+    assert divider.figures == {"fin_ghz": pytest.approx(2.36661)}
+    assert divider.cpu_s == pytest.approx(12.011 + 22.0774 + 104.512)
+    assert crossings.cell(divider, "divider_top_band") == "0"
+    text = crossings.document(runs, rows, ["slow_cold", "fast_hot_slow_clock"])
+    table = text.split("\nRows\n")[1].split("\nFigures")[0]
+    bias_line = next(line for line in table.splitlines() if line.startswith("bias "))
+    divider_line = next(line for line in table.splitlines() if line.startswith("divider "))
+    assert crossings.HEADINGS["fast_hot_slow_clock"] in table
+    # The bias row ends at its slow-cold value, with nothing under the slow-clock column.
+    assert bias_line.rstrip().endswith("14.078")
+    assert divider_line.split()[-1] == "0" and "not run" in divider_line

@@ -18,6 +18,10 @@ ff, R and C +20 %    ``--corner ff --at rscale=1.2          least current on the
                      --at cscale=1.2``                      largest filter and line capacitors
 ===================  =====================================  ==========================================
 
+The divider bench also runs once more with fast parts at 100 C and 0.665 V, with ``--at
+slow_clock=1`` on top (see Dividers at the slowest clock below). That case is the divider's
+alone.
+
 ``make crossings`` runs each block's shortest bench once at each crossing with ``signoff sim
 signoff/loupe_lock.toml BENCH --corner C --at ...``, one run folder each under
 ``build/crossings``, two simulations at a time (the model bench keeps two going on its own, so
@@ -36,42 +40,89 @@ before any change to its reset delay.
 Bias bench
 ----------
 
-The bias cell had no bench of its own, so ``benches/bias.sp`` was added. It ramps the supply
-with the cell held off, raises ``en`` through an inverter at 5 ns, and loads each line with one
-unit as the pump takes its bias: a stacked NMOS unit on ``ibn`` and a stacked PMOS unit on
-``ibp``, each with its drain held at 0.35 V. A run takes about 11 s of CPU.
+The bias bench (``benches/bias.sp``) ramps the supply with the cell held off, raises ``en``
+through an inverter at 5 ns, and times the start-up into the loads that the bias cell drives in
+the top cell. A stacked NMOS unit on ``ibn`` and a stacked PMOS unit on ``ibp``, each with its
+drain held at 0.35 V, carry the currents that the bench reports. In the top cell ``ibn`` feeds
+the pump's local bias unit, which the NMOS probe unit stands for, and the ring's band line,
+while ``ibp`` goes nowhere but its wire load.
+
+The band line is loaded as the bias wait sees it, with ``fast`` high and the ring enabled at
+band 0: the line's 2.5 Meg resistor and 3 pF capacitor (scaled by rscale and cscale), the
+16-fin bypass PMOS with its gate at ground, and the gates of the ring's 280 band-unit fins on
+``vb``. Those gates are two stacked pairs, 43 fins each for the fixed group, which conducts
+into the ring's PMOS diode (the supply here), and 97 fins each for the bit groups, which are
+switched off with their drains at ground. We chose this over the ring and pump cells
+themselves because it costs a tenth of their CPU with the ring held off and gives the same
+start-up. At tt, with
+the bias cell and probe units unchanged and the loads replaced, the bench gave:
+
+================================================  ==========  ==================
+load on ``ibn``                                   start_ns    analysis time (s)
+================================================  ==========  ==================
+line and gate loads of the bench                  128.61      23.0
+ring and pump cells, ring held off                128.67      235
+ring and pump cells, ring enabled and running     128.56      1599 (2 ps steps)
+================================================  ==========  ==================
+
+The three runs took steps of up to 10 ps (2 ps with the ring running), from hand copies of
+the bench under ``build/hand`` in the worktree ``benchload``. The pump cell was at code 4
+with ``en`` low, and ``vctrl`` at the preset, 0.42 x VDD.
+
+The run is 400 ns long, with steps of up to 20 ps. Each line's settled current is the mean over
+the last 20 ns, and a line whose mean over the 20 ns before differs by more than 0.1 % has no
+settled value, so the bench prints no start-up time for it. A run takes about 12 s of CPU, as
+the unloaded 200 ns run with 10 ps steps did (20,022 time points against 20,021).
 
 ===============  ==============================================================================
 figure           meaning
 ===============  ==============================================================================
-ibn_ua           current of the NMOS unit on ``ibn``, mean over the last 20 ns of the 200 ns run
+ibn_ua           current of the NMOS unit on ``ibn``, mean over the last 20 ns of the 400 ns run
 ibp_ua           the same for the PMOS unit on ``ibp``
 power_uw         the cell's own supply power at the end of the run
 ibn_start_ns     time from ``en`` crossing half the supply to the last sample at which the NMOS
                  unit's current is more than 1 % from its settled value
 ibp_start_ns     the same for the PMOS unit
-start_ns         the later of the two, printed only when both units carry over 2.5 uA
+start_ns         the later of the two, printed only when both units carry over 2.5 uA and
+                 both lines have settled
 ===============  ==============================================================================
 
 The project row ``bias_start`` holds ``start_ns`` to 100 ns at every corner, the architecture's
-start-up budget for the bias cell. The band line behind the ring's low-pass filter takes longer
-to settle, and the oscillator bench times that (``line_settle``).
-``tests/test_bias_bench.py`` runs the bench around a stand-in bias whose lines come up at known
-times, in both orders, and one whose line never comes up.
+start-up budget for the bias cell. The oscillator bench times the band line itself to 0.1 %
+(``line_settle``). ``tests/test_bias_bench.py`` runs the bench around a stand-in bias whose
+lines come up at known times, in both orders, one whose line never comes up, one that comes up
+at 250 ns and one still moving in the last 40 ns.
 
 Results
 -------
 
-Bias cell at the corners (``signoff sim signoff/loupe_lock.toml bias --corner C``), schematic:
+Bias cell at the corners and crossings, loaded as above (``signoff sim
+signoff/loupe_lock.toml bias --corner C``, and ``python3 -m loupe_lock.crossings run --bench
+bias``), schematic, worktree ``benchload`` before its first commit:
 
-==================  =======  =======  =======
-figure              tt       ss       ff
-==================  =======  =======  =======
-ibn_ua              5.00     4.40     5.95
-ibp_ua              4.76     3.98     5.79
-power_uw            26.4     21.9     33.3
-start_ns            10.3     16.4     5.9
-==================  =======  =======  =======
+==================  =======  =======  =======  ==========  ============  ============  ============
+figure              tt       ss       ff       ss, -40 C   ff, 100 C,    ss, R and C   ff, R and C
+                                                           0.665 V       -20 %         +20 %
+==================  =======  =======  =======  ==========  ============  ============  ============
+ibn_ua              5.00     4.40     5.95     3.89        6.50          6.57          3.97
+start_ns            128.5    191.0    80.5     187.3       84.4          99.9          155.6
+==================  =======  =======  =======  ==========  ============  ============  ============
+
+With one unit on each line and nothing else the same cell gave 10.3, 16.4 and 5.9 ns at tt,
+ss and ff. The row ``bias_start`` is now missed at tt, ss, with slow parts cold and with fast
+parts and passives at +20 %, and met with 0.1 ns to spare with slow parts and passives at
+-20 %. The cores alone start in 4.2 to 13.1 ns at the corners (the oscillator bench's
+``bias_start_ns``, see the note Oscillator, bias and output buffer). What sets the figure is
+the band line. The four output units charge its 3 pF at about 20 uA (19.7 uA at tt and 16.7 uA at ss at
+half its level), so ``vb`` reaches 90 % of its 0.40 V in 68 ns at tt and 100 ns at ss. The
+units' 1/gm with the line then gives a tail of 17 ns at tt and 27 ns at ss, and the unit
+current comes within 1 % only once ``vb`` is within a few tenths of a millivolt (waveforms of
+the bench at tt and ss, ``build/hand/wave_C``). Meeting 100 ns at ss would take about twice
+the output current of the bias cell into the line, which would also halve the tail, or a
+smaller line capacitor, which the band line's noise budget does not allow. The bias cell is
+left as it is until its redesign for matching, which changes its output stage anyway. The
+bench holds no guess or probe on the cell's inner nodes, so it serves any bias cell with the
+same ports.
 
 The generated page holds the crossings as signoff judged them, the latest run of each bench and
 crossing. The table below is the earlier set of runs, before the pump's clamp and the mends
@@ -113,22 +164,44 @@ the transient start, "trouble with node high"), so the preset rows had no value.
 three filters alone converged, and a start placed at the converged voltages of every inner
 node converged too, but a start within a few millivolts of them did not, nor did a second fin
 in the level inverters, KLU, more iterations, a smaller gmin or a larger abstol. Newton keeps
-moving the level nodes by more than the default reltol of 0.1 %. With ``.option reltol=1e-2``
-in the bench the point converges at once, and ``reltol=5e-3`` converges as well. The bench now
-sets 1e-2. Its figures at that crossing (2389.7 ohm, 0.0404 nA) equal those of a run at the
-default reltol started at the answer to five digits, and at tt, ss and ff they are unchanged to
-the digits printed (1902.3, 2617.1 and 1384.0 ohm, 0.063, 0.570 and 0.076 nA). The cause is in
-the solver's convergence at -40 C on the slow models, not in the cell, which was left alone.
+moving the level nodes by more than the default reltol of 0.1 %. The bench first set
+``.option reltol=1e-2``, which converges at once. It now runs at the default reltol with
+``.option itl1=1000 gmin=1e-13``: more Newton iterations in each gmin step, and a gmin floor a
+tenth of the default. Either alone failed, as did a guess on the off filters' floating nodes at
+their converged levels, KLU, pivrel, vntol, abstol and reltol 2e-3 or 5e-4. A shunt of 0.1 Tohm
+on every node converged too, but it moved the leakage to 0.074 nA. Any gmin from 1e-15 to
+3e-13 gives the same figures. At the crossing the bench gives 2389.7 ohm and 0.0405 nA against
+2389.7 ohm and 0.0405 nA at reltol 1e-2. At tt, ss and ff the source resistance is 1902.1, 2617.1
+and 1384.0 ohm and the leakage 0.0630, 0.571 and 0.0763 nA, within 0.2 % of a run at the
+default options (``signoff sim`` runs and hand runs under ``build/hand/filt_*``, worktree
+``benchload``). The cause is in the solver's convergence at -40 C on the slow models, not in
+the cell.
 
 **Divider bench, slow parts cold.** The same failure stops the divider bench's operating point
-("trouble with node en", at the enable level inverter). A copy of the deck outside the project
-with ``.option reltol=1e-2`` (``loupe_lock.spice`` at ss and -40 C) divided exactly at every ratio
-with the ring at 6.02 GHz, and the bench now sets that option. Once the ring was scaled three
-times, the divider bench also stopped at its first time point at tt ("trouble with node
-xcounter.ta"): the 2/3 cell's OAI stack nodes ta and tb sit between devices that are all off in
-the start state, and were left floating. The deck now gives them their levels with the other
-start states, and at tt it divides exactly with the ring at 6.807 GHz (6.806 GHz at the default
-reltol of 1e-3, the same counts).
+("trouble with node en", at the enable level inverter). The bench first set ``.option
+reltol=1e-2`` for it, at every corner. It now runs at the default reltol with a guess of 0.4 V
+on ``ibn`` and ``vb``, as the oscillator bench has, and ``.option itl1=1000``. Each alone left
+one msel setting without an operating point (the guess alone msel 3, more iterations alone
+msel 0), and so did guesses on the controller levels, initial conditions on them, and the
+divider state nodes given as guesses in place of initial conditions. With both, it divides
+exactly at tt, ss, ff, slow parts cold and fast parts hot on the low supply (table below).
+Once the ring was scaled three times, the divider bench also stopped at its first time point
+at tt ("trouble with node xcounter.ta"): the 2/3 cell's OAI stack nodes ta and tb sit between
+devices that are all off in the start state, and were left floating. The deck gives them their
+levels with the other start states.
+
+=====================================  =======  =======  =======  ==========  ============
+divider bench, default tolerances      tt       ss       ff       ss, -40 C   ff, 100 C,
+                                                                              0.665 V
+=====================================  =======  =======  =======  ==========  ============
+ratio_errors                           0        0        0        0           0
+ring at band 15, vctrl at VDD (GHz)    6.806    6.545    7.009    6.185       7.728
+CPU, every run of the deck (s)         229      191      214      261         207
+=====================================  =======  =======  =======  ==========  ============
+
+The figures are from ``signoff sim signoff/loupe_lock.toml divider`` at the corners and from
+``python3 -m loupe_lock.crossings run --bench divider`` at the crossings, schematic, worktree
+``benchload`` before its first commit. At tt the ring ran at 6.807 GHz with reltol 1e-2.
 
 **Model bench, slow parts cold.** The model bench's own filter deck failed its operating point
 at ss and -40 C in the same way as the filter bench, so the model rows had no value at that
@@ -147,9 +220,10 @@ once more with that guess, so every run that converged before is unchanged.
 
 **Passives against transistors on the deck benches.** ``signoff sim`` refuses ``--at rscale``
 and ``--at cscale`` on a deck that does not name those parameters itself ("the deck of bench
-bias never uses {cscale}"), although the cells that the deck holds do. The bias, filter, PFD
-and divider benches are decks of that kind, so at the two passive crossings they were not run
-through signoff. The command benches cover part of it there: the oscillator bench prints the
+filter never uses {cscale}"), although the cells that the deck holds do. The filter, PFD and
+divider benches are decks of that kind, so at the two passive crossings they were not run
+through signoff. The bias bench was one too until it carried the band line's R and C, and it
+now runs there through signoff (Results above). The command benches cover part of it there: the oscillator bench prints the
 bias unit current and the bias cell's start-up, and the model bench prints the preset's source
 resistance and level and the PFD's reset pulse. The four decks were also run at those two
 crossings outside signoff, unchanged, through the project's deck runner (``loupe_lock.spice``,
@@ -196,6 +270,27 @@ fine span with slow parts and passives at -20 % stays at 2.38 steps, under the a
 2.5, as before. The stretch rows range_low_margin and range_high_margin are missed at these two
 crossings (2.949 and 4.571 GHz against 2.7 and 4.95 GHz).
 
+Dividers at the slowest clock
+-----------------------------
+
+The divider bench runs the ring at band 15 with ``vctrl`` at the supply, the fastest clock the
+dividers see. Their dynamic nodes float longest at the slowest clock, which is N = 12 at the
+bottom of the range, and they leak most with fast parts at 100 C. In lock the program counter's
+clock has a period of 1.33 ns at every ratio (a third of the reference period), and at N = 12
+the 2/3 cell's clock has the longest period, 0.67 ns at 3.0 GHz. With ``--at slow_clock=1`` the
+bench runs the ring at band 0 with ``vctrl`` at 0.2 V, below any lock point of N = 12, and only
+msel 0. ``make crossings`` runs it with fast parts at 100 C and 0.665 V (the crossing
+``fast_hot_slow_clock`` of ``loupe_lock/crossings.py``, on the divider bench alone).
+
+The ring ran at 2.367 GHz there, so the 2/3 cell's clock had a period of 0.85 ns and the program
+counter's 1.69 ns, and the counter divided by exactly 12 (``ratio_errors`` 0, 139 s of CPU, run
+folder ``build/crossings/divider_fast_hot_slow_clock`` in the worktree ``benchload``). A hand
+copy of that run over 60 ns (``build/droop``) shows how far the stored levels move while they
+float. The worst is the program counter's precharged nodes ``y3`` and ``y4``, which fall to
+0.619 V (93 % of the supply) before they are read. The stage-1 nodes ``x1`` to ``x4`` rise to
+at most 0.049 V while held low. The prescaler's and the 2/3 cell's precharged nodes keep at
+least 0.625 V. The divider keeps its margin there, so the cell needs no keeper.
+
 Model bench at the crossings
 ----------------------------
 
@@ -222,6 +317,9 @@ the mends above. The bias, filter and PFD benches, the oscillator bench at the o
 crossings and the model bench at the other three are the earlier runs on the same ring, bias,
 filter and PFD, before the clamp and before the oscillator bench's sweep windows were sized
 from the band below; the model bench's pump parameters at those three therefore come from the
-pump without its clamp. The loop bench is not run at the crossings, because one run costs over
+pump without its clamp. The generated page predates the loaded bias bench, the divider and
+filter benches at the default tolerances and the slow-clock case. It shows them after the next
+``make crossings``, and until then their figures are those of this note. The loop bench is not
+run at the crossings, because one run costs over
 20 core-minutes, and the divider deck was not run again at the passive crossings (the tool item
 on the pending list).

@@ -105,6 +105,22 @@ ratio18               18           18           18
 divider power (uW)    11.3 - 13.0  9.2 - 10.7   14.1 - 16.2
 ====================  ===========  ===========  ===========
 
+The bench runs at ngspice's default tolerances. Its operating point with slow parts cold needs
+a guess of 0.4 V on the band line and up to 1000 Newton iterations a gmin step, in place of the
+reltol of 1e-2 it used to set (see the note Crossings, Misses and their fixes). On the present
+ring it divides exactly at tt, ss, ff and both temperature crossings, with the ring at 6.81,
+6.54 and 7.01 GHz at tt, ss and ff. Against the same deck at reltol 1e-2 at tt it takes 29,188
+time points against 29,184 and 13 % more Newton iterations (118,826 against 105,420), and 255 s
+of CPU against 202 s in a run beside it (hand copies, ``build/hand/divt_*`` in the worktree
+``benchload``). ngspice's analysis time starts again at each ``reset``, so the deck now prints
+it after every run. The CPU table used to take the last run's alone, 41 to 66 s a corner, about
+a quarter of the bench's CPU.
+
+With ``--at slow_clock=1`` the bench runs the ring at band 0 with ``vctrl`` at 0.2 V and only
+N = 12, the slowest clock in the control range. With fast parts at 100 C and 0.665 V the ring
+ran at 2.37 GHz and the counter divided by exactly 12, with its floating nodes well inside
+their levels (the note Crossings, Dividers at the slowest clock).
+
 Before the oscillator was drawn the same bench was run on an 8 GHz pulse source through an
 inverter at tt, ss and ff, with every ratio exact. A scratch deck drove the dividers from such
 a source at 9 to 26 GHz at tt, ss, ff, slow cold and fast hot, and every ratio was exact at

@@ -225,6 +225,15 @@ vco_mismatch       1     16.8       tt 1006
 total              37    244.9
 =================  ====  =========  ===============================================
 
+The divider's figures in this table are its last ``reset`` run alone, because ngspice's
+analysis time starts again at each ``reset`` and the deck printed it once, at its end. The whole
+deck took 147 to 202 s of CPU at tt in runs by hand, so the divider's row understates its
+CPU by 4 to 7 core-minutes. The deck now prints its analysis time after every run, and the
+next table will show about 10 core-minutes for it. In the worktree ``benchload`` the bias bench
+was loaded with the ring's band line (400 ns at 20 ps steps, 20,022 time points and 11.1 s at
+tt against 20,021 and 11.0 s) and the divider bench went back to the default reltol (29,188 time
+points against 29,184, 13 % more Newton iterations, 255 s against 202 s run side by side at tt).
+
 The same benches took 220.6 core-minutes in the run of 41c8cf5 before the cuts below, and the
 runs that hold the pump (loop, pfdcp) took more CPU here, not less: loop 2133 s at tt against
 1907 s, pfdcp 831 s against 700 s, for decks whose cuts were measured beside the earlier ones

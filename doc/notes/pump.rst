@@ -216,22 +216,24 @@ The pump draws its current from the supply at any code whether en is high or low
 and at most 141 uW (ff) at code 12 with the follower (see Dump follower above), against 0.2 mW
 allowed.
 
-Filter bench figures, schematic, from the earlier ``signoff sim signoff/loupe_lock.toml filter
---corner CORNER`` runs with the same crossings (the filter cell has not changed since):
+The filter cell carries a wire load on its C1 node, as every other local net does. Filter
+bench figures, schematic, from ``signoff sim signoff/loupe_lock.toml filter --corner C`` and
+``python3 -m loupe_lock.crossings run --bench filter`` on the cell with that load, at the
+default reltol (worktree ``benchload`` before its first commit):
 
 =======================================  =======  =======  =======  =========  ============
 figure                                   tt       ss       ff       ss, -40 C  ff, 100 C,
                                                                                0.665 V
 =======================================  =======  =======  =======  =========  ============
-preset source resistance (ohm)           1902     2617     1384     not run    1672
-preset level (share of VDD)              0.426    0.398    0.447    not run    0.415
-leakage with the preset off (nA)         0.06     0.57     0.08     not run    0.52
+preset source resistance (ohm)           1902     2617     1384     2390       1672
+preset level (share of VDD)              0.426    0.398    0.447    0.425      0.415
+leakage with the preset off (nA)         0.063    0.571    0.076    0.040      0.522
 =======================================  =======  =======  =======  =========  ============
 
-With every wire load doubled (0.30 fF) the filter's figures were unchanged to the digits shown.
-The filter bench's operating point does not converge with slow parts cold, at the bench's own
-level inverters, so that crossing is not run for the filter. Passives against transistors are
-not run for the filter.
+With every wire load doubled (0.30 fF) the filter's figures were unchanged to the digits shown,
+on the cell before C1's wire load. With slow parts cold the bench's operating point needs more
+Newton iterations a gmin step and a lower gmin floor (see the note Crossings, Misses and their
+fixes). Passives against transistors are not run for the filter through signoff.
 
 Turn-on kick
 ------------

@@ -45,7 +45,7 @@ yet, and the parts not built yet, are listed in `signoff/pending`.
 | band line shift when fast falls (uV) | -100 to 100 | -36.0 | -84.0 | -12.3 | oscillator bench `vco` |
 | divider miscounts at band 15, vctrl at supply | at most 0 | 0 | 0 | 0 | divider bench `divider` |
 | PFD reset pulse (ps) | 30 to 50 | 36.3 | 42.4 | 31.7 | PFD bench `pfd` |
-| bias start-up (ns) | at most 100 | 10.3 | 16.4 | 5.9 | bias bench `bias` |
+| bias start-up (ns) | at most 100 | 128.5 | 191.0 | 80.5 | bias bench `bias`, lines loaded with the ring's band line and the pump's bias unit (`signoff sim` runs of the worktree `benchload`; missed at tt and ss, see the Crossings note) |
 | pump up/down mismatch over 0.2 to 0.5 V, codes 4 to 12 (%) | at most 2.0 | 0.015 | 0.101 | 0.030 | pump bench `pump` |
 | pump mismatch, R and C at -20 % (%) | at most 2.0 |  | 0.127 |  | pump bench `pump`, rscale = cscale = 0.8 |
 | pump turn-on kick (fC) | at most 0.25 | 0.0006 | 0.0002 | 0.0005 | pump bench `pump` |
