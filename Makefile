@@ -36,7 +36,8 @@ loop-transistor: $(VENV)/installed
 follower-seeds: $(VENV)/installed
 	$(PYTHON) -m benches.follower --corner ss --temp -40
 
-# each block's shortest bench at the crossings that the corners leave out; outside CI
+# each block's shortest bench at the crossings that the corners leave out, and the dividers at
+# their slowest clock; outside CI
 crossings: $(VENV)/installed
 	$(PYTHON) -m loupe_lock.crossings all
 
