@@ -41,7 +41,9 @@ Bboth both 0 V=min(v(up), v(dn))
 Rboth both 0 1meg
 
 * Each case runs two reference cycles and is measured on the second. Figures are
-* printed as soon as they are measured, since a new run drops the old vectors.
+* printed as soon as they are measured, since a new run drops the old vectors. ngspice's
+* analysis time starts again at each reset, so it is printed after every run and the CPU
+* table sums the runs.
 .control
 
 * aligned
@@ -58,6 +60,7 @@ let delay_ps = (up_edge - ref_edge)*1e12
 let power_aligned = -current_aligned*half*2*1e6
 echo "reset_ps = $&reset_ps"
 echo "delay_ps = $&delay_ps"
+rusage time
 set power_aligned = "$&power_aligned"
 
 * fb 100 ps late
@@ -90,6 +93,7 @@ echo "up_ps = $&up_ps"
 echo "dn_late_ps = $&dn_late_ps"
 echo "skew_ps = $&skew_ps"
 echo "power_uw = $&power_uw"
+rusage time
 
 * fb 100 ps early
 alterparam skew = -100p
@@ -102,6 +106,7 @@ let dn_ps = dn_early*1e12
 let up_early_ps = up_early*1e12
 echo "dn_ps = $&dn_ps"
 echo "up_early_ps = $&up_early_ps"
+rusage time
 
 * enable low, fb late
 alterparam skew = 100p
