@@ -243,7 +243,133 @@ noise estimate, the mismatch benches), the finding stands in ``signoff/pending``
      - minor
      - Every pump code, the override included, is held to 4 to 12.
      - The logic bench's override case.
+   * - M1
+     - One 10 mV offset in the bias core, its output copies, the pump's local bias stage or the
+       ring's copy mirrors moves every band and the pump current at once (band 15 at 0.5 V from
+       4.62 to 8.17 GHz over the ladder's seeds at tt, the pump current down to 0.645 of its
+       nominal).
+     - serious
+     - Repeated unit instances where one device sets a current for many, and a ladder whose
+       margins hold the range over the seeds.
+     - The ladder bench's rows range_low_mismatch and range_high_mismatch at tt, and the pfdcp
+       bench's weakest seed's pump current (0.569 of nominal at tt with the pump's local bias
+       stage in units). The bias cell's own matching is not built yet and stands in
+       ``signoff/pending`` (review_bias_matching).
+   * - M2
+     - The lock detector counts feedback edges only, so lock is declared 128 cycles after
+       acquire at every corner while the phase still slews.
+     - serious
+     - A phase criterion for lock.
+     - Not built yet. It stands in ``signoff/pending`` (review_lock_phase).
+   * - M3
+     - A ring 0.5 % short at the rail slips slowly, and locked toggles without cal_fail.
+     - serious
+     - The phase criterion refuses the lock, and a loss soon after a lock ends in cal_fail.
+     - Not built yet (review_lock_phase in ``signoff/pending``).
+   * - M4
+     - The model agreement row compares the model with a run built from its own parameters.
+     - serious
+     - A second comparison with the all-transistor in-lock run.
+     - Not built yet (review_model_transistor in ``signoff/pending``).
+   * - M5
+     - The dump follower's sink is fixed, so its output devices carry 15 uA less the arrays'
+       difference, and at code 12 on a strong seed the follower rings (up to 178 % overshoot at
+       ss and -40 C).
+     - serious
+     - An output sink that grows with the pump code, and a zero resistor in the Miller path.
+     - The pump bench's follower step at codes 4 and 12 at every corner, and
+       ``make follower-seeds`` on the three pfdcp seeds with the strongest up array at ss and
+       -40 C (worst 11 % overshoot, 4.5 ns settling), recorded in the Charge pump note.
+   * - M6
+     - The code was loaded on the edge that raised cp_en, so the kick case held the code and
+       measured nothing.
+     - minor
+     - The controller loads the code four reference cycles ahead of cp_en.
+     - Row pump_kick on the pump start bench, with the PFD driving the pump and the code
+       switched from 4 to 8 and to 12 16 ns ahead of en, at every corner; the switch on the
+       enable edge is printed beside it. The logic bench's case code_leads_enable.
+   * - M7
+     - The replica amplifier was stepped only at code 12, where it is most damped.
+     - minor
+     - Judge the step at code 4 as well.
+     - Row pump_settle, the worse of codes 4 and 12, at every corner and at ss and -40 C in the
+       crossings run.
+   * - M8
+     - The model's pump and tuning run on past their measured points and vctrl is not clamped,
+       so the model can lock above the supply.
+     - minor
+     - Pump swept to VDD, vctrl and C1 clamped, tuning held flat past its last point.
+     - Not built yet (review_model_rails in ``signoff/pending``).
+   * - M9
+     - The bias bench loaded ibn with one unit, while the product hangs the ring's 3 pF band line
+       on it.
+     - minor
+     - Load the bench as the product does.
+     - Row bias_start on the loaded bench, which misses its 100 ns with that load (128.5 ns
+       at tt, 191.0 ns at ss) and stands in ``signoff/pending``.
+   * - M10
+     - The divider bench ran at reltol 1e-2 at every corner.
+     - minor
+     - The default tolerances, with a guess on the band line and more iterations for the cold
+       operating point.
+     - Row divider_top_band at the default tolerances at every corner, and at ss and -40 C and
+       ff, 100 C and 0.665 V in the crossings run. The filter bench runs at the default
+       tolerances too.
+   * - M11
+     - The divider and PFD delays are measured but left out of L(z).
+     - minor
+     - A delay term in the model.
+     - Not built yet (review_model_rails in ``signoff/pending``).
+   * - M12
+     - Two tables gave different model-agreement figures for the same run.
+     - minor
+     - Each table names the run that made it.
+     - Not built yet (review_model_transistor in ``signoff/pending``).
+   * - M13
+     - pg and nb in the pump and c1 in the filter carried no wire load, and no run covered the
+       dividers' slowest clock with fast parts hot.
+     - minor
+     - Wire loads on those nets, and a divider case at N = 12 with band 0 at 0.2 V.
+     - The pump and filter cells' wire capacitors, and the crossings run's case at ff, 100 C and
+       0.665 V with the slowest clock (divides by 12, dynamic nodes no lower than 0.619 V).
+   * - P1
+     - A phase window 15 ps past the reset pulse drops lock on a good part, since the worst
+       seed's static phase error and the ring's jitter put a pulse past it on about 8 % of
+       cycles.
+     - serious
+     - A margin of at least 35 ps past the longest reset pulse, its delay built from the reset
+       path's own stages, wide pulses counted against a threshold.
+     - Not built yet (review_lock_phase in ``signoff/pending``).
+   * - P2
+     - A limit on band 15's spread alone does not keep the range, and moving the ladder keeps
+       its ratio of bottom to top.
+     - serious
+     - Separate spreads s15 and s0, with crossing rows on both.
+     - Not built yet: the spreads s15 and s0 and their crossing rows stand in ``signoff/pending``
+       (review_bias_matching).
+   * - P3
+     - The transistor comparison fails a correct model from a 41 ps start.
+     - serious
+     - The model takes the run's own ring frequency and offset, a later start and about 12
+       cycles.
+     - Not built yet (review_model_transistor in ``signoff/pending``).
+   * - P4
+     - Averaging the bias path by instances alone would cost about 130 core-minutes.
+     - serious
+     - Each change costed in the CPU table before it lands.
+     - The CPU table of the loop note, from the clean-clone CI run, with each change's cost at
+       one corner beside it.
+   * - P5
+     - A kick case on the enable edge checks a sequence that the controller no longer makes.
+     - serious
+     - pump_kick judged with the code switched at the controller's lead, the enable-edge case
+       kept as a printed figure.
+     - Row pump_kick on the pump start bench (see M6). The enable-edge switch gave 0.0071,
+       0.013 and 0.0051 fC at tt, ss and ff on the pump start bench, well under the 0.25 fC
+       row, not the 1 fC first estimated, since this pump's lines settle within 4.1 ns.
 
 Cases S1 and S2 came from a second review of the plan and the specification, by reading
 only. Cases L1 to L6 came from a review of the first closed loop, and N1 to N8 from a review
 of the plan for the controller, the model, the noise estimate and the mismatch benches.
+Cases M1 to M13 came from a review of the noise and mismatch work, and P1 to P5 from a review
+of the plan to repair them.
