@@ -225,6 +225,49 @@ vco_mismatch       1     12.4       tt 746
 total              35    178.1
 =================  ====  =========  ===============================================
 
+The clean-clone CI run of 58096f7 (the pump's local bias stage in units, its follower's
+code-following sink, the pump start bench, the controller's code lead, the loaded bias bench and
+the divider and filter benches at the default tolerances) was green, SIGNOFF OPEN with 34 of 38
+spec items passed (bias_start on the pending list), but it shared the machine: a second CI run
+of another tree ran beside it from 19:52 to 20:05, and simulations of other work ran throughout,
+so it took 59 minutes and its CPU overstates the benches. It summed to **311.9 core-minutes,
+past the budget**, and the budget is back on the pending list until a run on an idle machine
+measures it:
+
+=================  ====  =========  ===============================================
+bench              runs  core-min   runs (s)
+=================  ====  =========  ===============================================
+bias               3     0.7        ff 15, ss 14, tt 14
+divider            3     33.9       ff 727, ss 657, tt 649
+filter             3     0.1        ff 2, ss 1, tt 1
+logic              2     0.7        planted fault 19, tt 21
+loop               3     124.8      ff 2147, ss 2771, tt 2570
+model              3     28.3       ff 525, ss 583, tt 588
+pfd                3     3.7        ff 109, ss 54, tt 60
+pfdcp              3     41.2       ff 822, ss 810, tt 839
+power              1     13.5       tt 809
+pump               4     6.2        ff 84, ss 53, ss with R and C at -20 % 173, tt 64
+pump_start         3     20.6       ff 356, ss 362, tt 518
+vco                6     19.6       ff 203, ff 100 C 176, ss 184, ss -40 C 203,
+                                    ss doubled wires 213, tt 197
+vco_mismatch       1     18.7       tt 1123
+total              38    311.9
+=================  ====  =========  ===============================================
+
+Part of the rise is real. The divider and PFD decks now print ngspice's analysis time after each
+run, since it starts again at each reset, so their earlier figures counted only the last run
+(the divider bench took 255 s at tt beside 202 s for its base on the same load, against the 45 s
+that the table of adb4aac holds). The pump start bench is new (154 s a corner on a quiet
+machine), and the pump's 26 added devices cost about 4 % on every run that holds it. The loop's
+runs, which hold no changed cell but the pump, took 55 to 60 % more here than in the run of
+adb4aac, which is about what the load explains.
+
+One cut of the pump start bench was tried and not kept: steps of up to 20 ps through the lead,
+with time points forced 2 ps apart by a pulse source from 100 ps before the first clock edge,
+took 436 s of analysis at tt against 234 s for the bench beside it, and moved the kick from
+0.00014 to 0.00091 fC. Without the forced points the run stopped with "timestep too small" at
+the first clock edge.
+
 The run of a604e91 before those cuts took 244.9 core-minutes:
 
 =================  ====  =========  ===============================================
