@@ -14,8 +14,8 @@ from benches import logic
 from loupe_lock import model
 
 PERIOD_PS = 4000
-BIAS_CYCLES = 75
-TIMEOUT_CYCLES = 500
+BIAS_CYCLES = logic.sequencer_count("BIAS_CYCLES")
+TIMEOUT_CYCLES = logic.sequencer_count("TIMEOUT_CYCLES")
 LEAD_CYCLES = logic.sequencer_count("LEAD_CYCLES")
 LOCK_BUDGET_US = 3.0
 # fb_clk transitions are placed at least this far after the reference edge that planned them
