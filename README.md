@@ -48,8 +48,8 @@ yet, and the parts not built yet, are listed in `signoff/pending`.
 | bias start-up (ns) | at most 100 | 128.5 | 191.0 | 80.5 | bias bench `bias`, lines loaded with the ring's band line and the pump's bias unit (`signoff sim` runs of the worktree `benchload`; missed at tt and ss, see the Crossings note) |
 | pump up/down mismatch over 0.2 to 0.5 V, codes 4 to 12 (%) | at most 2.0 | 0.015 | 0.101 | 0.030 | pump bench `pump` |
 | pump mismatch, R and C at -20 % (%) | at most 2.0 |  | 0.127 |  | pump bench `pump`, rscale = cscale = 0.8 |
-| pump turn-on kick (fC) | at most 0.25 | 0.0006 | 0.0002 | 0.0005 | pump bench `pump` |
-| pump amplifier settling after 50 mV (ns) | at most 4 | 0.84 | 1.21 | 0.76 | pump bench `pump` |
+| pump turn-on kick (fC) | at most 0.25 | 0.0001 | 0.0001 | 0.0006 | pump start bench `pump_start`, code switched 16 ns ahead of en (clean-clone CI run of 58096f7) |
+| pump amplifier settling after 50 mV (ns) | at most 4 | 2.03 | 2.32 | 1.39 | pump bench `pump`, worse of codes 4 and 12 (clean-clone CI run of 58096f7) |
 | preset source resistance (ohm) | at most 3000 | 1902 | 2617 | 1384 | filter bench `filter` |
 | filter leakage, preset off (nA) | at most 1 | 0.06 | 0.57 | 0.08 | filter bench `filter` |
 | loop bandwidth, lowest (MHz) | at least 4 | 6.30 | 5.57 | 6.94 | model bench `model` (model) |
@@ -57,7 +57,7 @@ yet, and the parts not built yet, are listed in `signoff/pending`.
 | phase margin, lowest (deg) | at least 50 | 66.7 | 65.7 | 65.4 | model bench `model` (model) |
 | lowest lock point from the search (V) | at least 0.2 | 0.273 | 0.256 | 0.364 | model bench `model` (model) |
 | highest lock point from the search (V) | at most 0.5 | 0.384 | 0.366 | 0.400 | model bench `model` (model) |
-| lock time from reset, worst ratio (us) | at most 3 | 1.986 | 1.986 | 1.986 | model bench `model`, controller RTL against the model |
+| lock time from reset, worst ratio (us) | at most 3 | 2.002 | 2.002 | 2.002 | model bench `model`, controller RTL against the model, code loaded 16 ns ahead of cp_en (clean-clone CI run of 58096f7) |
 | random jitter 1 to 100 MHz (ps rms, estimate) | at most 5 | 3.53 | 4.01 | 3.10 | model bench `model` (estimate from .noise and the ring's impulse sensitivity) (sources at tt / ss / ff: ring devices 2.39 / 2.77 / 2.09, control path 2.41 / 2.74 / 2.06, band line 0.79 / 0.67 / 0.88, filter resistor 0.50 / 0.57 / 0.46, pump 0.24 / 0.33 / 0.20, PFD 0.07 / 0.10 / 0.04, divider 0.08 / 0.12 / 0.05 ps; the reference taken as noiseless) |
 | locked | 1 | 1 | 1 | 1 | loop bench `loop`, settling run and transistor run |
 | static phase error (ps) | at most 15 | 1.08 | 2.64 | 0.48 | loop bench `loop`, settling run (fitted ring and dividers) |
