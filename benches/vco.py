@@ -339,7 +339,7 @@ def bias_start(context):
 
     A disabled ring leaves its band line on ibn, and fast is high, so vb charges through the
     bypass onto the ring's own line capacitor, as in the bias wait. The bias cell's own start is
-    timed on its PMOS gate lines pg and pc, since ibn now carries the line."""
+    timed on its PMOS gate line pg and its reference node r, since ibn now carries the line."""
     # The ring is held off so that the run can take long steps. The supply ramps up under
     # uic, because the all-off operating point does not converge at the fast cold corner.
     settled = START_STOP - 10e-9
@@ -349,14 +349,14 @@ def bias_start(context):
                f"meas tran bias_on avg i(Vbias) from={settled} to={START_STOP}",
                "print bias_off bias_on line_final",
                "set wr_singlescale",
-               "wrdata vco_bias_start.txt v(xvco.vb) v(xbias.pg) v(xbias.pc)"]
+               "wrdata vco_bias_start.txt v(xvco.vb) v(xbias.pg) v(xbias.r)"]
     context.folder.joinpath("vco_bias_start.txt").unlink(missing_ok=True)
     values = context.run("vco_bias_start", circuit(KVCO_BAND, "0.35", start=True) + "\n.control\n" + "\n".join(control) + "\n.endc\n")
     try:
-        time, vb, pg, pc = read_columns(context.folder / "vco_bias_start.txt", 4)
+        time, vb, pg, reference = read_columns(context.folder / "vco_bias_start.txt", 4)
     except (OSError, ValueError) as error:
         raise SimulationError(f"start-up waveform: {error}") from None
-    core = max(settle_time(time, gate, ENABLE_AT, CORE_SHARE) for gate in (pg, pc))
+    core = max(settle_time(time, gate, ENABLE_AT, CORE_SHARE) for gate in (pg, reference))
     return {"bias_start_ns": core * 1e9, "bias_off_na": -values["bias_off"] * 1e9,
             "bias_on_uw": -values["bias_on"] * context.vdd * 1e6, "ibn_v": values["line_final"],
             "line_settle_ns": settle_time(time, vb, ENABLE_AT) * 1e9}

@@ -254,13 +254,13 @@ def gate(time, tau, first=0.7, final=0.42):
     return np.where(time < vco.ENABLE_AT, first, final + (first - final) * np.exp(-(time - vco.ENABLE_AT) / tau))
 
 
-@pytest.mark.parametrize("slow", ["pg", "pc"])
-def test_bias_start_takes_the_slower_gate_line(tmp_path, slow):
+@pytest.mark.parametrize("slow", ["pg", "r"])
+def test_bias_start_takes_the_slower_node(tmp_path, slow):
     time = np.arange(0, vco.START_STOP, 0.05e-9)
     _, vb = charge(tau=25e-9, start=vco.ENABLE_AT, stop=vco.START_STOP, step=0.05e-9)
     fast, late = gate(time, 2e-9), gate(time, 4e-9)
-    pg, pc = (late, fast) if slow == "pg" else (fast, late)
-    figures = vco.bias_start(StartContext(tmp_path, [time, vb, pg, pc]))
+    pg, reference = (late, fast) if slow == "pg" else (fast, late)
+    figures = vco.bias_start(StartContext(tmp_path, [time, vb, pg, reference]))
     assert figures["bias_start_ns"] == pytest.approx(4 * math.log(0.28 / (0.02 * 0.42)), abs=0.01)
     assert figures["line_settle_ns"] == pytest.approx(25 * math.log(1000), abs=0.05)
     assert figures["bias_off_na"] == pytest.approx(12)

@@ -205,6 +205,224 @@ cores carry them too. Band 0 at 0.2 V ran from 1.34 to 2.70 GHz over the seeds a
 0.5 V from 4.30 to 7.43 GHz, so seed 8 misses the top of the output range (4.5 GHz). No row
 holds the range under mismatch, but the bias cell's spread belongs in the design review.
 
+Bias cell
+---------
+
+The bias cell's lines set the current of every band unit and of the pump, so one offset in the
+cell moves the whole ladder and the pump current at once. We measured this on a study deck
+outside sign-off (``build/bias_study/study.py``, operating points only). It holds the bias cell
+loaded as the product loads it: the ring cell with ``fast`` high, so that its band units hang on
+``ibn`` through the bypass, and the pump cell at code 4 with ``up`` held on and vctrl held at
+0.35 V. A stacked NMOS unit on ``ibn`` and a PMOS unit on ``ibp``, drains at 0.35 V as in the
+bias bench, carry no offset and read the lines. The deck first gives each device of the bias
+cell alone a +10 mV ``delvtrand`` (a positive value strengthens NMOS and PMOS devices alike),
+and then runs the ladder's seeds with every instance of the bias cell offset, drawn by
+``seed_loop`` of the pfdcp bench. The bias cell comes first in both mismatch benches, so its
+draws for a seed are the ones that those benches give it.
+
+Change of the unit current on ``ibn`` for +10 mV on one device at tt, schematic (runs
+``build/bias_study/base_tt`` for the beta multiplier of commit adb4aac and
+``build/bias_study/runs/final_tt`` for the present cell). The pump's code-4 current moves by
+about 0.9 times as much in both cells, and the unit on ``ibp`` by about 0.92 times as much, plus
+the offsets of its own two pairs.
+
+=======================================  =========  =================================  =========
+beta multiplier and Vgs/R core           ibn (%)    present cell                       ibn (%)
+=======================================  =========  =================================  =========
+NM1, PTAT core diode                     -6.96      NNd1a to NNd6a, diode tops, each   -1.10
+NPb2, NPb1, PTAT mirror diode            -6.73,     NNd1b to NNd6b, each               -0.58
+                                         -4.97
+NPd2, NPd1, CTAT mirror diode            -5.73,     NNd1c to NNd6c, each               -0.39
+                                         -4.16
+NPo4, NPo3, CTAT output copies           +5.44,     NPr1 to NPr8, reference, each      -0.74
+                                         +3.84
+NPo2, NPo1, PTAT output copies           +5.13,     NPo1 to NPo8, output, each         +0.75
+                                         +3.68
+NM3, CTAT Vgs device                     -2.27      NA1 to NA6, amplifier on r, each   -0.66
+NPa2, NPa1, PTAT mirror                  +2.12,     NB1 to NB6, amplifier on ibn,      +0.69
+                                         +1.73      each
+NNo1, 3, 5, 7, output diode tops, each   -1.54      NLb, NLa, amplifier load           -0.54,
+                                                                                       +0.41
+NM2a to NM2h, each                       +1.05      start-up, PMOS line, switches      0.00
+NNo2, 4, 6, 8, each                      -0.73
+NPc2, NPc1, CTAT mirror                  +0.82,
+                                         +0.56
+NM4, start-up, PMOS line, switches       +0.06 or
+                                         less
+root sum of squares                      16.9       root sum of squares                5.0
+=======================================  =========  =================================  =========
+
+In the old cell the PMOS mirrors and the output copies ran in weak inversion, where 10 mV is
+about 30 % of a device's current, and the PTAT core's 65 mV across R1 made NM1's offset 14 % of
+the PTAT current. The core diodes and the four output copies, single instances each, gave most
+of the spread.
+
+Spread of the same units with every instance of the bias cell offset, schematic, same decks
+(``build/bias_study/runs/base_C``, ``base_tt30``, ``final_C``, ``final_tt30``). At ss and ff one
+seed of the old cell (3 and 5) stopped in the study deck's operating point with "timestep too
+small" in the pump, so those two columns hold nine seeds.
+
+==============================  ==================  ==================  ==================
+unit on ``ibn``, over nominal   tt, seeds 1 to 10   ss, seeds 1 to 10   ff, seeds 1 to 10
+==============================  ==================  ==================  ==================
+old cell, range                 -32.9 to +14.5 %    -25.9 to +13.0 %    -37.8 to +14.3 %
+old cell, rms                   13.7 %              12.0 %              15.9 %
+present cell, range             -11.5 to +11.5 %    -11.9 to +10.3 %    -11.4 to +12.4 %
+present cell, rms               7.2 %               7.2 %               7.4 %
+==============================  ==================  ==================  ==================
+
+==============================  ====================  ====================  ====================
+at tt                           unit on ``ibn``       pump, code 4          unit on ``ibp``
+==============================  ====================  ====================  ====================
+old cell, seeds 1 to 10         -32.9 to +14.5 %,     -30.3 to +12.6 %,     -41.4 to +13.7 %,
+                                13.7 % rms            12.4 % rms            15.5 % rms
+present cell, seeds 1 to 10     -11.5 to +11.5 %,     -10.4 to +10.1 %,     -6.0 to +23.5 %,
+                                7.2 % rms             6.4 % rms             9.3 % rms
+old cell, seeds 1 to 30         16.8 % rms            14.6 % rms            16.4 % rms
+present cell, seeds 1 to 30     6.6 % rms             5.9 % rms             11.8 % rms
+==============================  ====================  ====================  ====================
+
+The root sum of squares of the single-device table (5.0 %) is below the 6.6 % of 30 seeds.
+For seeds 1 to 3 the sum of each device's sensitivity times its drawn offset came within
+1.3 points of the simulated change (11.6 against 12.9 % for seed 2), so seed 2 is a seed on
+which many offsets happen to add, not a failure of the table. The pump's own offsets are not
+in these figures. With them as well (``final_cp``, ``base_cp``), its code-4 current spreads by
+20.5 % rms over seeds 1 to 10 against 22.6 %, because the pump's local bias stage and arrays
+then dominate.
+
+The design
+~~~~~~~~~~
+
+A unit at 5 uA sits near its zero-temperature-coefficient point (Vgs 0.402, 0.398 and 0.390 V
+at -40, 25 and 100 C, tt), so a current of ``ibn`` over a resistor is flat in temperature and
+goes as 1/R, with a reference voltage of 0.4 V against the offsets. The cell holds ``r`` at
+``ibn`` with an amplifier, so the reference branch carries ``ibn`` over Rb, and a PMOS ratio of
+two feeds the unit diode. The design is described in the cell conventions (Bias cell). The
+offsets that remain are the unit diode's (which no bias cell can avoid, since the loads see its
+average threshold), the amplifier's input pair, and the PMOS ratio. The ratio is degenerated by
+0.15 V, all that the output's drain at ``ibn`` leaves at ss and -40 C. Every remaining error is
+about a third larger than in an open loop, because ``ibn`` rises with the current.
+
+The unit current times rscale stays between 4.88 and 5.18 uA at tt, ss, ff and both temperature
+crossings, against 4.67 to 5.28 uA before, and over -40 to 100 C at tt it moves from 5.06 to
+4.89 uA (-0.02 %/K) where the old cell moved from 4.70 to 5.33 uA (+0.09 %/K). Because ``ibn``
+itself rises with the current, the unit goes as R to the power -1.33 at a fixed corner: 6.69
+and 3.98 uA at tt with R at -20 and +20 %, against 6.27 and 4.16 uA.
+
+Attempts, schematic, study deck at tt unless a line says otherwise (``build/bias_study/v`` and
+``runs``); the transistor count is the cell's, 59 before:
+
+===============================================  =========================================  ====
+attempt                                          result                                     kept
+===============================================  =========================================  ====
+ibn over Rb through a one-stage amplifier, two   root sum of squares 7.3 %: the diode of    no
+2-fin instances a side; four and eight           four pairs 4.7, the amplifier 3.9, the
+degenerated PMOS; old diode of four pairs        ratio 3.7 %; 38 transistors
+(``z1``)
+unit replica's Vgs across Rb with a common-      the operating point settled with ``pg`` at  no
+source stage onto ``pg`` in place of the         0.07 V and 7.5 uA in a unit at tt: the
+amplifier (``z3``)                               replica's feed PMOS went into triode and
+                                                 the stage lost its gain
+four instances a side, eight 1-fin reference     5.31 %; seeds 1 to 10 -6.1 to +12.5 %,     no
+and eight 2-fin output PMOS, six 3-high diode    6.9 % rms; 60 transistors, 30.4 uW
+strings, two units on ibp (``z4``)
+the same with one unit on ibp (``z5``)           band line settling 327 ns at ss against    no
+                                                 the 300 ns row: the output current is
+                                                 ibn over Rb, small while the 3 pF line
+                                                 is low
+a four-high start-up detector that holds ``pg``  269 ns at ss (260 ns with a 700 k           no
+low until ibn is near 0.3 V (``z6``, ``z7``)     pull-up)
+six instances a side, slvt load degenerated      5.02 %; seeds 1 to 10 -9.9 to +12.9 %,     no
+by 0.15 V (``z8``)                               7.2 % rms; 63 transistors
+sixteen 1-fin output PMOS and eight 4-high       4.26 %, but 85 transistors, and a band     no
+diode strings (``z9``)                           sweep of the oscillator bench took 16.6 s
+                                                 of CPU against 14.2 s
+``z8`` with a 500 k pull-up                      the bias start-up run of the oscillator    no
+                                                 bench took 29,561 Newton iterations
+                                                 against 15,308 (46 s against 25 s of CPU,
+                                                 both at once): the four-high detector's
+                                                 nodes sat at a few millivolts
+three-high detector, 350 k pull-up (the cell)    5.00 %; 17,166 iterations with a 500 k     yes
+                                                 pull-up, 258 ns at ss; 62 transistors,
+                                                 28.3 uW
+===============================================  =========================================  ====
+
+The cell trades some of the band line's settling for its matching. The output current follows
+``ibn``, so after the start-up kick lets go the line approaches its level with a time constant
+of about 40 ns at ss, and ``line_settle`` reads 258 ns there against 223 ns before (148 against
+147 ns at tt, 83 against 90 ns at ff). For the same reason the oscillator bench's
+``bias_start_ns``, which times ``pg`` and ``r`` to 2 %, now follows the line: 80, 145 and 44 ns at
+tt, ss and ff against 8, 13 and 4 ns, while the bias bench's ``start_ns`` with one unit on each
+line is 6.6, 10.2 and 3.9 ns. With ``en`` low the slvt PMOS leak 0.43 uA at ss and 0.93 uA at ff
+and 100 C (0.13 and 0.26 uA before).
+
+Ladder and CPU
+~~~~~~~~~~~~~~
+
+The ladder over seeds 1 to 10 at tt, schematic, from ``signoff sim signoff/loupe_lock.toml
+vco_mismatch --corner tt`` on the present cell and ``python3 -m benches.vco_mismatch --corner tt``
+on a copy of commit adb4aac, both at once on the same machine. s0 is the highest bottom of band
+0 over the nominal one, s15 the lowest top of band 15 under the nominal one. Over these seeds the
+unit on ``ibn`` moved by at most 11.5 %, so the rest of the spread (band 0 down to 33 % under
+its nominal) comes from the ring's own devices.
+
+==========================  ==================  ==================
+figure                      old cell            present cell
+==========================  ==================  ==================
+band 0 at 0.2 V, nominal    1.948 GHz           1.949 GHz
+band 0 at 0.2 V, seeds      1.220 to 2.770 GHz  1.309 to 2.107 GHz
+band 15 at 0.5 V, nominal   6.518 GHz           6.524 GHz
+band 15 at 0.5 V, seeds     4.619 to 8.168 GHz  5.184 to 6.932 GHz
+fmin_worst_ghz, s0          2.770, 42.2 %       2.107, 8.1 %
+fmax_worst_ghz, s15         4.619, 29.1 %       5.184, 20.5 %
+overlap_worst_pct           5.27 (seed 10)      5.77 (seed 2)
+devices with offsets        255                 258
+cpu_s                       836                 875
+==========================  ==================  ==================
+
+The nominal ladder moves with the unit current at each corner. Schematic, oscillator bench
+(``signoff sim signoff/loupe_lock.toml vco --corner C`` at tt, ss and ff; ``python3 -m
+benches.vco`` at the passive crossings, the old cell on a copy of adb4aac beside it):
+
+=================================  ======================  ======================
+corner                             band 0 at 0.2 V (GHz)   band 15 at 0.5 V (GHz)
+                                   old / present           old / present
+=================================  ======================  ======================
+tt                                 1.948 / 1.949           6.519 / 6.524
+ss                                 2.001 / 1.927           6.371 / 6.190
+ff                                 1.922 / 2.018           6.599 / 6.868
+ss, -40 C                          1.866 / 2.059           5.975 / 6.440
+ff, 100 C                          2.116 / 1.915           7.052 / 6.466
+ss, R and C -20 %                  2.949 / 2.816           3.916 / 3.789
+ff, R and C +20 %                  1.291 / 1.247           4.571 / 4.436
+=================================  ======================  ======================
+
+The flat temperature behaviour narrows the ladder's spread over temperature, but the stronger
+dependence on R lowers both passive crossings: fast parts with R and C at +20 % now reach only
+4.436 GHz, 1.4 % short of 4.5 GHz, where the old cell gave 4.571. The ratio of the lowest bottom
+to the highest top that the range needs (at most 3.0 / 4.5) went from 0.645 to 0.635, so a ladder
+moved up by about 2.5 % meets both crossings again (2.89 and 4.55 GHz).
+
+The cell has 62 transistors and 22 resistors where the old one had 59 and 2. Its CPU was
+measured beside the old cell's, both runs at once, since the CPU of a run moves by 10 to 40 %
+with the machine's load:
+
+==========================================  ==============  ==============
+run at tt                                   old cell        present cell
+==========================================  ==============  ==============
+oscillator bench, ``cpu_s``                 157.7 s         157.2 s
+bias bench, ngspice analysis time           14.7 s          14.1 s
+bias bench, Newton iterations, time points  40,309, 20,021  40,308, 20,021
+ladder bench, nominal pass and seed 1       142.8 s         145.6 s
+ladder bench, Newton iterations, points     122,800, 28,503 123,229, 29,304
+ladder bench, ten seeds, ``cpu_s``          836 s           875 s
+==========================================  ==============  ==============
+
+Per time point the two cells cost the same. The ladder bench's ten seeds took 5 % more, most of
+it from longer windows where the seeds' ladders differ, since each window is sized from the
+band below. The pump bench took 89.8 and 89.3 s (tt, and tt with R and C at -20 %) against 91.0
+and 83.4 s in runs at other times.
+
 Tests
 -----
 

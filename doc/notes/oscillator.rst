@@ -11,41 +11,20 @@ prescaler.
 Bias cell
 ---------
 
-The bias cell adds two currents of 2.5 uA each. A beta multiplier (K = 8, 8-fin devices near
-weak inversion, R1 = 26 k) gives a current that rises with temperature, and a Vgs/R core (the
-Vgs of a 4-fin device held across R2 = 92 k by a follower) gives one that falls. Four copies
-of each are summed into four diode-connected units, so ``ibn`` carries 20 uA and any unit on
-the line conducts 5 uA. Four units rather than one charge the ring's 3 pF band line within
-the bias wait (see Band line below). One NMOS unit feeds a PMOS unit diode for ``ibp``.
+The bias cell sets the unit current as a unit's own Vgs over a resistor. An amplifier holds the
+reference node ``r`` at ``ibn``, so the reference branch carries ``ibn`` over Rb, and a
+degenerated PMOS ratio of two feeds 20 uA into the cell's unit diode, whose voltage is ``ibn``.
+A unit at 5 uA sits near its zero-temperature-coefficient point, so the current is flat in
+temperature and goes as 1/R. Four units' worth of current charges the ring's 3 pF band line
+within the bias wait (see Band line below), and a start-up detector on ``ibn`` holds ``pg`` low
+until the line is near 0.3 V. One NMOS unit feeds a PMOS unit diode for ``ibp``. With ``en``
+low both lines are held off by switches. The cell conventions (Bias cell) give the devices and
+the figures at the corners, and the note Mismatch benches gives its matching and the attempts.
 
-Each core has its own start-up. A six-high rvt pull-up and a 16-fin detector on the core's NMOS
-gate form an inverter that trips well below the operating point, and while its output is high
-a kick device pushes current into the core. In operation the detector's output sits below
-0.1 V and the two pull-ups pass 2.5 uA together at tt (5.8 uA at ff and 100 C). The kick of
-the Vgs/R core goes into the resistor node, in parallel with the follower, so the detector
-sees the current that the kick adds.
-With ``en`` low both cores and both lines are held off by switches.
-
-The unit current was checked on a scratch deck of the bias cell alone, with a unit at 0.35 V
-on ``ibn`` and the enable stepped 5 ns after the supply.
-
-=====================  =======  ======  ===========  ====================
-process, supply        temp     rscale  unit (uA)    at 10 ns after en
-=====================  =======  ======  ===========  ====================
-tt, 0.70 V             25 C     1.0     5.00         99.5 %
-tt, 0.70 V             -40 C    1.0     4.70         99.9 %
-tt, 0.70 V             100 C    1.0     5.33         97.7 %
-tt, 0.70 V             25 C     0.8     6.27         100 %
-tt, 0.70 V             25 C     1.2     4.16         95.2 %
-ss, 0.665 V            100 C    1.2     4.40         89.6 %
-ff, 0.735 V            -40 C    0.8     5.95         100 %
-ss, 0.665 V            -40 C    1.2     3.89         95.1 %
-ff, 0.735 V            100 C    0.8     6.77         99.9 %
-=====================  =======  ======  ===========  ====================
-
-Every case is within 0.1 % of its final current 20 ns after the enable. The unit current
-times rscale stays within 5.0 +- 0.5 uA at every process and temperature. Over -40 to 100 C
-at tt it moves from 4.70 to 5.33 uA, so the compensation leaves about +0.09 %/K.
+Until the matching change the cell added a beta multiplier's PTAT current to that of a Vgs/R
+core, each copied four times into the line by single PMOS devices in weak inversion. Its unit
+current moved from 4.70 to 5.33 uA over -40 to 100 C at tt, and 10 mV on one of its core or copy
+devices moved every band and the pump current by 4 to 7 %.
 
 Ring
 ----
@@ -243,7 +222,7 @@ dfdv_line_ghz_per_v       band 8 at 0.35 V, df/dV of an offset on the band line,
 line_shift_uv             band 8 at 0.35 V, ``vb`` - ``ibn`` with ``fast`` low
 duty_pct, ring_mw, ...    at the band and vctrl that give 4.5 GHz, buffer loaded
 unit_ua                   a unit on ``ibn`` at 0.35 V, at that same point
-bias_start_ns             enable to the bias cell's ``pg`` and ``pc`` within 2 % of final
+bias_start_ns             enable to the bias cell's ``pg`` and ``r`` within 2 % of final
 bias_off_na, bias_on_uw   bias supply before the enable and after settling
 line_settle_ns            enable to ``vb`` within 0.1 % of final, ring held off, fast high
 ========================  =================================================================
@@ -323,6 +302,9 @@ with the ring at 6.55 GHz at ss and 7.01 GHz at ff.
 
 Design failures met
 -------------------
+
+The first four cases below belong to the bias cell before the matching change (beta multiplier
+and Vgs/R core); the present cell's attempts are in the note Mismatch benches.
 
 The first CTAT leg was a resistor across the beta multiplier's diode. It made the zero-current
 state strongly stable, with its threshold close to the operating point, and the core stuck at
@@ -410,8 +392,9 @@ converged at bands 0, 4, 8, 12 and 15 at tt, ss, ff and both crossings.
 
 Once the line stayed on ``ibn`` with the ring off, ``ibn`` in the start-up run carried the
 3 pF line, and its 98 % point moved from 8 ns to 94 ns at tt, timing the line rather than the
-bias cell. ``bias_start_ns`` now times the bias cell's gate lines ``pg`` and ``pc`` to 2 %,
-8.0 ns at tt against the 8.1 ns of the old measure.
+bias cell. ``bias_start_ns`` then timed the old cell's gate lines ``pg`` and ``pc`` to 2 %,
+8.0 ns at tt against the 8.1 ns of the old measure. The present cell's ``pg`` and ``r`` follow
+``ibn`` and so the line, and the figure reads 80 ns at tt.
 
 Three times the fins on every device of the ring and its control path, with the band units
 tripled as 3-fin pairs, tripled the units' gate leakage on ``vb`` too. With Rlp at 5 Meg the
@@ -491,9 +474,10 @@ Kvco over the bands                    nearly equal                1.83 to 2.41 
 fine span over 0.2 to 0.5 V            at least 2.5 band steps     2.56 steps at ss
 ring power at 4.5 GHz                  at most 4 mW                1.46 mW at ff and 100 C
 buffer at 4.5 GHz                      45 to 55 %, at most 1.5 mW  49.72 %, 0.151 mW
-bias power                             at most 0.05 mW             39 uW at ff and 100 C
-bias start                             within 100 ns of en         13 ns at ss (``pg``, ``pc``)
-band line settled to 0.1 %             inside the 300 ns wait      223 ns at ss
+bias power                             at most 0.05 mW             37 uW at ff (present cell)
+bias start                             within 100 ns of en         10 ns at ss on the bias bench
+                                                                   (present cell)
+band line settled to 0.1 %             inside the 300 ns wait      258 ns at ss (present cell)
 band line's jitter share               at most 1.5 ps              0.88 ps at ff (band 6)
 band line shift when fast falls        no leakage path on ``vb``   -84 uV at ss (band 8, the row),
                                                                    -108 uV at ss (band 0)
