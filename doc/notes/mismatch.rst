@@ -403,6 +403,14 @@ dependence on R lowers both passive crossings: fast parts with R and C at +20 % 
 to the highest top that the range needs (at most 3.0 / 4.5) went from 0.645 to 0.635, so a ladder
 moved up by about 2.5 % meets both crossings again (2.89 and 4.55 GHz).
 
+The pfdcp bench at tt on the present cell (``signoff sim signoff/loupe_lock.toml pfdcp --corner
+tt``, schematic, 553 devices) gave spe_worst_ps 13.68 (seed 29), spe_sigma_ps 5.61 and a nominal
+pass of -0.24 ps, within the 15 ps row, against 9.36 and 4.23 ps in the run of the Results above.
+Three more devices in the bias cell shift every pump instance's draw by three places, and the
+clamp on ``bo`` showed that such a shift alone moves the worst of 30 seeds between about 9 and
+15 ps (see Results). The figure is most likely a new sample of the same spread, but no run
+separates the shift from the cell.
+
 The cell has 62 transistors and 22 resistors where the old one had 59 and 2. Its CPU was
 measured beside the old cell's, both runs at once, since the CPU of a run moves by 10 to 40 %
 with the machine's load:
