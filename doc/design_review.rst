@@ -253,8 +253,9 @@ noise estimate, the mismatch benches), the finding stands in ``signoff/pending``
        margins hold the range over the seeds.
      - The ladder bench's rows range_low_mismatch and range_high_mismatch at tt, and the pfdcp
        bench's weakest seed's pump current (0.569 of nominal at tt with the pump's local bias
-       stage in units). The bias cell's own matching is not built yet and stands in
-       ``signoff/pending`` (review_bias_matching).
+       stage in units). The bias cell makes its unit from a unit's own Vgs over a resistor, with
+       repeated and degenerated devices (6.6 % rms over 30 seeds at tt against 16.8 %). The
+       ring's mirrors are not built yet and stand in ``signoff/pending`` (review_bias_matching).
    * - M2
      - The lock detector counts feedback edges only, so lock is declared 128 cycles after
        acquire at every corner while the phase still slews.
@@ -305,8 +306,8 @@ noise estimate, the mismatch benches), the finding stands in ``signoff/pending``
        on it.
      - minor
      - Load the bench as the product does.
-     - Row bias_start on the loaded bench, which misses its 100 ns with that load (128.5 ns
-       at tt, 191.0 ns at ss) and stands in ``signoff/pending``.
+     - Row bias_start on the loaded bench, which misses its 100 ns with that load (125.3 ns
+       at tt, 212.7 ns at ss) and stands in ``signoff/pending``.
    * - M10
      - The divider bench ran at reltol 1e-2 at every corner.
      - minor
