@@ -21,7 +21,7 @@ POINTS = ("bottom", "top")
 # band under it, and its top above BELOW_SHARE of its bottom times the band under it's
 # top-to-bottom ratio. A point that runs slower fails its measure.
 BELOW_SHARE = 0.9
-# Over the seeds band 0 ran as low as 1.34 GHz at 0.2 V, under the oscillator bench's 1.5 GHz.
+# Over the seeds band 0 ran as low as 1.11 GHz at 0.2 V, with the nominal pass at 1.63 GHz.
 LOWEST_HZ = 1.0e9
 # Each point's frequency is one ring period after the settling time, where the oscillator bench
 # averages two: the run is noiseless, and the row judges overlaps of several percent.
@@ -130,6 +130,23 @@ def worst_overlap(passes):
     return min(found, key=lambda entry: entry[0])
 
 
+def worst_shift_pct(ladders, band, point, sign):
+    """(largest move of one band edge away from the nominal pass over the seeds, in % of nominal, its seed).
+
+    sign -1 takes the largest fall and +1 the largest rise; a seed that moves the other way
+    counts as a negative move."""
+    if "nominal" not in ladders:
+        raise ValueError("the spread needs the nominal pass")
+    nominal = ladders["nominal"][band, point]
+    if not nominal > 0:
+        raise ValueError(f"the nominal pass gives band {band}'s {point} as {nominal:g} Hz")
+    found = [(sign * 100 * (ladder[band, point] / nominal - 1), tag) for tag, ladder in ladders.items() if tag != "nominal"]
+    if not found or not all(np.isfinite(value) for value, _ in found):
+        raise ValueError(f"the spread of band {band}'s {point} needs seeds with finite frequencies")
+    value, tag = max(found, key=lambda entry: entry[0])
+    return value, int(tag[1:])
+
+
 def figures(values, seeds=SEEDS, bands=vco.BANDS):
     """The bench's figures and each pass's ladder, from the run's printed values."""
     tags = ["nominal"] + [f"s{seed}" for seed in seeds]
@@ -142,11 +159,14 @@ def figures(values, seeds=SEEDS, bands=vco.BANDS):
     worst, tag, band = worst_overlap(seeded)
     per_seed = [min(values.values()) for values in seeded.values()]
     low, high = bands[0], bands[-1]
+    top_fall, top_seed = worst_shift_pct(ladders, high, "top", -1)
+    bottom_rise, bottom_seed = worst_shift_pct(ladders, low, "bottom", 1)
     return ladders, {"overlap_worst_pct": worst, "overlap_worst_seed": int(tag[1:]), "overlap_worst_band": band,
                      "overlap_mean_pct": float(np.mean(per_seed)),
                      "overlap_nominal_pct": min(overlaps["nominal"].values()),
                      "fmin_worst_ghz": max(ladders[tag][low, "bottom"] for tag in seeded) / 1e9,
                      "fmax_worst_ghz": min(ladders[tag][high, "top"] for tag in seeded) / 1e9,
+                     "s15_pct": top_fall, "s15_seed": top_seed, "s0_pct": bottom_rise, "s0_seed": bottom_seed,
                      "seeds": len(seeded), "sigma_mv": SIGMA_V * 1e3}
 
 

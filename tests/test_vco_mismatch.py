@@ -47,6 +47,32 @@ def test_worst_overlap_of_nothing_fails():
         vco_mismatch.worst_overlap({"s1": {0: float("nan")}})
 
 
+@pytest.mark.parametrize("order", [("s1", "s2"), ("s2", "s1")])
+def test_worst_shift_in_both_orders(order):
+    edges = {"nominal": (2.0, 4.0), "s1": (2.2, 3.8), "s2": (1.9, 3.6)}
+    ladders = {tag: {(0, "bottom"): edges[tag][0] * 1e9, (0, "top"): edges[tag][1] * 1e9}
+               for tag in ("nominal",) + order}
+    assert vco_mismatch.worst_shift_pct(ladders, 0, "top", -1) == pytest.approx((10.0, 2))
+    assert vco_mismatch.worst_shift_pct(ladders, 0, "bottom", 1) == pytest.approx((10.0, 1))
+    assert vco_mismatch.worst_shift_pct(ladders, 0, "bottom", -1) == pytest.approx((5.0, 2))
+
+
+def test_a_shift_that_only_rises_is_negative():
+    ladders = {"nominal": {(0, "top"): 4e9}, "s1": {(0, "top"): 4.2e9}}
+    assert vco_mismatch.worst_shift_pct(ladders, 0, "top", -1) == pytest.approx((-5.0, 1))
+
+
+@pytest.mark.parametrize("ladders", [
+    {"s1": {(0, "top"): 4e9}},
+    {"nominal": {(0, "top"): 4e9}},
+    {"nominal": {(0, "top"): 0.0}, "s1": {(0, "top"): 4e9}},
+    {"nominal": {(0, "top"): 4e9}, "s1": {(0, "top"): float("nan")}},
+])
+def test_a_shift_without_its_passes_fails(ladders):
+    with pytest.raises(ValueError):
+        vco_mismatch.worst_shift_pct(ladders, 0, "top", -1)
+
+
 def run_values():
     return parse((CASES / "mismatch_vco_run.txt").read_text())
 
@@ -59,7 +85,11 @@ def test_figures_of_a_known_run():
     assert found["overlap_mean_pct"] == pytest.approx(50 * (2.5 / 2.55 - 1) + 50 * (3.0 / 3.05 - 1), abs=1e-4)
     assert found["overlap_nominal_pct"] == pytest.approx(100 * (3.0 / 2.8 - 1), abs=1e-4)
     assert found["fmin_worst_ghz"] == pytest.approx(2.1)
-    assert found["fmax_worst_ghz"] == pytest.approx(3.5)
+    assert found["fmax_worst_ghz"] == pytest.approx(3.23)
+    assert found["s15_pct"] == pytest.approx(5.0, abs=1e-6)
+    assert found["s15_seed"] == 1
+    assert found["s0_pct"] == pytest.approx(5.0, abs=1e-6)
+    assert found["s0_seed"] == 2
     assert ladders["s2"][2, "bottom"] == pytest.approx(3.05e9)
 
 
@@ -68,6 +98,7 @@ def test_figures_of_a_known_run():
     (lambda values: values.pop("offset_rms_mv_s1"), "read-back"),
     (lambda values: values.update(offset_rms_mv_s2=15.0), "mV rms"),
     (lambda values: values.update(hz_s1_b0_bottom=-2e9), "hz_s1_b0_bottom"),
+    (lambda values: values.pop("hz_nominal_b2_top"), "hz_nominal_b2_top"),
 ])
 def test_figures_of_a_broken_run_fail(change, message):
     values = run_values()
