@@ -55,10 +55,10 @@ LONGEST_STAGE_S = 150e-12
 # The first feedback edge, at about 2.7 ns, gives the same stage delays as the second to 1 fs.
 DIVIDER_CYCLES = 20
 
-RING_PULL_UP = ("NSp0a", "NSp0b", "NIp0")
-RING_PULL_DOWN = ("NIn0", "NSn0b", "NSn0a")
+RING_PULL_UP = ("RSp0", "NSp0a", "NSp0b", "NIp0")
+RING_PULL_DOWN = ("NIn0", "NSn0b", "NSn0a", "RSn0")
 RING_NODES = {"n4": "in", "n0": "out", "vp": "vp", "vn": "vn"}
-RING_INSIDE = ("sp0a", "sp0", "sn0", "sn0a")
+RING_INSIDE = ("spr0", "sp0a", "sp0", "sn0", "sn0a", "snr0")
 HELD_CURRENT_LIMIT_A = 1e-3
 
 
@@ -76,14 +76,14 @@ def read_spectrum(path, span=(1e5, WHITE_HZ)):
 # Netlist copies
 
 def subcircuit(text, name):
-    """Device lines of one .subckt of a netlist, by lower-case device name, with comments cut."""
+    """Transistor and resistor lines of one .subckt of a netlist, by lower-case device name, with comments cut."""
     match = re.search(rf"^\.subckt\s+{name}\s.*?^\.ends", text, re.I | re.M | re.S)
     if not match:
         raise SimulationError(f"no subcircuit {name} in the netlist")
     devices = {}
     for line in match.group(0).splitlines()[1:-1]:
         line = line.split("$")[0].strip()
-        if line and line[0] in "Nn":
+        if line and line[0] in "NnRr":
             devices[line.split()[0].lower()] = line.split()
     return devices
 
@@ -99,9 +99,10 @@ def copy_devices(devices, names, nodes, suffix, gates_on=False):
         if name.lower() not in devices:
             raise SimulationError(f"device {name} is not in its cell")
         tokens = devices[name.lower()]
+        terminals = 2 if tokens[0][0] in "Rr" else 4
         renamed = []
-        for position, node in enumerate(tokens[1:5]):
-            if gates_on and position == 1:
+        for position, node in enumerate(tokens[1:1 + terminals]):
+            if gates_on and terminals == 4 and position == 1:
                 renamed.append("vdd" if tokens[5].lower().startswith("nmos") else "0")
             elif node in nodes:
                 renamed.append(nodes[node])
@@ -109,7 +110,7 @@ def copy_devices(devices, names, nodes, suffix, gates_on=False):
                 renamed.append(rails[node])
             else:
                 renamed.append(f"{node}_{suffix}")
-        lines.append(" ".join([f"{tokens[0]}_{suffix}", *renamed, *tokens[5:]]))
+        lines.append(" ".join([f"{tokens[0]}_{suffix}", *renamed, *tokens[1 + terminals:]]))
     return lines
 
 

@@ -362,3 +362,35 @@ def test_divider_deck_leaves_the_levels_unguessed():
     deck = ring_noise.divider_deck(16, 4e9, "noise_divider")
     assert "xhigh vdd 0 0 high level" in deck
     assert ".nodeset v(high)" not in deck
+
+
+STAGE = """.subckt stage vdd vss a y vp
+RSp0 spr0 vdd {150*rscale}   $ degeneration
+NSp0a sp0a vp spr0 vdd pmos_slvt l=21n nfin=192
+NIp0 y a sp0a vdd pmos_lvt l=21n nfin=116
+.ends
+"""
+
+
+def test_a_copied_stage_keeps_its_resistor_on_renamed_nodes():
+    devices = ring_noise.subcircuit(STAGE, "stage")
+    lines = ring_noise.copy_devices(devices, ("RSp0", "NSp0a", "NIp0"), {"a": "in_up0", "y": "out_up0", "vp": "vp_up0"}, "up0")
+    assert lines == ["RSp0_up0 spr0_up0 vdd {150*rscale}",
+                     "NSp0a_up0 sp0a_up0 vp_up0 spr0_up0 vdd pmos_slvt l=21n nfin=192",
+                     "NIp0_up0 out_up0 in_up0 sp0a_up0 vdd pmos_lvt l=21n nfin=116"]
+
+
+def test_a_copy_of_a_device_that_is_not_there_fails():
+    devices = ring_noise.subcircuit(STAGE, "stage")
+    with pytest.raises(SimulationError, match="RSn0"):
+        ring_noise.copy_devices(devices, ("RSn0",), {}, "down0")
+
+
+def test_the_ring_copies_name_devices_of_the_cell():
+    devices = ring_noise.subcircuit((Path(__file__).parent.parent / "cells" / "vco.sp").read_text(), "vco")
+    for names in (ring_noise.RING_PULL_UP, ring_noise.RING_PULL_DOWN):
+        lines = ring_noise.copy_devices(devices, names, {cell: f"{deck}_t" for cell, deck in ring_noise.RING_NODES.items()}, "t")
+        # every inner node of the copy is reached from two of its devices, so none floats
+        inner = [node for line in lines for node in line.split()[1:5 if line[0] == "N" else 3] if node.endswith("_t")
+                 and not node.startswith(("in_", "out_", "vp_", "vn_"))]
+        assert inner and all(inner.count(node) == 2 for node in inner)
