@@ -49,3 +49,15 @@ One unit device is two ``nmos_lvt`` (or ``pmos_lvt``) with ``nfin=1`` in series,
 repeating the unit, so every current in the design scales with the bias cell's 1/R.
 The bias cell's lines are slow nodes, so a block that switches a large current keeps its own
 decoupling on its side of the line.
+
+Ring
+----
+
+The ring's mirrors copy one control current into every stage, so an offset in a diode moves
+every band at once. The diodes and the copy are therefore built of several stacked pairs (the
+PMOS diode eight, the copy and the NMOS diode four), and each mirror branch has its own
+degeneration resistor at its rail. The resistors are written for a stage's worth of fins
+(``{150*rscale}`` on the PMOS side, ``{300*rscale}`` on the NMOS side), and a branch of half
+the fins takes twice the resistance, so every branch drops the same voltage. The jitter
+estimate copies stage 0 by name into its noise decks (``RSp0``, ``NSp0a``, ``NSp0b``, ``NIp0``,
+``NIn0``, ``NSn0b``, ``NSn0a``, ``RSn0``), so a change to that stage must keep those names.

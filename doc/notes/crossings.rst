@@ -187,6 +187,7 @@ ladder (units), Rv            slow,     fast,     fine span    Kvco, band 8, 0.2
 48 fixed, 6/12/24/48, 2.5 k   3.247     4.480     2.59         2.26
 42 fixed, 6/13/26/52, 2.3 k   2.891     4.558     2.62         2.46
 43 fixed, 6/13/26/52, 2.35 k  2.949     4.571     2.56         2.41
+36 fixed, 6/14/28/56, 2.35 k  2.492     5.151     2.05         2.83
 ============================  ========  ========  ===========  ==========================
 
 The first row is the miss (run folders ``build/ring_dbg/x0_ssl`` and ``build/ring_dbg/x0_ffh``),
@@ -195,6 +196,13 @@ meets both rows with a margin of 1.7 and 1.6 %, and every oscillator row at tt, 
 fine span with slow parts and passives at -20 % stays at 2.38 steps, under the architecture's
 2.5, as before. The stretch rows range_low_margin and range_high_margin are missed at these two
 crossings (2.949 and 4.571 GHz against 2.7 and 4.95 GHz).
+
+A part whose ring runs fast or slow by mismatch needs more than those margins, so the ring's
+mirrors were degenerated and the ladder moved again (last row, on the degenerated ring, from
+``signoff sim`` into ``build/match_vco_ss_lowrc_c`` and ``build/match_vco_ff_highrc_c``, and the
+tt run ``build/match_vco_tt_c``). The margins are now 17 and 14 %, both stretch rows are met at
+these crossings, and the fine span with slow parts and passives at -20 % falls to 2.05 steps,
+with an overlap of 2.47 %. The note Mismatch benches has the spreads that set these margins.
 
 Model bench at the crossings
 ----------------------------

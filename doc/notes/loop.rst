@@ -258,6 +258,13 @@ divider 2.3, bias 0.5, logic 0.5, pfd 0.3, filter 0.0. A later clean-clone run o
 model 25.9, vco 22.9). The ladder over mismatch seeds
 (about 18 core-minutes at tt) would take it past 200 and is not in CI yet.
 
+The ring with degenerated mirrors (note Mismatch benches) was costed beside the ring of adb4aac
+at the same time: the oscillator bench at tt took 5.9 % more CPU (189.4 against 178.8 s), the
+ladder bench over three passes 1.6 % more (228.4 against 224.8 s), and the model bench at ff the
+same (601.0 against 600.1 s, one after the other). The oscillator bench's lower floor for band 0
+(1.1 GHz in place of 1.5 GHz) adds 3.4 % of its time points. On the table above that is about
+2.5 core-minutes in all; the power bench and the loop bench's transistor runs were not measured.
+
 The whole ``.ci/run`` of the table above took 31 min 14 s of wall time on eight cores (157.7 CPU-minutes of user
 time with the tests and the Python around the benches), and the sign-off's spec group 1769 s.
 The loop's three corners finish last.

@@ -156,7 +156,7 @@ Band ladder under mismatch (vco_mismatch)
 
 The bench is the oscillator bench's circuit (bias cell, ring, buffer with its 50 fF load and
 the prescaler as a load, ``fast`` high) with offsets on every instance of those four cells
-(259 in all), and it measures frequency as that bench does: two periods on the
+(271 in all), and it measures frequency as that bench does: two periods on the
 buffered output after 0.12 ns of settling, at steps of at most 2 ps. For each seed it runs
 every band at the bottom (0.2 V) and the top (0.5 V) of the control range, each point its own
 transient from an operating point at 0.2 V. For the top point vctrl steps to 0.5 V 10 ps into
@@ -181,6 +181,10 @@ overlap_mean_pct      mean over the seeds of each seed's smallest overlap
 overlap_nominal_pct   smallest overlap of the nominal pass
 fmin_worst_ghz        highest bottom of band 0 over the seeds (at most 3.0 GHz)
 fmax_worst_ghz        lowest top of band 15 over the seeds (at least 4.5 GHz)
+s15_pct, s15_seed     largest fall of band 15's top at 0.5 V below the nominal pass, in %
+                      of the nominal top, and the seed that gives it
+s0_pct, s0_seed       largest rise of band 0's bottom at 0.2 V above the nominal pass, in %
+                      of the nominal bottom, and the seed that gives it
 seeds, devices        number of seeds, and of instances given an offset
 cpu_s                 CPU of the bench and its ngspice run
 ====================  ==============================================================
@@ -201,9 +205,189 @@ bands 14 and 15), the mean of each seed's smallest 6.89 % and the nominal pass 7
 lacks the pair of bands 3 and 4. No seed opened a hole.
 
 The offsets move the whole ladder far more than they open holes, because the bias cell's
-cores carry them too. Band 0 at 0.2 V ran from 1.34 to 2.70 GHz over the seeds and band 15 at
-0.5 V from 4.30 to 7.43 GHz, so seed 8 misses the top of the output range (4.5 GHz). No row
-holds the range under mismatch, but the bias cell's spread belongs in the design review.
+cores and the ring's mirrors carry them too. In the clean-clone CI run of adb4aac, with the
+ring of single-instance mirrors, band 0 at 0.2 V ran from 1.22 to 2.77 GHz over the seeds
+(1.95 GHz nominal) and band 15 at 0.5 V from 4.62 to 8.17 GHz (6.52 GHz nominal). The section
+below holds that spread to the range.
+
+Range on a mismatched part
+--------------------------
+
+A part whose ring runs slow by mismatch must still reach 4.5 GHz at the top of band 15, and one
+that runs fast must still come down to 3.0 GHz at the bottom of band 0, at every corner and
+crossing. The ladder bench runs at tt only, so it prints the two spreads that decide this and
+the rows hold them to the margins that the oscillator bench measures at the crossings:
+
+==============================  ==============  =================================================
+row                             figure          limit
+==============================  ==============  =================================================
+range_high_mismatch_crossing    ``s15_pct``     100 (1 - 4.5 GHz / top), top of band 15 at 0.5 V
+                                                with fast parts and R and C at +20 %
+range_low_mismatch_crossing     ``s0_pct``      100 (3.0 GHz / bottom - 1), bottom of band 0 at
+                                                0.2 V with slow parts and R and C at -20 %
+==============================  ==============  =================================================
+
+These two passive crossings are the worst of all corners and crossings at each end, because
+there the band units (which go as 1/R) move against the transistors. A seed that moves its
+band edge the other way gives a negative shift, so a bench whose every seed moves up prints a
+negative ``s15_pct``. The limits are written as numbers in the sign-off configuration, with
+the crossing figures and their runs beside them, and must be computed again whenever the
+ladder moves. With the ring and ladder of this note they are 12.64 % and 20.38 %, from a top
+of 5.151 GHz (``signoff sim signoff/loupe_lock.toml vco --corner ff --at rscale=1.2 --at
+cscale=1.2 --out build/match_vco_ff_highrc_c``) and a bottom of 2.492 GHz (the same at ``--corner ss
+--at rscale=0.8 --at cscale=0.8``, ``build/match_vco_ss_lowrc_c``), both on the schematic in the
+worktree of this change.
+
+Where the ring's spread comes from
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+We offset one device of the ring cell at a time by +10 mV and measured band 0 at 0.2 V and
+band 15 at 0.5 V at tt, each as a window of the ladder bench's own transient (a script outside
+sign-off around that bench's circuit, ``build/ring_study/dev0`` and ``dev1``, on the cell of
+adb4aac). The devices of one kind in the other stages or pairs gave the same shift within
+0.04 %. The share is that of the variance of band 0 over random offsets on every instance,
+summed from these shifts.
+
+=========================  =========  ==================  ==================  ========
+devices                    instances  band 0, 0.2 V (%)   band 15, 0.5 V (%)  share
+                                      rail side, drain    rail side, drain    (band 0)
+                                      side of the stack   side of the stack
+=========================  =========  ==================  ==================  ========
+PMOS diode ``NDp``         4          -3.92, -5.70        -1.86, -3.28        50 %
+NMOS diode ``NDn``         4          -2.74, -3.56        -1.37, -2.33        21 %
+copy ``NCp``               4          +2.27, +2.88        +1.09, +1.78        14 %
+stage sinks ``NSn``        10         +1.03, +1.41        +0.52, +0.93        8 %
+stage sources ``NSp``      10         +0.75, +1.11        +0.32, +0.64        5 %
+fixed units ``NUfixed``    28         +0.42, +0.20        +0.13, +0.08        2 %
+V-to-I ``NV``              1          +1.04               +0.39               0.6 %
+inverters ``NIp``, ``NIn`` 10         -0.33, -0.31        -0.07, -0.08        0.5 %
+switches, enable           6          at most +0.06       at most +0.01       0
+=========================  =========  ==================  ==================  ========
+
+A diode's offset moves every stage at once, and the PMOS diode's moves both the sources and,
+through the copy, the sinks, so the three diode and copy pairs gave 85 % of the variance while
+each stage's own devices average over five stages. The mirrors sit in weak inversion at band
+0 (0.6 uA a fin), about 19 %/10 mV of current against 10 %/10 mV at band 15, which is why band
+0 moves twice as far. The sum gives 13.9 % rms at band 0 and 7.9 % at band 15. Ten seeds with
+offsets on the ring cell alone gave 14.3 % and 7.5 % rms (``build/ring_study/seeds_vco``), and
+ten with offsets on the bias cell alone 12.3 % and 10.1 % (``seeds_bias``). The bias cell's
+spread is the matter of its own note, since its ``ibn`` sets every unit.
+
+The fix
+~~~~~~~
+
+Degeneration by resistors costs no devices, so it came first. Each mirror branch has its own
+resistor at the rail, 150 ohm a stage's worth of fins on the PMOS side and 300 ohm on the NMOS
+side, scaled by ``rscale``, so the drop is the same at every passive corner. The PMOS side gets
+less because its drop comes off ``vp``, where the V-to-I device runs out of headroom first. With
+slow parts, band 15 at 0.5 V put ``vp`` at 0.381 V and the V-to-I's source at 0.273 V before
+the change and at 0.321 and 0.260 V with 150 ohm, while 300 ohm left the V-to-I device in
+triode (34 mV across it). The NMOS side has room, since the copy's drain at ``vn`` (0.44 V at
+that point) is far below its gate drive. Degeneration scaled every mirror's shift at band 0 by
+0.51 to 0.75 and at band 15 by 0.27 to 0.63. Then the diodes and the copy were split into more
+stacked pairs of fewer fins, which leaves their currents alone and averages their offsets: the
+PMOS diode into eight pairs, the copy and the NMOS diode into four.
+
+=========================  =========  ==================  ==================  ========
+devices, present cell      instances  band 0, 0.2 V (%)   band 15, 0.5 V (%)  share
+                                      each instance       each instance       (band 0)
+=========================  =========  ==================  ==================  ========
+PMOS diode ``NDp``         16         -0.81, -1.16        -0.26, -0.51        33 %
+copy ``NCp``               8          +0.91, +1.13        +0.34, +0.59        17 %
+NMOS diode ``NDn``         8          -0.81, -1.01        -0.20, -0.39        14 %
+stage sources ``NSp``      10         +0.62, +0.91        +0.20, +0.52        12 %
+stage sinks ``NSn``        10         +0.61, +0.83        +0.19, +0.45        11 %
+fixed units ``NUfixed``    24         +0.51, +0.24        +0.16, +0.09        8 %
+V-to-I ``NV``              1          +1.25               +0.37               3 %
+=========================  =========  ==================  ==================  ========
+
+The sum gives 7.0 % rms at band 0 and 3.2 % at band 15, half of what it was
+(``build/ring_study/d_final``). Ten seeds with offsets on the ring cell alone gave 7.1 % and
+2.6 % rms (``seeds_vco_final``), with s0 = 8.07 % and s15 = 6.43 %. The diodes are static, so
+further pairs would each cost a device in every run that holds the ring for a few tenths of a
+percent; the stage devices, the next largest part, would cost ten devices for each halving and
+are in the ring's noise decks as well.
+
+Degeneration also widened the ladder. At the start of each edge the stage device carries no
+current yet, so its resistor drops nothing and the device sees the full gate drive of the
+degenerated diode, which lifts the top bands most, where that drop is largest. On the ladder
+of adb4aac, band 15 at 0.5 V went from 6.52 to 7.21 GHz at tt and band 0 at 0.2 V moved by 1 %.
+With the present ladder, Kvco at band 8 is 2.86 GHz/V against 2.48 GHz/V before, and the band
+means of Kvco at tt lie within 2.62 to 2.87 GHz/V against 2.19 to 2.60 GHz/V.
+
+The ladder was then moved down and widened, so that the two crossings leave the margins that
+the spreads need, larger at the bottom since band 0 moves twice as far. The fixed group fell
+from 43 to 36 units and bits 1 to 3 rose from 13, 26 and 52 units to 14, 28 and 56, so the
+steps alternate between 6 and 8 units. The V-to-I is unchanged.
+
+The larger Kvco reaches the loop. The model bench at ff (``signoff sim signoff/loupe_lock.toml
+model --corner ff --out build/match_model_ff_c``, schematic) gives a bandwidth of 7.04 to
+9.01 MHz against 6.94 to 7.69 MHz in the CI run of adb4aac, inside the row's 10 MHz, with the
+Kvco at the lock points at 2.59 to 3.39 GHz/V against 2.51 to 2.98 GHz/V. The phase margin is
+65.5 degrees, the lock points lie at 0.320 to 0.408 V, and the jitter estimate fell from 3.10
+to 2.75 ps rms (ring 2.09 to 1.75 ps, control path 2.06 to 1.89 ps), since the resistors lower
+the mirrors' noise current. The pump code table is unchanged, so with the lower fixed group the
+lock bands at ff moved up by up to one band and can take a higher code, which adds to the
+bandwidth.
+
+Attempts
+~~~~~~~~
+
+Each row is the ladder bench at tt with the bias cell of adb4aac, so its seed 8 carries that
+cell's own fall of about 26 % at band 15. The column "ring alone" is ten seeds with offsets on
+the ring cell only (``build/ring_study/seeds_*``). The crossing figures are band 15 at 0.5 V with
+fast parts and R and C at +20 %, and band 0 at 0.2 V with slow parts and R and C at -20 %, with
+the limits that they give.
+
+================================  ============  ============  ============  ==================
+ring and ladder                   s15, s0 (%)   ring alone    top, bottom   limits s15, s0
+                                                s15, s0 (%)   (GHz)         (%)
+================================  ============  ============  ============  ==================
+single-instance mirrors, 43       29.1, 42.2    17.2, 14.1    4.571, 2.949  1.55, 1.73
+fixed units (adb4aac)
+degeneration 150/300 ohm, 43      29.6, 16.5    13.2, 9.5     5.186, 2.941  13.2, 2.0
+fixed units
+degeneration, PMOS diode 8 and    29.2, 19.2    8.0, 17.3     4.941, 2.620  8.93, 14.50
+copy 4 pairs, 38 fixed units
+the same with the NMOS diode 4    29.7, 17.1    6.4, 8.1      5.151, 2.492  12.64, 20.38
+pairs, 36 fixed units, steps of
+6 and 8 units (kept)
+================================  ============  ============  ============  ==================
+
+The runs are the clean-clone CI run of adb4aac and the note Crossings for the first row;
+``python3 -m benches.vco_mismatch --corner tt`` on the variant's netlist and crossing runs of
+the oscillator bench's band 0 and band 15 sweeps for the second (``build/ring_study/mm_degen``,
+``x_p150n300``); ``signoff sim`` into ``build/match_mismatch_tt_a``,
+``build/match_vco_ff_highrc_a`` and ``build/match_vco_ss_lowrc_a`` for the third; and
+``build/match_mismatch_tt_c`` with the crossing runs above for the kept cell. The ring alone
+meets both limits of the kept cell. With the bias cell of adb4aac, range_low_mismatch_crossing
+is met (17.1 % against 20.38 %) and range_high_mismatch_crossing is missed, because that cell's
+seed 8 lowers every unit and s15 stays at 29 to 30 % in every attempt. That row stands as
+pending until the bias cell's ``ibn`` is matched.
+
+The draws follow the netlist's order, so a change in the ring's instance count gives its
+devices other offsets, and a worst of ten can move by a factor of two between draws of nearly
+the same spread (s0 of the ring alone was 17.3 % with the third cell and 8.1 % with the kept
+one, whose summed shifts predict 7.3 and 7.0 % rms). The rms is the better measure of a
+change, and the rows judge the worst.
+
+CPU
+~~~
+
+The kept cell has 193 transistors against 177 and 26 resistors against 2. The oscillator bench
+at tt, run beside the cell of adb4aac at the same time on the same load, took 189.4 s of CPU
+against 178.8 s (+5.9 %), with 37,770 time points against 36,898 and 167.8 s of transient
+analysis against 154.5 s (``build/ring_study/cost_final2``, ``cost_base2``). Both of those ran
+the bench with band 0 expected above 1.1 GHz, which the crossing with fast parts and R and C at
++20 % now needs (1.06 GHz); with the former 1.5 GHz the cell of adb4aac took 35,698 time points,
+so that change costs 3.4 % of the points. The ladder bench over the nominal pass and seeds 1
+and 2 (``--seeds 2``), run beside the same bench on the tree of adb4aac, took 228.4 s against
+224.8 s (+1.6 %, ``build/ring_study/mm_new_s2``, ``mm_base_s2``). The model bench at ff, run one
+after the other on the same load, took 601.0 s against 600.1 s (``model_new_ff2``,
+``model_base_ff2``). The full ladder run of the kept cell recorded 941 s
+(``build/match_mismatch_tt_c``), against 745.5 s in the CI run of adb4aac, because the machine
+was busier; the runs side by side are the measure. The power bench and the loop bench's
+transistor runs hold the same ring and grow by 16 transistors of 500 to 600; they were not run.
 
 Tests
 -----

@@ -41,7 +41,7 @@ Ring tuning
 -----------
 
 Each band is one run of the oscillator bench's ``sweep``. Band 0 runs first, beside the other
-parameter decks, with windows sized from the bench's 1.5 GHz. The other bands then run in two
+parameter decks, with windows sized from the bench's 1.1 GHz. The other bands then run in two
 streams, and a band's windows are sized from the band before it in its stream (two below it),
 or from band 0 for the first of each stream. The points lie closer below 0.2 V, where the V-to-I device turns on and the
 gain of band 0 at tt rises from 0.47 to 1.87 GHz/V, and above 0.5 V, where the gain falls off.
