@@ -331,11 +331,13 @@ there the band units (which go as 1/R) move against the transistors. A seed that
 band edge the other way gives a negative shift, so a bench whose every seed moves up prints a
 negative ``s15_pct``. The limits are written as numbers in the sign-off configuration, with
 the crossing figures and their runs beside them, and must be computed again whenever the
-ladder moves. With the ring and ladder of this note they are 12.64 % and 20.38 %, from a top
-of 5.151 GHz (``signoff sim signoff/loupe_lock.toml vco --corner ff --at rscale=1.2 --at
-cscale=1.2 --out build/match_vco_ff_highrc_c``) and a bottom of 2.492 GHz (the same at ``--corner ss
---at rscale=0.8 --at cscale=0.8``, ``build/match_vco_ss_lowrc_c``), both on the schematic in the
-worktree of this change.
+ladder moves. With the ring of this note, its ladder of 41 fixed units and the Vgs/R bias cell
+they are 12.48 % and 11.74 %, from a top of 5.142 GHz (``signoff sim signoff/loupe_lock.toml
+vco --corner ff --at rscale=1.2 --at cscale=1.2 --out build/r2_vco_ffhi``) and a bottom of
+2.685 GHz (the same at ``--corner ss --at rscale=0.8 --at cscale=0.8``, ``build/r2_vco_sslo``),
+both on the schematic of commit 0ffa47a. The ladder bench on the same tree gives s15 = 7.70 %
+and s0 = 6.39 % (``build/r2_mm_tt``), so both rows are met with about 1.6 and 1.8 times the
+measured spread as margin (see Attempts below).
 
 Where the ring's spread comes from
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -469,6 +471,62 @@ devices other offsets, and a worst of ten can move by a factor of two between dr
 the same spread (s0 of the ring alone was 17.3 % with the third cell and 8.1 % with the kept
 one, whose summed shifts predict 7.3 and 7.0 % rms). The rms is the better measure of a
 change, and the rows judge the worst.
+
+The bias cell that makes its unit from a unit's Vgs (see Bias cell below) took away seed 8's
+fall of every unit. On the tree that joins it with the kept ring above (commit e1a42a1, run
+folders ``build/c_mm_tt``, ``c_vco_ffhi`` and ``c_vco_sslo`` of its own worktree) the ladder
+bench gave s15 = 7.88 % (seed 6) and s0 = 5.92 % (seed 2). That cell's unit goes as R to the
+power -1.33 rather than -1, though, so both passive crossings moved down: band 15 reached only
+4.938 GHz with fast parts and R and C at +20 %, and band 0 came down to 2.378 GHz with slow
+parts and R and C at -20 %. That left s15 a limit of 8.87 %, one point over its spread, and s0
+one of 26.15 %, four times its spread.
+
+We moved the ladder up by raising the fixed group alone, since a fixed unit lifts band 0's
+bottom by about three times as much as band 15's top (in share), and the steps and the V-to-I,
+which set the fine span and Kvco, stay as they were. Five of the twelve fixed pairs went from
+3 to 4 fins. The instance count is unchanged, so every seed draws the same offsets as before and
+the two ladder runs compare seed by seed. The variants of 42 and 43 units were run only as the
+oscillator bench's sweeps of band 0 and band 15 at the two crossings, on the variant's netlist
+outside sign-off (``build/probe/v42_ffhi`` and so on). On the kept ladder those sweeps gave
+5.143 and 2.685 GHz, against 5.142 and 2.685 GHz from the full bench.
+
+=================  ==================  ============  ==================  ===============
+fixed group        s15, s0 (%)         top, bottom   limits s15, s0 (%)  limit over
+                                       (GHz)                             spread, s15, s0
+=================  ==================  ============  ==================  ===============
+36 units           7.88 (seed 6),      4.938, 2.378  8.87, 26.15         1.13, 4.42
+(commit e1a42a1)   5.92 (seed 2)
+41 units (kept)    7.70 (seed 6),      5.142, 2.685  12.48, 11.74        1.62, 1.84
+                   6.39 (seed 2)
+42 units           not run             5.194, 2.746  13.36, 9.25         not run
+43 units           not run             5.237, 2.807  14.07, 6.88         not run
+=================  ==================  ============  ==================  ===============
+
+With 41 units both crossings keep about the same multiple of their own spread, and band 0 with
+slow parts and R and C at -20 % stays under the 2.7 GHz of the stretch row range_low_margin.
+With 42 units the bottom passes 2.7 GHz and s0's limit falls to 1.5 times its spread. The
+ladder bench on the kept ladder (``signoff sim signoff/loupe_lock.toml vco_mismatch --corner tt
+--out build/r2_mm_tt``) gave:
+
+========================  ==================  ==================
+figure                    36 units            41 units
+========================  ==================  ==================
+band 0 at 0.2 V, nominal  1.627 GHz           1.843 GHz
+fmin_worst_ghz, s0        1.723, 5.92 %       1.961, 6.39 %
+band 15 at 0.5 V, nominal 7.212 GHz           7.425 GHz
+fmax_worst_ghz, s15       6.644, 7.88 %       6.853, 7.70 %
+overlap_worst_pct         5.13 (seed 2, 13)   4.79 (seed 2, 13)
+overlap_mean_pct          7.59                7.28
+devices with offsets      274                 274
+cpu_s                     885                 890
+========================  ==================  ==================
+
+s0 rose by half a point although the fixed units carry more current: band 0's offsets come
+mostly from the ring's diodes and copy, whose share of a band's frequency grows with the fixed
+group. The crossing with fast parts at 100 C and R and C at +20 %, which no row asks for, still
+tops out under 4.5 GHz (4.238 GHz against 4.093 GHz at band 15, 0.5 V, the same sweeps as the
+variants). With slow parts at -40 C and R and C at -20 %, also not a row, band 0 at 0.2 V is
+2.884 GHz (``build/r2_vco_sslo``), 3.9 % under 3.0 GHz.
 
 CPU
 ~~~
