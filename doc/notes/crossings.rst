@@ -262,6 +262,7 @@ ladder (units), Rv            slow,     fast,     fine span    Kvco, band 8, 0.2
 42 fixed, 6/13/26/52, 2.3 k   2.891     4.558     2.62         2.46
 43 fixed, 6/13/26/52, 2.35 k  2.949     4.571     2.56         2.41
 36 fixed, 6/14/28/56, 2.35 k  2.492     5.151     2.05         2.83
+41 fixed, 6/14/28/56, 2.35 k  2.685     5.142     2.17         2.86
 ============================  ========  ========  ===========  ==========================
 
 The first row is the miss (run folders ``build/ring_dbg/x0_ssl`` and ``build/ring_dbg/x0_ffh``),
@@ -270,6 +271,10 @@ meets both rows with a margin of 1.7 and 1.6 %, and every oscillator row at tt, 
 fine span with slow parts and passives at -20 % stays at 2.38 steps, under the architecture's
 2.5, as before. The stretch rows range_low_margin and range_high_margin are missed at these two
 crossings (2.949 and 4.571 GHz against 2.7 and 4.95 GHz).
+
+The last two rows came later. The row of 36 fixed units is the ring with degenerated mirrors (the
+note Mismatch benches), and the row of 41 units carries the Vgs/R bias cell, whose unit goes as R
+to the power -1.33 (``build/r2_vco_sslo`` and ``build/r2_vco_ffhi``, Kvco from ``build/r2_vco_tt``).
 
 Dividers at the slowest clock
 -----------------------------
