@@ -349,21 +349,21 @@ adb4aac). The devices of one kind in the other stages or pairs gave the same shi
 0.04 %. The share is that of the variance of band 0 over random offsets on every instance,
 summed from these shifts.
 
-=========================  =========  ==================  ==================  ========
-devices                    instances  band 0, 0.2 V (%)   band 15, 0.5 V (%)  share
-                                      rail side, drain    rail side, drain    (band 0)
-                                      side of the stack   side of the stack
-=========================  =========  ==================  ==================  ========
-PMOS diode ``NDp``         4          -3.92, -5.70        -1.86, -3.28        50 %
-NMOS diode ``NDn``         4          -2.74, -3.56        -1.37, -2.33        21 %
-copy ``NCp``               4          +2.27, +2.88        +1.09, +1.78        14 %
-stage sinks ``NSn``        10         +1.03, +1.41        +0.52, +0.93        8 %
-stage sources ``NSp``      10         +0.75, +1.11        +0.32, +0.64        5 %
-fixed units ``NUfixed``    28         +0.42, +0.20        +0.13, +0.08        2 %
-V-to-I ``NV``              1          +1.04               +0.39               0.6 %
-inverters ``NIp``, ``NIn`` 10         -0.33, -0.31        -0.07, -0.08        0.5 %
-switches, enable           6          at most +0.06       at most +0.01       0
-=========================  =========  ==================  ==================  ========
+==========================  =========  ==================  ==================  ========
+devices                     instances  band 0, 0.2 V (%)   band 15, 0.5 V (%)  share
+                                       rail side, drain    rail side, drain    (band 0)
+                                       side of the stack   side of the stack
+==========================  =========  ==================  ==================  ========
+PMOS diode ``NDp``          4          -3.92, -5.70        -1.86, -3.28        50 %
+NMOS diode ``NDn``          4          -2.74, -3.56        -1.37, -2.33        21 %
+copy ``NCp``                4          +2.27, +2.88        +1.09, +1.78        14 %
+stage sinks ``NSn``         10         +1.03, +1.41        +0.52, +0.93        8 %
+stage sources ``NSp``       10         +0.75, +1.11        +0.32, +0.64        5 %
+fixed units ``NUfixed``     28         +0.42, +0.20        +0.13, +0.08        2 %
+V-to-I ``NV``               1          +1.04               +0.39               0.6 %
+inverters ``NIp``, ``NIn``  10         -0.33, -0.31        -0.07, -0.08        0.5 %
+switches, enable            6          at most +0.06       at most +0.01       0
+==========================  =========  ==================  ==================  ========
 
 A diode's offset moves every stage at once, and the PMOS diode's moves both the sources and,
 through the copy, the sinks, so the three diode and copy pairs gave 85 % of the variance while
@@ -508,25 +508,74 @@ With 42 units the bottom passes 2.7 GHz and s0's limit falls to 1.5 times its sp
 ladder bench on the kept ladder (``signoff sim signoff/loupe_lock.toml vco_mismatch --corner tt
 --out build/r2_mm_tt``) gave:
 
-========================  ==================  ==================
-figure                    36 units            41 units
-========================  ==================  ==================
-band 0 at 0.2 V, nominal  1.627 GHz           1.843 GHz
-fmin_worst_ghz, s0        1.723, 5.92 %       1.961, 6.39 %
-band 15 at 0.5 V, nominal 7.212 GHz           7.425 GHz
-fmax_worst_ghz, s15       6.644, 7.88 %       6.853, 7.70 %
-overlap_worst_pct         5.13 (seed 2, 13)   4.79 (seed 2, 13)
-overlap_mean_pct          7.59                7.28
-devices with offsets      274                 274
-cpu_s                     885                 890
-========================  ==================  ==================
+==========================  ==================  ==================
+figure                      36 units            41 units
+==========================  ==================  ==================
+band 0 at 0.2 V, nominal    1.627 GHz           1.843 GHz
+fmin_worst_ghz, s0          1.723, 5.92 %       1.961, 6.39 %
+band 15 at 0.5 V, nominal   7.212 GHz           7.425 GHz
+fmax_worst_ghz, s15         6.644, 7.88 %       6.853, 7.70 %
+overlap_worst_pct           5.13 (seed 2, 13)   4.79 (seed 2, 13)
+overlap_mean_pct            7.59                7.28
+devices with offsets        274                 274
+cpu_s                       885                 890
+==========================  ==================  ==================
 
-s0 rose by half a point although the fixed units carry more current: band 0's offsets come
-mostly from the ring's diodes and copy, whose share of a band's frequency grows with the fixed
-group. The crossing with fast parts at 100 C and R and C at +20 %, which no row asks for, still
+Every seed draws the same offsets on both ladders, and the worst seeds stay the same. s15 fell
+by 0.2 point and s0 rose by 0.5 point, which no run has traced to a device. The crossing with fast parts at 100 C and R and C at +20 %, which no row asks for, still
 tops out under 4.5 GHz (4.238 GHz against 4.093 GHz at band 15, 0.5 V, the same sweeps as the
 variants). With slow parts at -40 C and R and C at -20 %, also not a row, band 0 at 0.2 V is
 2.884 GHz (``build/r2_vco_sslo``), 3.9 % under 3.0 GHz.
+
+The pump code table, (band + 9) / 2 rounded down, was fixed on an earlier ladder. With 41 fixed
+units the search ends one band lower than with 36 at most ratios and corners, so the code there
+can fall by one. The model bench on the kept ladder (schematic, ``signoff sim
+signoff/loupe_lock.toml model --corner C --out build/r2_model_C``) gives:
+
+=====================================  ==============  ==============  ==============
+figure                                 tt              ss              ff
+=====================================  ==============  ==============  ==============
+bandwidth, lowest (MHz)                5.93 (N 16,     5.68 (N 18,     6.67 (N 14,
+                                       band 7)         band 9)         band 5)
+bandwidth, highest (MHz)               7.85 (N 16,     7.13 (N 12,     8.55 (N 14,
+                                       band 5)         band 3)         band 3)
+phase margin, lowest (deg)             66.3            64.6            65.1
+lockable ratio and band pairs          11              9               11
+lock points (V)                        0.318 to 0.394  0.239 to 0.345  0.327 to 0.448
+search at N = 12, 14, 16, 18 (band)    3, 4, 6, 7      3, 5, 7, 8      2, 3 or 4,
+                                                       or 9            5, 7
+Kvco at the lock points (GHz/V)        2.19 to 3.03    2.14 to 2.67    2.36 to 3.36
+pump current, codes 4 to 12 (uA)       20.2 to 60.1    16.7 to 49.5    25.6 to 76.1
+jitter estimate (ps rms)               3.39            3.90            2.70
+bench CPU (s)                          462             468             526
+=====================================  ==============  ==============  ==============
+
+Every row that the bench feeds is met at the three corners. The bandwidth over the bands and
+ratios lies within 5.68 to 8.55 MHz, which leaves 1.68 MHz above the 4 MHz of bandwidth_low and
+1.45 MHz below the 10 MHz of bandwidth_high. It goes 0.15 MHz past the 8.4 MHz that the
+architecture expects at ff, at N = 14 on band 3, where the lock point (0.448 V) is high and
+Kvco with it.
+
+We recomputed the loop from each run's own parameter file with other offsets in the table (the
+model's crossover at every lockable band and ratio, a script outside sign-off,
+``build/probe/table.py``):
+
+=============  ==============  ==============  ==============
+table offset   tt (MHz)        ss (MHz)        ff (MHz)
+=============  ==============  ==============  ==============
+7              5.24 to 6.84    5.10 to 6.05    5.81 to 7.48
+8              5.24 to 7.22    5.10 to 6.41    5.81 to 8.09
+9 (kept)       5.93 to 7.85    5.68 to 7.13    6.67 to 8.55
+10             5.93 to 8.41    5.68 to 7.55    6.67 to 9.15
+11             6.61 to 8.87    6.25 to 8.17    7.54 to 9.86
+=============  ==============  ==============  ==============
+
+The table stays as it is. An offset of 8 would sit more evenly in the 4 to 10 MHz window (5.10 to
+8.09 MHz), but it takes the low end toward the pump's weak seeds. The pfdcp bench's weakest seed
+at ss has 0.668 of the nominal pump current (Pump current and its local bias stage, above), which
+scales 5.68 MHz to about 3.8 MHz with the kept table and 5.10 MHz to about 3.4 MHz with an offset
+of 8 (estimates by scaling, not model runs). That part of case M1 stays with the pump's bias, and
+the table is not the place to mend it. The phase margin is 64 to 67 degrees with any offset.
 
 CPU
 ~~~
