@@ -199,6 +199,12 @@ end on two bands each, and the lower lock point of 0.240 V (band 7 at N = 16) is
 any corner. The lock time comes out the same at every corner and ratio, so at these corners the
 controller's own steps set it. The stretch row ``lock_fast`` (1.5 us) is missed at 1.986 us.
 
+On the ring with degenerated mirrors, its ladder of 41 fixed units and the Vgs/R bias cell
+(commit 0ffa47a, ``signoff sim signoff/loupe_lock.toml model --corner C --out build/r2_model_C``)
+the bandwidth is 5.93 to 7.85, 5.68 to 7.13 and 6.67 to 8.55 MHz at tt, ss and ff, the phase
+margin at least 64.6 degrees, and the lock points lie within 0.239 to 0.448 V. The note Mismatch
+benches (Range on a mismatched part) has the whole table and the pump table's offsets compared.
+
 The CPU times above were taken on a machine shared with other simulations. A second run at tt,
 with a load of about six runs on its eight cores, took 539 s. A run of each part alone at tt
 gave the pump decks 24 s, the PFD run 13 s, the line gains at bands 0 and 15 12 s, the jitter
