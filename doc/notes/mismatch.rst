@@ -527,6 +527,12 @@ tops out under 4.5 GHz (4.238 GHz against 4.093 GHz at band 15, 0.5 V, the same 
 variants). With slow parts at -40 C and R and C at -20 %, also not a row, band 0 at 0.2 V is
 2.884 GHz (``build/r2_vco_sslo``), 3.9 % under 3.0 GHz.
 
+Only fin counts changed, so the CPU stays where it was. The oscillator bench's 18 sweep decks at
+tt, run again with ``rusage`` on the 41-unit and the 36-unit netlists one after the other, took
+28,073 time points in both, 102,292 against 101,157 Newton iterations and 152.2 against 153.0 s
+of analysis (``build/cost/tt``). The bench's ``cpu_s`` at tt was 173 s against 170 s, and the
+ladder bench took 890 s against 885 s, each against the run of commit e1a42a1 at another time.
+
 The pump code table, (band + 9) / 2 rounded down, was fixed on an earlier ladder. With 41 fixed
 units the search ends one band lower than with 36 at most ratios and corners, so the code there
 can fall by one. The model bench on the kept ladder (schematic, ``signoff sim
