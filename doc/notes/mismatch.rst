@@ -534,8 +534,9 @@ of analysis (``build/cost/tt``). The bench's ``cpu_s`` at tt was 173 s against 1
 ladder bench took 890 s against 885 s, each against the run of commit e1a42a1 at another time.
 
 The pump code table, (band + 9) / 2 rounded down, was fixed on an earlier ladder. With 41 fixed
-units the search ends one band lower than with 36 at most ratios and corners, so the code there
-can fall by one. The model bench on the kept ladder (schematic, ``signoff sim
+units the search ends up to one band lower than with 36 (at ss on bands 3, 5, 7 and 8 or 9 for
+N = 12 to 18 against 4, 5 or 6, 7 and 9; at ff on 2, 3 or 4, 5 and 7 against 3, 4 or 5, 6 and 7),
+so the code there can fall by one. The model bench on the kept ladder (schematic, ``signoff sim
 signoff/loupe_lock.toml model --corner C --out build/r2_model_C``) gives:
 
 =====================================  ==============  ==============  ==============
@@ -556,8 +557,13 @@ jitter estimate (ps rms)               3.39            3.90            2.70
 bench CPU (s)                          462             468             526
 =====================================  ==============  ==============  ==============
 
-Every row that the bench feeds is met at the three corners. The bandwidth over the bands and
-ratios lies within 5.68 to 8.55 MHz, which leaves 1.68 MHz above the 4 MHz of bandwidth_low and
+Every row that the bench feeds is met at the three corners. On the 36-unit ladder (the same
+bench on an export of commit e1a42a1, ``build/base_model_ss`` and ``build/base_model_ff``) it
+gave 5.32 to 7.47 MHz at ss and 6.76 to 9.03 MHz at ff, with phase margins of 64.1 and 65.2
+degrees and lock points of 0.254 to 0.411 V, so the higher fixed group narrows the bandwidth's
+spread, because the table's offset of 9 now lies close to the ladder's own offset in band steps
+(the fixed group and the V-to-I's current at the lock point, about 7.4 steps at tt against
+6.6). On the kept ladder the bandwidth over the bands and ratios lies within 5.68 to 8.55 MHz, which leaves 1.68 MHz above the 4 MHz of bandwidth_low and
 1.45 MHz below the 10 MHz of bandwidth_high. It goes 0.15 MHz past the 8.4 MHz that the
 architecture expects at ff, at N = 14 on band 3, where the lock point (0.448 V) is high and
 Kvco with it.
