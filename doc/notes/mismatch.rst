@@ -560,10 +560,11 @@ bench CPU (s)                          462             468             526
 Every row that the bench feeds is met at the three corners. On the 36-unit ladder (the same
 bench on an export of commit e1a42a1, ``build/base_model_ss`` and ``build/base_model_ff``) it
 gave 5.32 to 7.47 MHz at ss and 6.76 to 9.03 MHz at ff, with phase margins of 64.1 and 65.2
-degrees and lock points of 0.254 to 0.411 V, so the higher fixed group narrows the bandwidth's
-spread, because the table's offset of 9 now lies close to the ladder's own offset in band steps
-(the fixed group and the V-to-I's current at the lock point, about 7.4 steps at tt against
-6.6). On the kept ladder the bandwidth over the bands and ratios lies within 5.68 to 8.55 MHz, which leaves 1.68 MHz above the 4 MHz of bandwidth_low and
+degrees and lock points of 0.254 to 0.411 V. The higher fixed group narrows the bandwidth's
+spread, since the ladder's own offset moved toward the table's. A straight line through the
+bands at 0.35 V and tt meets zero frequency 6.62 band steps below band 0 on the kept ladder
+against 5.96 on the 36-unit one (tuning tables of ``build/r2_vco_tt`` and ``build/c_vco_tt``),
+and the code keeps pace with the frequency when the two offsets agree. On the kept ladder the bandwidth over the bands and ratios lies within 5.68 to 8.55 MHz, which leaves 1.68 MHz above the 4 MHz of bandwidth_low and
 1.45 MHz below the 10 MHz of bandwidth_high. It goes 0.15 MHz past the 8.4 MHz that the
 architecture expects at ff, at N = 14 on band 3, where the lock point (0.448 V) is high and
 Kvco with it.
