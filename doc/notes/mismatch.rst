@@ -522,10 +522,12 @@ cpu_s                       885                 890
 ==========================  ==================  ==================
 
 Every seed draws the same offsets on both ladders, and the worst seeds stay the same. s15 fell
-by 0.2 point and s0 rose by 0.5 point, which no run has traced to a device. The crossing with fast parts at 100 C and R and C at +20 %, which no row asks for, still
-tops out under 4.5 GHz (4.238 GHz against 4.093 GHz at band 15, 0.5 V, the same sweeps as the
-variants). With slow parts at -40 C and R and C at -20 %, also not a row, band 0 at 0.2 V is
-2.884 GHz (``build/r2_vco_sslo``), 3.9 % under 3.0 GHz.
+by 0.2 point and s0 rose by 0.5 point, which no run has traced to a device. The crossing with
+fast parts at 100 C and R and C at +20 %, which no row asks for, still tops out under 4.5 GHz
+(4.238 GHz against 4.093 GHz at band 15, 0.5 V, from the same sweeps as the variants,
+``build/probe/v41_ffhi100``). With slow
+parts at -40 C and R and C at -20 %, also not a row, band 0 at 0.2 V is 2.884 GHz
+(``build/r2_vco_sslo``), 3.9 % under 3.0 GHz.
 
 Only fin counts changed, so the CPU stays where it was. The oscillator bench's 18 sweep decks at
 tt, run again with ``rusage`` on the 41-unit and the 36-unit netlists one after the other, took
@@ -564,10 +566,11 @@ degrees and lock points of 0.254 to 0.411 V. The higher fixed group narrows the 
 spread, since the ladder's own offset moved toward the table's. A straight line through the
 bands at 0.35 V and tt meets zero frequency 6.62 band steps below band 0 on the kept ladder
 against 5.96 on the 36-unit one (tuning tables of ``build/r2_vco_tt`` and ``build/c_vco_tt``),
-and the code keeps pace with the frequency when the two offsets agree. On the kept ladder the bandwidth over the bands and ratios lies within 5.68 to 8.55 MHz, which leaves 1.68 MHz above the 4 MHz of bandwidth_low and
-1.45 MHz below the 10 MHz of bandwidth_high. It goes 0.15 MHz past the 8.4 MHz that the
-architecture expects at ff, at N = 14 on band 3, where the lock point (0.448 V) is high and
-Kvco with it.
+and the code keeps pace with the frequency when the two offsets agree. On the kept ladder the
+bandwidth over the bands and ratios lies within 5.68 to 8.55 MHz, which leaves 1.68 MHz above
+the 4 MHz of bandwidth_low and 1.45 MHz below the 10 MHz of bandwidth_high. It goes 0.15 MHz
+past the 8.4 MHz that the architecture expects at ff, at N = 14 on band 3, where the lock point
+(0.448 V) is high and Kvco with it.
 
 We recomputed the loop from each run's own parameter file with other offsets in the table (the
 model's crossover at every lockable band and ratio, a script outside sign-off,
@@ -588,7 +591,8 @@ The table stays as it is. An offset of 8 would sit more evenly in the 4 to 10 MH
 at ss has 0.668 of the nominal pump current (Pump current and its local bias stage, above), which
 scales 5.68 MHz to about 3.8 MHz with the kept table and 5.10 MHz to about 3.4 MHz with an offset
 of 8 (estimates by scaling, not model runs). That part of case M1 stays with the pump's bias, and
-the table is not the place to mend it. The phase margin is 64 to 67 degrees with any offset.
+the table is not the place to mend it. The phase margin stays at 63 degrees or more with any
+of these offsets.
 
 CPU
 ~~~
