@@ -261,6 +261,8 @@ ladder (units), Rv            slow,     fast,     fine span    Kvco, band 8, 0.2
 48 fixed, 6/12/24/48, 2.5 k   3.247     4.480     2.59         2.26
 42 fixed, 6/13/26/52, 2.3 k   2.891     4.558     2.62         2.46
 43 fixed, 6/13/26/52, 2.35 k  2.949     4.571     2.56         2.41
+36 fixed, 6/14/28/56, 2.35 k  2.492     5.151     2.05         2.83
+41 fixed, 6/14/28/56, 2.35 k  2.685     5.142     2.17         2.86
 ============================  ========  ========  ===========  ==========================
 
 The first row is the miss (run folders ``build/ring_dbg/x0_ssl`` and ``build/ring_dbg/x0_ffh``),
@@ -269,6 +271,10 @@ meets both rows with a margin of 1.7 and 1.6 %, and every oscillator row at tt, 
 fine span with slow parts and passives at -20 % stays at 2.38 steps, under the architecture's
 2.5, as before. The stretch rows range_low_margin and range_high_margin are missed at these two
 crossings (2.949 and 4.571 GHz against 2.7 and 4.95 GHz).
+
+The last two rows came later. The row of 36 fixed units is the ring with degenerated mirrors (the
+note Mismatch benches), and the row of 41 units carries the Vgs/R bias cell, whose unit goes as R
+to the power -1.33 (``build/r2_vco_sslo`` and ``build/r2_vco_ffhi``, Kvco from ``build/r2_vco_tt``).
 
 Dividers at the slowest clock
 -----------------------------
@@ -290,6 +296,13 @@ float. The worst is the program counter's precharged nodes ``y3`` and ``y4``, wh
 0.619 V (93 % of the supply) before they are read. The stage-1 nodes ``x1`` to ``x4`` rise to
 at most 0.049 V while held low. The prescaler's and the 2/3 cell's precharged nodes keep at
 least 0.625 V. The divider keeps its margin there, so the cell needs no keeper.
+
+A part whose ring runs fast or slow by mismatch needs more than those margins, so the ring's
+mirrors were degenerated and the ladder moved again (last row, on the degenerated ring, from
+``signoff sim`` into ``build/match_vco_ss_lowrc_c`` and ``build/match_vco_ff_highrc_c``, and the
+tt run ``build/match_vco_tt_c``). The margins are now 17 and 14 %, both stretch rows are met at
+these crossings, and the fine span with slow parts and passives at -20 % falls to 2.05 steps,
+with an overlap of 2.47 %. The note Mismatch benches has the spreads that set these margins.
 
 Model bench at the crossings
 ----------------------------

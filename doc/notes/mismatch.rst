@@ -255,7 +255,7 @@ Band ladder under mismatch (vco_mismatch)
 
 The bench is the oscillator bench's circuit (bias cell, ring, buffer with its 50 fF load and
 the prescaler as a load, ``fast`` high) with offsets on every instance of those four cells
-(259 in all), and it measures frequency as that bench does: two periods on the
+(271 in all), and it measures frequency as that bench does: two periods on the
 buffered output after 0.12 ns of settling, at steps of at most 2 ps. For each seed it runs
 every band at the bottom (0.2 V) and the top (0.5 V) of the control range, each point its own
 transient from an operating point at 0.2 V. For the top point vctrl steps to 0.5 V 10 ps into
@@ -280,6 +280,10 @@ overlap_mean_pct      mean over the seeds of each seed's smallest overlap
 overlap_nominal_pct   smallest overlap of the nominal pass
 fmin_worst_ghz        highest bottom of band 0 over the seeds (at most 3.0 GHz)
 fmax_worst_ghz        lowest top of band 15 over the seeds (at least 4.5 GHz)
+s15_pct, s15_seed     largest fall of band 15's top at 0.5 V below the nominal pass, in %
+                      of the nominal top, and the seed that gives it
+s0_pct, s0_seed       largest rise of band 0's bottom at 0.2 V above the nominal pass, in %
+                      of the nominal bottom, and the seed that gives it
 seeds, devices        number of seeds, and of instances given an offset
 cpu_s                 CPU of the bench and its ngspice run
 ====================  ==============================================================
@@ -300,9 +304,539 @@ bands 14 and 15), the mean of each seed's smallest 6.89 % and the nominal pass 7
 lacks the pair of bands 3 and 4. No seed opened a hole.
 
 The offsets move the whole ladder far more than they open holes, because the bias cell's
-cores carry them too. Band 0 at 0.2 V ran from 1.34 to 2.70 GHz over the seeds and band 15 at
-0.5 V from 4.30 to 7.43 GHz, so seed 8 misses the top of the output range (4.5 GHz). No row
-holds the range under mismatch, but the bias cell's spread belongs in the design review.
+cores and the ring's mirrors carry them too. In the clean-clone CI run of adb4aac, with the
+ring of single-instance mirrors, band 0 at 0.2 V ran from 1.22 to 2.77 GHz over the seeds
+(1.95 GHz nominal) and band 15 at 0.5 V from 4.62 to 8.17 GHz (6.52 GHz nominal). The section
+below holds that spread to the range.
+
+Range on a mismatched part
+--------------------------
+
+A part whose ring runs slow by mismatch must still reach 4.5 GHz at the top of band 15, and one
+that runs fast must still come down to 3.0 GHz at the bottom of band 0, at every corner and
+crossing. The ladder bench runs at tt only, so it prints the two spreads that decide this and
+the rows hold them to the margins that the oscillator bench measures at the crossings:
+
+==============================  ==============  =================================================
+row                             figure          limit
+==============================  ==============  =================================================
+range_high_mismatch_crossing    ``s15_pct``     100 (1 - 4.5 GHz / top), top of band 15 at 0.5 V
+                                                with fast parts and R and C at +20 %
+range_low_mismatch_crossing     ``s0_pct``      100 (3.0 GHz / bottom - 1), bottom of band 0 at
+                                                0.2 V with slow parts and R and C at -20 %
+==============================  ==============  =================================================
+
+These two passive crossings are the worst of all corners and crossings at each end, because
+there the band units (which go as 1/R) move against the transistors. A seed that moves its
+band edge the other way gives a negative shift, so a bench whose every seed moves up prints a
+negative ``s15_pct``. The limits are written as numbers in the sign-off configuration, with
+the crossing figures and their runs beside them, and must be computed again whenever the
+ladder moves. With the ring of this note, its ladder of 41 fixed units and the Vgs/R bias cell
+they are 12.48 % and 11.74 %, from a top of 5.142 GHz (``signoff sim signoff/loupe_lock.toml
+vco --corner ff --at rscale=1.2 --at cscale=1.2 --out build/r2_vco_ffhi``) and a bottom of
+2.685 GHz (the same at ``--corner ss --at rscale=0.8 --at cscale=0.8``, ``build/r2_vco_sslo``),
+both on the schematic of commit 0ffa47a. The ladder bench on the same tree gives s15 = 7.70 %
+and s0 = 6.39 % (``build/r2_mm_tt``), so both rows are met with about 1.6 and 1.8 times the
+measured spread as margin (see Attempts below).
+
+Where the ring's spread comes from
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+We offset one device of the ring cell at a time by +10 mV and measured band 0 at 0.2 V and
+band 15 at 0.5 V at tt, each as a window of the ladder bench's own transient (a script outside
+sign-off around that bench's circuit, ``build/ring_study/dev0`` and ``dev1``, on the cell of
+adb4aac). The devices of one kind in the other stages or pairs gave the same shift within
+0.04 %. The share is that of the variance of band 0 over random offsets on every instance,
+summed from these shifts.
+
+==========================  =========  ==================  ==================  ========
+devices                     instances  band 0, 0.2 V (%)   band 15, 0.5 V (%)  share
+                                       rail side, drain    rail side, drain    (band 0)
+                                       side of the stack   side of the stack
+==========================  =========  ==================  ==================  ========
+PMOS diode ``NDp``          4          -3.92, -5.70        -1.86, -3.28        50 %
+NMOS diode ``NDn``          4          -2.74, -3.56        -1.37, -2.33        21 %
+copy ``NCp``                4          +2.27, +2.88        +1.09, +1.78        14 %
+stage sinks ``NSn``         10         +1.03, +1.41        +0.52, +0.93        8 %
+stage sources ``NSp``       10         +0.75, +1.11        +0.32, +0.64        5 %
+fixed units ``NUfixed``     28         +0.42, +0.20        +0.13, +0.08        2 %
+V-to-I ``NV``               1          +1.04               +0.39               0.6 %
+inverters ``NIp``, ``NIn``  10         -0.33, -0.31        -0.07, -0.08        0.5 %
+switches, enable            6          at most +0.06       at most +0.01       0
+==========================  =========  ==================  ==================  ========
+
+A diode's offset moves every stage at once, and the PMOS diode's moves both the sources and,
+through the copy, the sinks, so the three diode and copy pairs gave 85 % of the variance while
+each stage's own devices average over five stages. The mirrors sit in weak inversion at band
+0 (0.6 uA a fin), about 19 %/10 mV of current against 10 %/10 mV at band 15, which is why band
+0 moves twice as far. The sum gives 13.9 % rms at band 0 and 7.9 % at band 15. Ten seeds with
+offsets on the ring cell alone gave 14.3 % and 7.5 % rms (``build/ring_study/seeds_vco``), and
+ten with offsets on the bias cell alone 12.3 % and 10.1 % (``seeds_bias``). The bias cell's
+spread is the matter of its own note, since its ``ibn`` sets every unit.
+
+The fix
+~~~~~~~
+
+Degeneration by resistors costs no devices, so it came first. Each mirror branch has its own
+resistor at the rail, 150 ohm a stage's worth of fins on the PMOS side and 300 ohm on the NMOS
+side, scaled by ``rscale``, so the drop is the same at every passive corner. The PMOS side gets
+less because its drop comes off ``vp``, where the V-to-I device runs out of headroom first. With
+slow parts, band 15 at 0.5 V put ``vp`` at 0.381 V and the V-to-I's source at 0.273 V before
+the change and at 0.321 and 0.260 V with 150 ohm, while 300 ohm left the V-to-I device in
+triode (34 mV across it). The NMOS side has room, since the copy's drain at ``vn`` (0.44 V at
+that point) is far below its gate drive. Degeneration scaled every mirror's shift at band 0 by
+0.51 to 0.75 and at band 15 by 0.27 to 0.63. Then the diodes and the copy were split into more
+stacked pairs of fewer fins, which leaves their currents alone and averages their offsets: the
+PMOS diode into eight pairs, the copy and the NMOS diode into four.
+
+=========================  =========  ==================  ==================  ========
+devices, present cell      instances  band 0, 0.2 V (%)   band 15, 0.5 V (%)  share
+                                      each instance       each instance       (band 0)
+=========================  =========  ==================  ==================  ========
+PMOS diode ``NDp``         16         -0.81, -1.16        -0.26, -0.51        33 %
+copy ``NCp``               8          +0.91, +1.13        +0.34, +0.59        17 %
+NMOS diode ``NDn``         8          -0.81, -1.01        -0.20, -0.39        14 %
+stage sources ``NSp``      10         +0.62, +0.91        +0.20, +0.52        12 %
+stage sinks ``NSn``        10         +0.61, +0.83        +0.19, +0.45        11 %
+fixed units ``NUfixed``    24         +0.51, +0.24        +0.16, +0.09        8 %
+V-to-I ``NV``              1          +1.25               +0.37               3 %
+=========================  =========  ==================  ==================  ========
+
+The sum gives 7.0 % rms at band 0 and 3.2 % at band 15, half of what it was
+(``build/ring_study/d_final``). Ten seeds with offsets on the ring cell alone gave 7.1 % and
+2.6 % rms (``seeds_vco_final``), with s0 = 8.07 % and s15 = 6.43 %. The diodes are static, so
+further pairs would each cost a device in every run that holds the ring for a few tenths of a
+percent; the stage devices, the next largest part, would cost ten devices for each halving and
+are in the ring's noise decks as well.
+
+Degeneration also widened the ladder. At the start of each edge the stage device carries no
+current yet, so its resistor drops nothing and the device sees the full gate drive of the
+degenerated diode, which lifts the top bands most, where that drop is largest. On the ladder
+of adb4aac, band 15 at 0.5 V went from 6.52 to 7.21 GHz at tt and band 0 at 0.2 V moved by 1 %.
+With the present ladder, Kvco at band 8 is 2.86 GHz/V against 2.48 GHz/V before, and the band
+means of Kvco at tt lie within 2.62 to 2.87 GHz/V against 2.19 to 2.60 GHz/V.
+
+The ladder was then moved down and widened, so that the two crossings leave the margins that
+the spreads need, larger at the bottom since band 0 moves twice as far. The fixed group fell
+from 43 to 36 units and bits 1 to 3 rose from 13, 26 and 52 units to 14, 28 and 56, so the
+steps alternate between 6 and 8 units. The V-to-I is unchanged.
+
+The larger Kvco reaches the loop. The model bench at ff (``signoff sim signoff/loupe_lock.toml
+model --corner ff --out build/match_model_ff_c``, schematic) gives a bandwidth of 7.04 to
+9.01 MHz against 6.94 to 7.69 MHz in the CI run of adb4aac, inside the row's 10 MHz, with the
+Kvco at the lock points at 2.59 to 3.39 GHz/V against 2.51 to 2.98 GHz/V. The phase margin is
+65.5 degrees, the lock points lie at 0.320 to 0.408 V, and the jitter estimate fell from 3.10
+to 2.75 ps rms (ring 2.09 to 1.75 ps, control path 2.06 to 1.89 ps), since the resistors lower
+the mirrors' noise current. The pump code table is unchanged, so with the lower fixed group the
+lock bands at ff moved up by up to one band and can take a higher code, which adds to the
+bandwidth.
+
+Attempts
+~~~~~~~~
+
+Each row is the ladder bench at tt with the bias cell of adb4aac, so its seed 8 carries that
+cell's own fall of about 26 % at band 15. The column "ring alone" is ten seeds with offsets on
+the ring cell only (``build/ring_study/seeds_*``). The crossing figures are band 15 at 0.5 V with
+fast parts and R and C at +20 %, and band 0 at 0.2 V with slow parts and R and C at -20 %, with
+the limits that they give.
+
+================================  ============  ============  ============  ==================
+ring and ladder                   s15, s0 (%)   ring alone    top, bottom   limits s15, s0
+                                                s15, s0 (%)   (GHz)         (%)
+================================  ============  ============  ============  ==================
+single-instance mirrors, 43       29.1, 42.2    17.2, 14.1    4.571, 2.949  1.55, 1.73
+fixed units (adb4aac)
+degeneration 150/300 ohm, 43      29.6, 16.5    13.2, 9.5     5.186, 2.941  13.2, 2.0
+fixed units
+degeneration, PMOS diode 8 and    29.2, 19.2    8.0, 17.3     4.941, 2.620  8.93, 14.50
+copy 4 pairs, 38 fixed units
+the same with the NMOS diode 4    29.7, 17.1    6.4, 8.1      5.151, 2.492  12.64, 20.38
+pairs, 36 fixed units, steps of
+6 and 8 units (kept)
+================================  ============  ============  ============  ==================
+
+The runs are the clean-clone CI run of adb4aac and the note Crossings for the first row;
+``python3 -m benches.vco_mismatch --corner tt`` on the variant's netlist and crossing runs of
+the oscillator bench's band 0 and band 15 sweeps for the second (``build/ring_study/mm_degen``,
+``x_p150n300``); ``signoff sim`` into ``build/match_mismatch_tt_a``,
+``build/match_vco_ff_highrc_a`` and ``build/match_vco_ss_lowrc_a`` for the third; and
+``build/match_mismatch_tt_c`` with the crossing runs above for the kept cell. The ring alone
+meets both limits of the kept cell. With the bias cell of adb4aac, range_low_mismatch_crossing
+is met (17.1 % against 20.38 %) and range_high_mismatch_crossing is missed, because that cell's
+seed 8 lowers every unit and s15 stays at 29 to 30 % in every attempt. That row stands as
+pending until the bias cell's ``ibn`` is matched.
+
+The draws follow the netlist's order, so a change in the ring's instance count gives its
+devices other offsets, and a worst of ten can move by a factor of two between draws of nearly
+the same spread (s0 of the ring alone was 17.3 % with the third cell and 8.1 % with the kept
+one, whose summed shifts predict 7.3 and 7.0 % rms). The rms is the better measure of a
+change, and the rows judge the worst.
+
+The bias cell that makes its unit from a unit's Vgs (see Bias cell below) took away seed 8's
+fall of every unit. On the tree that joins it with the kept ring above (commit e1a42a1, run
+folders ``build/c_mm_tt``, ``c_vco_ffhi`` and ``c_vco_sslo`` of its own worktree) the ladder
+bench gave s15 = 7.88 % (seed 6) and s0 = 5.92 % (seed 2). That cell's unit goes as R to the
+power -1.33 rather than -1, though, so both passive crossings moved down: band 15 reached only
+4.938 GHz with fast parts and R and C at +20 %, and band 0 came down to 2.378 GHz with slow
+parts and R and C at -20 %. That left s15 a limit of 8.87 %, one point over its spread, and s0
+one of 26.15 %, four times its spread.
+
+We moved the ladder up by raising the fixed group alone, since a fixed unit lifts band 0's
+bottom by about three times as much as band 15's top (in share), and the steps and the V-to-I,
+which set the fine span and Kvco, stay as they were. Five of the twelve fixed pairs went from
+3 to 4 fins. The instance count is unchanged, so every seed draws the same offsets as before and
+the two ladder runs compare seed by seed. The variants of 42 and 43 units were run only as the
+oscillator bench's sweeps of band 0 and band 15 at the two crossings, on the variant's netlist
+outside sign-off (``build/probe/v42_ffhi`` and so on). On the kept ladder those sweeps gave
+5.143 and 2.685 GHz, against 5.142 and 2.685 GHz from the full bench.
+
+=================  ==================  ============  ==================  ===============
+fixed group        s15, s0 (%)         top, bottom   limits s15, s0 (%)  limit over
+                                       (GHz)                             spread, s15, s0
+=================  ==================  ============  ==================  ===============
+36 units           7.88 (seed 6),      4.938, 2.378  8.87, 26.15         1.13, 4.42
+(commit e1a42a1)   5.92 (seed 2)
+41 units (kept)    7.70 (seed 6),      5.142, 2.685  12.48, 11.74        1.62, 1.84
+                   6.39 (seed 2)
+42 units           not run             5.194, 2.746  13.36, 9.25         not run
+43 units           not run             5.237, 2.807  14.07, 6.88         not run
+=================  ==================  ============  ==================  ===============
+
+With 41 units both crossings keep about the same multiple of their own spread, and band 0 with
+slow parts and R and C at -20 % stays under the 2.7 GHz of the stretch row range_low_margin.
+With 42 units the bottom passes 2.7 GHz and s0's limit falls to 1.5 times its spread. The
+ladder bench on the kept ladder (``signoff sim signoff/loupe_lock.toml vco_mismatch --corner tt
+--out build/r2_mm_tt``) gave:
+
+==========================  ==================  ==================
+figure                      36 units            41 units
+==========================  ==================  ==================
+band 0 at 0.2 V, nominal    1.627 GHz           1.843 GHz
+fmin_worst_ghz, s0          1.723, 5.92 %       1.961, 6.39 %
+band 15 at 0.5 V, nominal   7.212 GHz           7.425 GHz
+fmax_worst_ghz, s15         6.644, 7.88 %       6.853, 7.70 %
+overlap_worst_pct           5.13 (seed 2, 13)   4.79 (seed 2, 13)
+overlap_mean_pct            7.59                7.28
+devices with offsets        274                 274
+cpu_s                       885                 890
+==========================  ==================  ==================
+
+Every seed draws the same offsets on both ladders, and the worst seeds stay the same. s15 fell
+by 0.2 point and s0 rose by 0.5 point, which no run has traced to a device. The crossing with
+fast parts at 100 C and R and C at +20 %, which no row asks for, still tops out under 4.5 GHz
+(4.238 GHz against 4.093 GHz at band 15, 0.5 V, from the same sweeps as the variants,
+``build/probe/v41_ffhi100``). With slow
+parts at -40 C and R and C at -20 %, also not a row, band 0 at 0.2 V is 2.884 GHz
+(``build/r2_vco_sslo``), 3.9 % under 3.0 GHz.
+
+Only fin counts changed, so the CPU stays where it was. The oscillator bench's 18 sweep decks at
+tt, run again with ``rusage`` on the 41-unit and the 36-unit netlists one after the other, took
+28,073 time points in both, 102,292 against 101,157 Newton iterations and 152.2 against 153.0 s
+of analysis (``build/cost/tt``). The bench's ``cpu_s`` at tt was 173 s against 170 s, and the
+ladder bench took 890 s against 885 s, each against the run of commit e1a42a1 at another time.
+
+The pump code table, (band + 9) / 2 rounded down, was fixed on an earlier ladder. With 41 fixed
+units the search ends up to one band lower than with 36 (at ss on bands 3, 5, 7 and 8 or 9 for
+N = 12 to 18 against 4, 5 or 6, 7 and 9; at ff on 2, 3 or 4, 5 and 7 against 3, 4 or 5, 6 and 7),
+so the code there can fall by one. The model bench on the kept ladder (schematic, ``signoff sim
+signoff/loupe_lock.toml model --corner C --out build/r2_model_C``) gives:
+
+=====================================  ==============  ==============  ==============
+figure                                 tt              ss              ff
+=====================================  ==============  ==============  ==============
+bandwidth, lowest (MHz)                5.93 (N 16,     5.68 (N 18,     6.67 (N 14,
+                                       band 7)         band 9)         band 5)
+bandwidth, highest (MHz)               7.85 (N 16,     7.13 (N 12,     8.55 (N 14,
+                                       band 5)         band 3)         band 3)
+phase margin, lowest (deg)             66.3            64.6            65.1
+lockable ratio and band pairs          11              9               11
+lock points (V)                        0.318 to 0.394  0.239 to 0.345  0.327 to 0.448
+search at N = 12, 14, 16, 18 (band)    3, 4, 6, 7      3, 5, 7, 8      2, 3 or 4,
+                                                       or 9            5, 7
+Kvco at the lock points (GHz/V)        2.19 to 3.03    2.14 to 2.67    2.36 to 3.36
+pump current, codes 4 to 12 (uA)       20.2 to 60.1    16.7 to 49.5    25.6 to 76.1
+jitter estimate (ps rms)               3.39            3.90            2.70
+bench CPU (s)                          462             468             526
+=====================================  ==============  ==============  ==============
+
+Every row that the bench feeds is met at the three corners. On the 36-unit ladder (the same
+bench on an export of commit e1a42a1, ``build/base_model_ss`` and ``build/base_model_ff``) it
+gave 5.32 to 7.47 MHz at ss and 6.76 to 9.03 MHz at ff, with phase margins of 64.1 and 65.2
+degrees and lock points of 0.254 to 0.411 V. The higher fixed group narrows the bandwidth's
+spread, since the ladder's own offset moved toward the table's. A straight line through the
+bands at 0.35 V and tt meets zero frequency 6.62 band steps below band 0 on the kept ladder
+against 5.96 on the 36-unit one (tuning tables of ``build/r2_vco_tt`` and ``build/c_vco_tt``),
+and the code keeps pace with the frequency when the two offsets agree. On the kept ladder the
+bandwidth over the bands and ratios lies within 5.68 to 8.55 MHz, which leaves 1.68 MHz above
+the 4 MHz of bandwidth_low and 1.45 MHz below the 10 MHz of bandwidth_high. It goes 0.15 MHz
+past the 8.4 MHz that the architecture expects at ff, at N = 14 on band 3, where the lock point
+(0.448 V) is high and Kvco with it.
+
+We recomputed the loop from each run's own parameter file with other offsets in the table (the
+model's crossover at every lockable band and ratio, a script outside sign-off,
+``build/probe/table.py``):
+
+=============  ==============  ==============  ==============
+table offset   tt (MHz)        ss (MHz)        ff (MHz)
+=============  ==============  ==============  ==============
+7              5.24 to 6.84    5.10 to 6.05    5.81 to 7.48
+8              5.24 to 7.22    5.10 to 6.41    5.81 to 8.09
+9 (kept)       5.93 to 7.85    5.68 to 7.13    6.67 to 8.55
+10             5.93 to 8.41    5.68 to 7.55    6.67 to 9.15
+11             6.61 to 8.87    6.25 to 8.17    7.54 to 9.86
+=============  ==============  ==============  ==============
+
+The table stays as it is. An offset of 8 would sit more evenly in the 4 to 10 MHz window (5.10 to
+8.09 MHz), but it takes the low end toward the pump's weak seeds. The pfdcp bench's weakest seed
+at ss has 0.668 of the nominal pump current (Pump current and its local bias stage, above), which
+scales 5.68 MHz to about 3.8 MHz with the kept table and 5.10 MHz to about 3.4 MHz with an offset
+of 8 (estimates by scaling, not model runs). That part of case M1 stays with the pump's bias, and
+the table is not the place to mend it. The phase margin stays at 63 degrees or more with any
+of these offsets.
+
+CPU
+~~~
+
+The kept cell has 193 transistors against 177 and 26 resistors against 2. The oscillator bench
+at tt, run beside the cell of adb4aac at the same time on the same load, took 189.4 s of CPU
+against 178.8 s (+5.9 %), with 37,770 time points against 36,898 and 167.8 s of transient
+analysis against 154.5 s (``build/ring_study/cost_final2``, ``cost_base2``). Both of those ran
+the bench with band 0 expected above 1.1 GHz, which the crossing with fast parts and R and C at
++20 % now needs (1.06 GHz); with the former 1.5 GHz the cell of adb4aac took 35,698 time points,
+so that change costs 3.4 % of the points. The ladder bench over the nominal pass and seeds 1
+and 2 (``--seeds 2``), run beside the same bench on the tree of adb4aac, took 228.4 s against
+224.8 s (+1.6 %, ``build/ring_study/mm_new_s2``, ``mm_base_s2``). The model bench at ff, run one
+after the other on the same load, took 601.0 s against 600.1 s (``model_new_ff2``,
+``model_base_ff2``). The full ladder run of the kept cell recorded 941 s
+(``build/match_mismatch_tt_c``), against 745.5 s in the CI run of adb4aac, because the machine
+was busier; the runs side by side are the measure. The power bench and the loop bench's
+transistor runs hold the same ring and grow by 16 transistors of 500 to 600; they were not run.
+
+Bias cell
+---------
+
+The bias cell's lines set the current of every band unit and of the pump, so one offset in the
+cell moves the whole ladder and the pump current at once. We measured this on a study deck
+outside sign-off (``build/bias_study/study.py``, operating points only). It holds the bias cell
+loaded as the product loads it: the ring cell with ``fast`` high, so that its band units hang on
+``ibn`` through the bypass, and the pump cell at code 4 with ``up`` held on and vctrl held at
+0.35 V. A stacked NMOS unit on ``ibn`` and a PMOS unit on ``ibp``, drains at 0.35 V as in the
+bias bench, carry no offset and read the lines. The deck first gives each device of the bias
+cell alone a +10 mV ``delvtrand`` (a positive value strengthens NMOS and PMOS devices alike),
+and then runs the ladder's seeds with every instance of the bias cell offset, drawn by
+``seed_loop`` of the pfdcp bench. The bias cell comes first in both mismatch benches, so its
+draws for a seed are the ones that those benches give it.
+
+Change of the unit current on ``ibn`` for +10 mV on one device at tt, schematic (runs
+``build/bias_study/base_tt`` for the beta multiplier of commit adb4aac and
+``build/bias_study/runs/final_tt`` for the present cell). The pump's code-4 current moves by
+about 0.9 times as much in both cells, and the unit on ``ibp`` by about 0.92 times as much, plus
+the offsets of its own two pairs.
+
+=======================================  =========  =================================  =========
+beta multiplier and Vgs/R core           ibn (%)    present cell                       ibn (%)
+=======================================  =========  =================================  =========
+NM1, PTAT core diode                     -6.96      NNd1a to NNd6a, diode tops, each   -1.10
+NPb2, NPb1, PTAT mirror diode            -6.73,     NNd1b to NNd6b, each               -0.58
+                                         -4.97
+NPd2, NPd1, CTAT mirror diode            -5.73,     NNd1c to NNd6c, each               -0.39
+                                         -4.16
+NPo4, NPo3, CTAT output copies           +5.44,     NPr1 to NPr8, reference, each      -0.74
+                                         +3.84
+NPo2, NPo1, PTAT output copies           +5.13,     NPo1 to NPo8, output, each         +0.75
+                                         +3.68
+NM3, CTAT Vgs device                     -2.27      NA1 to NA6, amplifier on r, each   -0.66
+NPa2, NPa1, PTAT mirror                  +2.12,     NB1 to NB6, amplifier on ibn,      +0.69
+                                         +1.73      each
+NNo1, 3, 5, 7, output diode tops, each   -1.54      NLb, NLa, amplifier load           -0.54,
+                                                                                       +0.41
+NM2a to NM2h, each                       +1.05      start-up, PMOS line, switches      0.00
+NNo2, 4, 6, 8, each                      -0.73
+NPc2, NPc1, CTAT mirror                  +0.82,
+                                         +0.56
+NM4, start-up, PMOS line, switches       +0.06 or
+                                         less
+root sum of squares                      16.9       root sum of squares                5.0
+=======================================  =========  =================================  =========
+
+In the old cell the PMOS mirrors and the output copies ran in weak inversion, where 10 mV is
+about 30 % of a device's current, and the PTAT core's 65 mV across R1 made NM1's offset 14 % of
+the PTAT current. The core diodes and the four output copies, single instances each, gave most
+of the spread.
+
+Spread of the same units with every instance of the bias cell offset, schematic, same decks
+(``build/bias_study/runs/base_C``, ``base_tt30``, ``final_C``, ``final_tt30``). At ss and ff one
+seed of the old cell (3 and 5) stopped in the study deck's operating point with "timestep too
+small" in the pump, so those two columns hold nine seeds.
+
+==============================  ==================  ==================  ==================
+unit on ``ibn``, over nominal   tt, seeds 1 to 10   ss, seeds 1 to 10   ff, seeds 1 to 10
+==============================  ==================  ==================  ==================
+old cell, range                 -32.9 to +14.5 %    -25.9 to +13.0 %    -37.8 to +14.3 %
+old cell, rms                   13.7 %              12.0 %              15.9 %
+present cell, range             -11.5 to +11.5 %    -11.9 to +10.3 %    -11.4 to +12.4 %
+present cell, rms               7.2 %               7.2 %               7.4 %
+==============================  ==================  ==================  ==================
+
+==============================  ====================  ====================  ====================
+at tt                           unit on ``ibn``       pump, code 4          unit on ``ibp``
+==============================  ====================  ====================  ====================
+old cell, seeds 1 to 10         -32.9 to +14.5 %,     -30.3 to +12.6 %,     -41.4 to +13.7 %,
+                                13.7 % rms            12.4 % rms            15.5 % rms
+present cell, seeds 1 to 10     -11.5 to +11.5 %,     -10.4 to +10.1 %,     -6.0 to +23.5 %,
+                                7.2 % rms             6.4 % rms             9.3 % rms
+old cell, seeds 1 to 30         16.8 % rms            14.6 % rms            16.4 % rms
+present cell, seeds 1 to 30     6.6 % rms             5.9 % rms             11.8 % rms
+==============================  ====================  ====================  ====================
+
+The root sum of squares of the single-device table (5.0 %) is below the 6.6 % of 30 seeds.
+For seeds 1 to 3 the sum of each device's sensitivity times its drawn offset came within
+1.3 points of the simulated change (11.6 against 12.9 % for seed 2), so seed 2 is a seed on
+which many offsets happen to add, not a failure of the table. The pump's own offsets are not
+in these figures. With them as well (``final_cp``, ``base_cp``), its code-4 current spreads by
+20.5 % rms over seeds 1 to 10 against 22.6 %, because the pump's local bias stage and arrays
+then dominate.
+
+The design
+~~~~~~~~~~
+
+A unit at 5 uA sits near its zero-temperature-coefficient point (Vgs 0.402, 0.398 and 0.390 V
+at -40, 25 and 100 C, tt), so a current of ``ibn`` over a resistor is flat in temperature and
+goes as 1/R, with a reference voltage of 0.4 V against the offsets. The cell holds ``r`` at
+``ibn`` with an amplifier, so the reference branch carries ``ibn`` over Rb, and a PMOS ratio of
+two feeds the unit diode. The design is described in the cell conventions (Bias cell). The
+offsets that remain are the unit diode's (which no bias cell can avoid, since the loads see its
+average threshold), the amplifier's input pair, and the PMOS ratio. The ratio is degenerated by
+0.15 V, all that the output's drain at ``ibn`` leaves at ss and -40 C. Every remaining error is
+about a third larger than in an open loop, because ``ibn`` rises with the current.
+
+The unit current times rscale stays between 4.88 and 5.18 uA at tt, ss, ff and both temperature
+crossings, against 4.67 to 5.28 uA before, and over -40 to 100 C at tt it moves from 5.06 to
+4.89 uA (-0.02 %/K) where the old cell moved from 4.70 to 5.33 uA (+0.09 %/K). Because ``ibn``
+itself rises with the current, the unit goes as R to the power -1.33 at a fixed corner: 6.69
+and 3.98 uA at tt with R at -20 and +20 %, against 6.27 and 4.16 uA.
+
+Attempts, schematic, study deck at tt unless a line says otherwise (``build/bias_study/v`` and
+``runs``); the transistor count is the cell's, 59 before:
+
+===============================================  =========================================  ====
+attempt                                          result                                     kept
+===============================================  =========================================  ====
+ibn over Rb through a one-stage amplifier, two   root sum of squares 7.3 %: the diode of    no
+2-fin instances a side; four and eight           four pairs 4.7, the amplifier 3.9, the
+degenerated PMOS; old diode of four pairs        ratio 3.7 %; 38 transistors
+(``z1``)
+unit replica's Vgs across Rb with a common-      the operating point settled with ``pg`` at  no
+source stage onto ``pg`` in place of the         0.07 V and 7.5 uA in a unit at tt: the
+amplifier (``z3``)                               replica's feed PMOS went into triode and
+                                                 the stage lost its gain
+four instances a side, eight 1-fin reference     5.31 %; seeds 1 to 10 -6.1 to +12.5 %,     no
+and eight 2-fin output PMOS, six 3-high diode    6.9 % rms; 60 transistors, 30.4 uW
+strings, two units on ibp (``z4``)
+the same with one unit on ibp (``z5``)           band line settling 327 ns at ss against    no
+                                                 the 300 ns row: the output current is
+                                                 ibn over Rb, small while the 3 pF line
+                                                 is low
+a four-high start-up detector that holds ``pg``  269 ns at ss (260 ns with a 700 k           no
+low until ibn is near 0.3 V (``z6``, ``z7``)     pull-up)
+six instances a side, slvt load degenerated      5.02 %; seeds 1 to 10 -9.9 to +12.9 %,     no
+by 0.15 V (``z8``)                               7.2 % rms; 63 transistors
+sixteen 1-fin output PMOS and eight 4-high       4.26 %, but 85 transistors, and a band     no
+diode strings (``z9``)                           sweep of the oscillator bench took 16.6 s
+                                                 of CPU against 14.2 s
+``z8`` with a 500 k pull-up                      the bias start-up run of the oscillator    no
+                                                 bench took 29,561 Newton iterations
+                                                 against 15,308 (46 s against 25 s of CPU,
+                                                 both at once): the four-high detector's
+                                                 nodes sat at a few millivolts
+three-high detector, 350 k pull-up (the cell)    5.00 %; 17,166 iterations with a 500 k     yes
+                                                 pull-up, 258 ns at ss; 62 transistors,
+                                                 28.3 uW
+===============================================  =========================================  ====
+
+The cell trades some of the band line's settling for its matching. The output current follows
+``ibn``, so after the start-up kick lets go the line approaches its level with a time constant
+of about 40 ns at ss, and ``line_settle`` reads 258 ns there against 223 ns before (148 against
+147 ns at tt, 83 against 90 ns at ff). For the same reason the oscillator bench's
+``bias_start_ns``, which times ``pg`` and ``r`` to 2 %, now follows the line: 80, 145 and 44 ns at
+tt, ss and ff against 8, 13 and 4 ns, while the bias bench's ``start_ns`` with one unit on each
+line is 6.6, 10.2 and 3.9 ns. With ``en`` low the slvt PMOS leak 0.43 uA at ss and 0.93 uA at ff
+and 100 C (0.13 and 0.26 uA before).
+
+Ladder and CPU
+~~~~~~~~~~~~~~
+
+The ladder over seeds 1 to 10 at tt, schematic, from ``signoff sim signoff/loupe_lock.toml
+vco_mismatch --corner tt`` on the present cell and ``python3 -m benches.vco_mismatch --corner tt``
+on a copy of commit adb4aac, both at once on the same machine. s0 is the highest bottom of band
+0 over the nominal one, s15 the lowest top of band 15 under the nominal one. Over these seeds the
+unit on ``ibn`` moved by at most 11.5 %, so the rest of the spread (band 0 down to 33 % under
+its nominal) comes from the ring's own devices.
+
+==========================  ==================  ==================
+figure                      old cell            present cell
+==========================  ==================  ==================
+band 0 at 0.2 V, nominal    1.948 GHz           1.949 GHz
+band 0 at 0.2 V, seeds      1.220 to 2.770 GHz  1.309 to 2.107 GHz
+band 15 at 0.5 V, nominal   6.518 GHz           6.524 GHz
+band 15 at 0.5 V, seeds     4.619 to 8.168 GHz  5.184 to 6.932 GHz
+fmin_worst_ghz, s0          2.770, 42.2 %       2.107, 8.1 %
+fmax_worst_ghz, s15         4.619, 29.1 %       5.184, 20.5 %
+overlap_worst_pct           5.27 (seed 10)      5.77 (seed 2)
+devices with offsets        255                 258
+cpu_s                       836                 875
+==========================  ==================  ==================
+
+The nominal ladder moves with the unit current at each corner. Schematic, oscillator bench
+(``signoff sim signoff/loupe_lock.toml vco --corner C`` at tt, ss and ff; ``python3 -m
+benches.vco`` at the passive crossings, the old cell on a copy of adb4aac beside it):
+
+=================================  ======================  ======================
+corner                             band 0 at 0.2 V (GHz)   band 15 at 0.5 V (GHz)
+                                   old / present           old / present
+=================================  ======================  ======================
+tt                                 1.948 / 1.949           6.519 / 6.524
+ss                                 2.001 / 1.927           6.371 / 6.190
+ff                                 1.922 / 2.018           6.599 / 6.868
+ss, -40 C                          1.866 / 2.059           5.975 / 6.440
+ff, 100 C                          2.116 / 1.915           7.052 / 6.466
+ss, R and C -20 %                  2.949 / 2.816           3.916 / 3.789
+ff, R and C +20 %                  1.291 / 1.247           4.571 / 4.436
+=================================  ======================  ======================
+
+The flat temperature behaviour narrows the ladder's spread over temperature, but the stronger
+dependence on R lowers both passive crossings: fast parts with R and C at +20 % now reach only
+4.436 GHz, 1.4 % short of 4.5 GHz, where the old cell gave 4.571. The ratio of the lowest bottom
+to the highest top that the range needs (at most 3.0 / 4.5) went from 0.645 to 0.635, so a ladder
+moved up by about 2.5 % meets both crossings again (2.89 and 4.55 GHz).
+
+The pfdcp bench at tt on the present cell (``signoff sim signoff/loupe_lock.toml pfdcp --corner
+tt``, schematic, 553 devices) gave spe_worst_ps 13.68 (seed 29), spe_sigma_ps 5.61 and a nominal
+pass of -0.24 ps, within the 15 ps row, against 9.36 and 4.23 ps in the run of the Results above.
+Three more devices in the bias cell shift every pump instance's draw by three places, and the
+clamp on ``bo`` showed that such a shift alone moves the worst of 30 seeds between about 9 and
+15 ps (see Results). The figure is most likely a new sample of the same spread, but no run
+separates the shift from the cell.
+
+The cell has 62 transistors and 22 resistors where the old one had 59 and 2. Its CPU was
+measured beside the old cell's, both runs at once, since the CPU of a run moves by 10 to 40 %
+with the machine's load:
+
+==========================================  ==============  ==============
+run at tt                                   old cell        present cell
+==========================================  ==============  ==============
+oscillator bench, ``cpu_s``                 157.7 s         157.2 s
+bias bench, ngspice analysis time           14.7 s          14.1 s
+bias bench, Newton iterations, time points  40,309, 20,021  40,308, 20,021
+ladder bench, nominal pass and seed 1       142.8 s         145.6 s
+ladder bench, Newton iterations, points     122,800, 28,503 123,229, 29,304
+ladder bench, ten seeds, ``cpu_s``          836 s           875 s
+==========================================  ==============  ==============
+
+Per time point the two cells cost the same. The ladder bench's ten seeds took 5 % more, most of
+it from longer windows where the seeds' ladders differ, since each window is sized from the
+band below. The pump bench took 89.8 and 89.3 s (tt, and tt with R and C at -20 %) against 91.0
+and 83.4 s in runs at other times.
 
 Tests
 -----

@@ -41,7 +41,7 @@ Ring tuning
 -----------
 
 Each band is one run of the oscillator bench's ``sweep``. Band 0 runs first, beside the other
-parameter decks, with windows sized from the bench's 1.5 GHz. The other bands then run in two
+parameter decks, with windows sized from the bench's 1.1 GHz. The other bands then run in two
 streams, and a band's windows are sized from the band before it in its stream (two below it),
 or from band 0 for the first of each stream. The points lie closer below 0.2 V, where the V-to-I device turns on and the
 gain of band 0 at tt rises from 0.47 to 1.87 GHz/V, and above 0.5 V, where the gain falls off.
@@ -198,6 +198,12 @@ Every row that the bench feeds holds at every corner. At ss the N = 16 and N = 1
 end on two bands each, and the lower lock point of 0.240 V (band 7 at N = 16) is the lowest of
 any corner. The lock time comes out the same at every corner and ratio, so at these corners the
 controller's own steps set it. The stretch row ``lock_fast`` (1.5 us) is missed at 1.986 us.
+
+On the ring with degenerated mirrors, its ladder of 41 fixed units and the Vgs/R bias cell
+(commit 0ffa47a, ``signoff sim signoff/loupe_lock.toml model --corner C --out build/r2_model_C``)
+the bandwidth is 5.93 to 7.85, 5.68 to 7.13 and 6.67 to 8.55 MHz at tt, ss and ff, the phase
+margin at least 64.6 degrees, and the lock points lie within 0.239 to 0.448 V. The note Mismatch
+benches (Range on a mismatched part) has the whole table and the pump table's offsets compared.
 
 The CPU times above were taken on a machine shared with other simulations. A second run at tt,
 with a load of about six runs on its eight cores, took 539 s. A run of each part alone at tt
