@@ -60,11 +60,13 @@ Cwfb2 fb2 0 {wire}
 .nodeset v(ibn)=0.4 v(xvco.vb)=0.4
 .option itl1=1000
 
-* A short first run finds the ring period, which sets the length of the others.
-* Each msel then gets its own run. The ratio is the count of tap rising edges
-* between the third and the fifth rising edge of fb, over two. With slow_clock set,
-* the ring runs at band 0 with vctrl at 0.2 V and only msel 0 (N = 12) is run, with a
-* longer first run for the slower ring.
+* Each msel gets its own run, which stops at the fifth rising edge of fb. The ratio
+* is the count of tap rising edges between the third and the fifth rising edge of
+* fb, over two. With slow_clock set, the ring runs at band 0 with vctrl at 0.2 V and
+* only msel 0 (N = 12) is run.
+* A run is paused at each edge of fb to count it. ngspice reports the first pause of
+* a run as "Too many iterations without convergence", which is no failure. The stop
+* time only bounds a run whose fb stops, which then fails on its missing edge.
 * ngspice's analysis time starts again at each reset, so it is printed after every run
 * and the CPU table sums the runs.
 .control
@@ -73,30 +75,29 @@ set edges = 0
 set span = 0
 set tried = 0
 
-alterparam mselect = 0
-reset
-tran 2p 3n
-rusage time
-let slow_case = v(slow_level)[0]
-if slow_case
+let fb_level = @vdd[dc]/2
+if @vslow[dc] > 0.5
   set selects = ( 0 )
-  reset
-  tran 2p 6n
-  rusage time
 else
   set selects = ( 0 1 2 3 )
 end
-let half = v(vdd)[length(time)-1]/2
-meas tran probe_start when v(tap)=$&half rise=3
-meas tran probe_stop when v(tap)=$&half rise=9
-let period = (probe_stop - probe_start)/6
-set period = "$&period"
 foreach select $selects
   alterparam mselect = $select
-  let stop = 0.6e-9 + 6*(12 + 2*$select)*$period
-  set stop = "$&stop"
   reset
-  tran 2p $stop
+  let rises = 0
+  while rises < 5
+    stop when v(fb) < $&fb_level
+    if rises eq 0
+      tran 2p 100n
+    else
+      resume
+    end
+    delete all
+    stop when v(fb) > $&fb_level
+    resume
+    delete all
+    let rises = rises + 1
+  end
   rusage time
   let half = v(vdd)[length(time)-1]/2
   meas tran window_start when v(fb)=$&half rise=3
