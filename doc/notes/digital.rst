@@ -87,9 +87,9 @@ With every wire load doubled (0.30 fF) that earlier cell gave 44.1 ps at tt, 54.
 with doubled wire loads.
 
 The divider bench (``benches/divider.sp``) runs the ring at band 15 with ``fast`` high and
-``vctrl`` at the supply, the buffer into 50 fF and the PFD's input buffer on ``fb``. A short
-first run finds the ring period, and each ``msel`` then gets its own run, long enough for six
-output cycles. The ratio is the number of tap rising edges between the third and the fifth
+``vctrl`` at the supply, the buffer into 50 fF and the PFD's input buffer on ``fb``. Each
+``msel`` gets its own run, which ngspice pauses at every edge of ``fb`` and stops at the fifth
+rising one. The ratio is the number of tap rising edges between the third and the fifth
 rising edge of ``fb``, over two, and the row holds ``ratio_errors`` at zero. The figures below
 come from ``signoff sim`` on the oscillator as drawn at the time, about 8 minutes a corner.
 
