@@ -73,6 +73,10 @@ FILTER_C2 = 0.7e-12
 WARMUP_NS = 2
 FREE_SPARE_NS = 1.0
 OFFSET_PS = 60.0
+# The next feedback edge is foretold from the ring's last RING_PERIODS periods, which lie within
+# RING_SPAN_NS of the edge while the ring runs faster than 260 ps a period.
+RING_PERIODS = 4
+RING_SPAN_NS = 1.3
 # The correction's sign is judged on cycles whose phase error exceeds the static phase error
 # limit, since the pump's own zero-charge offset can stand anywhere inside it.
 SIGN_THRESHOLD_PS = 15.0
@@ -458,11 +462,11 @@ def node_levels(log):
 
 
 def transistor_deck(band, code, vctrl, name, stop_ns, first_ref_ns=None, enable_ns=None, preset=False, ratio=RATIO,
-                    measures="", lines=None):
+                    measures="", lines=None, run="run\n"):
     """The whole analog top on transistors, from the preset or from vctrl, with the given band and code.
 
     The top has its own supply (vpll), so that its current is apart from the bench's drivers.
-    measures are control lines that run after the transient.
+    measures are control lines that run after the transient, and run the lines that run it.
     From the preset the supply ramps up in 1 ns, and pre and fast stay high for BIAS_WAIT_NS, as
     in the controller's bias wait. The short runs start at full supply without an operating
     point (uic), from the levels of line_levels (bias line, band line, the pump while off), with
@@ -498,8 +502,7 @@ Cload clk_out 0 50f
 .control
 set wr_singlescale
 set wr_vecnames
-run
-rusage time totiter traniter trantime
+{run}rusage time totiter traniter trantime
 {measures}wrdata {name}.txt v(ref) v(fb) v(xpll.vctrl) v(xpll.ring) v(xpll.xfilter.c1)
 .endc
 """
@@ -521,21 +524,63 @@ def lock_estimate(ring, target):
     return float(volts[np.argmin(np.abs(hertz - target))])
 
 
-def free_running(context, band, code, vctrl, name, ratio=RATIO):
-    """The whole top on transistors with the pump off: its start lines and its feedback edges in ns.
+def lock_run(context, band, code, vctrl, name, tail_ns, ratio=RATIO, measures="", offset_ps=OFFSET_PS):
+    """The whole top on transistors from vctrl, with the pump off until the feedback edges are known.
 
-    The runs that follow start alike, so their feedback falls on these edges until the pump starts."""
+    One run: after the warm-up it pauses at each rising edge of the feedback. At the second, the
+    pump's enable is set 1 ns later and the reference's first edge offset_ps ahead of the next
+    feedback edge, foretold from the last four ring periods. The run stops tail_ns after that
+    reference edge. Returns the run's printed figures, with free1_ns (the second feedback edge),
+    enable_ns and first_ns."""
     period_ns = 1e9 / REFERENCE_HZ
     lines = line_levels(context, band, vctrl, code)
     # Two feedback edges come within two periods of the warm-up's end, as the ring runs within a
     # few percent of its target; FREE_SPARE_NS covers that.
-    context.run(name, transistor_deck(band, code, vctrl, name, WARMUP_NS + 2 * period_ns + FREE_SPARE_NS, ratio=ratio,
-                                      lines=lines))
-    time, _, fb, _, _, _ = measure.read_columns(context.folder / f"{name}.txt", 6)
-    free = rising(time, fb, context.vdd / 2, WARMUP_NS * 1e-9) * 1e9
-    if len(free) < 2:
-        raise SimulationError(f"the transistor loop gave {len(free)} feedback edges after {WARMUP_NS} ns with the pump off")
-    return lines, free
+    bound = WARMUP_NS + 3 * period_ns + FREE_SPARE_NS + tail_ns + 1
+    figures = context.run(name, transistor_deck(band, code, vctrl, name, bound, ratio=ratio, measures=measures,
+                                                 lines=lines, run=paused_start(ratio, tail_ns, offset_ps)))
+    missing = {"free1", "enable_at", "first_ref", "stop_at"} - set(figures)
+    if missing:
+        raise SimulationError(f"{name} printed no {', '.join(sorted(missing))}")
+    return figures | {"free1_ns": figures["free1"] * 1e9, "enable_ns": figures["enable_at"] * 1e9,
+                      "first_ns": figures["first_ref"] * 1e9}
+
+
+def paused_start(ratio, tail_ns, offset_ps):
+    """Control lines that run the short transistor deck, place the enable and the reference once two feedback edges have come, and stop it.
+
+    ngspice pauses at each stop condition, where the sources are altered before it resumes."""
+    return f"""let supply = @vdd[dc]
+set supply_text = "$&supply"
+let fb_level = supply/2
+stop when time > {WARMUP_NS}n
+run
+delete all
+let rises = 0
+while rises < 2
+  stop when v(fb) < $&fb_level
+  resume
+  delete all
+  stop when v(fb) > $&fb_level
+  resume
+  delete all
+  let rises = rises + 1
+end
+meas tran free1 when v(fb)=$&fb_level rise=2 td={WARMUP_NS}n
+let ring_from = free1 - {RING_SPAN_NS}n
+meas tran ring_start when v(xpll.ring)=$&fb_level rise=1 td=$&ring_from
+meas tran ring_end when v(xpll.ring)=$&fb_level rise={RING_PERIODS + 1} td=$&ring_from
+let enable_at = free1 + 1n
+let enable_end = enable_at + 20p
+let first_ref = free1 + {ratio}*(ring_end - ring_start)/{RING_PERIODS} - {offset_ps:g}p
+let stop_at = first_ref + {tail_ns:g}n
+print enable_at first_ref stop_at
+alter @vcp_en[pwl] = [ 0 $supply_text $&enable_at $supply_text $&enable_end 0 ]
+alter @vref[pulse] = [ 0 $supply_text $&first_ref 20p 20p 1.98n 4n ]
+stop when time > $&stop_at
+resume
+delete all
+"""
 
 
 def lock_start(context, band, target):
@@ -548,16 +593,13 @@ def judge_transistors(context, band, code, vctrl):
     """Ten reference cycles on transistors from vctrl, feedback late by about OFFSET_PS: the count and the sign of each correction."""
     started = clock.monotonic()
     period_ns = 1e9 / REFERENCE_HZ
-    lines, free = free_running(context, band, code, vctrl, "free_running")
-    first = free[1] - OFFSET_PS * 1e-3
-    stop = first + TRANSISTOR_CYCLES * period_ns + 1
-    context.run("in_lock", transistor_deck(band, code, vctrl, "in_lock", stop, first, free[0] + 1, lines=lines))
+    run = lock_run(context, band, code, vctrl, "in_lock", TRANSISTOR_CYCLES * period_ns + 1)
 
     time, ref, fb, vctrl_wave, ring, c1_wave = measure.read_columns(context.folder / "in_lock.txt", 6)
     charge = FILTER_C2 * context.parameters["cscale"] * vctrl_wave + FILTER_C1 * context.parameters["cscale"] * c1_wave
-    figures = transistor_figures(time, ref, fb, charge, ring, (free[0] + 1) * 1e-9, context.vdd)
-    cpu = sum(analysis_seconds(context.folder / f"{name}.log") for name in ("free_running", "in_lock"))
-    return figures | {"transistor_cpu_s": cpu, "transistor_wall_s": clock.monotonic() - started}
+    figures = transistor_figures(time, ref, fb, charge, ring, run["enable_ns"] * 1e-9, context.vdd)
+    return figures | {"transistor_cpu_s": analysis_seconds(context.folder / "in_lock.log"),
+                      "transistor_wall_s": clock.monotonic() - started}
 
 
 def transistor_figures(time, ref, fb, charge, ring, enable, vdd):

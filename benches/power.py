@@ -18,14 +18,15 @@ def main():
     code = pump_code(band)
     _, vctrl = loop.lock_start(context, band, target)
     print(f"band = {band}\ncode = {code}\nvctrl_start_v = {vctrl:.6g}")
-    lines, free = loop.free_running(context, band, code, vctrl, "power_free", ratio=RATIO)
 
-    # reference on the second feedback edge, pump on after the first
-    begin = free[1] + 0.5
-    end = begin + CYCLES * 1e9 / loop.REFERENCE_HZ
-    measures = f"meas tran supply avg i(vpll) from={begin:.6f}n to={end:.6f}n\nprint supply\n"
-    figures = context.run("power", loop.transistor_deck(band, code, vctrl, "power", end + 0.1, free[1], free[0] + 1,
-                                                         ratio=RATIO, measures=measures, lines=lines))
+    # reference on the feedback edge after the pump's enable
+    cycles_ns = CYCLES * 1e9 / loop.REFERENCE_HZ
+    measures = (f"let begin = first_ref + 0.5n\nlet finish = begin + {cycles_ns:g}n\n"
+                "meas tran supply avg i(vpll) from=$&begin to=$&finish\nprint supply\n")
+    figures = loop.lock_run(context, band, code, vctrl, "power", 0.5 + cycles_ns + 0.1, ratio=RATIO, measures=measures,
+                            offset_ps=0)
+    begin = figures["first_ns"] + 0.5
+    end = begin + cycles_ns
     time, _, _, _, ring_wave, _ = measure.read_columns(context.folder / "power.txt", 6)
     edges = loop.rising(time, ring_wave, context.vdd / 2, begin * 1e-9)
     edges = edges[edges <= end * 1e-9]

@@ -315,3 +315,46 @@ def test_no_feedback_fails():
     time, ref, fb, charge, ring = in_lock(np.full(10, 20e-12), np.full(10, 1e-15))
     with pytest.raises(ValueError):
         loop.transistor_figures(time, ref, np.zeros_like(fb), charge, ring, 0.5e-9, VDD)
+
+
+class PausedRun:
+    """A context whose one run prints what the paused in-lock run prints, or leaves lines out."""
+
+    def __init__(self, printed):
+        self.printed = printed
+        self.decks = {}
+
+    def run(self, name, body):
+        self.decks[name] = body
+        return dict(self.printed)
+
+
+PRINTED = {"free1": 6.945944e-09, "enable_at": 7.945944e-09, "first_ref": 10.874208e-09, "stop_at": 51.874208e-09}
+
+
+def test_the_paused_run_gives_its_enable_and_reference_in_ns(monkeypatch):
+    monkeypatch.setattr(loop, "line_levels", lambda *arguments: {"ibn": 0.4})
+    context = PausedRun(PRINTED)
+    figures = loop.lock_run(context, 6, 7, 0.37, "in_lock", 41.0)
+    assert figures["enable_ns"] == pytest.approx(7.945944)
+    assert figures["first_ns"] == pytest.approx(10.874208)
+    assert figures["free1_ns"] == pytest.approx(6.945944)
+    deck = context.decks["in_lock"]
+    assert "alter @vref[pulse]" in deck and "vref ref_in 0 pulse(" in deck
+    assert "alter @vcp_en[pwl]" in deck and "vcp_en cp_en_in 0 pwl(" in deck
+    assert f"- {loop.OFFSET_PS:g}p" in deck and "let stop_at = first_ref + 41n" in deck
+
+
+def test_the_power_run_puts_the_reference_on_the_feedback_edge(monkeypatch):
+    monkeypatch.setattr(loop, "line_levels", lambda *arguments: {"ibn": 0.4})
+    context = PausedRun(PRINTED)
+    loop.lock_run(context, 6, 7, 0.37, "power", 40.6, ratio=18, offset_ps=0)
+    assert "let first_ref = free1 + 18*(ring_end - ring_start)/4 - 0p" in context.decks["power"]
+
+
+@pytest.mark.parametrize("missing", sorted(PRINTED))
+def test_a_paused_run_that_printed_no_placement_fails(monkeypatch, missing):
+    monkeypatch.setattr(loop, "line_levels", lambda *arguments: {"ibn": 0.4})
+    printed = {name: value for name, value in PRINTED.items() if name != missing}
+    with pytest.raises(loop.SimulationError):
+        loop.lock_run(PausedRun(printed), 6, 7, 0.37, "in_lock", 41.0)

@@ -33,10 +33,12 @@ A chain of XSPICE delay events, 8 ps apart from 80 ps ahead of each reference an
 edge, puts breakpoints there, so that ngspice takes short steps across each edge. The chain
 carries no signal into the loop.
 
-**In-lock transistor runs.** The whole top runs on transistors. A first run with the pump off
-finds where the feedback edges fall, and a second starts the reference so that the feedback
-source is 60 ps late (about 41 ps at the PFD, after the reference's two driver inverters),
-enables the pump, and runs ten reference cycles. Every feedback period must hold exactly 16
+**In-lock transistor run.** The whole top runs on transistors, in one ngspice run. With the
+pump off, ngspice pauses 2 ns in and then at each feedback edge. At the second edge the bench
+sets the pump's enable 1 ns later and starts the reference so that the next feedback edge,
+foretold from the ring's last four periods, is 60 ps late at the source (about 41 ps at the
+PFD, after the reference's two driver inverters). The run then goes on for ten reference
+cycles. Every feedback period must hold exactly 16
 ring periods, and on every cycle whose phase error is over 15 ps the filter's charge must move
 with the sign of the error. The figure ``locked`` is 1 only when the settling run settled and
 both checks of the transistor run hold.
