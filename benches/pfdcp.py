@@ -45,11 +45,12 @@ OFFSET_TOLERANCE_PS = 2.0
 # step after a breakpoint to a tenth of the gap to the next one, so the grid is kept short.
 # At tt, corners 1 ps apart up to 200 ps moved seed 1's zero-charge offset by 0.03 ps and the
 # nominal pass's by 0.12 ps. The nominal pass is the most sensitive to where the time points
-# fall, because its two edges meet exactly at zero offset.
+# fall, because its two edges meet exactly at zero offset. The enable's grid ends 200 ps after
+# it. Without one the run stopped 44 ps after the enable on the reference driver's middle node.
 MAX_STEP_PS = 40
 RISE_GRID = ((-40, 200, 4), (200, 400, 20))
 FALL_GRID = ((-20, 80, 4),)
-ENABLE_GRID = ((-40, 200, 4), (200, 400, 20))
+ENABLE_GRID = ((-20, 120, 4), (120, 200, 20))
 METHOD = "trap"
 
 

@@ -309,5 +309,5 @@ def test_enable_carries_its_own_grid():
     source = re.search(r"^vcp_en cp_en_in 0 pwl\((.*)\)$", pfdcp.circuit(), re.M)[1].split()
     times = [float(token[:-1]) for token in source[::2]]
     enable = pfdcp.ENABLE_NS * 1e3
-    assert [t - enable for t in times if enable - 40.5 < t < enable + 40.5] == pytest.approx(list(range(-40, 41, 4)))
-    assert [t - enable for t in times if enable + 200.5 < t < enable + 400.5] == pytest.approx(list(range(220, 401, 20)))
+    assert [t - enable for t in times if enable - 40.5 < t < enable + 120.5] == pytest.approx(list(range(-20, 121, 4)))
+    assert [t - enable for t in times if enable + 120.5 < t < enable + 400.5] == pytest.approx(list(range(140, 201, 20)))

@@ -364,6 +364,13 @@ grids lie within about 0.1 ps of the finer ones. A grid that went to 20 ps corne
 after each falling edge stopped with "timestep too small" on the reference driver's middle node
 45 ps after a falling edge, in the nominal pass and seed 1.
 
+**Grid on the enable.** The enable's grid now runs 4 ps apart from 20 ps before to 120 ps after
+it, then 20 ps apart to 200 ps, which takes a pass from 2008 to about 1879 time points. Without
+a grid on the enable the nominal pass stopped with "timestep too small" on the reference
+driver's middle node 44 ps after the enable at tt. Every seed's offset moved by at most
+0.001 ps at tt and ss, and spe_worst_ps stayed at 10.030 and 10.701 ps (figures in the loop
+note, Cutting the CPU).
+
 **Ladder point that would not start.** In the vco_mismatch run one transient of the 352 (seed
 3, band 3, 0.5 V) stopped at its first time point, after an operating point at 0.5 V that needed
 dynamic gmin stepping. The oscillator bench never takes an operating point at 0.5 V. The bench
