@@ -482,3 +482,62 @@ start bench's case with the code switched on en is about a fifth of that bench. 
 set no matched current (the amplifier's and follower's tails, the follower's output source and
 its fixed sink, 32 instances) could each be one instance of many fins, which would take back
 more than the 26 added here, but that change has not been made or measured.
+
+The clean-clone run of 58096f7 left main at about 200 to 205 core-minutes on an idle machine.
+The cuts below were each run beside their base (the tree of 0cabcf7, whose cells and benches
+are those of 58096f7) at the same corner on a machine shared with one or two other workers,
+with the process's own CPU (user time) and ngspice's iterations and time points. Run folders
+are under ``build`` in the worktree ``cpu``.
+
+=========================================  ==========================================================  =========
+change                                     result                                                      kept
+=========================================  ==========================================================  =========
+divider bench: each msel run paused at     tt 127.0 s of CPU against 184.4 s; ratio_errors 0,           yes
+every edge of fb and stopped at the fifth  divider_uw 13.3638, 12.7564, 12.2166 and 11.5748, fin_ghz
+rising one, no first run for the period    6.80604, each the same to every printed digit
+                                           (``dt/new``, ``dt/base``); ss 142.8 s against 206.5 s and
+                                           ff 137.0 s against 203.4 s of analysis, each figure again
+                                           the same (``div_new_*``, ``div_base_*``)
+in-lock transistor run: one ngspice run    tt 479.5 s against 545.0 s, ss 429.1 against 516.9, ff       yes
+that pauses at the feedback edges and      507.9 against 545.0 (the bench's in-lock part, line levels
+places the enable and reference itself,    included); iterations 92,271, 88,268 and 97,879 against
+in place of a free run and a second run    105,530, 100,870 and 111,759; count and correction sign
+that repeats it                            right at every corner; first_error_ps 41.63, 39.58 and
+                                           43.57 against 41.20, 39.29 and 42.77, and last_error_ps
+                                           -47.80, -30.81 and -71.32 against -48.25, -31.04 and
+                                           -71.63, since the next feedback edge is now foretold from
+                                           the ring's last four periods, 0.3 to 0.8 ps short at
+                                           every corner (``inlock_new_*``, ``inlock_base_*``)
+power bench, the same single run           tt cpu_s 539.7 against 597.0; 94,868 iterations against      yes
+                                           108,734; power_mw 1.31722 against 1.31720, fout_ghz 4.505
+                                           both (``power_new_tt``, ``power_base_tt``)
+pfdcp, the enable's grid 4 ps apart from   cpu_s 585.5, 526.1 and 508.0 against 617.7, 550.7 and 527.7  yes
+20 ps before to 120 ps after it, then 20   at tt, ss and ff; 58,246, 58,231 and 58,220 time points
+ps apart to 200 ps                         against 62,258, 62,258 and 62,264; every seed's offset
+                                           within 0.001 ps, spe_worst_ps 10.0303, 10.7012 and
+                                           10.1274 against 10.0306, 10.7012 and 10.1274, icp_ua
+                                           within 0.02 % (``pfdcp_new_*``, ``pfdcp_base_*``)
+pfdcp, no grid on the enable               stopped with "timestep too small" 44 ps after the enable     no
+                                           at tt, on the reference driver's middle node
+pump start bench, KLU                      tt 213.1 s against 223.3 s, the same 30,972 time points      no
+                                           and 63,933 iterations; kick_code8_fc 4.296e-5 against
+                                           4.359e-5; a saving within the spread of the load
+=========================================  ==========================================================  =========
+
+We also asked whether the settling run could stop on a measured criterion rather than at 1.3
+times the model's settling, from the settling runs of the CI run of 58096f7. The bench's own
+criterion (the last 32 cycles within 1.5 ps of their mean) holds from cycle 181 at tt, 256 at
+ss and 109 at ff, but the phase error still creeps there: the static phase error over that
+window is 2.76, 5.06 and 1.16 ps, against 1.14, 2.77 and 0.53 ps at the planned step (cycles
+259, 300 and 140). Adding a limit of 0.1 ps between the means of the window's two halves
+would move the step to cycle 239 at tt and 132 at ff, and leave ss at its 300-cycle cap, for
+about 28 cycles of 5 s and a static phase error 0.07 and 0.04 ps larger. That is about 2
+core-minutes for CI, so it has not been built.
+
+Measured so, the kept cuts take about 3.1 core-minutes from the divider bench (57 to 66 s a
+corner), 3.2 from the loop bench (37 to 88 s a corner, an eighth of the in-lock run's
+iterations), 1.0 from the power bench and 1.3 from pfdcp, some 8.6 core-minutes of a CI run in
+all. That leaves main at an estimated 191 to 196 core-minutes on an idle machine, a thin
+margin under 200, so the budget stays on the pending list until an idle run measures it.
+Most of the CPU left is in the loop's settling run (about 63 core-minutes), whose rejected step
+schemes are listed above.
