@@ -522,7 +522,18 @@ pfdcp, no grid on the enable               stopped with "timestep too small" 44 
 pump start bench, KLU                      tt 213.1 s against 223.3 s, the same 30,972 time points      no
                                            and 63,933 iterations; kick_code8_fc 4.296e-5 against
                                            4.359e-5; a saving within the spread of the load
+divider bench, KLU                         tt 140.1 s against 137.0 s beside it, figures in the fifth   no
+                                           digit (``dt/klu``, ``dt/newc``)
+pump bench, KLU                            tt 33.0 s against 42.2 s, 18,475 iterations against          no
+                                           22,002, mismatch_pct 0.01798 against 0.01787, but at ff
+                                           the operating point of one code's dc sweep failed
+                                           (``pump_klu_*``, ``pump_base_tt``)
 =========================================  ==========================================================  =========
+
+The whole loop bench at tt with the single in-lock run (``loop_new_tt``) gave locked = 1 and the
+settling run's figures of the CI run of 58096f7 to every digit (settled after 660 ns, spe_ps
+1.1377, spur_dbc -93.01, model_error_pct 0.4648), in 1679.5 s of cpu_s, of which the in-lock
+run took 370.5 s.
 
 We also asked whether the settling run could stop on a measured criterion rather than at 1.3
 times the model's settling, from the settling runs of the CI run of 58096f7. The bench's own
