@@ -491,7 +491,8 @@ transistor runs hold the same ring and grow by 16 transistors of 500 to 600; the
 Bias cell
 ---------
 
-The bias cell's lines set the current of every band unit and of the pump, so one offset in the
+The tables of this section up to Ladder and CPU are of the Vgs/R cell (commit e1a42a1), which
+the beta multiplier of the last subsection replaced. The bias cell's lines set the current of every band unit and of the pump, so one offset in the
 cell moves the whole ladder and the pump current at once. We measured this on a study deck
 outside sign-off (``build/bias_study/study.py``, operating points only). It holds the bias cell
 loaded as the product loads it: the ring cell with ``fast`` high, so that its band units hang on
@@ -505,12 +506,12 @@ draws for a seed are the ones that those benches give it.
 
 Change of the unit current on ``ibn`` for +10 mV on one device at tt, schematic (runs
 ``build/bias_study/base_tt`` for the beta multiplier of commit adb4aac and
-``build/bias_study/runs/final_tt`` for the present cell). The pump's code-4 current moves by
+``build/bias_study/runs/final_tt`` for the Vgs/R cell). The pump's code-4 current moves by
 about 0.9 times as much in both cells, and the unit on ``ibp`` by about 0.92 times as much, plus
 the offsets of its own two pairs.
 
 =======================================  =========  =================================  =========
-beta multiplier and Vgs/R core           ibn (%)    present cell                       ibn (%)
+beta multiplier and Vgs/R core           ibn (%)    Vgs/R cell                         ibn (%)
 =======================================  =========  =================================  =========
 NM1, PTAT core diode                     -6.96      NNd1a to NNd6a, diode tops, each   -1.10
 NPb2, NPb1, PTAT mirror diode            -6.73,     NNd1b to NNd6b, each               -0.58
@@ -550,8 +551,8 @@ unit on ``ibn``, over nominal   tt, seeds 1 to 10   ss, seeds 1 to 10   ff, seed
 ==============================  ==================  ==================  ==================
 old cell, range                 -32.9 to +14.5 %    -25.9 to +13.0 %    -37.8 to +14.3 %
 old cell, rms                   13.7 %              12.0 %              15.9 %
-present cell, range             -11.5 to +11.5 %    -11.9 to +10.3 %    -11.4 to +12.4 %
-present cell, rms               7.2 %               7.2 %               7.4 %
+Vgs/R cell, range             -11.5 to +11.5 %    -11.9 to +10.3 %    -11.4 to +12.4 %
+Vgs/R cell, rms               7.2 %               7.2 %               7.4 %
 ==============================  ==================  ==================  ==================
 
 ==============================  ====================  ====================  ====================
@@ -559,10 +560,10 @@ at tt                           unit on ``ibn``       pump, code 4          unit
 ==============================  ====================  ====================  ====================
 old cell, seeds 1 to 10         -32.9 to +14.5 %,     -30.3 to +12.6 %,     -41.4 to +13.7 %,
                                 13.7 % rms            12.4 % rms            15.5 % rms
-present cell, seeds 1 to 10     -11.5 to +11.5 %,     -10.4 to +10.1 %,     -6.0 to +23.5 %,
+Vgs/R cell, seeds 1 to 10     -11.5 to +11.5 %,     -10.4 to +10.1 %,     -6.0 to +23.5 %,
                                 7.2 % rms             6.4 % rms             9.3 % rms
 old cell, seeds 1 to 30         16.8 % rms            14.6 % rms            16.4 % rms
-present cell, seeds 1 to 30     6.6 % rms             5.9 % rms             11.8 % rms
+Vgs/R cell, seeds 1 to 30     6.6 % rms             5.9 % rms             11.8 % rms
 ==============================  ====================  ====================  ====================
 
 The root sum of squares of the single-device table (5.0 %) is below the 6.6 % of 30 seeds.
@@ -573,8 +574,8 @@ in these figures. With them as well (``final_cp``, ``base_cp``), its code-4 curr
 20.5 % rms over seeds 1 to 10 against 22.6 %, because the pump's local bias stage and arrays
 then dominate.
 
-The design
-~~~~~~~~~~
+The Vgs/R cell
+~~~~~~~~~~~~~~
 
 A unit at 5 uA sits near its zero-temperature-coefficient point (Vgs 0.402, 0.398 and 0.390 V
 at -40, 25 and 100 C, tt), so a current of ``ibn`` over a resistor is flat in temperature and
@@ -643,14 +644,14 @@ Ladder and CPU
 ~~~~~~~~~~~~~~
 
 The ladder over seeds 1 to 10 at tt, schematic, from ``signoff sim signoff/loupe_lock.toml
-vco_mismatch --corner tt`` on the present cell and ``python3 -m benches.vco_mismatch --corner tt``
+vco_mismatch --corner tt`` on the Vgs/R cell and ``python3 -m benches.vco_mismatch --corner tt``
 on a copy of commit adb4aac, both at once on the same machine. s0 is the highest bottom of band
 0 over the nominal one, s15 the lowest top of band 15 under the nominal one. Over these seeds the
 unit on ``ibn`` moved by at most 11.5 %, so the rest of the spread (band 0 down to 33 % under
 its nominal) comes from the ring's own devices.
 
 ==========================  ==================  ==================
-figure                      old cell            present cell
+figure                      old cell            Vgs/R cell
 ==========================  ==================  ==================
 band 0 at 0.2 V, nominal    1.948 GHz           1.949 GHz
 band 0 at 0.2 V, seeds      1.220 to 2.770 GHz  1.309 to 2.107 GHz
@@ -669,7 +670,7 @@ benches.vco`` at the passive crossings, the old cell on a copy of adb4aac beside
 
 =================================  ======================  ======================
 corner                             band 0 at 0.2 V (GHz)   band 15 at 0.5 V (GHz)
-                                   old / present           old / present
+                                   old / Vgs/R             old / Vgs/R
 =================================  ======================  ======================
 tt                                 1.948 / 1.949           6.519 / 6.524
 ss                                 2.001 / 1.927           6.371 / 6.190
@@ -686,7 +687,7 @@ dependence on R lowers both passive crossings: fast parts with R and C at +20 % 
 to the highest top that the range needs (at most 3.0 / 4.5) went from 0.645 to 0.635, so a ladder
 moved up by about 2.5 % meets both crossings again (2.89 and 4.55 GHz).
 
-The pfdcp bench at tt on the present cell (``signoff sim signoff/loupe_lock.toml pfdcp --corner
+The pfdcp bench at tt on the Vgs/R cell (``signoff sim signoff/loupe_lock.toml pfdcp --corner
 tt``, schematic, 553 devices) gave spe_worst_ps 13.68 (seed 29), spe_sigma_ps 5.61 and a nominal
 pass of -0.24 ps, within the 15 ps row, against 9.36 and 4.23 ps in the run of the Results above.
 Three more devices in the bias cell shift every pump instance's draw by three places, and the
@@ -699,7 +700,7 @@ measured beside the old cell's, both runs at once, since the CPU of a run moves 
 with the machine's load:
 
 ==========================================  ==============  ==============
-run at tt                                   old cell        present cell
+run at tt                                   old cell        Vgs/R cell
 ==========================================  ==============  ==============
 oscillator bench, ``cpu_s``                 157.7 s         157.2 s
 bias bench, ngspice analysis time           14.7 s          14.1 s
@@ -713,6 +714,152 @@ Per time point the two cells cost the same. The ladder bench's ten seeds took 5 
 it from longer windows where the seeds' ladders differ, since each window is sized from the
 band below. The pump bench took 89.8 and 89.3 s (tt, and tt with R and C at -20 %) against 91.0
 and 83.4 s in runs at other times.
+
+Beta multiplier and the loaded start
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The cell in the tree is a beta multiplier again, built so that it keeps the Vgs/R cell's
+matching and starts the loaded band line in time. The cell conventions (Bias cell) describe it.
+A replica diode M1 of two three-high strings takes 5 uA from four PMOS copies of ``pg``, and
+M2, two strings of four-fin devices on ``ibr`` with R1 (44 k) in their common source, adds
+about 2.5 uA into ``r``. The amplifier and the start-up detector now sit on ``ibr`` rather than
+on ``ibn``, and the output branch and the unit diode are unchanged. Four fins an instance put M2
+near weak inversion (an eighth of M1's density) without adding offsets, because the benches
+draw one offset an instance.
+
+Temperature and R, study deck at tt, operating points, schematic
+(``build/bias_study/runs/op_final_*``):
+
+==============================  =============  =============  =============
+unit on ``ibn``                 -40 C          25 C           100 C
+==============================  =============  =============  =============
+Vgs/R cell                      5.06 uA        5.01 uA        4.89 uA
+beta multiplier, M2 of 1 fin    4.96 uA        4.93 uA        4.83 uA
+the cell                        5.00 uA        5.07 uA        5.09 uA
+==============================  =============  =============  =============
+
+With R at -20 and +20 % at tt the unit carries 6.73 and 4.02 uA, so it goes as R to the power
+-1.27 (-1.33 for the Vgs/R cell). The replica's own Vgs still rises with the current, so the
+exponent can't reach -1. The figures at the corners and crossings are in the cell conventions.
+M1 at 2.5 uA a string falls by 0.13 mV/K where the unit's density falls by 0.09 mV/K, and M2's
+current rises by about 0.15 %/K, so a quarter of the current from M2 makes the sum flat to
+within 1.8 % from -40 to 100 C.
+
+With the 10 mV offsets on every instance of the cell (``seed_loop`` of the pfdcp bench, study
+deck at tt, seeds 1 to 30, ``build/bias_study/runs/final3_tt30``), the unit on ``ibn`` spreads by
+4.04 % rms (-9.1 to +9.1 %) against 6.6 % for the Vgs/R cell, and the pump's code-4 current by
+3.58 % rms against 5.9 %. The unit on ``ibp`` spreads by 11.4 % rms against 11.8 %, and its own
+two pairs set most of that. The amplifier's offsets no longer pass through the positive loop of
+the loaded diode, and the replica's offsets count only through ``ibr`` over Rb, which is why the
+spread fell although the cell has 27 more transistors.
+
+The table of single-device sensitivities was not completed for this cell. With one device at
++10 mV, 4 of the 89 operating points of the study deck did not converge (NPr3, NPo1, NLb and
+NOff2, ``build/bias_study/runs/final_singles``): gmin stepping, source stepping and the
+transient operating point all failed. Without the kick, or without the boost, each of the four
+converges at the first try (``build/bias_study/runs/conv``). A 10 M resistor from ``dt`` or from
+``ds`` to ground moved the failures to other devices rather than removing them (``s_rdt``,
+``s_both``), so it is not in the cell. All 30 seeds converged, and so did the operating points at
+every corner and crossing, but a mismatch bench that takes the cell's operating point with
+offsets can meet a seed that does not.
+
+The slow start had one cause. The amplifier compared ``r`` with ``ibn``, so while the band line
+was short the reference current followed it: the output current 2 ``ibn``/Rb rose with the
+line, and at ss that took 63 uS off the diode's 140 uS, which left a time constant of 40 ns on
+3 pF. On ``ibr`` the amplifier sees only the replica, the core settles within a few
+nanoseconds, and the line settles on the diode alone (about 25 ns at ss). The rest is the
+boost: a diode string on ``ibn`` against two PMOS copies of about 1.6 uA switches an 8-fin PMOS
+into ``ibn`` while the string sinks less, which holds ``ibn`` near its level while the line
+catches up through the bypass. A window of about 45 ns at tt (3 M and 50 fF from ``enb``)
+ends the boost in any case, so that a detector whose trip lies above the final level, as
+offsets can make it, can't hold ``ibn`` up.
+
+Attempts, schematic, bias bench unless a line says otherwise (``build/bias_study/brun.py``
+around the bench's deck, folders ``build/bias_study/runs/bench_*``), start_ns at tt / ss / ff,
+and at ss -40 C / ff 100 C 0.665 V where given:
+
+=================================================  ===========================================  ====
+attempt                                            result                                       kept
+=================================================  ===========================================  ====
+the Vgs/R cell (base)                              125.3 / 212.7 / 71.1 ns                      no
+amplifier and kick on a replica M1, M2 of 1-fin    76.2 / 119.3 / 44.4 ns; the 2-fin rvt boost   no
+strings (R1 52 k), boost switched by a string on   could not lift ``ibn`` against the bypass,
+``ibn`` against two 120 k PMOS copies (``v1a``)    which passes little while ``ibn`` is low
+4-fin lvt boost, 90 k copies (``v1b``)             46.5 / 61.3 ns (tt / ss), but the unit fell   no
+                                                   by 2.7 % from -40 to 100 C at tt
+more PTAT current from the 1-fin M2, R1 35.5 k     4.81, 4.79, 4.70 and 4.50, 4.48, 4.40 uA at  no
+and 26 k (``v1c``, ``v1d``, study deck)            -40, 25, 100 C: M2's current rose by only
+                                                   0.08 %/K
+M2 of 4-fin devices, R1 44 k (``v1e``)             flat, but the study deck's operating point   no
+                                                   failed at tt -40 C with the boost's
+                                                   comparator in it
+a timer (400 k, 100 fF) through a PMOS in series   65.1 / 99.3 / 38.8 ns; the series device     no
+with the boost (``v2a``)                           halved the boost
+timer on the boost inverter's pull-down, 8-fin     65.8 / 87.8 ns (tt / ss) with 100 k copies;  no
+boost (``v3a``, ``v3b``)                           53.6 / 64.9 / 29.3, 51.1 / 37.2 ns with
+                                                   90 k, but ``ibn`` rang around the trip, and
+                                                   the study deck's operating point failed on
+                                                   3 of 30 seeds at tt
+10 and 30 fF on the detector's output (``v3c``,    the operating point of seed 1 still failed   no
+``v3d``)
+the detector string opened by a device on the      47.5 / 67.7 / 33.3, 96.6 / 28.5 ns: at ss    no
+timer node outside the window (``v4b``)            -40 C the string weakened as the timer fell
+                                                   and held ``ibn`` 7.6 mV high until the
+                                                   window closed
+slvt device in the string, rvt device under the    14.4 / 55.0 / 9.3, 73.1 / 5.7 ns, but the    no
+inverter, 1.2 M (``v5a``)                          oscillator bench's line operating point at
+                                                   tight tolerances failed at ss -40 C on the
+                                                   string's nodes, which only leakage defined
+the same with 100 k copies (``v5b``)               58.0 / 69.9 / 395 ns: at ff the probe's     no
+                                                   current alternated by 2 % at every step from
+                                                   380 ns on (trapezoidal ringing)
+window switch between the detector's PMOS and      101.0 ns at ss, 93.5 at ss -40 C: the        no
+``dt``, 800 k (``v6a``)                            switch's source sits near ``dt``, so it
+                                                   let go 22 ns after ``en`` at ss
+the same with 3 M and 2 M (``v6b``, ``v6c``)       78.6 and 83.5 ns at ss: the trip then lay    no
+                                                   about 9 mV short of the level
+80 k copies and 3 M (``v6d``, the cell)            16.9 / 31.5 / 18.1, 25.2 / 3.6 ns            yes
+80 k copies and 2 M (``v6e``)                      28.3 / 59.1 / 10.7, 29.8 / 26.6 ns           no
+=================================================  ===========================================  ====
+
+The bias bench's transient with every instance of the cell offset (``build/bias_study/
+mmstart.py``, the same seeds, ``runs/mmstart_v6d_tt``, ``_ss``) starts in 13.5 to 70.6 ns at tt
+and 19.9 to 96.3 ns at ss over seeds 1 to 10, and every seed settles on its own offset current.
+The slow seeds are those whose detector trips above the final level, so ``ibn`` waits for the
+window to close. With 2 M (``v6e``) the window is shorter but the nominal cell at ss lost its
+boost early and the seeds at ss took 22.4 to 98.7 ns.
+
+At the passive crossings the bias bench gives 23.5 ns with slow parts and R and C at -20 %
+(``runs/bench_pass_ss_low``). With fast parts and R and C at +20 % it prints 395.0 ns for
+``ibn`` and 40.8 ns for ``ibp`` (``runs/bench_pass_ff_high``). There the probe's current
+alternates between 4.02 and 3.49 uA from one time point to the next through the whole run, while
+``ibn`` itself is within 0.001 mV of its level from 200 ns on. That is trapezoidal ringing of the
+probe's current, not a start that takes 395 ns, but the bench can't tell them apart. The same
+ringing, at about 2 %, came with the 100 k copies at ff (``v5b``). The bench is left as it is.
+
+
+The cell has 89 transistors and 29 resistors, against 62 and 22. Its CPU was measured beside the
+Vgs/R cell's on a copy of commit e1a42a1, both runs at once:
+
+==========================================  ==============  ==============
+run at tt                                   Vgs/R cell      the cell
+==========================================  ==============  ==============
+bias bench, ngspice analysis time           13.6 s          17.8 s
+bias bench, Newton iterations, time points  40,213, 20,021  40,698, 20,021
+oscillator bench, ``cpu_s``                 172.7 s         205.1 s
+==========================================  ==============  ==============
+
+The bias bench (``build/bias_study/runs/bench_cpu_*``) takes as many time points and 1.2 % more
+iterations, and about 30 % more time for each, from the 27 added transistors. The oscillator
+bench (``python3 -m benches.vco --corner tt``, ``build/cpu_vco_final``, ``build/cpu_vco_base``)
+takes 19 % more, because the bias cell is simulated in every band's transient. Over the
+oscillator bench's twelve runs at three corners that is about 6 more core-minutes in CI. The
+same bench gives ``line_settle`` 16.4 ns at tt against 148.2 ns, and 59.7 ns at ss against
+258 ns (``signoff sim signoff/loupe_lock.toml vco --corner ss``, ``build/final_vco_ss``, where
+every row of the bench is met, ``range_high_cold`` included, and the line settles in 43.3 ns at
+ss and -40 C). Its ``bias_start_ns`` is 3.0 ns at tt and 6.7 ns at ss against 80 and 145 ns,
+because ``pg`` and ``r`` no longer follow the line. With ``en`` low the cell leaks 0.52 uA at
+ss, against 0.43 uA.
 
 Tests
 -----
@@ -830,3 +977,12 @@ pull the nominal pass at ff and 0.35 V from -1.64 to -0.91 ps, but lift it at ss
 1.69 to 3.45 ps (see the note Charge pump and loop filter), so the balance that is kept is the
 one centred over the control range.
 
+**Slow loaded start of the bias cell.** With the ring's band line on ``ibn`` the Vgs/R cell took
+125.3, 212.7 and 71.1 ns at tt, ss and ff against the 100 ns of ``bias_start``. Its amplifier
+compared ``r`` with ``ibn``, so the reference and output currents followed the 3 pF line while it
+charged. Near the level that positive loop cancelled almost half of the diode's transconductance
+(63 of 140 uS at ss), which left a 40 ns time constant, and the three-high kick let go about
+100 mV short. The amplifier and the kick now look at a replica diode, so the line settles on the
+unit diode alone (about 25 ns at ss), and a boost driven by a diode string on ``ibn`` against a
+copy of the final current charges the line until it is a few millivolts short, inside a window
+of about 45 ns at tt. The attempts are in the section Bias cell above.
