@@ -126,10 +126,10 @@ same ports.
 
 The beta multiplier that replaced that cell holds its amplifier on a replica diode and boosts
 the line while a diode string on ``ibn`` sinks short of its level (see the note Mismatch
-benches, Bias cell). On it the bench gives 16.9, 31.5 and 18.1 ns at tt, ss and ff, 25.2 ns with
-slow parts cold, 3.6 ns with fast parts hot at 0.665 V and 23.5 ns with slow parts and passives at
--20 % (schematic, ``signoff sim`` and runs outside sign-off in ``build/bias_study``). With fast
-parts and passives at +20 % it prints 395.0 ns, which the note explains.
+benches, Bias cell). On it the bench gives 15.1, 13.0 and 18.7 ns at tt, ss and ff, 25.7 ns with
+slow parts cold, 4.8 ns with fast parts hot at 0.665 V, 24.1 ns with slow parts and passives at
+-20 % and 42.6 ns with fast parts and passives at +20 % (schematic, ``signoff sim`` and runs
+outside sign-off in ``build/bias_study``).
 
 The generated page holds the crossings as signoff judged them, the latest run of each bench and
 crossing. The table below is the earlier set of runs, before the pump's clamp and the mends

@@ -818,48 +818,62 @@ window switch between the detector's PMOS and      101.0 ns at ss, 93.5 at ss -4
                                                    let go 22 ns after ``en`` at ss
 the same with 3 M and 2 M (``v6b``, ``v6c``)       78.6 and 83.5 ns at ss: the trip then lay    no
                                                    about 9 mV short of the level
-80 k copies and 3 M (``v6d``, the cell)            16.9 / 31.5 / 18.1, 25.2 / 3.6 ns            yes
+80 k copies and 3 M (``v6d``)                      16.9 / 31.5 / 18.1, 25.2 / 3.6 ns, but the   no
+                                                   oscillator bench's start-up run aborted on
+                                                   a time step of 2.5e-22 s at ff with R and C
+                                                   +20 %
 80 k copies and 2 M (``v6e``)                      28.3 / 59.1 / 10.7, 29.8 / 26.6 ns           no
+``v6d`` with 10 fF on ``dt`` (``v7``, the cell)    15.1 / 13.0 / 18.7, 25.7 / 4.8 ns            yes
 =================================================  ===========================================  ====
 
-The bias bench's transient with every instance of the cell offset (``build/bias_study/
+The bias bench's transient with every instance of ``v6d`` offset (``build/bias_study/
 mmstart.py``, the same seeds, ``runs/mmstart_v6d_tt``, ``_ss``) starts in 13.5 to 70.6 ns at tt
 and 19.9 to 96.3 ns at ss over seeds 1 to 10, and every seed settles on its own offset current.
 The slow seeds are those whose detector trips above the final level, so ``ibn`` waits for the
 window to close. With 2 M (``v6e``) the window is shorter but the nominal cell at ss lost its
 boost early and the seeds at ss took 22.4 to 98.7 ns.
 
-At the passive crossings the bias bench gives 23.5 ns with slow parts and R and C at -20 %
-(``runs/bench_pass_ss_low``). With fast parts and R and C at +20 % it prints 395.0 ns for
-``ibn`` and 40.8 ns for ``ibp`` (``runs/bench_pass_ff_high``). There the probe's current
-alternates between 4.02 and 3.49 uA from one time point to the next through the whole run, while
-``ibn`` itself is within 0.001 mV of its level from 200 ns on. That is trapezoidal ringing of the
-probe's current, not a start that takes 395 ns, but the bench can't tell them apart. The same
-ringing, at about 2 %, came with the 100 k copies at ff (``v5b``). The bench is left as it is.
+At the passive crossings the bias bench gives 24.1 ns with slow parts and R and C at -20 % and
+42.6 ns with fast parts and R and C at +20 % (``runs/bench_v7_*``). On ``v6d`` the second printed
+395.0 ns, because the probe's current alternated between 4.02 and 3.49 uA from one time point to
+the next through the whole run while ``ibn`` itself stayed within 0.001 mV of its level from
+200 ns on. That was trapezoidal ringing of the probe's current, which the bench can't tell from
+a slow start. The same ringing, at about 2 %, came with the 100 k copies at ff (``v5b``). The
+10 fF on ``dt`` ended both the ringing and the abort in the oscillator bench.
 
 
-The cell has 89 transistors and 29 resistors, against 62 and 22. Its CPU was measured beside the
-Vgs/R cell's on a copy of commit e1a42a1, both runs at once:
+The cell has 89 transistors and 29 resistors, against 62 and 22. Its CPU was measured beside the Vgs/R cell's on a copy of commit
+e1a42a1, both runs at once:
 
 ==========================================  ==============  ==============
 run at tt                                   Vgs/R cell      the cell
 ==========================================  ==============  ==============
-bias bench, ngspice analysis time           13.6 s          17.8 s
-bias bench, Newton iterations, time points  40,213, 20,021  40,698, 20,021
-oscillator bench, ``cpu_s``                 172.7 s         205.1 s
+bias bench, ngspice analysis time           12.9 s          17.8 s
+bias bench, Newton iterations, time points  40,213, 20,021  40,234, 20,021
+oscillator bench, ``cpu_s``                 156.8 s         197.9 s
 ==========================================  ==============  ==============
 
-The bias bench (``build/bias_study/runs/bench_cpu_*``) takes as many time points and 1.2 % more
-iterations, and about 30 % more time for each, from the 27 added transistors. The oscillator
-bench (``python3 -m benches.vco --corner tt``, ``build/cpu_vco_final``, ``build/cpu_vco_base``)
-takes 19 % more, because the bias cell is simulated in every band's transient. Over the
-oscillator bench's twelve runs at three corners that is about 6 more core-minutes in CI. The
-same bench gives ``line_settle`` 16.4 ns at tt against 148.2 ns, and 59.7 ns at ss against
-258 ns (``signoff sim signoff/loupe_lock.toml vco --corner ss``, ``build/final_vco_ss``, where
-every row of the bench is met, ``range_high_cold`` included, and the line settles in 43.3 ns at
-ss and -40 C). Its ``bias_start_ns`` is 3.0 ns at tt and 6.7 ns at ss against 80 and 145 ns,
-because ``pg`` and ``r`` no longer follow the line. With ``en`` low the cell leaks 0.52 uA at
-ss, against 0.43 uA.
+The bias bench (``build/bias_study/runs/bench_cpu2_*``) takes as many time points and iterations,
+and about 35 % more time for each, from the 27 added transistors. The oscillator bench
+(``python3 -m benches.vco --corner tt``, ``build/cpu2_vco_final``, ``build/cpu2_vco_base``)
+takes 26 % more, because the bias cell is simulated in every band's transient (``v6d`` took
+205.1 s against 172.7 s in an earlier pair). Over the oscillator bench's twelve runs at three
+corners that is about 8 more core-minutes in CI. The same bench gives ``line_settle`` 26.2 ns at
+tt against 148.2 ns, 27.8 ns at ff, and 48.8 ns at ss against 258 ns (``signoff sim
+signoff/loupe_lock.toml vco --corner ss``, ``build/v7_vco_ss``, where every row of the bench is
+met, ``range_high_cold`` included, and the line settles in 42.4 ns at ss and -40 C). Its
+``bias_start_ns`` is 3.0 ns at tt and 6.7 ns at ss against 80 and 145 ns, because ``pg`` and
+``r`` no longer follow the line. With ``en`` low the cell leaks 0.52 uA at ss, against 0.43 uA.
+With fast parts and R and C at +20 % (``build/v7_vco_ff_rc12``) band 15 reaches 4.833 GHz at
+0.5 V and band 0 runs at 1.009 GHz at 0.2 V, below the 1.1 GHz from which the bench sizes band
+0's windows.
+
+The pfdcp bench at tt on this cell (``signoff sim signoff/loupe_lock.toml pfdcp --corner tt``,
+``build/final_pfdcp_tt``, schematic, 606 devices, cell ``v6d``) took every seed's operating
+point and gave spe_worst_ps 13.49 (seed 18), spe_sigma_ps 5.79 and a nominal pass of -0.11 ps,
+within the 15 ps row, against 13.68 and 5.61 ps with the Vgs/R cell. The weakest seed's pump
+current is 17.5 uA, 0.82 of the nominal 21.4 uA. It took 523 s of CPU. The 10 fF of ``v7`` change
+no operating point, and the pfdcp and ladder benches were not run on ``v7``.
 
 Tests
 -----
