@@ -551,8 +551,8 @@ unit on ``ibn``, over nominal   tt, seeds 1 to 10   ss, seeds 1 to 10   ff, seed
 ==============================  ==================  ==================  ==================
 old cell, range                 -32.9 to +14.5 %    -25.9 to +13.0 %    -37.8 to +14.3 %
 old cell, rms                   13.7 %              12.0 %              15.9 %
-Vgs/R cell, range             -11.5 to +11.5 %    -11.9 to +10.3 %    -11.4 to +12.4 %
-Vgs/R cell, rms               7.2 %               7.2 %               7.4 %
+Vgs/R cell, range               -11.5 to +11.5 %    -11.9 to +10.3 %    -11.4 to +12.4 %
+Vgs/R cell, rms                 7.2 %               7.2 %               7.4 %
 ==============================  ==================  ==================  ==================
 
 ==============================  ====================  ====================  ====================
@@ -560,10 +560,10 @@ at tt                           unit on ``ibn``       pump, code 4          unit
 ==============================  ====================  ====================  ====================
 old cell, seeds 1 to 10         -32.9 to +14.5 %,     -30.3 to +12.6 %,     -41.4 to +13.7 %,
                                 13.7 % rms            12.4 % rms            15.5 % rms
-Vgs/R cell, seeds 1 to 10     -11.5 to +11.5 %,     -10.4 to +10.1 %,     -6.0 to +23.5 %,
+Vgs/R cell, seeds 1 to 10       -11.5 to +11.5 %,     -10.4 to +10.1 %,     -6.0 to +23.5 %,
                                 7.2 % rms             6.4 % rms             9.3 % rms
 old cell, seeds 1 to 30         16.8 % rms            14.6 % rms            16.4 % rms
-Vgs/R cell, seeds 1 to 30     6.6 % rms             5.9 % rms             11.8 % rms
+Vgs/R cell, seeds 1 to 30       6.6 % rms             5.9 % rms             11.8 % rms
 ==============================  ====================  ====================  ====================
 
 The root sum of squares of the single-device table (5.0 %) is below the 6.6 % of 30 seeds.
@@ -778,53 +778,53 @@ Attempts, schematic, bias bench unless a line says otherwise (``build/bias_study
 around the bench's deck, folders ``build/bias_study/runs/bench_*``), start_ns at tt / ss / ff,
 and at ss -40 C / ff 100 C 0.665 V where given:
 
-=================================================  ===========================================  ====
-attempt                                            result                                       kept
-=================================================  ===========================================  ====
-the Vgs/R cell (base)                              125.3 / 212.7 / 71.1 ns                      no
-amplifier and kick on a replica M1, M2 of 1-fin    76.2 / 119.3 / 44.4 ns; the 2-fin rvt boost   no
+=================================================  ===============================================  ====
+attempt                                            result                                           kept
+=================================================  ===============================================  ====
+the Vgs/R cell (base)                              125.3 / 212.7 / 71.1 ns                          no
+amplifier and kick on a replica M1, M2 of 1-fin    76.2 / 119.3 / 44.4 ns; the 2-fin rvt boost      no
 strings (R1 52 k), boost switched by a string on   could not lift ``ibn`` against the bypass,
 ``ibn`` against two 120 k PMOS copies (``v1a``)    which passes little while ``ibn`` is low
-4-fin lvt boost, 90 k copies (``v1b``)             46.5 / 61.3 ns (tt / ss), but the unit fell   no
+4-fin lvt boost, 90 k copies (``v1b``)             46.5 / 61.3 ns (tt / ss), but the unit fell      no
                                                    by 2.7 % from -40 to 100 C at tt
-more PTAT current from the 1-fin M2, R1 35.5 k     4.81, 4.79, 4.70 and 4.50, 4.48, 4.40 uA at  no
+more PTAT current from the 1-fin M2, R1 35.5 k     4.81, 4.79, 4.70 and 4.50, 4.48, 4.40 uA at      no
 and 26 k (``v1c``, ``v1d``, study deck)            -40, 25, 100 C: M2's current rose by only
                                                    0.08 %/K
-M2 of 4-fin devices, R1 44 k (``v1e``)             flat, but the study deck's operating point   no
+M2 of 4-fin devices, R1 44 k (``v1e``)             flat, but the study deck's operating point       no
                                                    failed at tt -40 C with the boost's
                                                    comparator in it
-a timer (400 k, 100 fF) through a PMOS in series   65.1 / 99.3 / 38.8 ns; the series device     no
+a timer (400 k, 100 fF) through a PMOS in series   65.1 / 99.3 / 38.8 ns; the series device         no
 with the boost (``v2a``)                           halved the boost
-timer on the boost inverter's pull-down, 8-fin     65.8 / 87.8 ns (tt / ss) with 100 k copies;  no
+timer on the boost inverter's pull-down, 8-fin     65.8 / 87.8 ns (tt / ss) with 100 k copies;      no
 boost (``v3a``, ``v3b``)                           53.6 / 64.9 / 29.3, 51.1 / 37.2 ns with
                                                    90 k, but ``ibn`` rang around the trip, and
                                                    the study deck's operating point failed on
                                                    3 of 30 seeds at tt
-10 and 30 fF on the detector's output (``v3c``,    the operating point of seed 1 still failed   no
+10 and 30 fF on the detector's output (``v3c``,    the operating point of seed 1 still failed       no
 ``v3d``)
-the detector string opened by a device on the      47.5 / 67.7 / 33.3, 96.6 / 28.5 ns: at ss    no
+the detector string opened by a device on the      47.5 / 67.7 / 33.3, 96.6 / 28.5 ns: at ss        no
 timer node outside the window (``v4b``)            -40 C the string weakened as the timer fell
                                                    and held ``ibn`` 7.6 mV high until the
                                                    window closed
-slvt device in the string, rvt device under the    14.4 / 55.0 / 9.3, 73.1 / 5.7 ns, but the    no
+slvt device in the string, rvt device under the    14.4 / 55.0 / 9.3, 73.1 / 5.7 ns, but the        no
 inverter, 1.2 M (``v5a``)                          oscillator bench's line operating point at
                                                    tight tolerances failed at ss -40 C on the
                                                    string's nodes, which only leakage defined
-the same with 100 k copies (``v5b``)               58.0 / 69.9 / 395 ns: at ff the probe's     no
+the same with 100 k copies (``v5b``)               58.0 / 69.9 / 395 ns: at ff the probe's          no
                                                    current alternated by 2 % at every step from
                                                    380 ns on (trapezoidal ringing)
-window switch between the detector's PMOS and      101.0 ns at ss, 93.5 at ss -40 C: the        no
+window switch between the detector's PMOS and      101.0 ns at ss, 93.5 at ss -40 C: the            no
 ``dt``, 800 k (``v6a``)                            switch's source sits near ``dt``, so it
                                                    let go 22 ns after ``en`` at ss
-the same with 3 M and 2 M (``v6b``, ``v6c``)       78.6 and 83.5 ns at ss: the trip then lay    no
+the same with 3 M and 2 M (``v6b``, ``v6c``)       78.6 and 83.5 ns at ss: the trip then lay        no
                                                    about 9 mV short of the level
-80 k copies and 3 M (``v6d``)                      16.9 / 31.5 / 18.1, 25.2 / 3.6 ns, but the   no
+80 k copies and 3 M (``v6d``)                      16.9 / 31.5 / 18.1, 25.2 / 3.6 ns, but the       no
                                                    oscillator bench's start-up run aborted on
                                                    a time step of 2.5e-22 s at ff with R and C
                                                    +20 %
-80 k copies and 2 M (``v6e``)                      28.3 / 59.1 / 10.7, 29.8 / 26.6 ns           no
-``v6d`` with 10 fF on ``dt`` (``v7``, the cell)    15.1 / 13.0 / 18.7, 25.7 / 4.8 ns            yes
-=================================================  ===========================================  ====
+80 k copies and 2 M (``v6e``)                      28.3 / 59.1 / 10.7, 29.8 / 26.6 ns               no
+``v6d`` with 10 fF on ``dt`` (``v7``, the cell)    15.1 / 13.0 / 18.7, 25.7 / 4.8 ns                yes
+=================================================  ===============================================  ====
 
 The bias bench's transient with every instance of ``v6d`` offset (``build/bias_study/
 mmstart.py``, the same seeds, ``runs/mmstart_v6d_tt``, ``_ss``) starts in 13.5 to 70.6 ns at tt
