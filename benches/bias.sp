@@ -35,13 +35,12 @@ Nbyp ibn 0 vb vdd pmos_slvt l=21n nfin=16
 Cvb vb 0 {wire}
 
 * band units as gate loads on vb, ring enabled at band 0 as in the bias wait
-* The fixed group's 86 fins conduct into the ring's PMOS diode, here the supply. The bit groups'
-* 194 fins are switched off, so their drains sit at ground. Against the ring and pump cells
-* themselves on ibn, start_ns at tt differs by 0.05 ns.
-Nfixeda vdd vb fixed 0 nmos_lvt l=21n nfin=43
-Nfixedb fixed vb 0 0 nmos_lvt l=21n nfin=43
-Nbitsa 0 vb bits 0 nmos_lvt l=21n nfin=97
-Nbitsb bits vb 0 0 nmos_lvt l=21n nfin=97
+* The fixed group's 72 fins conduct into the ring's PMOS diode, here the supply. The bit groups'
+* 208 fins are switched off, so their drains sit at ground.
+Nfixeda vdd vb fixed 0 nmos_lvt l=21n nfin=36
+Nfixedb fixed vb 0 0 nmos_lvt l=21n nfin=36
+Nbitsa 0 vb bits 0 nmos_lvt l=21n nfin=104
+Nbitsb bits vb 0 0 nmos_lvt l=21n nfin=104
 Cfixed fixed 0 {wire}
 Cbits bits 0 {wire}
 

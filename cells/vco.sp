@@ -37,20 +37,19 @@ Nbyp ibn fastb vb vdd pmos_slvt l=21n nfin=16            $ bypass, 0.5 to 1 k at
 * A pair of 3-fin devices is three of the bias cell's 5 uA units. The least significant bit is
 * two pairs, so that no step of the ladder rests on one instance. Bit 1 is 70 uA rather than
 * 60 uA and bits 2 and 3 double it, so the steps alternate between 30 and 40 uA and the 15
-* steps span 104 units instead of 90. The fixed group is 41 units, five pairs of 4 fins and
-* seven of 3, which puts band 0 at 0.2 V 10 % under 3.0 GHz with slow parts and R and C at
-* -20 %, and band 15 at 0.5 V 14 % over 4.5 GHz with fast parts and R and C at +20 %. A part
-* whose ring runs fast or slow by mismatch needs both, and band 0 moves further.
-NUfixed0a gfixed vb ufixed0 vss nmos_lvt l=21n nfin=4    $ 4 units, 20 uA
-NUfixed0b ufixed0 vb vss vss nmos_lvt l=21n nfin=4       $ 4 units, 20 uA
-NUfixed1a gfixed vb ufixed1 vss nmos_lvt l=21n nfin=4    $ 4 units, 20 uA
-NUfixed1b ufixed1 vb vss vss nmos_lvt l=21n nfin=4       $ 4 units, 20 uA
-NUfixed2a gfixed vb ufixed2 vss nmos_lvt l=21n nfin=4    $ 4 units, 20 uA
-NUfixed2b ufixed2 vb vss vss nmos_lvt l=21n nfin=4       $ 4 units, 20 uA
-NUfixed3a gfixed vb ufixed3 vss nmos_lvt l=21n nfin=4    $ 4 units, 20 uA
-NUfixed3b ufixed3 vb vss vss nmos_lvt l=21n nfin=4       $ 4 units, 20 uA
-NUfixed4a gfixed vb ufixed4 vss nmos_lvt l=21n nfin=4    $ 4 units, 20 uA
-NUfixed4b ufixed4 vb vss vss nmos_lvt l=21n nfin=4       $ 4 units, 20 uA
+* steps span 104 units instead of 90. With the fixed group at 36 units the passive crossings
+* keep the lowest band 20 % under 3.0 GHz and the highest 7 % over 4.5 GHz. The bottom gets the
+* larger margin, since band 0's mirrors run in weak inversion and mismatch moves it furthest.
+NUfixed0a gfixed vb ufixed0 vss nmos_lvt l=21n nfin=3    $ 3 units, 15 uA
+NUfixed0b ufixed0 vb vss vss nmos_lvt l=21n nfin=3       $ 3 units, 15 uA
+NUfixed1a gfixed vb ufixed1 vss nmos_lvt l=21n nfin=3    $ 3 units, 15 uA
+NUfixed1b ufixed1 vb vss vss nmos_lvt l=21n nfin=3       $ 3 units, 15 uA
+NUfixed2a gfixed vb ufixed2 vss nmos_lvt l=21n nfin=3    $ 3 units, 15 uA
+NUfixed2b ufixed2 vb vss vss nmos_lvt l=21n nfin=3       $ 3 units, 15 uA
+NUfixed3a gfixed vb ufixed3 vss nmos_lvt l=21n nfin=3    $ 3 units, 15 uA
+NUfixed3b ufixed3 vb vss vss nmos_lvt l=21n nfin=3       $ 3 units, 15 uA
+NUfixed4a gfixed vb ufixed4 vss nmos_lvt l=21n nfin=3    $ 3 units, 15 uA
+NUfixed4b ufixed4 vb vss vss nmos_lvt l=21n nfin=3       $ 3 units, 15 uA
 NUfixed5a gfixed vb ufixed5 vss nmos_lvt l=21n nfin=3    $ 3 units, 15 uA
 NUfixed5b ufixed5 vb vss vss nmos_lvt l=21n nfin=3       $ 3 units, 15 uA
 NUfixed6a gfixed vb ufixed6 vss nmos_lvt l=21n nfin=3    $ 3 units, 15 uA
@@ -65,7 +64,7 @@ NUfixed10a gfixed vb ufixed10 vss nmos_lvt l=21n nfin=3  $ 3 units, 15 uA
 NUfixed10b ufixed10 vb vss vss nmos_lvt l=21n nfin=3     $ 3 units, 15 uA
 NUfixed11a gfixed vb ufixed11 vss nmos_lvt l=21n nfin=3  $ 3 units, 15 uA
 NUfixed11b ufixed11 vb vss vss nmos_lvt l=21n nfin=3     $ 3 units, 15 uA
-NWfixed vp en gfixed vss nmos_slvt l=21n nfin=82         $ switch, slvt and 2 fins a unit for a small drop, the same in every group
+NWfixed vp en gfixed vss nmos_slvt l=21n nfin=72         $ switch, slvt and 2 fins a unit for a small drop, the same in every group
 
 NUband00a gband0 vb uband00 vss nmos_lvt l=21n nfin=3    $ 3 units, 15 uA
 NUband00b uband00 vb vss vss nmos_lvt l=21n nfin=3       $ 3 units, 15 uA

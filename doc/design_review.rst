@@ -251,11 +251,13 @@ noise estimate, the mismatch benches), the finding stands in ``signoff/pending``
      - serious
      - Repeated unit instances where one device sets a current for many, and a ladder whose
        margins hold the range over the seeds.
-     - The ladder bench's rows range_low_mismatch and range_high_mismatch at tt, and the pfdcp
-       bench's weakest seed's pump current (0.569 of nominal at tt with the pump's local bias
-       stage in units). The bias cell makes its unit from a unit's own Vgs over a resistor, with
-       repeated and degenerated devices (6.6 % rms over 30 seeds at tt against 16.8 %). The
-       ring's mirrors are not built yet and stand in ``signoff/pending`` (review_bias_matching).
+     - The ladder bench's rows range_low_mismatch and range_high_mismatch at tt, and its
+       project rows range_high_mismatch_crossing and range_low_mismatch_crossing, which hold
+       the spreads s15 and s0 to the margins of the passive crossings (3.38 and 23.87 % against
+       6.89 and 25.11 % on the ring with degenerated mirrors and 36 fixed units). The bias cell
+       is a beta multiplier with a Vgs/R leg, built of repeated and degenerated devices (unit
+       spread 4.0 % rms over 30 seeds at tt against 16.8 %). The pfdcp bench prints its weakest
+       seed's pump current.
    * - M2
      - The lock detector counts feedback edges only, so lock is declared 128 cycles after
        acquire at every corner while the phase still slews.
@@ -306,8 +308,9 @@ noise estimate, the mismatch benches), the finding stands in ``signoff/pending``
        on it.
      - minor
      - Load the bench as the product does.
-     - Row bias_start on the loaded bench, which misses its 100 ns with that load (125.3 ns
-       at tt, 212.7 ns at ss) and stands in ``signoff/pending``.
+     - Row bias_start on the loaded bench at every corner. With the line boost of the bias cell
+       the start takes 15.1, 13.0 and 18.7 ns at tt, ss and ff (125.3 and 212.7 ns at tt and ss
+       before it), and 25.7 and 4.8 ns at the crossings ss -40 C and ff 100 C 0.665 V.
    * - M10
      - The divider bench ran at reltol 1e-2 at every corner.
      - minor

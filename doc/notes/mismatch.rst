@@ -331,13 +331,13 @@ there the band units (which go as 1/R) move against the transistors. A seed that
 band edge the other way gives a negative shift, so a bench whose every seed moves up prints a
 negative ``s15_pct``. The limits are written as numbers in the sign-off configuration, with
 the crossing figures and their runs beside them, and must be computed again whenever the
-ladder moves. With the ring of this note, its ladder of 41 fixed units and the Vgs/R bias cell
-they are 12.48 % and 11.74 %, from a top of 5.142 GHz (``signoff sim signoff/loupe_lock.toml
-vco --corner ff --at rscale=1.2 --at cscale=1.2 --out build/r2_vco_ffhi``) and a bottom of
-2.685 GHz (the same at ``--corner ss --at rscale=0.8 --at cscale=0.8``, ``build/r2_vco_sslo``),
-both on the schematic of commit 0ffa47a. The ladder bench on the same tree gives s15 = 7.70 %
-and s0 = 6.39 % (``build/r2_mm_tt``), so both rows are met with about 1.6 and 1.8 times the
-measured spread as margin (see Attempts below).
+ladder moves. With the ring of this note, its ladder of 36 fixed units and the beta-multiplier
+bias cell they are 6.89 % and 25.11 %, from a top of 4.833 GHz (``signoff sim
+signoff/loupe_lock.toml vco --corner ff --at rscale=1.2 --at cscale=1.2 --out
+build/m_vco_ffhi``) and a bottom of 2.398 GHz (the same at ``--corner ss --at rscale=0.8 --at
+cscale=0.8``, ``build/m_vco_sslo``), both on the schematic of the landing worktree. The ladder
+bench on the same tree gives s15 = 3.38 % and s0 = 23.87 % (``build/m_mm_tt``), so both rows
+are met, s0 by 1.2 points (see Attempts below, With the beta-multiplier bias cell).
 
 Where the ring's spread comes from
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -593,6 +593,47 @@ scales 5.68 MHz to about 3.8 MHz with the kept table and 5.10 MHz to about 3.4 M
 of 8 (estimates by scaling, not model runs). That part of case M1 stays with the pump's bias, and
 the table is not the place to mend it. The phase margin stays at 63 degrees or more with any
 of these offsets.
+
+With the beta-multiplier bias cell
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The bias cell then became a beta multiplier with a Vgs/R leg and a boost that charges the band
+line (see Bias cell below). It has 27 more transistors, and it comes first in the netlist, so
+every ring instance draws another offset on every seed and the worst seeds change. Its unit goes
+as R to the power -1.27. On the tree that joins it with the 41-unit ladder (oscillator bench at
+the two passive crossings and the ladder bench at tt, ``signoff sim`` into ``build/l_vco_ffhi``,
+``l_vco_sslo`` and ``l_mm_tt`` of the landing worktree), band 15 reached 5.030 GHz and band 0
+came down to 2.707 GHz, which allow s15 10.54 % and s0 10.83 %. The ladder bench gave s15 =
+3.16 % (seed 2) and s0 = 22.04 % (seed 7), so range_low_mismatch_crossing was missed. Seed 7
+lifts band 0 at 0.2 V by 22 % and band 15 at 0.5 V by only 6.3 %, and seed 3 lifts them by 14
+and 3.8 %. That is the pattern of the ring's mirrors in weak inversion at band 0, not of ``ibn``,
+which moves every band alike. The fixed group went back to 36 units, which gives the bottom the
+larger margin (``build/m_vco_ffhi``, ``m_vco_sslo``, ``m_mm_tt``, ``m_model_ss``,
+``m_model_ff``):
+
+==========================  ====================  ====================
+figure                      41 units              36 units (kept)
+==========================  ====================  ====================
+top with fast parts, R and  5.030 GHz             4.833 GHz
+C +20 %, limit of s15       10.54 %               6.89 %
+bottom with slow parts, R   2.707 GHz             2.398 GHz
+and C -20 %, limit of s0    10.83 %               25.11 %
+s15                         3.16 % (seed 2)       3.38 % (seed 2)
+s0                          22.04 % (seed 7)      23.87 % (seed 7)
+fmin_worst, fmax_worst      2.277, 7.265 GHz      2.040, 7.043 GHz
+overlap_worst_pct           6.00                  6.38
+model at ss: bandwidth,     not run               5.73 to 7.42 MHz,
+phase margin                                      64.2 deg
+model at ff: bandwidth,     not run               7.10 to 9.07 MHz,
+phase margin                                      65.5 deg
+==========================  ====================  ====================
+
+Both crossing rows are met with 36 units, s0 by 1.2 points only. The stretch row
+range_high_margin (at least 4.95 GHz at ff with R and C +20 %) is missed there at 4.833 GHz.
+A smaller spread at band 0 would need more degeneration on the ring's NMOS side or more pairs
+in its diodes, each of which costs devices in every run that holds the ring; it has not been
+tried on this bias cell. With fast parts and R and C at +20 %, band 0 at 0.2 V runs at
+1.009 GHz, under the 1.1 GHz from which the oscillator bench sizes band 0's windows.
 
 CPU
 ~~~
