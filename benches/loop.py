@@ -444,6 +444,9 @@ xbias vdd 0 vdd ibn ibp bias
 xcp vdd 0 0 0 vdd 0 vdd {codes} ibn vctrl cp
 xvco vdd 0 vdd vctrl {bits} ibn vdd ring tap vco
 .ic v(xvco.n0)=0 v(xvco.n1)={{vdd}} v(xvco.n2)=0 v(xvco.n3)={{vdd}} v(xvco.n4)=0
+* Without a guess on the lines the operating point of the bias cell's start-up and boost
+* failed at tt ("trouble with node xbias.enb"). The levels at ss and ff move by under 1 uV.
+.nodeset v(ibn)=0.4 v(xvco.vb)=0.4 v(xbias.enb)=0
 .control
 op
 print v(ibn) v(xvco.vb)

@@ -270,6 +270,7 @@ ladder (units), Rv            slow,     fast,     fine span    Kvco, band 8, 0.2
 43 fixed, 6/13/26/52, 2.35 k  2.949     4.571     2.56         2.41
 36 fixed, 6/14/28/56, 2.35 k  2.492     5.151     2.05         2.83
 41 fixed, 6/14/28/56, 2.35 k  2.685     5.142     2.17         2.86
+36 fixed, 6/14/28/56, 2.35 k  2.398     4.833     2.16         2.85
 ============================  ========  ========  ===========  ==========================
 
 The first row is the miss (run folders ``build/ring_dbg/x0_ssl`` and ``build/ring_dbg/x0_ffh``),
@@ -282,6 +283,10 @@ crossings (2.949 and 4.571 GHz against 2.7 and 4.95 GHz).
 The last two rows came later. The row of 36 fixed units is the ring with degenerated mirrors (the
 note Mismatch benches), and the row of 41 units carries the Vgs/R bias cell, whose unit goes as R
 to the power -1.33 (``build/r2_vco_sslo`` and ``build/r2_vco_ffhi``, Kvco from ``build/r2_vco_tt``).
+The last row is the present cell: 36 fixed units again, with the beta-multiplier bias cell, whose
+unit goes as R to the power -1.27 (``build/m_vco_sslo`` and ``build/m_vco_ffhi`` of the landing
+worktree, Kvco from the clean-clone CI run of 4af129a). The note Mismatch benches gives the reason
+for going back to 36 units.
 
 Dividers at the slowest clock
 -----------------------------

@@ -85,6 +85,13 @@ ring's own response to supply or substrate coupling, which a noiseless run has n
 Design failures met
 -------------------
 
+**No operating point for the in-lock run at tt.** With the beta-multiplier bias cell and its
+line boost, the operating point that gives the in-lock run its bias, band line and pump levels
+failed at tt ("timestep too small; trouble with node xbias.enb") after every gmin and source
+step, in the clean-clone CI run of 4af129a, while ss and ff converged. The deck now guesses the
+bias and band lines at 0.4 V and the cell's inverted enable at 0 V (``.nodeset``). That deck
+then converges at tt (``ibn`` 0.4007 V), and at ss and ff its levels move by under 1 uV.
+
 **Step collapse on driven gate nodes.** With a maximum step of 5 to 20 ps the transient stopped
 with "timestep too small" on a node between two inverters that carries a wire capacitor. Clock
 and control sources behind a 200 ohm or 1 k resistor made it far more frequent. Every control
@@ -200,7 +207,47 @@ At over 90 minutes a corner it cannot replace the two-run form, which stays at e
 CPU of every bench in CI
 ------------------------
 
-Core-minutes of each bench run in the clean-clone CI run of adb4aac (empty HOME, an otherwise
+Core-minutes of each bench run in the clean-clone CI run of 4af129a (empty HOME, an otherwise
+idle machine of eight cores, 39 minutes of wall time), from the benches' own ``cpu_s`` figures
+or ngspice's analysis times in its sign-off logs. That run ended SIGNOFF FAIL, because the loop
+bench's in-lock operating point at tt did not converge with the beta-multiplier bias cell, so
+``make cpu-table`` refused it ("no cpu_s and no analysis time") and the table was summed by hand
+from the same logs, the loop at tt from the analysis times of the decks that ran (its settling
+run and the model decks). **It sums to 218.6 core-minutes, past the 200 of the budget,** and the
+in-lock part at tt that did not run adds more: the whole loop bench at tt on the tree with the
+mended operating point (``signoff sim signoff/loupe_lock.toml loop --corner tt``, run folder
+``build/n_loop_tt`` of the landing worktree, on an otherwise idle machine) took 1859.8 s, of which
+395.6 s for the in-lock run, so the sum with it is about 223 core-minutes. The budget stays on
+the pending list.
+
+=================  ====  =========  ===============================================
+bench              runs  core-min   runs (s)
+=================  ====  =========  ===============================================
+bias               3     1.2        ff 24, ss 24, tt 24
+divider            3     8.5        ff 159, ss 179, tt 174
+filter             3     0.0        ff 0, ss 0, tt 0
+logic              2     0.6        planted fault 20, tt 16
+loop               3     88.1       ff 1538, ss 2161, tt 1587 (no in-lock part)
+model              3     30.2       ff 592, ss 580, tt 640
+pfd                3     1.4        ff 27, ss 28, tt 28
+pfdcp              3     26.6       ff 545, ss 524, tt 526
+power              1     9.4        tt 564
+pump               4     3.0        ff 52, ss 44, ss with R and C at -20 % 45, tt 41
+pump_start         3     9.9        ff 198, ss 206, tt 193
+vco                6     23.5       ff 251, ff 100 C 247, ss 237, ss -40 C 230,
+                                    ss doubled wires 190, tt 256
+vco_mismatch       1     16.0       tt 961
+total              38    218.6
+=================  ====  =========  ===============================================
+
+Against the idle run of adb4aac (178.1 core-minutes, below) the rise comes from the cells and
+benches added since: the bias cell went from 59 to 89 transistors and the ring from 177 to 193,
+and both are in the oscillator, ladder, model, power, divider and loop benches (vco +5.7,
+vco_mismatch +3.6, model +6.0, loop +9.1 with its in-lock part at tt missing); the pump start
+bench is new (9.9); and the divider bench now runs at the default tolerances and counts every
+run (+6.2, after the cut of Cutting the CPU that stops each run at the fifth edge of fb).
+
+The earlier tables follow. Core-minutes of each bench run in the clean-clone CI run of adb4aac (empty HOME, an otherwise
 idle machine of eight cores, 31 minutes of wall time, SIGNOFF OPEN with 35 of 38 spec items
 passed), as ``make cpu-table`` printed them from its sign-off logs (each bench's own ``cpu_s``
 figure or ngspice's analysis time). The sum, the planted fault included, must stay under 200

@@ -635,6 +635,18 @@ in its diodes, each of which costs devices in every run that holds the ring; it 
 tried on this bias cell. With fast parts and R and C at +20 %, band 0 at 0.2 V runs at
 1.009 GHz, under the 1.1 GHz from which the oscillator bench sizes band 0's windows.
 
+The pfdcp bench on the same tree (``signoff sim signoff/loupe_lock.toml pfdcp --corner ss,ff
+--out build/m_pfdcp``) puts its weakest seed's code-4 pump current (seed 4) at 0.849 of the
+nominal at ss and 0.786 at ff, against 0.668 at ss before. Scaled by that share, the lowest
+bandwidth at ss (5.73 MHz) comes to about 4.9 MHz, an estimate by scaling and not a model run.
+The same runs give spe_worst 11.08 ps at ss and 16.47 ps at ff (seed 18 at both), with a spread
+of 5.3 and 6.4 ps rms over the 30 seeds, against 9.04 to 9.44 ps and 4.1 to 5.2 ps rms on the
+tree before (the pfdcp runs of the loop bench note's cuts). The bias cell's 30 added instances
+come first in the netlist, so every PFD and pump instance now draws another offset on every
+seed, and the spe_mismatch row (15 ps) is missed at ff on this draw. It stands in
+``signoff/pending`` until the pump's or the PFD's matching is improved; no design attempt has
+been made on it yet.
+
 CPU
 ~~~
 

@@ -204,6 +204,10 @@ On the ring with degenerated mirrors, its ladder of 41 fixed units and the Vgs/R
 the bandwidth is 5.93 to 7.85, 5.68 to 7.13 and 6.67 to 8.55 MHz at tt, ss and ff, the phase
 margin at least 64.6 degrees, and the lock points lie within 0.239 to 0.448 V. The note Mismatch
 benches (Range on a mismatched part) has the whole table and the pump table's offsets compared.
+On the present cells (36 fixed units and the beta-multiplier bias cell, ``build/m_model_ss`` and
+``build/m_model_ff`` of the landing worktree) the bandwidth is 5.73 to 7.42 MHz at ss and 7.10 to
+9.07 MHz at ff, with phase margins of 64.2 and 65.5 degrees and lock points of 0.271 to
+0.422 V. The clean-clone CI run of 4af129a gives the figures at every corner (README).
 
 The CPU times above were taken on a machine shared with other simulations. A second run at tt,
 with a load of about six runs on its eight cores, took 539 s. A run of each part alone at tt
