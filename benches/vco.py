@@ -28,7 +28,8 @@ MAX_STEP = "2p"
 # two periods measured on the buffered output.
 SETTLE = 0.12e-9
 PERIODS = 2
-# Band 0 at 0.2 V runs at 1.16 GHz with fast parts and R and C at +20 %.
+# Band 0 at 0.2 V runs at 1.01 GHz with fast parts and R and C at +20 %, under this floor. A run
+# whose windows are too short for their edges is repeated with windows twice as long (sweep).
 LOWEST_HZ = 1.1e9
 STEP_EDGE = 10e-12
 
