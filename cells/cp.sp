@@ -2,19 +2,31 @@
 
 * One instance of each array: main source, main sink, replica source, replica sink
 * Every device is a separate instance, so each carries its own threshold offset.
-.subckt cp_slice vdd vss pg nb su sd sur sdr
-NPmain su pg vdd vdd pmos_slvt l=21n nfin=2   $ 1.25 uA; two fins keep pg above the amplifier tail at 0.5 V
-NNmain sd nb vss vss nmos_lvt l=21n nfin=1    $ 1.25 uA
-NPrep sur pg vdd vdd pmos_slvt l=21n nfin=2   $ matches NPmain
-NNrep sdr nb vss vss nmos_lvt l=21n nfin=1    $ matches NNmain
+.subckt cp_slice vdd vss pg nb su sd sur sdr ps ns psr nsr
+NPmain su pg ps vdd pmos_slvt l=21n nfin=2    $ 1.25 uA; two fins keep pg above the amplifier tail at 0.5 V
+NNmain sd nb ns vss nmos_lvt l=21n nfin=1     $ 1.25 uA
+NPrep sur pg psr vdd pmos_slvt l=21n nfin=2   $ matches NPmain
+NNrep sdr nb nsr vss nmos_lvt l=21n nfin=1    $ matches NNmain
 .ends
 
 * Four slices, 5 uA: one step of the pump code
+* Each array's four instances share a source resistor that drops 40 mV at the step's 5 uA, so
+* the step's current moves half as far for its instances' mean offset. The units run in weak
+* inversion, where 10 mV moves a bare instance's current by about a quarter. The drop holds
+* over the passive spread because the bias currents go as 1/R.
 .subckt cp_step vdd vss pg nb su sd sur sdr
-xs1 vdd vss pg nb su sd sur sdr cp_slice
-xs2 vdd vss pg nb su sd sur sdr cp_slice
-xs3 vdd vss pg nb su sd sur sdr cp_slice
-xs4 vdd vss pg nb su sd sur sdr cp_slice
+xs1 vdd vss pg nb su sd sur sdr ps ns psr nsr cp_slice
+xs2 vdd vss pg nb su sd sur sdr ps ns psr nsr cp_slice
+xs3 vdd vss pg nb su sd sur sdr ps ns psr nsr cp_slice
+xs4 vdd vss pg nb su sd sur sdr ps ns psr nsr cp_slice
+Rps vdd ps {8k*rscale}
+Rns ns vss {8k*rscale}
+Rpsr vdd psr {8k*rscale}
+Rnsr nsr vss {8k*rscale}
+Cps ps vss {wire}
+Cns ns vss {wire}
+Cpsr psr vss {wire}
+Cnsr nsr vss {wire}
 .ends
 
 .subckt cp vdd vss en up upb dn dnb icp3 icp2 icp1 icp0 ibn vctrl
@@ -42,22 +54,24 @@ NPs5 nb pl r3c vdd pmos_lvt l=21n nfin=1      $ as NPs1
 NPs6 r3c pl vdd vdd pmos_lvt l=21n nfin=1     $ as NPs2
 NPs7 nb pl r3d vdd pmos_lvt l=21n nfin=1      $ as NPs1
 NPs8 r3d pl vdd vdd pmos_lvt l=21n nfin=1     $ as NPs2
-NNd1 nb nb vss vss nmos_lvt l=21n nfin=1      $ sixteen sink instances, diode, as many as the arrays at code 4
-NNd2 nb nb vss vss nmos_lvt l=21n nfin=1      $ as NNd1
-NNd3 nb nb vss vss nmos_lvt l=21n nfin=1      $ as NNd1
-NNd4 nb nb vss vss nmos_lvt l=21n nfin=1      $ as NNd1
-NNd5 nb nb vss vss nmos_lvt l=21n nfin=1      $ as NNd1
-NNd6 nb nb vss vss nmos_lvt l=21n nfin=1      $ as NNd1
-NNd7 nb nb vss vss nmos_lvt l=21n nfin=1      $ as NNd1
-NNd8 nb nb vss vss nmos_lvt l=21n nfin=1      $ as NNd1
-NNd9 nb nb vss vss nmos_lvt l=21n nfin=1      $ as NNd1
-NNd10 nb nb vss vss nmos_lvt l=21n nfin=1     $ as NNd1
-NNd11 nb nb vss vss nmos_lvt l=21n nfin=1     $ as NNd1
-NNd12 nb nb vss vss nmos_lvt l=21n nfin=1     $ as NNd1
-NNd13 nb nb vss vss nmos_lvt l=21n nfin=1     $ as NNd1
-NNd14 nb nb vss vss nmos_lvt l=21n nfin=1     $ as NNd1
-NNd15 nb nb vss vss nmos_lvt l=21n nfin=1     $ as NNd1
-NNd16 nb nb vss vss nmos_lvt l=21n nfin=1     $ as NNd1
+NNd1 nb nb ds vss nmos_lvt l=21n nfin=1      $ sixteen sink instances, diode, as many as the arrays at code 4
+NNd2 nb nb ds vss nmos_lvt l=21n nfin=1      $ as NNd1
+NNd3 nb nb ds vss nmos_lvt l=21n nfin=1      $ as NNd1
+NNd4 nb nb ds vss nmos_lvt l=21n nfin=1      $ as NNd1
+NNd5 nb nb ds vss nmos_lvt l=21n nfin=1      $ as NNd1
+NNd6 nb nb ds vss nmos_lvt l=21n nfin=1      $ as NNd1
+NNd7 nb nb ds vss nmos_lvt l=21n nfin=1      $ as NNd1
+NNd8 nb nb ds vss nmos_lvt l=21n nfin=1      $ as NNd1
+NNd9 nb nb ds vss nmos_lvt l=21n nfin=1      $ as NNd1
+NNd10 nb nb ds vss nmos_lvt l=21n nfin=1     $ as NNd1
+NNd11 nb nb ds vss nmos_lvt l=21n nfin=1     $ as NNd1
+NNd12 nb nb ds vss nmos_lvt l=21n nfin=1     $ as NNd1
+NNd13 nb nb ds vss nmos_lvt l=21n nfin=1     $ as NNd1
+NNd14 nb nb ds vss nmos_lvt l=21n nfin=1     $ as NNd1
+NNd15 nb nb ds vss nmos_lvt l=21n nfin=1     $ as NNd1
+NNd16 nb nb ds vss nmos_lvt l=21n nfin=1     $ as NNd1
+Rds ds vss {2k*rscale}                        $ 40 mV at 20 uA, as the arrays' steps
+Cds ds vss {wire}
 Cdnb nb vss {50f*cscale}                      $ holds the line against the sinks' drain kicks
 Cnb nb vss {wire}
 Cpl pl vss {wire}
@@ -176,10 +190,12 @@ Crep rep vss {wire}
 * error amplifier
 * One NMOS pair serves the whole control range: its instances are two fins wide, so its Vgs
 * leaves the tail some headroom at 0.2 V, and the slvt loads leave it 0.15 V at 0.5 V.
-NAt1 tn nb vss vss nmos_lvt l=21n nfin=1      $ tail, 4 x 1.25 uA
-NAt2 tn nb vss vss nmos_lvt l=21n nfin=1      $ as NAt1
-NAt3 tn nb vss vss nmos_lvt l=21n nfin=1      $ as NAt1
-NAt4 tn nb vss vss nmos_lvt l=21n nfin=1      $ as NAt1
+NAt1 tn nb ts vss nmos_lvt l=21n nfin=1      $ tail, 4 x 1.25 uA
+NAt2 tn nb ts vss nmos_lvt l=21n nfin=1      $ as NAt1
+NAt3 tn nb ts vss nmos_lvt l=21n nfin=1      $ as NAt1
+NAt4 tn nb ts vss nmos_lvt l=21n nfin=1      $ as NAt1
+Rts ts vss {8k*rscale}                        $ 40 mV, as the arrays' steps
+Cts ts vss {wire}
 NAn1 an rep tn vss nmos_slvt l=21n nfin=2     $ input pair, four instances a side
 NAn2 an rep tn vss nmos_slvt l=21n nfin=2     $ as NAn1
 NAn3 an rep tn vss nmos_slvt l=21n nfin=2     $ as NAn1
@@ -188,15 +204,21 @@ NAn5 pg vctrl tn vss nmos_slvt l=21n nfin=2   $ as NAn1
 NAn6 pg vctrl tn vss nmos_slvt l=21n nfin=2   $ as NAn1
 NAn7 pg vctrl tn vss nmos_slvt l=21n nfin=2   $ as NAn1
 NAn8 pg vctrl tn vss nmos_slvt l=21n nfin=2   $ as NAn1
-NAl1 an an vdd vdd pmos_slvt l=21n nfin=2     $ load, as NPmain, so an sits where pg does
-NAl2 an an vdd vdd pmos_slvt l=21n nfin=2     $ as NAl1
-NAl3 pg an vdd vdd pmos_slvt l=21n nfin=2     $ as NAl1
-NAl4 pg an vdd vdd pmos_slvt l=21n nfin=2     $ as NAl1
+NAl1 an an las vdd pmos_slvt l=21n nfin=2     $ load, as NPmain, so an sits where pg does
+NAl2 an an las vdd pmos_slvt l=21n nfin=2     $ as NAl1
+NAl3 pg an lbs vdd pmos_slvt l=21n nfin=2     $ as NAl1
+NAl4 pg an lbs vdd pmos_slvt l=21n nfin=2     $ as NAl1
+Rlas vdd las {16k*rscale}                     $ 40 mV on each side, as the arrays' steps
+Rlbs vdd lbs {16k*rscale}                     $ as Rlas
+Clas las vss {wire}
+Clbs lbs vss {wire}
 Ctn tn vss {wire}
 Can an vss {wire}
 
 * compensation
-Ccomp pg vdd {200f*cscale}                    $ dominant pole on the source gate
+Ccomp pg cz {200f*cscale}                     $ dominant pole on the source gate
+Rcz cz vdd {2k*rscale}                        $ zero near the replica node's pole
+Ccz cz vss {wire}
 Cpg pg vss {wire}
 
 * dump follower
@@ -210,14 +232,16 @@ Cpg pg vss {wire}
 * reached 8.7 uA at code 12 on the worst of 30 seeds. The sink therefore grows with the code,
 * 15 uA and 1.25 uA a code step from the bits' own lines, so the source keeps 15 uA or more at
 * every code on such a seed. With a fixed 15 uA sink the follower rang on such a seed at ss and -40 C.
-NBt1 bt nb vss vss nmos_lvt l=21n nfin=1      $ tail, 8 x 1.25 uA
-NBt2 bt nb vss vss nmos_lvt l=21n nfin=1      $ as NBt1
-NBt3 bt nb vss vss nmos_lvt l=21n nfin=1      $ as NBt1
-NBt4 bt nb vss vss nmos_lvt l=21n nfin=1      $ as NBt1
-NBt5 bt nb vss vss nmos_lvt l=21n nfin=1      $ as NBt1
-NBt6 bt nb vss vss nmos_lvt l=21n nfin=1      $ as NBt1
-NBt7 bt nb vss vss nmos_lvt l=21n nfin=1      $ as NBt1
-NBt8 bt nb vss vss nmos_lvt l=21n nfin=1      $ as NBt1
+NBt1 bt nb bts vss nmos_lvt l=21n nfin=1      $ tail, 8 x 1.25 uA
+NBt2 bt nb bts vss nmos_lvt l=21n nfin=1      $ as NBt1
+NBt3 bt nb bts vss nmos_lvt l=21n nfin=1      $ as NBt1
+NBt4 bt nb bts vss nmos_lvt l=21n nfin=1      $ as NBt1
+NBt5 bt nb bts vss nmos_lvt l=21n nfin=1      $ as NBt1
+NBt6 bt nb bts vss nmos_lvt l=21n nfin=1      $ as NBt1
+NBt7 bt nb bts vss nmos_lvt l=21n nfin=1      $ as NBt1
+NBt8 bt nb bts vss nmos_lvt l=21n nfin=1      $ as NBt1
+Rbts bts vss {4k*rscale}                      $ 40 mV, as the arrays' steps
+Cbts bts vss {wire}
 NBn1 bd dump bt vss nmos_slvt l=21n nfin=2    $ input pair, sixteen instances a side
 NBn2 bd dump bt vss nmos_slvt l=21n nfin=2    $ as NBn1
 NBn3 bd dump bt vss nmos_slvt l=21n nfin=2    $ as NBn1
@@ -278,22 +302,32 @@ NBo9 dump bo vdd vdd pmos_slvt l=21n nfin=2   $ as NBo1
 NBo10 dump bo vdd vdd pmos_slvt l=21n nfin=2  $ as NBo1
 NBo11 dump bo vdd vdd pmos_slvt l=21n nfin=2  $ as NBo1
 NBo12 dump bo vdd vdd pmos_slvt l=21n nfin=2  $ as NBo1
-NBs1 dump nb vss vss nmos_lvt l=21n nfin=1    $ output sink, 12 x 1.25 uA at every code
-NBs2 dump nb vss vss nmos_lvt l=21n nfin=1    $ as NBs1
-NBs3 dump nb vss vss nmos_lvt l=21n nfin=1    $ as NBs1
-NBs4 dump nb vss vss nmos_lvt l=21n nfin=1    $ as NBs1
-NBs5 dump nb vss vss nmos_lvt l=21n nfin=1    $ as NBs1
-NBs6 dump nb vss vss nmos_lvt l=21n nfin=1    $ as NBs1
-NBs7 dump nb vss vss nmos_lvt l=21n nfin=1    $ as NBs1
-NBs8 dump nb vss vss nmos_lvt l=21n nfin=1    $ as NBs1
-NBs9 dump nb vss vss nmos_lvt l=21n nfin=1    $ as NBs1
-NBs10 dump nb vss vss nmos_lvt l=21n nfin=1   $ as NBs1
-NBs11 dump nb vss vss nmos_lvt l=21n nfin=1   $ as NBs1
-NBs12 dump nb vss vss nmos_lvt l=21n nfin=1   $ as NBs1
-NBk0 dump nb0 vss vss nmos_lvt l=21n nfin=1   $ code-following sink, 1.25 uA a code step, one instance a bit as it matches nothing
-NBk1 dump nb1 vss vss nmos_lvt l=21n nfin=2   $ as NBk0, bit 1
-NBk2 dump nb2 vss vss nmos_lvt l=21n nfin=4   $ as NBk0, bit 2
-NBk3 dump nb3 vss vss nmos_lvt l=21n nfin=8   $ as NBk0, bit 3
+NBs1 dump nb bss vss nmos_lvt l=21n nfin=1    $ output sink, 12 x 1.25 uA at every code
+NBs2 dump nb bss vss nmos_lvt l=21n nfin=1    $ as NBs1
+NBs3 dump nb bss vss nmos_lvt l=21n nfin=1    $ as NBs1
+NBs4 dump nb bss vss nmos_lvt l=21n nfin=1    $ as NBs1
+NBs5 dump nb bss vss nmos_lvt l=21n nfin=1    $ as NBs1
+NBs6 dump nb bss vss nmos_lvt l=21n nfin=1    $ as NBs1
+NBs7 dump nb bss vss nmos_lvt l=21n nfin=1    $ as NBs1
+NBs8 dump nb bss vss nmos_lvt l=21n nfin=1    $ as NBs1
+NBs9 dump nb bss vss nmos_lvt l=21n nfin=1    $ as NBs1
+NBs10 dump nb bss vss nmos_lvt l=21n nfin=1   $ as NBs1
+NBs11 dump nb bss vss nmos_lvt l=21n nfin=1   $ as NBs1
+NBs12 dump nb bss vss nmos_lvt l=21n nfin=1   $ as NBs1
+NBk0 dump nb0 ks0 vss nmos_lvt l=21n nfin=1   $ code-following sink, 1.25 uA a code step, one instance a bit as it matches nothing
+NBk1 dump nb1 ks1 vss nmos_lvt l=21n nfin=2   $ as NBk0, bit 1
+NBk2 dump nb2 ks2 vss nmos_lvt l=21n nfin=4   $ as NBk0, bit 2
+NBk3 dump nb3 ks3 vss nmos_lvt l=21n nfin=8   $ as NBk0, bit 3
+Rbss bss vss {2.6667k*rscale}                 $ 40 mV at 15 uA, as the arrays' steps
+Rks0 ks0 vss {32k*rscale}                     $ 40 mV, as the arrays' steps
+Rks1 ks1 vss {16k*rscale}                     $ as Rks0
+Rks2 ks2 vss {8k*rscale}                      $ as Rks0
+Rks3 ks3 vss {4k*rscale}                      $ as Rks0
+Cbss bss vss {wire}
+Cks0 ks0 vss {wire}
+Cks1 ks1 vss {wire}
+Cks2 ks2 vss {wire}
+Cks3 ks3 vss {wire}
 NBc bo bo bd vss nmos_rvt l=21n nfin=1        $ clamp, holds bo within a threshold of bd
 Cbt bt vss {wire}
 Cbd bd vss {wire}
