@@ -189,7 +189,8 @@ Crep rep vss {wire}
 
 * error amplifier
 * One NMOS pair serves the whole control range: its instances are two fins wide, so its Vgs
-* leaves the tail some headroom at 0.2 V, and the slvt loads leave it 0.15 V at 0.5 V.
+* leaves the tail some headroom at 0.2 V, and the slvt loads leave it 0.11 V at 0.5 V (ss).
+* The tail and loads are degenerated as the arrays are, so they keep the arrays' currents.
 NAt1 tn nb ts vss nmos_lvt l=21n nfin=1      $ tail, 4 x 1.25 uA
 NAt2 tn nb ts vss nmos_lvt l=21n nfin=1      $ as NAt1
 NAt3 tn nb ts vss nmos_lvt l=21n nfin=1      $ as NAt1
@@ -216,6 +217,8 @@ Ctn tn vss {wire}
 Can an vss {wire}
 
 * compensation
+* The degenerated arrays raise the replica node's impedance and bring its pole down onto the
+* loop's crossover. Without the zero the loop rang for 4.1 ns after a 50 mV step at ss and -40 C.
 Ccomp pg cz {200f*cscale}                     $ dominant pole on the source gate
 Rcz cz vdd {2k*rscale}                        $ zero near the replica node's pole
 Ccz cz vss {wire}
