@@ -12,6 +12,16 @@ node ``rep`` sits at vctrl, and the main branch then carries equal up and down c
 loads are the same two-fin devices as the sources, so its own node ``an`` sits where ``pg`` does
 and its systematic offset stays under 1 mV.
 
+The four instances of each array in a code step share a source resistor of 8 k (scaled with R),
+which drops 40 mV at the step's 5 uA. A unit in weak inversion moves its current by about a
+quarter for 10 mV, and the resistor halves that, so the up and down currents match about twice
+as well over the mismatch seeds. Every other device that takes its gate from ``nb`` or mirrors
+``pg`` (the sink diodes, the amplifier's tail and loads, the follower's tail and sink) drops the
+same 40 mV across its own resistor, so each keeps its share of the current. The bias currents
+go as 1/R, so the drop holds over the passive spread. The degeneration raises the replica node's
+impedance, and 2 k in series with the amplifier's 200 fF puts a zero under the loop's crossover
+(see Design failures met).
+
 Each switch is a complementary pair that is strong on the side where its array runs short of
 headroom. In the up path a 16-fin lvt PMOS carries the current at the top of the control range
 and a 4-fin slvt NMOS carries it low in the range, where the source has headroom to spare. The
@@ -286,58 +296,52 @@ Results
 -------
 
 Schematic, from ``signoff sim signoff/loupe_lock.toml pump`` with ``--corner tt`` (``--out
-build/new_pump_tt``), ``--corner ss`` (``build/new_pump_ss``, whose run of the row
+build/d3_pump_tt``), ``--corner ss`` (``build/d3_pump_ss``, whose run of the row
 pump_mismatch_low_passives gives the column of R and C at -20 %), ``--corner ff``
-(``build/new_pump_ff``) and ``--corner ss --at temp=-40`` (``build/new_pump_sscold``), and
-``signoff sim signoff/loupe_lock.toml pump_start --corner C`` (``build/new_start_C``). The
-crossing of fast parts with 100 C and 0.665 V was not run for the present cell.
+(``build/d3_pump_ff``) and ``--corner ss --at temp=-40`` (``build/d3_pump_sscold``), and
+``signoff sim signoff/loupe_lock.toml pump_start --corner C`` (``build/d3_pstart_C``), on the
+cell with degenerated arrays and the compensation zero. The machine ran six to ten other
+simulations beside these, so the times are high. The crossing of fast parts with 100 C and
+0.665 V is in the crossings run.
 
 =======================================  =======  =======  =======  =========  =========
 figure                                   tt       ss       ff       ss, R and  ss, -40 C
                                                                     C -20 %
 =======================================  =======  =======  =======  =========  =========
-mismatch, worst of codes 4 to 12 (%)     0.018    0.062    0.031    0.157      0.058
-code with the worst mismatch             12       12       12       12         8
-pump current at code 4, 0.35 V (uA)      20.2     17.3     24.4     22.5       15.1
-pump current at code 12, 0.35 V (uA)     60.0     51.1     72.6     66.3       44.8
-amplifier settling, code 12 (ns)         1.22     1.39     0.84     0.99       1.55
-amplifier settling, code 4 (ns)          2.03     2.32     1.39     2.13       2.49
+mismatch, worst of codes 4 to 12 (%)     0.046    0.203    0.066    0.408      0.074
+code with the worst mismatch             12       12       9        12         7
+pump current at code 4, 0.35 V (uA)      19.7     16.3     24.5     21.2       15.9
+pump current at code 12, 0.35 V (uA)     58.8     48.6     73.1     63.0       47.4
+amplifier settling, code 12 (ns)         0.80     1.51     0.42     0.74       0.86
+amplifier settling, code 4 (ns)          0.47     1.07     0.27     0.99       0.46
 follower overshoot, code 12 (%)          0.0      0.0      0.0      0.0        0.0
-follower overshoot, code 4 (%)           0.9      1.0      0.8      3.2        0.7
-follower settling, code 12 (ns)          2.05     3.34     1.17     1.65       2.73
-follower settling, code 4 (ns)           1.78     2.89     1.04     1.45       2.41
-kick, code switched 16 ns ahead (fC)     0.00014  0.00012  0.00064  not run    not run
-kick, code switched on en (fC)           0.0071   0.013    0.0051   not run    not run
-settled pulse charge, code 8 (fC)        -0.070   -0.090   -0.045   not run    not run
-settled pulse charge, code 12 (fC)       -0.134   -0.156   -0.112   not run    not run
-pump bench, analysis time (s)            36.7     30.0     32.8     31.8       38.3
-pump start bench, analysis time (s)      154.1    150.6    151.4    not run    not run
+follower overshoot, code 4 (%)           2.0      2.0      1.7      4.2        1.9
+follower settling, code 12 (ns)          1.93     3.28     1.07     1.59       2.42
+follower settling, code 4 (ns)           1.72     2.89     0.98     2.01       2.19
+kick, code switched 16 ns ahead (fC)     0.00011  0.00015  0.00061  not run    not run
+kick, code switched on en (fC)           0.0070   0.014    0.0053   not run    not run
+settled pulse charge, code 8 (fC)        -0.058   -0.078   -0.032   not run    not run
+settled pulse charge, code 12 (fC)       -0.123   -0.146   -0.095   not run    not run
+pump bench, analysis time (s)            51.4     40.1     40.9     38.8       42.3
+pump start bench, analysis time (s)      257.6    316.1    310.4    not run    not run
 =======================================  =======  =======  =======  =========  =========
 
-The cells of adb4aac in the same pump bench at tt (``build/study/deck_pumpdeck_basecell_tt``)
-gave the same currents and an amplifier settling of 0.84 and 2.18 ns at codes 12 and 4, and
-the follower overshot by 13.3 and 21.3 % and settled in 2.86 and 2.90 ns. The amplifier at code
-12 now settles in 1.22 ns against 0.84 ns, inside the 4 ns of pump_settle, and code 4 is the
-slower code at every corner, as case M7 of the design review expected.
+Before the degeneration (the cell of 43600fe, the same benches) the pump gave 0.018, 0.062 and
+0.031 % at tt, ss and ff, 0.157 % with R and C at -20 %, 20.2, 17.3 and 24.4 uA at code 4, and
+amplifier settling of 2.03, 2.32 and 1.39 ns at code 4. The resistors take 40 mV of the arrays'
+headroom, so the mismatch at the top codes grows at ss, where the switches drop most, but stays
+a fifth of the 2 % row. The code 4 current falls by 2.5 % at tt and 5.6 % at ss. With the zero,
+code 12 is now the slower code for the amplifier at every corner but ss with R and C at -20 %.
 
-The held-on check with R and C at -20 % gives 0.157 % at code 12 where the cells of adb4aac gave
-0.127 %. With dn held on the idle up array drives ``dump`` towards the supply, and the sink that
-now grows with the code holds it lower there, which changes the leak across the off up switch.
+The settled pulse charge with the PFD is -0.058 fC at code 8 and -0.123 fC at code 12 at tt,
+-1.5 and -2.1 ps of static phase error at the 39 and 59 uA of those codes; the pfdcp bench
+judges the static phase error at code 4.
 
-The settled pulse charge with the PFD is -0.070 fC at code 8 and -0.134 fC at code 12 at tt,
--1.7 and -2.2 ps of static phase error at the 40 and 60 uA of those codes; the pfdcp bench
-judges the static phase error at code 4. Doubled wire loads were not run through either bench
-for the present cell.
-
-The pump draws its current from the supply at any code whether en is high or low. At code 12
-and 0.35 V, on its own supply, it takes 135.6 uW at tt and 171.9 uW at ff (operating points,
+The pump draws its current from the supply at any code whether en is high or low. Before the
+degeneration, at code 12 and 0.35 V, on its own supply, it took 135.6 uW at tt and 171.9 uW at
+ff (operating points,
 ``build/study/power_*``), against 111.3 and 141.1 uW for the cells of adb4aac and 0.2 mW
 allowed: the local stage draws 20 uA more and the follower's sink 15 uA more at code 12.
-
-The other benches that hold the pump were not run whole for the present cell. Their pump decks
-were: the model bench's sweeps of codes 4 to 12 and the loop bench's operating point of the
-idle pump at code 0 ran at tt, ss, ff, ss with -40 C and ff with 100 C and 0.665 V
-(``build/study/other_*``), the idle ``dump`` within 0.9 mV of vctrl.
 
 The filter cell carries a wire load on its C1 node, as every other local net does. Filter
 bench figures, schematic, from ``signoff sim signoff/loupe_lock.toml filter --corner C`` and
@@ -394,6 +398,17 @@ bias wait (100 ns) comes first.
 
 Design failures met
 -------------------
+
+**Ringing of the replica loop after degeneration.** With the arrays' source resistors in and
+200 fF alone on ``pg``, the amplifier took 3.20 ns to settle after the 50 mV step at ss (code 4,
+``signoff sim signoff/loupe_lock.toml pump --corner ss``, ``build/d1_pump_ss``) against 2.32 ns
+before, and 4.10 ns at ss and -40 C in a deck of the bias cell and pump alone
+(``build/study/step_*``), where ``rep`` rang with a period of about 1 ns. The degenerated replica
+sink and source raise the impedance of ``rep``, which brings its pole down to the loop's
+crossover. A smaller capacitor, 130 fF, made it worse (3.52 ns at ss and 4.71 ns at ss and
+-40 C, ``build/d2_pump_*``). With 2 k in series with the 200 fF the step settles without
+ringing, in 1.51 ns at ss and 0.86 ns at ss and -40 C (code 12 the slower, ``build/d3_pump_*``).
+The deck alone gave 1.06 and 0.44 ns with 2 k, and 1.82 and 1.34 ns with 1 k.
 
 **Follower ringing on a strong up array.** With a fixed 15 uA sink the follower's sources
 carried 15 uA less the arrays' difference. At ss and -40 C the nominal step overshot by 24 %
