@@ -88,32 +88,34 @@ the run's folder.
 Results
 -------
 
-Schematic, from ``signoff sim signoff/loupe_lock.toml pfdcp --corner C --out
-build/pump_pfdcp_C3`` with C = tt, ss and ff, 30 seeds each, the bench and cells as in the
-tree (550 devices in all, the pump with its dump follower).
+Schematic, from ``signoff sim signoff/loupe_lock.toml pfdcp --corner C`` with C = tt, ss and
+ff, 30 seeds each, on the pump with degenerated arrays (``--out build/d3_pfdcp_tt``,
+``build/d3_pfdcp_ss`` and ``build/d4_pfdcp_ff``, 606 devices in all). The column before is the
+cell of 43600fe in the same bench (``build/base_pfdcp_ff`` at ff, run beside ``d4_pfdcp_ff``;
+tt and ss from that tree's own runs, in the Attempts table below).
 
-=============================================  ========  ========  ========
-figure                                         tt        ss        ff
-=============================================  ========  ========  ========
-spe_worst_ps, worst of 30 seeds                9.36      9.44      9.04
-seed of the worst                              14        14        14
-second worst (ps)                              7.02      7.05      7.98
-spe_mean_ps                                    0.00      0.65      -0.96
-spe_sigma_ps                                   4.23      3.98      4.61
-spe_nominal_ps, no offsets                     -0.41     0.45      -1.64
-charge slope, nominal pass (uA)                21.1      18.5      24.7
-charge slope, smallest seed (uA)               13.6      12.9      14.7
-bench CPU (s)                                  807       822       804
-=============================================  ========  ========  ========
+=============================================  ========  ========  ========  ============
+figure                                         tt        ss        ff        ff, before
+=============================================  ========  ========  ========  ============
+spe_worst_ps, worst of 30 seeds                7.76      6.65      9.63      16.47
+seed of the worst                              18        7         18        18
+second worst (ps)                              7.53      6.45      8.92
+spe_mean_ps                                    -1.68     -0.83     -2.81     -3.84
+spe_sigma_ps                                   3.15      3.18      3.15      6.35
+spe_nominal_ps, no offsets                     -0.39     0.40      -1.79     -1.42
+icp_nominal_ua, charge slope                   20.6      17.5      24.8      25.7
+icp_weakest_ua (seed 18)                       17.0      15.1      19.5      20.2 (s4)
+icp_weakest_share                              0.824     0.858     0.787     0.786
+bench CPU, cpu_s (s)                           602       642       603       584
+=============================================  ========  ========  ========  ============
 
-The row spe_mismatch (15 ps) is met at every corner and the stretch row spe_tight (5 ps) is
-missed. The nominal pass is within 1.7 ps of zero and the charge rises with the offset at about
-the pump's current. The worst of 30 seeds is a sample, though, and its margin depends on which
-offsets the seeds happen to draw. The same cell without the clamp on the follower's ``bo`` has
-one device fewer ahead of the arrays in the draw order, so every array instance draws the offset
-of its neighbour. It gave 13.00, 10.89 and 15.34 ps (``build/pump_pfdcp_tt2``, ``_ss`` and
-``_ff``, seed 1 the worst at every corner), which misses the row at ff by 0.34 ps. With a sigma
-of 4 to 4.6 ps a worst of 30 is usually 9 to 12 ps, and a seed of three sigma reaches the limit.
+The row spe_mismatch (15 ps) is met at every corner with 5.4 ps or more to spare, and the
+stretch row spe_tight (5 ps) is missed. Against the cell before, on the same draw (resistors
+take no offset, so every instance keeps its offset), the spread halves, which is what the
+degeneration of the arrays does to their difference current. The nominal pass moves by under
+0.4 ps. The runs shared the machine with six to ten other simulations, so the CPU is high for
+every column. The bench beside the cell before took 3 % more CPU with the same number of time
+points (58,233 and 58,238), the cost of 70 resistors and their nodes.
 
 Before the follower the offsets spread the zero-charge point by about 100 ps rms (343.6, 268.3
 and 687.4 ps worst at tt, ss and ff, ``build/signoff_mismatch_pfdcp_C``). The cause was the
@@ -153,6 +155,12 @@ because each instance sits in weak inversion at 1.25 uA and carries 27 % more cu
 dominate. The follower's offset moves the charge that the array drains share with vctrl at
 each pulse (-0.19 ps per mV of ``dump`` above vctrl at tt), so it was widened to sixteen input
 instances a side, which took its offset from 7.0 to 5.1 mV rms.
+
+With the beta-multiplier bias cell the draw moved again, and the same cell gave 13.49, 11.08 and
+16.47 ps at tt, ss and ff with 5.3 to 6.4 ps rms, past the row at ff (seed 18). The arrays were
+then degenerated: each code step's four instances of an array share a source resistor that
+drops 40 mV at its 5 uA, which halves the current that a step's mean offset moves (see the note
+Charge pump and loop filter). The sigma fell to 3.15 ps at every corner.
 
 Pump current and its local bias stage
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1157,7 +1165,19 @@ bit 2's array instances as stacked pairs (not kept)        spread of the arrays 
 NDp and NRDp at ten fins (not kept)                        seed 1 of the cell without the clamp
                                                            -14.42 ps at ff and -12.00 ps at tt
                                                            (``d10_ff_s1``, ``d10_tt_s1``)
+the beta-multiplier bias cell ahead of the pump            13.49 / 11.08 / 16.47 ps at tt / ss / ff,
+in the draw (cell of 43600fe)                              sigma 5.8 / 5.3 / 6.4 ps (clean-clone CI
+                                                           run of 4af129a, and ``build/base_pfdcp_ff``)
+arrays degenerated by 40 mV a code step, every ``nb``      7.76 / 6.65 / 9.63 ps at tt / ss / ff,
+and ``pg`` user likewise, zero in the amplifier's          sigma 3.15 / 3.18 / 3.15 ps
+compensation (the cell in the tree)                        (``build/d3_pfdcp_tt``, ``_ss``,
+                                                           ``build/d4_pfdcp_ff``)
 =========================================================  ==========================================
+
+The degenerated arrays are the first change in the table that halves the spread itself rather
+than drawing another sample of it. Before the zero went into the amplifier's compensation the
+same arrays gave 9.68 ps at ff (``build/d1_pfdcp_ff``), so the zero moves the offsets by under
+0.1 ps.
 
 The 11.9 ps of the first follower came with a systematic -4.4 ps that happened to pull its worst
 seeds back. The clamp on ``bo`` changed nothing in the follower's working range (the nominal
