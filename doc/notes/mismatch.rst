@@ -252,11 +252,12 @@ a new sample: 10.0 ps against 9.4 ps, with a sigma within the spread of earlier 
 above). The ss figures before this change are the table above (9.44 ps, 12.9 against 18.5 uA).
 
 The loop's bandwidth goes nearly as the pump current, so the weakest seed's share scales the
-model bench's lowest bandwidth at ss (5.56 MHz in the clean-clone run of a604e91). That is an
-estimate by scaling, not a model run: 5.56 x 0.668 = 3.7 MHz, under the 4 MHz of bandwidth_low,
-as it was before (5.56 x 0.697 = 3.9 MHz). Seed 8 takes it there through the bias cell, whose
-own offsets move ``ibn`` by 14.6 % rms, so this part of case M1 of the design review waits on
-the bias cell.
+model bench's lowest bandwidth at ss. That was 5.56 x 0.668 = 3.7 MHz on the cell of this
+table, under the 4 MHz of bandwidth_low. With the beta-multiplier bias cell and the degenerated
+pump the weakest share at ss is 0.858 (seed 18, ``build/d3_pfdcp_ss``) and the model bench's
+lowest bandwidth at ss is 5.64 MHz (``signoff sim signoff/loupe_lock.toml model --corner ss``,
+``build/d3_model_ss``, model with parameters measured on the schematic), so the weakest seed's
+estimate is 5.64 x 0.858 = 4.8 MHz. That is an estimate by scaling, not a model run on the seed.
 
 Band ladder under mismatch (vco_mismatch)
 -----------------------------------------
