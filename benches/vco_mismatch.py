@@ -33,7 +33,10 @@ def circuit():
 
     Every operating point is then taken at BOTTOM_V, as in the oscillator bench, because one at
     TOP_V once left a transient that would not start. The step ramps over STEP_EDGE."""
-    text = vco.circuit(vco.BANDS[0], f"{BOTTOM_V:g}")
+    # With doubled wire loads at ss and ff the first operating point failed at the enable
+    # inverter ("trouble with node en"), which stopped the whole seed loop. The guess on en
+    # mends it and left the tt ladder within 0.01 % of its run without it.
+    text = vco.circuit(vco.BANDS[0], f"{BOTTOM_V:g}", guess_enable=True)
     source = f"Vc vctrl_in 0 {BOTTOM_V:g}\n"
     if text.count(source) != 1:
         raise ValueError("the oscillator bench's circuit has no single control source")
