@@ -131,40 +131,28 @@ slow parts cold, 4.8 ns with fast parts hot at 0.665 V, 24.1 ns with slow parts 
 -20 % and 42.6 ns with fast parts and passives at +20 % (schematic, ``signoff sim`` and runs
 outside sign-off in ``build/bias_study``).
 
-The generated page holds the crossings as signoff judged them, the latest run of each bench and
-crossing. The table below is the earlier set of runs, before the pump's clamp and the mends
-described below, schematic, with "hand" marking the runs outside signoff described below:
-
-================================  ==============  ==========  ============  ============
-figure                            ss, -40 C       ff, 100 C,  ss, R and C   ff, R and C
-                                                  0.665 V     -20 %         +20 %
-================================  ==============  ==========  ============  ============
-bias start-up (ns)                14.1            7.5         7.7 (hand)    12.6 (hand)
-bias unit on ibn (uA)             3.89            6.50        6.57 (hand)   3.97 (hand)
-preset source resistance (ohm)    2390            1672        2376 (hand)   1661 (hand)
-preset level (share of VDD)       0.425           0.415       0.351 (hand)  0.469 (hand)
-preset leakage (nA)               0.040           0.52        0.57 (hand)   0.076 (hand)
-PFD reset pulse (ps)              41.1            38.1        36.6 (hand)   39.0 (hand)
-pump mismatch, codes 4 to 12 (%)  0.057           0.38        0.27          0.025
-pump amplifier settling (ns)      1.83            1.03        1.19          1.21
-divider miscounts at band 15      0 (hand, 1e-2)  0           0 (hand)      0 (hand)
-divider input at band 15 (GHz)    6.02 (hand)                 8.35 (hand)   4.78 (hand)
-lowest band at 0.2 V (GHz)        1.87            2.37        2.95          1.29
-highest band at 0.5 V (GHz)       5.98            7.52        8.48          4.57
-worst band overlap (%)            7.25            5.97        4.22          8.59
-fine span (band steps)            3.01            2.63        2.38          3.12
-band line settling (ns)           208             99.2        119.9         169.3
-band line shift (uV)              -23.9           -46.5       -89.7         -11.6
-================================  ==============  ==========  ============  ============
-
-The oscillator's rows are from the present ring, through ``signoff sim`` with the settings of
-the first table, run folders ``build/ring_vco_ss_c`` (its run at -40 C),
-``build/ring_vco_ff_hot_low_supply``, ``build/ring_vco_ss_low_passives`` and
-``build/ring_vco_ff_high_passives``. The first ring missed the lowest band with slow parts and
-passives at -20 % (3.23 GHz) and the highest with fast parts and passives at +20 % (4.47 GHz).
+The generated page holds the crossings as signoff judged them, from one ``make crossings`` run
+on the present cells (the beta-multiplier bias cell, the ring with 36 fixed units and the pump
+with degenerated arrays), run folders under ``build/crossings`` of the worktree ``degen``. Every
+binding row that ran there is met. The filter, PFD and divider decks do not run at the passive
+crossings through signoff (the tool item on the pending list), and the oscillator bench's run of
+range_low_hot with fast parts and R and C at +20 % stopped, for the reason given below.
 
 Misses and their fixes
 ----------------------
+
+**Highest band with fast parts hot and passives at +20 %.** The oscillator bench at the
+crossing of fast parts with R and C at +20 % also runs the row range_low_hot, whose own setting
+adds 100 C. At that point (ff, 0.735 V, 100 C, R and C +20 %) band 15 at 0.5 V runs at only
+3.96 GHz and band 0 at 0.2 V at 1.00 GHz (``build/crossings/vco_fast_high_passives``, its
+``tuning.csv``), so no band reaches the 4.5 GHz that the bench looks for near the top and it
+stops. The same crossing at -40 C gives 4.83 GHz. The beta-multiplier bias cell makes its unit
+from a device's Vgs over a resistor, and fast parts, heat and a high R all lower that current
+at once, while the ring itself slows when hot. No listed crossing pairs all three, but a fast
+part at 100 C with resistors at +20 % is inside the specification's ranges, and such a part
+would not reach 4.5 GHz. This is not mended: a wider ladder, or a bias unit with less
+temperature coefficient, is needed, and the crossing rows on s15 and s0 would have to be set
+again from the new worst points. It stands in ``signoff/pending`` (range_fast_hot_high_passives).
 
 **Filter bench, slow parts cold.** The operating point failed (gmin and source stepping, then
 the transient start, "trouble with node high"), so the preset rows had no value. Each of the
@@ -319,32 +307,23 @@ with an overlap of 2.47 %. The note Mismatch benches has the spreads that set th
 Model bench at the crossings
 ----------------------------
 
-The model bench has now run at all four crossings (``signoff sim signoff/loupe_lock.toml model``
-with the settings of the first table, through ``make crossings``), and meets every row that
-gates there. Its figures come from the loop model with parameters measured on the schematic at
-that crossing:
+The model bench meets every row that gates at all four crossings. Its figures come from the
+loop model with parameters measured on the schematic at that crossing (``make crossings`` on the
+present cells, as above):
 
 ==================================  ==============  ==============  ==============  ==============
 figure                              ss, -40 C       ff, 100 C,      ss, R and C     ff, R and C
                                                     0.665 V         -20 %           +20 %
 ==================================  ==============  ==============  ==============  ==============
-bandwidth (MHz)                     5.30 to 6.73    6.20 to 7.32    4.79 to 5.79    6.61 to 7.72
-phase margin, least (deg)           65.2            64.6            61.7            63.7
-lock points (V)                     0.264 to 0.384  0.277 to 0.336  0.220 to 0.342  0.329 to 0.464
-lock time (us)                      2.114           1.986           1.986           2.114
-jitter, N = 16 (ps rms, estimate)   3.85            3.61            4.21            3.11
+bandwidth (MHz)                     4.85 to 7.59    6.03 to 7.77    5.16 to 6.63    6.91 to 9.28
+phase margin, least (deg)           63.9            64.3            62.7            61.1
+lock points (V)                     0.303 to 0.355  0.281 to 0.349  0.226 to 0.340  0.345 to 0.385
+lock time (us)                      2.002           2.002           2.002           2.002
+jitter, N = 16 (ps rms, estimate)   3.55            3.26            3.71            3.05
+band line's share (ps rms)          0.58            0.82            0.74            0.73
 ==================================  ==============  ==============  ==============  ==============
 
-Which run made each figure of the generated page: the pump bench at all four crossings, the
-divider bench at the two temperature crossings, and the oscillator and model benches with slow
-parts cold were run on the present cells (the pump with the clamp in its dump follower) after
-the mends above. The bias, filter and PFD benches, the oscillator bench at the other three
-crossings and the model bench at the other three are the earlier runs on the same ring, bias,
-filter and PFD, before the clamp and before the oscillator bench's sweep windows were sized
-from the band below; the model bench's pump parameters at those three therefore come from the
-pump without its clamp. The generated page predates the loaded bias bench, the divider and
-filter benches at the default tolerances and the slow-clock case. It shows them after the next
-``make crossings``, and until then their figures are those of this note. The loop bench is not
-run at the crossings, because one run costs over
-20 core-minutes, and the divider deck was not run again at the passive crossings (the tool item
-on the pending list).
+The band line's share stays under its 1.5 ps budget at every crossing, as case Q3 of the design
+review asks. The lowest bandwidth, 4.85 MHz with slow parts cold, is the nearest to its row.
+
+The loop bench is not run at the crossings, because one run costs over 20 core-minutes.
