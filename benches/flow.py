@@ -196,7 +196,7 @@ def read_reports(reports, logs):
 # Run
 
 def run_flow(folder):
-    """Copy the flow's configuration and the RTL into folder and run the stock flow there to the final report."""
+    """Copy the flow's configuration and the RTL into folder/orfs and run the stock flow there to the final report."""
     flow_home = os.environ.get("FLOW_HOME")
     if not flow_home or not (Path(flow_home) / "Makefile").is_file():
         raise BenchError(f"no OpenROAD flow at FLOW_HOME ({flow_home!r})")
@@ -204,39 +204,45 @@ def run_flow(folder):
         if shutil.which(tool) is None:
             raise BenchError(f"{tool} is not on the path")
 
-    folder = Path(folder).resolve()
-    if folder.exists():
-        shutil.rmtree(folder)
-    design = folder / "design"
+    # The run folder holds signoff's own log, so only the flow's part of it is emptied.
+    run = Path(folder).resolve() / "orfs"
+    if run.exists():
+        shutil.rmtree(run)
+    design = run / "design"
     shutil.copytree(FLOW, design)
     shutil.copytree(RTL, design / "rtl")
-    work = folder / "work"
-    log = folder / "flow.log"
+    work = run / "work"
+    log = run / "flow.log"
 
     # Yosys's abc can hang with a long TMPDIR.
     environment = {**os.environ, "TMPDIR": "/tmp"}
     command = ["make", "-f", str(Path(flow_home) / "Makefile"), f"DESIGN_CONFIG={design / 'config.mk'}",
                f"WORK_HOME={work}", f"NUM_CORES={THREADS}", "finish"]
     with log.open("w") as output:
-        done = subprocess.run(command, cwd=folder, env=environment, stdout=output, stderr=subprocess.STDOUT)
+        done = subprocess.run(command, cwd=run, env=environment, stdout=output, stderr=subprocess.STDOUT)
     if done.returncode:
         tail = log.read_text(errors="replace").splitlines()[-15:]
         raise BenchError(f"the flow stopped with code {done.returncode}; {log} ends:\n" + "\n".join(tail))
-    return (work / "reports" / PLATFORM / DESIGN / VARIANT, work / "logs" / PLATFORM / DESIGN / VARIANT)
+    return outputs(run)
+
+
+def outputs(run):
+    """The flow's report and log folders in a run."""
+    work = Path(run) / "work"
+    return work / "reports" / PLATFORM / DESIGN / VARIANT, work / "logs" / PLATFORM / DESIGN / VARIANT
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--folder", type=Path, default=Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "flow")))
-    parser.add_argument("--reports", type=Path, help="read the reports of an earlier run in this folder")
+    parser.add_argument("--reports", type=Path,
+                        help="read the reports of an earlier flow run (its orfs folder) and run nothing")
     arguments = parser.parse_args()
 
     start = time.monotonic()
     try:
         if arguments.reports:
-            folder = arguments.reports.resolve()
-            reports = folder / "work" / "reports" / PLATFORM / DESIGN / VARIANT
-            logs = folder / "work" / "logs" / PLATFORM / DESIGN / VARIANT
+            reports, logs = outputs(arguments.reports.resolve())
         else:
             reports, logs = run_flow(arguments.folder)
         figures = read_reports(reports, logs)
@@ -257,8 +263,9 @@ def main():
     print(f"violations = {figures['drc'] + figures['antenna'] + sum(figures['counts'].values())}")
     print(f"cells = {figures['cells']}")
     print(f"area_um2 = {figures['area']:.2f}")
-    print(f"wall_s = {time.monotonic() - start:.1f}")
-    print(f"cpu_s = {cpu_seconds():.4g}")
+    if not arguments.reports:
+        print(f"wall_s = {time.monotonic() - start:.1f}")
+        print(f"cpu_s = {cpu_seconds():.4g}")
     return 0
 
 
