@@ -75,6 +75,9 @@ from the loop model, with parameters measured on the cells at that corner by the
 | largest rise of band 0's bottom over 10 mismatch seeds, s0 (%) | at most 25.11 | 23.87 |  |  | ladder mismatch bench `vco_mismatch`, 10 seeds; the limit leaves band 0 at 3.0 GHz with slow parts and R and C at -20 % (project row) |
 | controller bench failures | at most 0 | 0 |  |  | logic bench `logic`, cocotb and Icarus, no corner |
 | outputs unknown after reset | at most 0 | 0 |  |  | logic bench `logic`, Icarus reset test |
+| controller worst setup slack, slow and fast libraries with 5 % derate (ns) | at least 0 | 0.441 |  |  | flow bench `flow`, routed on asap7, `signoff sim` on a499935 |
+| controller worst hold slack, slow and fast libraries with 5 % derate (ns) | at least 0 | 0.019 |  |  | flow bench `flow`, routed on asap7, `signoff sim` on a499935 |
+| controller routing, DRC, antenna and timing violations | at most 0 | 0 |  |  | flow bench `flow`, routed on asap7, `signoff sim` on a499935 |
 
 The loop bench runs at every corner in two parts. Its settling run starts from the preset with
 the band and pump code that the search gives, and closes the loop with the bias cell, PFD,
@@ -120,8 +123,9 @@ open, the run ends SIGNOFF OPEN and `signoff/pending` lists each one with its re
 |---|---|
 | `cells/` | one SPICE subcircuit a block, and `pll.sp`, the top that wires them |
 | `behavioural/` | the fitted ring and dividers of the settling run, and the models used to close the loop first |
-| `benches/` | the benches that signoff runs: `vco`, `divider`, `pfd`, `pump`, `filter`, `bias`, `model`, `loop`, `power`, `pfdcp`, `vco_mismatch` and `logic` |
+| `benches/` | the benches that signoff runs: `vco`, `divider`, `pfd`, `pump`, `filter`, `bias`, `model`, `loop`, `power`, `pfdcp`, `vco_mismatch`, `logic` and `flow` |
 | `rtl/` | the controller, one SystemVerilog module a file |
+| `flow/` | the controller's configuration and constraints for the stock OpenROAD flow on asap7 |
 | `loupe_lock/` | the deck runner, the measurement code, the loop model and the CPU table |
 | `tests/` | pytest tests of the measurement code, the model and the benches' figures, with inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
