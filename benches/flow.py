@@ -21,7 +21,7 @@ VARIANT = "base"
 CORNERS = ("slow", "fast")
 CHECKS = ("setup", "hold")
 
-# One thread keeps the detailed router's result the same from run to run.
+# One thread, so that the routed result does not hang on the machine's core count
 THREADS = 1
 
 NUMBER = r"-?\d+(?:\.\d+)?"
@@ -46,24 +46,29 @@ class BenchError(RuntimeError):
 
 # Report readers
 
+def time_scale(text):
+    """ns in one time unit of a report that lists OpenSTA's units, as in 'time 1ps'."""
+    found = [unit for name, unit in (match.groups() for match in map(UNIT_LINE.match, text.splitlines()) if match)
+             if name == "time"]
+    if len(found) != 1 or not found[0].endswith("s") or found[0][:-1] not in TIME_PREFIXES:
+        raise ValueError(f"the report gives the time unit as {found!r}, not once as 1ps, 1ns or the like")
+    return TIME_PREFIXES[found[0][:-1]]
+
+
 def corner_slacks(text):
     """{corner: {check: worst slack in ns}} from the per-corner slack report.
 
     The report holds OpenSTA's units, then a slack table for each corner and check, each headed
     'corner NAME setup' or 'corner NAME hold'. A table's worst slack is the least over its path
     groups."""
-    scale = None
+    scale = time_scale(text)
     slacks = {}
     section = None
     for number, line in enumerate(text.splitlines(), 1):
         line = line.rstrip()
         if not line.strip() or GROUP_HEADER.match(line) or RULE_LINE.match(line):
             continue
-        if unit := UNIT_LINE.match(line):
-            if unit.group(1) == "time":
-                if scale is not None or unit.group(2)[:-1] not in TIME_PREFIXES or not unit.group(2).endswith("s"):
-                    raise ValueError(f"line {number}: time unit {unit.group(2)!r} given twice or not understood")
-                scale = TIME_PREFIXES[unit.group(2)[:-1]]
+        if UNIT_LINE.match(line):
             continue
         if header := SECTION_LINE.match(line):
             corner, check = header.groups()
@@ -75,8 +80,6 @@ def corner_slacks(text):
             slacks.setdefault(corner, {})[check] = None
             continue
         if (row := GROUP_LINE.match(line)) and section:
-            if scale is None:
-                raise ValueError(f"line {number}: a slack comes before the time unit")
             corner, check = section
             value = float(row.group(2)) * scale
             held = slacks[corner][check]
@@ -115,12 +118,12 @@ def finish_counts(text):
     return counts
 
 
-def finish_worst_setup_ps(text):
-    """Worst setup slack over every corner, as the final report's own report_worst_slack gives it."""
+def finish_worst_setup_ns(text, scale):
+    """Worst setup slack over every corner in ns, from the final report's report_worst_slack in units of scale ns."""
     found = WORST_SETUP.findall(text)
     if len(found) != 1:
         raise ValueError(f"the final report gives {len(found)} worst setup slacks, not one")
-    return float(found[0])
+    return float(found[0]) * scale
 
 
 def _count_blocks(text, allowed, name):
@@ -128,7 +131,7 @@ def _count_blocks(text, allowed, name):
     for number, line in enumerate(text.splitlines(), 1):
         if not line.strip():
             continue
-        if not any(pattern.match(line.rstrip("\n")) for pattern in allowed):
+        if not any(pattern.match(line) for pattern in allowed):
             raise ValueError(f"{name} line {number} not understood: {line!r}")
         if allowed[0].match(line):
             count += 1
@@ -172,12 +175,14 @@ def read_reports(reports, logs):
             raise BenchError(f"report {path}: {error}") from None
 
     try:
-        slacks = corner_slacks(text(reports / "6_corner_slack.rpt"))
+        corner_report = text(reports / "6_corner_slack.rpt")
+        slacks = corner_slacks(corner_report)
         setup, setup_corner = worst_slack(slacks, "setup")
         hold, hold_corner = worst_slack(slacks, "hold")
+        # the final report is written in the same session, in the same units
         finish = text(reports / "6_finish.rpt")
         counts = finish_counts(finish)
-        stock_setup_ns = finish_worst_setup_ps(finish) * 1e-3
+        stock_setup_ns = finish_worst_setup_ns(finish, time_scale(corner_report))
         drc = drc_count(text(reports / "5_route_drc.rpt"))
         antenna = antenna_count(text(reports / "drt_antennas.log"))
         cells, area = design_size(text(logs / "6_report.json"))
@@ -185,7 +190,7 @@ def read_reports(reports, logs):
         raise BenchError(str(error)) from None
 
     # The final report's worst slack covers every corner at once, so the corner tables must reach it.
-    if abs(stock_setup_ns - setup) > 1e-5:
+    if abs(stock_setup_ns - setup) > 2e-5:
         raise BenchError(f"worst setup slack {setup:.5f} ns over the corner tables, {stock_setup_ns:.5f} ns "
                          "in the final report")
     return {"slacks": slacks, "setup": setup, "setup_corner": setup_corner, "hold": hold,

@@ -69,6 +69,11 @@ def test_worst_slack_fails_on_a_corner_the_flow_does_not_define():
         flow.worst_slack(slacks, "setup")
 
 
+def test_time_scale_of_a_report():
+    assert flow.time_scale((REPORTS / "6_corner_slack.rpt").read_text()) == pytest.approx(1e-3)
+    assert flow.time_scale(case("slack_in_ns.rpt")) == pytest.approx(1.0)
+
+
 @pytest.mark.parametrize("name, message", [("slack_garbled.rpt", "not understood"),
                                            ("slack_no_unit.rpt", "time unit"),
                                            ("slack_empty_table.rpt", "not understood")])
@@ -88,7 +93,7 @@ def test_slack_fails_on_a_table_without_rows():
 def test_final_report_counts():
     assert flow.finish_counts(case("finish_counts.rpt")) == {"max slew": 3, "max fanout": 1, "max cap": 2,
                                                              "setup": 7, "hold": 4}
-    assert flow.finish_worst_setup_ps(case("finish_counts.rpt")) == pytest.approx(-120.5)
+    assert flow.finish_worst_setup_ns(case("finish_counts.rpt"), 1e-3) == pytest.approx(-0.1205)
 
 
 @pytest.mark.parametrize("name", ["finish_no_hold_count.rpt", "finish_garbled_count.rpt"])
