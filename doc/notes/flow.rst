@@ -114,10 +114,9 @@ counts 0).
 
 The block has 2094 cells on 238.9 um2, in a core of 704.4 um2 (34 %): 207 flip-flops, 1027 other
 gates with more than one input, 274 inverters, 95 repair buffers, 36 clock-tree buffers and
-inverters, 209 tie cells and 246 tap cells. The tie cells hold the set input of the flip-flops high,
-because the library's only flip-flop with an asynchronous reset (``DFFASRHQNx1_ASAP7_75t_R``)
-also has a set. The 3359
-fill cells are not counted.
+inverters, 209 tie cells and 246 tap cells. The tie cells hold the set input of the flip-flops
+high, because the library's only flip-flop with an asynchronous reset
+(``DFFASRHQNx1_ASAP7_75t_R``) also has a set. The 3359 fill cells are not counted.
 
 The run took 495 s of wall time and 495 s of CPU (the bench's ``cpu_s``, which holds the flow's
 child processes). The detailed route took 310 s of that and global routing 56 s, most of each in
@@ -128,9 +127,10 @@ Planted fault
 
 ``tests/faults/flow_period_in_ns.patch`` writes the reference period as 4, the period in ns, in
 the constraint file, which asap7 reads in ps. Its fault entry names the setup row. In
-``signoff run signoff/loupe_lock.toml --only lock,faults`` on a499935 the fault's own run gave
-the figures below and failed ``logic_setup`` at -2.427 ns. The clean row passes with 0.441 ns in
-the run above.
+``signoff run signoff/loupe_lock.toml --only spec,faults -j 3`` on 1e95c94 the faults check
+passed, 2 of 2, with this fault caught by ``logic_setup`` at -2.427 ns. The same run gave the
+flow rows the figures of the Results above to the last digit, and its spec check ended open
+with 39 of 40 rows passed (``spe_mismatch`` is on the pending list).
 
 ==========================  =======  =======
 figure                      slow     fast
@@ -140,15 +140,24 @@ hold slack (ns)             -0.153   -0.088
 ==========================  =======  =======
 
 The port budgets shrink with the period (0.8 ps), so the inputs' hold checks fail as well. The
-run counted 396 setup and 26 hold endpoints in violation, and no route or electrical violation.
-Repair grew the block to 2707 cells on 300.3 um2. The fault's run took 725 s of wall time and
-722 s of CPU, more than the clean flow because repair works on every path. That ``signoff run``
-did not finish: with ``--only faults`` signoff first runs every spec row on a clean copy, on one
-core, and that run was stopped.
+fault's run counted 396 setup and 26 hold endpoints in violation, and no route or electrical
+violation. Repair grew the block to 2707 cells on 300.3 um2, and the run took longer than the
+clean flow because repair works on every path.
 
 CPU
 ---
 
-The bench adds 495 s (8.3 core-minutes) to CI and its planted fault another 722 s (12.0
-core-minutes), 20.3 core-minutes in all, on top of the table in the Loop bench note, section
-CPU of every bench in CI.
+=====================================================  ===========  =============
+run                                                    flow (s)     fault (s)
+=====================================================  ===========  =============
+``signoff sim`` of the flow bench on a499935           495
+``signoff run --only lock,faults`` on a499935                       722
+``signoff run --only spec,faults -j 3`` on 1e95c94     488          859
+=====================================================  ===========  =============
+
+Each figure is the bench's ``cpu_s``, which holds the flow's child processes, and ``make
+cpu-table`` reads it from the bench's log. Every run shared the machine with other work, and the
+last one ran beside the other benches at a load of about ten on eight cores. The bench and its
+fault add 20 to 23 core-minutes to CI, on top of the table in the Loop bench note, section CPU
+of every bench in CI. The first ``--only lock,faults`` run was stopped after the fault's own run,
+because with ``--only faults`` signoff first runs every spec row on a clean copy on one core.

@@ -247,11 +247,13 @@ vco_mismatch +3.6, model +6.0, loop +9.1 with its in-lock part at tt missing); t
 bench is new (9.9); and the divider bench now runs at the default tolerances and counts every
 run (+6.2, after the cut of Cutting the CPU that stops each run at the fifth edge of fb).
 
-The flow bench came after that run. In ``signoff sim signoff/loupe_lock.toml flow`` on a499935 it
-took 495 s of CPU, its flow's child processes included, and its planted fault's run took 722 s
-in ``signoff run --only lock,faults`` on the same tree (note Controller flow). They add 20.3
-core-minutes, which brings the sum to about 239 core-minutes, or about 243 with the loop's
-in-lock part at tt.
+The flow bench came after that run. It took 488 to 495 s of CPU, its flow's child processes
+included, and its planted fault's run 722 to 859 s (note Controller flow, section CPU). They add
+20 to 23 core-minutes, which brings the sum to about 239 to 241 core-minutes, or 243 to 246 with
+the loop's in-lock part at tt. ``make cpu-table`` on the ``signoff run --only spec,faults -j 3``
+of 1e95c94 summed 312.9 core-minutes (loop 136.3, pfdcp 34.9, model 33.2, vco 23.6, flow 22.5),
+but that run shared a machine of eight cores at a load of about ten, and its ngspice runs took 13
+to 55 % more CPU than the same runs on the idle machine above.
 
 The earlier tables follow. Core-minutes of each bench run in the clean-clone CI run of adb4aac (empty HOME, an otherwise
 idle machine of eight cores, 31 minutes of wall time, SIGNOFF OPEN with 35 of 38 spec items
