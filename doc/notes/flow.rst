@@ -125,8 +125,11 @@ pin access and the router's first two passes.
 Planted fault
 -------------
 
-``tests/faults/flow_period_in_ns.patch`` writes the reference period as 4, the period in ns, in
-the constraint file, which asap7 reads in ps. Its fault entry names the setup row. In
+The planted flow fault writes the reference period as 4, the period in ns, in the constraint
+file, which asap7 reads in ps, and its fault entry names the setup row. It is kept on the branch
+``flow`` (``tests/faults/flow_period_in_ns.patch``) and is not in the sign-off yet, because its
+rerun of the flow would take the bench CPU of CI past the 200 core-minutes of the budget (see
+CPU below and ``signoff/pending``). In
 ``signoff run signoff/loupe_lock.toml --only spec,faults -j 3`` on 1e95c94 the faults check
 passed, 2 of 2, with this fault caught by ``logic_setup`` at -2.427 ns. The same run gave the
 flow rows the figures of the Results above to the last digit, and its spec check ended open
@@ -159,5 +162,6 @@ Each figure is the bench's ``cpu_s``, which holds the flow's child processes, an
 cpu-table`` reads it from the bench's log. Every run shared the machine with other work, and the
 last one ran beside the other benches at a load of about ten on eight cores. The bench and its
 fault add 20 to 23 core-minutes to CI, on top of the table in the Loop bench note, section CPU
-of every bench in CI. The first ``--only lock,faults`` run was stopped after the fault's own run,
+of every bench in CI, so the bench is in CI and its fault waits for a cut of the flow's routing
+time or of another bench. The first ``--only lock,faults`` run was stopped after the fault's own run,
 because with ``--only faults`` signoff first runs every spec row on a clean copy on one core.
