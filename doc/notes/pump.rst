@@ -261,6 +261,13 @@ alone. The step runs take time steps of up to 20 ps, which moved settle_ns by un
 2 ps at tt and ff. ``tests/test_pump_bench.py`` runs both benches around a stand-in pump with
 known currents, settling, follower damping and kick.
 
+The planted pump fault (``tests/faults/cp_replica_switch_fins.patch``) draws the replica's up
+switch NRUp with four fins, as NRUn beside it, in place of the sixteen of NUp. Row
+pump_mismatch_low_passives catches it at 68.1 % against 0.41 % on the clean cell (schematic,
+``signoff sim signoff/loupe_lock.toml pump --corner ss --at rscale=0.8 --at cscale=0.8`` on a
+patched copy, run folder ``/tmp/pfw_run``). The row is held at that one crossing, so the fault
+costs one pump run in CI.
+
 Pump start bench
 ----------------
 
