@@ -200,9 +200,9 @@ vup sweep up 0
 vdn sweep dn 0
 xup vdd 0 high high low low high {bits} ibn up cp
 xdn vdd 0 high low high high low {bits} ibn dn cp
-* KLU: the sweep takes about a quarter fewer iterations than under Sparse 1.3, and the
-* currents agree to 1e-5.
-.options klu
+* The solver is left at Sparse 1.3. Under KLU the sweep took a quarter fewer iterations, but
+* with the degenerated pump its operating point at ff failed (source stepping, then "trouble
+* with node high"), where Sparse 1.3 converges.
 
 * Up flows out of the pump into vctrl and down into the pump.
 .control
