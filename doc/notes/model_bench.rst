@@ -226,6 +226,15 @@ to 1.5 % (code 4, up at 0.6 V, 21.72 against 22.04 uA). The shared level and bia
 the gates of 18 cells, and their gate leakage is the likely cause, which was not traced further.
 Each code now has its own deck, about 3 s each.
 
+**Pump deck under KLU.** The pump decks ran under KLU, which took a quarter fewer iterations.
+With the degenerated pump the operating point of the code 4 deck failed at ff in the clean-clone
+CI run of 72e4a54 (source stepping, then "trouble with node high"), so the bench gave no rows at
+ff. The same deck converged under Sparse 1.3 (``build/mp`` of the worktree ``degen``), at 3.8 s
+of CPU a code at tt against 2.1 s under KLU, about 15 s a corner for nine codes. The pump decks
+now run on Sparse 1.3, and the bench at ff then met every row (``signoff sim
+signoff/loupe_lock.toml model --corner ff``, ``build/fix_model_ff``, bandwidth 7.07 to
+8.69 MHz, phase margin 65.5 deg, jitter 2.82 ps rms).
+
 **Filter fit.** The linear start of the filter fit first solved for C1 + C2, R C1 C2 and R C1
 without scaling its columns, which differ in size by many decades, and refused the nominal
 network.
@@ -234,5 +243,6 @@ Its columns are now scaled to unit length before the solve.
 Not run
 -------
 
-The crossings and the doubled wire loads were not run through this bench. Its jitter estimate
+The crossings and the doubled wire loads were run through this bench (the notes Crossings and
+Wire loads). Its jitter estimate
 is described in the Jitter estimate note, and adds about 60 to 90 s of CPU a corner.
