@@ -26,15 +26,11 @@ flat across the band.
 
 Every figure below is from the schematic (transistors, with 0.15 fF on every local net) unless
 its run says otherwise. The figures at tt, ss and ff come from `signoff run
-signoff/loupe_lock.toml` in a `.ci/run` on a clean clone of 4af129a with an empty HOME (pytest
-540 passed; 39 minutes on eight cores). That run ended SIGNOFF FAIL, because the loop bench's
-in-lock operating point at tt did not converge with the present bias cell; its other rows ran,
-and 31 of 40 spec items passed. The loop bench's figures at tt come from `signoff sim
-signoff/loupe_lock.toml loop --corner tt` on the tree with that operating point mended (a guess
-on the bias and band lines), whose levels at ss and ff move by under 1 uV. The model rows come
-from the loop model, with parameters measured on the cells at that corner by the same script
-(the model bench). The rows that are not met yet, and the parts not built yet, are listed in
-`signoff/pending`.
+signoff/loupe_lock.toml` in a `.ci/run` on a clean clone of ebe0272 with an empty HOME (pytest
+572 passed; 40 minutes on eight cores; every one of the 40 spec items and both planted faults
+passed, SIGNOFF PASS). The model rows come from the loop model, with parameters measured on
+the cells at that corner by the same script (the model bench). The rows that are not met yet,
+and the parts not built yet, are listed in `signoff/pending`.
 
 | row | limit | tt | ss | ff | run |
 |---|---|---|---|---|---|
@@ -49,25 +45,25 @@ from the loop model, with parameters measured on the cells at that corner by the
 | divider miscounts at band 15, vctrl at supply | at most 0 | 0 | 0 | 0 | divider bench `divider` |
 | PFD reset pulse (ps) | 30 to 50 | 36.3 | 42.4 | 31.7 | PFD bench `pfd` |
 | bias start-up (ns) | at most 100 | 15.1 | 13.0 | 18.7 | bias bench `bias`, lines loaded with the ring's band line and the pump's bias unit |
-| pump up/down mismatch over 0.2 to 0.5 V, codes 4 to 12 (%) | at most 2.0 | 0.018 | 0.058 | 0.034 | pump bench `pump` |
-| pump mismatch, R and C at -20 % (%) | at most 2.0 |  | 0.145 |  | pump bench `pump`, rscale = cscale = 0.8 |
+| pump up/down mismatch over 0.2 to 0.5 V, codes 4 to 12 (%) | at most 2.0 | 0.046 | 0.203 | 0.066 | pump bench `pump` |
+| pump mismatch, R and C at -20 % (%) | at most 2.0 |  | 0.408 |  | pump bench `pump`, rscale = cscale = 0.8 |
 | pump turn-on kick (fC) | at most 0.25 | 0.0001 | 0.0001 | 0.0006 | pump start bench `pump_start`, code switched 16 ns ahead of en |
-| pump amplifier settling after 50 mV (ns) | at most 4 | 2.02 | 2.35 | 1.35 | pump bench `pump`, worse of codes 4 and 12 |
+| pump amplifier settling after 50 mV (ns) | at most 4 | 0.80 | 1.51 | 0.42 | pump bench `pump`, worse of codes 4 and 12 |
 | preset source resistance (ohm) | at most 3000 | 1902 | 2617 | 1384 | filter bench `filter` |
 | filter leakage, preset off (nA) | at most 1 | 0.06 | 0.57 | 0.08 | filter bench `filter` |
-| loop bandwidth, lowest (MHz) | at least 4 | 6.44 | 5.73 | 7.10 | model bench `model` (model) |
-| loop bandwidth, highest (MHz) | at most 10 | 8.34 | 7.42 | 9.07 | model bench `model` (model) |
-| phase margin, lowest (deg) | at least 50 | 65.9 | 64.2 | 65.5 | model bench `model` (model) |
+| loop bandwidth, lowest (MHz) | at least 4 | 6.40 | 5.64 | 7.07 | model bench `model` (model) |
+| loop bandwidth, highest (MHz) | at most 10 | 8.02 | 7.12 | 8.69 | model bench `model` (model) |
+| phase margin, lowest (deg) | at least 50 | 66.2 | 64.6 | 65.5 | model bench `model` (model) |
 | lowest lock point from the search (V) | at least 0.2 | 0.283 | 0.271 | 0.321 | model bench `model` (model) |
 | highest lock point from the search (V) | at most 0.5 | 0.385 | 0.368 | 0.422 | model bench `model` (model) |
 | lock time from reset, worst ratio (us) | at most 3 | 2.002 | 2.002 | 2.002 | model bench `model`, controller RTL against the model, code loaded 16 ns ahead of cp_en |
-| random jitter 1 to 100 MHz (ps rms, estimate) | at most 5 | 3.26 | 3.72 | 2.77 | model bench `model` (estimate from .noise and the ring's impulse sensitivity) (sources at tt / ss / ff: ring devices 2.11 / 2.59 / 1.73, control path 2.29 / 2.50 / 1.92, band line 0.75 / 0.59 / 0.82, filter resistor 0.53 / 0.61 / 0.48, pump 0.25 / 0.33 / 0.21, PFD 0.07 / 0.10 / 0.05, divider 0.09 / 0.13 / 0.06 ps; the reference taken as noiseless) |
-| locked | 1 | 1 | 1 | 1 | loop bench `loop`, settling run and transistor run (tt from `signoff sim` after the mended operating point) |
-| static phase error (ps) | at most 15 | 1.19 | 3.06 | 0.68 | loop bench `loop`, settling run (fitted ring and dividers) |
-| reference spur (dBc) | at most -35 | -91.4 | -82.8 | -90.6 | loop bench `loop`, settling run (fitted ring and dividers) |
-| model against the run, 300 ps phase step (%) | at most 20 | 0.46 | 0.44 | 0.71 | loop bench `loop` |
-| static phase error, worst of 30 mismatch seeds (ps) | at most 15 | 13.49 | 11.08 | 16.47 | mismatch bench `pfdcp`, 30 seeds, 10 mV sigma |
-| power at 4.5 GHz (mW) | at most 12.5 | 1.284 |  |  | power bench `power`, whole top on transistors in lock |
+| random jitter 1 to 100 MHz (ps rms, estimate) | at most 5 | 3.29 | 3.76 | 2.82 | model bench `model` (estimate from .noise and the ring's impulse sensitivity) (sources at tt / ss / ff: ring devices 2.13 / 2.62 / 1.76, control path 2.31 / 2.53 / 1.96, band line 0.71 / 0.61 / 0.85, filter resistor 0.59 / 0.62 / 0.49, pump 0.20 / 0.22 / 0.17, PFD 0.07 / 0.10 / 0.05, divider 0.08 / 0.12 / 0.06 ps; the reference taken as noiseless) |
+| locked | 1 | 1 | 1 | 1 | loop bench `loop`, settling run and transistor run |
+| static phase error (ps) | at most 15 | 1.02 | 2.96 | 0.45 | loop bench `loop`, settling run (fitted ring and dividers) |
+| reference spur (dBc) | at most -35 | -91.6 | -83.5 | -91.6 | loop bench `loop`, settling run (fitted ring and dividers) |
+| model against the run, 300 ps phase step (%) | at most 20 | 0.42 | 0.66 | 0.79 | loop bench `loop` |
+| static phase error, worst of 30 mismatch seeds (ps) | at most 15 | 7.76 | 6.65 | 9.63 | mismatch bench `pfdcp`, 30 seeds, 10 mV sigma |
+| power at 4.5 GHz (mW) | at most 12.5 | 1.282 |  |  | power bench `power`, whole top on transistors in lock |
 | worst band overlap over 10 mismatch seeds (%, stretch) | at least 0 | 6.38 |  |  | ladder mismatch bench `vco_mismatch`, 10 seeds |
 | highest bottom of band 0 at 0.2 V over 10 mismatch seeds (GHz) | at most 3.0 | 2.040 |  |  | ladder mismatch bench `vco_mismatch`, 10 seeds |
 | lowest top of band 15 at 0.5 V over 10 mismatch seeds (GHz) | at least 4.5 | 7.043 |  |  | ladder mismatch bench `vco_mismatch`, 10 seeds |
@@ -75,9 +71,9 @@ from the loop model, with parameters measured on the cells at that corner by the
 | largest rise of band 0's bottom over 10 mismatch seeds, s0 (%) | at most 25.11 | 23.87 |  |  | ladder mismatch bench `vco_mismatch`, 10 seeds; the limit leaves band 0 at 3.0 GHz with slow parts and R and C at -20 % (project row) |
 | controller bench failures | at most 0 | 0 |  |  | logic bench `logic`, cocotb and Icarus, no corner |
 | outputs unknown after reset | at most 0 | 0 |  |  | logic bench `logic`, Icarus reset test |
-| controller worst setup slack, slow and fast libraries with 5 % derate (ns) | at least 0 | 0.441 |  |  | flow bench `flow`, routed on asap7, `signoff sim` on a499935 |
-| controller worst hold slack, slow and fast libraries with 5 % derate (ns) | at least 0 | 0.019 |  |  | flow bench `flow`, routed on asap7, `signoff sim` on a499935 |
-| controller routing, DRC, antenna and timing violations | at most 0 | 0 |  |  | flow bench `flow`, routed on asap7, `signoff sim` on a499935 |
+| controller worst setup slack, slow and fast libraries with 5 % derate (ns) | at least 0 | 0.441 |  |  | flow bench `flow`, routed on asap7 |
+| controller worst hold slack, slow and fast libraries with 5 % derate (ns) | at least 0 | 0.019 |  |  | flow bench `flow`, routed on asap7 |
+| controller routing, DRC, antenna and timing violations | at most 0 | 0 |  |  | flow bench `flow`, routed on asap7 |
 
 The loop bench runs at every corner in two parts. Its settling run starts from the preset with
 the band and pump code that the search gives, and closes the loop with the bias cell, PFD,
@@ -90,9 +86,9 @@ filter put on vctrl and no supply or substrate coupling. The lock time misses it
 (1.5 us). The jitter row is an estimate from .noise of the devices and the ring's impulse
 sensitivity, with the reference taken as noiseless; the stretch row jitter_low (1.5 ps) is
 missed. The static phase error over mismatch takes 30 fixed seeds with a 10 mV sigma threshold
-offset on every transistor of the bias, PFD and pump cells at the lowest pump code. It misses
-its 15 ps at ff (16.47 ps on seed 18), which stands in `signoff/pending`, and the stretch row
-spe_tight (5 ps) is missed. The crossings and the doubled wire loads are run by
+offset on every transistor of the bias, PFD and pump cells at the lowest pump code. It meets its
+15 ps at every corner, with the pump's arrays degenerated (see the note Mismatch benches), and
+the stretch row spe_tight (5 ps) is missed. The crossings and the doubled wire loads are run by
 `make crossings` and `make wire-loads`, and their generated tables (Crossings run, Wire-load
 sensitivity) show what has been run and what missed. The loop bench
 and its CPU per bench in CI are described in the Loop bench note, the model in Loop model.
@@ -116,6 +112,9 @@ far longer than CI allows (see `doc/notes/loop.rst`).
 The project needs the `signoff` command, which judges every row of the specification at its
 corners. Its last line is the verdict, and only SIGNOFF PASS is signed off. While any item is
 open, the run ends SIGNOFF OPEN and `signoff/pending` lists each one with its reason.
+`signoff/pending` also holds the parts and figures that no signoff item judges yet, such as
+the datasheet, two of the four planted faults, a range miss at a crossing and the CI CPU
+budget, so a SIGNOFF PASS of `signoff run` is not yet a release.
 
 ## Layout of the tree
 
