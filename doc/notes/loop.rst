@@ -207,7 +207,50 @@ At over 90 minutes a corner it cannot replace the two-run form, which stays at e
 CPU of every bench in CI
 ------------------------
 
-Core-minutes of each bench run in the clean-clone CI run of 4af129a (empty HOME, an otherwise
+Core-minutes of each bench run in the clean-clone CI run of ebe0272 (empty HOME, no other work
+on the machine of eight cores, 40 minutes of wall time, SIGNOFF PASS with 40 of 40 spec items and
+both planted faults in it), as ``make cpu-table`` printed them. **It sums to 243.2
+core-minutes, past the 200 of the budget**, and the budget stays on the pending list.
+
+=================  ====  =========  ===============================================
+bench              runs  core-min   runs (s)
+=================  ====  =========  ===============================================
+bias               3     0.9        ff 19, ss 18, tt 18
+divider            3     7.5        ff 142, ss 162, tt 148
+filter             3     0.0        ff 0, ss 0, tt 0
+flow               1     8.4        tt 503
+logic              2     0.6        planted fault 17, tt 21
+loop               3     103.2      ff 1744, ss 2271, tt 2175
+model              3     27.8       ff 538, ss 529, tt 600
+pfd                3     1.4        ff 28, ss 28, tt 28
+pfdcp              3     32.0       ff 645, ss 643, tt 634
+power              1     10.6       tt 638
+pump               5     3.3        planted fault 33, ff 44, ss 40, ss with R and C at
+                                    -20 % 41, tt 41
+pump_start         3     10.8       ff 212, ss 220, tt 218
+vco                6     21.6       ff 221, ff 100 C 218, ss 213, ss -40 C 212,
+                                    ss doubled wires 202, tt 229
+vco_mismatch       1     14.9       tt 895
+total              40    243.2
+=================  ====  =========  ===============================================
+
+Against the clean-clone run of 43600fe (177.4 core-minutes, loop 76.8, pfdcp 22.2, model 20.8,
+vco 17.6, vco_mismatch 13.2, pump_start 7.8, power 7.7, divider 6.3) the new parts are the flow
+bench (8.4) and the pump's planted fault (0.6). The degenerated pump added 3 % to the pfdcp
+bench beside its earlier cell (603 s against 584 s at ff, the same time points, note Mismatch
+benches). The rest of the rise is the machine: the oscillator, divider and ladder benches, whose
+cells did not change, took 13 to 23 % more than in the run of 43600fe, and the divider bench at
+tt took 126, 148 and 178 s in three runs of the same deck (the run of 43600fe, this run, and a
+``signoff sim`` beside two other simulations, ``build/quiet_div_tt``). An earlier CI run of
+72e4a54 on the same day took 53 minutes and 278.6 core-minutes without its model bench at ff,
+which failed its pump decks' operating point (note Model bench, Design failures met). The
+recorded CPU moves by a fifth or more with the host, so a cut has to bring the sum well under
+200 to hold it. The loop bench's settling run, about 80 % of the loop bench, is the place for
+it. The flow's planted fault (722 to 859 s) and the filter fault that phase_margin catches
+(21 to 30 core-minutes) are kept out of CI until then.
+
+The tables of the earlier runs follow. Core-minutes of each bench run in the clean-clone CI run
+of 4af129a (empty HOME, an otherwise
 idle machine of eight cores, 39 minutes of wall time), from the benches' own ``cpu_s`` figures
 or ngspice's analysis times in its sign-off logs. That run ended SIGNOFF FAIL, because the loop
 bench's in-lock operating point at tt did not converge with the beta-multiplier bias cell, so
@@ -255,7 +298,7 @@ of 1e95c94 summed 312.9 core-minutes (loop 136.3, pfdcp 34.9, model 33.2, vco 23
 but that run shared a machine of eight cores at a load of about ten, and its ngspice runs took 13
 to 55 % more CPU than the same runs on the idle machine above.
 
-The earlier tables follow. Core-minutes of each bench run in the clean-clone CI run of adb4aac (empty HOME, an otherwise
+Core-minutes of each bench run in the clean-clone CI run of adb4aac (empty HOME, an otherwise
 idle machine of eight cores, 31 minutes of wall time, SIGNOFF OPEN with 35 of 38 spec items
 passed), as ``make cpu-table`` printed them from its sign-off logs (each bench's own ``cpu_s``
 figure or ngspice's analysis time). The sum, the planted fault included, must stay under 200
