@@ -29,29 +29,33 @@ Results
 
 The generated page Wire-load sensitivity (``doc/wire_loads.rst``, written by
 ``loupe_lock/wire_table.py``) holds every row at both wire loads and how its margin moves. Its
-0.15 fF side is the ``values.csv`` of the clean-clone CI run named there, and its 0.30 fF side the
-runs of ``make wire-loads`` in ``build/wire_loads/0.30``, all on the schematic. Those runs were
-made on the present cells, with the benches as they stood at the time: the block benches, pfdcp,
-power and the oscillator bench before KLU in the transistor runs and before the sweep windows
-were sized from the band below (changes that leave the figures the same to a few hundredths of a
-percent, see the Loop bench note), the model bench before its divider noise deck and band line
-decks were mended (both converged there), and the ladder over mismatch seeds in its earlier form
-with two runs a band and two periods a point.
+0.15 fF side is the ``values.csv`` of the clean-clone CI run of ebe0272, and its 0.30 fF side
+the runs of ``make wire-runs`` in ``build/wire_loads/0.30``, all on the schematic of the present
+cells (the beta-multiplier bias cell, the ring with 36 fixed units and the pump with degenerated
+arrays). The pump, pump start, power, pfdcp and model runs at tt and ss were made in the
+worktree ``degen`` on the same cells, with the model bench's pump decks still under KLU, whose
+currents agree with Sparse 1.3 to 1e-5.
 
-In short, with the wire load doubled: the PFD's reset pulse grows by 2.8 to 4.9 ps and keeps
-2.7 ps from its 50 ps limit at ss (47.3 ps). The static phase error over mismatch rises from
-9.04 to 9.44 ps to 10.19 to 10.43 ps, still 4.6 ps inside 15 ps. The oscillator's top band falls
-by about 0.5 % (6.331 GHz at ss), and every oscillator row keeps its margin. The loop stays
-locked at every corner (static phase error 0.42 to 2.61 ps, spur -95.1 to -97.9 dBc, model
-against the run 0.42 to 0.83 %), the model rows hold (bandwidth 5.65 to 7.68 MHz), the jitter
-estimate is 3.12 to 3.97 ps, and power at tt is 1.309 mW. The pump's, filter's, divider's and
-bias cell's figures move by less than 1 %.
+With every wire load doubled, the PFD's reset pulse grows by 2.8 to 4.9 ps and keeps 2.7 ps from
+its 50 ps limit at ss (47.3 ps). The static phase error over mismatch rises from 7.76 to 8.70 ps
+at tt and from 9.63 to 9.97 ps at ff. The oscillator's top band falls by under 0.4 % (6.341 GHz
+at ss), and every oscillator row keeps its margin. The loop stays locked at every corner (static
+phase error 0.44 to 3.34 ps, spur -82.8 to -91.9 dBc, model against the run 0.44 to 0.67 %), the
+model rows hold (lowest bandwidth 6.59 MHz at tt and 5.77 MHz at ss), the jitter estimate moves
+by under 0.02 ps, and power at tt is 1.292 mW against 1.282 mW. The pump's, filter's, divider's
+and bias cell's figures move by less than 1 %, and the ladder over mismatch seeds at tt gives
+6.39 % worst overlap at 0.30 fF against 6.38 %.
 
 Misses
 ------
 
-- The ladder over mismatch seeds failed its operating point at ff with doubled wire loads
-  ("trouble with node en"), so the table has no figure for it there. Its row is held at tt,
-  where it gives 5.26 % at 0.30 fF, and at ss it gives 4.21 %. The miss is on the pending list.
+- The pfdcp bench at ss with doubled wire loads stopped with "timestep too small" on the
+  reference driver's middle node 94 ps after the last falling edge, in seeds 9, 18 and 25, past
+  the end of the bench's 80 ps grid after falling edges. Its row has no figure there. The miss
+  is on the pending list.
+- The ladder over mismatch seeds failed its first operating point at ss with doubled wire loads
+  ("trouble with node en"), even with the guess on the enable line that mended the same run at
+  ff. Its rows are held at tt, where they are met at 0.30 fF. At ff with doubled wire loads the
+  spread s0 reads 27.7 %, past the 25.11 % that the row holds at tt only.
 - The divider deck and the other deck benches were not run at the passive crossings (the tool
   item on the pending list); the wire-load runs hold the corners only.
