@@ -32,16 +32,16 @@ The generated page Wire-load sensitivity (``doc/wire_loads.rst``, written by
 0.15 fF side is the ``values.csv`` of the clean-clone CI run of ebe0272, and its 0.30 fF side
 the runs of ``make wire-runs`` in ``build/wire_loads/0.30``, all on the schematic of the present
 cells (the beta-multiplier bias cell, the ring with 36 fixed units and the pump with degenerated
-arrays). The pump, pump start, power, pfdcp and model runs at tt and ss were made in the
-worktree ``degen`` on the same cells, with the model bench's pump decks still under KLU, whose
-currents agree with Sparse 1.3 to 1e-5.
+arrays). The pump, pump start, power and pfdcp runs, and the model runs at tt and ss, were made
+in the worktree ``degen`` on the same cells, with the model bench's pump decks still under KLU,
+whose currents agree with Sparse 1.3 to 1e-5. The model run at ff is of the present bench.
 
 With every wire load doubled, the PFD's reset pulse grows by 2.8 to 4.9 ps and keeps 2.7 ps from
 its 50 ps limit at ss (47.3 ps). The static phase error over mismatch rises from 7.76 to 8.70 ps
 at tt and from 9.63 to 9.97 ps at ff. The oscillator's top band falls by under 0.4 % (6.341 GHz
 at ss), and every oscillator row keeps its margin. The loop stays locked at every corner (static
 phase error 0.44 to 3.34 ps, spur -82.8 to -91.9 dBc, model against the run 0.44 to 0.67 %), the
-model rows hold (lowest bandwidth 6.59 MHz at tt and 5.77 MHz at ss), the jitter estimate moves
+model rows hold at every corner (lowest bandwidth 6.59, 5.77 and 7.16 MHz at tt, ss and ff), the jitter estimate moves
 by under 0.02 ps, and power at tt is 1.292 mW against 1.282 mW. The pump's, filter's, divider's
 and bias cell's figures move by less than 1 %, and the ladder over mismatch seeds at tt gives
 6.39 % worst overlap at 0.30 fF against 6.38 %.
