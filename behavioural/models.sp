@@ -22,10 +22,13 @@ Bearly early vss V=v(vdd)/2*(1 + tanh(edge*sin(2*pi*((fnom*(time + lead) + v(pha
 * step marks
 * A step of more than about 5 ps that lands on a clock edge makes Newton fail in the transistor
 * PFD and pump, and ngspice then cuts the step until it gives up. Each edge of in, a copy of a
-* clock that leads it, starts a chain of events 8 ps apart, and each event is a breakpoint after
-* which ngspice restarts with a short step. Between edges the run can take long steps. The
-* outputs carry no signal (out_high=0).
-.subckt step_marks in params: level=0.35 space=8p
+* clock that leads it, starts a chain of 13 events 16 ps apart, and each event is a breakpoint
+* after which ngspice restarts with a short step, a tenth of the gap to the next breakpoint.
+* Between edges the run can take long steps. The outputs carry no signal (out_high=0). Marks
+* 8 ps apart (25 of them) gave 40 % more time points over the first 150 ns at tt and ff, with
+* phase errors within 0.75 ps of these; marks 24 ps apart stopped with "timestep too small" on
+* the reference driver's middle node within 10 ns at tt and ff.
+.subckt step_marks in params: level=0.35 space=16p
 Ain [in] [m0] mark_adc
 Am1 m0 m1 mark_delay
 Am2 m1 m2 mark_delay
@@ -39,19 +42,7 @@ Am9 m8 m9 mark_delay
 Am10 m9 m10 mark_delay
 Am11 m10 m11 mark_delay
 Am12 m11 m12 mark_delay
-Am13 m12 m13 mark_delay
-Am14 m13 m14 mark_delay
-Am15 m14 m15 mark_delay
-Am16 m15 m16 mark_delay
-Am17 m16 m17 mark_delay
-Am18 m17 m18 mark_delay
-Am19 m18 m19 mark_delay
-Am20 m19 m20 mark_delay
-Am21 m20 m21 mark_delay
-Am22 m21 m22 mark_delay
-Am23 m22 m23 mark_delay
-Am24 m23 m24 mark_delay
-Adac [m0 m1 m2 m3 m4 m5 m6 m7 m8 m9 m10 m11 m12 m13 m14 m15 m16 m17 m18 m19 m20 m21 m22 m23 m24] [a0 a1 a2 a3 a4 a5 a6 a7 a8 a9 a10 a11 a12 a13 a14 a15 a16 a17 a18 a19 a20 a21 a22 a23 a24] mark_dac
+Adac [m0 m1 m2 m3 m4 m5 m6 m7 m8 m9 m10 m11 m12] [a0 a1 a2 a3 a4 a5 a6 a7 a8 a9 a10 a11 a12] mark_dac
 R0 a0 0 1k
 R1 a1 0 1k
 R2 a2 0 1k
@@ -65,18 +56,6 @@ R9 a9 0 1k
 R10 a10 0 1k
 R11 a11 0 1k
 R12 a12 0 1k
-R13 a13 0 1k
-R14 a14 0 1k
-R15 a15 0 1k
-R16 a16 0 1k
-R17 a17 0 1k
-R18 a18 0 1k
-R19 a19 0 1k
-R20 a20 0 1k
-R21 a21 0 1k
-R22 a22 0 1k
-R23 a23 0 1k
-R24 a24 0 1k
 .model mark_adc adc_bridge(in_low={level} in_high={level} rise_delay=1p fall_delay=1p)
 .model mark_delay d_buffer(rise_delay={space} fall_delay={space})
 .model mark_dac dac_bridge(out_low=0 out_high=0 t_rise=1p t_fall=1p)

@@ -30,8 +30,8 @@ ACQUIRE_GUARD_NS = 0.3
 START_ERROR_PS = 250.0
 
 # step control of the settling run
-# Steps of up to 40 ps between clock edges, with a chain of breakpoints 8 ps apart from 80 ps
-# ahead of each edge (step_marks). Gear damps the stiff driver nodes over the long steps, and
+# Steps of up to 40 ps between clock edges, with a chain of breakpoints 16 ps apart from 80 ps
+# ahead of each edge to 112 ps after it (step_marks). Gear damps the stiff driver nodes over the long steps, and
 # gave the trapezoidal run's figures within 0.2 ps at tt. The feedback's own chain is held off
 # while its edges lie within 20 ps of the reference's, since the reference's chain covers them.
 SETTLING_STEP_PS = 40
@@ -41,7 +41,7 @@ SETTLING_METHOD = "gear"
 # tighter reltol carried a whole ff run.
 SETTLING_TOLERANCES = "reltol=1e-4 abstol=1e-13 vntol=1e-7"
 MARK_LEAD_PS = 80
-MARK_SPACE_PS = 8
+MARK_SPACE_PS = 16
 MARK_GATE_PS = 20
 TABLE_STEP_V = 0.01
 

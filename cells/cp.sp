@@ -9,6 +9,15 @@ NPrep sur pg psr vdd pmos_slvt l=21n nfin=2   $ matches NPmain
 NNrep sdr nb nsr vss nmos_lvt l=21n nfin=1    $ matches NNmain
 .ends
 
+* Double instance of each array for the bits whose matching has room: 2.5 uA, the single
+* slice's current density, so its nodes sit where the single slice's do.
+.subckt cp_slice2 vdd vss pg nb su sd sur sdr ps ns psr nsr
+NPmain su pg ps vdd pmos_slvt l=21n nfin=4    $ 2.5 uA, NPmain's density
+NNmain sd nb ns vss nmos_lvt l=21n nfin=2     $ 2.5 uA
+NPrep sur pg psr vdd pmos_slvt l=21n nfin=4   $ matches NPmain
+NNrep sdr nb nsr vss nmos_lvt l=21n nfin=2    $ matches NNmain
+.ends
+
 * Four slices, 5 uA: one step of the pump code
 * Each array's four instances share a source resistor that drops 40 mV at the step's 5 uA, so
 * the step's current moves half as far for its instances' mean offset. The units run in weak
@@ -20,6 +29,36 @@ xs2 vdd vss pg nb su sd sur sdr ps ns psr nsr cp_slice
 xs3 vdd vss pg nb su sd sur sdr ps ns psr nsr cp_slice
 xs4 vdd vss pg nb su sd sur sdr ps ns psr nsr cp_slice
 Rps vdd ps {8k*rscale}
+Rns ns vss {8k*rscale}
+Rpsr vdd psr {8k*rscale}
+Rnsr nsr vss {8k*rscale}
+Cps ps vss {wire}
+Cns ns vss {wire}
+Cpsr psr vss {wire}
+Cnsr nsr vss {wire}
+.ends
+
+* Four double slices, 10 uA: two code steps, degenerated as cp_step
+.subckt cp_step2 vdd vss pg nb su sd sur sdr
+xs1 vdd vss pg nb su sd sur sdr ps ns psr nsr cp_slice2
+xs2 vdd vss pg nb su sd sur sdr ps ns psr nsr cp_slice2
+xs3 vdd vss pg nb su sd sur sdr ps ns psr nsr cp_slice2
+xs4 vdd vss pg nb su sd sur sdr ps ns psr nsr cp_slice2
+Rps vdd ps {4k*rscale}                        $ 40 mV at 10 uA
+Rns ns vss {4k*rscale}
+Rpsr vdd psr {4k*rscale}
+Rnsr nsr vss {4k*rscale}
+Cps ps vss {wire}
+Cns ns vss {wire}
+Cpsr psr vss {wire}
+Cnsr nsr vss {wire}
+.ends
+
+* Two double slices, 5 uA: one code step, degenerated as cp_step
+.subckt cp_step_pair vdd vss pg nb su sd sur sdr
+xs1 vdd vss pg nb su sd sur sdr ps ns psr nsr cp_slice2
+xs2 vdd vss pg nb su sd sur sdr ps ns psr nsr cp_slice2
+Rps vdd ps {8k*rscale}                        $ 40 mV at 5 uA
 Rns ns vss {8k*rscale}
 Rpsr vdd psr {8k*rscale}
 Rnsr nsr vss {8k*rscale}
@@ -141,22 +180,23 @@ Ck0 k0 vss {wire}
 Cnb0 nb0 vss {wire}
 Cpg0 pg0 vss {wire}
 
-* arrays: 4, 8, 16 and 32 instances for the bits, so code 4 has 16 a side
-xb0s1 vdd vss pg0 nb0 su sd sur sdr cp_step
-xb1s1 vdd vss pg1 nb1 su sd sur sdr cp_step
-xb1s2 vdd vss pg1 nb1 su sd sur sdr cp_step
+* arrays: 5, 10, 20 and 40 uA for the bits, the lowest code (4, bit 2 alone) in 16 single
+* instances a side and the other bits in double ones. The pump is signed at codes 4 to 12, where
+* bit 2 or bit 3 is always on. An array's mismatch goes as its current over the root of its
+* instance count, so bit 3 in 16 double instances matches as well as bit 2 in 16 single ones,
+* and bits 0 and 1 in 2 and 4 double instances leave every code from 5 to 12 at least as well
+* matched as code 4. With single instances throughout (60 a side) the arrays held 240 of the
+* pump's transistors, and every run that holds the pump pays for each of them.
+xb0s1 vdd vss pg0 nb0 su sd sur sdr cp_step_pair
+xb1s1 vdd vss pg1 nb1 su sd sur sdr cp_step2
 xb2s1 vdd vss pg2 nb2 su sd sur sdr cp_step
 xb2s2 vdd vss pg2 nb2 su sd sur sdr cp_step
 xb2s3 vdd vss pg2 nb2 su sd sur sdr cp_step
 xb2s4 vdd vss pg2 nb2 su sd sur sdr cp_step
-xb3s1 vdd vss pg3 nb3 su sd sur sdr cp_step
-xb3s2 vdd vss pg3 nb3 su sd sur sdr cp_step
-xb3s3 vdd vss pg3 nb3 su sd sur sdr cp_step
-xb3s4 vdd vss pg3 nb3 su sd sur sdr cp_step
-xb3s5 vdd vss pg3 nb3 su sd sur sdr cp_step
-xb3s6 vdd vss pg3 nb3 su sd sur sdr cp_step
-xb3s7 vdd vss pg3 nb3 su sd sur sdr cp_step
-xb3s8 vdd vss pg3 nb3 su sd sur sdr cp_step
+xb3s1 vdd vss pg3 nb3 su sd sur sdr cp_step2
+xb3s2 vdd vss pg3 nb3 su sd sur sdr cp_step2
+xb3s3 vdd vss pg3 nb3 su sd sur sdr cp_step2
+xb3s4 vdd vss pg3 nb3 su sd sur sdr cp_step2
 Csu su vss {wire}
 Csd sd vss {wire}
 Csur sur vss {wire}
@@ -191,10 +231,7 @@ Crep rep vss {wire}
 * One NMOS pair serves the whole control range: its instances are two fins wide, so its Vgs
 * leaves the tail some headroom at 0.2 V, and the slvt loads leave it 0.11 V at 0.5 V (ss).
 * The tail and loads are degenerated as the arrays are, so they keep the arrays' currents.
-NAt1 tn nb ts vss nmos_lvt l=21n nfin=1      $ tail, 4 x 1.25 uA
-NAt2 tn nb ts vss nmos_lvt l=21n nfin=1      $ as NAt1
-NAt3 tn nb ts vss nmos_lvt l=21n nfin=1      $ as NAt1
-NAt4 tn nb ts vss nmos_lvt l=21n nfin=1      $ as NAt1
+NAt1 tn nb ts vss nmos_lvt l=21n nfin=4      $ tail, 5 uA at the units' density; one instance, as its offset moves only the tail current
 Rts ts vss {8k*rscale}                        $ 40 mV, as the arrays' steps
 Cts ts vss {wire}
 NAn1 an rep tn vss nmos_slvt l=21n nfin=2     $ input pair, four instances a side
@@ -235,14 +272,8 @@ Cpg pg vss {wire}
 * reached 8.7 uA at code 12 on the worst of 30 seeds. The sink therefore grows with the code,
 * 15 uA and 1.25 uA a code step from the bits' own lines, so the source keeps 15 uA or more at
 * every code on such a seed. With a fixed 15 uA sink the follower rang on such a seed at ss and -40 C.
-NBt1 bt nb bts vss nmos_lvt l=21n nfin=1      $ tail, 8 x 1.25 uA
-NBt2 bt nb bts vss nmos_lvt l=21n nfin=1      $ as NBt1
-NBt3 bt nb bts vss nmos_lvt l=21n nfin=1      $ as NBt1
-NBt4 bt nb bts vss nmos_lvt l=21n nfin=1      $ as NBt1
-NBt5 bt nb bts vss nmos_lvt l=21n nfin=1      $ as NBt1
-NBt6 bt nb bts vss nmos_lvt l=21n nfin=1      $ as NBt1
-NBt7 bt nb bts vss nmos_lvt l=21n nfin=1      $ as NBt1
-NBt8 bt nb bts vss nmos_lvt l=21n nfin=1      $ as NBt1
+NBt1 bt nb bts vss nmos_lvt l=21n nfin=4      $ tail, 2 x 5 uA at the units' density; its offsets move only the tail current
+NBt2 bt nb bts vss nmos_lvt l=21n nfin=4      $ as NBt1
 Rbts bts vss {4k*rscale}                      $ 40 mV, as the arrays' steps
 Cbts bts vss {wire}
 NBn1 bd dump bt vss nmos_slvt l=21n nfin=2    $ input pair, sixteen instances a side

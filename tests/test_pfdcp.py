@@ -25,8 +25,9 @@ def test_devices_of_the_cells_cover_every_transistor_line():
     text = "\n".join((ROOT / "cells" / f"{cell}.sp").read_text() for cell in ("bias", "pfd", "cp"))
     names = pfdcp.devices(text, pfdcp.CELLS)
     pump_slices = [name for name in names if re.fullmatch(r"n\.xcp\.xb\ds\d\.xs[1-4]\.n[pn](main|rep)", name)]
-    assert len(pump_slices) == 15 * 4 * 4
-    assert "n.xcp.xb3s8.xs4.nnrep" in names
+    # 38 slices (2, 4, 16 and 16 for bits 0 to 3), four transistors each
+    assert len(pump_slices) == 38 * 4
+    assert "n.xcp.xb3s4.xs4.nnrep" in names and "n.xcp.xb0s1.xs2.npmain" in names
     for cell, instance in (("pfd", "xpfd"), ("bias", "xbias")):
         lines = re.findall(r"^N\w+", (ROOT / "cells" / f"{cell}.sp").read_text(), re.M)
         assert len([name for name in names if name.startswith(f"n.{instance}.")]) == len(lines)

@@ -657,3 +657,36 @@ all. That leaves main at an estimated 191 to 196 core-minutes on an idle machine
 margin under 200, so the budget stays on the pending list until an idle run measures it.
 Most of the CPU left is in the loop's settling run (about 63 core-minutes), whose rejected step
 schemes are listed above.
+
+The clean-clone run of ebe0272 then took 243.2 core-minutes (CPU of every bench in CI above).
+Two cuts followed, each measured at tt by hand on this tree against a run of the bench on
+70f5884 (``signoff sim signoff/loupe_lock.toml loop --corner tt``, ``build/signoff/loupe_lock.sim.loop``),
+on a machine shared with three to seven other simulations. The CPU of ngspice moves with that
+load: three in-lock runs with the same 92,350 iterations took 360, 483 and 490 s. Iterations and
+time points are the steadier figures.
+
+=========================================  ==========================================================  =========
+change                                     result                                                      kept
+=========================================  ==========================================================  =========
+pump with 97 fewer transistors: bits 3, 1  421 transistors to 324, of about 630 in the settling run's   yes
+and 0 in double slices, the two tails as   cells; the pump's figures unchanged, pfdcp on a new draw
+wide instances (note Charge pump and loop  (note Charge pump and loop filter, Fewer instances)
+filter, Fewer instances)
+the same with the follower's output        a seed's follower step overshot by 25 % at ss and -40 C     no
+source and sink as three wide instances    (``make follower-seeds``)
+each (115 fewer)
+settling run, step marks 16 ps apart (13   first 150 ns: tt 16,229 time points and 52,365 iterations    yes
+of them) in place of 8 ps (25)             against 22,689 and 66,919, 233 s against 294 s; ff 17,567
+                                           against 24,399, 261 s against 335 s; phase errors within
+                                           0.75 ps and vctrl within 0.03 mV of the 8 ps run while
+                                           acquiring (``build/marks``); whole 1250 ns runs at ss and
+                                           ff with the tt ring table ran through
+marks 24 ps apart (9 of them)              "timestep too small" on the reference driver's middle node   no
+                                           at 3.2 ns at tt and 9.4 ns at ff
+=========================================  ==========================================================  =========
+
+The whole loop bench at tt with both cuts (``build/loop16/tt``) took 1821 s of user CPU against
+2159 s: the settling run 1153 s against 1528 s over the same 269 cycles, the in-lock run 483 s
+against 490 s. It gave locked = 1, settled after 744 ns against 700 ns (the model 728 ns),
+spe_ps 1.080 against 1.021, spur_dbc -92.35 against -91.61 and model_error_pct 0.584 against
+0.415.

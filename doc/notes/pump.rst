@@ -1,10 +1,17 @@
 Charge pump and loop filter
 ===========================
 
-The pump is a replica-biased current steering pump. Each code step is four slices, and each
-slice holds one instance of the main PMOS source, the main NMOS sink and their two replicas, so
-at the lowest code used (4) every array has 16 instances. The sources are two-fin slvt devices
-and the sinks one-fin lvt devices, each carrying 1.25 uA at tt. The sinks take their gate line
+The pump is a replica-biased current steering pump. Each slice holds one instance of the main
+PMOS source, the main NMOS sink and their two replicas. Bit 2, the lowest code used (4) alone,
+is four code steps of four single slices, so every array has 16 instances there. The sources are
+two-fin slvt devices and the sinks one-fin lvt devices, each carrying 1.25 uA at tt. Bits 3, 1
+and 0 are built of double slices (four-fin sources, two-fin sinks, 2.5 uA, the same current per
+fin): 16, 4 and 2 of them. An array's relative mismatch goes as the unit's over the root of the
+instance count, so bit 3 alone (code 8) matches as well as code 4, and every code from 5 to 12
+at least as well: for units whose current a 10 mV offset moves by 12.5 % under the degeneration,
+an array's estimated spread is 3.13 % rms at code 4 and at code 8, and 3.06 % at code 5. The pump is signed at codes 4 to 12 only, where bit 2 or bit 3 is on. With
+single slices throughout the arrays held 60 slices, 240 transistors; they now hold 38, 152 (see
+Fewer instances below). The sinks take their gate line
 ``nb`` from sixteen diode instances of the same device, fed with 20 uA from two copies of the
 bias unit through a PMOS mirror (see the note Mismatch benches). A single-stage amplifier with
 an NMOS input pair (four instances a side) drives the PMOS gate line ``pg`` so that the replica
@@ -12,8 +19,8 @@ node ``rep`` sits at vctrl, and the main branch then carries equal up and down c
 loads are the same two-fin devices as the sources, so its own node ``an`` sits where ``pg`` does
 and its systematic offset stays under 1 mV.
 
-The four instances of each array in a code step share a source resistor of 8 k (scaled with R),
-which drops 40 mV at the step's 5 uA. A unit in weak inversion moves its current by about a
+The instances of each array in a code step share a source resistor of 8 k (scaled with R),
+which drops 40 mV at the step's 5 uA (4 k for a double step of four double slices, 10 uA). A unit in weak inversion moves its current by about a
 quarter for 10 mV, and the resistor halves that, so the up and down currents match about twice
 as well over the mismatch seeds. Every other device that takes its gate from ``nb`` or mirrors
 ``pg`` (the sink diodes, the amplifier's tail and loads, the follower's tail and sink) drops the
@@ -60,7 +67,11 @@ the error amplifier's, doubled in current: a 10 uA tail from ``nb``, an NMOS inp
 sixteen two-fin slvt instances a side, and one-fin slvt loads, eight a side. The second stage
 is twelve two-fin slvt sources driven from ``bo`` against a sink on ``nb``. The sink is twelve
 one-fin lvt instances (15 uA) and one device on each bit's gate line, one fin for bit 0 up to
-eight for bit 3, so it grows by 1.25 uA a code step: 20 uA at code 4 and 30 uA at code 12. A
+eight for bit 3, so it grows by 1.25 uA a code step: 20 uA at code 4 and 30 uA at code 12. The
+two tails, the follower's and the amplifier's, are two and one four-fin instances, since a
+tail's offset moves only its current. With the output source and sink as three wide instances
+as well, the follower's step overshot by 25 % (settling in 4.1 ns) on one of the three seeds of
+``make follower-seeds`` at code 4 (see Stability), so they stay twelve instances each. A
 100 fF Miller capacitor in series with 2 k from ``bo`` to ``dump`` compensates it, and 100 fF
 on ``dump`` holds the node through a switching edge. Its gate input draws nothing from vctrl.
 
@@ -128,40 +139,44 @@ and -40 C on the three pfdcp seeds whose main up array most exceeds the down arr
 found from an operating point with up held on and one with down held on at 0.35 V. Its offsets
 are the pfdcp bench's draw (bias cell, PFD and pump, netlist order), so a seed here is the seed
 of that bench with the same cells. Adding devices to the pump moves every later device's draw,
-so the cell before and after this change were judged on different seeds. The target takes
-about 290 s of CPU.
+so two cells are judged on different seeds. The target takes
+about 230 to 380 s of CPU.
 
-Schematic, ``make follower-seeds`` at ss and -40 C, on the cells of adb4aac
-(``build/follower_base_sscold``) and on the present cell (``build/follower_new_sscold``):
+Schematic, ``make follower-seeds`` at ss and -40 C, on a checkout of 70f5884 (the cell with
+single slices, ``build/follower_base_sscold.out``) and on the present cell
+(``build/follower/B_ss_-40``), run beside each other:
 
 =============  ====================  =============  ===============  =============  ===============
 code           pass                  difference     overshoot,       settling,      overshoot,
                                      (uA, up less   follower (%)     follower (ns)  amplifier (%)
                                      down)
 =============  ====================  =============  ===============  =============  ===============
-before
-4              nominal               0.0            24.4             3.91           32.7
-4              s25, s20, s19         3.86, 3.70,    115.9, 73.3,     9.46, 6.82,    29.1, 33.0,
-                                     3.29           105.7            8.50           33.2
-12             nominal               0.0            16.7             3.86           20.0
-12             s10, s7, s25          8.23, 7.86,    63.2, 177.6,     7.10, 9.65,    16.6, 26.2,
-                                     5.36           109.4            9.70           19.0
-after
-4              nominal               0.0            0.7              2.41           37.0
-4              s14, s15, s3          3.81, 3.23,    3.4, 11.2,       2.92, 4.46,    36.4, 34.2,
-                                     2.40           0.0              2.76           43.0
-12             nominal               0.0            0.0              2.73           28.9
-12             s6, s22, s3           6.98, 6.62,    0.0, 0.0,        2.69, 2.54,    31.2, 32.4,
-                                     5.55           0.0              3.25           34.1
+70f5884
+4              nominal               0.0            1.9              2.19           0.9
+4              s26, s1, s7           3.02, 2.79,    7.1, 5.9,        2.86, 2.77,    1.0, 1.0,
+                                     2.75           2.0              2.27           0.6
+12             nominal               0.0            0.0              2.42           0.6
+12             s7, s21, s9           5.06, 3.70,    0.0, 0.0,        2.48, 2.56,    0.6, 0.7,
+                                     3.60           0.0              2.39           0.5
+present cell
+4              nominal               0.0            1.9              2.19           0.9
+4              s1, s9, s26           1.97, 1.84,    0.5, 2.1,        2.48, 2.25,    0.6, 0.8,
+                                     1.32           0.5              2.53           0.5
+12             nominal               0.0            0.0              2.42           0.6
+12             s30, s18, s27         5.09, 3.69,    0.5, 0.8,        2.65, 2.55,    0.7, 0.9,
+                                     3.44           0.1              2.22           0.8
 =============  ====================  =============  ===============  =============  ===============
 
-A settling time near 9.5 ns is the end of the step's window: those seeds were still ringing
-10 ns after the step, and seed 7 at code 12 swung past twice the step. On the cell before, every
-one of the six seeds rang, at code 4 as well, where the difference is under 4 uA, because the
-nominal follower already had little margin there. With the present cell the worst is 11 %
-(seed 15, code 4). The replica amplifier (``rep``) overshoots by 29 to 43 % at code 4 on both
-cells at this crossing and settles within 2.8 ns, inside its 4 ns row; its load grows with the
-code while its 200 fF does not.
+The nominal steps of the two cells agree to the digits shown. Over the seeds the worst is 7.1 %
+and 2.86 ns on the cell of 70f5884 and 2.1 % and 2.65 ns on the present cell, whose draw gave
+smaller differences at code 4. A variant with the follower's output source and sink as three
+wide instances each gave 25.0 % and 4.14 ns on its seed 4 at code 4 (difference 2.71 uA,
+``build/follower_sscold.out``), so those stay twelve instances. The replica amplifier
+overshoots by 1.8 % at most on every pass.
+
+Before the code-following sink and the zero resistor (the cells of adb4aac), every one of six
+such seeds rang, up to 178 % overshoot and past the 10 ns window at code 12, and the amplifier
+overshot by 29 to 43 % at code 4 before its compensation zero.
 
 The seeds above need the worst arrays of a draw that the cell itself sets. As a check that does
 not depend on the draw, a current source into ``dump`` stood in for the arrays' difference on
@@ -402,6 +417,40 @@ earlier cell vctrl jumped from 0.356 to 0.380 V at the first pulse (16 fC on C2)
 before the follower (not rerun since) it fell by 2.6 mV at the first pulse, where ``pg`` was
 still 50 mV high, and then rose by 1.5 mV a cycle, as the 50 ps error asks. In the product the
 bias wait (100 ns) comes first.
+
+Fewer instances
+---------------
+
+Every run that holds the pump pays for each of its transistors: in a 40 ns piece of the loop
+bench's settling run (``perf record`` of ngspice, ``build/prof``) two thirds of the CPU went to
+the kit's BSIM-CMG model code and a seventh to the maths library that it calls, a cost that goes
+with the instance count whatever a device's current. With single slices throughout the arrays
+held 240 of the pump's 421 transistors, 176 of them in slices that code 4 leaves off. Bits 3, 1 and 0 are now double slices (see the first section), and the two
+tails are wide instances. The pump holds 324 transistors, and the settling run's cells (bias,
+PFD, pump, filter and drivers) 97 fewer out of about 630.
+
+By hand at tt (schematic, ``signoff sim`` of each bench, on a machine shared with three to
+seven other simulations, so the CPU figures move by up to a third with the load):
+
+=================================  ======================  ======================
+figure                             cell of 70f5884         present cell
+=================================  ======================  ======================
+pump_mismatch (%)                  0.04598                 0.04596
+pump_mismatch_low_passives (%)     0.06993                 0.06995
+pump_settle (ns)                   0.8029                  0.8030
+pump_kick (fC)                     0.000113                0.000113
+spe_worst_ps, pfdcp, 30 seeds      7.76                    6.54
+spe_sigma_ps                       3.15                    3.04
+icp_weakest_share                  0.824                   0.817
+follower-seeds, ss -40 C, worst    7.07 %, 2.86 ns         2.07 %, 2.65 ns
+overshoot and settling
+=================================  ======================  ======================
+
+The cell of 70f5884 ran from a checkout of that commit beside the present one. The mismatch
+figures for it are those of the clean-clone CI run of ebe0272, whose cells are the same. They
+come from different draws, since each seed's offsets go to the devices in
+netlist order and the netlist changed. Its follower figures are from ``make follower-seeds`` on that
+checkout (``build/follower_base_sscold.out``), the present cell's from ``build/follower/B_ss_-40``. The CPU of the loop bench is in the Loop bench note.
 
 Design failures met
 -------------------
