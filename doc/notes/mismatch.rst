@@ -88,34 +88,34 @@ the run's folder.
 Results
 -------
 
-Schematic, from ``signoff sim signoff/loupe_lock.toml pfdcp --corner C`` with C = tt, ss and
-ff, 30 seeds each, on the pump with degenerated arrays (``--out build/d3_pfdcp_tt``,
-``build/d3_pfdcp_ss`` and ``build/d4_pfdcp_ff``, 606 devices in all). The column before is the
-cell of 43600fe in the same bench (``build/base_pfdcp_ff`` at ff, run beside ``d4_pfdcp_ff``;
-tt and ss from that tree's own runs, in the Attempts table below).
+Schematic, from the clean-clone CI run of ddae5cf (``signoff run``, 30 seeds at each corner,
+``build/ci_ddae5cf/spec/pfdcp``), on the pump with degenerated arrays and double slices for
+bits 3, 1 and 0 (509 devices in all). The column before is the clean-clone CI run of ebe0272,
+the pump with single slices throughout (606 devices), whose draw differs, since each seed's
+offsets go to the devices in netlist order.
 
-=============================================  ========  ========  ========  ============
-figure                                         tt        ss        ff        ff, before
-=============================================  ========  ========  ========  ============
-spe_worst_ps, worst of 30 seeds                7.76      6.65      9.63      16.47
-seed of the worst                              18        7         18        18
-second worst (ps)                              7.53      6.45      8.92
-spe_mean_ps                                    -1.68     -0.83     -2.81     -3.84
-spe_sigma_ps                                   3.15      3.18      3.15      6.35
-spe_nominal_ps, no offsets                     -0.39     0.40      -1.79     -1.42
-icp_nominal_ua, charge slope                   20.6      17.5      24.8      25.7
-icp_weakest_ua (seed 18)                       17.0      15.1      19.5      20.2 (s4)
-icp_weakest_share                              0.824     0.858     0.787     0.786
-bench CPU, cpu_s (s)                           602       642       603       584
-=============================================  ========  ========  ========  ============
+=============================================  ========  ========  ========  ==========================
+figure                                         tt        ss        ff        ebe0272, tt / ss / ff
+=============================================  ========  ========  ========  ==========================
+spe_worst_ps, worst of 30 seeds                6.54      7.01      6.88      7.76 / 6.65 / 9.63
+seed of the worst                              26        3         26        18 / 7 / 18
+second worst (ps)                              6.09      6.71      6.04      7.53 / 6.45 / 8.92
+spe_mean_ps                                    -0.60     0.21      -1.71     -1.68 / -0.83 / -2.81
+spe_sigma_ps                                   3.04      3.08      3.03      3.15 / 3.18 / 3.15
+spe_nominal_ps, no offsets                     -0.39     0.40      -1.79     -0.39 / 0.40 / -1.79
+icp_nominal_ua, charge slope                   20.6      17.5      24.8      20.6 / 17.5 / 24.8
+icp_weakest_ua                                 16.9      14.8      19.3      17.0 / 15.1 / 19.5
+seed of the weakest                            18        4         18        18 / 18 / 18
+icp_weakest_share                              0.817     0.843     0.780     0.824 / 0.858 / 0.787
+bench CPU, cpu_s (s)                           524       531       499       634 / 643 / 645
+=============================================  ========  ========  ========  ==========================
 
-The row spe_mismatch (15 ps) is met at every corner with 5.4 ps or more to spare, and the
-stretch row spe_tight (5 ps) is missed. Against the cell before, on the same draw (resistors
-take no offset, so every instance keeps its offset), the spread halves, which is what the
-degeneration of the arrays does to their difference current. The nominal pass moves by under
-0.4 ps. The runs shared the machine with six to ten other simulations, so the CPU is high for
-every column. The bench beside the cell before took 3 % more CPU with the same number of time
-points (58,233 and 58,238), the cost of 70 resistors and their nodes.
+The row spe_mismatch (15 ps) is met at every corner with 8 ps or more to spare, and the
+stretch row spe_tight (5 ps) is missed. The nominal pass is the same to the digits shown, since
+the double slices carry the single slices' current per fin, and the spread is the same within
+the sampling of 30 seeds. The bench's CPU fell by a fifth, as the pump lost 97 of its 421
+transistors (note Charge pump and loop filter, Fewer instances), while the unchanged benches of
+the same CI run took about a fifth more than in the run of ebe0272 (Loop bench note, CPU).
 
 Before the follower the offsets spread the zero-charge point by about 100 ps rms (343.6, 268.3
 and 687.4 ps worst at tt, ss and ff, ``build/signoff_mismatch_pfdcp_C``). The cause was the
@@ -254,10 +254,9 @@ above). The ss figures before this change are the table above (9.44 ps, 12.9 aga
 The loop's bandwidth goes nearly as the pump current, so the weakest seed's share scales the
 model bench's lowest bandwidth at ss. That was 5.56 x 0.668 = 3.7 MHz on the cell of this
 table, under the 4 MHz of bandwidth_low. With the beta-multiplier bias cell and the degenerated
-pump the weakest share at ss is 0.858 (seed 18, ``build/d3_pfdcp_ss``) and the model bench's
-lowest bandwidth at ss is 5.64 MHz (``signoff sim signoff/loupe_lock.toml model --corner ss``,
-``build/d3_model_ss``, model with parameters measured on the schematic), so the weakest seed's
-estimate is 5.64 x 0.858 = 4.8 MHz. That is an estimate by scaling, not a model run on the seed.
+pump the weakest share at ss is 0.843 (seed 4, clean-clone CI run of ddae5cf) and the model
+bench's lowest bandwidth at ss is 5.64 MHz in the same run (model with parameters measured on
+the schematic), so the weakest seed's estimate is 5.64 x 0.843 = 4.75 MHz. That is an estimate by scaling, not a model run on the seed.
 
 Band ladder under mismatch (vco_mismatch)
 -----------------------------------------

@@ -26,9 +26,9 @@ flat across the band.
 
 Every figure below is from the schematic (transistors, with 0.15 fF on every local net) unless
 its run says otherwise. The figures at tt, ss and ff come from `signoff run
-signoff/loupe_lock.toml` in a `.ci/run` on a clean clone of ebe0272 with an empty HOME (pytest
-572 passed; 40 minutes on eight cores; every one of the 40 spec items and both planted faults
-passed, SIGNOFF PASS). The model rows come from the loop model, with parameters measured on
+signoff/loupe_lock.toml` in a `.ci/run` on a clean clone of ddae5cf with an empty HOME (pytest
+572 passed; 39 minutes on eight cores; every one of the 40 spec items and both planted faults
+in the sign-off passed, SIGNOFF PASS). The model rows come from the loop model, with parameters measured on
 the cells at that corner by the same script (the model bench). The rows that are not met yet,
 and the parts not built yet, are listed in `signoff/pending`.
 
@@ -59,10 +59,10 @@ and the parts not built yet, are listed in `signoff/pending`.
 | lock time from reset, worst ratio (us) | at most 3 | 2.002 | 2.002 | 2.002 | model bench `model`, controller RTL against the model, code loaded 16 ns ahead of cp_en |
 | random jitter 1 to 100 MHz (ps rms, estimate) | at most 5 | 3.29 | 3.76 | 2.82 | model bench `model` (estimate from .noise and the ring's impulse sensitivity) (sources at tt / ss / ff: ring devices 2.13 / 2.62 / 1.76, control path 2.31 / 2.53 / 1.96, band line 0.71 / 0.61 / 0.85, filter resistor 0.59 / 0.62 / 0.49, pump 0.20 / 0.22 / 0.17, PFD 0.07 / 0.10 / 0.05, divider 0.08 / 0.12 / 0.06 ps; the reference taken as noiseless) |
 | locked | 1 | 1 | 1 | 1 | loop bench `loop`, settling run and transistor run |
-| static phase error (ps) | at most 15 | 1.02 | 2.96 | 0.45 | loop bench `loop`, settling run (fitted ring and dividers) |
-| reference spur (dBc) | at most -35 | -91.6 | -83.5 | -91.6 | loop bench `loop`, settling run (fitted ring and dividers) |
-| model against the run, 300 ps phase step (%) | at most 20 | 0.42 | 0.66 | 0.79 | loop bench `loop` |
-| static phase error, worst of 30 mismatch seeds (ps) | at most 15 | 7.76 | 6.65 | 9.63 | mismatch bench `pfdcp`, 30 seeds, 10 mV sigma |
+| static phase error (ps) | at most 15 | 1.08 | 2.87 | 0.55 | loop bench `loop`, settling run (fitted ring and dividers) |
+| reference spur (dBc) | at most -35 | -92.4 | -83.1 | -91.4 | loop bench `loop`, settling run (fitted ring and dividers) |
+| model against the run, 300 ps phase step (%) | at most 20 | 0.58 | 0.76 | 0.61 | loop bench `loop` |
+| static phase error, worst of 30 mismatch seeds (ps) | at most 15 | 6.54 | 7.01 | 6.88 | mismatch bench `pfdcp`, 30 seeds, 10 mV sigma |
 | power at 4.5 GHz (mW) | at most 12.5 | 1.282 |  |  | power bench `power`, whole top on transistors in lock |
 | worst band overlap over 10 mismatch seeds (%, stretch) | at least 0 | 6.38 |  |  | ladder mismatch bench `vco_mismatch`, 10 seeds |
 | highest bottom of band 0 at 0.2 V over 10 mismatch seeds (GHz) | at most 3.0 | 2.040 |  |  | ladder mismatch bench `vco_mismatch`, 10 seeds |
