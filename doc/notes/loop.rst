@@ -721,6 +721,8 @@ of them) in place of 8 ps (25)             against 22,689 and 66,919, 233 s agai
                                            ff with the tt ring table ran through
 marks 24 ps apart (9 of them)              "timestep too small" on the reference driver's middle node   no
                                            at 3.2 ns at tt and 9.4 ns at ff
+marks 16 ps apart, steps of up to 80 ps    "timestep too small" at 101 ns at tt and 25 ns at ff (ss     no
+                                           ran its 150 ns)
 =========================================  ==========================================================  =========
 
 The whole loop bench at tt with both cuts (``build/loop16/tt``) took 1821 s of user CPU against
