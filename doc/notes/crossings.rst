@@ -133,7 +133,11 @@ outside sign-off in ``build/bias_study``).
 
 The generated page holds the crossings as signoff judged them, from one ``make crossings`` run
 on the present cells (the beta-multiplier bias cell, the ring with 36 fixed units and the pump
-with degenerated arrays), run folders under ``build/crossings`` of the worktree ``degen``. Every
+with degenerated arrays and double slices for bits 3, 1 and 0), run folders under
+``build/crossings`` of the checkout of ddae5cf (``python3 -m loupe_lock.crossings run --slots
+7``, then ``table``). Against the run on the pump with single slices the pump's figures moved in
+the fourth digit or less, the pump start's kick by under 0.00003 fC, and the model's figures in
+the fifth digit. Every
 binding row that ran there is met. The filter, PFD and divider decks do not run at the passive
 crossings through signoff (the tool item on the pending list), and the oscillator bench's run of
 range_low_hot with fast parts and R and C at +20 % stopped, for the reason given below.
