@@ -29,33 +29,36 @@ Results
 
 The generated page Wire-load sensitivity (``doc/wire_loads.rst``, written by
 ``loupe_lock/wire_table.py``) holds every row at both wire loads and how its margin moves. Its
-0.15 fF side is the ``values.csv`` of the clean-clone CI run of ebe0272, and its 0.30 fF side
-the runs of ``make wire-runs`` in ``build/wire_loads/0.30``, all on the schematic of the present
-cells (the beta-multiplier bias cell, the ring with 36 fixed units and the pump with degenerated
-arrays). The pump, pump start, power and pfdcp runs, and the model runs at tt and ss, were made
-in the worktree ``degen`` on the same cells, with the model bench's pump decks still under KLU,
-whose currents agree with Sparse 1.3 to 1e-5. The model run at ff is of the present bench.
+0.15 fF side is the ``values.csv`` of the clean-clone CI run of ddae5cf, and its 0.30 fF side
+the runs of ``make wire-runs`` in ``build/wire_loads/0.30`` of the checkout of ddae5cf, all on
+the schematic of the present cells (the beta-multiplier bias cell, the ring with 36 fixed units
+and the pump with degenerated arrays and double slices for bits 3, 1 and 0). The runs were made
+with ``make -k -j3 wire-runs WIRE=0.30 WIRE_PICK=paired`` and ``make -k -j4 wire-runs WIRE=0.30
+WIRE_PICK=single`` beside each other, and the table with ``python3 -m loupe_lock.wire_table
+--thin build/ci_ddae5cf --doubled build/wire_loads/0.30``.
 
 With every wire load doubled, the PFD's reset pulse grows by 2.8 to 4.9 ps and keeps 2.7 ps from
-its 50 ps limit at ss (47.3 ps). The static phase error over mismatch rises from 7.76 to 8.70 ps
-at tt and from 9.63 to 9.97 ps at ff. The oscillator's top band falls by under 0.4 % (6.341 GHz
+its 50 ps limit at ss (47.3 ps). The static phase error over mismatch rises from 6.54 to 7.04 ps
+at tt and from 6.88 to 7.05 ps at ff. The oscillator's top band falls by under 0.4 % (6.341 GHz
 at ss), and every oscillator row keeps its margin. The loop stays locked at every corner (static
-phase error 0.44 to 3.34 ps, spur -82.8 to -91.9 dBc, model against the run 0.44 to 0.67 %), the
-model rows hold at every corner (lowest bandwidth 6.59, 5.77 and 7.16 MHz at tt, ss and ff), the jitter estimate moves
-by under 0.02 ps, and power at tt is 1.292 mW against 1.282 mW. The pump's, filter's, divider's
-and bias cell's figures move by less than 1 %, and the ladder over mismatch seeds at tt gives
-6.39 % worst overlap at 0.30 fF against 6.38 %.
+phase error 0.45 to 3.32 ps, spur -82.7 to -91.4 dBc, model against the run 0.42 to 0.78 %), the
+model rows hold at every corner (lowest bandwidth 6.59, 5.77 and 7.16 MHz at tt, ss and ff), the
+jitter estimate moves by under 0.02 ps, and power at tt is 1.292 mW against 1.282 mW. The
+pump's, filter's, divider's and bias cell's figures move by less than 1 %, and the ladder over
+mismatch seeds at tt gives 6.39 % worst overlap at 0.30 fF against 6.38 %.
 
 Misses
 ------
 
 - The pfdcp bench at ss with doubled wire loads stopped with "timestep too small" on the
-  reference driver's middle node 94 ps after the last falling edge, in seeds 9, 18 and 25, past
-  the end of the bench's 80 ps grid after falling edges. Its row has no figure there. The miss
-  is on the pending list.
-- The ladder over mismatch seeds failed its first operating point at ss with doubled wire loads
-  ("trouble with node en"), even with the guess on the enable line that mended the same run at
-  ff. Its rows are held at tt, where they are met at 0.30 fF. At ff with doubled wire loads the
-  spread s0 reads 27.7 %, past the 25.11 % that the row holds at tt only.
+  reference driver's middle node at 12.094 ns, 94 ps after the last falling edge of the
+  reference, past the end of the bench's 80 ps grid after falling edges. It did so on the pump
+  with single slices too (seeds 9, 18 and 25 then). Its row has no figure there. The miss is on
+  the pending list; a grid that runs on past 80 ps after the falling edges has not been tried.
+- The ladder over mismatch seeds stopped at its initial time point at ss with doubled wire
+  loads ("timestep too small", trouble with node en), and on the earlier tree its operating point
+  failed there at the same node, even with the guess on the enable line that mended the same run
+  at ff. Its rows are held at tt, where they are met at 0.30 fF. At ff with doubled wire loads
+  the spread s0 reads 27.7 %, past the 25.11 % that the row holds at tt only.
 - The divider deck and the other deck benches were not run at the passive crossings (the tool
   item on the pending list); the wire-load runs hold the corners only.
