@@ -348,6 +348,10 @@ pump bench, analysis time (s)            51.4     40.1     40.9     38.8       4
 pump start bench, analysis time (s)      257.6    316.1    310.4    not run    not run
 =======================================  =======  =======  =======  =========  =========
 
+The present cell, with double slices for bits 3, 1 and 0, gave the same mismatch (with R and C
+at -20 % as well), amplifier settling and kick figures to the digits shown at tt, ss and ff in
+the clean-clone CI run of ddae5cf; the table's other columns were not run again.
+
 Before the degeneration (the cell of 43600fe, the same benches) the pump gave 0.018, 0.062 and
 0.031 % at tt, ss and ff, 0.157 % with R and C at -20 %, 20.2, 17.3 and 24.4 uA at code 4, and
 amplifier settling of 2.03, 2.32 and 1.39 ns at code 4. The resistors take 40 mV of the arrays'
