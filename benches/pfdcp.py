@@ -47,9 +47,12 @@ OFFSET_TOLERANCE_PS = 2.0
 # nominal pass's by 0.12 ps. The nominal pass is the most sensitive to where the time points
 # fall, because its two edges meet exactly at zero offset. The enable's grid ends 200 ps after
 # it. Without one the run stopped 44 ps after the enable on the reference driver's middle node.
+# With every wire load doubled at ss, a falling edge's grid that ended at 80 ps stopped the run
+# 94 ps after the last falling edge on that node; corners 20 ps apart on to 160 ps carried it,
+# and left every pass at tt within 0.001 ps.
 MAX_STEP_PS = 40
 RISE_GRID = ((-40, 200, 4), (200, 400, 20))
-FALL_GRID = ((-20, 80, 4),)
+FALL_GRID = ((-20, 80, 4), (80, 160, 20))
 ENABLE_GRID = ((-20, 120, 4), (120, 200, 20))
 METHOD = "trap"
 

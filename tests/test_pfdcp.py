@@ -303,7 +303,8 @@ def test_reference_grid_is_dense_where_the_charge_flows():
     falls = [edge * 1e12 + pfdcp.PERIOD_NS * 500 for edge in pfdcp.edge_times()[0]]
     for fall in falls:
         near = [t - fall for t in times if fall - 100 < t < fall + 200]
-        assert min(near) == pytest.approx(-20) and max(near) == pytest.approx(80)
+        assert min(near) == pytest.approx(-20) and max(near) == pytest.approx(160)
+        assert [t for t in near if t > 80.5] == pytest.approx(list(range(100, 161, 20)))
 
 
 def test_enable_carries_its_own_grid():
