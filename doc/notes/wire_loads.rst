@@ -39,7 +39,7 @@ WIRE_PICK=single`` beside each other, and the table with ``python3 -m loupe_lock
 
 With every wire load doubled, the PFD's reset pulse grows by 2.8 to 4.9 ps and keeps 2.7 ps from
 its 50 ps limit at ss (47.3 ps). The static phase error over mismatch rises from 6.54 to 7.04 ps
-at tt and from 6.88 to 7.05 ps at ff. The oscillator's top band falls by under 0.4 % (6.341 GHz
+at tt, from 7.01 to 7.57 ps at ss and from 6.88 to 7.05 ps at ff. The oscillator's top band falls by under 0.4 % (6.341 GHz
 at ss), and every oscillator row keeps its margin. The loop stays locked at every corner (static
 phase error 0.45 to 3.32 ps, spur -82.7 to -91.4 dBc, model against the run 0.42 to 0.78 %), the
 model rows hold at every corner (lowest bandwidth 6.59, 5.77 and 7.16 MHz at tt, ss and ff), the
@@ -52,9 +52,12 @@ Misses
 
 - The pfdcp bench at ss with doubled wire loads stopped with "timestep too small" on the
   reference driver's middle node at 12.094 ns, 94 ps after the last falling edge of the
-  reference, past the end of the bench's 80 ps grid after falling edges. It did so on the pump
-  with single slices too (seeds 9, 18 and 25 then). Its row has no figure there. The miss is on
-  the pending list; a grid that runs on past 80 ps after the falling edges has not been tried.
+  reference, past the end of the bench's 80 ps grid after falling edges (seeds 9, 18 and 25 on
+  the pump with single slices). The grid now runs on to 160 ps, 20 ps apart, and the run at ss
+  with doubled wire loads gives 7.57 ps (``build/wire_loads/0.30/pfdcp/ss``, made from the
+  checkout of 9f748e3's bench by ``signoff sim ... pfdcp --corner ss --at wire=0.30e-15``); at
+  tt the longer grid left every pass within 0.001 ps of the CI run of ddae5cf. The pfdcp runs at
+  tt and ff with doubled wire loads are of the 80 ps grid.
 - The ladder over mismatch seeds stopped at its initial time point at ss with doubled wire
   loads ("timestep too small", trouble with node en), and on the earlier tree its operating point
   failed there at the same node, even with the guess on the enable line that mended the same run
