@@ -245,6 +245,10 @@ runs of 43600fe and ebe0272, whose cells differed only by the pump's degeneratio
 and 243.2 core-minutes. The cuts so far do not hold the sum under 200 in a run like this one. The flow's planted fault (722 to 859 s) and the filter fault that
 phase_margin catches (21 to 30 core-minutes) are written (``tests/faults``) but stay out of CI.
 
+A second clean-clone CI run, of 9f748e3 (the pfdcp bench's longer falling-edge grid, nothing else
+changed in CI), was green as well (SIGNOFF PASS) and summed 224.8 core-minutes, still past the
+budget; its per-bench figures, as printed: loop 83.2, model 29.6, pfdcp 27.6, vco 22.9, total 224.8.
+
 The table of the run of ebe0272 follows. Core-minutes of each bench run in the clean-clone CI run of ebe0272 (empty HOME, no other work
 on the machine of eight cores, 40 minutes of wall time, SIGNOFF PASS with 40 of 40 spec items and
 both planted faults in it), as ``make cpu-table`` printed them. **It sums to 243.2
