@@ -48,11 +48,11 @@ TABLE_STEP_V = 0.01
 # settled judgement and the run's length
 LOCK_CYCLES = 32
 SETTLED_PS = 1.5
-# The step waits 1.3 times the model's settling. The runs settled at 0.91 to 0.98 of the model's
-# time at tt, ss and ff once the pump had its follower, and the margin leaves about 55 cycles
-# past the settled window at tt and 30 at ff. ss stays at the 300-cycle cap, 14 cycles past it.
-# Before the follower the ff run's slow tail outlasted 1.1 times the model's.
-SETTLE_MARGIN = 1.3
+# The step waits 1.2 times the model's settling. The runs settled at 1.02, 0.93 and 0.95 of the
+# model's time at tt, ss and ff on the pump with double slices, and the margin leaves about 33
+# cycles past the settled window at tt and 22 at ff. ss stays at the 300-cycle cap. Before the
+# follower the ff run's slow tail outlasted 1.1 times the model's.
+SETTLE_MARGIN = 1.2
 MODEL_CYCLES = 500
 SHORTEST_SETTLING_CYCLES = 64
 LONGEST_SETTLING_CYCLES = 300
@@ -64,6 +64,13 @@ STEP_PS = 300.0
 STEP_LEAD_NS = 1.0
 STEP_RAMP_NS = 0.4
 RESPONSE_CYCLES = 40
+
+# lock band's tuning
+# The tuning is measured on the model bench's control range alone, since vctrl stays within 0.26
+# to 0.41 V in the settling runs. Its windows are sized from the band's preset frequency, at 0.91
+# to 0.93 of which it runs at 0.15 V, and a window too short for its edges is run again twice as
+# long.
+TUNING_FLOOR = 0.7
 
 # in-lock transistor runs
 FIT_VOLTS = np.linspace(0.15, 0.55, 6)
@@ -151,12 +158,15 @@ print preset_v
 
 
 def search_band(context, preset, target):
-    """Binary search over the band bits at the preset, keeping a bit while the ring is at most the target."""
-    band = 0
+    """Binary search over the band bits at the preset, keeping a bit while the ring is at most the target.
+
+    Returns the band and its frequency at the preset (None for band 0, which no trial runs)."""
+    band, found = 0, {}
     for bit in (8, 4, 2, 1):
-        if vco.frequency(context, band | bit, preset) <= target:
+        found[band | bit] = vco.frequency(context, band | bit, preset)
+        if found[band | bit] <= target:
             band |= bit
-    return band
+    return band, found.get(band)
 
 
 def every_band(parameters):
@@ -692,18 +702,20 @@ def main():
     # preset and search
     target = RATIO * REFERENCE_HZ
     preset_v = preset_level(context)
-    band = search_band(context, preset_v, target)
+    band, preset_hz = search_band(context, preset_v, target)
     code = pump_code(band)
     print(f"band = {band}\ncode = {code}\npreset_v = {preset_v:.6g}")
     if arguments.transistor_settling:
         transistor_settling(context, band, code)
         return
 
-    from benches.model import measure_parameters
+    from benches.model import RANGE_VOLTS, measure_parameters
 
     figures = {}
     with ThreadPoolExecutor(WORKERS) as pool:
-        measured = measure_parameters(context, bands=[band], codes=[code], pool=pool, figures=figures)
+        floor = None if preset_hz is None else TUNING_FLOOR * preset_hz
+        measured = measure_parameters(context, bands=[band], codes=[code], pool=pool, figures=figures,
+                                      volts=RANGE_VOLTS, floor_hz=floor)
         measured.save(context.folder / "loop_parameters.json")
         parameters = every_band(measured)
         timing = plan(parameters, band, code, preset_v)

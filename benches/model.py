@@ -469,11 +469,13 @@ def pfd_reset(context):
 
 # Parameters
 
-def measure_parameters(context, bands=None, codes=None, pool=None, figures=None, volts=TUNING_VOLTS):
+def measure_parameters(context, bands=None, codes=None, pool=None, figures=None, volts=TUNING_VOLTS, floor_hz=None):
     """Every model parameter from the cells at the context's corner.
 
     bands and codes narrow the runs to the ones a bench needs. The tuning's rows then follow
-    bands in order, and notes["bands"] names them. volts are the tuning's control voltages."""
+    bands in order, and notes["bands"] names them. volts are the tuning's control voltages, and
+    floor_hz, where given, a frequency that the lowest band exceeds at each of them, which sizes
+    its windows in place of the oscillator bench's LOWEST_HZ."""
     bands = sorted(set(range(model.BANDS) if bands is None else bands))
     codes = sorted(set(CODES if codes is None else codes))
     if not bands or not codes:
@@ -486,7 +488,8 @@ def measure_parameters(context, bands=None, codes=None, pool=None, figures=None,
         ends = sorted({bands[0], bands[-1]})
         # The lowest band runs beside the other decks, and the streams of the rest start from it,
         # so that only its windows are sized from LOWEST_HZ.
-        lowest = pool.submit(band_stream, context, bands[:1], checks, volts)
+        floor = None if floor_hz is None else {min(volts): floor_hz}
+        lowest = pool.submit(band_stream, context, bands[:1], checks, volts, floor)
         jobs = {"pump": pool.submit(pump_currents, context, codes), "filter": pool.submit(filter_parameters, context),
                 "line": pool.submit(line_time_constant, context), "pfd": pool.submit(pfd_reset, context),
                 "shifts": pool.submit(line_shifts, context, ends)}

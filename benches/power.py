@@ -14,7 +14,7 @@ CYCLES = 10
 def main():
     context = Context()
     target = RATIO * loop.REFERENCE_HZ
-    band = loop.search_band(context, loop.PRESET * context.vdd, target)
+    band, _ = loop.search_band(context, loop.PRESET * context.vdd, target)
     code = pump_code(band)
     _, vctrl = loop.lock_start(context, band, target)
     print(f"band = {band}\ncode = {code}\nvctrl_start_v = {vctrl:.6g}")

@@ -358,3 +358,17 @@ def test_a_paused_run_that_printed_no_placement_fails(monkeypatch, missing):
     printed = {name: value for name, value in PRINTED.items() if name != missing}
     with pytest.raises(loop.SimulationError):
         loop.lock_run(PausedRun(printed), 6, 7, 0.37, "in_lock", 41.0)
+
+
+# band search at the preset
+
+def ladder_frequency(context, band, vctrl):
+    return 2.0e9 + band * 0.3e9
+
+
+@pytest.mark.parametrize("target, band", [(4.0e9, 6), (4.05e9, 6), (4.1e9, 7), (1.0e9, 0), (9.0e9, 15)])
+def test_the_search_returns_its_band_and_the_band_frequency(monkeypatch, target, band):
+    monkeypatch.setattr(loop.vco, "frequency", ladder_frequency)
+    found, hertz = loop.search_band(None, 0.3, target)
+    assert found == band
+    assert hertz == (None if band == 0 else pytest.approx(2.0e9 + band * 0.3e9))

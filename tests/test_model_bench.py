@@ -377,3 +377,18 @@ def test_lock_time_is_the_worst_ratio_each_in_its_own_folder(monkeypatch, tmp_pa
 def test_measure_parameters_needs_a_band_and_a_code():
     with pytest.raises(ValueError):
         bench.measure_parameters(None, bands=[])
+
+
+def test_a_floor_sizes_every_window_of_the_first_band(monkeypatch):
+    seen = []
+
+    def sweep(context, name, band, points, below_hz):
+        seen.append(list(np.atleast_1d(below_hz)))
+        return [{"hz": 3e9 + vctrl * 1e9} for vctrl in points]
+
+    monkeypatch.setattr(bench.vco, "sweep", sweep)
+    volts = bench.RANGE_VOLTS
+    found = bench.band_stream(None, [6, 7], (), volts, {min(volts): 2.5e9})
+    assert seen[0] == [2.5e9] * len(volts)
+    assert seen[1] == [pytest.approx(3e9 + vctrl * 1e9) for vctrl in volts]
+    assert found[7][0.3] == pytest.approx(3.3e9)
