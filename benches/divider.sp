@@ -3,7 +3,7 @@ Divider bench: prescaler and counter on the ring at the top of its reach
 * supplies, the divider on its own
 vdd vdd 0 {vdd}
 vdiv vdiv 0 {vdd}
-.param mselect=0 slow_clock=0
+.param mselect=0 slow_clock=0 hold_on=1 hold_off=2
 
 * controller levels through inverters, band 15 with fast high and the ring enabled
 ven en_in 0 0
@@ -22,6 +22,12 @@ vsel0 msel0_in 0 {vdd*(1 - mselect + 2*floor(mselect/2))}
 Nsel0p msel0 msel0_in vdd vdd pmos_lvt l=21n nfin=2
 Nsel0n msel0 msel0_in 0 0 nmos_lvt l=21n nfin=2
 
+* counter hold, high from hold_on to hold_off (from time zero when hold_on is 0)
+vhold hold_in 0 pwl(0 {hold_on > 0 ? vdd : 0} {hold_on + 1p} {hold_on > 0 ? vdd : 0} {hold_on + 21p} 0
++ {hold_off} 0 {hold_off + 20p} {vdd})
+Nholdp hold hold_in vdd vdd pmos_lvt l=21n nfin=2
+Nholdn hold hold_in 0 0 nmos_lvt l=21n nfin=2
+
 * control voltage at the supply, or at the bottom of the control range for the slow clock
 vctrl vctrl 0 {slow_clock > 0.5 ? 0.2 : vdd}
 vslow slow_level 0 {slow_clock}
@@ -31,7 +37,7 @@ xvco vdd 0 en vctrl band band band band ibn fast ring tap vco
 xbuffer vdd 0 ring clk buffer
 Cload clk 0 50f
 xprescaler vdiv 0 tap half prescaler
-xcounter vdiv 0 half msel1 msel0 fb counter
+xcounter vdiv 0 half msel1 msel0 hold fb counter
 
 * PFD input buffer as the counter's load
 Nfb1p fb1 fb vdiv vdiv pmos_lvt l=21n nfin=1
@@ -44,6 +50,7 @@ Cwhalf half 0 {wire}
 Cwfb fb 0 {wire}
 Cwfb1 fb1 0 {wire}
 Cwfb2 fb2 0 {wire}
+Cwhold hold 0 {wire}
 
 * The ring starts from alternating levels. The dividers are dynamic, and with the
 * clock held for the operating point their nodes have no defined level, so ngspice
@@ -69,6 +76,12 @@ Cwfb2 fb2 0 {wire}
 * time only bounds a run whose fb stops, which then fails on its missing edge.
 * ngspice's analysis time starts again at each reset, so it is printed after every run
 * and the CPU table sums the runs.
+* At N = 12 the counter is held from time zero and at N = 18 from 0.6 ns, a phase of a
+* running count, and each is released about a nanosecond later. Those runs print the delay
+* from the release to the next rising edge of fb, twice the counter clocks in between (the
+* count the release starts, N when it is a full count), the ratio of the cycle after it, and
+* the held state as the code 8 Q1 + 4 Q2 + 2 Q3 + Q4 at the release. The ratio window then
+* comes after the release.
 .control
 set good = 0
 set edges = 0
@@ -83,6 +96,21 @@ else
 end
 foreach select $selects
   alterparam mselect = $select
+  if $select eq 0
+    alterparam hold_on = 0
+    alterparam hold_off = 1.5e-9
+    if @vslow[dc] > 0.5
+      alterparam hold_off = 3e-9
+    end
+  end
+  if $select eq 3
+    alterparam hold_on = 0.6e-9
+    alterparam hold_off = 1.8e-9
+  end
+  if $select eq 1
+    alterparam hold_on = 1
+    alterparam hold_off = 2
+  end
   reset
   let rises = 0
   while rises < 5
@@ -98,7 +126,7 @@ foreach select $selects
     delete all
     let rises = rises + 1
   end
-  rusage time
+  rusage time totiter traniter
   let half = v(vdd)[length(time)-1]/2
   meas tran window_start when v(fb)=$&half rise=3
   meas tran window_stop when v(fb)=$&half rise=5
@@ -122,6 +150,29 @@ foreach select $selects
   set span = "$&span"
   let power = -current*half*2*1e6
   echo "divider_uw_$select = $&power"
+
+  * release
+  if ($select eq 0) or ($select eq 3)
+    meas tran release_at when v(hold)=$&half fall=1
+    meas tran release_fb when v(fb)=$&half rise=1 td=$&release_at
+    meas tran release_fb2 when v(fb)=$&half rise=2 td=$&release_at
+    let delay_ps = (release_fb - release_at)*1e12
+    echo "release_fb_ps_n$&wanted = $&delay_ps"
+    let clocked = v(xcounter.ck) gt half
+    let clock_rising = clocked[1,last] and not clocked[0,last - 1]
+    let clocks = clock_rising and (stamp gt release_at) and (stamp le release_fb)
+    let full = 2*floor(mean(clocks)*length(clocks) + 0.5)
+    echo "release_count_n$&wanted = $&full"
+    let after = rising and (stamp gt release_fb) and (stamp le release_fb2)
+    let next = floor(mean(after)*length(after) + 0.5)
+    echo "release_next_n$&wanted = $&next"
+    meas tran held_q1 find v(xcounter.q1) at=$&release_at
+    meas tran held_q2 find v(xcounter.q2) at=$&release_at
+    meas tran held_q3 find v(xcounter.q3) at=$&release_at
+    meas tran held_q4 find v(xcounter.q4) at=$&release_at
+    let held = 8*(held_q1 gt half) + 4*(held_q2 gt half) + 2*(held_q3 gt half) + (held_q4 gt half)
+    echo "held_state_n$&wanted = $&held"
+  end
 end
 
 let ratio_errors = $tried - $good

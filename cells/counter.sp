@@ -1,9 +1,14 @@
 * counter: TSPC divide by 6 + msel, a 2/3 cell under a divide-by-3 program counter
-.subckt counter vdd vss clk msel1 msel0 out
+.subckt counter vdd vss clk msel1 msel0 hold out
 
 * Each flip-flop keeps on its dynamic output the state bit that is high for one
 * cycle at a time. A 9-transistor TSPC output that stays high across an edge dips
 * while the precharged node evaluates, and in this assignment it never has to.
+
+* hold puts the counter in the one state Q1 Q2 Q3 Q4 = 1111 while its clock runs. The 2/3 cell
+* reloads 11 on every clock, which keeps the program counter's clock high, and the program
+* counter's precharged nodes are pulled low so that nothing floats. State 11 acts as the 10
+* just entered on an output edge, so the release starts a full count.
 
 * clock input
 Npc ck clk vdd vdd pmos_lvt l=21n nfin=2 $ one inverter loads the prescaler like a single gate
@@ -11,9 +16,11 @@ Nnc ck clk vss vss nmos_lvt l=21n nfin=2 $ drives the six clock gates of the 2/3
 Cwc ck vss {wire}
 
 * 2/3 cell, first flip-flop: not Q1 next = Q1 + Q2 mc
-Npa1 d1 q1n vdd vdd pmos_lvt l=21n nfin=1 $ OAI21 single leg, minimum size
+Npa1 d1 q1n th vdd pmos_lvt l=21n nfin=1 $ OAI21 single leg, minimum size
 Npa2 d1 q2n ta vdd pmos_lvt l=21n nfin=1 $ OAI21 series pair
-Npa3 ta mcb vdd vdd pmos_lvt l=21n nfin=1 $ minimum size
+Npa3 ta mcb th vdd pmos_lvt l=21n nfin=1 $ minimum size
+Nph1 th hold vdd vdd pmos_lvt l=21n nfin=2 $ hold cuts the pull-up, two fins so the rise of d1 stays close
+Nnh1 d1 hold vss vss nmos_lvt l=21n nfin=1 $ hold forces d1 low, a static node that drives two gates
 Nna1 d1 q1n tb vss nmos_lvt l=21n nfin=1 $ OAI21 series leg
 Nna2 tb q2n vss vss nmos_lvt l=21n nfin=1 $ OAI21 parallel pair, minimum size
 Nna3 tb mcb vss vss nmos_lvt l=21n nfin=1 $ with the leg above
@@ -29,6 +36,7 @@ Nn15 s13 y1 vss vss nmos_lvt l=21n nfin=2 $ stage 3 pull-down
 Np15 q1n q1 vdd vdd pmos_lvt l=21n nfin=2 $ buffers the dynamic node for three loads
 Nn16 q1n q1 vss vss nmos_lvt l=21n nfin=2 $ equal fins
 Cwa ta vss {wire}
+Cwh th vss {wire}
 Cwb tb vss {wire}
 Cwd1 d1 vss {wire}
 Cw11 s11 vss {wire}
@@ -78,6 +86,7 @@ Nn33 s32 pc vss vss nmos_lvt l=21n nfin=1 $ stage 2 clock foot
 Np34 q3 y3 vdd vdd pmos_lvt l=21n nfin=1 $ stage 3 pull-up
 Nn34 q3 pc s33 vss nmos_lvt l=21n nfin=1 $ stage 3 clock device
 Nn35 s33 y3 vss vss nmos_lvt l=21n nfin=1 $ stage 3 pull-down
+Nnh3 y3 hold vss vss nmos_rvt l=21n nfin=1 $ hold keeps y3 low, rvt to leak little from the precharged node
 Np35 q3n q3 vdd vdd pmos_lvt l=21n nfin=1 $ output inverter
 Nn36 q3n q3 vss vss nmos_lvt l=21n nfin=1 $ minimum size
 Cwn tn vss {wire}
@@ -100,6 +109,7 @@ Nn43 s42 pc vss vss nmos_lvt l=21n nfin=1 $ stage 2 clock foot
 Np44 q4 y4 vdd vdd pmos_lvt l=21n nfin=1 $ stage 3 pull-up
 Nn44 q4 pc s43 vss nmos_lvt l=21n nfin=1 $ stage 3 clock device
 Nn45 s43 y4 vss vss nmos_lvt l=21n nfin=1 $ stage 3 pull-down
+Nnh4 y4 hold vss vss nmos_rvt l=21n nfin=1 $ as Nnh3
 Np45 q4n q4 vdd vdd pmos_lvt l=21n nfin=1 $ output inverter
 Nn46 q4n q4 vss vss nmos_lvt l=21n nfin=1 $ minimum size
 Cw41 s41 vss {wire}
