@@ -74,13 +74,14 @@ def lock_rise_us(times_ps, locked, release_ps):
 def enable_rises(samples, lead, load_state):
     """Each rise of cp_en in a trace as (time in ps, lead in ps, misses), misses empty when it keeps the sequence.
 
-    samples have time_ps, state, band, icp, pre, fast and cp_en, one a reference edge. The band
-    and icp must be loaded in a run of exactly lead samples in load_state, with the preset and
-    fast on and cp_en low, and must then hold until cp_en falls. The preset and fast fall with
-    the rise."""
+    samples have time_ps, state, band, icp, pre, fast, div_hold and cp_en, one a reference edge.
+    The band and icp must be loaded in a run of exactly lead samples in load_state, with the
+    preset, fast and div_hold on and cp_en low, and must then hold until cp_en falls. The
+    preset, fast and div_hold fall with the rise, and div_hold stays low while cp_en is high."""
     for index, sample in enumerate(samples):
-        if sample.cp_en not in (0, 1, False, True):
-            raise ValueError(f"cp_en sample {sample.cp_en!r} is not 0 or 1")
+        for name in ("cp_en", "div_hold"):
+            if getattr(sample, name) not in (0, 1, False, True):
+                raise ValueError(f"{name} sample {getattr(sample, name)!r} is not 0 or 1")
         if index and sample.time_ps < samples[index - 1].time_ps:
             raise ValueError("sample times must not go backwards")
     rises = []
@@ -102,12 +103,26 @@ def enable_rises(samples, lead, load_state):
             misses.append("preset or fast released in load")
         if sample.pre or sample.fast:
             misses.append("preset or fast still on with cp_en")
+        if not all(s.div_hold for s in before):
+            misses.append("counter not held in load")
         end = next((later for later in range(index, len(samples)) if not samples[later].cp_en), len(samples))
         if any((s.band, s.icp) != codes for s in samples[index:end]):
             misses.append("band or icp moved with cp_en high")
+        if any(s.div_hold for s in samples[index:end]):
+            misses.append("counter held with cp_en high")
         lead_ps = sample.time_ps - samples[index - loading].time_ps if loading else 0
         rises.append((sample.time_ps, lead_ps, misses))
     return rises
+
+
+def held_in_search(samples, search_state):
+    """The count of samples in search_state with div_hold high, which must be none because the search counts edges."""
+    held = 0
+    for sample in samples:
+        if sample.div_hold not in (0, 1, False, True):
+            raise ValueError(f"div_hold sample {sample.div_hold!r} is not 0 or 1")
+        held += sample.state == search_state and bool(sample.div_hold)
+    return held
 
 
 def shortest_lead_ns(rises):

@@ -24,7 +24,7 @@ EARLIEST_PS = 1
 CONTROL, RATIO, BAND_OVERRIDE, PUMP_OVERRIDE, STATUS, BAND_FOUND, LAST_COUNT, LOCK_SETTINGS = range(8)
 ENABLE, RELOCK, MANUAL_BAND, MANUAL_PUMP = 1, 2, 4, 8
 IDLE, BIAS, SEARCH, LOAD, ACQUIRE, LOCK_WAIT, LOCKED, FAILED = range(8)
-OUTPUTS = ("bias_en", "vco_en", "cp_en", "pre", "fast", "band", "icp", "msel", "locked", "cal_fail")
+OUTPUTS = ("bias_en", "vco_en", "cp_en", "pre", "fast", "div_hold", "band", "icp", "msel", "locked", "cal_fail")
 
 Sample = namedtuple("Sample", ("time_ps", "state") + OUTPUTS + ("vctrl", "edges"))
 
@@ -482,7 +482,9 @@ async def manual_codes(dut):
 
 @cocotb.test()
 async def code_leads_enable(dut):
-    """Band and pump code loaded LEAD_CYCLES before cp_en rises and held while it is high, on every way into acquire."""
+    """Band and pump code loaded LEAD_CYCLES before cp_en rises and held while it is high, on every way into acquire.
+
+    The counter is held through load and released on the edge that raises cp_en."""
     record = Record("code_leads_enable")
     bench = Bench(dut)
     parameters = case_parameters("nominal")
@@ -535,6 +537,8 @@ async def code_leads_enable(dut):
 
     rises = logic.enable_rises(bench.since(release), LEAD_CYCLES, LOAD)
     record.check("a cp_en rise for every start", len(rises) == starts, f"{len(rises)} rises, {starts} starts")
+    held = logic.held_in_search(bench.since(release), SEARCH)
+    record.check("counter running through the search", held == 0, f"{held} cycles held")
     for time_ps, _, misses in rises:
         record.check(f"cp_en rise at {time_ps / 1e6:.3f} us: code loaded ahead and held", not misses,
                      "; ".join(misses))
@@ -559,8 +563,8 @@ async def reset_mid_search(dut):
         dut.rst_n.value = 0
         await Timer(10, unit="ps")
         values = {name: int(getattr(dut, name).value) for name in OUTPUTS}
-        expected = {"bias_en": 0, "vco_en": 0, "cp_en": 0, "pre": 0, "fast": 0, "band": 0, "icp": 4, "msel": 2,
-                    "locked": 0, "cal_fail": 0}
+        expected = {"bias_en": 0, "vco_en": 0, "cp_en": 0, "pre": 0, "fast": 0, "div_hold": 1, "band": 0, "icp": 4,
+                    "msel": 2, "locked": 0, "cal_fail": 0}
         wrong = {name: value for name, value in values.items() if value != expected[name]}
         record.check("outputs at reset values before the next edge", not wrong, f"{wrong}")
         await bench.cycles(6)

@@ -5,7 +5,7 @@ module logic_reset_tb;
 
     localparam int RESET_CYCLES = 10;
     localparam int CYCLES_AFTER = 1200;
-    localparam int OUTPUTS = 11;
+    localparam int OUTPUTS = 12;
 
     logic ref_clk;
     logic rst_n;
@@ -14,7 +14,7 @@ module logic_reset_tb;
     logic [7:0] bus_wdata;
     logic bus_we;
     logic [7:0] bus_rdata;
-    logic bias_en, vco_en, cp_en, pre, fast, locked, cal_fail;
+    logic bias_en, vco_en, cp_en, pre, fast, div_hold, locked, cal_fail;
     logic [3:0] band, icp;
     logic [1:0] msel;
 
@@ -33,8 +33,8 @@ module logic_reset_tb;
     task automatic sample_outputs();
         logic [OUTPUTS-1:0] now;
         now = {$isunknown(bus_rdata), $isunknown(bias_en), $isunknown(vco_en), $isunknown(cp_en),
-               $isunknown(pre), $isunknown(fast), $isunknown(band), $isunknown(icp), $isunknown(msel),
-               $isunknown(locked), $isunknown(cal_fail)};
+               $isunknown(pre), $isunknown(fast), $isunknown(div_hold), $isunknown(band), $isunknown(icp),
+               $isunknown(msel), $isunknown(locked), $isunknown(cal_fail)};
         unknown = unknown | now;
         samples++;
     endtask
@@ -62,12 +62,13 @@ module logic_reset_tb;
             bus_addr = bus_addr + 4'd1;
         end
 
-        if (unknown[10]) $display("unknown: bus_rdata");
-        if (unknown[9]) $display("unknown: bias_en");
-        if (unknown[8]) $display("unknown: vco_en");
-        if (unknown[7]) $display("unknown: cp_en");
-        if (unknown[6]) $display("unknown: pre");
-        if (unknown[5]) $display("unknown: fast");
+        if (unknown[11]) $display("unknown: bus_rdata");
+        if (unknown[10]) $display("unknown: bias_en");
+        if (unknown[9]) $display("unknown: vco_en");
+        if (unknown[8]) $display("unknown: cp_en");
+        if (unknown[7]) $display("unknown: pre");
+        if (unknown[6]) $display("unknown: fast");
+        if (unknown[5]) $display("unknown: div_hold");
         if (unknown[4]) $display("unknown: band");
         if (unknown[3]) $display("unknown: icp");
         if (unknown[2]) $display("unknown: msel");

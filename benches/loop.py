@@ -105,6 +105,7 @@ def controls(band, code, msel, pre_ns, fast_ns, enable_ns):
     lines += [level(f"band{bit}", band >> bit & 1) for bit in range(4)]
     lines += [level(f"icp{bit}", code >> bit & 1) for bit in range(4)]
     lines += [level(f"msel{bit}", msel >> bit & 1) for bit in range(2)]
+    lines += [level("div_hold", False)]
     lines += [step("pre", pre_ns, False) if pre_ns else level("pre", False)]
     lines += [step("fast", fast_ns, False) if fast_ns else level("fast", False), step("cp_en", enable_ns, True)]
     return "".join(lines)
@@ -497,7 +498,7 @@ def transistor_deck(band, code, vctrl, name, stop_ns, first_ref_ns=None, enable_
 vpll pll_vdd 0 {supply}
 {reference(first)}{start}
 .include {ROOT}/cells/pll.sp
-xpll pll_vdd 0 ref bias_en vco_en cp_en pre fast band3 band2 band1 band0 icp3 icp2 icp1 icp0 msel1 msel0 clk_out fb pll
+xpll pll_vdd 0 ref bias_en vco_en cp_en pre fast band3 band2 band1 band0 icp3 icp2 icp1 icp0 msel1 msel0 div_hold clk_out fb pll
 Cload clk_out 0 50f
 {DRIVER}* KLU gave the feedback edges of Sparse 1.3 to 0.01 ps at tt, in about 15 % less CPU.
 .options method=trap klu

@@ -354,7 +354,7 @@ Ntp tap src vdd vdd pmos_lvt l=21n nfin=5
 Ntn tap src 0 0 nmos_lvt l=21n nfin=4
 Cwtap tap 0 {{wire}}
 xprescaler vdd 0 tap half prescaler
-xcounter vdd 0 half {msel1} {msel0} fb counter
+xcounter vdd 0 half {msel1} {msel0} low fb counter
 Cwhalf half 0 {{wire}}
 Cwfb fb 0 {{wire}}
 

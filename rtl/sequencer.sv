@@ -4,7 +4,9 @@
 // reference cycles, the bit staying set when the count is at most 64. The found band and its
 // pump code are loaded with the preset and fast still on, and LEAD_CYCLES later acquire
 // releases both and starts the pump. Lock wait then either sees the lock detector's lock or
-// times out into cal_fail with the pump off and vctrl preset.
+// times out into cal_fail with the pump off and vctrl preset. The counter is held whenever
+// neither the search nor the pump needs it, and the edge that raises cp_en releases it, so
+// the first feedback edge comes a full count after that reference edge.
 module sequencer (
     input  logic        clk,
     input  logic        rst_n,
@@ -23,6 +25,7 @@ module sequencer (
     output logic        cp_en,
     output logic        pre,
     output logic        fast,
+    output logic        div_hold,
     output logic [3:0]  band,
     output logic [3:0]  icp,
     output logic        locked,
@@ -199,6 +202,7 @@ module sequencer (
             cp_en <= 1'b0;
             pre <= 1'b0;
             fast <= 1'b0;
+            div_hold <= 1'b1;
             locked <= 1'b0;
         end else begin
             state_q <= state_d;
@@ -216,6 +220,7 @@ module sequencer (
             // off, and fast holds so that the band line settles on the band just loaded.
             pre <= state_d == BIAS || state_d == SEARCH || state_d == LOAD || state_d == FAILED;
             fast <= state_d == BIAS || state_d == SEARCH || state_d == LOAD;
+            div_hold <= !(state_d == SEARCH || state_d == ACQUIRE || state_d == LOCK_WAIT || state_d == LOCKED);
             locked <= state_d == LOCKED;
         end
     end

@@ -46,14 +46,14 @@ def test_lock_time_raises_on_a_garbled_trace(times, locked):
 
 # code lead before cp_en
 
-Edge = namedtuple("Edge", "time_ps state band icp pre fast cp_en")
+Edge = namedtuple("Edge", "time_ps state band icp pre fast div_hold cp_en")
 SEARCH, LOAD, ACQUIRE = 2, 3, 4
 
 
 def start(lead=4, code=7, band=6, settle=2, run=3, first_ps=0):
     """Samples of one start: search on band 7 code 8, lead cycles of load, then run cycles with cp_en high."""
-    edges = ([(SEARCH, 7, 8, 1, 1, 0)] * settle + [(LOAD, band, code, 1, 1, 0)] * lead
-             + [(ACQUIRE, band, code, 0, 0, 1)] * run)
+    edges = ([(SEARCH, 7, 8, 1, 1, 0, 0)] * settle + [(LOAD, band, code, 1, 1, 1, 0)] * lead
+             + [(ACQUIRE, band, code, 0, 0, 0, 1)] * run)
     return [Edge(first_ps + index * PERIOD_PS, *edge) for index, edge in enumerate(edges)]
 
 
@@ -88,6 +88,36 @@ def test_enable_rise_with_the_preset_out_of_step_missed(index, field, expected):
     assert expected in logic.enable_rises(samples, 4, LOAD)[0][2]
 
 
+@pytest.mark.parametrize("index, expected", [(3, "counter not held in load"), (6, "counter held with cp_en high"),
+                                             (8, "counter held with cp_en high")])
+def test_enable_rise_with_the_hold_out_of_step_missed(index, expected):
+    samples = start()
+    samples[index] = samples[index]._replace(div_hold=1 - samples[index].div_hold)
+    assert logic.enable_rises(samples, 4, LOAD)[0][2] == [expected]
+
+
+def test_enable_rise_with_the_hold_released_a_cycle_early_missed():
+    samples = start()
+    samples[5] = samples[5]._replace(div_hold=0)
+    assert logic.enable_rises(samples, 4, LOAD)[0][2] == ["counter not held in load"]
+
+
+def test_held_in_search_counts_held_search_cycles_only():
+    samples = start(settle=3)
+    assert logic.held_in_search(samples, SEARCH) == 0
+    samples[1] = samples[1]._replace(div_hold=1)
+    samples[2] = samples[2]._replace(div_hold=1)
+    assert logic.held_in_search(samples, SEARCH) == 2
+    assert logic.held_in_search(samples, LOAD) == 4
+
+
+def test_held_in_search_raises_on_a_garbled_hold():
+    samples = start()
+    samples[0] = samples[0]._replace(div_hold="z")
+    with pytest.raises(ValueError):
+        logic.held_in_search(samples, SEARCH)
+
+
 @pytest.mark.parametrize("leads", [(4, 3), (3, 4)])
 def test_shortest_lead_is_taken_in_either_order(leads):
     first = start(lead=leads[0])
@@ -102,7 +132,7 @@ def test_shortest_lead_without_a_rise_raises():
         logic.shortest_lead_ns(logic.enable_rises(start(run=0), 4, LOAD))
 
 
-@pytest.mark.parametrize("change", [{"cp_en": "x"}, {"time_ps": -1}])
+@pytest.mark.parametrize("change", [{"cp_en": "x"}, {"div_hold": "x"}, {"time_ps": -1}])
 def test_enable_rises_raise_on_a_garbled_trace(change):
     samples = start()
     samples[4] = samples[4]._replace(**change)
