@@ -57,9 +57,11 @@ Cwhold hold 0 {wire}
 * is given one legal state to start from. The 2/3 cell's OAI stack nodes (ta, tb) sit
 * between devices that are all off in that state; left floating, the first time step
 * fails on ta at tt with the ring scaled three times, so they are given their levels too.
+* So is the node th under the OAI's pull-up, without which the operating point with slow
+* parts cold failed at N = 14.
 .ic v(xvco.n0)=0 v(xvco.n1)={vdd} v(xvco.n2)=0 v(xvco.n3)={vdd} v(xvco.n4)=0
 .ic v(xprescaler.q)=0 v(xcounter.q1)=0 v(xcounter.q2)=0 v(xcounter.q3)={vdd} v(xcounter.q4)=0
-.ic v(xcounter.ta)={vdd} v(xcounter.tb)=0
+.ic v(xcounter.ta)={vdd} v(xcounter.tb)=0 v(xcounter.th)={vdd}
 
 * With slow parts cold the operating point at the default tolerances needs both a guess on
 * the band line, as in the oscillator bench, and more Newton iterations in each gmin step than
@@ -76,7 +78,7 @@ Cwhold hold 0 {wire}
 * time only bounds a run whose fb stops, which then fails on its missing edge.
 * ngspice's analysis time starts again at each reset, so it is printed after every run
 * and the CPU table sums the runs.
-* At N = 12 the counter is held from time zero and at N = 18 from 0.6 ns, a phase of a
+* At N = 12 the counter is held from 0.2 ns and at N = 18 from 0.6 ns, two phases of a
 * running count, and each is released about a nanosecond later. Those runs print the delay
 * from the release to the next rising edge of fb, twice the counter clocks in between (the
 * count the release starts, N when it is a full count), the ratio of the cycle after it, and
@@ -97,7 +99,7 @@ end
 foreach select $selects
   alterparam mselect = $select
   if $select eq 0
-    alterparam hold_on = 0
+    alterparam hold_on = 0.2e-9
     alterparam hold_off = 1.5e-9
     if @vslow[dc] > 0.5
       alterparam hold_off = 3e-9

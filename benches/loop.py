@@ -493,7 +493,7 @@ def transistor_deck(band, code, vctrl, name, stop_ns, first_ref_ns=None, enable_
     start += f".ic v(xpll.vctrl)={vctrl:.6f} v(xpll.xfilter.c1)={vctrl:.6f}\n"
     # The dividers have no reset, so they are given a state.
     start += (".ic v(xpll.xprescaler.q)=0 v(xpll.xcounter.q1)=0 v(xpll.xcounter.q2)=0 v(xpll.xcounter.q3)={vdd} "
-              "v(xpll.xcounter.q4)=0\n")
+              "v(xpll.xcounter.q4)=0 v(xpll.xcounter.th)={vdd}\n")
     return f"""vdd vdd 0 {supply}
 vpll pll_vdd 0 {supply}
 {reference(first)}{start}

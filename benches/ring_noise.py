@@ -365,7 +365,7 @@ Nfb2p fb2 fb1 vdd vdd pmos_lvt l=21n nfin=2
 Nfb2n fb2 fb1 0 0 nmos_lvt l=21n nfin=2
 Cwfb1 fb1 0 {{wire}}
 Cwfb2 fb2 0 {{wire}}
-.ic v(xprescaler.q)=0 v(xcounter.q1)=0 v(xcounter.q2)=0 v(xcounter.q3)={{vdd}} v(xcounter.q4)=0
+.ic v(xprescaler.q)=0 v(xcounter.q1)=0 v(xcounter.q2)=0 v(xcounter.q3)={{vdd}} v(xcounter.q4)=0 v(xcounter.th)={{vdd}}
 .options method=trap
 .control
 tran 1p {stop:.6g} 0 2p

@@ -56,6 +56,47 @@ counter moves, so it has two clock periods to settle and a change of ``msel`` at
 takes effect within one output cycle. The output is the buffered Q3, high for one program
 state and rising once per count.
 
+Hold
+----
+
+The counter's ``hold`` input comes from the controller's ``div_hold``. While it is high the
+counter sits in one state, Q1 Q2 Q3 Q4 = 1111, whatever state it was in when the hold rose, and
+``fb`` is high. The prescaler and the counter's clock keep running, because the TSPC nodes are
+dynamic and would drift on a stopped clock. The hold instead forces a state that reloads itself:
+
+- ``d1`` is forced low, so the 2/3 cell loads Q1 = 1 on every clock and Q2 follows it to 1. The
+  program counter's clock ``pc`` is the buffered Q1 and stays high.
+- With ``pc`` high the program counter's precharged nodes ``y3`` and ``y4`` would float. Both are
+  pulled low, which holds Q3 and Q4 at 1 through their static pull-ups.
+
+State 11 of the 2/3 cell goes to 01 on the next clock, as 10 does, and state 11 of the program
+counter goes to 01 and asks for the same modulus as 10. The held state therefore acts as the
+state that the counter enters on the clock that raises ``fb``, and the release starts a full
+count. The first rising edge of ``fb`` comes on the M-th counter clock after the release
+(N = 2M), and every count after it is N.
+
+The release is not synchronised to the ring, and the prescaler is not held, so the first counter
+clock comes anywhere within one counter clock period (two ring periods, 0.44 to 0.67 ns in lock)
+after the release. When the controller releases the counter on the reference edge that raises
+``cp_en``, the first feedback edge therefore falls in a window of that width which ends the
+controller's and the counter's delays after the next reference edge, moved by the residual
+frequency error. A release within a few picoseconds of a counter clock edge can leave Q1 partly
+set for a cycle, as with any asynchronous release; that case was not simulated.
+
+==========  ==========================================  ==================================================
+device      function                                    size and reason
+==========  ==========================================  ==================================================
+``Nph1``    cuts the pull-up of the 2/3 cell's OAI21    2 fins lvt, in series with the critical rise of ``d1``
+``Nnh1``    pulls ``d1`` low                            1 fin lvt, ``d1`` is static and drives two gates
+``Nnh3``    pulls ``y3`` low                            1 fin rvt, to leak little from the precharged node
+``Nnh4``    pulls ``y4`` low                            as ``Nnh3``
+==========  ==========================================  ==================================================
+
+When the hold rises while ``pc`` is low, ``Nnh3`` and ``Nnh4`` fight the precharge devices until
+Q1 reaches 1, which takes at most two counter clocks. In a hand copy of the divider deck at tt
+that writes the waveforms, ``y3`` sat at 0.32 V for 0.3 ns at the entry at N = 18 and ``fb``
+rose once, cleanly. The controller takes no count in load, so that edge does no harm.
+
 The ports of both dividers are those of the cell conventions. The prescaler's internal
 flip-flop output is named ``q``, and the counter's state bits ``q1`` to ``q4``, because
 benches set them for the operating point (see below).
