@@ -36,6 +36,7 @@ port                            dir  width  meaning
 ``cp_en``                       out  1      pump enable
 ``pre``                         out  1      vctrl and C1 preset
 ``fast``                        out  1      band line low-pass bypass
+``div_hold``                    out  1      counter hold, released on the edge that raises ``cp_en``
 ``band``, ``icp``, ``msel``     out  4,4,2  band, pump code and counter setting
 ``locked``, ``cal_fail``        out  1      status
 ==============================  ===  =====  ==================================================
@@ -72,23 +73,24 @@ Sequencer
 The sequencer leaves reset in idle and, with ``enable`` set (its reset value), enters bias
 wait on the next edge.
 
-==========  ====  =======  ====  ====  =====  =============================================
-state       code  enables  pre   fast  cp_en  leaves for
-==========  ====  =======  ====  ====  =====  =============================================
-idle        0     0        0     0     0      bias wait when ``enable`` is set
-bias wait   1     1        1     1     0      search after 75 cycles, or load with the
-                                              manual band set
-search      2     1        1     1     0      load after four steps of 72 cycles
-load        3     1        1     1     0      acquire after 4 cycles (16 ns)
-acquire     4     1        0     0     1      lock wait on the next cycle
-lock wait   5     1        0     0     1      locked on lock, cal fail 500 cycles after
-                                              acquire
-locked      6     1        0     0     1      bias wait on a loss with relock set, lock
-                                              wait without
-cal fail    7     1        1     0     0      bias wait on a ratio write
-==========  ====  =======  ====  ====  =====  =============================================
+==========  ====  =======  ====  ====  =====  ====  =========================================
+state       code  enables  pre   fast  cp_en  hold  leaves for
+==========  ====  =======  ====  ====  =====  ====  =========================================
+idle        0     0        0     0     0      1     bias wait when ``enable`` is set
+bias wait   1     1        1     1     0      1     search after 75 cycles, or load with the
+                                                    manual band set
+search      2     1        1     1     0      0     load after four steps of 72 cycles
+load        3     1        1     1     0      1     acquire after 4 cycles (16 ns)
+acquire     4     1        0     0     1      0     lock wait on the next cycle
+lock wait   5     1        0     0     1      0     locked on lock, cal fail 500 cycles after
+                                                    acquire
+locked      6     1        0     0     1      0     bias wait on a loss with relock set, lock
+                                                    wait without
+cal fail    7     1        1     0     0      1     bias wait on a ratio write
+==========  ====  =======  ====  ====  =====  ====  =========================================
 
-"enables" is ``bias_en`` and ``vco_en`` together. Clearing ``enable`` sends any state to
+"enables" is ``bias_en`` and ``vco_en`` together, and "hold" is ``div_hold``, which is also
+high in reset. Clearing ``enable`` sends any state to
 idle, and a write to the ratio register sends any other state to bias wait.
 
 Bias wait lasts 75 cycles (300 ns), with the preset and ``fast`` already on, which is the
@@ -126,7 +128,15 @@ lead ahead of ``en``. The lead is set by one localparam in ``rtl/sequencer.sv``,
 logic bench reads, so a change of the lead touches only that line and the pump bench.
 
 The preset and ``fast`` stay on through load, and acquire releases both on the edge that
-raises ``cp_en``. The preset must hold, because with the pump off and the preset released
+raises ``cp_en``. The same edge releases ``div_hold``. ``cp_en`` is a flip-flop, so it rises
+just after that reference edge and the PFD, held clear until then, cannot see it. A free-running
+counter would put its next feedback edge anywhere in the cycle, and one that came before the
+next reference edge would drive the pump down for up to a whole cycle (the design review, case
+Q1). Held through load, the counter starts a full count on that edge instead, so the first
+feedback edge follows the next reference edge by the residual frequency error and the fixed
+delays, within one counter clock period (the note PFD and divider, Hold). The counter is held
+in every state that neither counts nor runs the pump, and runs through the search, which
+counts its edges. The preset must hold, because with the pump off and the preset released
 nothing would hold the filter and vctrl would float for the lead. ``fast`` holds so that the
 band line settles on the band just loaded, which can differ from the last band on trial by
 bit 0, or for the manual band from the band 0 of bias wait.
@@ -196,7 +206,7 @@ address  register        bits  reset  meaning
 4        status          1     0      loss, sticky; a write of 1 clears it
 4        status          2     0      ``cal_fail`` (read)
 4        status          6:4   0      sequencer state (read), codes as in the state table
-                                      (3 is load)
+                                      (3 is load, with ``div_hold`` high)
 5        band found      3:0   0      the band on ``band``, which during the search is the
                                       band on trial (read)
 6        last count      7:0   0      difference of the last window, signed: count less 64
@@ -215,6 +225,9 @@ gives 1341 cells of Yosys's generic library, of which 207 are flip-flops (the lo
 history of eight 9-bit differences is 72 of them). The load state adds 4 cells and no
 flip-flop, since it uses the sequencer's own timer and the three state bits already had a
 free code. Icarus (``iverilog -g2012 -Wall``) compiles the RTL without a warning.
+At commit 601430a, with ``div_hold``, the same command gives 1351 cells and 208 flip-flops:
+the hold is one flip-flop with a reset value of 1 and nine gates, and Icarus still compiles
+the RTL without a warning.
 
 Logic bench
 -----------
@@ -238,7 +251,7 @@ The reset test (``benches/logic_reset_tb.sv``) holds ``rst_n`` low for ten cycle
 zero and runs 1200 cycles after the release, with ``fb_clk`` at 238 MHz, a little slower
 than the reference, so that the sequencer goes through the search (ending on band 15), load
 and lock wait into cal fail. At every falling edge
-it samples the eleven outputs while stepping ``bus_addr`` through all sixteen addresses, and
+it samples the twelve outputs while stepping ``bus_addr`` through all sixteen addresses, and
 it counts the outputs that showed an x or z bit in any sample.
 
 The model parameters are test inputs written for the bench, in ``tests/cases/logic_*.json``.
@@ -342,6 +355,15 @@ ratio write without a restart                       2         ratio_write_relock
 search keeping a bit only below 64 edges            3         every_ratio_locks and two
                                                               relocks at N = 18
 ==================================================  ========  ==============================
+
+With ``div_hold`` the case code_leads_enable also checks, at every rise of ``cp_en``, that
+``div_hold`` was high through load, falls on the edge that raises ``cp_en`` and stays low
+while it is high, and that it is low in every cycle of the search. The bench's model keeps its
+divider running whatever ``div_hold`` says, so the lock times do not move. From ``signoff sim
+signoff/loupe_lock.toml logic`` at commit 601430a the bench printed ``unknown_outputs = 0``,
+``failures = 0`` and ``code_lead_ns = 16`` and met rows ``logic_bench`` and ``logic_reset``.
+Two slips in copies of that RTL were each caught by code_leads_enable alone (one failure
+each): ``div_hold`` released one cycle into load, and ``div_hold`` held through the search.
 
 Four more slips, each in the load state, were planted in the same way at commit 8c45857, and
 each was caught.

@@ -131,25 +131,56 @@ The divider bench (``benches/divider.sp``) runs the ring at band 15 with ``fast`
 ``vctrl`` at the supply, the buffer into 50 fF and the PFD's input buffer on ``fb``. Each
 ``msel`` gets its own run, which ngspice pauses at every edge of ``fb`` and stops at the fifth
 rising one. The ratio is the number of tap rising edges between the third and the fifth
-rising edge of ``fb``, over two, and the row holds ``ratio_errors`` at zero. The figures below
-come from ``signoff sim`` on the oscillator as drawn at the time, about 8 minutes a corner.
+rising edge of ``fb``, over two, and the row holds ``ratio_errors`` at zero.
 
-====================  ===========  ===========  ===========
-figure                tt           ss           ff
-====================  ===========  ===========  ===========
-ratio_errors          0            0            0
-fin_ghz               6.63         6.36         6.84
-ratio12               12           12           12
-ratio14               14           14           14
-ratio16               16           16           16
-ratio18               18           18           18
-divider power (uW)    11.3 - 13.0  9.2 - 10.7   14.1 - 16.2
-====================  ===========  ===========  ===========
+The runs at N = 12 and 18 also hold and release the counter. At N = 12 the hold rises 0.2 ns
+after the start and at N = 18 0.6 ns after it, at two different phases of a running count, and
+it falls at 1.5 and 1.8 ns. Each run prints the delay from the fall of ``hold`` at the counter's
+pin to the next rising edge of ``fb`` (``release_fb_ps_n12``), twice the counter clocks in
+between (``release_count_n12``, which is N for a full count), the ratio of the cycle after that
+edge (``release_next_n12``), and the state at the release as the code 8 Q1 + 4 Q2 + 2 Q3 + Q4
+(``held_state_n12``), and the same for N = 18. The hold leaves one state, so each ratio has one
+release case. The ratio window then lies after the release. The figures below come from
+``signoff sim signoff/loupe_lock.toml divider`` at tt, ss and ff on commit b345cf9
+(schematic).
+
+========================  ===========  ===========  ===========
+figure                    tt           ss           ff
+========================  ===========  ===========  ===========
+ratio_errors              0            0            0
+fin_ghz                   7.50         6.45         8.38
+ratio12 to ratio18        exact        exact        exact
+release_fb_ps_n12         1549.7       1750.4       1456.0
+release_count_n12         12           12           12
+release_next_n12          12           12           12
+held_state_n12            15           15           15
+release_fb_ps_n18         2316.9       2691.6       2110.8
+release_count_n18         18           18           18
+release_next_n18          18           18           18
+held_state_n18            15           15           15
+divider power (uW)        12.8 - 14.8  9.4 - 10.8   17.2 - 19.9
+========================  ===========  ===========  ===========
+
+Each delay lies between M - 1 and M counter clock periods plus the counter's own delay from
+its clock to ``fb``, as it should (at tt the counter clock period is 267 ps, so 1334 to 1601 ps
+plus that delay at N = 12). The hold costs the bench little CPU. At tt the four runs took
+82,818 Newton iterations against 82,203 for the deck before the hold (a hand copy that printed
+its iterations), 0.7 % more. ngspice's analysis time was 183.6 s against 168.5 s, but both ran
+beside other work on the machine and the N = 14 and 16 runs, which did not change, took 22 %
+more in the later run, so the iterations are the steadier figure.
+
+With slow parts cold (``--at temp=-40`` at ss, outside CI) the same commit divided exactly, with
+the ring at 7.19 GHz, and gave 1687.0 and 2499.3 ps, full counts of 12 and 18 and state 15 at
+both releases. Its operating point at N = 14 failed until the node ``th`` under the OAI's pull-up
+was given its level with the other ``.ic`` lines.
+
+The earlier figures of the bench, on the oscillator as drawn at the time, were 6.63, 6.36 and
+6.84 GHz at tt, ss and ff, with every ratio exact.
 
 The bench runs at ngspice's default tolerances. Its operating point with slow parts cold needs
 a guess of 0.4 V on the band line and up to 1000 Newton iterations a gmin step, in place of the
-reltol of 1e-2 it used to set (see the note Crossings, Misses and their fixes). On the present
-ring it divides exactly at tt, ss, ff and both temperature crossings, with the ring at 6.81,
+reltol of 1e-2 it used to set (see the note Crossings, Misses and their fixes). On the ring of
+that time it divided exactly at tt, ss, ff and both temperature crossings, with the ring at 6.81,
 6.54 and 7.01 GHz at tt, ss and ff. Against the same deck at reltol 1e-2 at tt it takes 29,188
 time points against 29,184 and 13 % more Newton iterations (118,826 against 105,420), and 255 s
 of CPU against 202 s in a run beside it (hand copies, ``build/hand/divt_*`` in the worktree
