@@ -112,6 +112,7 @@ def controls(band, code, msel, pre_ns, fast_ns, enable_ns):
     lines += [level(f"band{bit}", band >> bit & 1) for bit in range(4)]
     lines += [level(f"icp{bit}", code >> bit & 1) for bit in range(4)]
     lines += [level(f"msel{bit}", msel >> bit & 1) for bit in range(2)]
+    lines += [level("div_hold", False)]
     lines += [step("pre", pre_ns, False) if pre_ns else level("pre", False)]
     lines += [step("fast", fast_ns, False) if fast_ns else level("fast", False), step("cp_en", enable_ns, True)]
     return "".join(lines)
@@ -502,12 +503,12 @@ def transistor_deck(band, code, vctrl, name, stop_ns, first_ref_ns=None, enable_
     start += f".ic v(xpll.vctrl)={vctrl:.6f} v(xpll.xfilter.c1)={vctrl:.6f}\n"
     # The dividers have no reset, so they are given a state.
     start += (".ic v(xpll.xprescaler.q)=0 v(xpll.xcounter.q1)=0 v(xpll.xcounter.q2)=0 v(xpll.xcounter.q3)={vdd} "
-              "v(xpll.xcounter.q4)=0\n")
+              "v(xpll.xcounter.q4)=0 v(xpll.xcounter.th)={vdd}\n")
     return f"""vdd vdd 0 {supply}
 vpll pll_vdd 0 {supply}
 {reference(first)}{start}
 .include {ROOT}/cells/pll.sp
-xpll pll_vdd 0 ref bias_en vco_en cp_en pre fast band3 band2 band1 band0 icp3 icp2 icp1 icp0 msel1 msel0 clk_out fb pll
+xpll pll_vdd 0 ref bias_en vco_en cp_en pre fast band3 band2 band1 band0 icp3 icp2 icp1 icp0 msel1 msel0 div_hold clk_out fb pll
 Cload clk_out 0 50f
 {DRIVER}* KLU gave the feedback edges of Sparse 1.3 to 0.01 ps at tt, in about 15 % less CPU.
 .options method=trap klu

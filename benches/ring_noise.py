@@ -354,7 +354,7 @@ Ntp tap src vdd vdd pmos_lvt l=21n nfin=5
 Ntn tap src 0 0 nmos_lvt l=21n nfin=4
 Cwtap tap 0 {{wire}}
 xprescaler vdd 0 tap half prescaler
-xcounter vdd 0 half {msel1} {msel0} fb counter
+xcounter vdd 0 half {msel1} {msel0} low fb counter
 Cwhalf half 0 {{wire}}
 Cwfb fb 0 {{wire}}
 
@@ -365,7 +365,7 @@ Nfb2p fb2 fb1 vdd vdd pmos_lvt l=21n nfin=2
 Nfb2n fb2 fb1 0 0 nmos_lvt l=21n nfin=2
 Cwfb1 fb1 0 {{wire}}
 Cwfb2 fb2 0 {{wire}}
-.ic v(xprescaler.q)=0 v(xcounter.q1)=0 v(xcounter.q2)=0 v(xcounter.q3)={{vdd}} v(xcounter.q4)=0
+.ic v(xprescaler.q)=0 v(xcounter.q1)=0 v(xcounter.q2)=0 v(xcounter.q3)={{vdd}} v(xcounter.q4)=0 v(xcounter.th)={{vdd}}
 .options method=trap
 .control
 tran 1p {stop:.6g} 0 2p

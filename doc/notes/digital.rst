@@ -56,6 +56,47 @@ counter moves, so it has two clock periods to settle and a change of ``msel`` at
 takes effect within one output cycle. The output is the buffered Q3, high for one program
 state and rising once per count.
 
+Hold
+----
+
+The counter's ``hold`` input comes from the controller's ``div_hold``. While it is high the
+counter sits in one state, Q1 Q2 Q3 Q4 = 1111, whatever state it was in when the hold rose, and
+``fb`` is high. The prescaler and the counter's clock keep running, because the TSPC nodes are
+dynamic and would drift on a stopped clock. The hold instead forces a state that reloads itself:
+
+- ``d1`` is forced low, so the 2/3 cell loads Q1 = 1 on every clock and Q2 follows it to 1. The
+  program counter's clock ``pc`` is the buffered Q1 and stays high.
+- With ``pc`` high the program counter's precharged nodes ``y3`` and ``y4`` would float. Both are
+  pulled low, which holds Q3 and Q4 at 1 through their static pull-ups.
+
+State 11 of the 2/3 cell goes to 01 on the next clock, as 10 does, and state 11 of the program
+counter goes to 01 and asks for the same modulus as 10. The held state therefore acts as the
+state that the counter enters on the clock that raises ``fb``, and the release starts a full
+count. The first rising edge of ``fb`` comes on the M-th counter clock after the release
+(N = 2M), and every count after it is N.
+
+The release is not synchronised to the ring, and the prescaler is not held, so the first counter
+clock comes anywhere within one counter clock period (two ring periods, 0.44 to 0.67 ns in lock)
+after the release. When the controller releases the counter on the reference edge that raises
+``cp_en``, the first feedback edge therefore falls in a window of that width which ends the
+controller's and the counter's delays after the next reference edge, moved by the residual
+frequency error. A release within a few picoseconds of a counter clock edge can leave Q1 partly
+set for a cycle, as with any asynchronous release; that case was not simulated.
+
+==========  ==========================================  ==================================================
+device      function                                    size and reason
+==========  ==========================================  ==================================================
+``Nph1``    cuts the pull-up of the 2/3 cell's OAI21    2 fins lvt, in series with the critical rise of ``d1``
+``Nnh1``    pulls ``d1`` low                            1 fin lvt, ``d1`` is static and drives two gates
+``Nnh3``    pulls ``y3`` low                            1 fin rvt, to leak little from the precharged node
+``Nnh4``    pulls ``y4`` low                            as ``Nnh3``
+==========  ==========================================  ==================================================
+
+When the hold rises while ``pc`` is low, ``Nnh3`` and ``Nnh4`` fight the precharge devices until
+Q1 reaches 1, which takes at most two counter clocks. In a hand copy of the divider deck at tt
+that writes the waveforms, ``y3`` sat at 0.32 V for 0.3 ns at the entry at N = 18 and ``fb``
+rose once, cleanly. The controller takes no count in load, so that edge does no harm.
+
 The ports of both dividers are those of the cell conventions. The prescaler's internal
 flip-flop output is named ``q``, and the counter's state bits ``q1`` to ``q4``, because
 benches set them for the operating point (see below).
@@ -90,25 +131,56 @@ The divider bench (``benches/divider.sp``) runs the ring at band 15 with ``fast`
 ``vctrl`` at the supply, the buffer into 50 fF and the PFD's input buffer on ``fb``. Each
 ``msel`` gets its own run, which ngspice pauses at every edge of ``fb`` and stops at the fifth
 rising one. The ratio is the number of tap rising edges between the third and the fifth
-rising edge of ``fb``, over two, and the row holds ``ratio_errors`` at zero. The figures below
-come from ``signoff sim`` on the oscillator as drawn at the time, about 8 minutes a corner.
+rising edge of ``fb``, over two, and the row holds ``ratio_errors`` at zero.
 
-====================  ===========  ===========  ===========
-figure                tt           ss           ff
-====================  ===========  ===========  ===========
-ratio_errors          0            0            0
-fin_ghz               6.63         6.36         6.84
-ratio12               12           12           12
-ratio14               14           14           14
-ratio16               16           16           16
-ratio18               18           18           18
-divider power (uW)    11.3 - 13.0  9.2 - 10.7   14.1 - 16.2
-====================  ===========  ===========  ===========
+The runs at N = 12 and 18 also hold and release the counter. At N = 12 the hold rises 0.2 ns
+after the start and at N = 18 0.6 ns after it, at two different phases of a running count, and
+it falls at 1.5 and 1.8 ns. Each run prints the delay from the fall of ``hold`` at the counter's
+pin to the next rising edge of ``fb`` (``release_fb_ps_n12``), twice the counter clocks in
+between (``release_count_n12``, which is N for a full count), the ratio of the cycle after that
+edge (``release_next_n12``), and the state at the release as the code 8 Q1 + 4 Q2 + 2 Q3 + Q4
+(``held_state_n12``), and the same for N = 18. The hold leaves one state, so each ratio has one
+release case. The ratio window then lies after the release. The figures below come from
+``signoff sim signoff/loupe_lock.toml divider`` at tt, ss and ff on commit b345cf9
+(schematic).
+
+========================  ===========  ===========  ===========
+figure                    tt           ss           ff
+========================  ===========  ===========  ===========
+ratio_errors              0            0            0
+fin_ghz                   7.50         6.45         8.38
+ratio12 to ratio18        exact        exact        exact
+release_fb_ps_n12         1549.7       1750.4       1456.0
+release_count_n12         12           12           12
+release_next_n12          12           12           12
+held_state_n12            15           15           15
+release_fb_ps_n18         2316.9       2691.6       2110.8
+release_count_n18         18           18           18
+release_next_n18          18           18           18
+held_state_n18            15           15           15
+divider power (uW)        12.8 - 14.8  9.4 - 10.8   17.2 - 19.9
+========================  ===========  ===========  ===========
+
+Each delay lies between M - 1 and M counter clock periods plus the counter's own delay from
+its clock to ``fb``, as it should (at tt the counter clock period is 267 ps, so 1334 to 1601 ps
+plus that delay at N = 12). The hold costs the bench little CPU. At tt the four runs took
+82,818 Newton iterations against 82,203 for the deck before the hold (a hand copy that printed
+its iterations), 0.7 % more. ngspice's analysis time was 183.6 s against 168.5 s, but both ran
+beside other work on the machine and the N = 14 and 16 runs, which did not change, took 22 %
+more in the later run, so the iterations are the steadier figure.
+
+With slow parts cold (``--at temp=-40`` at ss, outside CI) the same commit divided exactly, with
+the ring at 7.19 GHz, and gave 1687.0 and 2499.3 ps, full counts of 12 and 18 and state 15 at
+both releases. Its operating point at N = 14 failed until the node ``th`` under the OAI's pull-up
+was given its level with the other ``.ic`` lines.
+
+The earlier figures of the bench, on the oscillator as drawn at the time, were 6.63, 6.36 and
+6.84 GHz at tt, ss and ff, with every ratio exact.
 
 The bench runs at ngspice's default tolerances. Its operating point with slow parts cold needs
 a guess of 0.4 V on the band line and up to 1000 Newton iterations a gmin step, in place of the
-reltol of 1e-2 it used to set (see the note Crossings, Misses and their fixes). On the present
-ring it divides exactly at tt, ss, ff and both temperature crossings, with the ring at 6.81,
+reltol of 1e-2 it used to set (see the note Crossings, Misses and their fixes). On the ring of
+that time it divided exactly at tt, ss, ff and both temperature crossings, with the ring at 6.81,
 6.54 and 7.01 GHz at tt, ss and ff. Against the same deck at reltol 1e-2 at tt it takes 29,188
 time points against 29,184 and 13 % more Newton iterations (118,826 against 105,420), and 255 s
 of CPU against 202 s in a run beside it (hand copies, ``build/hand/divt_*`` in the worktree
