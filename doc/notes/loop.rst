@@ -8,7 +8,8 @@ bench table has it.
 off), runs the controller's binary band search on the ring cell at that level for N = 16, and
 takes the pump code that the controller's table gives for the band found. It then measures the
 model's parameters for that band and code on the cells at the corner, by the model bench's
-own script: the ring's tuning from its fast run and the band line's shift, the pump's up and
+own script: the ring's tuning from its fast run (at the model bench's control voltages of 0.15
+to 0.55 V, each window sized from the band's frequency at the preset) and the band line's shift, the pump's up and
 down currents, R, C1 and C2 fitted from an .ac of the filter cell, the preset level and the
 band line's time constant. Nothing is shared with the model bench or kept between runs.
 
@@ -18,7 +19,7 @@ the measured tuning against vctrl: the search tuning until acquire, then the loc
 reached with the band line's measured time constant, as when fast falls. pre holds vctrl and
 the filter's C1 node at the preset from the operating point until acquire at 10 ns, when pre
 falls and the pump starts, as the controller does it. The first reference edge after acquire
-comes 250 ps ahead of a feedback edge. The run lasts until 1.1 times the cycle at which the
+comes 250 ps ahead of a feedback edge. The run lasts until 1.2 times the cycle at which the
 time-domain model (``model.Loop``) settles from the same start, plus 32 cycles (64 to 300
 cycles). It is settled when those last 32 cycles lie within 1.5 ps of their mean, and lock, the
 static phase error and the reference spur are judged on them. The fitted feedback then steps
@@ -29,7 +30,7 @@ Loop model, section Response to a phase step).
 
 The ring's phase is integrated on a capacitor as cycles less ``fnom * time``, so the node stays
 small and keeps its precision. The run takes gear steps of up to 40 ps between clock edges.
-A chain of XSPICE delay events, 8 ps apart from 80 ps ahead of each reference and feedback
+A chain of XSPICE delay events, 16 ps apart from 80 ps ahead of each reference and feedback
 edge, puts breakpoints there, so that ngspice takes short steps across each edge. The chain
 carries no signal into the loop.
 
@@ -734,3 +735,53 @@ The whole loop bench at tt with both cuts (``build/loop16/tt``) took 1821 s of u
 against 490 s. It gave locked = 1, settled after 744 ns against 700 ns (the model 728 ns),
 spe_ps 1.080 against 1.021, spur_dbc -92.35 against -91.61 and model_error_pct 0.584 against
 0.415.
+
+The clean-clone runs of ddae5cf and 9f748e3 then summed 226.2 and 224.8 core-minutes. The
+changes below were each run at tt beside the clean-clone run of 9f748e3 (``build/signoff``
+of that run) or beside a copy of the same deck, on a machine shared with two to six other
+simulations. Run folders are under ``build/periods``, ``build/psx``, ``build/pfx`` and
+``build/stx``.
+
+=========================================  ==========================================================  =========
+change                                     result                                                      kept
+=========================================  ==========================================================  =========
+loop bench: the lock band's tuning at the  one run of 32 s in place of about 100 s; the tuning within   yes
+model bench's six control voltages, its    0.06 %; the whole bench at tt (``signoff sim loop``) locked,
+windows sized from 0.7 of the band's       spe_ps 1.199 against 1.080, spur_dbc -88.77 against -92.35,
+preset frequency in place of 1.1 GHz       model_error_pct 0.523 against 0.584, with the step below
+settling run, step at 1.2 times the        step at 251 cycles at tt in place of 269 (settled after      yes
+model's settling in place of 1.3           716 ns), 137 at ff in place of 146, ss still at 300;
+                                           settling run 1010 s of CPU at tt against 1308 s
+oscillator windows of one period in        vco bench at tt 200 s against 237 s and model bench 592 s    no
+place of two                               against 648 s, but band 8's Kvco at tt read 2.80 GHz/V
+                                           against 2.89 (two periods) and 2.94 (1 ns of settling and
+                                           six periods); the first window after the operating point
+                                           runs high while the ring settles
+chgtol 1e-18 on the oscillator sweeps      band 8 at 0.3 and 0.4 V took 17.8 to 21.7 s of CPU against  no
+(steps of up to 2, 5 and 10 ps)            11.5 s; frequencies 0.04 to 0.06 % higher
+pfdcp without the step grids, chgtol       three seeds and the nominal pass: 20,978 iterations         no
+1e-18                                      against 25,286, but seed 2's zero-charge offset moved by
+                                           0.74 ps (-2.61 against -1.87 ps); with the grids kept,
+                                           34,836 iterations
+pump start bench, chgtol 1e-18 and steps   6,080 time points against 30,972; against fixed steps of     no
+of up to 20 ps                             0.5 ps the pulses came within 1.4 % at tt and 0.5 % at ff,
+                                           where the fixed 2 ps steps of the bench are 3 % and 16 %
+                                           off; but on the stand-in pump of the unit tests, whose
+                                           switches carry no charge, the kick read 0.66 fC against
+                                           0.14
+the same with corners 2 ps apart through   cells: 13,194 time points, pulses within 0.6 % of the        no
+every pulse                                0.5 ps run and the enable case's kick within 0.1 %; the
+                                           stand-in's kick 0.08 to 0.29 fC over chgtol, trtol, the
+                                           step limit and gear, against 0.14
+corners 2 ps apart and steps of up to 10   "timestep too small" on ``xbias.enb`` about 1 ns after the  no
+or 20 ps, default chgtol, trap or gear     enable, at tt
+settling run, chgtol 1e-18                 first 150 ns at tt still running after six minutes, where    no
+                                           the base took 157 s of CPU beside it
+settling run without the step marks,       "timestep too small" on the reference driver's middle node   no
+chgtol 1e-18, steps of up to 40 or 80 ps   at 15.5 ns and 1.5 ns
+=========================================  ==========================================================  =========
+
+The CPU of one run moves with the load on the machine, and most for the largest decks. The
+loop bench's in-lock run at tt took 92,381 iterations and 459 s of CPU beside two to six other
+simulations, against 92,354 iterations and 685 s in the clean-clone run of 9f748e3 on eight
+busy cores, while the pump start bench's run at ff took 209 s against 216 s.
