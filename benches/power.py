@@ -1,4 +1,4 @@
-"""Power bench: the whole analog top at N = 18, started in lock, over ten reference cycles."""
+"""Power bench: the whole analog top at N = 18, started in lock, over three reference cycles."""
 
 import sys
 
@@ -8,7 +8,8 @@ from loupe_lock.model import pump_code
 from loupe_lock.spice import Context, SimulationError, cpu_seconds
 
 RATIO = 18
-CYCLES = 10
+# Three cycles gave 1.2845 mW at tt against 1.2816 mW over ten, in 365 s of CPU against 620 s.
+CYCLES = 3
 
 
 def main():

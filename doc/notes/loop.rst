@@ -752,6 +752,8 @@ preset frequency in place of 1.1 GHz       model_error_pct 0.523 against 0.584, 
 settling run, step at 1.2 times the        step at 251 cycles at tt in place of 269 (settled after      yes
 model's settling in place of 1.3           716 ns), 137 at ff in place of 146, ss still at 300;
                                            settling run 1010 s of CPU at tt against 1308 s
+power bench over three reference cycles    tt 365 s of CPU against 620 s; power_mw 1.2845 against       yes
+in place of ten                            1.2816 and fout_ghz 4.5065 against 4.5026
 oscillator windows of one period in        vco bench at tt 200 s against 237 s and model bench 592 s    no
 place of two                               against 648 s, but band 8's Kvco at tt read 2.80 GHz/V
                                            against 2.89 (two periods) and 2.94 (1 ns of settling and
