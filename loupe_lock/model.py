@@ -1,5 +1,6 @@
 """Sampled loop model of the charge-pump PLL, with its parameters measured on the cells."""
 
+import bisect
 import json
 import math
 from dataclasses import dataclass, field
@@ -66,26 +67,28 @@ class Tuning:
         return len(self.hertz)
 
     def frequency(self, band, vctrl):
-        """Hz at vctrl, monotone between the measured points and straight beyond them."""
-        vctrl = np.asarray(vctrl, dtype=float)
-        low, high = self.volts[0], self.volts[-1]
-        curve = self._curves[band]
-        inside = curve(np.clip(vctrl, low, high))
-        below = curve(low) + curve.derivative()(low) * (vctrl - low)
-        above = curve(high) + curve.derivative()(high) * (vctrl - high)
-        return np.where(vctrl < low, below, np.where(vctrl > high, above, inside))
+        """Hz at vctrl, monotone between the measured points and held flat beyond them."""
+        return self._curves[band](np.clip(np.asarray(vctrl, dtype=float), self.volts[0], self.volts[-1]))
 
     def gain(self, band, vctrl):
-        """Kvco in Hz/V at vctrl."""
-        derivative = self._curves[band].derivative()
-        return derivative(np.clip(np.asarray(vctrl, dtype=float), self.volts[0], self.volts[-1]))
+        """Kvco in Hz/V at vctrl, zero beyond the measured points."""
+        vctrl = np.asarray(vctrl, dtype=float)
+        low, high = self.volts[0], self.volts[-1]
+        slope = self._curves[band].derivative()(np.clip(vctrl, low, high))
+        return np.where((vctrl < low) | (vctrl > high), 0.0, slope)
 
-    def lock_point(self, band, target_hz):
-        """vctrl at which the band runs at target_hz, or None outside the measured points."""
-        hertz = self.hertz[band]
-        if not hertz.min() <= target_hz <= hertz.max():
+    def lock_point(self, band, target_hz, low=None, high=None):
+        """vctrl at which the band runs at target_hz, or None if it cannot reach it.
+
+        The search is held to the measured points, and to low and high where they lie inside them."""
+        low = self.volts[0] if low is None else max(float(low), self.volts[0])
+        high = self.volts[-1] if high is None else min(float(high), self.volts[-1])
+        if high <= low:
             return None
-        return float(optimise_root(lambda v: float(self.frequency(band, v)) - target_hz, self.volts[0], self.volts[-1]))
+        offset = lambda volts: float(self.frequency(band, volts)) - target_hz
+        if offset(low) > 0 or offset(high) < 0:
+            return None
+        return float(optimise_root(offset, low, high))
 
     def to_dict(self):
         return {"volts": self.volts.tolist(), "hertz": self.hertz.tolist()}
@@ -157,6 +160,7 @@ class Parameters:
     preset_ohm: float
     line_tau_s: float
     pfd_reset_s: float = 0.0
+    pfd_delay_s: float = 0.0
     divider_delay_s: float = 0.0
     reference_hz: float = REFERENCE_HZ
     notes: dict = field(default_factory=dict)
@@ -164,7 +168,7 @@ class Parameters:
     def __post_init__(self):
         for name in ("vdd", "r_ohm", "c1_f", "c2_f", "preset_v", "preset_ohm", "line_tau_s", "reference_hz"):
             setattr(self, name, _positive(getattr(self, name), name))
-        for name in ("pfd_reset_s", "divider_delay_s"):
+        for name in ("pfd_reset_s", "pfd_delay_s", "divider_delay_s"):
             value = float(getattr(self, name))
             if not math.isfinite(value) or value < 0:
                 raise ValueError(f"{name} must be zero or positive, not {value}")
@@ -176,17 +180,23 @@ class Parameters:
     def period_s(self):
         return 1 / self.reference_hz
 
+    @property
+    def loop_delay_s(self):
+        """Time from a phase error at the ring to the pump's charge: the divider's path, then the PFD's."""
+        return self.pfd_delay_s + self.divider_delay_s
+
     def to_dict(self):
         return {"corner": self.corner, "vdd": self.vdd, "search": self.search.to_dict(), "lock": self.lock.to_dict(),
                 "pump": self.pump.to_dict(), "r_ohm": self.r_ohm, "c1_f": self.c1_f, "c2_f": self.c2_f,
                 "preset_v": self.preset_v, "preset_ohm": self.preset_ohm, "line_tau_s": self.line_tau_s,
-                "pfd_reset_s": self.pfd_reset_s, "divider_delay_s": self.divider_delay_s,
+                "pfd_reset_s": self.pfd_reset_s, "pfd_delay_s": self.pfd_delay_s,
+                "divider_delay_s": self.divider_delay_s,
                 "reference_hz": self.reference_hz, "notes": self.notes}
 
     @classmethod
     def from_dict(cls, data):
         known = {"corner", "vdd", "search", "lock", "pump", "r_ohm", "c1_f", "c2_f", "preset_v", "preset_ohm",
-                 "line_tau_s", "pfd_reset_s", "divider_delay_s", "reference_hz", "notes"}
+                 "line_tau_s", "pfd_reset_s", "pfd_delay_s", "divider_delay_s", "reference_hz", "notes"}
         if unknown := set(data) - known:
             raise ValueError(f"unknown model parameters: {', '.join(sorted(unknown))}")
         if missing := {"corner", "vdd", "search", "lock", "pump", "r_ohm", "c1_f", "c2_f", "preset_v", "preset_ohm",
@@ -217,8 +227,10 @@ class Parameters:
 # and the divider into a feedback edge that moves by the ring's phase over N, in reference
 # periods T. So the feedback edge moves by e g(t) after the kick, with g the impulse response
 # of K (1 + s tz) / (s^2 (1 + s tp)), K = Icp Kvco T / (N (C1 + C2)), tz = R C1 and
-# tp = R C1 C2 / (C1 + C2). Sampled at the following reference edges this is
-#   g(t) = K (t + (tz - tp) (1 - exp(-t / tp))),   L(z) = sum over k of g(k T) z^-k.
+# tp = R C1 C2 / (C1 + C2). The charge comes d after the edges, the PFD's path and the
+# divider's, so sampled at the following reference edges this is
+#   g(t) = K (t + (tz - tp) (1 - exp(-t / tp))),   L(z) = sum over k of g(k T - d) z^-k,
+# with g zero before the charge.
 
 def loop_constants(parameters, band, ratio, vctrl):
     """Icp (A), Kvco (Hz/V), K, tz, tp at one lock point, with the code of the band's table."""
@@ -233,14 +245,29 @@ def loop_constants(parameters, band, ratio, vctrl):
 
 
 def open_loop(parameters, band, ratio, vctrl):
-    """Numerator and denominator of L(z), in powers of 1/z."""
+    """Numerator and denominator of L(z), in powers of 1/z.
+
+    A delay of whole periods is a power of 1/z, and the rest, d, moves the samples along g:
+    with b = exp(d / tp) it adds d and the change of b to the terms of the undelayed loop."""
     _, _, k, tz, tp = loop_constants(parameters, band, ratio, vctrl)
     period = parameters.period_s
+    whole = math.floor(parameters.loop_delay_s / period)
+    delay = parameters.loop_delay_s - whole * period
     a = math.exp(-period / tp)
-    zero = (tz - tp) * (1 - a)
-    numerator = np.array([0.0, k * (period + zero), -k * (a * period + zero)])
+    b = math.exp(delay / tp)
+    shape = tz - tp
+    zero = shape * (1 - a)
+    numerator = np.array([0.0, k * (period + zero - delay - shape * a * (b - 1)),
+                          -k * (a * period + zero - delay * (1 + a) - 2 * shape * a * (b - 1)),
+                          -k * a * (delay + shape * (b - 1))])
+    numerator = np.r_[np.zeros(whole), np.trim_zeros(numerator, "b")]
     denominator = np.array([1.0, -(2 + a), 1 + 2 * a, -a])
     return numerator, denominator
+
+
+def _same_length(*polynomials):
+    length = max(len(polynomial) for polynomial in polynomials)
+    return [np.r_[polynomial, np.zeros(length - len(polynomial))] for polynomial in polynomials]
 
 
 def loop_gain(parameters, band, ratio, vctrl, freq_hz):
@@ -254,9 +281,9 @@ def crossover(parameters, band, ratio, vctrl):
     """Unity-gain bandwidth (Hz) and phase margin (degrees) of the sampled loop."""
     import control
 
-    numerator, denominator = open_loop(parameters, band, ratio, vctrl)
-    # control takes powers of z; both polynomials are of degree 3 after the z^3 scaling
-    system = control.TransferFunction(np.r_[numerator, 0.0][:4], denominator, parameters.period_s)
+    # control takes powers of z, which are the same coefficients once both have one length
+    numerator, denominator = _same_length(*open_loop(parameters, band, ratio, vctrl))
+    system = control.TransferFunction(numerator, denominator, parameters.period_s)
     freq_hz = np.geomspace(1e4, 0.499 * parameters.reference_hz, 4000)
     response = system.frequency_response(2 * np.pi * freq_hz)
     magnitude = np.abs(np.squeeze(response.complex))
@@ -281,9 +308,8 @@ def phase_step_response(parameters, band, ratio, vctrl, step_s, cycles):
     step_s and the loop pulls it back: E(z) = D(z) / (1 + L(z))."""
     if cycles < 1:
         raise ValueError("the response needs at least one cycle")
-    numerator, denominator = open_loop(parameters, band, ratio, vctrl)
-    closed = denominator + np.r_[numerator, np.zeros(len(denominator) - len(numerator))]
-    return signal.lfilter(denominator, closed, np.full(int(cycles), float(step_s)))
+    numerator, denominator = _same_length(*open_loop(parameters, band, ratio, vctrl))
+    return signal.lfilter(denominator, denominator + numerator, np.full(int(cycles), float(step_s)))
 
 
 def model_error_pct(run_errors_s, model_errors_s, step_s):
@@ -348,23 +374,29 @@ def search_outcomes(parameters, ratio, scale=1.0):
 
 
 def lock_vctrl(parameters, band, ratio, scale=1.0):
-    """vctrl at which the band runs at N f_ref in lock, on the measured curve and its straight ends, held to the rails."""
+    """vctrl at which the band runs at N f_ref in lock, or None where it cannot reach it.
+
+    The tuning is held flat past its measured points and vctrl stays between the rails, so a
+    band that needs a lock point beyond either has none, and the loop slips at a rail."""
     target = ratio * parameters.reference_hz / scale
-    frequency = lambda volts: float(parameters.lock.frequency(band, volts)) - target
-    low, high = 0.0, parameters.vdd
-    if frequency(low) >= 0:
-        return low
-    if frequency(high) <= 0:
-        return high
-    return optimise_root(frequency, low, high)
+    return parameters.lock.lock_point(band, target, 0.0, parameters.vdd)
+
+
+def lock_rail(parameters, band, ratio, scale=1.0):
+    """The rail that vctrl runs to when the band cannot lock: the supply if it is too slow, else 0."""
+    target = ratio * parameters.reference_hz / scale
+    return parameters.vdd if float(parameters.lock.frequency(band, parameters.vdd)) < target else 0.0
 
 
 def lock_points(parameters):
-    """Lowest and highest lock vctrl that the search can leave, over every ratio, and where each falls."""
+    """Lowest and highest vctrl that the search can leave the loop at, over every ratio, and where each falls.
+
+    A band that the search can end on but that cannot lock counts at the rail it runs to."""
     points = []
     for ratio in RATIOS:
         for band in search_outcomes(parameters, ratio):
-            points.append((lock_vctrl(parameters, band, ratio), ratio, band))
+            volts = lock_vctrl(parameters, band, ratio)
+            points.append((lock_rail(parameters, band, ratio) if volts is None else volts, ratio, band))
     return min(points), max(points)
 
 
@@ -374,7 +406,7 @@ def lockable(parameters):
     for ratio in RATIOS:
         for band in range(parameters.lock.bands):
             volts = lock_vctrl(parameters, band, ratio)
-            if CONTROL_RANGE[0] <= volts <= CONTROL_RANGE[1]:
+            if volts is not None and CONTROL_RANGE[0] <= volts <= CONTROL_RANGE[1]:
                 found.append((ratio, band, volts))
     return found
 
@@ -384,12 +416,12 @@ def lockable(parameters):
 class Loop:
     """PFD, pump, filter, ring and divider stepped through each reference period.
 
-    The period is cut into equal steps. In each step the ring advances the feedback phase at
-    its frequency for the step's starting vctrl, a feedback edge is placed where the phase
-    crosses a whole cycle, and the pump's charge for the part of the step that each PFD output
-    was high goes onto C2, which shares it with C1 through R. The tri-state PFD sets up at the
-    reference edge and dn at the feedback edge, and resets both once both are high, leaving
-    both currents on for its reset pulse."""
+    The period is cut into equal steps. In each step the ring advances its phase at its
+    frequency for the step's starting vctrl, and each whole cycle gives a feedback edge the
+    divider's delay later. The PFD sees both edges its own delay later, sets up at the reference
+    and dn at the feedback, and resets both once both are high, leaving both currents on for its
+    reset pulse. The pump's charge for the part of the step that each output was high goes onto
+    C2, which shares it with C1 through R, and both nodes are held between the rails."""
 
     GRID_V = 1e-3
 
@@ -398,7 +430,7 @@ class Loop:
             raise ValueError(f"ratio {ratio} is not one of {RATIOS}")
         self.parameters = parameters
         self.ratio = ratio
-        self.vctrl = parameters.preset_v if vctrl is None else float(vctrl)
+        self.vctrl = min(max(parameters.preset_v if vctrl is None else float(vctrl), 0.0), parameters.vdd)
         self.c1 = self.vctrl
         self.time = 0.0
         self.phase = float(phase)
@@ -406,7 +438,10 @@ class Loop:
         self.up = self.dn = False
         self.frequency_scale = 1.0
         self.steps = int(steps)
-        self._grid = np.arange(-0.2, parameters.vdd + 0.2, self.GRID_V)
+        # feedback edges and PFD inputs still to come, in seconds from this period's reference edge
+        self._feedback = []
+        self._inputs = []
+        self._grid = np.arange(0.0, parameters.vdd + self.GRID_V / 2, self.GRID_V)
         self._search = [parameters.search.frequency(band, self._grid) for band in range(parameters.search.bands)]
         self._lock = [parameters.lock.frequency(band, self._grid) for band in range(parameters.lock.bands)]
         self._pump = {code: (np.interp(self._grid, parameters.pump.volts, parameters.pump.up[row]),
@@ -449,66 +484,80 @@ class Loop:
         preset, fast = bool(controls["pre"]), bool(controls["fast"])
         period = parameters.period_s
         step = period / self.steps
-        preset_v = parameters.preset_v
+        preset_v, vdd = parameters.preset_v, parameters.vdd
         preset_2 = 1 - math.exp(-step / (parameters.preset_ohm * parameters.c2_f))
         preset_1 = 1 - math.exp(-step / (parameters.preset_ohm * parameters.c1_f))
         line_share = 1 - math.exp(-step / parameters.line_tau_s)
         reset = parameters.pfd_reset_s
-        edges = []
+        divider, pfd = parameters.divider_delay_s, parameters.pfd_delay_s
 
+        # The PFD is held clear while the pump is off, so edges from before are dropped.
         if pumping:
-            # reference edge
-            if self.dn:
-                self.dn = False
-                self._kick(code, reset)
-            else:
-                self.up = True
+            bisect.insort(self._inputs, (pfd, True))
         else:
             self.up = self.dn = False
+            self._inputs.clear()
 
         for index in range(self.steps):
             start = index * step
+            end = start + step
             if delay_cycles and index == self.steps // 2:
                 # a step of the feedback phase, placed mid-period so that no edge is near it
                 self.phase -= delay_cycles
             frequency = self.frequency(band, fast) if running else 0.0
             advance = frequency / self.ratio * step
-            charge_time_up = charge_time_dn = step
-            if not self.up:
-                charge_time_up = 0.0
-            if not self.dn:
-                charge_time_dn = 0.0
             crossing = math.floor(self.phase + advance) - math.floor(self.phase)
-            if crossing >= 1:
-                first = (math.floor(self.phase) + 1 - self.phase) / advance * step
-                edges.append(start + first)
+            for count in range(1, crossing + 1):
+                edge = start + (math.floor(self.phase) + count - self.phase) / advance * step + divider
+                self._feedback.append(edge)
                 if pumping:
-                    if self.up:
-                        # feedback edge ends the up pulse
-                        charge_time_up = first
-                        self.up = False
-                        self._kick(code, reset)
-                    elif not self.dn:
-                        self.dn = True
-                        charge_time_dn = step - first
-                # more than one edge in a step only happens far from lock, with dn already high
-                for extra in range(1, crossing):
-                    edges.append(start + (math.floor(self.phase) + 1 + extra - self.phase) / advance * step)
+                    bisect.insort(self._inputs, (edge + pfd, False))
             self.phase = (self.phase + advance) % 1.0 if running else self.phase
 
-            if pumping and (charge_time_up or charge_time_dn):
+            on_up = on_dn = 0.0
+            moment = start
+            while self._inputs and self._inputs[0][0] < end:
+                when, reference = self._inputs.pop(0)
+                when = max(when, moment)
+                on_up += (when - moment) if self.up else 0.0
+                on_dn += (when - moment) if self.dn else 0.0
+                moment = when
+                self._detect(reference, code, reset)
+            on_up += (end - moment) if self.up else 0.0
+            on_dn += (end - moment) if self.dn else 0.0
+
+            if pumping and (on_up or on_dn):
                 up, down = self.currents(code)
-                self.vctrl += (up * charge_time_up - down * charge_time_dn) / parameters.c2_f
+                self.vctrl += (up * on_up - down * on_dn) / parameters.c2_f
             through = (self.vctrl - self.c1) / parameters.r_ohm * step
             self.vctrl -= through / parameters.c2_f
             self.c1 += through / parameters.c1_f
             if preset:
                 self.vctrl += (preset_v - self.vctrl) * preset_2
                 self.c1 += (preset_v - self.c1) * preset_1
+            self.vctrl = min(max(self.vctrl, 0.0), vdd)
+            self.c1 = min(max(self.c1, 0.0), vdd)
             self.line = 0.0 if fast else self.line + (1 - self.line) * line_share
 
+        edges = [edge for edge in self._feedback if edge < period]
+        self._feedback = [edge - period for edge in self._feedback if edge >= period]
+        self._inputs = [(when - period, reference) for when, reference in self._inputs]
         self.time += period
         return edges
+
+    def _detect(self, reference, code, reset):
+        """The tri-state PFD at one input edge."""
+        if reference:
+            if self.dn:
+                self.dn = False
+                self._kick(code, reset)
+            else:
+                self.up = True
+        elif self.up:
+            self.up = False
+            self._kick(code, reset)
+        elif not self.dn:
+            self.dn = True
 
     def _kick(self, code, reset):
         """Both pump currents on for the PFD's reset pulse."""

@@ -80,10 +80,20 @@ def test_tuning_refuses_a_short_or_unsorted_curve():
         model.Tuning(volts=[0.5, 0.2, 0.3], hertz=[[1e9, 2e9, 3e9]])
 
 
-def test_tuning_extends_straight_beyond_its_points():
+def test_tuning_is_held_flat_beyond_its_points():
     tuning = model.Tuning(volts=VOLTS, hertz=ladder())
-    assert float(tuning.frequency(3, 0.0)) == pytest.approx(2.1e9 + 3 * 0.28e9 - 0.2 * 2.1e9, rel=1e-9)
+    assert float(tuning.frequency(3, 0.0)) == pytest.approx(2.1e9 + 3 * 0.28e9 - 0.1 * 2.1e9, rel=1e-9)
+    assert float(tuning.frequency(3, 0.7)) == pytest.approx(2.1e9 + 3 * 0.28e9 + 0.4 * 2.1e9, rel=1e-9)
     assert float(tuning.gain(3, 0.35)) == pytest.approx(2.1e9, rel=1e-6)
+    assert float(tuning.gain(3, 0.65)) == 0.0 and float(tuning.gain(3, 0.05)) == 0.0
+
+
+def test_lock_point_is_none_where_the_band_cannot_reach():
+    tuning = model.Tuning(volts=VOLTS, hertz=ladder())
+    top = 2.1e9 + 3 * 0.28e9 + 0.4 * 2.1e9
+    assert tuning.lock_point(3, top - 2.1e7) == pytest.approx(0.59, abs=1e-5)
+    assert tuning.lock_point(3, top + 2.1e7) is None
+    assert tuning.lock_point(3, top - 2.1e7, high=0.55) is None
 
 
 # sampled loop gain
@@ -139,6 +149,68 @@ def test_crossover_moves_with_the_pump_current():
 def test_crossover_refuses_a_dead_loop():
     with pytest.raises(ValueError):
         model.crossover(nominal(current_per_code=0.0), 6, 16, 0.35)
+
+
+# loop delay
+
+def test_zero_delay_gives_the_undelayed_loop_exactly():
+    parameters = nominal()
+    _, _, k, tz, tp = model.loop_constants(parameters, 6, 16, 0.35)
+    a = math.exp(-4e-9 / tp)
+    zero = (tz - tp) * (1 - a)
+    numerator, denominator = model.open_loop(parameters, 6, 16, 0.35)
+    assert np.array_equal(numerator, [0.0, k * (4e-9 + zero), -k * (a * 4e-9 + zero)])
+    assert np.array_equal(denominator, [1.0, -(2 + a), 1 + 2 * a, -a])
+
+
+@pytest.mark.parametrize("delay", [1.3e-9, 5.3e-9])
+def test_delayed_loop_samples_the_impulse_response_late(delay):
+    parameters = nominal(pfd_delay_s=0.3e-9, divider_delay_s=delay - 0.3e-9)
+    current, gain, _, _, _ = model.loop_constants(parameters, 6, 16, 0.35)
+    r, c1, c2, period = 7.5e3, 17e-12, 0.7e-12, 4e-9
+    numerator = np.polymul([r * c1, 1.0], [current * gain * period / 16])
+    denominator = np.polymul([r * c1 * c2, c1 + c2], [1.0, 0.0, 0.0])
+    # both delays are whole multiples of the 0.1 ns grid
+    grid = 0.1e-9 * np.arange(1601)
+    _, response = signal.impulse((numerator, denominator), T=grid)
+    times = period * np.arange(40) - delay
+    continuous = np.where(times > 0, response[np.clip(np.rint(times / 0.1e-9).astype(int), 0, None)], 0.0)
+    numerator_z, denominator_z = model.open_loop(parameters, 6, 16, 0.35)
+    impulse = np.zeros(40)
+    impulse[0] = 1.0
+    sampled = signal.lfilter(numerator_z, denominator_z, impulse)
+    assert np.allclose(sampled, continuous, rtol=1e-6, atol=1e-9 * np.max(np.abs(continuous)))
+
+
+def test_a_delay_of_one_period_lowers_the_margin_by_360_fc_t():
+    bandwidth, margin = model.crossover(nominal(), 6, 16, 0.35)
+    late_bandwidth, late_margin = model.crossover(nominal(divider_delay_s=4e-9), 6, 16, 0.35)
+    assert late_bandwidth == pytest.approx(bandwidth, rel=1e-9)
+    assert margin - late_margin == pytest.approx(360 * bandwidth * 4e-9, rel=1e-5)
+    # a period and a half costs what the half costs alone, and a period at its crossover
+    half_bandwidth, half_margin = model.crossover(nominal(pfd_delay_s=2e-9), 6, 16, 0.35)
+    longer = model.crossover(nominal(pfd_delay_s=2e-9, divider_delay_s=4e-9), 6, 16, 0.35)
+    assert longer[0] == pytest.approx(half_bandwidth, rel=1e-9)
+    assert half_margin - longer[1] == pytest.approx(360 * half_bandwidth * 4e-9, rel=1e-5)
+
+
+def test_a_short_delay_costs_less_margin_than_the_same_delay_continuous():
+    # The first sample after a kick carries the fast step through R and C2, so a delay
+    # shorter than a period lowers that sample more than it turns the phase.
+    bandwidth, margin = model.crossover(nominal(), 6, 16, 0.35)
+    drops = [margin - model.crossover(nominal(pfd_delay_s=0.04e-9, divider_delay_s=delay - 0.04e-9), 6, 16, 0.35)[1]
+             for delay in (0.13e-9, 0.26e-9)]
+    for drop, delay in zip(drops, (0.13e-9, 0.26e-9)):
+        assert 0.6 < drop / (360 * bandwidth * delay) < 0.8
+    assert drops[1] == pytest.approx(2 * drops[0], rel=0.05)
+
+
+@pytest.mark.parametrize("name", ["pfd_delay_s", "divider_delay_s"])
+def test_parameters_refuse_a_negative_delay(name):
+    with pytest.raises(ValueError):
+        nominal(**{name: -1e-12})
+    with pytest.raises(ValueError):
+        nominal(**{name: float("nan")})
 
 
 # step response and agreement
@@ -248,6 +320,29 @@ def test_a_line_shift_moves_the_lock_points():
     assert slow_lock[1][0] - plain[1][0] > 0.015
 
 
+def test_a_lock_point_past_the_measured_points_is_a_loss():
+    # on the straight line through the points band 6 would lock 4 GHz at 0.65 V, and at 0.75 V
+    for bottom, straight_v in ((1.375e9, 0.65), (1.165e9, 0.75)):
+        parameters = nominal(search={"volts": VOLTS, "hertz": ladder(bottom_hz=bottom)},
+                             lock={"volts": VOLTS, "hertz": ladder(bottom_hz=bottom)})
+        assert bottom + 6 * 0.28e9 + 2.1e9 * (straight_v - 0.2) == pytest.approx(4e9)
+        assert model.lock_vctrl(parameters, 6, 16) is None
+        assert model.lock_rail(parameters, 6, 16) == 0.7
+        assert model.lock_vctrl(parameters, 6, 14) is not None
+
+
+def test_a_band_too_fast_at_0_v_is_a_loss_at_the_low_rail():
+    parameters = nominal()
+    assert model.lock_vctrl(parameters, 15, 12) is None
+    assert model.lock_rail(parameters, 15, 12) == 0.0
+
+
+def test_lock_points_count_a_loss_at_its_rail():
+    (low, _, _), (high, _, _) = model.lock_points(nominal(lock_shift=-0.25))
+    assert high == 0.7
+    assert not model.lockable(nominal(lock_shift=-0.6))
+
+
 def test_lockable_bands_lie_in_the_control_range():
     found = model.lockable(nominal())
     assert {ratio for ratio, _, _ in found} == set(model.RATIOS)
@@ -300,6 +395,49 @@ def test_time_domain_step_response_follows_the_sampled_model():
     run = errors[401:541]
     expected = model.phase_step_response(parameters, 6, 16, vctrl, 300e-12, len(run))
     assert model.model_error_pct(run, expected, 300e-12) < 5
+
+
+def test_time_domain_loop_follows_the_delayed_model():
+    parameters = nominal(pfd_delay_s=0.5e-9, divider_delay_s=1.5e-9)
+    vctrl = parameters.lock.lock_point(6, 4e9)
+    loop = model.Loop(parameters, 16, vctrl=vctrl, steps=400)
+    edges = []
+    for period in range(550):
+        delay = 300e-12 if period == 400 else 0.0
+        edges += [period * 4e-9 + edge for edge in loop.period(CONTROLS | {"delay_s": delay})]
+    errors = nearest_errors(edges, 549)
+    # the delays are inside the loop, so the error at the PFD's inputs still settles to zero
+    assert np.max(np.abs(errors[350:401])) < 1e-12
+    run = errors[401:541]
+    delayed = model.phase_step_response(parameters, 6, 16, vctrl, 300e-12, len(run))
+    plain = model.phase_step_response(nominal(), 6, 16, vctrl, 300e-12, len(run))
+    assert model.model_error_pct(run, delayed, 300e-12) < 1
+    assert model.model_error_pct(run, plain, 300e-12) > 3
+
+
+def test_divider_delay_moves_the_feedback_edges_later():
+    plain = model.Loop(nominal(), 16, vctrl=0.35)
+    late = model.Loop(nominal(divider_delay_s=0.7e-9), 16, vctrl=0.35)
+    edges = [[], []]
+    for period in range(20):
+        for loop, found in zip((plain, late), edges):
+            found += [period * 4e-9 + edge for edge in loop.period(CONTROLS | {"cp_en": 0})]
+    assert np.allclose(np.array(edges[1][:len(edges[0]) - 1]) - edges[0][:-1], 0.7e-9, rtol=0, atol=1e-15)
+
+
+def test_loop_at_a_band_that_cannot_lock_slips_at_the_rail():
+    # band 6 would need 0.75 V on the straight line; held flat it tops out at its 0.6 V point
+    parameters = nominal(search={"volts": VOLTS, "hertz": ladder(bottom_hz=1.165e9)},
+                         lock={"volts": VOLTS, "hertz": ladder(bottom_hz=1.165e9)})
+    top = float(parameters.lock.frequency(6, 0.6))
+    loop = model.Loop(parameters, 16)
+    counts = []
+    for period in range(800):
+        counts.append(len(loop.period(CONTROLS)))
+        assert 0.0 <= loop.vctrl <= 0.7 and 0.0 <= loop.c1 <= 0.7
+    assert loop.vctrl > 0.69
+    assert sum(counts[-400:]) == pytest.approx(400 * top / 4e9, abs=1.5)
+    assert sum(counts[-400:]) < 390
 
 
 def test_preset_holds_vctrl_and_the_pump_off_drives_nothing():
