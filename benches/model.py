@@ -1,6 +1,7 @@
 """Model bench: every loop-model parameter measured on the cells at the corner, then the model's rows."""
 
 import argparse
+import dataclasses
 import json
 import math
 import os
@@ -28,9 +29,9 @@ CHECK_BANDS = (0, 15)
 CHECK_VOLTS = (0.25, 0.35, 0.45)
 RESOLVED_GAIN_PCT = 10.0
 
-# pump
+# pump, swept from rail to rail in steps of about 25 mV
 CODES = tuple(range(model.LOWEST_CODE, model.HIGHEST_CODE + 1))
-PUMP_VOLTS = (0.1, 0.6, 0.025)
+PUMP_STEP_V = 0.025
 
 # filter
 FILTER_AC = (1e4, 1e9, 10)
@@ -185,13 +186,22 @@ def line_gain(context, band, found):
 
 # Pump
 
-def pump_deck(code):
+def pump_sweep(vdd):
+    """Points of the pump's vctrl sweep: 0 V to vdd in equal steps of about PUMP_STEP_V."""
+    vdd = float(vdd)
+    if not 0 < vdd < 2:
+        raise ValueError(f"the supply of {vdd} V is not a corner's")
+    steps = max(round(vdd / PUMP_STEP_V), 1)
+    return 0.0, vdd, vdd / steps
+
+
+def pump_deck(code, vdd):
     """Bias cell and two pumps at one code, one with up held on and one with down, on a swept vctrl.
 
     A deck holds one code, because the operating point of all nine codes at once takes gmin
     stepping and costs more than nine small decks together."""
     bits = " ".join("high" if code >> bit & 1 else "low" for bit in (3, 2, 1, 0))
-    low, high, step = PUMP_VOLTS
+    low, high, step = pump_sweep(vdd)
     return f"""vdd vdd 0 {{vdd}}
 {LEVEL}
 xbias vdd 0 high ibn ibp bias
@@ -206,7 +216,7 @@ xdn vdd 0 high low high high low {bits} ibn dn cp
 
 * Up flows out of the pump into vctrl and down into the pump.
 .control
-dc vsweep {low} {high} {step}
+dc vsweep {low:g} {high:.9g} {step:.9g}
 let up_current = -i(vup)
 let down_current = i(vdn)
 set wr_singlescale
@@ -215,11 +225,13 @@ wrdata pump_{code}.txt up_current down_current
 """
 
 
-def pump_table(columns, codes):
-    """Pump from the DC sweep's columns: vctrl, then up and down of each code in turn."""
+def pump_table(columns, codes, vdd):
+    """Pump from the DC sweep's columns: vctrl from 0 V to vdd, then up and down of each code in turn."""
     if len(columns) != 1 + 2 * len(codes):
         raise ValueError(f"the pump sweep has {len(columns)} columns, not {1 + 2 * len(codes)}")
     volts = _finite(columns[0], "pump volts")
+    if abs(volts[0]) > 1e-9 or abs(volts[-1] - vdd) > 1e-6:
+        raise ValueError(f"the pump sweep runs from {volts[0]:.4g} to {volts[-1]:.4g} V, not from 0 to {vdd:g} V")
     up = np.array([columns[1 + 2 * row] for row in range(len(codes))])
     down = np.array([columns[2 + 2 * row] for row in range(len(codes))])
     inside = (volts >= model.CONTROL_RANGE[0] - 1e-9) & (volts <= model.CONTROL_RANGE[1] + 1e-9)
@@ -237,14 +249,14 @@ def pump_table(columns, codes):
 def pump_currents(context, codes):
     columns = None
     for code in codes:
-        context.run(f"model_pump_{code}", pump_deck(code))
+        context.run(f"model_pump_{code}", pump_deck(code, context.vdd))
         volts, up, down = measure.read_columns(context.folder / f"pump_{code}.txt", 3)
         if columns is None:
             columns = [volts]
         elif not np.array_equal(volts, columns[0]):
             raise ValueError(f"the pump sweep at code {code} has other points than the first")
         columns += [up, down]
-    return pump_table(columns, codes)
+    return pump_table(columns, codes, context.vdd)
 
 
 # Filter
@@ -461,19 +473,25 @@ wrdata pfd_path.txt {" ".join(f"v({node})" for node, _, _ in ring_noise.PFD_PATH
 """
 
 
-def pfd_reset(context):
+def pfd_run(context):
+    """The PFD's reset pulse, and each stage's delay from ref to up, in seconds."""
     context.run("model_pfd", pfd_deck())
     time, up, dn = measure.read_columns(context.folder / "pfd.txt", 3)
-    return reset_width(time, up, dn, context.vdd / 2, PFD_AFTER)
+    reset = reset_width(time, up, dn, context.vdd / 2, PFD_AFTER)
+    return reset, ring_noise.path_delays(context.folder / "pfd_path.txt", ring_noise.PFD_PATH, context.vdd,
+                                         after=PFD_AFTER)
 
 
 # Parameters
 
-def measure_parameters(context, bands=None, codes=None, pool=None, figures=None, volts=TUNING_VOLTS):
+def measure_parameters(context, bands=None, codes=None, pool=None, figures=None, volts=TUNING_VOLTS,
+                       divider_ratio=None):
     """Every model parameter from the cells at the context's corner.
 
     bands and codes narrow the runs to the ones a bench needs. The tuning's rows then follow
-    bands in order, and notes["bands"] names them. volts are the tuning's control voltages."""
+    bands in order, and notes["bands"] names them. volts are the tuning's control voltages.
+    With divider_ratio the prescaler and counter run at that ratio for the divider's delay,
+    which is otherwise left at 0, as for a loop whose dividers are not the cells."""
     bands = sorted(set(range(model.BANDS) if bands is None else bands))
     codes = sorted(set(CODES if codes is None else codes))
     if not bands or not codes:
@@ -488,8 +506,11 @@ def measure_parameters(context, bands=None, codes=None, pool=None, figures=None,
         # so that only its windows are sized from LOWEST_HZ.
         lowest = pool.submit(band_stream, context, bands[:1], checks, volts)
         jobs = {"pump": pool.submit(pump_currents, context, codes), "filter": pool.submit(filter_parameters, context),
-                "line": pool.submit(line_time_constant, context), "pfd": pool.submit(pfd_reset, context),
+                "line": pool.submit(line_time_constant, context), "pfd": pool.submit(pfd_run, context),
                 "shifts": pool.submit(line_shifts, context, ends)}
+        if divider_ratio is not None:
+            jobs["divider"] = pool.submit(ring_noise.divider_delays, context, divider_ratio,
+                                          divider_ratio * model.REFERENCE_HZ)
         found = lowest.result()
         rest = bands[1:]
         streams = [pool.submit(band_stream, context, rest[start::WORKERS], checks, volts, found[bands[0]])
@@ -517,8 +538,12 @@ def measure_parameters(context, bands=None, codes=None, pool=None, figures=None,
              "line_gain_measured_bands": ends,
              "line_shift_v": {f"{band} {vctrl:g}": shift for (band, vctrl), shift in results["shifts"].items()},
              "tuning_lowest_hz": {str(band): min(found[band].values()) for band in bands}}
+    reset, pfd_delays = results["pfd"]
+    divider_delays = results.get("divider", [])
+    notes |= {"pfd_delays_s": pfd_delays, "divider_delays_s": divider_delays, "divider_ratio": divider_ratio}
     return model.Parameters(corner=context.corner, vdd=context.vdd, search=search, lock=lock, pump=results["pump"],
-                            line_tau_s=tau, pfd_reset_s=results["pfd"], notes=notes, **passive)
+                            line_tau_s=tau, pfd_reset_s=reset, pfd_delay_s=sum(pfd_delays),
+                            divider_delay_s=sum(divider_delays), notes=notes, **passive)
 
 
 # Rows
@@ -532,15 +557,22 @@ def loop_rows(parameters):
     widest = max(results, key=lambda result: result[0][0])
     narrowest = min(results, key=lambda result: result[0][0])
     poorest = min(results, key=lambda result: result[0][1])
+    undelayed = dataclasses.replace(parameters, pfd_delay_s=0.0, divider_delay_s=0.0)
+    _, ratio, band, vctrl = poorest
+    cost = model.crossover(undelayed, band, ratio, vctrl)[1] - poorest[0][1]
     return {"bw_min_mhz": narrowest[0][0] / 1e6, "bw_max_mhz": widest[0][0] / 1e6, "pm_min_deg": poorest[0][1],
-            "bw_min_at": narrowest[1:], "bw_max_at": widest[1:], "pm_min_at": poorest[1:], "cases": len(results)}
+            "bw_min_at": narrowest[1:], "bw_max_at": widest[1:], "pm_min_at": poorest[1:], "cases": len(results),
+            "pm_min_delay_cost_deg": cost}
 
 
 def jitter(context, parameters, pool, ratio=JITTER_RATIO):
     """Random-jitter estimate at the worst band that the search can give at the ratio, at its lock point.
 
     Returns the worst band's figures, with each source's output time noise for the plot."""
-    bands = model.search_outcomes(parameters, ratio)
+    bands = [band for band in model.search_outcomes(parameters, ratio)
+             if model.lock_vctrl(parameters, band, ratio) is not None]
+    if not bands:
+        raise ValueError(f"no band that the search can give at N = {ratio} locks")
 
     def one(band):
         vctrl = model.lock_vctrl(parameters, band, ratio)
@@ -552,7 +584,9 @@ def jitter(context, parameters, pool, ratio=JITTER_RATIO):
         found["line_only_s"] = model.loop_jitter_s(parameters, band, ratio, vctrl, freq_hz, line)
         return band, vctrl, gain, free, found
 
-    edges = pool.submit(ring_noise.edge_sources, context, parameters, ratio, context.folder / "pfd_path.txt")
+    if parameters.notes.get("divider_ratio") != ratio:
+        raise ValueError(f"the divider's stage delays were not measured at N = {ratio}")
+    edges = pool.submit(ring_noise.edge_sources, context, parameters)
     results = list(pool.map(one, bands))
     edge_free, edge_found = edges.result()
 
@@ -656,7 +690,8 @@ def main():
 
     figures = {}
     with ThreadPoolExecutor(WORKERS) as pool:
-        parameters = measure_parameters(context, pool=pool, figures=figures, volts=RANGE_VOLTS)
+        parameters = measure_parameters(context, pool=pool, figures=figures, volts=RANGE_VOLTS,
+                                        divider_ratio=JITTER_RATIO)
         path = context.folder / "model_parameters.json"
         parameters.save(path)
 
@@ -667,9 +702,14 @@ def main():
     save_noise(context.folder / "phase_noise.json", worst, context.corner)
     jitter_s, jitter_band, jitter_vctrl, jitter_gain = worst["line"]
 
+    # A band that cannot lock prints the rail that vctrl runs to.
+    lost = 0
     for ratio in model.RATIOS:
         for band in model.search_outcomes(parameters, ratio):
-            print(f"search_n{ratio}_band{band}_lock_v = {model.lock_vctrl(parameters, band, ratio):.6g}")
+            volts = model.lock_vctrl(parameters, band, ratio)
+            lost += volts is None
+            volts = model.lock_rail(parameters, band, ratio) if volts is None else volts
+            print(f"search_n{ratio}_band{band}_lock_v = {volts:.6g}")
     kvco = [float(parameters.lock.gain(band, vctrl)) for _, band, vctrl in model.lockable(parameters)]
     middle = np.mean(model.CONTROL_RANGE)
     icp = [np.mean(parameters.pump.currents(code, middle)) for code in parameters.pump.codes]
@@ -678,7 +718,7 @@ def main():
         "bw_min_ratio": rows["bw_min_at"][0], "bw_min_band": rows["bw_min_at"][1],
         "bw_max_ratio": rows["bw_max_at"][0], "bw_max_band": rows["bw_max_at"][1],
         "pm_min_ratio": rows["pm_min_at"][0], "pm_min_band": rows["pm_min_at"][1],
-        "lockable_cases": rows["cases"],
+        "lockable_cases": rows["cases"], "search_lock_lost_cases": lost,
         "vctrl_lock_min_v": lowest, "vctrl_lock_min_ratio": low_ratio, "vctrl_lock_min_band": low_band,
         "vctrl_lock_max_v": highest, "vctrl_lock_max_ratio": high_ratio, "vctrl_lock_max_band": high_band,
         "lock_us": lock_us, "lock_us_ratio": lock_ratio,
@@ -690,7 +730,8 @@ def main():
         "r_ohm": parameters.r_ohm, "c1_pf": parameters.c1_f * 1e12, "c2_pf": parameters.c2_f * 1e12,
         "preset_v": parameters.preset_v, "preset_ratio": parameters.preset_v / parameters.vdd,
         "preset_ohm": parameters.preset_ohm, "line_tau_us": parameters.line_tau_s * 1e6,
-        "pfd_reset_ps": parameters.pfd_reset_s * 1e12,
+        "pfd_reset_ps": parameters.pfd_reset_s * 1e12, "loop_delay_ps": parameters.loop_delay_s * 1e12,
+        "pm_min_delay_cost_deg": rows["pm_min_delay_cost_deg"],
         "cpu_s": cpu_seconds(),
     } | jitter_figures(worst)
     if missing := [name for name, value in figures.items() if not math.isfinite(value)]:

@@ -425,18 +425,18 @@ GRID_HZ = np.geomspace(1e5, 1e8, 301)
 PFD_AFTER = 1.7e-9
 
 
-def edge_sources(context, parameters, ratio, pfd_path):
+def edge_sources(context, parameters):
     """Input time noise (s^2/Hz) on GRID_HZ of the PFD and the divider, and their stage delays.
 
-    pfd_path is the model bench's PFD run, with the waveforms of its ref edge path."""
-    carrier = ratio * parameters.reference_hz
-    pfd_delays = path_delays(pfd_path, PFD_PATH, context.vdd, after=PFD_AFTER)
+    The stage delays are the model bench's, kept in the parameters' notes."""
+    pfd_delays, divider_delays = (parameters.notes.get(name) for name in ("pfd_delays_s", "divider_delays_s"))
+    if not pfd_delays or not divider_delays:
+        raise ValueError("the parameters hold no stage delays of the PFD or the divider")
     # The fb side of the PFD is the twin of the ref side, so the ref side counts twice.
     pfd = 2 * edge_time_noise(context, "noise_pfd", PFD_PATH, pfd_delays, GRID_HZ, parameters.reference_hz)
-    divider_path = divider_delays(context, ratio, carrier)
-    divider = edge_time_noise(context, "noise_divider_held", DIVIDER_PATH, divider_path, GRID_HZ,
+    divider = edge_time_noise(context, "noise_divider_held", DIVIDER_PATH, divider_delays, GRID_HZ,
                               parameters.reference_hz)
-    return {"pfd": pfd, "divider": divider}, {"pfd_delays_s": pfd_delays, "divider_delays_s": divider_path}
+    return {"pfd": pfd, "divider": divider}, {"pfd_delays_s": pfd_delays, "divider_delays_s": divider_delays}
 
 
 def band_sources(context, parameters, band, ratio, vctrl, line_frequency, levels):

@@ -6,8 +6,9 @@ import numpy as np
 import pytest
 
 from benches import model as bench
-from benches import vco
+from benches import ring_noise, vco
 from loupe_lock import model
+from loupe_lock.spice import SimulationError
 
 VOLTS = bench.TUNING_VOLTS
 FREQ_HZ = np.geomspace(1e4, 1e9, 51)
@@ -178,8 +179,8 @@ def test_line_gain_refuses_a_band_outside_the_tuning():
 
 # pump
 
-def pump_columns(codes=bench.CODES, scale=lambda code: 1.0):
-    volts = np.linspace(0.1, 0.6, 21)
+def pump_columns(codes=bench.CODES, scale=lambda code: 1.0, high=0.7):
+    volts = np.linspace(0.0, high, 29)
     columns = [volts]
     for code in codes:
         columns += [np.full(len(volts), 5e-6 * code * scale(code)), np.full(len(volts), 5.01e-6 * code)]
@@ -187,12 +188,12 @@ def pump_columns(codes=bench.CODES, scale=lambda code: 1.0):
 
 
 def test_pump_table_pairs_up_and_down_with_their_codes():
-    pump = bench.pump_table(pump_columns(), bench.CODES)
+    pump = bench.pump_table(pump_columns(), bench.CODES, 0.7)
     assert pump.currents(7, 0.35) == pytest.approx((35e-6, 35.07e-6))
     assert pump.currents(12, 0.35) == pytest.approx((60e-6, 60.12e-6))
 
 
-@pytest.mark.parametrize("case", ["sign", "columns", "order", "nan"])
+@pytest.mark.parametrize("case", ["sign", "columns", "order", "nan", "short of the rail", "from 0.1 V"])
 def test_pump_table_refuses_a_bad_sweep(case):
     columns = pump_columns()
     if case == "sign":
@@ -201,16 +202,31 @@ def test_pump_table_refuses_a_bad_sweep(case):
         columns = columns[:-1]
     elif case == "order":
         columns = pump_columns(scale=lambda code: 2.0 if code == 5 else 1.0)
-    else:
+    elif case == "nan":
         columns[0] = columns[0].copy()
         columns[0][3] = float("nan")
+    elif case == "short of the rail":
+        columns = pump_columns(high=0.6)
+    else:
+        columns[0] = np.linspace(0.1, 0.7, 29)
     with pytest.raises(ValueError):
-        bench.pump_table(columns, bench.CODES)
+        bench.pump_table(columns, bench.CODES, 0.7)
 
 
 def test_pump_deck_holds_each_code_on_its_bits():
-    assert "xup vdd 0 high high low low high low high low low ibn up cp" in bench.pump_deck(4)
-    assert "xdn vdd 0 high low high high low high low low high ibn dn cp" in bench.pump_deck(9)
+    assert "xup vdd 0 high high low low high low high low low ibn up cp" in bench.pump_deck(4, 0.7)
+    assert "xdn vdd 0 high low high high low high low low high ibn dn cp" in bench.pump_deck(9, 0.7)
+
+
+@pytest.mark.parametrize("vdd, steps", [(0.7, 28), (0.665, 27), (0.735, 29)])
+def test_pump_sweep_runs_rail_to_rail(vdd, steps):
+    low, high, step = bench.pump_sweep(vdd)
+    assert (low, high) == (0.0, vdd)
+    assert high / step == pytest.approx(steps, abs=1e-9)
+    assert abs(step - bench.PUMP_STEP_V) < 0.001
+    assert f"dc vsweep 0 {vdd:.9g} {step:.9g}" in bench.pump_deck(4, vdd)
+    with pytest.raises(ValueError):
+        bench.pump_sweep(float("nan"))
 
 
 # filter
@@ -321,6 +337,69 @@ def test_reset_width_refuses_pulses_that_never_overlap():
         bench.reset_width(time, pulse(time, 1.0e-9, 1.02e-9), pulse(time, 1.03e-9, 1.06e-9), 0.35)
     with pytest.raises(ValueError):
         bench.reset_width(time, pulse(time, 1.0e-9, 1.02e-9), np.zeros(len(time)), 0.35)
+
+
+class PfdContext:
+    """Model bench context whose PFD run writes pulses and a ref edge path with known delays."""
+
+    STAGES_PS = (10, 20, 15, 12, 8, 9)
+
+    def __init__(self, folder, path=True):
+        self.folder, self.vdd, self.path = folder, 0.7, path
+
+    def run(self, name, deck):
+        time = np.linspace(0, bench.PFD_STOP, 46001)
+        up = pulse(time, 2.274e-9, 2.32e-9)
+        dn = pulse(time, 2.28e-9, 2.321e-9)
+        np.savetxt(self.folder / "pfd.txt", np.c_[time, up, dn])
+        if self.path:
+            moment, waves = 2.2e-9, [ramp(time, 2.2e-9, True)]
+            for index, delay in enumerate(self.STAGES_PS):
+                moment += delay * 1e-12
+                waves.append(ramp(time, moment, index % 2 == 1))
+            np.savetxt(self.folder / "pfd_path.txt", np.c_[time, np.array(waves).T])
+        return {}
+
+
+def ramp(time, at, rising, width=6e-12, vdd=0.7):
+    share = np.clip((time - at) / width + 0.5, 0, 1)
+    return vdd * (share if rising else 1 - share)
+
+
+def test_pfd_run_gives_the_reset_and_each_stage_of_the_ref_path(tmp_path):
+    reset, delays = bench.pfd_run(PfdContext(tmp_path))
+    assert reset == pytest.approx(40e-12, abs=0.2e-12)
+    assert delays == pytest.approx([delay * 1e-12 for delay in PfdContext.STAGES_PS], abs=0.05e-12)
+    (tmp_path / "missing").mkdir()
+    with pytest.raises(SimulationError):
+        bench.pfd_run(PfdContext(tmp_path / "missing", path=False))
+
+
+# delays in the rows
+
+def test_loop_rows_give_the_margin_that_the_delay_costs():
+    plain = bench.loop_rows(ladder_parameters())
+    late = bench.loop_rows(ladder_parameters(pfd_delay_s=1e-9, divider_delay_s=3e-9))
+    assert plain["pm_min_delay_cost_deg"] == 0.0
+    # a delay of one period costs exactly 360 f_c T at the poorest case, so it may move that case
+    ratio, band, vctrl = late["pm_min_at"]
+    bandwidth, margin = model.crossover(ladder_parameters(), band, ratio, vctrl)
+    assert late["pm_min_delay_cost_deg"] == pytest.approx(360 * bandwidth * 4e-9, rel=1e-5)
+    assert margin - late["pm_min_deg"] == pytest.approx(late["pm_min_delay_cost_deg"], rel=1e-9)
+    assert plain["pm_min_deg"] > late["pm_min_deg"]
+
+
+def test_edge_sources_need_the_stage_delays():
+    with pytest.raises(ValueError):
+        ring_noise.edge_sources(None, ladder_parameters())
+    with pytest.raises(ValueError):
+        ring_noise.edge_sources(None, ladder_parameters(notes={"pfd_delays_s": [1e-11], "divider_delays_s": []}))
+
+
+def test_jitter_needs_the_divider_measured_at_its_ratio():
+    with ThreadPoolExecutor(2) as pool:
+        with pytest.raises(ValueError, match="N = 16"):
+            bench.jitter(None, ladder_parameters(notes={"divider_ratio": 12}), pool)
 
 
 def test_ac_columns_refuse_a_garbled_file(tmp_path):

@@ -26,7 +26,8 @@ def ladder():
     currents = np.array([[5e-6 * code] * len(pump_volts) for code in codes])
     return model.Parameters(corner="tt", vdd=0.7, search=tuning, lock=tuning,
                             pump=model.Pump(pump_volts, codes, currents, currents), r_ohm=7.5e3, c1_f=17e-12,
-                            c2_f=0.7e-12, preset_v=0.294, preset_ohm=1.9e3, line_tau_s=1e-6, pfd_reset_s=40e-12)
+                            c2_f=0.7e-12, preset_v=0.294, preset_ohm=1.9e3, line_tau_s=1e-6, pfd_reset_s=40e-12,
+                            notes={"divider_ratio": 16})
 
 
 # integration
@@ -322,7 +323,7 @@ def test_jitter_takes_the_worst_band(monkeypatch, order):
                          for name in ("ring", "control", "line", "filter", "pump")}
     monkeypatch.setattr(ring_noise, "band_sources",
                         lambda context, parameters, band, ratio, vctrl, line, levels: (free(band), {"band": band}))
-    monkeypatch.setattr(ring_noise, "edge_sources", lambda context, parameters, ratio, path: (
+    monkeypatch.setattr(ring_noise, "edge_sources", lambda context, parameters: (
         {"pfd": np.zeros(len(ring_noise.GRID_HZ)), "divider": np.zeros(len(ring_noise.GRID_HZ))}, {}))
 
     class Folder:
@@ -345,7 +346,7 @@ def test_line_jitter_takes_the_line_gain_squared(monkeypatch):
     zero = {name: np.zeros(len(ring_noise.GRID_HZ)) for name in ("ring", "control", "line", "filter", "pump")}
     monkeypatch.setattr(ring_noise, "band_sources",
                         lambda context, parameters, band, ratio, vctrl, line, levels: (zero, {"band": band}))
-    monkeypatch.setattr(ring_noise, "edge_sources", lambda context, parameters, ratio, path: (
+    monkeypatch.setattr(ring_noise, "edge_sources", lambda context, parameters: (
         {"pfd": np.zeros(len(ring_noise.GRID_HZ)), "divider": np.zeros(len(ring_noise.GRID_HZ))}, {}))
 
     class Folder:
