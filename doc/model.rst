@@ -12,16 +12,20 @@ Parameters
 ==================  ===============================================================
 parameter           measured from
 ==================  ===============================================================
-search tuning       every band's frequency over 0.1 to 0.6 V, fast high, as in the
-                    band search (oscillator cell with its bias and loads)
+search tuning       every band's frequency over 0.15 to 0.55 V (0.1 to 0.6 V for
+                    the loop bench), fast high, as in the band search (oscillator
+                    cell with its bias and loads)
 lock tuning         the search tuning moved by the band line's shift when fast
                     falls, as the ring runs in lock
-pump                up and down currents of every code 4 to 12 over 0.1 to 0.6 V
+pump                up and down currents of every code 4 to 12 over 0 V to VDD
                     (pump cell)
 R, C1, C2           fitted to an .ac of the filter cell with the preset off
 preset              the filter cell's preset level and source resistance
 line time constant  the band line's low-pass with fast low
 PFD reset pulse     the PFD cell with its inputs aligned
+PFD delay           the same run, from ref to up through the PFD's stages
+divider delay       prescaler and counter at N = 16, from the ring's tap to fb (0
+                    for the loop bench, whose dividers are fitted)
 ==================  ===============================================================
 
 Small-signal loop
@@ -64,6 +68,33 @@ edge, so this loop lags the continuous one by less than the half period that a h
 The bench computes the bandwidth and margin at every ratio and every band that can lock that
 ratio inside 0.2 to 0.5 V, each at its own lock point.
 
+Loop delay
+----------
+
+The feedback edge reaches the PFD the divider's delay after the ring's edge, and the pump
+switches the PFD's delay after each input edge. The feedback side of the PFD is the twin of the
+reference side, so the two delays add up to one delay d of the charge after the error that it
+answers, and the loop samples g that much later:
+
+.. math::
+
+   L_d(z) = \sum_{k \ge 1} g(kT - d) z^{-k}, \quad g(t) = 0 \text{ for } t < 0.
+
+With d = mT + r, 0 <= r < T, b = exp(r / tp) and c = tz - tp, this is
+
+.. math::
+
+   L_d(z) = z^{-m} K \frac{(T + c(1-a) - r - c a (b-1)) z^{-1}
+            - (a T + c(1-a) - r (1+a) - 2 c a (b-1)) z^{-2}
+            - a (r + c (b-1)) z^{-3}}
+           {(1 - z^{-1})^2 (1 - a z^{-1})}
+
+which is the undelayed L(z) exactly when d = 0. A delay of a whole period lowers the margin by
+exactly 360 f_c T degrees, since it only multiplies L by 1/z. A shorter delay moves the samples
+along g instead of turning the phase of L, and costs less than 360 f_c d (about 0.7 of it in
+the nominal loop of ``tests/test_model.py``). The bench prints the margin that the delay costs
+at its poorest case (``pm_min_delay_cost_deg``).
+
 Response to a phase step
 ------------------------
 
@@ -98,9 +129,16 @@ edges, dropped for certain at W + 1 or more, and may go either way in between. T
 follows both ways at every such step and so finds every band that the search can end on at the
 measured preset level, with the search tuning (fast high). Each of these bands then locks where
 its lock tuning (fast low) runs at N f_ref. The rows ``lock_point_low`` and ``lock_point_high``
-take the lowest and highest of these over the four ratios. A lock point past the measured
-points is found on the curve's straight extension and held to the rails, so a band that cannot
-reach the target shows as a lock point at a rail.
+take the lowest and highest of these over the four ratios.
+
+The tuning is held at its last measured frequency past either end of its points, with no gain
+there, and vctrl cannot pass the rails. A band that needs a lock point past its points or a rail
+therefore has none. In the time-domain loop it leaves vctrl at the rail, where the ring runs
+short of N f_ref and slips, and the controller sees a loss of lock. The lock-point rows count
+such a band at that rail (VDD for a band too slow, 0 V for one too fast), so it misses them. The
+model bench measures the tuning up to 0.55 V, so its model takes a lock point above 0.55 V as a
+loss even though the ring still speeds up a little beyond it. This errs towards a loss, inside a
+margin that the rows hold to 0.5 V anyway.
 
 Time-domain loop
 ----------------
@@ -108,10 +146,14 @@ Time-domain loop
 For the controller bench and the lock time the model also runs in time, one reference period at
 a time, with the PFD as a tri-state state machine and its reset pulse, the measured pump
 currents at vctrl, the filter's two nodes, the preset through its source resistance, the ring
-between its search and lock tunings by the band line's time constant, and an ideal divider. The
-period is cut into 100 steps, and the feedback edge is placed where the ring's phase crosses a
-whole cycle inside a step. Its step response follows the sampled model within 5 % of the step
-(``tests/test_model.py``).
+between its search and lock tunings by the band line's time constant, and a divider by N. The
+period is cut into 100 steps. A feedback edge is placed the divider's delay after the ring's
+phase crosses a whole cycle, and the PFD acts on each input edge its own delay later. An edge
+that falls past the end of a period is carried into the next. After every step vctrl and the C1
+node are held between 0 V and VDD. The measured pump currents already fall to zero at the rails,
+so the clamp only guards against a step's charge overshooting, or a pump table that stops short
+of a rail. The step response follows the sampled model within 5 % of the step, and with a delay
+of 2 ns it follows the delayed model within 1 % (``tests/test_model.py``).
 
 Noise and jitter
 ----------------
@@ -130,8 +172,8 @@ note.
 Divider
 -------
 
-The model divides by N ideally, and so it cannot see a counter that fails above the lock
-frequency. During the band search the ring can run far above N x 250 MHz (band 12 at the
+The model divides by N with the measured delay, and so it cannot see a counter that fails
+above the lock frequency. During the band search the ring can run far above N x 250 MHz (band 12 at the
 preset is about 5.2 GHz at tt, which puts 2.6 GHz on the counter). The divider bench's row
 ``divider_top_band`` holds exactly 2 x (6 + msel) at every ratio with the ring at band 15 and
 vctrl at the supply, at every corner, and the model is trusted for the search only with it.
