@@ -187,12 +187,17 @@ def line_gain(context, band, found):
 # Pump
 
 def pump_sweep(vdd):
-    """Points of the pump's vctrl sweep: 0 V to vdd in equal steps of about PUMP_STEP_V."""
+    """The pump's vctrl sweep from vdd down to 0 V, in equal steps of about PUMP_STEP_V."""
     vdd = float(vdd)
     if not 0 < vdd < 2:
         raise ValueError(f"the supply of {vdd} V is not a corner's")
     steps = max(round(vdd / PUMP_STEP_V), 1)
-    return 0.0, vdd, vdd / steps
+    return vdd, 0.0, -vdd / steps
+
+
+def pump_stop(step):
+    """Where the sweep down is told to stop: half a step below 0 V, so that rounding keeps 0 V in it."""
+    return -abs(step) / 2
 
 
 def pump_deck(code, vdd):
@@ -201,11 +206,11 @@ def pump_deck(code, vdd):
     A deck holds one code, because the operating point of all nine codes at once takes gmin
     stepping and costs more than nine small decks together."""
     bits = " ".join("high" if code >> bit & 1 else "low" for bit in (3, 2, 1, 0))
-    low, high, step = pump_sweep(vdd)
+    start, _, step = pump_sweep(vdd)
     return f"""vdd vdd 0 {{vdd}}
 {LEVEL}
 xbias vdd 0 high ibn ibp bias
-vsweep sweep 0 0.35
+vsweep sweep 0 {start:.9g}
 vup sweep up 0
 vdn sweep dn 0
 xup vdd 0 high high low low high {bits} ibn up cp
@@ -214,9 +219,15 @@ xdn vdd 0 high low high high low {bits} ibn dn cp
 * with the degenerated pump its operating point at ff failed (source stepping, then "trouble
 * with node high"), where Sparse 1.3 converges.
 
+* At ff an operating point with vctrl at or near 0 V failed in the same way, as the sweep's
+* first point (after 140 s of CPU) and at code 9 when reached from above. The sweep therefore
+* runs down from the supply, and every node gets 10 G to ground. At tt and code 4 that moved
+* the currents by at most 0.02 % from 0.1 V to the supply and 4 % at 25 mV.
+.option rshunt=1e10
+
 * Up flows out of the pump into vctrl and down into the pump.
 .control
-dc vsweep {low:g} {high:.9g} {step:.9g}
+dc vsweep {start:.9g} {pump_stop(step):.9g} {step:.9g}
 let up_current = -i(vup)
 let down_current = i(vdn)
 set wr_singlescale
@@ -230,7 +241,7 @@ def pump_table(columns, codes, vdd):
     if len(columns) != 1 + 2 * len(codes):
         raise ValueError(f"the pump sweep has {len(columns)} columns, not {1 + 2 * len(codes)}")
     volts = _finite(columns[0], "pump volts")
-    if abs(volts[0]) > 1e-9 or abs(volts[-1] - vdd) > 1e-6:
+    if abs(volts[0]) > 1e-6 or abs(volts[-1] - vdd) > 1e-6:
         raise ValueError(f"the pump sweep runs from {volts[0]:.4g} to {volts[-1]:.4g} V, not from 0 to {vdd:g} V")
     up = np.array([columns[1 + 2 * row] for row in range(len(codes))])
     down = np.array([columns[2 + 2 * row] for row in range(len(codes))])
@@ -249,8 +260,9 @@ def pump_table(columns, codes, vdd):
 def pump_currents(context, codes):
     columns = None
     for code in codes:
+        context.folder.joinpath(f"pump_{code}.txt").unlink(missing_ok=True)
         context.run(f"model_pump_{code}", pump_deck(code, context.vdd))
-        volts, up, down = measure.read_columns(context.folder / f"pump_{code}.txt", 3)
+        volts, up, down = (column[::-1] for column in measure.read_columns(context.folder / f"pump_{code}.txt", 3))
         if columns is None:
             columns = [volts]
         elif not np.array_equal(volts, columns[0]):

@@ -219,14 +219,46 @@ def test_pump_deck_holds_each_code_on_its_bits():
 
 
 @pytest.mark.parametrize("vdd, steps", [(0.7, 28), (0.665, 27), (0.735, 29)])
-def test_pump_sweep_runs_rail_to_rail(vdd, steps):
-    low, high, step = bench.pump_sweep(vdd)
-    assert (low, high) == (0.0, vdd)
-    assert high / step == pytest.approx(steps, abs=1e-9)
-    assert abs(step - bench.PUMP_STEP_V) < 0.001
-    assert f"dc vsweep 0 {vdd:.9g} {step:.9g}" in bench.pump_deck(4, vdd)
+def test_pump_sweep_runs_down_from_the_supply_to_0_v(vdd, steps):
+    start, stop, step = bench.pump_sweep(vdd)
+    assert (start, stop) == (vdd, 0.0)
+    assert -vdd / step == pytest.approx(steps, abs=1e-9)
+    assert abs(abs(step) - bench.PUMP_STEP_V) < 0.001
+    # the sweep is told to stop half a step below 0 V, so 0 V stays in it and nothing below
+    points = start + step * np.arange(steps + 2)
+    stop_at = bench.pump_stop(step)
+    assert np.sum(points >= stop_at) == steps + 1
+    assert f"dc vsweep {vdd:.9g} {stop_at:.9g} {step:.9g}" in bench.pump_deck(4, vdd)
     with pytest.raises(ValueError):
         bench.pump_sweep(float("nan"))
+
+
+class PumpContext:
+    """Pump decks that write a sweep down from the supply, with up and down currents of 5 uA a code."""
+
+    def __init__(self, folder, vdd=0.7, short=None):
+        self.folder, self.vdd, self.short = folder, vdd, short
+
+    def run(self, name, deck):
+        code = int(name.rsplit("_", 1)[1])
+        start, _, step = bench.pump_sweep(self.vdd)
+        volts = start + step * np.arange(round(-start / step) + 1)
+        if code == self.short:
+            volts = volts[:-1]
+        rows = np.c_[volts, 5e-6 * code * (1 + volts), 5e-6 * code * (1 - volts)]
+        np.savetxt(self.folder / f"pump_{code}.txt", rows)
+        return {}
+
+
+def test_pump_currents_turn_the_sweep_round(tmp_path):
+    pump = bench.pump_currents(PumpContext(tmp_path), bench.CODES)
+    assert pump.volts[0] == pytest.approx(0.0, abs=1e-12) and pump.volts[-1] == pytest.approx(0.7)
+    assert pump.currents(7, 0.35) == pytest.approx((35e-6 * 1.35, 35e-6 * 0.65))
+    assert pump.currents(12, 0.0) == pytest.approx((60e-6, 60e-6))
+    with pytest.raises(ValueError):
+        bench.pump_currents(PumpContext(tmp_path, short=4), bench.CODES)
+    with pytest.raises(ValueError):
+        bench.pump_currents(PumpContext(tmp_path, short=9), bench.CODES)
 
 
 # filter
