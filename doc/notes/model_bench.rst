@@ -24,8 +24,8 @@ search tuning           oscillator bench circuit (bias, ring, buffer into 50 fF,
 lock tuning             search tuning, plus the band line's gain times its shift       see below
                         when fast falls
 pump                    bias cell and two pump cells at one code, up held on in one    up and down currents, amps
-                        and down in the other, DC sweep of vctrl from 0.1 to 0.6 V
-                        in 25 mV steps, one deck a code from 4 to 12
+                        and down in the other, DC sweep of vctrl down from VDD to
+                        0 V in steps of about 25 mV, one deck a code from 4 to 12
 R, C1, C2               .ac of the filter cell with pre low, 1 V ac on 0.35 V at       fit of the admittance
                         vctrl, 10 kHz to 1 GHz
 preset level and        filter cell with pre high, vctrl forced to 0.2 and 0.3 V       Thevenin equivalent of the
@@ -34,7 +34,10 @@ line time constant      .ac of the bias and ring cells with fast low, 1 V ac in 
                         series with ibn, band 8, vctrl at 0.35 V, 100 Hz to 100 MHz    the line's input
 PFD reset pulse         PFD cell into the pump cell (code 4), ref and fb aligned at    time both up and dn are above
                         500 MHz, second cycle                                          mid supply
-divider delay           not measured, left at 0                                        see below
+PFD delay               the same run                                                   sum of the stage delays from
+                                                                                       ref to up
+divider delay           prescaler and counter at N = 16, clocked by the ring's tap     sum of the stage delays from
+                        inverter from a 4 GHz source, PFD input buffer as the load     the tap to fb
 ======================  =============================================================  ==============================
 
 Ring tuning
@@ -120,8 +123,12 @@ Pump, filter and band line
 --------------------------
 
 Each pump code is its own DC deck, with the code bits, ``en``, ``up`` and ``dn`` from inverters
-tied to the rails, as in the pump bench. The bench refuses a sweep whose currents are not
-positive over 0.2 to 0.5 V or do not rise with the code at 0.35 V.
+tied to the rails, as in the pump bench. The sweep runs from the supply down to 0 V, and every
+node of the deck has 10 G to ground (``rshunt``), for the reason given under Design failures
+met. The bench refuses a sweep that does not reach both rails, or whose currents are not
+positive over 0.2 to 0.5 V or do not rise with the code at 0.35 V. The currents fall to zero at
+the rails (code 4 at tt: up 20.5 uA at 0.575 V, 7.2 uA at 0.675 V and 0 at 0.7 V; down 6.4 uA at
+25 mV and 0 at 0 V), so the model's pump stops pushing vctrl there by itself.
 
 The filter's admittance is Y = s C2 + s C1 / (1 + s R C1). A linear least-squares fit of
 Y (1 + s R C1) = s (C1 + C2) + s^2 R C1 C2 gives the start, and a fit of log Y over the 51
@@ -135,8 +142,12 @@ above 0.1. Further out, coupling around the resistor sets a floor. The bench sto
 misses by more than 5 %, since the model's line is a single pole.
 
 The PFD's reset pulse is cheap to run (about 13 s of CPU), so it is measured rather than left at
-0. The model does not use ``divider_delay_s``, and the bench leaves it at 0. A fixed delay of the
-feedback edge would lag the loop by 360 f d degrees, about 0.2 degrees for 100 ps at 7 MHz.
+0. The same run gives the delay from ref to up, stage by stage, and the divider deck of the
+jitter estimate gives the delay from the ring's tap to fb. Both now run in
+``measure_parameters``, and their sums are ``pfd_delay_s`` and ``divider_delay_s`` of the
+parameter file. The jitter estimate takes the stage delays from there instead of running the
+divider deck again, so the delays cost no extra run. The divider delay is measured at N = 16
+only and taken for every ratio. The loop bench leaves it at 0, because the dividers of its settling run are fitted, not the cells.
 
 Rows
 ----
@@ -216,6 +227,42 @@ figure's line noise and gain 6.5 s, the four lock-time runs 23 s, and the filter
 shift decks 3 s together. The 16 tuning runs take the rest, about 400 to 460 s. Three corners
 cost about 25 core-minutes.
 
+Rails and delays
+----------------
+
+The pump is swept to the rails, the model holds vctrl, C1 and the tuning at their limits (the
+Loop model document, Band search and lock points), and the PFD and divider delays enter L(z) and
+the time-domain loop. The figures are the model's, with parameters measured on the schematic.
+The column before is ``signoff sim signoff/loupe_lock.toml model --corner tt`` on 6e69a6f
+(``build/rails_base_tt`` of the worktree ``rails``), and the columns after are the same command
+at each corner on ff9306d (``build/rails_new_tt``, ``build/rails_new_ss`` and
+``build/rails_new_ff``).
+
+=====================================  ============  ============  ============  ============
+figure                                 tt, before    tt            ss            ff
+=====================================  ============  ============  ============  ============
+bandwidth, lowest (MHz)                6.400         6.396         5.636         7.064
+bandwidth, highest (MHz)               8.021         8.016         7.117         8.687
+phase margin, lowest (deg)             66.18         65.93         64.28         65.35
+margin that the delay costs (deg)                    0.252         0.333         0.147
+PFD and divider delay (ps)             42.0, 89.0    42.0, 89.0    55.5, 117.6   32.7, 68.6
+lock point, lowest (V)                 0.2834        0.2834        0.2712        0.3206
+lock point, highest (V)                0.3848        0.3848        0.3685        0.4223
+search outcomes that cannot lock                     0             0             0
+lock time, worst ratio (us)            2.002         2.002         2.002         2.002
+jitter estimate (ps rms)               3.286         3.294         3.769         2.822
+bench CPU (s)                          692           724           598           680
+=====================================  ============  ============  ============  ============
+
+Every row that the bench feeds holds at every corner. The lowest margin falls by the delay's
+cost alone, and the bandwidths move by under 0.1 %. No lock point comes near the end of the
+measured tuning, so the lock points are unchanged to 0.1 mV, and the lock time is unchanged
+too. The jitter estimate rises by 0.01 ps at tt through the delay in the loop's shaping. Against
+the clean-clone CI run of ddae5cf (README) the figures at ss and ff are within 0.01 MHz, 0.01 V
+and 0.01 ps, and the margin is 0.3 and 0.15 degrees lower. The CPU times were taken beside two
+other workers' simulations, and the pump decks alone cost the same as before (Design failures
+met), so the spread of 598 to 724 s is the machine's load.
+
 Design failures met
 -------------------
 
@@ -235,6 +282,18 @@ now run on Sparse 1.3, and the bench at ff then met every row (``signoff sim
 signoff/loupe_lock.toml model --corner ff``, ``build/fix_model_ff``, bandwidth 7.07 to
 8.69 MHz, phase margin 65.5 deg, jitter 2.82 ps rms).
 
+**Pump sweep to 0 V.** With the sweep widened from 0.1 to 0.6 V to 0 V to VDD and run upwards, the
+code 4 deck at ff failed its first operating point at 0 V (gmin and source stepping, then
+"trouble with node high", after about 140 s of CPU), so the bench gave no rows at ff
+(``build/rails_new_ff_failed`` of the worktree ``rails``). Two sweeps from 0.35 V out to each
+rail failed at code 7 on the way down, at 25 mV, and more than doubled the decks' CPU at tt. Raising itl2 to 1000 with gmin at 1e-15 converged but took 62 s for the one deck. The sweep
+now runs down from the supply, which converged at every code but code 9 at ff, where the point
+at 0 V still failed. With ``rshunt`` at 10 G every code converges at tt and ff. At tt and code 4
+the shunt moved the currents by at most 0.02 % from 0.1 V to the supply, and by 4 % at 25 mV
+(4.69 against 4.50 uA up), where the up pump's amplifier is out of its range. The nine decks
+took 25.8 s of CPU at tt and 62.0 s at ff, with the two corners run side by side, and the old
+sweep took 26.1 s at tt.
+
 **Filter fit.** The linear start of the filter fit first solved for C1 + C2, R C1 C2 and R C1
 without scaling its columns, which differ in size by many decades, and refused the nominal
 network.
@@ -244,5 +303,6 @@ Not run
 -------
 
 The crossings and the doubled wire loads were run through this bench (the notes Crossings and
-Wire loads). Its jitter estimate
+Wire loads), before the pump was swept to the rails and the delays entered the model. They have
+not been run again since, so the new pump deck is untried at the crossings. Its jitter estimate
 is described in the Jitter estimate note, and adds about 60 to 90 s of CPU a corner.
