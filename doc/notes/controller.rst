@@ -374,7 +374,7 @@ slip                                                failures  cases that missed
 search and manual band straight to acquire, the     1         code_leads_enable
 code loaded on the edge that raises ``cp_en``
 load one cycle short                                1         code_leads_enable
-preset released at the start of load               1         code_leads_enable
+preset released at the start of load                1         code_leads_enable
 code taken from the table again while locked        2         code_leads_enable,
                                                               unused_address_write
 ==================================================  ========  ==============================

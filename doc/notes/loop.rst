@@ -582,10 +582,10 @@ pfdcp, grid 4 ps apart only from 40 ps     62,273 time points against 104,295 at
 before to 200 ps after a rising edge       694 s; every seed within 0.0004 ps (see Mismatch, step
 (then 20 ps apart to 400 ps) and from      collapse after a short grid)
 20 ps before to 80 ps after a falling one
-model bench: tuning points 0.15 to 0.55 V, 353,214 iterations against 549,604 at tt, 421 s against      yes
-line level and noise in one run, KLU on    567 s; rows within 0.07 %, jitter shares within 0.25 %
-the pump decks, shorter PFD and divider
-runs, kicks two cycles apart
+model bench: tuning points 0.15 to 0.55    353,214 iterations against 549,604 at tt, 421 s against      yes
+V, line level and noise in one run, KLU    567 s; rows within 0.07 %, jitter shares within 0.25 %
+on the pump decks, shorter PFD and
+divider runs, kicks two cycles apart
 pump bench, settling run at steps of up    14,185 time points against 23,632 at tt; settle_ns moved     yes
 to 20 ps                                   by 0.8 ps at tt and 4.4 ps at ff, every other figure
                                            unchanged
@@ -659,10 +659,10 @@ that repeats it                            right at every corner; first_error_ps
 power bench, the same single run           tt cpu_s 539.7 against 597.0; 94,868 iterations against      yes
                                            108,734; power_mw 1.31722 against 1.31720, fout_ghz 4.505
                                            both (``power_new_tt``, ``power_base_tt``)
-pfdcp, the enable's grid 4 ps apart from   cpu_s 585.5, 526.1 and 508.0 against 617.7, 550.7 and 527.7  yes
-20 ps before to 120 ps after it, then 20   at tt, ss and ff; 58,246, 58,231 and 58,220 time points
-ps apart to 200 ps                         against 62,258, 62,258 and 62,264; every seed's offset
-                                           within 0.001 ps, spe_worst_ps 10.0303, 10.7012 and
+pfdcp, the enable's grid 4 ps apart from   cpu_s 585.5, 526.1 and 508.0 against 617.7, 550.7 and       yes
+20 ps before to 120 ps after it, then 20   527.7 at tt, ss and ff; 58,246, 58,231 and 58,220 time
+ps apart to 200 ps                         points against 62,258, 62,258 and 62,264; every seed's
+                                           offset within 0.001 ps, spe_worst_ps 10.0303, 10.7012 and
                                            10.1274 against 10.0306, 10.7012 and 10.1274, icp_ua
                                            within 0.02 % (``pfdcp_new_*``, ``pfdcp_base_*``)
 pfdcp, no grid on the enable               stopped with "timestep too small" 44 ps after the enable     no
@@ -746,9 +746,10 @@ simulations. Run folders are under ``build/periods``, ``build/psx``, ``build/pfx
 change                                     result                                                      kept
 =========================================  ==========================================================  =========
 loop bench: the lock band's tuning at the  one run of 32 s in place of about 100 s; the tuning within   yes
-model bench's six control voltages, its    0.06 %; the whole bench at tt (``signoff sim loop``) locked,
-windows sized from 0.7 of the band's       spe_ps 1.199 against 1.080, spur_dbc -88.77 against -92.35,
-preset frequency in place of 1.1 GHz       model_error_pct 0.523 against 0.584, with the step below
+model bench's six control voltages, its    0.06 %; the whole bench at tt (``signoff sim loop``)
+windows sized from 0.7 of the band's       locked, spe_ps 1.199 against 1.080, spur_dbc -88.77
+preset frequency in place of 1.1 GHz       against -92.35, model_error_pct 0.523 against 0.584, with
+                                           the step below
 settling run, step at 1.2 times the        step at 251 cycles at tt in place of 269 (settled after      yes
 model's settling in place of 1.3           716 ns), 137 at ff in place of 146, ss still at 300;
                                            settling run 1010 s of CPU at tt against 1308 s

@@ -788,8 +788,8 @@ ibn over Rb through a one-stage amplifier, two   root sum of squares 7.3 %: the 
 2-fin instances a side; four and eight           four pairs 4.7, the amplifier 3.9, the
 degenerated PMOS; old diode of four pairs        ratio 3.7 %; 38 transistors
 (``z1``)
-unit replica's Vgs across Rb with a common-      the operating point settled with ``pg`` at  no
-source stage onto ``pg`` in place of the         0.07 V and 7.5 uA in a unit at tt: the
+unit replica's Vgs across Rb with a common-      the operating point settled with ``pg``    no
+source stage onto ``pg`` in place of the         at 0.07 V and 7.5 uA in a unit at tt: the
 amplifier (``z3``)                               replica's feed PMOS went into triode and
                                                  the stage lost its gain
 four instances a side, eight 1-fin reference     5.31 %; seeds 1 to 10 -6.1 to +12.5 %,     no
@@ -884,16 +884,16 @@ The cell has 62 transistors and 22 resistors where the old one had 59 and 2. Its
 measured beside the old cell's, both runs at once, since the CPU of a run moves by 10 to 40 %
 with the machine's load:
 
-==========================================  ==============  ==============
-run at tt                                   old cell        Vgs/R cell
-==========================================  ==============  ==============
-oscillator bench, ``cpu_s``                 157.7 s         157.2 s
-bias bench, ngspice analysis time           14.7 s          14.1 s
-bias bench, Newton iterations, time points  40,309, 20,021  40,308, 20,021
-ladder bench, nominal pass and seed 1       142.8 s         145.6 s
-ladder bench, Newton iterations, points     122,800, 28,503 123,229, 29,304
-ladder bench, ten seeds, ``cpu_s``          836 s           875 s
-==========================================  ==============  ==============
+==========================================  ===============  ===============
+run at tt                                   old cell         Vgs/R cell
+==========================================  ===============  ===============
+oscillator bench, ``cpu_s``                 157.7 s          157.2 s
+bias bench, ngspice analysis time           14.7 s           14.1 s
+bias bench, Newton iterations, time points  40,309, 20,021   40,308, 20,021
+ladder bench, nominal pass and seed 1       142.8 s          145.6 s
+ladder bench, Newton iterations, points     122,800, 28,503  123,229, 29,304
+ladder bench, ten seeds, ``cpu_s``          836 s            875 s
+==========================================  ===============  ===============
 
 Per time point the two cells cost the same. The ladder bench's ten seeds took 5 % more, most of
 it from longer windows where the seeds' ladders differ, since each window is sized from the

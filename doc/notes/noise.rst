@@ -16,26 +16,26 @@ two bands the worse total is printed.
 Sources
 -------
 
-===========  ======================================================  ==========================
-source       run                                                      enters as
-===========  ======================================================  ==========================
-ring         ISF from 24 charge kicks in one transient, and .noise    ring phase, through
-             of the first stage's pull-up and pull-down at 16 bias    1 / (1 + L)
+===========  ========================================================  ==========================
+source       run                                                       enters as
+===========  ========================================================  ==========================
+ring         ISF from 24 charge kicks in one transient, and .noise     ring phase, through
+             of the first stage's pull-up and pull-down at 16 bias     1 / (1 + L)
              points of its cycle
-control      .noise at vp and vn in the ring cell, referred to vctrl  ring frequency through
-             (V-to-I, its resistor, the mirrors and the band units)   Kvco, 1 / (1 + L)
-line         .noise on vb (bias cell and low-pass resistor) times     ring frequency,
-             the square of the measured df/dV on the line             1 / (1 + L)
-filter       4kTR of the fitted R, through the R-C1 branch across C2  ring frequency through
-                                                                      Kvco, 1 / (1 + L)
-pump         .noise of bias and pump cells with up and down on, at    input time, L / (1 + L)
+control      .noise at vp and vn in the ring cell, referred to vctrl   ring frequency through
+             (V-to-I, its resistor, the mirrors and the band units)    Kvco, 1 / (1 + L)
+line         .noise on vb (bias cell and low-pass resistor) times      ring frequency,
+             the square of the measured df/dV on the line              1 / (1 + L)
+filter       4kTR of the fitted R, through the R-C1 branch across C2   ring frequency through
+                                                                       Kvco, 1 / (1 + L)
+pump         .noise of bias and pump cells with up and down on, at     input time, L / (1 + L)
              the lock point, for the reset pulse's share of a period
-PFD          ref-to-up edge path, stage delays from the model         input time, L / (1 + L)
+PFD          ref-to-up edge path, stage delays from the model          input time, L / (1 + L)
              bench's PFD run and each stage's drive from .noise,
              counted twice for the fb side
-divider      tap-to-fb edge path at 4 GHz, stage delays from a        input time, L / (1 + L)
+divider      tap-to-fb edge path at 4 GHz, stage delays from a         input time, L / (1 + L)
              transient of prescaler and counter, drives from .noise
-===========  ======================================================  ==========================
+===========  ========================================================  ==========================
 
 Each source is written as a one-sided time-noise PSD S(f) in s^2/Hz, the ring's on the ring side
 free-running and the others at the PFD input. The loop model gives L at the lock point, and the
