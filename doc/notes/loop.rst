@@ -208,47 +208,42 @@ At over 90 minutes a corner it cannot replace the two-run form, which stays at e
 CPU of every bench in CI
 ------------------------
 
-Core-minutes of each bench run in the clean-clone CI run of ddae5cf (empty HOME, no other work
-on the machine of eight cores, 39 minutes of wall time, SIGNOFF PASS with 40 of 40 spec items and
-both planted faults of the sign-off in it), as ``make cpu-table`` printed them. **It sums to
-226.2 core-minutes, past the 200 of the budget**, and the budget stays on the pending list.
+Core-minutes of each bench run in the clean-clone CI run of 0b3ea0a (empty HOME, the run held
+to two cores by ``taskset -c 0,1``, so that signoff ran two benches at a time as on a machine of
+two cores; 110 minutes of wall time, SIGNOFF PASS with 40 of 40 spec items and both planted
+faults of the sign-off in it), as ``make cpu-table`` printed them. **It sums to 215.3
+core-minutes, past the 200 of the budget**, and the budget stays on the pending list. The run
+itself landed within the 120 minutes that a machine of two cores allows, with 10 minutes to
+spare, but the two planted faults that are not in the sign-off would take it past them.
 
 =================  ====  =========  ===============================================
 bench              runs  core-min   runs (s)
 =================  ====  =========  ===============================================
-bias               3     1.0        ff 21, ss 21, tt 20
-divider            3     7.9        ff 155, ss 169, tt 150
-filter             3     0.0        ff 1, ss 0, tt 0
-flow               1     7.7        tt 459
-logic              2     0.7        planted fault 19, tt 22
-loop               3     80.0       ff 1332, ss 1752, tt 1715
-model              3     34.3       ff 663, ss 641, tt 756
-pfd                3     1.7        ff 38, ss 35, tt 26
-pfdcp              3     25.9       ff 499, ss 531, tt 524
-power              1     9.4        tt 562
-pump               5     3.4        planted fault 31, ff 42, ss 37, ss with R and C at
-                                    -20 % 52, tt 42
-pump_start         3     10.4       ff 206, ss 216, tt 199
-vco                6     26.2       ff 280, ff 100 C 272, ss 268, ss -40 C 264,
-                                    ss doubled wires 204, tt 286
-vco_mismatch       1     17.7       tt 1063
-total              40    226.2
+bias               3     0.9        ff 17, ss 18, tt 19
+divider            3     9.2        ff 190, ss 202, tt 161
+filter             3     0.0        ff 0, ss 0, tt 0
+flow               1     9.1        tt 544
+logic              2     0.8        planted fault 25, tt 23
+loop               3     80.1       ff 1294, ss 1817, tt 1695
+model              3     30.0       ff 580, ss 571, tt 649
+pfd                3     1.3        ff 26, ss 29, tt 25
+pfdcp              3     28.1       ff 574, ss 586, tt 525
+power              1     5.9        tt 351
+pump               5     3.7        planted fault 36, ff 33, ss 54, ss with R and C
+                                    at -20 % 30, tt 70
+pump_start         3     7.9        ff 164, ss 165, tt 145
+vco                6     21.5       ff 213, ff 100 C 217, ss 195, ss -40 C 204, ss
+                                    doubled wires 246, tt 215
+vco_mismatch       1     16.7       tt 1004
+total              40    215.3
 =================  ====  =========  ===============================================
 
-Against the run of ebe0272 (243.2) the benches that hold the pump fell: loop 103.2 to 80.0,
-pfdcp 32.0 to 25.9, power 10.6 to 9.4, and pump_start 10.8 to 10.4, from the pump's 97 fewer
-transistors and, in the loop bench, the settling run's step marks 16 ps apart (Cutting the CPU,
-below). The benches whose cells and decks did not change rose: vco 21.6 to 26.2, vco_mismatch
-14.9 to 17.7, divider 7.5 to 7.9 and model 27.8 to 34.3, of which only the model's few pump
-decks changed. On the same machine the CPU of an unchanged run moves by a fifth with the host
-and the load (three in-lock runs of the same 92,350 iterations took 360, 483 and 490 s), and the
-runs of 43600fe and ebe0272, whose cells differed only by the pump's degeneration, summed 177.4
-and 243.2 core-minutes. The cuts so far do not hold the sum under 200 in a run like this one. The flow's planted fault (722 to 859 s) and the filter fault that
-phase_margin catches (21 to 30 core-minutes) are written (``tests/faults``) but stay out of CI.
-
-A second clean-clone CI run, of 9f748e3 (the pfdcp bench's longer falling-edge grid, nothing else
-changed in CI), was green as well (SIGNOFF PASS) and summed 224.8 core-minutes, still past the
-budget; its per-bench figures, as printed: loop 83.2, model 29.6, pfdcp 27.6, vco 22.9, total 224.8.
+Against the clean-clone runs of ddae5cf and 9f748e3 on eight busy cores (226.2 and 224.8), the
+power bench fell from 10.3 to 5.9 (three reference cycles), the unchanged pump start bench from 11.1 to
+7.9 and the vco bench from 22.9 to 21.5, while the loop bench, with its step at 1.2 times the
+model's settling and the lock band's shorter tuning run, took 80.1 against 83.2: on two cores
+its two ngspice processes share one core whenever another bench runs beside it. The divider bench rose from 7.8 to 9.2 with the
+counter's hold and release runs, and the flow from 8.1 to 9.1.
 
 The table of the run of ebe0272 follows. Core-minutes of each bench run in the clean-clone CI run of ebe0272 (empty HOME, no other work
 on the machine of eight cores, 40 minutes of wall time, SIGNOFF PASS with 40 of 40 spec items and

@@ -26,9 +26,10 @@ flat across the band.
 
 Every figure below is from the schematic (transistors, with 0.15 fF on every local net) unless
 its run says otherwise. The figures at tt, ss and ff come from `signoff run
-signoff/loupe_lock.toml` in a `.ci/run` on a clean clone of ddae5cf with an empty HOME (pytest
-572 passed; 39 minutes on eight cores; every one of the 40 spec items and both planted faults
-in the sign-off passed, SIGNOFF PASS). The model rows come from the loop model, with parameters measured on
+signoff/loupe_lock.toml` in a `.ci/run` on a clean clone of 0b3ea0a with an empty HOME, held
+to two cores (`taskset -c 0,1`, so that signoff ran two benches at a time; pytest 609 passed;
+110 minutes; every one of the 40 spec items and both planted faults in the sign-off passed,
+SIGNOFF PASS). The model rows come from the loop model, with parameters measured on
 the cells at that corner by the same script (the model bench). The rows that are not met yet,
 and the parts not built yet, are listed in `signoff/pending`.
 
@@ -51,19 +52,19 @@ and the parts not built yet, are listed in `signoff/pending`.
 | pump amplifier settling after 50 mV (ns) | at most 4 | 0.80 | 1.51 | 0.42 | pump bench `pump`, worse of codes 4 and 12 |
 | preset source resistance (ohm) | at most 3000 | 1902 | 2617 | 1384 | filter bench `filter` |
 | filter leakage, preset off (nA) | at most 1 | 0.06 | 0.57 | 0.08 | filter bench `filter` |
-| loop bandwidth, lowest (MHz) | at least 4 | 6.40 | 5.64 | 7.07 | model bench `model` (model) |
+| loop bandwidth, lowest (MHz) | at least 4 | 6.40 | 5.64 | 7.06 | model bench `model` (model) |
 | loop bandwidth, highest (MHz) | at most 10 | 8.02 | 7.12 | 8.69 | model bench `model` (model) |
-| phase margin, lowest (deg) | at least 50 | 66.2 | 64.6 | 65.5 | model bench `model` (model) |
+| phase margin, lowest (deg) | at least 50 | 65.9 | 64.3 | 65.4 | model bench `model` (model) |
 | lowest lock point from the search (V) | at least 0.2 | 0.283 | 0.271 | 0.321 | model bench `model` (model) |
 | highest lock point from the search (V) | at most 0.5 | 0.385 | 0.368 | 0.422 | model bench `model` (model) |
 | lock time from reset, worst ratio (us) | at most 3 | 2.002 | 2.002 | 2.002 | model bench `model`, controller RTL against the model, code loaded 16 ns ahead of cp_en |
-| random jitter 1 to 100 MHz (ps rms, estimate) | at most 5 | 3.29 | 3.76 | 2.82 | model bench `model` (estimate from .noise and the ring's impulse sensitivity) (sources at tt / ss / ff: ring devices 2.13 / 2.62 / 1.76, control path 2.31 / 2.53 / 1.96, band line 0.71 / 0.61 / 0.85, filter resistor 0.59 / 0.62 / 0.49, pump 0.20 / 0.22 / 0.17, PFD 0.07 / 0.10 / 0.05, divider 0.08 / 0.12 / 0.06 ps; the reference taken as noiseless) |
+| random jitter 1 to 100 MHz (ps rms, estimate) | at most 5 | 3.29 | 3.77 | 2.82 | model bench `model` (estimate from .noise and the ring's impulse sensitivity) (sources at tt / ss / ff: ring devices 2.14 / 2.63 / 1.77, control path 2.32 / 2.54 / 1.96, band line 0.71 / 0.61 / 0.85, filter resistor 0.59 / 0.62 / 0.49, pump 0.20 / 0.23 / 0.17, PFD 0.07 / 0.10 / 0.05, divider 0.09 / 0.13 / 0.06 ps; the reference taken as noiseless) |
 | locked | 1 | 1 | 1 | 1 | loop bench `loop`, settling run and transistor run |
-| static phase error (ps) | at most 15 | 1.08 | 2.87 | 0.55 | loop bench `loop`, settling run (fitted ring and dividers) |
-| reference spur (dBc) | at most -35 | -92.4 | -83.1 | -91.4 | loop bench `loop`, settling run (fitted ring and dividers) |
-| model against the run, 300 ps phase step (%) | at most 20 | 0.58 | 0.76 | 0.61 | loop bench `loop` |
+| static phase error (ps) | at most 15 | 1.20 | 2.86 | 0.59 | loop bench `loop`, settling run (fitted ring and dividers) |
+| reference spur (dBc) | at most -35 | -88.8 | -83.5 | -88.0 | loop bench `loop`, settling run (fitted ring and dividers) |
+| model against the run, 300 ps phase step (%) | at most 20 | 0.56 | 0.66 | 0.74 | loop bench `loop` |
 | static phase error, worst of 30 mismatch seeds (ps) | at most 15 | 6.54 | 7.01 | 6.88 | mismatch bench `pfdcp`, 30 seeds, 10 mV sigma |
-| power at 4.5 GHz (mW) | at most 12.5 | 1.282 |  |  | power bench `power`, whole top on transistors in lock |
+| power at 4.5 GHz (mW) | at most 12.5 | 1.285 |  |  | power bench `power`, whole top on transistors in lock |
 | worst band overlap over 10 mismatch seeds (%, stretch) | at least 0 | 6.38 |  |  | ladder mismatch bench `vco_mismatch`, 10 seeds |
 | highest bottom of band 0 at 0.2 V over 10 mismatch seeds (GHz) | at most 3.0 | 2.040 |  |  | ladder mismatch bench `vco_mismatch`, 10 seeds |
 | lowest top of band 15 at 0.5 V over 10 mismatch seeds (GHz) | at least 4.5 | 7.043 |  |  | ladder mismatch bench `vco_mismatch`, 10 seeds |
@@ -71,8 +72,8 @@ and the parts not built yet, are listed in `signoff/pending`.
 | largest rise of band 0's bottom over 10 mismatch seeds, s0 (%) | at most 25.11 | 23.87 |  |  | ladder mismatch bench `vco_mismatch`, 10 seeds; the limit leaves band 0 at 3.0 GHz with slow parts and R and C at -20 % (project row) |
 | controller bench failures | at most 0 | 0 |  |  | logic bench `logic`, cocotb and Icarus, no corner |
 | outputs unknown after reset | at most 0 | 0 |  |  | logic bench `logic`, Icarus reset test |
-| controller worst setup slack, slow and fast libraries with 5 % derate (ns) | at least 0 | 0.441 |  |  | flow bench `flow`, routed on asap7 |
-| controller worst hold slack, slow and fast libraries with 5 % derate (ns) | at least 0 | 0.019 |  |  | flow bench `flow`, routed on asap7 |
+| controller worst setup slack, slow and fast libraries with 5 % derate (ns) | at least 0 | 0.442 |  |  | flow bench `flow`, routed on asap7 |
+| controller worst hold slack, slow and fast libraries with 5 % derate (ns) | at least 0 | 0.018 |  |  | flow bench `flow`, routed on asap7 |
 | controller routing, DRC, antenna and timing violations | at most 0 | 0 |  |  | flow bench `flow`, routed on asap7 |
 
 The loop bench runs at every corner in two parts. Its settling run starts from the preset with
