@@ -381,15 +381,20 @@ def test_loop_locks_from_the_preset_at_the_lock_point():
     assert np.max(np.abs(nearest_errors(edges, 750)[-50:])) < 2e-12
 
 
-def test_time_domain_step_response_follows_the_sampled_model():
-    parameters = nominal()
-    vctrl = parameters.lock.lock_point(6, 4e9)
+def step_run_errors(parameters, vctrl):
+    """Phase errors of the time-domain loop at N = 16 from lock, with a 300 ps step in period 400."""
     loop = model.Loop(parameters, 16, vctrl=vctrl, steps=400)
     edges = []
     for period in range(550):
         delay = 300e-12 if period == 400 else 0.0
         edges += [period * 4e-9 + edge for edge in loop.period(CONTROLS | {"delay_s": delay})]
-    errors = nearest_errors(edges, 549)
+    return nearest_errors(edges, 549)
+
+
+def test_time_domain_step_response_follows_the_sampled_model():
+    parameters = nominal()
+    vctrl = parameters.lock.lock_point(6, 4e9)
+    errors = step_run_errors(parameters, vctrl)
     assert np.max(np.abs(errors[350:401])) < 1e-12
     # the step lands in the middle of period 400, so the next reference edge sees it first
     run = errors[401:541]
@@ -400,12 +405,7 @@ def test_time_domain_step_response_follows_the_sampled_model():
 def test_time_domain_loop_follows_the_delayed_model():
     parameters = nominal(pfd_delay_s=0.5e-9, divider_delay_s=1.5e-9)
     vctrl = parameters.lock.lock_point(6, 4e9)
-    loop = model.Loop(parameters, 16, vctrl=vctrl, steps=400)
-    edges = []
-    for period in range(550):
-        delay = 300e-12 if period == 400 else 0.0
-        edges += [period * 4e-9 + edge for edge in loop.period(CONTROLS | {"delay_s": delay})]
-    errors = nearest_errors(edges, 549)
+    errors = step_run_errors(parameters, vctrl)
     # the delays are inside the loop, so the error at the PFD's inputs still settles to zero
     assert np.max(np.abs(errors[350:401])) < 1e-12
     run = errors[401:541]
