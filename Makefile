@@ -4,7 +4,7 @@ PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export OPENBLAS_NUM_THREADS := 1
 
-.PHONY: test pytest signoff cpu-table loop loop-transistor crossings follower-seeds plots clean
+.PHONY: test pytest signoff cpu-table loop loop-transistor crossings range-box follower-seeds plots clean
 
 $(VENV)/installed: requirements.txt
 	python3 -m venv $(VENV)
@@ -40,6 +40,12 @@ follower-seeds: $(VENV)/installed
 # their slowest clock; outside CI
 crossings: $(VENV)/installed
 	$(PYTHON) -m loupe_lock.crossings all
+
+# the end bands at every corner of the box of process, supply, temperature and passives, the
+# ladder's mismatch spreads at tt and the whole ladder at the box's worst points, then the
+# Range over the box table; outside CI
+range-box: $(VENV)/installed
+	$(PYTHON) -m loupe_lock.range_box all
 
 # every bench that has corners, at tt, ss and ff with every wire load doubled (WIRE=0.15 for the
 # corners as signed off), a run folder for each bench and corner under build/wire_loads, two

@@ -12,6 +12,14 @@ Nenp en en_in vdd vdd pmos_lvt l=21n nfin=2
 Nenn en en_in 0 0 nmos_lvt l=21n nfin=2
 Cen en 0 {wire}
 
+* time points every 1 ps for 100 ps after the enable edge and every 2.5 ps on to 1 ns
+* A step that lands in the start-up kick makes Newton fail at some points of the box, and ngspice
+* places a time point at every corner of these sources.
+vgrid1 grid1 0 pulse(0 0.1 5.02n 1p 1p 0 2p 50)
+rgrid1 grid1 0 1k
+vgrid2 grid2 0 pulse(0 0.1 5.12n 2.5p 2.5p 0 5p 180)
+rgrid2 grid2 0 1k
+
 xbias vbias 0 en ibn ibp bias
 Cibn ibn 0 {wire}
 Cibp ibp 0 {wire}

@@ -305,6 +305,14 @@ def worst_magnitude(values):
     return float(abs(values[index])), index
 
 
+def three_sigma_magnitude(values):
+    """|mean| + 3 sd over the seeds, the sample standard deviation."""
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or len(values) < 2 or not np.all(np.isfinite(values)):
+        raise ValueError("mean + 3 sd needs at least two finite values")
+    return float(abs(values.mean()) + 3 * values.std(ddof=1))
+
+
 def smallest(values):
     """(smallest value, index of it)."""
     values = np.asarray(values, dtype=float)
@@ -353,6 +361,7 @@ def figures(values, seeds=SEEDS):
                   "icp_weakest_seed": list(seeds)[weakest_index], "icp_weakest_share": weakest / rows[0]["slope_ua"],
                   "spe_mean_ps": float(spread.mean()),
                   "spe_sigma_ps": float(spread.std(ddof=1)) if len(spread) > 1 else 0.0,
+                  "spe_3sd_ps": three_sigma_magnitude(spread),
                   "spe_nominal_ps": rows[0]["spe_ps"],
                   "icp_ua": float(np.mean([row["slope_ua"] for row in rows])),
                   "seeds": len(spread), "sigma_mv": SIGMA_V * 1e3, "code": CODE, "vctrl_v": LOCK_V}

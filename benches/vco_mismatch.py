@@ -150,6 +150,21 @@ def worst_shift_pct(ladders, band, point, sign):
     return value, int(tag[1:])
 
 
+def shift_3sd_pct(ladders, band, point, sign):
+    """Mean + 3 sd over the seeds of one band edge's move from the nominal pass, in % of nominal.
+
+    sign -1 takes falls as positive and +1 rises, as in worst_shift_pct."""
+    if "nominal" not in ladders:
+        raise ValueError("the spread needs the nominal pass")
+    nominal = ladders["nominal"][band, point]
+    if not nominal > 0:
+        raise ValueError(f"the nominal pass gives band {band}'s {point} as {nominal:g} Hz")
+    moves = np.array([sign * 100 * (ladder[band, point] / nominal - 1) for tag, ladder in ladders.items() if tag != "nominal"])
+    if len(moves) < 2 or not np.all(np.isfinite(moves)):
+        raise ValueError(f"mean + 3 sd of band {band}'s {point} needs at least two seeds with finite frequencies")
+    return float(moves.mean() + 3 * moves.std(ddof=1))
+
+
 def figures(values, seeds=SEEDS, bands=vco.BANDS):
     """The bench's figures and each pass's ladder, from the run's printed values."""
     tags = ["nominal"] + [f"s{seed}" for seed in seeds]
@@ -170,6 +185,9 @@ def figures(values, seeds=SEEDS, bands=vco.BANDS):
                      "fmin_worst_ghz": max(ladders[tag][low, "bottom"] for tag in seeded) / 1e9,
                      "fmax_worst_ghz": min(ladders[tag][high, "top"] for tag in seeded) / 1e9,
                      "s15_pct": top_fall, "s15_seed": top_seed, "s0_pct": bottom_rise, "s0_seed": bottom_seed,
+                     "s15_3sd_pct": shift_3sd_pct(ladders, high, "top", -1),
+                     "s0_3sd_pct": shift_3sd_pct(ladders, low, "bottom", 1),
+                     "overlap_3sd_pct": float(np.mean(per_seed) - 3 * np.std(per_seed, ddof=1)),
                      "seeds": len(seeded), "sigma_mv": SIGMA_V * 1e3}
 
 

@@ -104,6 +104,18 @@ def test_worst_magnitude_of_nothing_fails():
         pfdcp.worst_magnitude([])
 
 
+@pytest.mark.parametrize("values", [[-1.0, -3.0], [-3.0, -1.0]])
+def test_three_sigma_of_a_negative_mean_in_both_orders(values):
+    # mean -2, sd 1.414
+    assert pfdcp.three_sigma_magnitude(values) == pytest.approx(2 + 3 * 2 ** 0.5)
+
+
+@pytest.mark.parametrize("values", [[], [2.0], [1.0, float("nan")], [[1.0, 2.0]]])
+def test_three_sigma_of_bad_values_fails(values):
+    with pytest.raises(ValueError):
+        pfdcp.three_sigma_magnitude(values)
+
+
 # figures from a run's output
 
 def run_values():
@@ -118,6 +130,7 @@ def test_figures_of_a_known_run():
     assert found["spe_worst_seed"] == 2
     assert found["spe_mean_ps"] == pytest.approx(1 / 3, abs=1e-6)
     assert found["spe_sigma_ps"] == pytest.approx(7.7675, abs=1e-3)
+    assert found["spe_3sd_ps"] == pytest.approx(1 / 3 + 3 * 7.7675, abs=1e-2)
     assert found["spe_nominal_ps"] == pytest.approx(4.0, abs=1e-6)
     assert found["icp_ua"] == pytest.approx(20.0, rel=1e-6)
     assert found["seeds"] == 3

@@ -2,6 +2,7 @@
 
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from benches import vco_mismatch
@@ -73,6 +74,26 @@ def test_a_shift_without_its_passes_fails(ladders):
         vco_mismatch.worst_shift_pct(ladders, 0, "top", -1)
 
 
+@pytest.mark.parametrize("order", [("s1", "s2", "s3"), ("s3", "s1", "s2")])
+def test_shift_at_three_sd_in_both_orders(order):
+    # bottom moves +10, -5 and +5 %: mean 3.333, sd 7.638
+    edges = {"nominal": 2.0, "s1": 2.2, "s2": 1.9, "s3": 2.1}
+    ladders = {tag: {(0, "bottom"): edges[tag] * 1e9} for tag in ("nominal",) + order}
+    assert vco_mismatch.shift_3sd_pct(ladders, 0, "bottom", 1) == pytest.approx(26.246, abs=1e-3)
+    assert vco_mismatch.shift_3sd_pct(ladders, 0, "bottom", -1) == pytest.approx(19.579, abs=1e-3)
+
+
+@pytest.mark.parametrize("ladders", [
+    {"s1": {(0, "top"): 4e9}, "s2": {(0, "top"): 4.1e9}},
+    {"nominal": {(0, "top"): 4e9}, "s1": {(0, "top"): 4.2e9}},
+    {"nominal": {(0, "top"): 4e9}, "s1": {(0, "top"): 4.2e9}, "s2": {(0, "top"): float("nan")}},
+    {"nominal": {(0, "top"): -4e9}, "s1": {(0, "top"): 4.2e9}, "s2": {(0, "top"): 4.1e9}},
+])
+def test_shift_at_three_sd_without_its_passes_fails(ladders):
+    with pytest.raises(ValueError):
+        vco_mismatch.shift_3sd_pct(ladders, 0, "top", -1)
+
+
 def run_values():
     return parse((CASES / "mismatch_vco_run.txt").read_text())
 
@@ -90,6 +111,11 @@ def test_figures_of_a_known_run():
     assert found["s15_seed"] == 1
     assert found["s0_pct"] == pytest.approx(5.0, abs=1e-6)
     assert found["s0_seed"] == 2
+    moves_top = [-100 * (ladders[tag][2, "top"] / ladders["nominal"][2, "top"] - 1) for tag in ("s1", "s2")]
+    assert found["s15_3sd_pct"] == pytest.approx(np.mean(moves_top) + 3 * np.std(moves_top, ddof=1))
+    assert found["s15_3sd_pct"] > found["s15_pct"]
+    per_seed = [100 * (2.5 / 2.55 - 1), 100 * (3.0 / 3.05 - 1)]
+    assert found["overlap_3sd_pct"] == pytest.approx(np.mean(per_seed) - 3 * np.std(per_seed, ddof=1), abs=1e-4)
     assert ladders["s2"][2, "bottom"] == pytest.approx(3.05e9)
 
 
