@@ -86,17 +86,38 @@ def run_pool(folder, jobs, slots):
 
 
 def run_all(folder, slots=SLOTS):
-    """The mismatch ladder at tt and the end bands at every point, then the whole ladder at the
+    """The end bands at every point, then the mismatch ladder at tt beside the whole ladder at the
     worst top and worst bottom that the end bands gave."""
     folder.mkdir(parents=True, exist_ok=True)
-    jobs = [("mismatch", "benches.vco_mismatch", "tt", {})]
-    jobs += [(f"ends_{name}", "benches.range_ends", corner, settings) for name, corner, settings in box_points()]
-    run_pool(folder, jobs, slots)
-    ends = read_ends(folder)
-    bottom, top = worst_points(ends)
-    points = {name: (corner, settings) for name, corner, settings in box_points()}
-    run_pool(folder, [(f"ladder_{kind}", "benches.vco", *points[name]) for kind, name in (("bottom", bottom), ("top", top))],
+    (folder / "run.json").write_text(json.dumps(source_state()) + "\n")
+    run_pool(folder, [(f"ends_{name}", "benches.range_ends", corner, settings) for name, corner, settings in box_points()],
              slots)
+    bottom, top = worst_points(read_ends(folder))
+    points = {name: (corner, settings) for name, corner, settings in box_points()}
+    jobs = [("mismatch", "benches.vco_mismatch", "tt", {})]
+    jobs += [(f"ladder_{kind}", "benches.vco", *points[name]) for kind, name in (("bottom", bottom), ("top", top))]
+    run_pool(folder, jobs, slots)
+
+
+def source_state():
+    """{"commit", "changed"}: the checkout that a run simulates, and whether its cells or benches
+    differ from that commit."""
+    def git(*arguments):
+        return subprocess.run(["git", *arguments], cwd=ROOT, capture_output=True, text=True, check=True).stdout.strip()
+    commit = git("rev-parse", "--short=7", "HEAD")
+    changed = bool(git("status", "--porcelain", "--", "cells", "benches", "loupe_lock"))
+    return {"commit": commit, "changed": changed}
+
+
+def read_source(folder):
+    path = folder / "run.json"
+    try:
+        state = json.loads(path.read_text())
+    except OSError:
+        raise ValueError(f"{path}: no record of the checkout that the run simulated") from None
+    if not isinstance(state.get("commit"), str) or not isinstance(state.get("changed"), bool):
+        raise ValueError(f"{path}: not a record of a checkout")
+    return state
 
 
 # results
@@ -176,13 +197,14 @@ def judge(ends, s0, s15):
 
 
 def collect(folder):
+    source = read_source(folder)
     ends = read_ends(folder)
     mismatch = read_run(folder, "mismatch", MISMATCH)
     ladders = {kind: read_run(folder, f"ladder_{kind}", LADDER) for kind in ("bottom", "top")}
-    return ends, mismatch, ladders
+    return source, ends, mismatch, ladders
 
 
-def document(folder, ends, mismatch, ladders):
+def document(folder, source, ends, mismatch, ladders):
     points = {name: (corner, settings) for name, corner, settings in box_points()}
     s0, s15, loss = spreads(mismatch)
     highest_bottom, lowest_top = limits(s0, s15)
@@ -218,7 +240,8 @@ def document(folder, ends, mismatch, ladders):
         "==================",
         "",
         textwrap.fill(
-            "The bias, ring, buffer and prescaler cells were run on the schematic at every corner of the box of "
+            f"The bias, ring, buffer and prescaler cells of commit {source['commit']}"
+            f"{' with uncommitted changes' if source['changed'] else ''} were run on the schematic at every corner of the box of "
             "process (ss, ff), temperature (-40, 100 C), supply (0.665, 0.735 V) and passives (R and C x0.8, "
             "x1.2), and at tt, by the end bands bench (band 0 at 0.2 V and band 15 at 0.5 V), one run folder a "
             f"point under {folder.relative_to(ROOT) if folder.is_relative_to(ROOT) else folder}. The ladder "

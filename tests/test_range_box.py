@@ -100,3 +100,13 @@ def test_read_ends_rejects_a_top_under_the_bottom(tmp_path, monkeypatch):
     record(tmp_path, "ends_tt", 0, "fmin_ghz = 7.2\nfmax_ghz = 1.6\nunit_ua = 5.01\n")
     with pytest.raises(ValueError, match="band 0"):
         range_box.read_ends(tmp_path)
+
+
+def test_a_run_without_its_checkout_record_fails(tmp_path):
+    with pytest.raises(ValueError, match="no record"):
+        range_box.read_source(tmp_path)
+    (tmp_path / "run.json").write_text(json.dumps({"commit": "abc1234"}))
+    with pytest.raises(ValueError, match="not a record"):
+        range_box.read_source(tmp_path)
+    (tmp_path / "run.json").write_text(json.dumps({"commit": "abc1234", "changed": False}))
+    assert range_box.read_source(tmp_path) == {"commit": "abc1234", "changed": False}
