@@ -73,6 +73,8 @@ spe_worst_ps       largest magnitude of the zero-charge offset over the seeds
 spe_worst_seed     the seed that gives it
 spe_mean_ps        mean over the seeds, signed (positive: feedback late)
 spe_sigma_ps       standard deviation over the seeds
+spe_3sd_ps         abs(spe_mean_ps) + 3 spe_sigma_ps, held to 15 ps by the project row
+                   spe_mismatch_3sd
 spe_nominal_ps     the nominal pass, every offset at zero
 icp_ua             mean slope of the charge against the offset over all passes
 icp_nominal_ua     that slope in the nominal pass, the pump current at code 4
@@ -292,6 +294,9 @@ s15_pct, s15_seed     largest fall of band 15's top at 0.5 V below the nominal p
                       of the nominal top, and the seed that gives it
 s0_pct, s0_seed       largest rise of band 0's bottom at 0.2 V above the nominal pass, in %
                       of the nominal bottom, and the seed that gives it
+s15_3sd_pct,          the same moves at mean + 3 sd over the seeds (sample standard
+s0_3sd_pct            deviation)
+overlap_3sd_pct       mean - 3 sd of each seed's smallest overlap
 seeds, devices        number of seeds, and of instances given an offset
 cpu_s                 CPU of the bench and its ngspice run
 ====================  ==============================================================
@@ -321,31 +326,35 @@ Range on a mismatched part
 --------------------------
 
 A part whose ring runs slow by mismatch must still reach 4.5 GHz at the top of band 15, and one
-that runs fast must still come down to 3.0 GHz at the bottom of band 0, at every corner and
-crossing. The ladder bench runs at tt only, so it prints the two spreads that decide this and
-the rows hold them to the margins that the oscillator bench measures at the crossings:
+that runs fast must still come down to 3.0 GHz at the bottom of band 0, at every point of the
+box of process, supply, temperature and passives. The ladder bench runs at tt only, so it
+prints the two spreads that decide this, each as its worst seed and at mean + 3 sd, and the
+rows hold them to the margins that the box's worst points leave (``make range-box``, the table
+Range over the box):
 
-==============================  ==============  =================================================
-row                             figure          limit
-==============================  ==============  =================================================
-range_high_mismatch_crossing    ``s15_pct``     100 (1 - 4.5 GHz / top), top of band 15 at 0.5 V
-                                                with fast parts and R and C at +20 %
-range_low_mismatch_crossing     ``s0_pct``      100 (3.0 GHz / bottom - 1), bottom of band 0 at
-                                                0.2 V with slow parts and R and C at -20 %
-==============================  ==============  =================================================
+==============================  =================  ==============================================
+row                             figure             limit
+==============================  =================  ==============================================
+range_high_mismatch_crossing    ``s15_pct``        100 (1 - 4.5 GHz / top), top of band 15 at
+                                                   0.5 V with fast parts, 100 C, 0.735 V and R
+                                                   and C at +20 %
+range_high_mismatch_3sd         ``s15_3sd_pct``    the same
+range_low_mismatch_crossing     ``s0_pct``         100 (3.0 GHz / bottom - 1), bottom of band 0
+                                                   at 0.2 V with slow parts, -40 C, 0.665 V and
+                                                   R and C at -20 %
+range_low_mismatch_3sd          ``s0_3sd_pct``     the same
+==============================  =================  ==============================================
 
-These two passive crossings are the worst of all corners and crossings at each end, because
-there the band units (which go as 1/R) move against the transistors. A seed that moves its
-band edge the other way gives a negative shift, so a bench whose every seed moves up prints a
-negative ``s15_pct``. The limits are written as numbers in the sign-off configuration, with
-the crossing figures and their runs beside them, and must be computed again whenever the
-ladder moves. With the ring of this note, its ladder of 36 fixed units and the beta-multiplier
-bias cell they are 6.89 % and 25.11 %, from a top of 4.833 GHz (``signoff sim
-signoff/loupe_lock.toml vco --corner ff --at rscale=1.2 --at cscale=1.2 --out
-build/m_vco_ffhi``) and a bottom of 2.398 GHz (the same at ``--corner ss --at rscale=0.8 --at
-cscale=0.8``, ``build/m_vco_sslo``), both on the schematic of the landing worktree. The ladder
-bench on the same tree gives s15 = 3.38 % and s0 = 23.87 % (``build/m_mm_tt``), so both rows
-are met, s0 by 1.2 points (see Attempts below, With the beta-multiplier bias cell).
+A seed that moves its band edge the other way gives a negative shift, so a bench whose every
+seed moves up prints a negative ``s15_pct``. The limits are written as numbers in the sign-off
+configuration, with the box's figures beside them, and must be computed again whenever the
+ladder or the bias cell moves. With the bias cell's supply leg they are 20.15 % and 43.67 %,
+from a top of 5.636 GHz and a bottom of 2.088 GHz (commit 2e28545). On the same tree the
+ladder bench gave s15 = 7.03 % (seed 6) and 9.14 % at 3 sd, and s0 = 7.93 % (seed 10) and
+16.01 % at 3 sd. The worst of ten seeds lies on average about 1.5 sd above the mean, so the
+3 sd figure is the larger at both ends. Before the supply leg the limits came from the passive
+crossings of the CI corners, 6.89 and 25.11 %, which the old cell's Vgs/R unit made the worst
+points, and band 0's spread was 23.87 % (seed 7) and 32.6 % at 3 sd.
 
 Where the ring's spread comes from
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

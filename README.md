@@ -104,6 +104,7 @@ of `requirements.txt`):
 | `make loop` | the loop bench at tt, and its lock transient plot in `doc/plots/lock_tt.png` |
 | `make test` | the tests (`pytest`) and the sign-off (`signoff run signoff/loupe_lock.toml`) |
 | `make crossings` | each block's bench at the four crossings of process with temperature, supply and passives, and the Crossings run table (outside CI) |
+| `make range-box` | the end bands at every corner of the box of process, supply, temperature and passives, the ladder's mismatch spreads and the whole ladder at the box's worst points, and the Range over the box table (outside CI) |
 | `make wire-loads` | every bench at tt, ss and ff with every wire load doubled, and the Wire-load sensitivity table (outside CI) |
 | `make phase-noise-plot` | the model bench at tt and its phase noise by source in `doc/plots/phase_noise_tt.png` |
 
@@ -114,7 +115,7 @@ The project needs the `signoff` command, which judges every row of the specifica
 corners. Its last line is the verdict, and only SIGNOFF PASS is signed off. While any item is
 open, the run ends SIGNOFF OPEN and `signoff/pending` lists each one with its reason.
 `signoff/pending` also holds the parts and figures that no signoff item judges yet, such as
-the datasheet, two of the four planted faults, a range miss at a crossing and the CI CPU
+the datasheet, two of the four planted faults and the CI CPU
 budget, so a SIGNOFF PASS of `signoff run` is not yet a release.
 
 ## Layout of the tree
@@ -123,10 +124,10 @@ budget, so a SIGNOFF PASS of `signoff run` is not yet a release.
 |---|---|
 | `cells/` | one SPICE subcircuit a block, and `pll.sp`, the top that wires them |
 | `behavioural/` | the fitted ring and dividers of the settling run, and the models used to close the loop first |
-| `benches/` | the benches that signoff runs: `vco`, `divider`, `pfd`, `pump`, `filter`, `bias`, `model`, `loop`, `power`, `pfdcp`, `vco_mismatch`, `logic` and `flow` |
+| `benches/` | the benches that signoff runs: `vco`, `range_ends`, `divider`, `pfd`, `pump`, `pump_start`, `filter`, `bias`, `model`, `loop`, `power`, `pfdcp`, `vco_mismatch`, `logic` and `flow` |
 | `rtl/` | the controller, one SystemVerilog module a file |
 | `flow/` | the controller's configuration and constraints for the stock OpenROAD flow on asap7 |
 | `loupe_lock/` | the deck runner, the measurement code, the loop model and the CPU table |
 | `tests/` | pytest tests of the measurement code, the model and the benches' figures, with inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | cell conventions, design review, design notes, plots, and the generated crossings and wire-load tables |
+| `doc/` | cell conventions, design review, design notes, plots, and the generated crossings, range box and wire-load tables |
