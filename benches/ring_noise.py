@@ -338,7 +338,7 @@ if LEVEL_GUESS not in LEVEL:
 DIVIDER_LEVEL = LEVEL.replace(LEVEL_GUESS, "")
 
 
-def divider_deck(ratio, carrier_hz, name):
+def divider_deck(ratio, carrier_hz, name, uic=False):
     period = 1 / carrier_hz
     select = ratio // 2 - 6
     if not 0 <= select <= 3:
@@ -368,7 +368,7 @@ Cwfb2 fb2 0 {{wire}}
 .ic v(xprescaler.q)=0 v(xcounter.q1)=0 v(xcounter.q2)=0 v(xcounter.q3)={{vdd}} v(xcounter.q4)=0 v(xcounter.th)={{vdd}}
 .options method=trap
 .control
-tran 1p {stop:.6g} 0 2p
+tran 1p {stop:.6g} 0 2p{' uic' if uic else ''}
 set wr_singlescale
 wrdata {name}.txt {nodes}
 .endc
@@ -378,7 +378,12 @@ wrdata {name}.txt {nodes}
 def divider_delays(context, ratio, carrier_hz):
     name = "noise_divider"
     context.folder.joinpath(f"{name}.txt").unlink(missing_ok=True)
-    context.run(name, divider_deck(ratio, carrier_hz, name))
+    # With slow parts cold and the counter's hold the operating point failed on the level node
+    # high with or without its guess. The .ic sets the state of the prescaler and counter, and
+    # a start from it under uic gave the same stage delays within 1e-19 s at ss, so a run whose
+    # operating point fails is run once more that way.
+    vco.with_second_start(context, name, lambda: context.run(name, divider_deck(ratio, carrier_hz, name)),
+                          lambda: context.run(name, divider_deck(ratio, carrier_hz, name, uic=True)))
     return path_delays(context.folder / f"{name}.txt", DIVIDER_PATH, context.vdd, last=True)
 
 

@@ -420,3 +420,11 @@ def test_the_ring_copies_name_devices_of_the_cell():
         inner = [node for line in lines for node in line.split()[1:5 if line[0] == "N" else 3] if node.endswith("_t")
                  and not node.startswith(("in_", "out_", "vp_", "vn_"))]
         assert inner and all(inner.count(node) == 2 for node in inner)
+
+
+def test_divider_deck_starts_from_its_state_only_when_asked():
+    plain = ring_noise.divider_deck(16, 4e9, "noise_divider")
+    held = ring_noise.divider_deck(16, 4e9, "noise_divider", uic=True)
+    assert "tran 1p 5e-09 0 2p\n" in plain and "uic" not in plain
+    assert "tran 1p 5e-09 0 2p uic\n" in held
+    assert ".ic v(xprescaler.q)=0" in held
