@@ -19,7 +19,8 @@ RESET_TESTBENCH = ROOT / "benches" / "logic_reset_tb.sv"
 TOP = "controller"
 TIMESCALE = ("1ns", "1ps")
 CASE_NAMES = ("every_ratio_locks", "calibration_fails", "end_band_locks", "loss_of_lock", "ratio_write_relocks",
-              "relock_on_loss", "manual_codes", "code_leads_enable", "reset_mid_search", "unused_address_write")
+              "relock_on_loss", "manual_codes", "first_window", "code_leads_enable", "reset_mid_search",
+              "unused_address_write")
 UNKNOWN_LINE = re.compile(r"^unknown_outputs = (\S+)$", re.MULTILINE)
 LEAD_FIGURE = ("code_leads_enable", "code_lead_ns")
 
@@ -242,15 +243,20 @@ def reset_test(folder):
         raise BenchError(f"reset test: {error}") from None
 
 
-def lock_time_us(parameters_path, ratio, folder):
-    """Reset release to locked rising (us), the RTL in Icarus driven against the model with these parameters."""
+def lock_time_us(parameters_path, ratio, folder, release_phase=None):
+    """Reset release to locked rising (us), the RTL in Icarus driven against the model with these parameters.
+
+    release_phase is the share of a feedback cycle done when the counter is released, by default
+    the model's earliest release."""
     parameters_path = Path(parameters_path).resolve()
     if not parameters_path.is_file():
         raise BenchError(f"no parameter file {parameters_path}")
     folder = Path(folder).resolve()
     result = folder / "lock_time.json"
-    cocotb_run(folder, ["model_lock_time"], {"LOGIC_PARAMETERS": str(parameters_path), "LOGIC_RATIO": str(int(ratio)),
-                                             "LOGIC_RESULT": str(result)})
+    environment = {"LOGIC_PARAMETERS": str(parameters_path), "LOGIC_RATIO": str(int(ratio)), "LOGIC_RESULT": str(result)}
+    if release_phase is not None:
+        environment["LOGIC_RELEASE_PHASE"] = f"{float(release_phase):.9g}"
+    cocotb_run(folder, ["model_lock_time"], environment)
     try:
         found = json.loads(result.read_text())
     except (OSError, ValueError) as error:

@@ -1,5 +1,6 @@
 """cocotb cases of the logic bench: the controller RTL in a loop with the time-domain model."""
 
+import dataclasses
 import json
 import os
 from collections import namedtuple
@@ -160,7 +161,7 @@ class Bench:
             values = {name: int(getattr(dut, name).value) for name in OUTPUTS}
             state = int(dut.start_up.state.value)
             self.loop.ratio = 2 * (6 + values["msel"])
-            controls = {name: values[name] for name in ("vco_en", "cp_en", "pre", "fast", "band", "icp")}
+            controls = {name: values[name] for name in ("vco_en", "cp_en", "pre", "fast", "div_hold", "band", "icp")}
             edges = self.loop.period(controls)
             self.trace.append(Sample(edge_ps, state, *values.values(), self.loop.vctrl, len(edges)))
             transitions = self.transitions(edge_ps, [edge_ps + round(edge * 1e12) for edge in edges])
@@ -481,6 +482,34 @@ async def manual_codes(dut):
 
 
 @cocotb.test()
+async def first_window(dut):
+    """The first lock window counts from the held count: with the preset at the manual band's own
+    frequency, the window read after acquire is within one edge of its 32."""
+    record = Record("first_window")
+    bench = Bench(dut)
+    nominal = case_parameters("nominal")
+    band = model.search_outcomes(nominal, 16)[0]
+    preset = nominal.search.lock_point(band, 16 * 1e12 / PERIOD_PS)
+    parameters = dataclasses.replace(nominal, preset_v=float(preset))
+    await bench.start(parameters)
+    await bench.reset()
+    await bench.cycles(3)
+    await bench.write(BAND_OVERRIDE, band)
+    await bench.write(CONTROL, ENABLE | RELOCK | MANUAL_BAND)
+    written = await bench.write(RATIO, msel_of(16))
+    sample = await bench.wait_rise("cp_en", written, BIAS_CYCLES + LEAD_CYCLES + 20)
+    if record.check("acquire", sample is not None):
+        record.check("counter released on the edge that enables the pump", not sample.div_hold)
+        # the window closes 3 + 32 cycles after that edge, and the register takes it one later
+        await bench.cycles(3 + 32 + 2 - (now_ps() - sample.time_ps) // PERIOD_PS)
+        difference = await bench.read(LAST_COUNT)
+        difference -= 256 if difference > 127 else 0
+        record.figures["first window difference"] = difference
+        record.check("first window within one edge", abs(difference) <= 1, f"difference {difference}")
+    record.finish()
+
+
+@cocotb.test()
 async def code_leads_enable(dut):
     """Band and pump code loaded LEAD_CYCLES before cp_en rises and held while it is high, on every way into acquire.
 
@@ -611,6 +640,8 @@ async def model_lock_time(dut):
     ratio = int(os.environ["LOGIC_RATIO"])
     await bench.start(parameters, ratio)
     release = await start_at(bench, parameters, ratio)
+    if "LOGIC_RELEASE_PHASE" in os.environ:
+        bench.loop.release_phase = float(os.environ["LOGIC_RELEASE_PHASE"])
     limit = int(2 * LOCK_BUDGET_US * 1e6 / PERIOD_PS)
     sample = await bench.wait_rise("locked", release, limit)
     result = {"ratio": ratio, "lock_us": lock_us(bench, release) if sample else None,

@@ -211,7 +211,7 @@ def model_errors(parameters, band, code, preset_v, cycles):
     """Phase error of the time-domain model at each reference edge from acquire, started as the run is."""
     frequency = float(parameters.search.frequency(band, preset_v))
     phase = 1 - START_ERROR_PS * 1e-12 * frequency / RATIO
-    loop = model.Loop(parameters, RATIO, vctrl=preset_v, phase=phase)
+    loop = model.Loop(parameters, RATIO, vctrl=preset_v, phase=phase, enabled=True)
     settings = {"vco_en": 1, "cp_en": 1, "pre": 0, "fast": 0, "band": band, "icp": code}
     edges = []
     for cycle in range(cycles + 1):

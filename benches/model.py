@@ -672,16 +672,27 @@ def plot_noise(source, target):
     figure.savefig(target)
 
 
-def lock_time(parameters_path, folder, pool, ratios=model.RATIOS):
-    """Worst lock time in us over the ratios, and its ratio, the controller RTL run against the model.
+RELEASE_ENDS = ("early", "full")
 
-    Each ratio runs in a folder of its own, because the logic bench clears its folder first."""
+
+def release_phase(end, ratio):
+    """Share of a feedback cycle done when the counter is released, at one end of its window."""
+    return {"early": model.Loop.earliest_release(ratio), "full": 0.0}[end]
+
+
+def lock_time(parameters_path, folder, pool, ratios=model.RATIOS):
+    """Worst lock time in us over the ratios and both ends of the counter's release window, with its
+    ratio, the controller RTL run against the model.
+
+    Each run has a folder of its own, because the logic bench clears its folder first."""
     from benches import logic
 
-    def one(ratio):
-        return logic.lock_time_us(parameters_path, ratio, Path(folder) / f"lock_n{ratio}"), ratio
+    def one(job):
+        ratio, end = job
+        phase = release_phase(end, ratio)
+        return logic.lock_time_us(parameters_path, ratio, Path(folder) / f"lock_n{ratio}_{end}", phase), ratio
 
-    return max(pool.map(one, ratios))
+    return max(pool.map(one, [(ratio, end) for ratio in ratios for end in RELEASE_ENDS]))
 
 
 def main():

@@ -421,11 +421,18 @@ class Loop:
     divider's delay later. The PFD sees both edges its own delay later, sets up at the reference
     and dn at the feedback, and resets both once both are high, leaving both currents on for its
     reset pulse. The pump's charge for the part of the step that each output was high goes onto
-    C2, which shares it with C1 through R, and both nodes are held between the rails."""
+    C2, which shares it with C1 through R, and both nodes are held between the rails.
+
+    The PFD is held clear until cp_en rises just after a reference edge, so that edge is missed
+    and the first edge that counts is the next feedback or reference edge. While div_hold is
+    high the counter holds and gives no feedback edges; on the reference edge that releases it,
+    it starts again with release_phase of a feedback cycle already done. A full count is 0, and
+    the release, asynchronous to the counter's clock, can land up to one counter clock (two ring
+    cycles) into it, so the earliest first edge comes from 2/N."""
 
     GRID_V = 1e-3
 
-    def __init__(self, parameters, ratio, vctrl=None, steps=100, phase=0.5):
+    def __init__(self, parameters, ratio, vctrl=None, steps=100, phase=0.5, enabled=False, release_phase=None):
         if ratio not in RATIOS:
             raise ValueError(f"ratio {ratio} is not one of {RATIOS}")
         self.parameters = parameters
@@ -438,6 +445,12 @@ class Loop:
         self.up = self.dn = False
         self.frequency_scale = 1.0
         self.steps = int(steps)
+        # enabled: the PFD already runs at the first period, as in a run started in lock
+        self.enabled = bool(enabled)
+        self.held = False
+        self.release_phase = self.earliest_release(ratio) if release_phase is None else float(release_phase)
+        if not 0 <= self.release_phase < 1:
+            raise ValueError(f"release phase {self.release_phase} is not within one feedback cycle")
         # feedback edges and PFD inputs still to come, in seconds from this period's reference edge
         self._feedback = []
         self._inputs = []
@@ -447,6 +460,11 @@ class Loop:
         self._pump = {code: (np.interp(self._grid, parameters.pump.volts, parameters.pump.up[row]),
                              np.interp(self._grid, parameters.pump.volts, parameters.pump.down[row]))
                       for row, code in enumerate(parameters.pump.codes)}
+
+    @staticmethod
+    def earliest_release(ratio):
+        """Share of a feedback cycle done at the earliest release: one counter clock of N/2."""
+        return 2.0 / ratio
 
     def _look(self, table, volts):
         position = (volts - self._grid[0]) / self.GRID_V
@@ -491,12 +509,19 @@ class Loop:
         reset = parameters.pfd_reset_s
         divider, pfd = parameters.divider_delay_s, parameters.pfd_delay_s
 
-        # The PFD is held clear while the pump is off, so edges from before are dropped.
-        if pumping:
+        # The PFD is held clear while the pump is off, so edges from before are dropped, and it
+        # misses the reference edge that enables it.
+        if pumping and self.enabled:
             bisect.insort(self._inputs, (pfd, True))
-        else:
+        elif not pumping:
             self.up = self.dn = False
             self._inputs.clear()
+        self.enabled = pumping
+
+        held = bool(controls.get("div_hold", 0))
+        if self.held and not held:
+            self.phase = self.release_phase
+        self.held = held
 
         for index in range(self.steps):
             start = index * step
@@ -505,14 +530,14 @@ class Loop:
                 # a step of the feedback phase, placed mid-period so that no edge is near it
                 self.phase -= delay_cycles
             frequency = self.frequency(band, fast) if running else 0.0
-            advance = frequency / self.ratio * step
+            advance = 0.0 if held else frequency / self.ratio * step
             crossing = math.floor(self.phase + advance) - math.floor(self.phase)
             for count in range(1, crossing + 1):
                 edge = start + (math.floor(self.phase) + count - self.phase) / advance * step + divider
                 self._feedback.append(edge)
                 if pumping:
                     bisect.insort(self._inputs, (edge + pfd, False))
-            self.phase = (self.phase + advance) % 1.0 if running else self.phase
+            self.phase = (self.phase + advance) % 1.0 if running and not held else self.phase
 
             on_up = on_dn = 0.0
             moment = start

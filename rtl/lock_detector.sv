@@ -3,6 +3,9 @@
 // windows_to_lock differences sum to at most one in magnitude. From then on every difference
 // is added to a running sum, and a sum of two or more in magnitude, or a single window off by
 // the loss threshold, is a loss, after which the detector starts over on fresh windows.
+// The counter is held until the edge that starts acquire, and fb_count shows an edge three
+// reference cycles late, so the first window opens three cycles after that edge: both of its
+// ends then see the count as it was three cycles before, from the held count on.
 module lock_detector (
     input  logic        clk,
     input  logic        rst_n,
@@ -18,6 +21,10 @@ module lock_detector (
 
     localparam int WINDOW = 32;
     localparam int DEPTH = 8;
+    localparam int LAG = 3;
+
+    logic [1:0] delay;
+    logic counting;
 
     logic [4:0] phase;
     logic [7:0] snapshot;
@@ -36,7 +43,8 @@ module lock_detector (
     logic lock_now;
     logic loss_now;
 
-    assign window_end = run && phase == 5'(WINDOW - 1);
+    assign counting = run && delay == 2'(LAG);
+    assign window_end = counting && phase == 5'(WINDOW - 1);
     assign count = fb_count - snapshot;
     assign difference = $signed({1'b0, count}) - 9'sd32;
 
@@ -61,6 +69,7 @@ module lock_detector (
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             phase <= '0;
+            delay <= '0;
             snapshot <= '0;
             for (int i = 0; i < DEPTH; i++)
                 history[i] <= '0;
@@ -76,12 +85,13 @@ module lock_detector (
             loss <= 1'b0;
             window_done <= 1'b0;
 
-            if (!run) begin
+            if (!counting) begin
                 phase <= '0;
                 snapshot <= fb_count;
                 valid <= '0;
                 tracking <= 1'b0;
                 running <= '0;
+                delay <= run ? delay + 2'd1 : 2'd0;
             end else begin
                 phase <= phase + 5'd1;
                 if (window_end) begin

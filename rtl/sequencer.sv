@@ -220,7 +220,10 @@ module sequencer (
             // off, and fast holds so that the band line settles on the band just loaded.
             pre <= state_d == BIAS || state_d == SEARCH || state_d == LOAD || state_d == FAILED;
             fast <= state_d == BIAS || state_d == SEARCH || state_d == LOAD;
-            div_hold <= !(state_d == SEARCH || state_d == ACQUIRE || state_d == LOCK_WAIT || state_d == LOCKED);
+            // The counter runs through the bias wait as well, so that its fb-domain reset
+            // synchroniser has seen its two edges before acquire, on the manual path too.
+            div_hold <= !(state_d == BIAS || state_d == SEARCH || state_d == ACQUIRE || state_d == LOCK_WAIT
+                          || state_d == LOCKED);
             locked <= state_d == LOCKED;
         end
     end

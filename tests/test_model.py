@@ -447,3 +447,38 @@ def test_preset_holds_vctrl_and_the_pump_off_drives_nothing():
         loop.period(CONTROLS | {"pre": 1, "fast": 1, "cp_en": 0})
     assert loop.vctrl == pytest.approx(parameters.preset_v, abs=1e-4)
     assert loop.c1 == pytest.approx(parameters.preset_v, abs=1e-3)
+
+
+# the controller's start: the enabling edge and the counter's hold
+
+def test_the_enabling_reference_edge_is_missed():
+    # feedback half a cycle into the first period: a PFD that took the enabling edge would
+    # pump up, and the cell, which misses it, pumps down until the next reference edge
+    parameters = nominal()
+    vctrl = 0.35
+    for enabled, sign in ((False, -1), (True, 1)):
+        loop = model.Loop(parameters, 16, vctrl=vctrl, phase=0.5, enabled=enabled)
+        loop.period(CONTROLS)
+        assert sign * (loop.vctrl - vctrl) > 1e-4
+
+
+def test_a_held_counter_gives_no_edges_and_restarts_at_its_release_phase():
+    parameters = nominal()
+    frequency = float(parameters.search.frequency(6, 0.35))
+    cycle = 16 / frequency
+    for release in (0.0, model.Loop.earliest_release(16)):
+        loop = model.Loop(parameters, 16, vctrl=0.35, release_phase=release)
+        held = CONTROLS | {"cp_en": 0, "fast": 1, "div_hold": 1}
+        assert all(not loop.period(held) for _ in range(5))
+        edges = loop.period(held | {"div_hold": 0})
+        edges += [4e-9 + edge for edge in loop.period(held | {"div_hold": 0})]
+        first = (1 - release) * cycle + parameters.divider_delay_s
+        assert edges[0] == pytest.approx(first, rel=1e-6)
+        assert edges[1] - edges[0] == pytest.approx(cycle, rel=1e-6)
+
+
+def test_the_earliest_release_is_one_counter_clock_early():
+    assert model.Loop.earliest_release(12) == pytest.approx(1 / 6)
+    assert model.Loop.earliest_release(18) == pytest.approx(1 / 9)
+    with pytest.raises(ValueError):
+        model.Loop(nominal(), 16, release_phase=1.0)
