@@ -469,20 +469,22 @@ def test_loop_rows_refuse_a_ladder_that_locks_nothing():
         bench.loop_rows(ladder_parameters(search=far, lock=far))
 
 
-@pytest.mark.parametrize("slowest", [12, 18])
-def test_lock_time_is_the_worst_ratio_each_in_its_own_folder(monkeypatch, tmp_path, slowest):
-    folders = []
+@pytest.mark.parametrize("slowest", [(12, "early"), (18, "full"), (14, "full"), (16, "early")])
+def test_lock_time_is_the_worst_ratio_and_release_each_in_its_own_folder(monkeypatch, tmp_path, slowest):
+    folders, phases = [], {}
 
-    def lock_time_us(path, ratio, folder):
+    def lock_time_us(path, ratio, folder, phase):
         folders.append(folder)
-        return 2.5 if ratio == slowest else 2.0
+        phases.setdefault(ratio, []).append(phase)
+        return 2.5 if (ratio, phase) == (slowest[0], bench.release_phase(slowest[1], ratio)) else 2.0
 
     from benches import logic
 
     monkeypatch.setattr(logic, "lock_time_us", lock_time_us)
     with ThreadPoolExecutor(2) as pool:
-        assert bench.lock_time(tmp_path / "p.json", tmp_path, pool) == (2.5, slowest)
-    assert len(set(folders)) == len(model.RATIOS) and tmp_path not in folders
+        assert bench.lock_time(tmp_path / "p.json", tmp_path, pool) == (2.5, slowest[0])
+    assert len(set(folders)) == 2 * len(model.RATIOS) and tmp_path not in folders
+    assert all(sorted(found) == [0.0, 2 / ratio] for ratio, found in phases.items())
 
 
 def test_measure_parameters_needs_a_band_and_a_code():
