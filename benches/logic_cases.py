@@ -7,6 +7,7 @@ from collections import namedtuple
 from pathlib import Path
 
 import cocotb
+import numpy as np
 from cocotb.clock import Clock
 from cocotb.simtime import get_sim_time
 from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
@@ -27,7 +28,7 @@ ENABLE, RELOCK, MANUAL_BAND, MANUAL_PUMP = 1, 2, 4, 8
 IDLE, BIAS, SEARCH, LOAD, ACQUIRE, LOCK_WAIT, LOCKED, FAILED = range(8)
 OUTPUTS = ("bias_en", "vco_en", "cp_en", "pre", "fast", "div_hold", "band", "icp", "msel", "locked", "cal_fail")
 
-Sample = namedtuple("Sample", ("time_ps", "state") + OUTPUTS + ("vctrl", "edges"))
+Sample = namedtuple("Sample", ("time_ps", "state") + OUTPUTS + ("vctrl", "edges", "wide", "error_ps"))
 
 
 def case_parameters(name):
@@ -77,6 +78,7 @@ class Bench:
         dut = self.dut
         dut.rst_n.value = 0
         dut.fb_clk.value = 0
+        dut.wide.value = 0
         dut.bus_we.value = 0
         dut.bus_addr.value = 0
         dut.bus_wdata.value = 0
@@ -163,7 +165,12 @@ class Bench:
             self.loop.ratio = 2 * (6 + values["msel"])
             controls = {name: values[name] for name in ("vco_en", "cp_en", "pre", "fast", "div_hold", "band", "icp")}
             edges = self.loop.period(controls)
-            self.trace.append(Sample(edge_ps, state, *values.values(), self.loop.vctrl, len(edges)))
+            if self.loop.wide is None:
+                raise RuntimeError("the model's parameters hold no lock window margin")
+            self.trace.append(Sample(edge_ps, state, *values.values(), self.loop.vctrl, len(edges), self.loop.wide,
+                                     phase_error_ps(edges)))
+            if self.loop.wide:
+                cocotb.start_soon(self.toggle_wide())
             transitions = self.transitions(edge_ps, [edge_ps + round(edge * 1e12) for edge in edges])
             await Timer(EARLIEST_PS, unit="ps")
             for time_ps, level in transitions:
@@ -171,6 +178,11 @@ class Bench:
                 if wait > 0:
                     await Timer(wait, unit="ps")
                 dut.fb_clk.value = level
+
+    async def toggle_wide(self):
+        """The lock window's toggle, half a period after the reference edge of its wide pulse."""
+        await Timer(PERIOD_PS // 2, unit="ps")
+        self.dut.wide.value = 1 - int(self.dut.wide.value)
 
     def transitions(self, edge_ps, rises):
         """fb_clk levels for this period: each rise, and a fall half a feedback period after it.
@@ -195,6 +207,15 @@ class Bench:
             events.append((max(self.pending_fall, earliest), 0))
             self.pending_fall = None
         return events
+
+
+def phase_error_ps(edges):
+    """The feedback edge nearest this period's reference edge, after it (late) or before the
+    next (early), in ps; None for a period without one."""
+    if not edges:
+        return None
+    period = PERIOD_PS * 1e-12
+    return min((edge if edge < period / 2 else edge - period) * 1e12 for edge in edges)
 
 
 def now_ps():
@@ -344,18 +365,20 @@ async def loss_of_lock(dut):
         await holds_lock(bench, record, "1 % slower", 768)
         record.check("1 % slower: no loss", not await loss_sticky(bench))
 
-        # On down to 20 % slower over 4096 cycles. The loop follows until vctrl nears the
+        # On down to 20 % slower over 16384 cycles. The loop follows until vctrl nears the
         # supply, where the pump's up current fades, and then slips a little more each window.
+        # Over 4096 cycles the loop's lag behind the ramp passed the lock window at about 7 %
+        # and read as a loss there, well inside the control range.
         pushed = now_ps()
         lost = None
-        for step in range(1, 4097):
-            bench.loop.frequency_scale = 0.99 - 0.19 * step / 4096
+        for step in range(1, 16385):
+            bench.loop.frequency_scale = 0.99 - 0.19 * step / 16384
             await bench.cycles(1)
             if not bench.trace[-1].locked:
                 # vctrl from the cycle before, since the relock's preset starts at once
                 lost = bench.trace[-2]
                 break
-        if record.check("past the control range: lock lost", lost is not None, "within 4096 cycles"):
+        if record.check("past the control range: lock lost", lost is not None, "within 16384 cycles"):
             difference = await bench.read(LAST_COUNT)
             difference -= 256 if difference > 127 else 0
             record.figures["frequency scale at the loss"] = round(bench.loop.frequency_scale, 4)
@@ -506,6 +529,158 @@ async def first_window(dut):
         difference -= 256 if difference > 127 else 0
         record.figures["first window difference"] = difference
         record.check("first window within one edge", abs(difference) <= 1, f"difference {difference}")
+    record.finish()
+
+
+FAIL_WITHIN_US = 25.0
+NOISE_CYCLES = 100_000
+
+
+@cocotb.test()
+async def rail_short_fails(dut):
+    """A top band short of 4.5 GHz at the rail ends in cal_fail, with relock on and off: 0.5 %
+    short never holds the phase inside the window, and 0.02 % short slips so slowly that it
+    locks and loses lock again, which the count of short locks ends."""
+    record = Record("rail_short_fails")
+    bench = Bench(dut)
+    parameters = case_parameters("nominal")
+    await bench.start(parameters, 18)
+    top = float(parameters.lock.frequency(15, parameters.vdd))
+    for shortfall, relock in ((0.005, True), (0.005, False), (0.0002, True), (0.0002, False)):
+        label = f"{100 * shortfall:g} % short, relock {'on' if relock else 'off'}"
+        bench.new_model(parameters, 18)
+        bench.loop.frequency_scale = (1 - shortfall) * 18 * parameters.reference_hz / top
+        await bench.reset()
+        await bench.cycles(3)
+        await bench.write(CONTROL, ENABLE | (RELOCK if relock else 0))
+        written = await bench.write(RATIO, msel_of(18))
+        sample = await bench.wait_rise("cal_fail", written, int(FAIL_WITHIN_US * 1e6 / PERIOD_PS))
+        if record.check(f"{label}: cal_fail within {FAIL_WITHIN_US:g} us", sample is not None):
+            record.figures[f"{label} cal_fail_us"] = round((sample.time_ps - written) / 1e6, 3)
+            record.check(f"{label}: failed state", sample.state == FAILED, f"state {sample.state}")
+            samples = bench.since(written)
+            rises = sum(1 for before, after in zip(samples, samples[1:]) if after.locked and not before.locked)
+            record.figures[f"{label} locks before cal_fail"] = rises
+    record.finish()
+
+
+@cocotb.test()
+async def short_locks_fail(dut):
+    """Three short locks in a row end in cal_fail, with relock on and off: after each lock the ring
+    runs 3 % slow for a while, which loses the lock well inside SHORT_CYCLES."""
+    record = Record("short_locks_fail")
+    bench = Bench(dut)
+    parameters = case_parameters("nominal")
+    await bench.start(parameters, 16)
+    for relock in (True, False):
+        label = f"relock {'on' if relock else 'off'}"
+        bench.new_model(parameters, 16)
+        release = await bench.reset()
+        await bench.cycles(3)
+        await bench.write(CONTROL, ENABLE | (RELOCK if relock else 0))
+        written = await bench.write(RATIO, msel_of(16))
+        first_lock = None
+        losses = 0
+        after = written
+        for _ in range(3):
+            sample = await bench.wait_rise("locked", after, int(2 * LOCK_BUDGET_US * 1e6 / PERIOD_PS))
+            if sample is None:
+                break
+            first_lock = first_lock or sample.time_ps
+            await bench.cycles(100)
+            bench.loop.frequency_scale = 0.97
+            lost = await bench.wait_for(lambda s: not s.locked, 2000)
+            bench.loop.frequency_scale = 1.0
+            if lost is None:
+                break
+            losses += 1
+            after = lost.time_ps
+        record.figures[f"{label} short losses"] = losses
+        failed = bench.trace[-1].cal_fail
+        if record.check(f"{label}: cal_fail after the third short lock", losses == 3 and failed,
+                        f"{losses} losses, cal_fail {failed}"):
+            record.figures[f"{label} first lock to cal_fail (us)"] = round((bench.trace[-1].time_ps - first_lock) / 1e6, 3)
+            record.check(f"{label}: failed state", bench.trace[-1].state == FAILED, f"state {bench.trace[-1].state}")
+    record.finish()
+
+
+def half_pump(parameters):
+    pump = parameters.pump
+    half = model.Pump(volts=list(pump.volts), codes=list(pump.codes), up=[[0.5 * i for i in row] for row in pump.up],
+                      down=[[0.5 * i for i in row] for row in pump.down])
+    return dataclasses.replace(parameters, pump=half)
+
+
+@cocotb.test()
+async def lock_in_window(dut):
+    """Lock is declared only with the model's phase error inside the window, and half the pump
+    current locks later."""
+    record = Record("lock_in_window")
+    bench = Bench(dut)
+    nominal = case_parameters("nominal")
+    await bench.start(nominal, 16)
+    margin_ps = nominal.window_margin_s * 1e12
+    times = {}
+    for label, parameters in (("nominal", nominal), ("half pump current", half_pump(nominal))):
+        release = await start_at(bench, parameters, 16)
+        sample = await lock_from(bench, record, label, release, 16)
+        if sample is None:
+            continue
+        times[label] = lock_us(bench, release)
+        before = [s for s in bench.trace if s.time_ps <= sample.time_ps][-8:]
+        errors = [abs(s.error_ps) for s in before if s.error_ps is not None]
+        worst = max(errors) if errors else None
+        record.figures[f"{label} worst error of the last 8 cycles before lock (ps)"] = round(worst, 2) if errors else None
+        record.check(f"{label}: phase error inside the window at lock", errors and worst < margin_ps,
+                     f"{worst} ps against {margin_ps:.1f} ps")
+    if len(times) == 2:
+        record.check("half pump current locks later", times["half pump current"] > times["nominal"],
+                     f"{times['half pump current']:.3f} against {times['nominal']:.3f} us")
+    record.finish()
+
+
+@cocotb.test()
+async def noisy_lock_holds(dut):
+    """A 15 ps static phase error with 5 ps rms of seeded edge jitter locks and stays locked."""
+    record = Record("noisy_lock_holds")
+    bench = Bench(dut)
+    parameters = case_parameters("nominal")
+    await bench.start(parameters, 16)
+    bench.new_model(parameters, 16)
+    bench.loop.static_error_s, bench.loop.jitter_s = 15e-12, 5e-12
+    bench.loop.random = np.random.default_rng(2026)
+    release = await bench.reset()
+    await bench.cycles(3)
+    await bench.write(RATIO, msel_of(16))
+    if await lock_from(bench, record, "noisy", release, 16):
+        start = now_ps()
+        await holds_lock(bench, record, "noisy", NOISE_CYCLES)
+        samples = bench.since(start)
+        record.figures["wide pulses while locked"] = sum(1 for s in samples if s.wide)
+        errors = [s.error_ps for s in samples if s.error_ps is not None]
+        record.figures["mean phase error (ps)"] = round(float(np.mean(errors)), 2)
+        record.figures["rms phase error about the mean (ps)"] = round(float(np.std(errors)), 2)
+        record.check("noisy: no loss", not await loss_sticky(bench))
+    record.finish()
+
+
+@cocotb.test()
+async def release_window_ends(dut):
+    """Both ends of the counter's release window at N = 12 lock within the budget: the earliest
+    release, whose first edge leads the next reference edge, and a full count, which lags it."""
+    record = Record("release_window_ends")
+    bench = Bench(dut)
+    parameters = case_parameters("nominal")
+    await bench.start(parameters, 12)
+    for label, phase in (("earliest release", model.Loop.earliest_release(12)), ("full count", 0.0)):
+        release = await start_at(bench, parameters, 12)
+        bench.loop.release_phase = phase
+        acquire = await bench.wait_rise("cp_en", release, int(LOCK_BUDGET_US * 1e6 / PERIOD_PS))
+        if record.check(f"{label}: acquire", acquire is not None):
+            after = [s for s in bench.since(acquire.time_ps) if s.error_ps is not None]
+            if after:
+                record.figures[f"{label} first edge (ps from the next reference edge)"] = round(after[0].error_ps, 1)
+            await lock_from(bench, record, label, release, 12)
     record.finish()
 
 

@@ -10,6 +10,7 @@ module logic_reset_tb;
     logic ref_clk;
     logic rst_n;
     logic fb_clk;
+    logic wide;
     logic [3:0] bus_addr;
     logic [7:0] bus_wdata;
     logic bus_we;
@@ -29,6 +30,10 @@ module logic_reset_tb;
 
     initial fb_clk = 1'b0;
     always #2.1 fb_clk = ~fb_clk;
+
+    // the lock window toggles now and then
+    initial wide = 1'b0;
+    always #37 wide = ~wide;
 
     task automatic sample_outputs();
         logic [OUTPUTS-1:0] now;

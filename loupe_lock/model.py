@@ -164,6 +164,8 @@ class Parameters:
     divider_delay_s: float = 0.0
     reference_hz: float = REFERENCE_HZ
     notes: dict = field(default_factory=dict)
+    # lock window: a PFD pulse longer than the reset pulse by this much is a wide pulse
+    window_margin_s: float | None = None
 
     def __post_init__(self):
         for name in ("vdd", "r_ohm", "c1_f", "c2_f", "preset_v", "preset_ohm", "line_tau_s", "reference_hz"):
@@ -175,6 +177,8 @@ class Parameters:
             setattr(self, name, value)
         if self.search.bands != self.lock.bands:
             raise ValueError("search and lock tuning hold different numbers of bands")
+        if self.window_margin_s is not None:
+            self.window_margin_s = _positive(self.window_margin_s, "window_margin_s")
 
     @property
     def period_s(self):
@@ -190,13 +194,14 @@ class Parameters:
                 "pump": self.pump.to_dict(), "r_ohm": self.r_ohm, "c1_f": self.c1_f, "c2_f": self.c2_f,
                 "preset_v": self.preset_v, "preset_ohm": self.preset_ohm, "line_tau_s": self.line_tau_s,
                 "pfd_reset_s": self.pfd_reset_s, "pfd_delay_s": self.pfd_delay_s,
-                "divider_delay_s": self.divider_delay_s,
+                "divider_delay_s": self.divider_delay_s, "window_margin_s": self.window_margin_s,
                 "reference_hz": self.reference_hz, "notes": self.notes}
 
     @classmethod
     def from_dict(cls, data):
         known = {"corner", "vdd", "search", "lock", "pump", "r_ohm", "c1_f", "c2_f", "preset_v", "preset_ohm",
-                 "line_tau_s", "pfd_reset_s", "pfd_delay_s", "divider_delay_s", "reference_hz", "notes"}
+                 "line_tau_s", "pfd_reset_s", "pfd_delay_s", "divider_delay_s", "window_margin_s", "reference_hz",
+                 "notes"}
         if unknown := set(data) - known:
             raise ValueError(f"unknown model parameters: {', '.join(sorted(unknown))}")
         if missing := {"corner", "vdd", "search", "lock", "pump", "r_ohm", "c1_f", "c2_f", "preset_v", "preset_ohm",
@@ -428,7 +433,11 @@ class Loop:
     high the counter holds and gives no feedback edges; on the reference edge that releases it,
     it starts again with release_phase of a feedback cycle already done. A full count is 0, and
     the release, asynchronous to the counter's clock, can land up to one counter clock (two ring
-    cycles) into it, so the earliest first edge comes from 2/N."""
+    cycles) into it, so the earliest first edge comes from 2/N.
+
+    wide tells whether a PFD pulse passed the lock window in the period just run: up or dn
+    high for longer than the window's margin, beyond the reset pulse that both share. It is
+    None where the parameters hold no lock window."""
 
     GRID_V = 1e-3
 
@@ -448,6 +457,14 @@ class Loop:
         # enabled: the PFD already runs at the first period, as in a run started in lock
         self.enabled = bool(enabled)
         self.held = False
+        self.wide = None
+        # a test's static phase error and seeded edge jitter, both off unless set
+        self.static_error_s = 0.0
+        self.jitter_s = 0.0
+        self.random = np.random.default_rng(0)
+        # time since which up or dn is high, in this period's time, and whether it counted
+        self._since = 0.0
+        self._counted = True
         self.release_phase = self.earliest_release(ratio) if release_phase is None else float(release_phase)
         if not 0 <= self.release_phase < 1:
             raise ValueError(f"release phase {self.release_phase} is not within one feedback cycle")
@@ -509,12 +526,16 @@ class Loop:
         reset = parameters.pfd_reset_s
         divider, pfd = parameters.divider_delay_s, parameters.pfd_delay_s
 
+        margin = parameters.window_margin_s
+        wide = False
+
         # The PFD is held clear while the pump is off, so edges from before are dropped, and it
         # misses the reference edge that enables it.
         if pumping and self.enabled:
             bisect.insort(self._inputs, (pfd, True))
         elif not pumping:
             self.up = self.dn = False
+            self._counted = True
             self._inputs.clear()
         self.enabled = pumping
 
@@ -534,6 +555,8 @@ class Loop:
             crossing = math.floor(self.phase + advance) - math.floor(self.phase)
             for count in range(1, crossing + 1):
                 edge = start + (math.floor(self.phase) + count - self.phase) / advance * step + divider
+                if self.jitter_s:
+                    edge += self.random.normal(0.0, self.jitter_s)
                 self._feedback.append(edge)
                 if pumping:
                     bisect.insort(self._inputs, (edge + pfd, False))
@@ -547,13 +570,17 @@ class Loop:
                 on_up += (when - moment) if self.up else 0.0
                 on_dn += (when - moment) if self.dn else 0.0
                 moment = when
-                self._detect(reference, code, reset)
+                if self._detect(reference, code, reset, when) and margin is not None:
+                    wide = wide or self._passes(when, margin)
             on_up += (end - moment) if self.up else 0.0
             on_dn += (end - moment) if self.dn else 0.0
 
             if pumping and (on_up or on_dn):
                 up, down = self.currents(code)
                 self.vctrl += (up * on_up - down * on_dn) / parameters.c2_f
+            if pumping and self.static_error_s and index == 0:
+                # a steady leak that the pump makes up with an up pulse of static_error_s a cycle
+                self.vctrl -= self.currents(code)[0] * self.static_error_s / parameters.c2_f
             through = (self.vctrl - self.c1) / parameters.r_ohm * step
             self.vctrl -= through / parameters.c2_f
             self.c1 += through / parameters.c1_f
@@ -564,25 +591,45 @@ class Loop:
             self.c1 = min(max(self.c1, 0.0), vdd)
             self.line = 0.0 if fast else self.line + (1 - self.line) * line_share
 
+        if (self.up or self.dn) and margin is not None:
+            wide = self._passes(period, margin) or wide
+        self._since -= period
+        self.wide = wide if margin is not None else None
+
         edges = [edge for edge in self._feedback if edge < period]
         self._feedback = [edge - period for edge in self._feedback if edge >= period]
         self._inputs = [(when - period, reference) for when, reference in self._inputs]
         self.time += period
         return edges
 
-    def _detect(self, reference, code, reset):
-        """The tri-state PFD at one input edge."""
+    def _detect(self, reference, code, reset, when):
+        """The tri-state PFD at one input edge; whether it ended a pulse."""
         if reference:
             if self.dn:
                 self.dn = False
                 self._kick(code, reset)
-            else:
-                self.up = True
+                return True
+            self._start(when)
+            self.up = True
         elif self.up:
             self.up = False
             self._kick(code, reset)
+            return True
         elif not self.dn:
+            self._start(when)
             self.dn = True
+        return False
+
+    def _start(self, when):
+        if not (self.up or self.dn):
+            self._since, self._counted = when, False
+
+    def _passes(self, when, margin):
+        """Whether the pulse under way has passed the margin by when, counted once a pulse."""
+        if self._counted or when - self._since <= margin:
+            return False
+        self._counted = True
+        return True
 
     def _kick(self, code, reset):
         """Both pump currents on for the PFD's reset pulse."""

@@ -7,6 +7,7 @@ module controller (
     input  logic       ref_clk,
     input  logic       rst_n,
     input  logic       fb_clk,
+    input  logic       wide,
     input  logic [3:0] bus_addr,
     input  logic [7:0] bus_wdata,
     input  logic       bus_we,
@@ -36,6 +37,7 @@ module controller (
     logic lock_found, loss, window_done, search_done;
     logic signed [8:0] window_diff, search_diff;
     logic [7:0] count_diff;
+    logic wide_synced, wide_seen, wide_pulse;
 
     function automatic logic [7:0] gray_to_binary(input logic [7:0] gray);
         logic [7:0] binary;
@@ -89,6 +91,25 @@ module controller (
             fb_count <= gray_to_binary(synced_gray);
     end
 
+    // wide PFD pulses
+    // The lock window toggles wide once for each PFD pulse longer than the reset pulse and its
+    // margin, so each change of the synchronised level is one wide pulse.
+    synchronizer #(.WIDTH(1)) wide_sync (
+        .clk(ref_clk),
+        .rst_n(ref_rst_n),
+        .d(wide),
+        .q(wide_synced)
+    );
+
+    always_ff @(posedge ref_clk or negedge ref_rst_n) begin
+        if (!ref_rst_n)
+            wide_seen <= 1'b0;
+        else
+            wide_seen <= wide_synced;
+    end
+
+    assign wide_pulse = wide_synced ^ wide_seen;
+
     // sequencer and lock detector
     sequencer start_up (
         .clk(ref_clk),
@@ -123,6 +144,7 @@ module controller (
         .rst_n(ref_rst_n),
         .run(cp_en),
         .fb_count(fb_count),
+        .wide_pulse(wide_pulse),
         .windows_to_lock(windows_to_lock),
         .loss_threshold(loss_threshold),
         .lock_found(lock_found),

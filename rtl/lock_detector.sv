@@ -6,11 +6,16 @@
 // The counter is held until the edge that starts acquire, and fb_count shows an edge three
 // reference cycles late, so the first window opens three cycles after that edge: both of its
 // ends then see the count as it was three cycles before, from the held count on.
+// The phase is watched through wide_pulse, one for each PFD pulse longer than the reset pulse
+// and a margin of at least 35 ps. Lock also needs at most WIDE_LOCK of them over the last two
+// windows, and a window with WIDE_LOSS or more while locked is a loss. Single wide pulses from
+// jitter on a true lock are counted against the limit rather than restarting the run.
 module lock_detector (
     input  logic        clk,
     input  logic        rst_n,
     input  logic        run,
     input  logic [7:0]  fb_count,
+    input  logic        wide_pulse,
     input  logic [3:0]  windows_to_lock,
     input  logic [3:0]  loss_threshold,
     output logic        lock_found,
@@ -22,6 +27,14 @@ module lock_detector (
     localparam int WINDOW = 32;
     localparam int DEPTH = 8;
     localparam int LAG = 3;
+    localparam int WIDE_LOCK = 2;
+    localparam int WIDE_LOSS = 16;
+
+    logic [5:0] wide_count;
+    logic [5:0] wide_last;
+    logic [5:0] wide_window;
+    logic phase_ok;
+    logic phase_lost;
 
     logic [1:0] delay;
     logic counting;
@@ -60,16 +73,24 @@ module lock_detector (
                 recent = recent + 12'(history[i]);
     end
 
+    // wide pulses of this window, this cycle's included, and of the run of two windows
+    assign wide_window = wide_count + 6'(wide_pulse);
+    assign phase_ok = valid != 4'd0 && 7'(wide_window) + 7'(wide_last) <= 7'(WIDE_LOCK);
+    assign phase_lost = wide_window >= 6'(WIDE_LOSS);
+
     assign running_next = running + 10'(difference);
-    assign lock_now = !tracking && valid + 4'd1 >= needed && (recent <= 12'sd1 && recent >= -12'sd1);
+    assign lock_now = !tracking && valid + 4'd1 >= needed && (recent <= 12'sd1 && recent >= -12'sd1) && phase_ok;
     assign loss_now = tracking && (running_next >= 10'sd2 || running_next <= -10'sd2
                                    || difference >= 9'($signed({1'b0, threshold}))
-                                   || difference <= -9'($signed({1'b0, threshold})));
+                                   || difference <= -9'($signed({1'b0, threshold}))
+                                   || phase_lost);
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             phase <= '0;
             delay <= '0;
+            wide_count <= '0;
+            wide_last <= '0;
             snapshot <= '0;
             for (int i = 0; i < DEPTH; i++)
                 history[i] <= '0;
@@ -92,9 +113,14 @@ module lock_detector (
                 tracking <= 1'b0;
                 running <= '0;
                 delay <= run ? delay + 2'd1 : 2'd0;
+                wide_count <= '0;
+                wide_last <= '0;
             end else begin
                 phase <= phase + 5'd1;
+                wide_count <= wide_window;
                 if (window_end) begin
+                    wide_count <= '0;
+                    wide_last <= wide_window;
                     snapshot <= fb_count;
                     window_done <= 1'b1;
                     window_diff <= difference;

@@ -6,7 +6,9 @@
 // releases both and starts the pump. Lock wait then either sees the lock detector's lock or
 // times out into cal_fail with the pump off and vctrl preset. The counter is held whenever
 // neither the search nor the pump needs it, and the edge that raises cp_en releases it, so
-// the first feedback edge comes a full count after that reference edge.
+// the first feedback edge comes a full count after that reference edge. A loss that ends a
+// lock of under SHORT_CYCLES is a short lock, and the third in a row ends in cal_fail, so a
+// part that locks and slips at a rail stops within about 25 us instead of cycling.
 module sequencer (
     input  logic        clk,
     input  logic        rst_n,
@@ -39,6 +41,8 @@ module sequencer (
     localparam int SETTLE_CYCLES = 8;
     localparam int SEARCH_WINDOW = 64;
     localparam int TIMEOUT_CYCLES = 500;
+    localparam int SHORT_CYCLES = 1024;
+    localparam int SHORT_LIMIT = 3;
 
     // A new code shares charge from the pump's parked bit lines onto its pg and nb gate lines,
     // so the code is loaded this many cycles (16 ns) ahead of cp_en and those lines settle
@@ -64,6 +68,8 @@ module sequencer (
     logic [7:0] snapshot_q, snapshot_d;
     logic [3:0] band_d, icp_d;
     logic cal_fail_d;
+    logic [10:0] held_q, held_d;
+    logic [1:0] shorts_q, shorts_d;
 
     logic [7:0] window_count;
     logic [3:0] found;
@@ -100,16 +106,20 @@ module sequencer (
         icp_d = icp;
         cal_fail_d = cal_fail;
         search_done = 1'b0;
+        held_d = (state_q == LOCKED && held_q != 11'(SHORT_CYCLES)) ? held_q + 11'd1 : held_q;
+        shorts_d = shorts_q;
 
         if (!enable) begin
             state_d = IDLE;
             timer_d = '0;
             cal_fail_d = 1'b0;
+            shorts_d = '0;
         end else if (state_q == IDLE || restart) begin
             state_d = BIAS;
             timer_d = '0;
             band_d = '0;
             cal_fail_d = 1'b0;
+            shorts_d = '0;
         end else begin
             case (state_q)
                 BIAS: begin
@@ -161,8 +171,10 @@ module sequencer (
                 ACQUIRE: state_d = LOCK_WAIT;
 
                 LOCK_WAIT: begin
-                    if (lock_found)
+                    if (lock_found) begin
                         state_d = LOCKED;
+                        held_d = '0;
+                    end
                     else if (timer_q == 10'(TIMEOUT_CYCLES - 1)) begin
                         state_d = FAILED;
                         cal_fail_d = 1'b1;
@@ -173,7 +185,11 @@ module sequencer (
                 LOCKED: begin
                     if (loss) begin
                         timer_d = '0;
-                        if (relock) begin
+                        shorts_d = (held_q == 11'(SHORT_CYCLES)) ? 2'd0 : shorts_q + 2'd1;
+                        if (held_q != 11'(SHORT_CYCLES) && shorts_q == 2'(SHORT_LIMIT - 1)) begin
+                            state_d = FAILED;
+                            cal_fail_d = 1'b1;
+                        end else if (relock) begin
                             state_d = BIAS;
                             band_d = '0;
                         end else
@@ -191,6 +207,8 @@ module sequencer (
         if (!rst_n) begin
             state_q <= IDLE;
             timer_q <= '0;
+            held_q <= '0;
+            shorts_q <= '0;
             bit_q <= 2'd3;
             counting_q <= 1'b0;
             snapshot_q <= '0;
@@ -207,6 +225,8 @@ module sequencer (
         end else begin
             state_q <= state_d;
             timer_q <= timer_d;
+            held_q <= held_d;
+            shorts_q <= shorts_d;
             bit_q <= bit_d;
             counting_q <= counting_d;
             snapshot_q <= snapshot_d;

@@ -482,3 +482,63 @@ def test_the_earliest_release_is_one_counter_clock_early():
     assert model.Loop.earliest_release(18) == pytest.approx(1 / 9)
     with pytest.raises(ValueError):
         model.Loop(nominal(), 16, release_phase=1.0)
+
+
+# the lock window
+
+def off_by(parameters, error_s):
+    """A loop whose feedback lags the reference by error_s, or leads it where error_s is negative.
+
+    A lead is made from the missed enabling edge: the PFD misses the first reference edge, the
+    feedback comes abs(error_s) before the second and starts a dn pulse that the second ends."""
+    vctrl = parameters.lock.lock_point(6, 4e9)
+    phase = 1 - (error_s % 4e-9) / (16 / 4e9)
+    return model.Loop(parameters, 16, vctrl=vctrl, phase=phase, enabled=error_s > 0, steps=400)
+
+
+@pytest.mark.parametrize("error_ps, margin_ps, wide", [(60, 40, True), (40, 60, False), (20, 40, False),
+                                                      (-60, 40, True), (-40, 60, False)])
+def test_a_pulse_past_the_margin_is_wide(error_ps, margin_ps, wide):
+    parameters = nominal(window_margin_s=margin_ps * 1e-12)
+    loop = off_by(parameters, error_ps * 1e-12)
+    loop.period(CONTROLS | {"fast": 0})
+    first = loop.wide
+    loop.period(CONTROLS | {"fast": 0})
+    # a lag ends in the first period, and a lead spans the reference edge into the second
+    assert (first if error_ps > 0 else first or loop.wide) == wide
+
+
+def test_a_pulse_over_several_periods_is_wide_once():
+    # the ring stopped: up rises at the first reference edge and stays high
+    parameters = nominal(window_margin_s=40e-12)
+    loop = model.Loop(parameters, 16, vctrl=0.35, enabled=True)
+    flags = []
+    for _ in range(6):
+        loop.period(CONTROLS | {"fast": 0, "vco_en": 0})
+        flags.append(loop.wide)
+    assert flags == [True] + [False] * 5 and loop.up
+
+
+def test_no_window_gives_no_wide_flag():
+    loop = off_by(nominal(), 60e-12)
+    loop.period(CONTROLS | {"fast": 0})
+    assert loop.wide is None
+    with pytest.raises(ValueError):
+        nominal(window_margin_s=-1e-12)
+
+
+def test_a_static_error_settles_as_a_late_feedback_and_jitter_spreads_it():
+    parameters = nominal(window_margin_s=40e-12)
+    vctrl = parameters.lock.lock_point(6, 4e9)
+    errors = {}
+    for jitter in (0.0, 5e-12):
+        loop = model.Loop(parameters, 16, vctrl=vctrl, enabled=True)
+        loop.static_error_s, loop.jitter_s = 15e-12, jitter
+        edges = []
+        for period in range(800):
+            edges += [period * 4e-9 + edge for edge in loop.period(CONTROLS | {"fast": 0})]
+        errors[jitter] = nearest_errors(edges, 799)[-300:]
+    assert np.mean(errors[0.0]) == pytest.approx(15e-12, abs=0.5e-12)
+    assert np.std(errors[0.0]) < 0.1e-12
+    assert np.mean(errors[5e-12]) == pytest.approx(15e-12, abs=1.5e-12)
+    assert 3e-12 < np.std(errors[5e-12]) < 8e-12
