@@ -23,11 +23,15 @@ TRANSISTOR_SETTLE_NS = 800
 WORKERS = 2
 
 # settling run from the preset
-# pre holds vctrl and the C1 node at the preset from the operating point until acquire. The
-# first reference edge after acquire comes START_ERROR_PS ahead of a feedback edge.
+# pre holds vctrl and the C1 node at the preset from the operating point until acquire. The run
+# starts as the controller does: the enabling reference edge comes at ACQUIRE_NS or just after,
+# cp_en rises and pre and fast fall ENABLE_DELAY_PS after it, so the PFD misses that edge, and
+# the counter, released by the same edge, gives its first feedback edge at the early end of its
+# release window, N - 2 ring cycles and the divider's delay later. The first counted edge is the
+# next reference edge, which that feedback leads.
 ACQUIRE_NS = 10
-ACQUIRE_GUARD_NS = 0.3
-START_ERROR_PS = 250.0
+# the controller's clock to output and its wire
+ENABLE_DELAY_PS = 50.0
 
 # step control of the settling run
 # Steps of up to 40 ps between clock edges, with a chain of breakpoints 16 ps apart from 80 ps
@@ -44,6 +48,12 @@ MARK_LEAD_PS = 80
 MARK_SPACE_PS = 16
 MARK_GATE_PS = 20
 TABLE_STEP_V = 0.01
+
+# the start's figures: vctrl's lowest level over the first START_CYCLES cycles, and when the
+# replica comes back within REPLICA_MV of vctrl, sampled QUIET_LEAD_NS before reference edges
+START_CYCLES = 40
+REPLICA_MV = 2.0
+QUIET_LEAD_NS = 1.0
 
 # settled judgement and the run's length
 LOCK_CYCLES = 32
@@ -196,27 +206,31 @@ def feedback_period(parameters, band, vctrl):
 
 
 def start_timing(parameters, band, preset_v):
-    """First reference edge after acquire (s), placed START_ERROR_PS ahead of a fitted feedback edge.
+    """The enabling reference edge, acquire and the first counted reference edge (s), with the
+    fitted feedback's first edge at the early end of the counter's release window after the
+    enabling edge.
 
     Until acquire the fitted ring runs at its search tuning at the preset, so its feedback rises
     at (k + 1/4) periods from time zero."""
     period = feedback_period(parameters, band, preset_v)
-    error = START_ERROR_PS * 1e-12
-    earliest = (ACQUIRE_NS + ACQUIRE_GUARD_NS) * 1e-9 + error
+    frequency = float(parameters.search.frequency(band, preset_v))
+    release = (RATIO * (1 - model.Loop.earliest_release(RATIO))) / frequency + parameters.divider_delay_s
+    earliest = ACQUIRE_NS * 1e-9 + release
     feedback = (math.ceil(earliest / period - 0.25) + 0.25) * period
-    return feedback - error
+    enable = feedback - release
+    return {"enable_s": enable, "acquire_s": enable + ENABLE_DELAY_PS * 1e-12, "first_s": enable + PERIOD_S,
+            "start_error_s": feedback - enable - PERIOD_S}
 
 
 def model_errors(parameters, band, code, preset_v, cycles):
-    """Phase error of the time-domain model at each reference edge from acquire, started as the run is."""
-    frequency = float(parameters.search.frequency(band, preset_v))
-    phase = 1 - START_ERROR_PS * 1e-12 * frequency / RATIO
-    loop = model.Loop(parameters, RATIO, vctrl=preset_v, phase=phase, enabled=True)
+    """Phase error of the time-domain model at each counted reference edge, started as the run is:
+    from the enabling edge, which the PFD misses, with the counter released at its earliest."""
+    loop = model.Loop(parameters, RATIO, vctrl=preset_v, phase=model.Loop.earliest_release(RATIO))
     settings = {"vco_en": 1, "cp_en": 1, "pre": 0, "fast": 0, "band": band, "icp": code}
     edges = []
-    for cycle in range(cycles + 1):
+    for cycle in range(cycles + 2):
         edges += [cycle * PERIOD_S + edge for edge in loop.period(settings)]
-    return cycle_errors(PERIOD_S * np.arange(cycles), np.asarray(edges))
+    return cycle_errors(PERIOD_S * np.arange(1, cycles + 1), np.asarray(edges))
 
 
 def plan(parameters, band, code, preset_v):
@@ -225,7 +239,8 @@ def plan(parameters, band, code, preset_v):
     model_settle = MODEL_CYCLES if settle is None else settle
     cycles = math.ceil(SETTLE_MARGIN * model_settle) + LOCK_CYCLES
     cycles = min(max(cycles, SHORTEST_SETTLING_CYCLES), LONGEST_SETTLING_CYCLES)
-    return run_times(start_timing(parameters, band, preset_v), cycles) | {"model_settle_cycles": model_settle}
+    start = start_timing(parameters, band, preset_v)
+    return run_times(start["first_s"], cycles) | start | {"model_settle_cycles": model_settle}
 
 
 def run_times(first_s, step_cycle):
@@ -249,14 +264,14 @@ def table(volts, values):
     return f"pwl(v(vctrl), {pairs})"
 
 
-def tune_source(parameters, band):
+def tune_source(parameters, band, acquire_s):
     """The ring's frequency less fnom in GHz against vctrl, moving from search to lock after acquire."""
     volts = np.arange(0, parameters.vdd + TABLE_STEP_V / 2, TABLE_STEP_V)
     target = RATIO * REFERENCE_HZ
     search = table(volts, (parameters.search.frequency(band, volts) - target) / 1e9)
     lock = table(volts, (parameters.lock.frequency(band, volts) - target) / 1e9)
     return (f"Btune tune 0 V={lock} +\n+ ({search} - {lock}) *\n"
-            f"+ exp(-max(time - {ACQUIRE_NS}n, 0)/{parameters.line_tau_s:.6g})\n")
+            f"+ exp(-max(time - {acquire_s:.12g}, 0)/{parameters.line_tau_s:.6g})\n")
 
 
 def ring_line(timing):
@@ -287,7 +302,7 @@ def clock_source(name, first_s, lead_ps=0.0):
 def control_step(name, at_ns, rising, lead_ps=0.0):
     """An input that switches once at at_ns with a 10 ps tanh edge, lead_ps early."""
     sign = "+" if rising else "-"
-    return f"B{name} {name} 0 V={{vdd}}/2*(1 {sign} tanh((time + {lead_ps:g}p - {at_ns}n)/10p))\n"
+    return f"B{name} {name} 0 V={{vdd}}/2*(1 {sign} tanh((time + {lead_ps:g}p - {at_ns:.6f}n)/10p))\n"
 
 
 def settling_deck(parameters, band, code, preset_v, timing, behavioural=()):
@@ -302,10 +317,11 @@ def settling_deck(parameters, band, code, preset_v, timing, behavioural=()):
     loop_filter = "filter_model" if "filter" in behavioural else "filter"
     lines = [level("bias_en", True)]
     lines += [level(f"icp{bit}", code >> bit & 1) for bit in range(4)]
-    lines += [control_step("pre_in", ACQUIRE_NS, True), "xpre vdd 0 pre_in pre logic_driver\n",
-              control_step("cp_en_in", ACQUIRE_NS, False), "xcp_en vdd 0 cp_en_in cp_en logic_driver\n"]
+    acquire_ns = timing["acquire_s"] * 1e9
+    lines += [control_step("pre_in", acquire_ns, True), "xpre vdd 0 pre_in pre logic_driver\n",
+              control_step("cp_en_in", acquire_ns, False), "xcp_en vdd 0 cp_en_in cp_en logic_driver\n"]
     marks = [clock_source("ref_early", timing["first_s"], MARK_LEAD_PS), feedback_marks(timing),
-             control_step("acquire_early", ACQUIRE_NS, True, MARK_LEAD_PS)]
+             control_step("acquire_early", acquire_ns, True, MARK_LEAD_PS)]
     marks += [f"x{name}_marks {node} step_marks params: level={{vdd/2}} space={MARK_SPACE_PS}p\n"
               for name, node in (("ref", "ref_early"), ("fb", "fb_marks"), ("acquire", "acquire_early"))]
     return f"""vdd vdd 0 {{vdd}}
@@ -315,7 +331,7 @@ def settling_deck(parameters, band, code, preset_v, timing, behavioural=()):
 {pfd}
 {cp}
 xfilter vdd 0 cp_en vctrl pre {loop_filter}
-{tune_source(parameters, band)}{ring_line(timing)}xfb_driver vdd 0 fb_ring fb clock_driver
+{tune_source(parameters, band, timing["acquire_s"])}{ring_line(timing)}xfb_driver vdd 0 fb_ring fb clock_driver
 {"".join(marks)}{DRIVER}
 Cibn ibn 0 {{wire}}
 Cup up 0 {{wire}}
@@ -329,7 +345,7 @@ set wr_singlescale
 set wr_vecnames
 run
 rusage time
-wrdata settling.txt v(ref) v(fb) v(vctrl) v(xring.phase)
+wrdata settling.txt v(ref) v(fb) v(vctrl) v(xring.phase) {"v(vctrl)" if "cp" in behavioural else "v(xcp.rep)"}
 .endc
 """
 
@@ -401,10 +417,10 @@ def judge_settling(path, timing, vdd):
 
     The run is settled when the LOCK_CYCLES cycles before the step all lie within SETTLED_PS of
     their mean. The ring's edges for the spur come from the fitted ring's phase over those cycles."""
-    time, ref, fb, vctrl, phase = measure.read_columns(path, 5)
+    time, ref, fb, vctrl, phase, replica = measure.read_columns(path, 6)
     cycles = timing["step_cycle"] + RESPONSE_CYCLES
-    ref_edges = reference_cycles(rising(time, ref, vdd / 2, ACQUIRE_NS * 1e-9), timing["first_s"], cycles)
-    errors = cycle_errors(ref_edges, rising(time, fb, vdd / 2, ACQUIRE_NS * 1e-9))
+    ref_edges = reference_cycles(rising(time, ref, vdd / 2, timing["enable_s"]), timing["first_s"], cycles)
+    errors = cycle_errors(ref_edges, rising(time, fb, vdd / 2, timing["enable_s"]))
     before = errors[:timing["step_cycle"]]
     settle = settled_cycle(before)
     window = before[-LOCK_CYCLES:]
@@ -413,6 +429,7 @@ def judge_settling(path, timing, vdd):
     figures = {"settling_locked": int(settle is not None), "start_error_ps": errors[0] * 1e12,
                "peak_error_ps": np.nanmax(np.abs(before)) * 1e12,
                "vctrl_lock_v": float(np.mean(vctrl[inside])), "settling_cycles": timing["step_cycle"]}
+    figures |= start_figures(time, vctrl, replica, ref_edges[:timing["step_cycle"]], timing["enable_s"])
     if settle is None:
         return figures, ref_edges, errors, None
     cycles_done = RATIO * REFERENCE_HZ * time[inside] + phase[inside]
@@ -422,6 +439,23 @@ def judge_settling(path, timing, vdd):
                 "spe_signed_ps": baseline * 1e12, "spur_dbc": measure.spur_dbc(ring_edges, REFERENCE_HZ)}
     response = step_response(errors, timing["step_cycle"], RESPONSE_CYCLES, baseline)
     return figures, ref_edges, errors, response
+
+
+def start_figures(time, vctrl, replica, ref_edges, enable_s, start_cycles=START_CYCLES):
+    """vctrl's lowest level over the first start_cycles cycles, and the time from the enabling edge
+    after which the replica stays within REPLICA_MV of vctrl, each sampled 1 ns before a
+    reference edge, where the pump is quiet."""
+    time, vctrl, replica = (np.asarray(values, dtype=float) for values in (time, vctrl, replica))
+    early = (time >= enable_s) & (time <= enable_s + (start_cycles + 1) * PERIOD_S)
+    if not early.any():
+        raise ValueError("the run holds nothing after the enabling edge")
+    quiet = np.asarray(ref_edges, dtype=float) - QUIET_LEAD_NS * 1e-9
+    gap = np.abs(np.interp(quiet, time, replica) - np.interp(quiet, time, vctrl))
+    outside = np.flatnonzero(gap > REPLICA_MV * 1e-3)
+    if len(outside) and outside[-1] == len(gap) - 1:
+        raise ValueError("the replica is not back at vctrl by the end of the judged cycles")
+    recovered = quiet[outside[-1] + 1] if len(outside) else quiet[0]
+    return {"start_vctrl_min_v": float(np.min(vctrl[early])), "replica_recovery_ns": (recovered - enable_s) * 1e9}
 
 
 def settling_run(context, parameters, band, code, preset_v, timing, behavioural=()):

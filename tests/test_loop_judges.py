@@ -116,12 +116,12 @@ def settling_file(path, errors, times):
     time = np.unique(np.concatenate([[0.0, stop], corners(ref_edges, PERIOD / 2), corners(fb_edges, PERIOD / 2),
                                      np.arange(0, stop, 0.1e-9)]))
     columns = np.column_stack([time, square(time, ref_edges, PERIOD / 2), square(time, fb_edges, PERIOD / 2),
-                               np.full_like(time, 0.36), np.zeros_like(time)])
-    np.savetxt(path, columns, header="time v(ref) v(fb) v(vctrl) v(xring.phase)", comments="")
+                               np.full_like(time, 0.36), np.zeros_like(time), np.full_like(time, 0.36)])
+    np.savetxt(path, columns, header="time v(ref) v(fb) v(vctrl) v(xring.phase) v(xcp.rep)", comments="")
     return path
 
 
-TIMES = loop.run_times(13.2e-9, 220)
+TIMES = loop.run_times(13.2e-9, 220) | {"enable_s": 13.2e-9 - PERIOD}
 
 
 def test_a_settled_run_gives_its_offset_spur_and_step_response(tmp_path):
@@ -214,13 +214,55 @@ def test_a_response_with_a_missing_edge_fails():
 
 # start and length of the run
 
-def test_the_first_reference_edge_leads_a_fitted_feedback_edge():
+def test_the_start_puts_the_feedback_at_the_early_end_of_the_release_window():
     values = parameters()
-    first = loop.start_timing(values, 6, 0.294)
+    start = loop.start_timing(values, 6, 0.294)
     period = loop.feedback_period(values, 6, 0.294)
-    feedback = first + loop.START_ERROR_PS * 1e-12
+    frequency = float(values.search.frequency(6, 0.294))
+    feedback = start["enable_s"] + 14 / frequency + values.divider_delay_s
     assert (feedback / period - 0.25) == pytest.approx(round(feedback / period - 0.25), abs=1e-9)
-    assert loop.ACQUIRE_NS * 1e-9 + loop.ACQUIRE_GUARD_NS * 1e-9 <= first < loop.ACQUIRE_NS * 1e-9 + period + 1e-9
+    assert loop.ACQUIRE_NS * 1e-9 <= start["enable_s"] < loop.ACQUIRE_NS * 1e-9 + period
+    assert start["first_s"] == pytest.approx(start["enable_s"] + PERIOD)
+    assert start["acquire_s"] - start["enable_s"] == pytest.approx(loop.ENABLE_DELAY_PS * 1e-12)
+    # the feedback leads the first counted edge by two ring cycles, less the divider's delay
+    assert start["start_error_s"] == pytest.approx(feedback - start["first_s"])
+    assert start["start_error_s"] == pytest.approx(16 / frequency - PERIOD - 2 / frequency + values.divider_delay_s)
+
+
+def test_the_model_starts_as_the_run_does():
+    values = parameters()
+    start = loop.start_timing(values, 6, 0.294)
+    errors = loop.model_errors(values, 6, model.pump_code(6), 0.294, 4)
+    assert errors[0] == pytest.approx(start["start_error_s"], abs=0.1e-12)
+
+
+def quiet_run(dips_mv, cycles=12, enable_s=4e-9):
+    """vctrl at 0.3 V with a dip to 0.1 V in cycle 2, and the replica off by dips_mv[k] over cycle k."""
+    time = np.arange(0, enable_s + (cycles + 2) * PERIOD, 10e-12)
+    vctrl = np.full_like(time, 0.3)
+    vctrl[(time > enable_s + 2 * PERIOD) & (time < enable_s + 2.5 * PERIOD)] = 0.1
+    replica = vctrl.copy()
+    for cycle, dip in enumerate(dips_mv):
+        replica[(time >= enable_s + cycle * PERIOD) & (time < enable_s + (cycle + 1) * PERIOD)] += dip * 1e-3
+    ref_edges = enable_s + PERIOD * np.arange(1, cycles + 1)
+    return time, vctrl, replica, ref_edges
+
+
+@pytest.mark.parametrize("dips, recovered_cycle", [([5, 5, 5], 3), ([0, 5, 0], 2), ([5, 1, 1], 1), ([1.5], 0)])
+def test_start_figures_of_a_known_start(dips, recovered_cycle):
+    time, vctrl, replica, ref_edges = quiet_run(dips)
+    found = loop.start_figures(time, vctrl, replica, ref_edges, 4e-9, start_cycles=6)
+    assert found["start_vctrl_min_v"] == pytest.approx(0.1)
+    # sampled 1 ns before each edge, so cycle k's error shows at edge k
+    assert found["replica_recovery_ns"] == pytest.approx((recovered_cycle + 1) * 4 - 1, abs=0.02)
+
+
+def test_start_figures_of_a_replica_never_back_fail():
+    time, vctrl, replica, ref_edges = quiet_run([5] * 14)
+    with pytest.raises(ValueError):
+        loop.start_figures(time, vctrl, replica, ref_edges, 4e-9)
+    with pytest.raises(ValueError):
+        loop.start_figures(time, vctrl, replica, ref_edges, 1.0)
 
 
 def test_the_run_is_planned_past_the_model_settling():

@@ -46,15 +46,16 @@ def test_the_step_lands_on_the_planned_cycle(tmp_path):
         "pump": {"volts": VOLTS, "codes": [7], "up": [[35e-6] * 6], "down": [[35e-6] * 6]},
         "r_ohm": 7.5e3, "c1_f": 17e-12, "c2_f": 0.7e-12, "preset_v": 0.3, "preset_ohm": 2e3, "line_tau_s": 1e-6})
     preset = 0.2 + (4e9 - 3.78e9) / 2.1e9
-    times = loop.run_times(loop.start_timing(values, 6, preset), STEP_CYCLE)
+    start = loop.start_timing(values, 6, preset)
+    times = loop.run_times(start["first_s"], STEP_CYCLE)
     times["stop_s"] = times["step_edge_s"] + 3.5 / loop.REFERENCE_HZ
 
     ref_edges, fb_edges = run_ring(tmp_path, times)
-    cycles = loop.reference_cycles(ref_edges[ref_edges > loop.ACQUIRE_NS * 1e-9], times["first_s"], STEP_CYCLE + 3)
+    cycles = loop.reference_cycles(ref_edges[ref_edges > start["enable_s"]], times["first_s"], STEP_CYCLE + 3)
     errors = loop.cycle_errors(cycles, fb_edges)
     assert cycles[0] == pytest.approx(times["first_s"], abs=0.05e-12)
-    assert errors[:STEP_CYCLE] == pytest.approx(np.full(STEP_CYCLE, loop.START_ERROR_PS * 1e-12), abs=0.05e-12)
-    assert errors[STEP_CYCLE:] == pytest.approx(np.full(3, (loop.START_ERROR_PS + loop.STEP_PS) * 1e-12), abs=0.05e-12)
+    assert errors[:STEP_CYCLE] == pytest.approx(np.full(STEP_CYCLE, start["start_error_s"]), abs=0.05e-12)
+    assert errors[STEP_CYCLE:] == pytest.approx(np.full(3, start["start_error_s"] + loop.STEP_PS * 1e-12), abs=0.05e-12)
     # one feedback edge a period, so the ramp made no glitch
     assert np.allclose(np.diff(fb_edges[fb_edges < cycles[STEP_CYCLE] - 1e-9]), 1 / loop.REFERENCE_HZ, atol=0.05e-12)
     assert len(fb_edges[(fb_edges > cycles[0] - 2e-9) & (fb_edges < cycles[-1] + 2e-9)]) == STEP_CYCLE + 3
