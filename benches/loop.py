@@ -66,6 +66,7 @@ SETTLE_MARGIN = 1.2
 MODEL_CYCLES = 500
 SHORTEST_SETTLING_CYCLES = 64
 LONGEST_SETTLING_CYCLES = 300
+SETTLED_GUARD_CYCLES = 8
 
 # phase step after settling
 # The step ramps in while fb is low, from 1 ns to 0.6 ns before the reference edge that first
@@ -239,6 +240,8 @@ def plan(parameters, band, code, preset_v):
     model_settle = MODEL_CYCLES if settle is None else settle
     cycles = math.ceil(SETTLE_MARGIN * model_settle) + LOCK_CYCLES
     cycles = min(max(cycles, SHORTEST_SETTLING_CYCLES), LONGEST_SETTLING_CYCLES)
+    # the cap never opens the judged window before the model has settled
+    cycles = max(cycles, model_settle + LOCK_CYCLES + SETTLED_GUARD_CYCLES)
     start = start_timing(parameters, band, preset_v)
     return run_times(start["first_s"], cycles) | start | {"model_settle_cycles": model_settle}
 

@@ -270,8 +270,18 @@ def test_the_run_is_planned_past_the_model_settling():
     times = loop.plan(values, 6, model.pump_code(6), 0.294)
     settle = times["model_settle_cycles"]
     assert settle == loop.settled_cycle(loop.model_errors(values, 6, model.pump_code(6), 0.294, loop.MODEL_CYCLES))
-    assert times["step_cycle"] == min(max(int(np.ceil(loop.SETTLE_MARGIN * settle)) + loop.LOCK_CYCLES,
-                                          loop.SHORTEST_SETTLING_CYCLES), loop.LONGEST_SETTLING_CYCLES)
+    assert times["step_cycle"] == max(min(max(int(np.ceil(loop.SETTLE_MARGIN * settle)) + loop.LOCK_CYCLES,
+                                              loop.SHORTEST_SETTLING_CYCLES), loop.LONGEST_SETTLING_CYCLES),
+                                      settle + loop.LOCK_CYCLES + loop.SETTLED_GUARD_CYCLES)
+
+
+def test_the_cap_never_opens_the_judged_window_before_the_model_settles(monkeypatch):
+    values = parameters()
+    monkeypatch.setattr(loop, "settled_cycle", lambda errors: 290)
+    times = loop.plan(values, 6, model.pump_code(6), 0.294)
+    assert times["step_cycle"] - loop.LOCK_CYCLES >= 290 + loop.SETTLED_GUARD_CYCLES
+    monkeypatch.setattr(loop, "settled_cycle", lambda errors: 100)
+    assert loop.plan(values, 6, model.pump_code(6), 0.294)["step_cycle"] == 152
     assert times["step_edge_s"] == pytest.approx(times["first_s"] + times["step_cycle"] * PERIOD)
     assert times["step_edge_s"] - times["step_at_s"] == pytest.approx(loop.STEP_LEAD_NS * 1e-9)
 

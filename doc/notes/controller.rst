@@ -29,6 +29,7 @@ port                            dir  width  meaning
 ``ref_clk``                     in   1      reference clock, 250 MHz
 ``rst_n``                       in   1      reset, asserted asynchronously, released synchronously
 ``fb_clk``                      in   1      divider output
+``wide``                        in   1      lock window, toggles once for each wide PFD pulse
 ``bus_addr``                    in   4      register address
 ``bus_wdata``, ``bus_we``       in   8, 1   write data and strobe, reference domain
 ``bus_rdata``                   out  8      read data, decoded from ``bus_addr`` without a clock
@@ -77,7 +78,7 @@ wait on the next edge.
 state       code  enables  pre   fast  cp_en  hold  leaves for
 ==========  ====  =======  ====  ====  =====  ====  =========================================
 idle        0     0        0     0     0      1     bias wait when ``enable`` is set
-bias wait   1     1        1     1     0      1     search after 75 cycles, or load with the
+bias wait   1     1        1     1     0      0     search after 75 cycles, or load with the
                                                     manual band set
 search      2     1        1     1     0      0     load after four steps of 72 cycles
 load        3     1        1     1     0      1     acquire after 4 cycles (16 ns)
@@ -85,7 +86,8 @@ acquire     4     1        0     0     1      0     lock wait on the next cycle
 lock wait   5     1        0     0     1      0     locked on lock, cal fail 500 cycles after
                                                     acquire
 locked      6     1        0     0     1      0     bias wait on a loss with relock set, lock
-                                                    wait without
+                                                    wait without, cal fail on the third short
+                                                    lock in a row
 cal fail    7     1        1     0     0      1     bias wait on a ratio write
 ==========  ====  =======  ====  ====  =====  ====  =========================================
 
@@ -135,8 +137,11 @@ next reference edge would drive the pump down for up to a whole cycle (the desig
 Q1). Held through load, the counter starts a full count on that edge instead, so the first
 feedback edge follows the next reference edge by the residual frequency error and the fixed
 delays, within one counter clock period (the note PFD and divider, Hold). The counter is held
-in every state that neither counts nor runs the pump, and runs through the search, which
-counts its edges. The preset must hold, because with the pump off and the preset released
+in reset, idle, load and cal fail, and runs through the bias wait and the search. In the bias
+wait it runs for its own reset synchroniser: the fb domain leaves reset only after two divider
+edges, and on the manual path, which skips the search, a counter held from reset would lose the
+first two edges after acquire to that synchroniser, so the first lock window would read two
+short. The preset must hold, because with the pump off and the preset released
 nothing would hold the filter and vctrl would float for the lead. ``fast`` holds so that the
 band line settles on the band just loaded, which can differ from the last band on trial by
 bit 0, or for the manual band from the band 0 of bias wait.
@@ -161,16 +166,39 @@ and the preset needs its time to pull vctrl and the C1 node back from the lock p
 search state. The price is 75 cycles on every restart.
 
 The shortest lock from reset is therefore two cycles of reset synchroniser, 75 of bias wait,
-288 of search, four of load, one of acquire and four lock windows (128 cycles), about 498
-cycles or 1.99 us, against the specification's 3 us.
+288 of search, four of load, one of acquire, the detector's three cycles of delay and four lock
+windows (128 cycles), about 501 cycles or 2.01 us, against the specification's 3 us.
+
+A loss that ends a lock of under 1024 cycles (4.1 us) counts as a short lock, and the third
+short lock in a row ends in cal fail, with relock on or off. A part whose top band falls just
+short of the target at the rail would otherwise lock, slip, and lock again for ever. A lock
+that lasts 1024 cycles clears the count, and so does a restart. With relock set each round
+takes at most the bias wait, the search, the 2 us of lock wait and the short lock, about 7.6 us,
+and without it the lock wait and the short lock, so cal fail comes within about 25 us of the
+first lock.
 
 Lock detector
 -------------
 
 The detector runs while ``cp_en`` is high and cuts the time from acquire into windows of 32
-reference cycles. Each window's difference is its divider edge count less 32. Lock is declared
-at the end of a window when the last four differences (the windows to lock field) sum to at
-most one in magnitude. From then on every difference is added to a running sum. In true lock
+reference cycles. The first window opens three cycles after the edge that raises ``cp_en``.
+The counter was held until that edge and gives its first edge about a cycle later, while the
+synchronised count shows each edge three cycles late, so a window that opened on the edge
+itself would end before the count of its last three edges had arrived and read -3 or -4 (the
+design review, case T2). Opened three cycles later, both of its ends see the count as it was
+three cycles earlier, from the held count on. Each window's difference is its divider edge
+count less 32.
+
+Lock also needs the phase. The lock window cell flags each PFD pulse, up or dn, that lasts
+longer than the reset pulse by its margin (at least 35 ps, the static phase error limit plus
+four times the jitter limit, see the note PFD and divider), and toggles its ``wide`` output
+once for each. The controller takes ``wide`` through a two-flop synchroniser and counts every
+change as one wide pulse. Lock is declared at the end of a window when the last four
+differences (the windows to lock field) sum to at most one in magnitude and the last two
+windows, 64 cycles, held at most two wide pulses. We count the wide pulses against a limit over
+the run rather than restarting it on any one, because a true lock with the worst mismatch seed's
+offset and the ring's jitter still passes the margin now and then. A window with sixteen wide
+pulses or more while locked is a loss, as the phase has left the window for half of it. From then on every difference is added to a running sum. In true lock
 that sum stays within one, because the window counts telescope, so a sum of two or more in
 magnitude means the divider has slipped at least a cycle. A single window that differs by
 four or more (the loss threshold field) is also a loss. A loss drops ``locked``, sets the
@@ -227,7 +255,8 @@ flip-flop, since it uses the sequencer's own timer and the three state bits alre
 free code. Icarus (``iverilog -g2012 -Wall``) compiles the RTL without a warning.
 At commit 601430a, with ``div_hold``, the same command gives 1351 cells and 208 flip-flops:
 the hold is one flip-flop with a reset value of 1 and nine gates, and Icarus still compiles
-the RTL without a warning.
+the RTL without a warning. With the phase criterion, the detector's delay and the count of
+short locks it gives 1486 cells and 238 flip-flops, and Icarus compiles it without a warning.
 
 Logic bench
 -----------
