@@ -26,6 +26,8 @@ PFD reset pulse     the PFD cell with its inputs aligned
 PFD delay           the same run, from ref to up through the PFD's stages
 divider delay       prescaler and counter at N = 16, from the ring's tap to fb (0
                     for the loop bench, whose dividers are fitted)
+window margin       the lock window cell beside the PFD, how much longer than the
+                    reset pulse a PFD pulse must last to count as wide
 ==================  ===============================================================
 
 Small-signal loop
@@ -154,6 +156,23 @@ node are held between 0 V and VDD. The measured pump currents already fall to ze
 so the clamp only guards against a step's charge overshooting, or a pump table that stops short
 of a rail. The step response follows the sampled model within 5 % of the step, and with a delay
 of 2 ns it follows the delayed model within 1 % (``tests/test_model.py``).
+
+The model starts as the controller does. The PFD is held clear until ``cp_en`` rises, just after
+a reference edge, so that edge is missed and the next feedback or reference edge is the first
+that counts. While ``div_hold`` is high the divider gives no edges, and on the reference edge
+that releases it the divider starts again with a share of a feedback cycle already done. The
+release is asynchronous to the counter's clock, so that share lies between 0 (a full count)
+and 2/N (one counter clock, two ring cycles, early). The lock time is taken at both ends of
+that window at every ratio, and the loop bench's settling run starts at the early end, where
+the first feedback edge leads the next reference edge and dn comes first (the design review,
+cases Q1 and T3).
+
+Each period the model also says whether a PFD pulse passed the lock window: up or dn high for
+longer than the window margin, beyond the reset pulse that both share. A pulse counts once, in
+the period where it passes the margin. The controller bench toggles the controller's ``wide``
+input for each, as the lock window cell does. For its cases the model can also carry a static
+phase error, as a steady leak that the pump makes up with an up pulse of that length a cycle,
+and seeded Gaussian jitter on the feedback edges.
 
 Noise and jitter
 ----------------
