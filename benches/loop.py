@@ -683,7 +683,7 @@ def plot(path, figures, settling_file, timing, ref_edges, errors, model_response
     matplotlib.use("Agg")
     import matplotlib.pyplot as pyplot
 
-    time, _, _, vctrl, _ = measure.read_columns(settling_file, 5)
+    time, _, _, vctrl, _, _ = measure.read_columns(settling_file, 6)
     step_ns = timing["step_edge_s"] * 1e9
     judged = (ref_edges[timing["step_cycle"] - LOCK_CYCLES] * 1e9, ref_edges[timing["step_cycle"] - 1] * 1e9)
     figure, (upper, lower) = pyplot.subplots(2, 1, sharex=True, figsize=(6.4, 4.8), dpi=100)
