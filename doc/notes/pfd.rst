@@ -123,3 +123,160 @@ A transistor in place of the resistor spreads more over the corners than the ide
 does, so the resistor stays. The clear line's lowest level was checked from the 14 k row with
 the AOI enable PMOS at the supply onwards: that row and the 21 k row had the runt clear pulse
 (0.33 V at ff, 0.29 V at ss at 14 k), and the rows between them were not checked.
+
+Lock window
+-----------
+
+The controller's lock criterion needs the phase error, which the PFD gives as the width of its
+output pulses. The cell ``lock_window`` flags every ``up`` or ``dn`` pulse that stays high longer
+than a window, the PFD's own reset pulse plus a margin of at least 35 ps at every corner. It
+changes the level of ``wide`` once for each such pulse, so that the controller can read a
+one-bit Gray count of wide pulses through two flops at the reference rate.
+
+=======  =========  ======================================================================
+port     direction  meaning
+=======  =========  ======================================================================
+vdd      supply
+vss      supply
+en       input      high to run, and low clears ``wide`` and holds it low
+up       input      the PFD's ``up``, three fins of gate (two lvt PMOS fins, one lvt NMOS)
+dn       input      the PFD's ``dn``, three fins of gate as on ``up``
+wide     output     changes level once for each ``up`` or ``dn`` pulse longer than the window
+=======  =========  ======================================================================
+
+Design
+~~~~~~
+
+A NOR of ``up`` and ``dn`` and an inverter give ``pulse``, which is high while either output is
+high. The trailing output rises inside the leading one and both fall together at the reset, so
+``pulse`` lasts as long as the longer of the two, the phase error plus the reset pulse.
+
+``pulse`` starts a delay built from two copies of the PFD's clear path. Each copy has the AOI21
+with its enable devices, Rd at 15 k scaled by rscale, and the 8-fin and 16-fin inverters of the
+clear buffer, and carries the clear line's 48 fins of gate. Three 4-fin inverters after the
+copies give ``clock``. The second copy takes ``pulse`` (through ``start1``) on its AOI's other
+input, as the PFD's AOI takes the earlier flip-flop, so that the end of a pulse releases both
+copies at once.
+
+A NAND latch, the flag, sets when ``clock`` rises while ``pulse`` is still high, and clears when
+``clock`` falls after the pulse has ended. The window is thus decided at one gate, by the
+pulse's falling edge against the clock's rising edge, and does not depend on the level of
+``wide``. Two inverters pass the flag to a master-slave toggle flop, whose slave drives ``wide``.
+A long pulse sets the flag once, so it toggles ``wide`` once however long it lasts, and about
+0.1 ns after it ends (ss, doubled wire loads) the copies and the flag are ready for the next.
+``wide`` changes within about 0.2 ns of the start of a wide pulse at every corner.
+
+With ``en`` low the copies' enable legs hold ``clock`` high, as the PFD holds its clear line,
+and the flag and both latches of the toggle flop are forced. ``wide`` goes low and stays low,
+and the operating point with ``en`` low has a single solution.
+
+The cell has 84 transistors and two resistors. It adds three fins of gate to each of ``up`` and
+``dn``, half the load of the pump switch that the PFD bench puts on each line. The aligned reset
+pulse in the window's bench is within 0.1 ps of the PFD bench's at tt, ss and ff.
+
+Bench
+~~~~~
+
+The bench (``benches/lock_window.sp``) drives the PFD and the window from ref and fb through
+one-fin inverters, as the PFD bench does, and raises ``en`` before the first edge of each run.
+It runs the aligned case, then a bisection on the fb offset with one pulse a run (six runs for
+``up`` between 16 and 80 ps, four for ``dn`` within 8 ps of the ``up`` threshold), then five
+pulses 0.5 ns apart with the offset 10 ps short of and past each threshold and one aligned, with
+``wide`` low and high. Its last run has three long pulses at the 4 ns reference period, ``dn``
+for 0.5 ns, then ``up`` for 3.7 ns and ``up`` for 0.3 ns, after which ``en`` falls.
+
+=================  ===========================================================================
+figure             meaning
+=================  ===========================================================================
+reset_ps           both-high pulse with ref and fb aligned
+window_up_ps       width of ``up`` at the threshold, the mean of the longest pulse that left
+                   ``wide`` alone and the shortest that toggled it
+window_dn_ps       the same for ``dn``
+window_ps          the shorter of the two windows
+margin_ps          window_ps less reset_ps
+toggles_aligned    toggles for an aligned pulse, with ``wide`` low and with ``wide`` high
+toggles_short      toggles for an ``up`` and a ``dn`` pulse 10 ps of offset short of the threshold
+toggles_long       toggles for an ``up`` and a ``dn`` pulse 10 ps past the threshold, and for
+                   each of the three long pulses
+disabled_mv        ``wide`` 0.2 ns after ``en`` falls
+=================  ===========================================================================
+
+Figures over the corners
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+Schematic, from ``signoff sim signoff/loupe_lock.toml lock_window --corner C -j 1`` with the
+``--at`` settings below, each run in its own folder ``build/lock_window/RUN`` of the worktree
+``window``. Every toggle count was as the rows ask (0 aligned, 0 short, 1 long) in every run, and
+``disabled_mv`` was below 0.03 mV.
+
+======================  ======  ======  ======  ======  ======  ====================
+run                     reset   window  window  window  margin  ``--at``
+                        (ps)    up      dn      (ps)    (ps)
+                                (ps)    (ps)
+======================  ======  ======  ======  ======  ======  ====================
+``tt``                  36.3    83.1    82.0    82.0    45.8
+``ss``                  42.3    99.4    97.8    97.8    55.5
+``ff``                  31.7    71.4    70.7    70.7    38.9
+``ss_cold``             38.8    89.9    88.8    88.8    50.0    temp=-40
+``ff_hot``              35.1    80.8    79.6    79.6    44.6    temp=100, vdd=0.665
+``ss_wire``             47.3    112.5   111.7   111.7   64.4    wire=0.30e-15
+``ff_wire``             34.5    79.3    78.5    78.5    43.9    wire=0.30e-15
+======================  ======  ======  ======  ======  ======  ====================
+
+The margin runs from 38.9 ps (ff) to 64.4 ps (ss with doubled wire loads). It spreads more than
+the reset pulse does, because the NOR, the flag and the inverters around the copies are small
+gates on wire loads. With ``wide`` high the threshold lay within the 1 ps of the search of that
+with ``wide`` low, at ff and at ss with doubled wire loads (scratch deck on the bench's run
+decks). A run took 42 to 61 s of analysis time at tt, ss and ff, about 20 s of it in the
+bisection and 20 s in the long pulses, and up to 75 s at the crossings and with doubled wire
+loads, which ran three at a time beside other work.
+
+Failures met
+~~~~~~~~~~~~
+
+**Window that moved with wide.** The first cell sampled ``pulse`` exclusive-or ``wide`` into the
+toggle flop on the clock's edge. The data then took a different path for each level of ``wide``,
+and at ss with doubled wire loads the window was 86.1 ps with ``wide`` high against 100.4 ps with
+``wide`` low, so a ``dn`` pulse 10 ps short of the threshold toggled. Sizing the data gate, the
+loads on its inputs and the master latch for equal edges moved the difference to 9 ps and then
+17 ps the other way. The flag now decides the window before the toggle flop, from ``pulse`` and
+``clock`` alone.
+
+**No operating point with slow parts cold.** The first cell had no operating point at ss,
+-40 C, after gmin and source stepping. With ``en`` low its master latch was forced by ``en``,
+but its slave was held only through the clock. The slave's forward gate is now a NOR on the
+inverted ``en``, and the operating point converges at every corner and crossing run.
+
+**Reference edge lost in the PFD.** The long-pulse run first had two ``up`` pulses of 3.9 ns, the
+second reference edge 100 ps after the feedback edge that ended the first. At ss with doubled
+wire loads the PFD's clear line was still asserted when that edge came, so the PFD lost it and
+the second pulse never started. The run now has 3.7 ns and a 300 ps gap. In a scratch deck two
+long ``up`` pulses toggled ``wide`` once each with gaps down to 70 ps at ff and 110 ps at ss with
+doubled wire loads. At closer gaps the PFD itself lost the edge and gave a ``dn`` pulse from the
+next feedback edge, which toggled ``wide`` once.
+
+**Step collapse at 2 ps.** The long-pulse run with steps of up to 2 ps stopped at ff with
+"timestep too small" on ``ref``, and 3 and 5 ps steps failed on the same node in the PFD bench's
+circuit. Every run takes steps of 1 ps.
+
+Sizing attempts
+~~~~~~~~~~~~~~~
+
+Window in ps from the scratch deck (the bench's run decks, the ``up`` threshold with ``wide``
+low in 1 ps steps), on the cell with the flag. The reset pulse is 31.7 ps at ff and 47.3 ps at
+ss with doubled wire loads.
+
+======================================================  ===========  ===========
+attempt                                                 ff, 0.15 fF  ss, 0.30 fF
+======================================================  ===========  ===========
+three copies, one 2-fin clock inverter                  95.4         146.6
+two copies, one 2-fin clock inverter                    69.4         109.4
+as above, the flag's hold NAND3 at 2 fins               69.4         108.4
+three 2-fin clock inverters                             74.4         119.5
+three 4-fin clock inverters                             72.4         113.5
+toggle flop clocked through two inverters (the cell)    71.4         112.5
+======================================================  ===========  ===========
+
+Three copies put the margin at 99 ps with doubled wire loads at ss, and two copies with one
+clock inverter left 37.7 ps at ff. Three 2-fin inverters gave ff its margin but took ss with
+doubled wire loads to 72 ps, and at 4 fins the same three inverters spread less.

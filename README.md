@@ -124,7 +124,7 @@ budget, so a SIGNOFF PASS of `signoff run` is not yet a release.
 |---|---|
 | `cells/` | one SPICE subcircuit a block, and `pll.sp`, the top that wires them |
 | `behavioural/` | the fitted ring and dividers of the settling run, and the models used to close the loop first |
-| `benches/` | the benches that signoff runs: `vco`, `range_ends`, `divider`, `pfd`, `pump`, `pump_start`, `filter`, `bias`, `model`, `loop`, `power`, `pfdcp`, `vco_mismatch`, `logic` and `flow` |
+| `benches/` | the benches that signoff runs: `vco`, `range_ends`, `divider`, `pfd`, `lock_window`, `pump`, `pump_start`, `filter`, `bias`, `model`, `loop`, `power`, `pfdcp`, `vco_mismatch`, `logic` and `flow` |
 | `rtl/` | the controller, one SystemVerilog module a file |
 | `flow/` | the controller's configuration and constraints for the stock OpenROAD flow on asap7 |
 | `loupe_lock/` | the deck runner, the measurement code, the loop model and the CPU table |
