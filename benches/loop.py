@@ -545,7 +545,7 @@ def transistor_deck(band, code, vctrl, name, stop_ns, first_ref_ns=None, enable_
 vpll pll_vdd 0 {supply}
 {reference(first)}{start}
 .include {ROOT}/cells/pll.sp
-xpll pll_vdd 0 ref bias_en vco_en cp_en pre fast band3 band2 band1 band0 icp3 icp2 icp1 icp0 msel1 msel0 div_hold clk_out fb pll
+xpll pll_vdd 0 ref bias_en vco_en cp_en pre fast band3 band2 band1 band0 icp3 icp2 icp1 icp0 msel1 msel0 div_hold clk_out fb wide pll
 Cload clk_out 0 50f
 {DRIVER}* KLU gave the feedback edges of Sparse 1.3 to 0.01 ps at tt, in about 15 % less CPU.
 .options method=trap klu

@@ -14,7 +14,7 @@ from scipy import optimize
 
 from benches import ring_noise, vco
 from loupe_lock import measure, model
-from loupe_lock.spice import LEVEL, SPICEINIT, Context, SimulationError, cpu_seconds
+from loupe_lock.spice import LEVEL, ROOT, SPICEINIT, Context, SimulationError, cpu_seconds
 
 # Ring tuning points. The gain bends sharply below 0.2 V, where the V-to-I device turns on,
 # and above 0.5 V, where it runs out of headroom, so the points are closer there. Against a
@@ -494,10 +494,20 @@ def pfd_run(context):
                                          after=PFD_AFTER)
 
 
+def window_margin(context):
+    """The lock window's margin in seconds, from the lock window bench's own deck."""
+    deck = (ROOT / "benches" / "lock_window.sp").read_text().splitlines()
+    body = "\n".join(line for line in deck[1:] if line.strip().lower() != ".end")
+    figures = context.run("model_lock_window", body)
+    if "margin_ps" not in figures:
+        raise SimulationError("the lock window deck printed no margin")
+    return figures["margin_ps"] * 1e-12
+
+
 # Parameters
 
 def measure_parameters(context, bands=None, codes=None, pool=None, figures=None, volts=TUNING_VOLTS,
-                       divider_ratio=None, floor_hz=None):
+                       divider_ratio=None, floor_hz=None, window=False):
     """Every model parameter from the cells at the context's corner.
 
     bands and codes narrow the runs to the ones a bench needs. The tuning's rows then follow
@@ -505,7 +515,8 @@ def measure_parameters(context, bands=None, codes=None, pool=None, figures=None,
     floor_hz, where given, a frequency that the lowest band exceeds at each of them, which sizes
     its windows in place of the oscillator bench's LOWEST_HZ. With divider_ratio the prescaler
     and counter run at that ratio for the divider's delay, which is otherwise left at 0, as for a
-    loop whose dividers are not the cells."""
+    loop whose dividers are not the cells. With window the lock window's margin is measured too,
+    which the time-domain loop needs to judge lock by phase."""
     bands = sorted(set(range(model.BANDS) if bands is None else bands))
     codes = sorted(set(CODES if codes is None else codes))
     if not bands or not codes:
@@ -523,6 +534,8 @@ def measure_parameters(context, bands=None, codes=None, pool=None, figures=None,
         jobs = {"pump": pool.submit(pump_currents, context, codes), "filter": pool.submit(filter_parameters, context),
                 "line": pool.submit(line_time_constant, context), "pfd": pool.submit(pfd_run, context),
                 "shifts": pool.submit(line_shifts, context, ends)}
+        if window:
+            jobs["window"] = pool.submit(window_margin, context)
         if divider_ratio is not None:
             jobs["divider"] = pool.submit(ring_noise.divider_delays, context, divider_ratio,
                                           divider_ratio * model.REFERENCE_HZ)
@@ -558,7 +571,8 @@ def measure_parameters(context, bands=None, codes=None, pool=None, figures=None,
     notes |= {"pfd_delays_s": pfd_delays, "divider_delays_s": divider_delays, "divider_ratio": divider_ratio}
     return model.Parameters(corner=context.corner, vdd=context.vdd, search=search, lock=lock, pump=results["pump"],
                             line_tau_s=tau, pfd_reset_s=reset, pfd_delay_s=sum(pfd_delays),
-                            divider_delay_s=sum(divider_delays), notes=notes, **passive)
+                            divider_delay_s=sum(divider_delays), window_margin_s=results.get("window"), notes=notes,
+                            **passive)
 
 
 # Rows
@@ -717,7 +731,7 @@ def main():
     figures = {}
     with ThreadPoolExecutor(WORKERS) as pool:
         parameters = measure_parameters(context, pool=pool, figures=figures, volts=RANGE_VOLTS,
-                                        divider_ratio=JITTER_RATIO)
+                                        divider_ratio=JITTER_RATIO, window=True)
         path = context.folder / "model_parameters.json"
         parameters.save(path)
 
@@ -756,7 +770,7 @@ def main():
         "r_ohm": parameters.r_ohm, "c1_pf": parameters.c1_f * 1e12, "c2_pf": parameters.c2_f * 1e12,
         "preset_v": parameters.preset_v, "preset_ratio": parameters.preset_v / parameters.vdd,
         "preset_ohm": parameters.preset_ohm, "line_tau_us": parameters.line_tau_s * 1e6,
-        "pfd_reset_ps": parameters.pfd_reset_s * 1e12, "loop_delay_ps": parameters.loop_delay_s * 1e12,
+        "pfd_reset_ps": parameters.pfd_reset_s * 1e12, "window_margin_ps": parameters.window_margin_s * 1e12, "loop_delay_ps": parameters.loop_delay_s * 1e12,
         "pm_min_delay_cost_deg": rows["pm_min_delay_cost_deg"],
         "cpu_s": cpu_seconds(),
     } | jitter_figures(worst)

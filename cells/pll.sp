@@ -1,7 +1,8 @@
 * loupe-lock analog top: wiring of the leaf cells
-.subckt pll vdd vss ref bias_en vco_en cp_en pre fast band3 band2 band1 band0 icp3 icp2 icp1 icp0 msel1 msel0 div_hold clk_out fb
+.subckt pll vdd vss ref bias_en vco_en cp_en pre fast band3 band2 band1 band0 icp3 icp2 icp1 icp0 msel1 msel0 div_hold clk_out fb wide
 xbias vdd vss bias_en ibn ibp bias
 xpfd vdd vss cp_en ref fb up upb dn dnb pfd
+xwindow vdd vss cp_en up dn wide lock_window
 xcp vdd vss cp_en up upb dn dnb icp3 icp2 icp1 icp0 ibn vctrl cp
 xfilter vdd vss cp_en vctrl pre filter
 xvco vdd vss vco_en vctrl band3 band2 band1 band0 ibn fast ring tap vco
@@ -20,4 +21,5 @@ Cvctrl vctrl vss {wire}
 Cring ring vss {wire}
 Ctap tap vss {wire}
 Chalf half vss {wire}
+Cwide wide vss {wire}
 .ends

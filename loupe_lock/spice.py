@@ -10,7 +10,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "loupe_lock.limits.toml"
 CONFIGURATION = ROOT / "signoff" / "loupe_lock.toml"
-CELLS = ["bias", "pfd", "cp", "filter", "vco", "prescaler", "counter", "buffer"]
+CELLS = ["bias", "pfd", "lock_window", "cp", "filter", "vco", "prescaler", "counter", "buffer"]
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 VALUE = re.compile(rf"^\s*([A-Za-z_]\w*)\s*=\s*({NUMBER})\s*$")
 ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such vector|"
