@@ -132,31 +132,30 @@ slow parts cold, 4.8 ns with fast parts hot at 0.665 V, 24.1 ns with slow parts 
 outside sign-off in ``build/bias_study``).
 
 The generated page holds the crossings as signoff judged them, from one ``make crossings`` run
-on the present cells (the beta-multiplier bias cell, the ring with 36 fixed units and the pump
-with degenerated arrays and double slices for bits 3, 1 and 0), run folders under
-``build/crossings`` of the checkout of ddae5cf (``python3 -m loupe_lock.crossings run --slots
-7``, then ``table``). Against the run on the pump with single slices the pump's figures moved in
-the fourth digit or less, the pump start's kick by under 0.00003 fC, and the model's figures in
-the fifth digit. Every
-binding row that ran there is met. The filter, PFD and divider decks do not run at the passive
-crossings through signoff (the tool item on the pending list), and the oscillator bench's run of
-range_low_hot with fast parts and R and C at +20 % stopped, for the reason given below.
+on the cells of commit 2e28545 (the bias cell with its supply leg, the ring with 36 fixed units
+and the pump with degenerated arrays and double slices for bits 3, 1 and 0), run folders under
+``build/crossings`` (``python3 -m loupe_lock.crossings run --slots 3``, then ``table``). Every
+binding row that ran there is met. The model bench with slow parts cold first stopped on the
+divider's noise deck, whose operating point failed on the level node high with the counter's
+hold; that deck now starts from the counter's state under uic when its operating point fails,
+and the run of 80b2247's bench there is met. The divider at its slowest clock (fast parts,
+100 C, 0.665 V, N = 12, band 0 at 0.2 V) divides by exactly 12 with the hold's leakers in place
+(the design review, case T5). The filter, PFD and divider decks do not run at the passive
+crossings through signoff (the tool item on the pending list).
+
+The range is no longer judged at these crossings alone. The box of process, supply, temperature
+and passives has its own run, ``make range-box``, whose table Range over the box holds every
+corner at 3 sd of mismatch, and its two worst points are rows in CI.
 
 Misses and their fixes
 ----------------------
 
-**Highest band with fast parts hot and passives at +20 %.** The oscillator bench at the
-crossing of fast parts with R and C at +20 % also runs the row range_low_hot, whose own setting
-adds 100 C. At that point (ff, 0.735 V, 100 C, R and C +20 %) band 15 at 0.5 V runs at only
-3.96 GHz and band 0 at 0.2 V at 1.00 GHz (``build/crossings/vco_fast_high_passives``, its
-``tuning.csv``), so no band reaches the 4.5 GHz that the bench looks for near the top and it
-stops. The same crossing at -40 C gives 4.83 GHz. The beta-multiplier bias cell makes its unit
-from a device's Vgs over a resistor, and fast parts, heat and a high R all lower that current
-at once, while the ring itself slows when hot. No listed crossing pairs all three, but a fast
-part at 100 C with resistors at +20 % is inside the specification's ranges, and such a part
-would not reach 4.5 GHz. This is not mended: a wider ladder, or a bias unit with less
-temperature coefficient, is needed, and the crossing rows on s15 and s0 would have to be set
-again from the new worst points. It stands in ``signoff/pending`` (range_fast_hot_high_passives).
+**Highest band with fast parts hot and passives at +20 %.** With the bias cell of a0f0776, whose
+unit was a device's Vgs over a resistor, band 15 at 0.5 V ran at only 3.96 GHz with fast parts,
+0.735 V, 100 C and R and C at +20 %, so no band reached 4.5 GHz there. Fast parts, heat and a
+high R all lowered that current at once while the ring slowed when hot. The bias cell now takes
+three quarters of its unit from a resistor from the supply (note Oscillator, bias and output
+buffer, Range over the box), and the same point gives 5.636 GHz.
 
 **Filter bench, slow parts cold.** The operating point failed (gmin and source stepping, then
 the transient start, "trouble with node high"), so the preset rows had no value. Each of the

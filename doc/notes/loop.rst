@@ -208,299 +208,43 @@ At over 90 minutes a corner it cannot replace the two-run form, which stays at e
 CPU of every bench in CI
 ------------------------
 
-Core-minutes of each bench run in the clean-clone CI run of 0b3ea0a (empty HOME, the run held
+Core-minutes of each bench run in the clean-clone CI run of 80b2247 (empty HOME, the run held
 to two cores by ``taskset -c 0,1``, so that signoff ran two benches at a time as on a machine of
-two cores; 110 minutes of wall time, SIGNOFF PASS with 40 of 40 spec items and both planted
-faults of the sign-off in it), as ``make cpu-table`` printed them. **It sums to 215.3
-core-minutes, past the 200 of the budget**, and the budget stays on the pending list. The run
-itself landed within the 120 minutes that a machine of two cores allows, with 10 minutes to
-spare, but the two planted faults that are not in the sign-off would take it past them.
+two cores; 85 minutes of wall time, SIGNOFF PASS with every spec item and both planted faults of
+every landing in it), as ``make cpu-table`` printed them. It sums to 165.6 core-minutes, under
+the 200 of the budget. The two planted faults that run only with ``--release`` are not in it.
 
 =================  ====  =========  ===============================================
 bench              runs  core-min   runs (s)
 =================  ====  =========  ===============================================
-bias               3     0.9        ff 17, ss 18, tt 19
-divider            3     9.2        ff 190, ss 202, tt 161
-filter             3     0.0        ff 0, ss 0, tt 0
-flow               1     9.1        tt 544
-logic              2     0.8        planted fault 25, tt 23
-loop               3     80.1       ff 1294, ss 1817, tt 1695
-model              3     30.0       ff 580, ss 571, tt 649
-pfd                3     1.3        ff 26, ss 29, tt 25
-pfdcp              3     28.1       ff 574, ss 586, tt 525
-power              1     5.9        tt 351
-pump               5     3.7        planted fault 36, ff 33, ss 54, ss with R and C
-                                    at -20 % 30, tt 70
-pump_start         3     7.9        ff 164, ss 165, tt 145
-vco                6     21.5       ff 213, ff 100 C 217, ss 195, ss -40 C 204, ss
-                                    doubled wires 246, tt 215
-vco_mismatch       1     16.7       tt 1004
-total              40    215.3
+bias               3     0.8        ff 15, ss 19, tt 17
+divider            3     7.7        ff 174, ss 149, tt 137
+filter             3     0.0        ff 1, ss 0, tt 0
+flow               1     7.3        tt 436
+logic              2     0.7        planted fault 21, tt 19
+loop               3     55.9       ff 1045, ss 1353, tt 957
+model              3     22.2       ff 425, ss 486, tt 419
+pfd                3     1.5        ff 28, ss 26, tt 37
+pfdcp              3     22.1       ff 422, ss 461, tt 444
+power              1     4.4        tt 264
+pump               5     2.4        planted fault 31, ff 29, ss 27, ss with R and C
+                                    at -20 % 31, tt 26
+pump_start         3     8.1        ff 155, ss 166, tt 166
+range_ends         2     0.4        ff, 100 C, R and C +20 % 14, ss, -40 C, R and C
+                                    -20 % 12
+vco                6     16.6       ff 159, ff 100 C 164, ss 167, ss -40 C 164, ss
+                                    doubled wires 178, tt 166
+vco_mismatch       1     15.4       tt 925
+total              42    165.6
 =================  ====  =========  ===============================================
 
-Against the clean-clone runs of ddae5cf and 9f748e3 on eight busy cores (226.2 and 224.8), the
-power bench fell from 10.3 to 5.9 (three reference cycles), the unchanged pump start bench from 11.1 to
-7.9 and the vco bench from 22.9 to 21.5, while the loop bench, with its step at 1.2 times the
-model's settling and the lock band's shorter tuning run, took 80.1 against 83.2: on two cores
-its two ngspice processes share one core whenever another bench runs beside it. The divider bench rose from 7.8 to 9.2 with the
-counter's hold and release runs, and the flow from 8.1 to 9.1.
-
-The table of the run of ebe0272 follows. Core-minutes of each bench run in the clean-clone CI run of ebe0272 (empty HOME, no other work
-on the machine of eight cores, 40 minutes of wall time, SIGNOFF PASS with 40 of 40 spec items and
-both planted faults in it), as ``make cpu-table`` printed them. **It sums to 243.2
-core-minutes, past the 200 of the budget**, and the budget stays on the pending list.
-
-=================  ====  =========  ===============================================
-bench              runs  core-min   runs (s)
-=================  ====  =========  ===============================================
-bias               3     0.9        ff 19, ss 18, tt 18
-divider            3     7.5        ff 142, ss 162, tt 148
-filter             3     0.0        ff 0, ss 0, tt 0
-flow               1     8.4        tt 503
-logic              2     0.6        planted fault 17, tt 21
-loop               3     103.2      ff 1744, ss 2271, tt 2175
-model              3     27.8       ff 538, ss 529, tt 600
-pfd                3     1.4        ff 28, ss 28, tt 28
-pfdcp              3     32.0       ff 645, ss 643, tt 634
-power              1     10.6       tt 638
-pump               5     3.3        planted fault 33, ff 44, ss 40, ss with R and C at
-                                    -20 % 41, tt 41
-pump_start         3     10.8       ff 212, ss 220, tt 218
-vco                6     21.6       ff 221, ff 100 C 218, ss 213, ss -40 C 212,
-                                    ss doubled wires 202, tt 229
-vco_mismatch       1     14.9       tt 895
-total              40    243.2
-=================  ====  =========  ===============================================
-
-Against the clean-clone run of 43600fe (177.4 core-minutes, loop 76.8, pfdcp 22.2, model 20.8,
-vco 17.6, vco_mismatch 13.2, pump_start 7.8, power 7.7, divider 6.3) the new parts are the flow
-bench (8.4) and the pump's planted fault (0.6). The degenerated pump added 3 % to the pfdcp
-bench beside its earlier cell (603 s against 584 s at ff, the same time points, note Mismatch
-benches). The rest of the rise is the machine: the oscillator, divider and ladder benches, whose
-cells did not change, took 13 to 23 % more than in the run of 43600fe, and the divider bench at
-tt took 126, 148 and 178 s in three runs of the same deck (the run of 43600fe, this run, and a
-``signoff sim`` beside two other simulations, ``build/quiet_div_tt``). An earlier CI run of
-72e4a54 on the same day took 53 minutes and 278.6 core-minutes without its model bench at ff,
-which failed its pump decks' operating point (note Model bench, Design failures met). The
-recorded CPU moves by a fifth or more with the host, so a cut has to bring the sum well under
-200 to hold it. The loop bench's settling run, about 80 % of the loop bench, is the place for
-it. The flow's planted fault (722 to 859 s) and the filter fault that phase_margin catches
-(21 to 30 core-minutes) are kept out of CI until then.
-
-The tables of the earlier runs follow. Core-minutes of each bench run in the clean-clone CI run
-of 4af129a (empty HOME, an otherwise
-idle machine of eight cores, 39 minutes of wall time), from the benches' own ``cpu_s`` figures
-or ngspice's analysis times in its sign-off logs. That run ended SIGNOFF FAIL, because the loop
-bench's in-lock operating point at tt did not converge with the beta-multiplier bias cell, so
-``make cpu-table`` refused it ("no cpu_s and no analysis time") and the table was summed by hand
-from the same logs, the loop at tt from the analysis times of the decks that ran (its settling
-run and the model decks). **It sums to 218.6 core-minutes, past the 200 of the budget,** and the
-in-lock part at tt that did not run adds more: the whole loop bench at tt on the tree with the
-mended operating point (``signoff sim signoff/loupe_lock.toml loop --corner tt``, run folder
-``build/n_loop_tt`` of the landing worktree, on an otherwise idle machine) took 1859.8 s, of which
-395.6 s for the in-lock run, so the sum with it is about 223 core-minutes. The budget stays on
-the pending list.
-
-=================  ====  =========  ===============================================
-bench              runs  core-min   runs (s)
-=================  ====  =========  ===============================================
-bias               3     1.2        ff 24, ss 24, tt 24
-divider            3     8.5        ff 159, ss 179, tt 174
-filter             3     0.0        ff 0, ss 0, tt 0
-logic              2     0.6        planted fault 20, tt 16
-loop               3     88.1       ff 1538, ss 2161, tt 1587 (no in-lock part)
-model              3     30.2       ff 592, ss 580, tt 640
-pfd                3     1.4        ff 27, ss 28, tt 28
-pfdcp              3     26.6       ff 545, ss 524, tt 526
-power              1     9.4        tt 564
-pump               4     3.0        ff 52, ss 44, ss with R and C at -20 % 45, tt 41
-pump_start         3     9.9        ff 198, ss 206, tt 193
-vco                6     23.5       ff 251, ff 100 C 247, ss 237, ss -40 C 230,
-                                    ss doubled wires 190, tt 256
-vco_mismatch       1     16.0       tt 961
-total              38    218.6
-=================  ====  =========  ===============================================
-
-Against the idle run of adb4aac (178.1 core-minutes, below) the rise comes from the cells and
-benches added since: the bias cell went from 59 to 89 transistors and the ring from 177 to 193,
-and both are in the oscillator, ladder, model, power, divider and loop benches (vco +5.7,
-vco_mismatch +3.6, model +6.0, loop +9.1 with its in-lock part at tt missing); the pump start
-bench is new (9.9); and the divider bench now runs at the default tolerances and counts every
-run (+6.2, after the cut of Cutting the CPU that stops each run at the fifth edge of fb).
-
-The flow bench came after that run. It took 488 to 495 s of CPU, its flow's child processes
-included, and its planted fault's run 722 to 859 s (note Controller flow, section CPU). They add
-20 to 23 core-minutes, which brings the sum to about 239 to 241 core-minutes, or 243 to 246 with
-the loop's in-lock part at tt. ``make cpu-table`` on the ``signoff run --only spec,faults -j 3``
-of 1e95c94 summed 312.9 core-minutes (loop 136.3, pfdcp 34.9, model 33.2, vco 23.6, flow 22.5),
-but that run shared a machine of eight cores at a load of about ten, and its ngspice runs took 13
-to 55 % more CPU than the same runs on the idle machine above.
-
-Core-minutes of each bench run in the clean-clone CI run of adb4aac (empty HOME, an otherwise
-idle machine of eight cores, 31 minutes of wall time, SIGNOFF OPEN with 35 of 38 spec items
-passed), as ``make cpu-table`` printed them from its sign-off logs (each bench's own ``cpu_s``
-figure or ngspice's analysis time). The sum, the planted fault included, must stay under 200
-core-minutes so that CI also lands on a machine of two cores within its 120 minutes. It does:
-178.1 core-minutes, with the cuts of Cutting the CPU below in and two oscillator runs (tt and
-ff with doubled wire loads) out of CI.
-
-=================  ====  =========  ===============================================
-bench              runs  core-min   runs (s)
-=================  ====  =========  ===============================================
-bias               3     0.6        ff 12, ss 11, tt 12
-divider            3     2.3        ff 49, ss 44, tt 45
-filter             3     0.0        ff 0, ss 0, tt 0
-logic              2     0.6        planted fault 14, tt 19
-loop               3     79.0       ff 1283, ss 1801, tt 1658
-model              3     24.2       ff 457, ss 490, tt 506
-pfd                3     0.3        ff 6, ss 6, tt 6
-pfdcp              3     24.3       ff 490, ss 478, tt 491
-power              1     8.7        tt 520
-pump               4     7.9        ff 134, ss 121, ss with R and C at -20 % 86, tt 132
-vco                6     17.8       ff 190, ff 100 C 174, ss 172, ss -40 C 189,
-                                    ss doubled wires 165, tt 180
-vco_mismatch       1     12.4       tt 746
-total              35    178.1
-=================  ====  =========  ===============================================
-
-The clean-clone CI run of 58096f7 (the pump's local bias stage in units, its follower's
-code-following sink, the pump start bench, the controller's code lead, the loaded bias bench and
-the divider and filter benches at the default tolerances) was green, SIGNOFF OPEN with 34 of 38
-spec items passed (bias_start on the pending list), but it shared the machine: a second CI run
-of another tree ran beside it from 19:52 to 20:05, and simulations of other work ran throughout,
-so it took 59 minutes and its CPU overstates the benches. It summed to **311.9 core-minutes,
-past the budget**, and the budget is back on the pending list until a run on an idle machine
-measures it:
-
-=================  ====  =========  ===============================================
-bench              runs  core-min   runs (s)
-=================  ====  =========  ===============================================
-bias               3     0.7        ff 15, ss 14, tt 14
-divider            3     33.9       ff 727, ss 657, tt 649
-filter             3     0.1        ff 2, ss 1, tt 1
-logic              2     0.7        planted fault 19, tt 21
-loop               3     124.8      ff 2147, ss 2771, tt 2570
-model              3     28.3       ff 525, ss 583, tt 588
-pfd                3     3.7        ff 109, ss 54, tt 60
-pfdcp              3     41.2       ff 822, ss 810, tt 839
-power              1     13.5       tt 809
-pump               4     6.2        ff 84, ss 53, ss with R and C at -20 % 173, tt 64
-pump_start         3     20.6       ff 356, ss 362, tt 518
-vco                6     19.6       ff 203, ff 100 C 176, ss 184, ss -40 C 203,
-                                    ss doubled wires 213, tt 197
-vco_mismatch       1     18.7       tt 1123
-total              38    311.9
-=================  ====  =========  ===============================================
-
-Part of the rise is real. The divider and PFD decks now print ngspice's analysis time after each
-run, since it starts again at each reset, so their earlier figures counted only the last run
-(the divider bench took 255 s at tt beside 202 s for its base on the same load, against the 45 s
-that the table of adb4aac holds). The pump start bench is new (154 s a corner on a quiet
-machine), and the pump's 26 added devices cost about 4 % on every run that holds it. The loop's
-runs, which hold no changed cell but the pump, took 55 to 60 % more here than in the run of
-adb4aac, which is about what the load explains.
-
-One cut of the pump start bench was tried and not kept: steps of up to 20 ps through the lead,
-with time points forced 2 ps apart by a pulse source from 100 ps before the first clock edge,
-took 436 s of analysis at tt against 234 s for the bench beside it, and moved the kick from
-0.00014 to 0.00091 fC. Without the forced points the run stopped with "timestep too small" at
-the first clock edge.
-
-The run of a604e91 before those cuts took 244.9 core-minutes:
-
-=================  ====  =========  ===============================================
-bench              runs  core-min   runs (s)
-=================  ====  =========  ===============================================
-bias               3     0.7        ff 14, ss 14, tt 12
-divider            3     3.1        ff 66, ss 64, tt 57
-filter             3     0.0        ff 0, ss 0, tt 0
-logic              2     0.6        planted fault 18, tt 16
-loop               3     102.6      ff 1823, ss 2199, tt 2133
-model              3     31.6       ff 577, ss 620, tt 700
-pfd                3     0.6        ff 12, ss 8, tt 14
-pfdcp              3     42.0       ff 845, ss 844, tt 831
-power              1     9.8        tt 589
-pump               4     13.7       ff 204, ss 199, ss with R and C at -20 % 207, tt 214
-vco                8     23.5       ff 184, ff 100 C 160, ff doubled wires 179, ss 166,
-                                    ss -40 C 188, ss doubled wires 182, tt 177,
-                                    tt doubled wires 175
-vco_mismatch       1     16.8       tt 1006
-total              37    244.9
-=================  ====  =========  ===============================================
-
-The divider's figures in this table are its last ``reset`` run alone, because ngspice's
-analysis time starts again at each ``reset`` and the deck printed it once, at its end. The whole
-deck took 147 to 202 s of CPU at tt in runs by hand, so the divider's row understates its
-CPU by 4 to 7 core-minutes. The deck now prints its analysis time after every run, and the
-next table will show about 10 core-minutes for it. In the worktree ``benchload`` the bias bench
-was loaded with the ring's band line (400 ns at 20 ps steps, 20,022 time points and 11.1 s at
-tt against 20,021 and 11.0 s) and the divider bench went back to the default reltol (29,188 time
-points against 29,184, 13 % more Newton iterations, 255 s against 202 s run side by side at tt).
-
-The same benches took 220.6 core-minutes in the run of 41c8cf5 before the cuts below, and the
-runs that hold the pump (loop, pfdcp) took more CPU in the run of a604e91, not less: loop 2133 s at tt against
-1907 s, pfdcp 831 s against 700 s, for decks whose cuts were measured beside the earlier ones
-at 12 to 40 % less. The CPU that a run records moves by 10 to 20 % with what else runs on the
-machine (the model bench took 615 s at tt in one run and 716 s in a run with more beside it),
-so the table measures the benches to about that. The earlier table, from the commit that gave
-the loop bench its present form (before the jitter estimate, the mismatch benches and the
-pump's follower), summed to 151.3:
-
-=================  ====  =========  ===============================================
-bench              runs  core-min   runs (s)
-=================  ====  =========  ===============================================
-divider            3     3.6        ff 65, ss 60, tt 91
-filter             3     0.0        ff 0, ss 0, tt 0
-logic              2     0.6        planted fault 16, tt 17
-loop               3     77.0       ff 1315, ss 1675, tt 1632
-model              3     24.6       ff 502, ss 480, tt 495
-pfd                3     0.5        ff 12, ss 10, tt 9
-power              1     8.8        tt 529
-pump               4     9.7        ff 159, ss 131, ss with R and C at -20 % 141, tt 152
-vco                8     26.4       ff 207, ff 100 C 188, ff doubled wires 204, ss 193,
-                                    ss -40 C 204, ss doubled wires 192, tt 202,
-                                    tt doubled wires 195
-total              30    151.3
-=================  ====  =========  ===============================================
-
-The CI run after the jitter estimate, the pfdcp and bias benches and the rebuilt PFD came in
-took 171.5 core-minutes: loop 72.7, pfdcp 27.9, model 27.4, vco 23.1, pump 8.9, power 7.9,
-divider 2.3, bias 0.5, logic 0.5, pfd 0.3, filter 0.0. A later clean-clone run of 3706c0c, with
-../shared beside it, was green in 28 min 50 s at 173.0 core-minutes (loop 75.0, pfdcp 29.1,
-model 25.9, vco 22.9). The ladder over mismatch seeds
-(about 18 core-minutes at tt) would take it past 200 and is not in CI yet.
-
-The ring with degenerated mirrors (note Mismatch benches) was costed beside the ring of adb4aac
-at the same time: the oscillator bench at tt took 5.9 % more CPU (189.4 against 178.8 s), the
-ladder bench over three passes 1.6 % more (228.4 against 224.8 s), and the model bench at ff the
-same (601.0 against 600.1 s, one after the other). The oscillator bench's lower floor for band 0
-(1.1 GHz in place of 1.5 GHz) adds 3.4 % of its time points. On the table above that is about
-2.5 core-minutes in all; the power bench and the loop bench's transistor runs were not measured.
-
-The whole ``.ci/run`` of the table above took 31 min 14 s of wall time on eight cores (157.7 CPU-minutes of user
-time with the tests and the Python around the benches), and the sign-off's spec group 1769 s.
-The loop's three corners finish last.
-
-The clean-clone run of 501971b (the ring scaled three times, the pump's dump follower and the
-ladder over mismatch seeds in the sign-off) ran on a machine shared with other simulations, at
-a load of 12 to 15 on eight cores, and took about 62 minutes. pytest passed (433), and the
-sign-off ended SIGNOFF FAIL with 28 of 36 spec items passed. The loop locked at every corner
-(static phase error 0.97, 2.67 and 0.43 ps, spur -95.1, -81.6 and -97.1 dBc, model against the
-run 0.48, 0.54 and 0.75 % at tt, ss and ff), and the jitter estimate met its row (3.53, 4.02
-and 3.13 ps). The failures were the pump bench's operating point at ff, the divider bench's
-first time point at tt, and the pfdcp bench at every corner, which stopped at the deck runner's
-25-minute wall-clock limit under that load. The runner has no wall-clock limit since, and the
-first two are on the pending list. The CPU table of that run could not be made, because the
-pfdcp runs left no CPU figure, and the loop bench alone took 94.5 core-minutes (1990, 2043
-and 1639 s), against 75.0 in the earlier run on an idle machine.
-
-**Band line noise deck at tt.** The clean-clone run of a12202d ended SIGNOFF FAIL: the model
-bench's noise deck of the band line (band 6 at 0.371604 V, the lock point at tt) failed its
-operating point ("trouble with node xbias.enb"), so the model rows had no value at tt. The same
-deck converged at 0.3716 V, and at 0.371604 V without the guess on the ring's nodes. The lock
-point had moved in the fifth digit with the sweep windows below. The band line decks now run
-once more without the ring's guess when their operating point fails (a604e91), and the next
-clean-clone run was green.
+Against the run of 0b3ea0a held to two cores in the same way (215.3 core-minutes, 110 minutes),
+the cells differ only in the bias cell, which has six fewer PMOS copies and one transistor fewer
+in its boost, and the benches add the end bands bench (0.4). The loop bench fell from 80.1 to
+55.9, the model bench from 30.0 to 22.2, and the divider and ladder mismatch benches, whose decks
+did not change beyond the bias cell, by 16 and 8 %. We take much of the fall to be the host's:
+the design review's clean-clone run of a0f0776, also held to two cores, gave 178.7. The
+recorded CPU moves with the host by a quarter or more, which the budget's margin has to absorb.
 
 Cutting the CPU
 ---------------

@@ -90,34 +90,35 @@ the run's folder.
 Results
 -------
 
-Schematic, from the clean-clone CI run of ddae5cf (``signoff run``, 30 seeds at each corner,
-``build/ci_ddae5cf/spec/pfdcp``), on the pump with degenerated arrays and double slices for
-bits 3, 1 and 0 (509 devices in all). The column before is the clean-clone CI run of ebe0272,
-the pump with single slices throughout (606 devices), whose draw differs, since each seed's
-offsets go to the devices in netlist order.
+Schematic, from the clean-clone CI run of 80b2247 (``signoff run``, 30 seeds at each corner,
+``build/ci_80b2247/spec/pfdcp``), on the pump with degenerated arrays and double slices for bits
+3, 1 and 0 and the bias cell with its supply leg (503 devices in all). The column before is the
+clean-clone CI run of ddae5cf, on the bias cell of a0f0776 (509 devices). Each seed's offsets go
+to the devices in netlist order, and the bias cell comes first, so the two draws differ on every
+device.
 
 =============================================  ========  ========  ========  ==========================
-figure                                         tt        ss        ff        ebe0272, tt / ss / ff
+figure                                         tt        ss        ff        ddae5cf, tt / ss / ff
 =============================================  ========  ========  ========  ==========================
-spe_worst_ps, worst of 30 seeds                6.54      7.01      6.88      7.76 / 6.65 / 9.63
-seed of the worst                              26        3         26        18 / 7 / 18
-second worst (ps)                              6.09      6.71      6.04      7.53 / 6.45 / 8.92
-spe_mean_ps                                    -0.60     0.21      -1.71     -1.68 / -0.83 / -2.81
-spe_sigma_ps                                   3.04      3.08      3.03      3.15 / 3.18 / 3.15
-spe_nominal_ps, no offsets                     -0.39     0.40      -1.79     -0.39 / 0.40 / -1.79
-icp_nominal_ua, charge slope                   20.6      17.5      24.8      20.6 / 17.5 / 24.8
-icp_weakest_ua                                 16.9      14.8      19.3      17.0 / 15.1 / 19.5
-seed of the weakest                            18        4         18        18 / 18 / 18
-icp_weakest_share                              0.817     0.843     0.780     0.824 / 0.858 / 0.787
-bench CPU, cpu_s (s)                           524       531       499       634 / 643 / 645
+spe_worst_ps, worst of 30 seeds                7.69      7.34      8.04      6.54 / 7.01 / 6.88
+seed of the worst                              29        29        29        26 / 3 / 26
+second worst (ps)                              3.90      4.18      4.54      6.09 / 6.71 / 6.04
+spe_mean_ps                                    -0.79     -0.18     -1.62     -0.60 / 0.21 / -1.71
+spe_sigma_ps                                   2.37      2.54      2.23      3.04 / 3.08 / 3.03
+spe_3sd_ps, abs(mean) + 3 sd                   7.90      7.79      8.32      9.72 / 9.45 / 10.80
+spe_nominal_ps, no offsets                     -0.43     0.16      -1.55     -0.39 / 0.40 / -1.79
+icp_nominal_ua, charge slope                   20.4      16.1      26.5      20.6 / 17.5 / 24.8
+icp_weakest_ua                                 17.4      14.1      22.5      16.9 / 14.8 / 19.3
+seed of the weakest                            13        13        13        18 / 4 / 18
+icp_weakest_share                              0.857     0.878     0.847     0.817 / 0.843 / 0.780
+bench CPU, cpu_s (s)                           444       461       422       524 / 531 / 499
 =============================================  ========  ========  ========  ==========================
 
-The row spe_mismatch (15 ps) is met at every corner with 8 ps or more to spare, and the
-stretch row spe_tight (5 ps) is missed. The nominal pass is the same to the digits shown, since
-the double slices carry the single slices' current per fin, and the spread is the same within
-the sampling of 30 seeds. The bench's CPU fell by a fifth, as the pump lost 97 of its 421
-transistors (note Charge pump and loop filter, Fewer instances), while the unchanged benches of
-the same CI run took about a fifth more than in the run of ebe0272 (Loop bench note, CPU).
+The rows spe_mismatch and spe_mismatch_3sd (15 ps each) are met at every corner with 6.7 ps or
+more to spare, and the stretch row spe_tight (5 ps) is missed. Seed 29 stands well apart from
+the others at every corner (second worst 3.9 to 4.5 ps), so the worst seed now lies near the
+3 sd figure. The pump current at code 4 follows the bias unit, which the supply leg made smaller
+at ss and larger at ff. The ddae5cf column's 3 sd figures are computed from its mean and sigma.
 
 Before the follower the offsets spread the zero-charge point by about 100 ps rms (343.6, 268.3
 and 687.4 ps worst at tt, ss and ff, ``build/signoff_mismatch_pfdcp_C``). The cause was the

@@ -29,39 +29,28 @@ Results
 
 The generated page Wire-load sensitivity (``doc/wire_loads.rst``, written by
 ``loupe_lock/wire_table.py``) holds every row at both wire loads and how its margin moves. Its
-0.15 fF side is the ``values.csv`` of the clean-clone CI run of ddae5cf, and its 0.30 fF side
-the runs of ``make wire-runs`` in ``build/wire_loads/0.30`` of the checkout of ddae5cf, all on
-the schematic of the present cells (the beta-multiplier bias cell, the ring with 36 fixed units
-and the pump with degenerated arrays and double slices for bits 3, 1 and 0). The runs were made
-with ``make -k -j3 wire-runs WIRE=0.30 WIRE_PICK=paired`` and ``make -k -j4 wire-runs WIRE=0.30
-WIRE_PICK=single`` beside each other, and the table with ``python3 -m loupe_lock.wire_table
---thin build/ci_ddae5cf --doubled build/wire_loads/0.30``.
+0.15 fF side is the ``values.csv`` of the clean-clone CI run of 80b2247, and its 0.30 fF side
+the runs of ``make wire-runs`` in ``build/wire_loads/0.30`` of the same cells (commit 2e28545,
+the bias cell with its supply leg), all on the schematic. The runs were made with ``make -k -j1
+wire-runs WIRE=0.30 WIRE_PICK=paired`` and ``make -k -j3 wire-runs WIRE=0.30 WIRE_PICK=single``
+beside each other, and the table with ``python3 -m loupe_lock.wire_table --thin build/ci_80b2247
+--doubled build/wire_loads/0.30``. A row shows miss on its 0.15 fF side at a corner where the CI
+run does not hold it.
 
-With every wire load doubled, the PFD's reset pulse grows by 2.8 to 4.9 ps and keeps 2.7 ps from
-its 50 ps limit at ss (47.3 ps). The static phase error over mismatch rises from 6.54 to 7.04 ps
-at tt, from 7.01 to 7.57 ps at ss and from 6.88 to 7.05 ps at ff. The oscillator's top band falls by under 0.4 % (6.341 GHz
-at ss), and every oscillator row keeps its margin. The loop stays locked at every corner (static
-phase error 0.45 to 3.32 ps, spur -82.7 to -91.4 dBc, model against the run 0.42 to 0.78 %), the
-model rows hold at every corner (lowest bandwidth 6.59, 5.77 and 7.16 MHz at tt, ss and ff), the
-jitter estimate moves by under 0.02 ps, and power at tt is 1.292 mW against 1.282 mW. The
-pump's, filter's, divider's and bias cell's figures move by less than 1 %, and the ladder over
-mismatch seeds at tt gives 6.39 % worst overlap at 0.30 fF against 6.38 %.
+Every run finished, and every row that ran is met at 0.30 fF. The PFD's reset pulse grows by 2.8
+to 4.9 ps and keeps 2.7 ps from its 50 ps limit at ss (47.3 ps). The static phase error over
+mismatch rises by 0.3 to 1.2 ps, to 8.85 ps at worst (tt), and its abs(mean) + 3 sd to 8.99 ps.
+The oscillator's top band falls by under 0.5 % (5.922 GHz at ss), and the box's two worst points
+move by under 0.2 %. The loop stays locked at every corner (static phase error 0.66 to 2.87 ps,
+spur -86.7 to -89.0 dBc, model against the run 0.66 to 0.73 %), the model rows hold (lowest
+bandwidth 6.18, 5.96 and 7.43 MHz at tt, ss and ff), the jitter estimate moves by under 0.02 ps,
+and power at tt is 1.291 mW against 1.281 mW. The ladder over mismatch seeds runs at every corner
+with doubled wire loads, ss included, which stopped at its first time point on the earlier bias
+cell, and its spreads at 3 sd stay under the limits that the box leaves (s15 12.5 % at ff, s0
+17.4 % at ff).
 
 Misses
 ------
 
-- The pfdcp bench at ss with doubled wire loads stopped with "timestep too small" on the
-  reference driver's middle node at 12.094 ns, 94 ps after the last falling edge of the
-  reference, past the end of the bench's 80 ps grid after falling edges (seeds 9, 18 and 25 on
-  the pump with single slices). The grid now runs on to 160 ps, 20 ps apart, and the run at ss
-  with doubled wire loads gives 7.57 ps (``build/wire_loads/0.30/pfdcp/ss``, made from the
-  checkout of 9f748e3's bench by ``signoff sim ... pfdcp --corner ss --at wire=0.30e-15``); at
-  tt the longer grid left every pass within 0.001 ps of the CI run of ddae5cf. The pfdcp runs at
-  tt and ff with doubled wire loads are of the 80 ps grid.
-- The ladder over mismatch seeds stopped at its initial time point at ss with doubled wire
-  loads ("timestep too small", trouble with node en), and on the earlier tree its operating point
-  failed there at the same node, even with the guess on the enable line that mended the same run
-  at ff. Its rows are held at tt, where they are met at 0.30 fF. At ff with doubled wire loads
-  the spread s0 reads 27.7 %, past the 25.11 % that the row holds at tt only.
-- The divider deck and the other deck benches were not run at the passive crossings (the tool
-  item on the pending list); the wire-load runs hold the corners only.
+- None at 0.30 fF. The filter, PFD and divider decks were not run at the passive crossings (the
+  tool item on the pending list); the wire-load runs hold the corners only.

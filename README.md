@@ -26,55 +26,63 @@ flat across the band.
 
 Every figure below is from the schematic (transistors, with 0.15 fF on every local net) unless
 its run says otherwise. The figures at tt, ss and ff come from `signoff run
-signoff/loupe_lock.toml` in a `.ci/run` on a clean clone of 0b3ea0a with an empty HOME, held
-to two cores (`taskset -c 0,1`, so that signoff ran two benches at a time; pytest 609 passed;
-110 minutes; every one of the 40 spec items and both planted faults in the sign-off passed,
-SIGNOFF PASS). The model rows come from the loop model, with parameters measured on
-the cells at that corner by the same script (the model bench). The rows that are not met yet,
-and the parts not built yet, are listed in `signoff/pending`.
+signoff/loupe_lock.toml` in a `.ci/run` on a clean clone of 80b2247 with an empty HOME, held
+to two cores (`taskset -c 0,1`, so that signoff ran two benches at a time; pytest 638 passed;
+85 minutes; every spec item and both planted faults of every landing passed, SIGNOFF PASS;
+165.6 core-minutes of bench CPU). The model rows come from the loop model, with parameters
+measured on the cells at that corner by the same script (the model bench). The rows that are not
+met yet, and the parts not built yet, are listed in `signoff/pending`.
 
 | row | limit | tt | ss | ff | run |
 |---|---|---|---|---|---|
-| lowest band at 0.2 V (GHz) | at most 3.0 | 1.647 | 1.645 | 1.657 | oscillator bench `vco` |
-| highest band at 0.5 V (GHz) | at least 4.5 | 7.294 | 6.366 | 7.944 | oscillator bench `vco` |
-| worst adjacent-band overlap (%) | at least 0 | 7.09 | 4.62 | 8.91 | oscillator bench `vco` |
-| highest band, slow and cold (GHz) | at least 4.5 |  | 7.094 |  | oscillator bench `vco` |
-| lowest band, fast and hot (GHz) | at most 3.0 |  |  | 1.663 | oscillator bench `vco` |
-| highest band, doubled wire loads (GHz, stretch) | at least 4.5 |  | 6.341 |  | oscillator bench `vco` at wire = 0.30 fF |
-| band line settling to 0.1 % (ns) | at most 300 | 26.2 | 48.8 | 27.8 | oscillator bench `vco` |
-| band line shift when fast falls (uV) | -100 to 100 | -35.6 | -83.4 | -16.5 | oscillator bench `vco` |
+| lowest band at 0.2 V (GHz) | at most 3.0 | 1.622 | 1.485 | 1.779 | oscillator bench `vco` |
+| highest band at 0.5 V (GHz) | at least 4.5 | 7.196 | 5.946 | 8.638 | oscillator bench `vco` |
+| worst adjacent-band overlap (%) | at least 0 | 7.31 | 6.27 | 8.01 | oscillator bench `vco` |
+| highest band, slow and cold (GHz) | at least 4.5 |  | 6.512 |  | oscillator bench `vco` |
+| lowest band, fast and hot (GHz) | at most 3.0 |  |  | 1.758 | oscillator bench `vco` |
+| highest band, fast, 100 C, 0.735 V, R and C +20 % (GHz) | at least 4.5 |  |  | 5.636 | end bands bench `range_ends`, the box's slowest top (project row) |
+| lowest band, slow, -40 C, 0.665 V, R and C -20 % (GHz) | at most 3.0 |  | 2.088 |  | end bands bench `range_ends`, the box's fastest bottom (project row) |
+| highest band, doubled wire loads (GHz, stretch) | at least 4.5 |  | 5.922 |  | oscillator bench `vco` at wire = 0.30 fF |
+| band line settling to 0.1 % (ns) | at most 300 | 48.7 | 43.5 | 33.0 | oscillator bench `vco` |
+| band line shift when fast falls (uV) | -100 to 100 | -37.2 | -76.5 | -15.9 | oscillator bench `vco` |
 | divider miscounts at band 15, vctrl at supply | at most 0 | 0 | 0 | 0 | divider bench `divider` |
 | PFD reset pulse (ps) | 30 to 50 | 36.3 | 42.4 | 31.7 | PFD bench `pfd` |
-| bias start-up (ns) | at most 100 | 15.1 | 13.0 | 18.7 | bias bench `bias`, lines loaded with the ring's band line and the pump's bias unit |
-| pump up/down mismatch over 0.2 to 0.5 V, codes 4 to 12 (%) | at most 2.0 | 0.046 | 0.203 | 0.066 | pump bench `pump` |
-| pump mismatch, R and C at -20 % (%) | at most 2.0 |  | 0.408 |  | pump bench `pump`, rscale = cscale = 0.8 |
-| pump turn-on kick (fC) | at most 0.25 | 0.0001 | 0.0001 | 0.0006 | pump start bench `pump_start`, code switched 16 ns ahead of en |
-| pump amplifier settling after 50 mV (ns) | at most 4 | 0.80 | 1.51 | 0.42 | pump bench `pump`, worse of codes 4 and 12 |
+| bias start-up (ns) | at most 100 | 33.0 | 24.9 | 24.6 | bias bench `bias`, lines loaded with the ring's band line and the pump's bias unit |
+| pump up/down mismatch over 0.2 to 0.5 V, codes 4 to 12 (%) | at most 2.0 | 0.044 | 0.127 | 0.074 | pump bench `pump` |
+| pump mismatch, R and C at -20 % (%) | at most 2.0 |  | 0.223 |  | pump bench `pump`, rscale = cscale = 0.8 |
+| pump turn-on kick (fC) | at most 0.25 | 0.0001 | 0.0002 | 0.0006 | pump start bench `pump_start`, code switched 16 ns ahead of en |
+| pump amplifier settling after 50 mV (ns) | at most 4 | 0.81 | 1.56 | 0.40 | pump bench `pump`, worse of codes 4 and 12 |
 | preset source resistance (ohm) | at most 3000 | 1902 | 2617 | 1384 | filter bench `filter` |
 | filter leakage, preset off (nA) | at most 1 | 0.06 | 0.57 | 0.08 | filter bench `filter` |
-| loop bandwidth, lowest (MHz) | at least 4 | 6.40 | 5.64 | 7.06 | model bench `model` (model) |
-| loop bandwidth, highest (MHz) | at most 10 | 8.02 | 7.12 | 8.69 | model bench `model` (model) |
-| phase margin, lowest (deg) | at least 50 | 65.9 | 64.3 | 65.4 | model bench `model` (model) |
-| lowest lock point from the search (V) | at least 0.2 | 0.283 | 0.271 | 0.321 | model bench `model` (model) |
-| highest lock point from the search (V) | at most 0.5 | 0.385 | 0.368 | 0.422 | model bench `model` (model) |
+| loop bandwidth, lowest (MHz) | at least 4 | 6.02 | 5.96 | 7.29 | model bench `model` (model) |
+| loop bandwidth, highest (MHz) | at most 10 | 7.94 | 6.72 | 8.63 | model bench `model` (model) |
+| phase margin, lowest (deg) | at least 50 | 66.0 | 64.9 | 65.5 | model bench `model` (model) |
+| lowest lock point from the search (V) | at least 0.2 | 0.306 | 0.254 | 0.325 | model bench `model` (model) |
+| highest lock point from the search (V) | at most 0.5 | 0.399 | 0.358 | 0.423 | model bench `model` (model) |
 | lock time from reset, worst ratio (us) | at most 3 | 2.002 | 2.002 | 2.002 | model bench `model`, controller RTL against the model, code loaded 16 ns ahead of cp_en |
-| random jitter 1 to 100 MHz (ps rms, estimate) | at most 5 | 3.29 | 3.77 | 2.82 | model bench `model` (estimate from .noise and the ring's impulse sensitivity) (sources at tt / ss / ff: ring devices 2.14 / 2.63 / 1.77, control path 2.32 / 2.54 / 1.96, band line 0.71 / 0.61 / 0.85, filter resistor 0.59 / 0.62 / 0.49, pump 0.20 / 0.23 / 0.17, PFD 0.07 / 0.10 / 0.05, divider 0.09 / 0.13 / 0.06 ps; the reference taken as noiseless) |
+| random jitter 1 to 100 MHz (ps rms, estimate) | at most 5 | 3.27 | 3.92 | 2.66 | model bench `model` (estimate from .noise and the ring's impulse sensitivity) (sources at tt / ss / ff: ring devices 2.15 / 2.67 / 1.70, control path 2.27 / 2.70 / 1.84, band line 0.75 / 0.70 / 0.72, filter resistor 0.54 / 0.60 / 0.48, pump 0.19 / 0.23 / 0.16, PFD 0.07 / 0.10 / 0.05, divider 0.09 / 0.12 / 0.06 ps; the reference taken as noiseless) |
 | locked | 1 | 1 | 1 | 1 | loop bench `loop`, settling run and transistor run |
-| static phase error (ps) | at most 15 | 1.20 | 2.86 | 0.59 | loop bench `loop`, settling run (fitted ring and dividers) |
-| reference spur (dBc) | at most -35 | -88.8 | -83.5 | -88.0 | loop bench `loop`, settling run (fitted ring and dividers) |
-| model against the run, 300 ps phase step (%) | at most 20 | 0.56 | 0.66 | 0.74 | loop bench `loop` |
-| static phase error, worst of 30 mismatch seeds (ps) | at most 15 | 6.54 | 7.01 | 6.88 | mismatch bench `pfdcp`, 30 seeds, 10 mV sigma |
-| power at 4.5 GHz (mW) | at most 12.5 | 1.285 |  |  | power bench `power`, whole top on transistors in lock |
-| worst band overlap over 10 mismatch seeds (%, stretch) | at least 0 | 6.38 |  |  | ladder mismatch bench `vco_mismatch`, 10 seeds |
-| highest bottom of band 0 at 0.2 V over 10 mismatch seeds (GHz) | at most 3.0 | 2.040 |  |  | ladder mismatch bench `vco_mismatch`, 10 seeds |
-| lowest top of band 15 at 0.5 V over 10 mismatch seeds (GHz) | at least 4.5 | 7.043 |  |  | ladder mismatch bench `vco_mismatch`, 10 seeds |
-| largest fall of band 15's top over 10 mismatch seeds, s15 (%) | at most 6.89 | 3.38 |  |  | ladder mismatch bench `vco_mismatch`, 10 seeds; the limit leaves band 15 at 4.5 GHz with fast parts and R and C at +20 % (project row) |
-| largest rise of band 0's bottom over 10 mismatch seeds, s0 (%) | at most 25.11 | 23.87 |  |  | ladder mismatch bench `vco_mismatch`, 10 seeds; the limit leaves band 0 at 3.0 GHz with slow parts and R and C at -20 % (project row) |
+| static phase error (ps) | at most 15 | 1.92 | 3.12 | 0.66 | loop bench `loop`, settling run (fitted ring and dividers) |
+| reference spur (dBc) | at most -35 | -85.9 | -81.3 | -87.1 | loop bench `loop`, settling run (fitted ring and dividers) |
+| model against the run, 300 ps phase step (%) | at most 20 | 0.93 | 0.54 | 0.77 | loop bench `loop` |
+| static phase error, worst of 30 mismatch seeds (ps) | at most 15 | 7.69 | 7.34 | 8.04 | mismatch bench `pfdcp`, 30 seeds, 10 mV sigma |
+| static phase error over mismatch, abs(mean) + 3 sd (ps) | at most 15 | 7.90 | 7.79 | 8.32 | mismatch bench `pfdcp`, 30 seeds (project row) |
+| power at 4.5 GHz (mW) | at most 12.5 | 1.281 |  |  | power bench `power`, whole top on transistors in lock |
+| worst band overlap over 10 mismatch seeds (%, stretch) | at least 0 | 6.66 |  |  | ladder mismatch bench `vco_mismatch`, 10 seeds |
+| highest bottom of band 0 at 0.2 V over 10 mismatch seeds (GHz) | at most 3.0 | 1.751 |  |  | ladder mismatch bench `vco_mismatch`, 10 seeds |
+| lowest top of band 15 at 0.5 V over 10 mismatch seeds (GHz) | at least 4.5 | 6.687 |  |  | ladder mismatch bench `vco_mismatch`, 10 seeds |
+| fall of band 15's top over 10 mismatch seeds, s15, worst seed and mean + 3 sd (%) | at most 20.15 | 7.03, 9.14 |  |  | ladder mismatch bench `vco_mismatch`, 10 seeds; the limit leaves the box's slowest top at 4.5 GHz (project rows) |
+| rise of band 0's bottom over 10 mismatch seeds, s0, worst seed and mean + 3 sd (%) | at most 43.67 | 7.93, 16.01 |  |  | ladder mismatch bench `vco_mismatch`, 10 seeds; the limit leaves the box's fastest bottom at 3.0 GHz (project rows) |
 | controller bench failures | at most 0 | 0 |  |  | logic bench `logic`, cocotb and Icarus, no corner |
 | outputs unknown after reset | at most 0 | 0 |  |  | logic bench `logic`, Icarus reset test |
 | controller worst setup slack, slow and fast libraries with 5 % derate (ns) | at least 0 | 0.442 |  |  | flow bench `flow`, routed on asap7 |
 | controller worst hold slack, slow and fast libraries with 5 % derate (ns) | at least 0 | 0.018 |  |  | flow bench `flow`, routed on asap7 |
 | controller routing, DRC, antenna and timing violations | at most 0 | 0 |  |  | flow bench `flow`, routed on asap7 |
+
+The range holds over the whole box of process, supply, temperature and passives on a part with
+mismatch at 3 sd: `make range-box` runs the end bands at all sixteen corners of the box (the
+table Range over the box, on the cells of 2e28545, which 80b2247 leaves unchanged), and CI holds
+the box's two worst points with the end bands bench.
 
 The loop bench runs at every corner in two parts. Its settling run starts from the preset with
 the band and pump code that the search gives, and closes the loop with the bias cell, PFD,
@@ -88,8 +96,8 @@ filter put on vctrl and no supply or substrate coupling. The lock time misses it
 sensitivity, with the reference taken as noiseless; the stretch row jitter_low (1.5 ps) is
 missed. The static phase error over mismatch takes 30 fixed seeds with a 10 mV sigma threshold
 offset on every transistor of the bias, PFD and pump cells at the lowest pump code. It meets its
-15 ps at every corner, with the pump's arrays degenerated (see the note Mismatch benches), and
-the stretch row spe_tight (5 ps) is missed. The crossings and the doubled wire loads are run by
+15 ps at every corner, as its worst seed and as abs(mean) + 3 sd, with the pump's arrays
+degenerated (see the note Mismatch benches), and the stretch row spe_tight (5 ps) is missed. The crossings and the doubled wire loads are run by
 `make crossings` and `make wire-loads`, and their generated tables (Crossings run, Wire-load
 sensitivity) show what has been run and what missed. The loop bench
 and its CPU per bench in CI are described in the Loop bench note, the model in Loop model.
@@ -109,14 +117,15 @@ of `requirements.txt`):
 | `make phase-noise-plot` | the model bench at tt and its phase noise by source in `doc/plots/phase_noise_tt.png` |
 
 `make loop-transistor` runs the whole loop on transistors from the preset at tt, which takes
-far longer than CI allows (see `doc/notes/loop.rst`).
+far longer than CI allows (see the note Loop bench and its settling run).
 
 The project needs the `signoff` command, which judges every row of the specification at its
 corners. Its last line is the verdict, and only SIGNOFF PASS is signed off. While any item is
 open, the run ends SIGNOFF OPEN and `signoff/pending` lists each one with its reason.
 `signoff/pending` also holds the parts and figures that no signoff item judges yet, such as
-the datasheet, two of the four planted faults and the CI CPU
-budget, so a SIGNOFF PASS of `signoff run` is not yet a release.
+the datasheet, the release run that catches the two release-only planted faults, and the
+review cases of the phase-lock and start work, so a SIGNOFF PASS of `signoff run` is not yet a
+release.
 
 ## Layout of the tree
 
