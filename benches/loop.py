@@ -314,7 +314,7 @@ def settling_deck(parameters, band, code, preset_v, timing, behavioural=()):
     pre holds vctrl and the C1 node at the preset from the operating point on, and pre and
     fast fall and the pump starts at acquire, as the controller does it."""
     pfd = ("xpfd vdd 0 cp_en ref fb up upb dn dnb pfd_model params: vlogic={vdd}" if "pfd" in behavioural
-           else "xpfd vdd 0 cp_en ref fb up upb dn dnb pfd")
+           else "xpfd vdd 0 cp_en ref fb up upb dn dnb pfd\nxwindow vdd 0 cp_en up dn wide lock_window\nCwide wide 0 {wire}")
     cp = (f"xcp vdd 0 cp_en up dn vctrl cp_model params: icp={5e-6 * code:g}" if "cp" in behavioural
           else "xcp vdd 0 cp_en up upb dn dnb icp3 icp2 icp1 icp0 ibn vctrl cp")
     loop_filter = "filter_model" if "filter" in behavioural else "filter"
