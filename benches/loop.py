@@ -85,12 +85,15 @@ TUNING_FLOOR = 0.7
 
 # in-lock transistor runs
 FIT_VOLTS = np.linspace(0.15, 0.55, 6)
-TRANSISTOR_CYCLES = 10
+TRANSISTOR_CYCLES = 12
 FILTER_C1 = 17e-12
 FILTER_C2 = 0.7e-12
 WARMUP_NS = 2
 FREE_SPARE_NS = 1.0
-OFFSET_PS = 60.0
+# The in-lock run starts with the feedback this late, far past the few ps by which the transistor
+# ring and the pump's zero-charge point differ from the model's, so that the comparison with the
+# model reads the loop's gain (design review, case P3).
+OFFSET_PS = 200.0
 # The next feedback edge is foretold from the ring's last RING_PERIODS periods, which lie within
 # RING_SPAN_NS of the edge while the ring runs faster than 260 ps a period.
 RING_PERIODS = 4
@@ -593,8 +596,11 @@ def lock_run(context, band, code, vctrl, name, tail_ns, ratio=RATIO, measures=""
     missing = {"free1", "enable_at", "first_ref", "stop_at"} - set(figures)
     if missing:
         raise SimulationError(f"{name} printed no {', '.join(sorted(missing))}")
-    return figures | {"free1_ns": figures["free1"] * 1e9, "enable_ns": figures["enable_at"] * 1e9,
-                      "first_ns": figures["first_ref"] * 1e9}
+    found = figures | {"free1_ns": figures["free1"] * 1e9, "enable_ns": figures["enable_at"] * 1e9,
+                       "first_ns": figures["first_ref"] * 1e9}
+    if "ring_start" in figures and "ring_end" in figures and figures["ring_end"] > figures["ring_start"]:
+        found["ring_hz"] = RING_PERIODS / (figures["ring_end"] - figures["ring_start"])
+    return found
 
 
 def paused_start(ratio, tail_ns, offset_ps):
@@ -625,7 +631,7 @@ let enable_at = free1 + 1n
 let enable_end = enable_at + 20p
 let first_ref = free1 + {ratio}*(ring_end - ring_start)/{RING_PERIODS} - {offset_ps:g}p
 let stop_at = first_ref + {tail_ns:g}n
-print enable_at first_ref stop_at
+print enable_at first_ref stop_at ring_start ring_end
 alter @vcp_en[pwl] = [ 0 $supply_text $&enable_at $supply_text $&enable_end 0 ]
 alter @vref[pulse] = [ 0 $supply_text $&first_ref 20p 20p 1.98n 4n ]
 stop when time > $&stop_at
@@ -641,16 +647,50 @@ def lock_start(context, band, target):
 
 
 def judge_transistors(context, band, code, vctrl):
-    """Ten reference cycles on transistors from vctrl, feedback late by about OFFSET_PS: the count and the sign of each correction."""
+    """TRANSISTOR_CYCLES reference cycles on transistors from vctrl, feedback late by about OFFSET_PS:
+    the count and the sign of each correction, and the run's errors and free-running ring for the
+    model's comparison."""
     started = clock.monotonic()
     period_ns = 1e9 / REFERENCE_HZ
     run = lock_run(context, band, code, vctrl, "in_lock", TRANSISTOR_CYCLES * period_ns + 1)
+    if "ring_hz" not in run:
+        raise SimulationError("the in-lock run printed no free-running ring period")
 
     time, ref, fb, vctrl_wave, ring, c1_wave = measure.read_columns(context.folder / "in_lock.txt", 6)
     charge = FILTER_C2 * context.parameters["cscale"] * vctrl_wave + FILTER_C1 * context.parameters["cscale"] * c1_wave
     figures = transistor_figures(time, ref, fb, charge, ring, run["enable_ns"] * 1e-9, context.vdd)
+    errors = transistor_errors(time, ref, fb, run["enable_ns"] * 1e-9, context.vdd)
     return figures | {"transistor_cpu_s": analysis_seconds(context.folder / "in_lock.log"),
-                      "transistor_wall_s": clock.monotonic() - started}
+                      "transistor_wall_s": clock.monotonic() - started, "transistor_ring_ghz": run["ring_hz"] / 1e9}, errors
+
+
+def transistor_errors(time, ref, fb, enable, vdd):
+    """Feedback less reference at each of the in-lock run's reference edges."""
+    ref_edges = rising(time, ref, vdd / 2)[:TRANSISTOR_CYCLES]
+    fb_edges = rising(time, fb, vdd / 2, enable)
+    return measure.edge_errors(ref_edges, fb_edges[fb_edges < ref_edges[-1] + 0.5 / REFERENCE_HZ])
+
+
+def model_transistor_errors(parameters, band, code, vctrl, start_error_s, ring_hz, static_error_s, cycles):
+    """The model's errors over the in-lock run's cycles, started from its error and vctrl, with its
+    free-running ring frequency and the pump's zero-charge offset."""
+    loop = model.Loop(parameters, RATIO, vctrl=vctrl, enabled=True)
+    loop.frequency_scale = ring_hz / float(parameters.search.frequency(band, vctrl))
+    loop.phase = 1 - start_error_s * ring_hz / RATIO
+    loop.static_error_s = static_error_s
+    settings = {"vco_en": 1, "cp_en": 1, "pre": 0, "fast": 0, "band": band, "icp": code}
+    edges = []
+    for cycle in range(cycles + 1):
+        edges += [cycle * PERIOD_S + edge for edge in loop.period(settings)]
+    return cycle_errors(PERIOD_S * np.arange(cycles), np.asarray(edges))
+
+
+def transistor_agreement(run_errors, model_errors):
+    """model_error_transistor_pct: the largest difference over the run, in % of its starting error."""
+    run_errors, model_errors = np.asarray(run_errors, dtype=float), np.asarray(model_errors, dtype=float)
+    if np.isnan(run_errors).any() or np.isnan(model_errors).any():
+        raise ValueError("a cycle of the in-lock run or of the model has no single feedback edge")
+    return model.model_error_pct(run_errors, model_errors, run_errors[0])
 
 
 def transistor_figures(time, ref, fb, charge, ring, enable, vdd):
@@ -766,7 +806,8 @@ def main():
         behavioural = [name for name in arguments.behavioural.split(",") if name]
         settling = pool.submit(settling_run, context, parameters, band, code, preset_v, timing, behavioural)
         transistors = pool.submit(judge_transistors, context, band, code, start)
-        figures |= settling.result() | transistors.result()
+        transistor_figures_found, transistor_run = transistors.result()
+        figures |= settling.result() | transistor_figures_found
 
     settled, ref_edges, errors, response = judge_settling(context.folder / "settling.txt", timing, context.vdd)
     figures |= settled
@@ -775,6 +816,10 @@ def main():
         model_response = model.phase_step_response(parameters, band, RATIO, settled["vctrl_lock_v"], STEP_PS * 1e-12,
                                                    RESPONSE_CYCLES)
         figures |= agreement(response, model_response)
+        model_run = model_transistor_errors(parameters, band, code, start, transistor_run[0],
+                                            transistor_figures_found["transistor_ring_ghz"] * 1e9,
+                                            settled["spe_signed_ps"] * 1e-12, len(transistor_run))
+        figures["model_error_transistor_pct"] = transistor_agreement(transistor_run, model_run)
     figures["locked"] = int(settled["settling_locked"] and figures["count_ok"] and figures["correction_ok"])
     figures |= {"model_settle_ns": timing["model_settle_cycles"] * PERIOD_S * 1e9, "step_ns": timing["step_edge_s"] * 1e9,
                 "stop_ns": timing["stop_s"] * 1e9, "transistor_start_v": start, "model_preset_v": parameters.preset_v,

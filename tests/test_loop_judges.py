@@ -325,7 +325,7 @@ def test_start_levels_missing_from_the_log_fail(log):
 
 
 def in_lock(errors, steps, ring_counts=None):
-    """Ten reference cycles with feedback later by errors, the filter's charge stepping by steps
+    """TRANSISTOR_CYCLES reference cycles with feedback later by errors, the filter's charge stepping by steps
     after each reference edge, and ring_counts ring periods in each feedback period (RATIO by
     default)."""
     cycles = loop.TRANSISTOR_CYCLES
@@ -341,7 +341,7 @@ def in_lock(errors, steps, ring_counts=None):
 
 
 def test_right_count_and_sign():
-    errors = np.linspace(30e-12, -12e-12, 10)
+    errors = np.linspace(30e-12, -12e-12, loop.TRANSISTOR_CYCLES)
     figures = loop.transistor_figures(*in_lock(errors, 1e-15 * errors / 1e-12), 0.5e-9, VDD)
     assert figures["count_ok"] == 1 and figures["correction_ok"] == 1
     assert figures["first_error_ps"] == pytest.approx(30.0, abs=0.01)
@@ -349,22 +349,22 @@ def test_right_count_and_sign():
 
 
 def test_a_correction_of_the_wrong_sign_fails():
-    errors = np.linspace(30e-12, -12e-12, 10)
+    errors = np.linspace(30e-12, -12e-12, loop.TRANSISTOR_CYCLES)
     figures = loop.transistor_figures(*in_lock(errors, -1e-15 * errors / 1e-12), 0.5e-9, VDD)
     assert figures["correction_ok"] == 0 and figures["count_ok"] == 1
 
 
 def test_one_period_off_by_a_ring_cycle_fails():
-    errors = np.full(10, 20e-12)
-    counts = [loop.RATIO] * 11
+    errors = np.full(loop.TRANSISTOR_CYCLES, 20e-12)
+    counts = [loop.RATIO] * (loop.TRANSISTOR_CYCLES + 1)
     counts[4] = loop.RATIO + 1
-    figures = loop.transistor_figures(*in_lock(errors, np.full(10, 1e-15), counts), 0.5e-9, VDD)
+    figures = loop.transistor_figures(*in_lock(errors, np.full(loop.TRANSISTOR_CYCLES, 1e-15), counts), 0.5e-9, VDD)
     assert figures["count_ok"] == 0
     assert figures["ring_cycles_max"] == loop.RATIO + 1
 
 
 def test_no_feedback_fails():
-    time, ref, fb, charge, ring = in_lock(np.full(10, 20e-12), np.full(10, 1e-15))
+    time, ref, fb, charge, ring = in_lock(np.full(loop.TRANSISTOR_CYCLES, 20e-12), np.full(loop.TRANSISTOR_CYCLES, 1e-15))
     with pytest.raises(ValueError):
         loop.transistor_figures(time, ref, np.zeros_like(fb), charge, ring, 0.5e-9, VDD)
 
@@ -424,3 +424,43 @@ def test_the_search_returns_its_band_and_the_band_frequency(monkeypatch, target,
     found, hertz = loop.search_band(None, 0.3, target)
     assert found == band
     assert hertz == (None if band == 0 else pytest.approx(2.0e9 + band * 0.3e9))
+
+
+# the model against the in-lock run
+
+def test_the_model_agrees_with_itself_and_reads_a_gain_off_by_two():
+    values = parameters()
+    vctrl = values.search.lock_point(6, 4e9)
+    ring = float(values.search.frequency(6, vctrl))
+    run = loop.model_transistor_errors(values, 6, 7, vctrl, 200e-12, ring, 0.0, loop.TRANSISTOR_CYCLES)
+    assert run[0] == pytest.approx(200e-12, abs=0.5e-12)
+    assert loop.transistor_agreement(run, run) == 0
+    for scale in (2.0, 0.5):
+        data = values.to_dict()
+        data["pump"] = dict(data["pump"], up=[[scale * i for i in row] for row in data["pump"]["up"]],
+                            down=[[scale * i for i in row] for row in data["pump"]["down"]])
+        other = loop.model_transistor_errors(model.Parameters.from_dict(data), 6, 7, vctrl, 200e-12, ring, 0.0,
+                                             loop.TRANSISTOR_CYCLES)
+        assert loop.transistor_agreement(run, other) > 25
+    # a correction of the wrong sign runs away from the start
+    assert loop.transistor_agreement(run, 2 * run[0] - run) > 100
+
+
+def test_the_model_takes_the_runs_ring_and_offset():
+    values = parameters()
+    vctrl = values.search.lock_point(6, 4e9)
+    ring = float(values.search.frequency(6, vctrl))
+    base = loop.model_transistor_errors(values, 6, 7, vctrl, 200e-12, ring, 0.0, loop.TRANSISTOR_CYCLES)
+    # a ring 0.1 % fast walks the feedback early by about 4 ps a cycle on its own
+    fast = loop.model_transistor_errors(values, 6, 7, vctrl, 200e-12, 1.001 * ring, 0.0, loop.TRANSISTOR_CYCLES)
+    assert fast[-1] < base[-1] - 10e-12
+    # a zero-charge offset of 5 ps leaves the loop 5 ps later in the end
+    late = loop.model_transistor_errors(values, 6, 7, vctrl, 200e-12, ring, 5e-12, loop.TRANSISTOR_CYCLES)
+    assert late[-1] > base[-1]
+
+
+@pytest.mark.parametrize("run, other", [([200e-12, 150e-12, float("nan")], [200e-12, 150e-12, 100e-12]),
+                                        ([200e-12, 150e-12], [200e-12, 150e-12, 100e-12])])
+def test_an_agreement_of_broken_errors_fails(run, other):
+    with pytest.raises(ValueError):
+        loop.transistor_agreement(run, other)
