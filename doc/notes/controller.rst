@@ -305,13 +305,12 @@ band_15        0.717  band 15 too slow at the preset, 4.5 GHz in band 15 at   18
 Results
 -------
 
-From ``python3 -m benches.logic`` at commit 8c45857, against the loop model (model, no
-transistors): ``unknown_outputs = 0``, ``failures = 0`` and ``code_lead_ns = 16``. The run
-takes 15 s of CPU (14.5 s for the RTL before the load state, on the same machine), of which
-about 7 s is the simulator's Python importing numpy and scipy. ``signoff sim
-signoff/loupe_lock.toml logic --corner tt`` on the same commit printed the same figures and
-met rows ``logic_bench`` and ``logic_reset``. Lock times are from reset release (or from the
-event named) to ``locked`` rising.
+From ``signoff sim signoff/loupe_lock.toml logic`` on the controller with the phase criterion,
+the detector's delay and the count of short locks (run folder ``build/h1/logic``), against the
+loop model with the case parameters (model, no transistors, a lock window margin of 45 ps):
+``unknown_outputs = 0``, ``failures = 0`` and ``code_lead_ns = 16``, rows ``logic_bench`` and
+``logic_reset`` met. The run takes about 100 s of CPU, most of it the 100,000 cycles of the noise
+case. Lock times are from reset release (or from the event named) to ``locked`` rising.
 
 ======================  ==========================================================  =========
 case                    checks                                                      result
@@ -320,40 +319,54 @@ every_ratio_locks       each ratio from reset locks within 3 us, on a band the  
                         search can give, with ``icp`` = ``pump_code(band)``, the
                         band register agreeing, and stays locked 256 cycles with
                         vctrl inside 0.2 to 0.5 V: bands 2, 5, 7, 9 at N = 12, 14,
-                        16, 18, each in 2.002 us
+                        16, 18, in 2.270, 2.014, 2.014 and 2.014 us
 calibration_fails       too_fast ends on band 0, too_slow on band 15, both in       passed
                         cal_fail exactly 500 cycles after acquire, never locked,
                         then held with ``cp_en`` low and ``pre`` high
-end_band_locks          band_0 locks on band 0 in 2.002 us at 0.272 V, band_15 on   passed
-                        band 15 in 2.002 us at 0.446 V, both with ``icp`` from the
-                        table
-loss_of_lock            a 1 % slowing over 256 cycles stays locked 768 cycles more  passed
-                        (vctrl 0.312 V), then a ramp towards 20 % slower puts
-                        vctrl at 0.699 V and is flagged at a scale of 0.816 by the
-                        running sum (last window -1), and the loss flag clears on
-                        a write of 1
+end_band_locks          band_0 locks on band 0 in 2.014 us, band_15 on band 15 in   passed
+                        2.142 us, both with ``icp`` from the table
+loss_of_lock            a 1 % slowing over 256 cycles stays locked 768 cycles       passed
+                        more, then a ramp towards 20 % slower over 16384 cycles
+                        is lost at the rail (vctrl 0.655 V, scale 0.840, last
+                        window 0),
+                        and the loss flag clears on a write of 1
 ratio_write_relocks     a write of N = 18 while locked at 16 drops ``locked`` at    passed
                         once, goes through bias wait and search, and relocks on
-                        band 9 in 1.986 us from the write
+                        band 9 in 1.998 us from the write
 relock_on_loss          with relock, a step to 20 % slower is lost and relocks on   passed
-                        band 11 in 1.984 us; without it, ``cal_fail`` comes 500
-                        cycles after the loss with the pump on and band 7 kept
-                        until then
+                        band 11 in 1.996 us; without it, ``cal_fail`` comes 500
+                        cycles after the loss with the pump on
 manual_codes            the manual band gives the table code at every band 0 to     passed
                         15 without a search, pump overrides 15, 1 and 9 give 12, 4
                         and 9, and both overrides go from bias wait through load
                         to acquire without a search and lock
-code_leads_enable       on a search from reset (band 7, 2.002 us), a relock after   passed
-                        a step to 20 % slower (band 11, 1.984 us), a ratio write
-                        with the pump override (code 12, 1.986 us) and the manual
-                        band (band 6, 0.834 us from the write), the band and
-                        ``icp`` are loaded exactly 4 cycles (16 ns) before
-                        ``cp_en`` rises, with ``pre`` and ``fast`` high until that
-                        edge, and do not move while ``cp_en`` is high, a pump
-                        override written while locked included
+first_window            with the preset at the manual band's own frequency, the     passed
+                        first window after acquire reads -1 (within one edge of
+                        its 32), where a window opened on the acquire edge read -4
+rail_short_fails        band 15 0.5 % and 0.02 % short of 4.5 GHz at the rail,      passed
+                        relock on and off: never in the window, cal_fail 3.47 us
+                        after the ratio write
+short_locks_fail        after each lock the ring runs 3 % slow until the loss:      passed
+                        the third short lock ends in cal_fail, 5.53 us after the
+                        first lock with relock and 2.82 us without
+lock_in_window          lock is declared with the model's phase error under the     passed
+                        window over the last 8 cycles (5.3 ps at worst), and half
+                        the pump current locks later (2.142 against 2.014 us)
+noisy_lock_holds        a 15 ps static phase error with 5 ps rms of seeded jitter   passed
+                        locks in 2.014 us and stays locked 100,000 cycles with no
+                        wide pulse (mean 15.0 ps, 5.2 ps rms)
+release_window_ends     at N = 12 the earliest release puts the first feedback      passed
+                        edge 412 ps ahead of the next reference edge; both ends of
+                        the release window lock in 2.270 us
+code_leads_enable       on a search from reset, a relock after a step to 20 %       passed
+                        slower, a ratio write with the pump override and the
+                        manual band, the band and ``icp`` are loaded exactly 4
+                        cycles (16 ns) before ``cp_en`` rises, with ``pre`` and
+                        ``fast`` high until that edge, and do not move while
+                        ``cp_en`` is high
 reset_mid_search        ``rst_n`` asserted 100 cycles into the search puts every    passed
-                        output (``msel`` included) at its reset value before the
-                        next edge, and the next start locks in 1.994 us
+                        output at its reset value before the next edge, and the
+                        next start locks in 2.006 us
 unused_address_write    writes of 0xff to addresses 8 to 15, 5 and 6 while          passed
                         locked change no register or output, unused addresses
                         read 0, and lock is held
