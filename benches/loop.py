@@ -19,6 +19,7 @@ PERIOD_S = 1 / REFERENCE_HZ
 RATIO = 16
 PRESET = 0.42
 BIAS_WAIT_NS = 300
+FIRST_REF_NS = 0.5
 TRANSISTOR_SETTLE_NS = 800
 WORKERS = 2
 
@@ -118,15 +119,16 @@ def step(name, at_ns, rising):
             f"x{name} vdd 0 {name}_in {name} logic_driver\n")
 
 
-def controls(band, code, msel, pre_ns, fast_ns, enable_ns):
-    """The codes and enables that the controller holds; pre and fast fall and the pump starts at the given times.
+def controls(band, code, msel, pre_ns, fast_ns, enable_ns, hold_ns=None):
+    """The codes and enables that the controller holds; pre and fast fall, the pump starts and the
+    counter's hold falls at the given times.
 
     A time of None holds that line low from the start."""
     lines = [level("bias_en", True), level("vco_en", True)]
     lines += [level(f"band{bit}", band >> bit & 1) for bit in range(4)]
     lines += [level(f"icp{bit}", code >> bit & 1) for bit in range(4)]
     lines += [level(f"msel{bit}", msel >> bit & 1) for bit in range(2)]
-    lines += [level("div_hold", False)]
+    lines += [step("div_hold", hold_ns, False) if hold_ns else level("div_hold", False)]
     lines += [step("pre", pre_ns, False) if pre_ns else level("pre", False)]
     lines += [step("fast", fast_ns, False) if fast_ns else level("fast", False), step("cp_en", enable_ns, True)]
     return "".join(lines)
@@ -142,6 +144,20 @@ DRIVER = """.subckt logic_driver vdd vss in out
 Nn out in vss vss nmos_lvt l=21n nfin=1
 Np out in vdd vdd pmos_lvt l=21n nfin=1
 Cout out vss {wire}
+.ends
+* The lock window's input gate and its inverter, as the settling run's load on the PFD's outputs.
+* The whole window cell doubled that run's CPU, and its wide output goes nowhere there; the
+* window bench and the in-lock run carry it whole.
+.subckt window_input vdd vss up dn
+Npidle1 idle_stack up vdd vdd pmos_lvt l=21n nfin=2
+Npidle2 idle dn idle_stack vdd pmos_lvt l=21n nfin=2
+Nnidle1 idle up vss vss nmos_lvt l=21n nfin=1
+Nnidle2 idle dn vss vss nmos_lvt l=21n nfin=1
+Cidle idle vss {wire}
+Cidle_stack idle_stack vss {wire}
+Nppulse pulse idle vdd vdd pmos_slvt l=21n nfin=2
+Nnpulse pulse idle vss vss nmos_slvt l=21n nfin=2
+Cpulse pulse vss {wire}
 .ends
 .subckt clock_driver vdd vss in out
 Nn1 mid in vss vss nmos_lvt l=21n nfin=2
@@ -295,14 +311,19 @@ def feedback_marks(timing):
                 f"{STEP_PS * 1e-12 * REFERENCE_HZ:.9g}*min(max(({lead} - {timing['step_at_s']:.9g})/{STEP_RAMP_NS}n, 0), 1)")
     reference = f"{REFERENCE_HZ:g}*({lead} - {timing['first_s']:.12g})"
     gap = f"({feedback} - {reference})"
-    return (f"Bfb_marks fb_marks 0 V=v(fb_early)*(abs({gap} - floor({gap} + 0.5)) > "
-            f"{MARK_GATE_PS * 1e-12 * REFERENCE_HZ:.6g})\n")
+    # Before the reference starts the feedback keeps its own marks.
+    early = "" if "enable_s" not in timing else f" + ({lead} < {timing['enable_s'] - PERIOD_S / 4:.12g})"
+    return (f"Bfb_marks fb_marks 0 V=v(fb_early)*min(1, (abs({gap} - floor({gap} + 0.5)) > "
+            f"{MARK_GATE_PS * 1e-12 * REFERENCE_HZ:.6g}){early})\n")
 
 
-def clock_source(name, first_s, lead_ps=0.0):
-    """A 250 MHz clock rising at first_s and every period, with edges of about 20 ps, lead_ps early."""
+def clock_source(name, first_s, lead_ps=0.0, start_s=None):
+    """A 250 MHz clock rising at first_s and every period, with edges of about 20 ps, lead_ps early.
+
+    With start_s the clock is held low before start_s, which must fall where it is low."""
+    gate = "" if start_s is None else f"*(time + {lead_ps:g}p > {start_s:.12g})"
     return (f"B{name} {name} 0 V={{vdd}}/2*(1 + tanh(70*sin(2*pi*{REFERENCE_HZ:g}*"
-            f"(time + {lead_ps:g}p - {first_s:.12g}))))\n")
+            f"(time + {lead_ps:g}p - {first_s:.12g})))){gate}\n")
 
 
 def control_step(name, at_ns, rising, lead_ps=0.0):
@@ -317,7 +338,7 @@ def settling_deck(parameters, band, code, preset_v, timing, behavioural=()):
     pre holds vctrl and the C1 node at the preset from the operating point on, and pre and
     fast fall and the pump starts at acquire, as the controller does it."""
     pfd = ("xpfd vdd 0 cp_en ref fb up upb dn dnb pfd_model params: vlogic={vdd}" if "pfd" in behavioural
-           else "xpfd vdd 0 cp_en ref fb up upb dn dnb pfd\nxwindow vdd 0 cp_en up dn wide lock_window\nCwide wide 0 {wire}")
+           else "xpfd vdd 0 cp_en ref fb up upb dn dnb pfd\nxwindow vdd 0 up dn window_input")
     cp = (f"xcp vdd 0 cp_en up dn vctrl cp_model params: icp={5e-6 * code:g}" if "cp" in behavioural
           else "xcp vdd 0 cp_en up upb dn dnb icp3 icp2 icp1 icp0 ibn vctrl cp")
     loop_filter = "filter_model" if "filter" in behavioural else "filter"
@@ -326,13 +347,16 @@ def settling_deck(parameters, band, code, preset_v, timing, behavioural=()):
     acquire_ns = timing["acquire_s"] * 1e9
     lines += [control_step("pre_in", acquire_ns, True), "xpre vdd 0 pre_in pre logic_driver\n",
               control_step("cp_en_in", acquire_ns, False), "xcp_en vdd 0 cp_en_in cp_en logic_driver\n"]
-    marks = [clock_source("ref_early", timing["first_s"], MARK_LEAD_PS), feedback_marks(timing),
+    # The reference starts a quarter period before the enabling edge, in its low half, so that no
+    # edge comes in the run's first picoseconds, where one stopped the run at ss.
+    quiet = timing["enable_s"] - PERIOD_S / 4
+    marks = [clock_source("ref_early", timing["first_s"], MARK_LEAD_PS, quiet), feedback_marks(timing),
              control_step("acquire_early", acquire_ns, True, MARK_LEAD_PS)]
     marks += [f"x{name}_marks {node} step_marks params: level={{vdd/2}} space={MARK_SPACE_PS}p\n"
               for name, node in (("ref", "ref_early"), ("fb", "fb_marks"), ("acquire", "acquire_early"))]
     return f"""vdd vdd 0 {{vdd}}
 .include {ROOT}/behavioural/models.sp
-{clock_source("ref_in", timing["first_s"])}xref_driver vdd 0 ref_in ref clock_driver
+{clock_source("ref_in", timing["first_s"], start_s=quiet)}xref_driver vdd 0 ref_in ref clock_driver
 {"".join(lines)}xbias vdd 0 bias_en ibn ibp bias
 {pfd}
 {cp}
@@ -530,8 +554,11 @@ def transistor_deck(band, code, vctrl, name, stop_ns, first_ref_ns=None, enable_
     enable = stop_ns + 1 if enable_ns is None else enable_ns
     first = stop_ns + 1 if first_ref_ns is None else first_ref_ns
     if preset:
+        # As the controller starts: the counter held through the bias wait, then pre and fast
+        # fall, cp_en rises and the counter is released ENABLE_DELAY_PS after the enabling
+        # reference edge, which the PFD misses.
         supply, start_mode = "pwl(0 0 1n {vdd})", ""
-        start = controls(band, code, ratio // 2 - 6, BIAS_WAIT_NS, BIAS_WAIT_NS, enable)
+        start = controls(band, code, ratio // 2 - 6, enable, enable, enable, hold_ns=enable)
     else:
         supply, start_mode = "{vdd}", " uic"
         start = controls(band, code, ratio // 2 - 6, None, None, enable)
@@ -547,7 +574,7 @@ def transistor_deck(band, code, vctrl, name, stop_ns, first_ref_ns=None, enable_
     return f"""vdd vdd 0 {supply}
 vpll pll_vdd 0 {supply}
 {reference(first)}{start}
-.include {ROOT}/cells/pll.sp
+{top_with_window_input()}
 xpll pll_vdd 0 ref bias_en vco_en cp_en pre fast band3 band2 band1 band0 icp3 icp2 icp1 icp0 msel1 msel0 div_hold clk_out fb wide pll
 Cload clk_out 0 50f
 {DRIVER}* KLU gave the feedback edges of Sparse 1.3 to 0.01 ps at tt, in about 15 % less CPU.
@@ -560,6 +587,22 @@ set wr_vecnames
 {measures}wrdata {name}.txt v(ref) v(fb) v(xpll.vctrl) v(xpll.ring) v(xpll.xfilter.c1)
 .endc
 """
+
+
+WINDOW_LINE = "xwindow vdd vss cp_en up dn wide lock_window"
+
+
+def top_with_window_input():
+    """The analog top's netlist with the lock window cell replaced by its input gate.
+
+    With the whole window cell the in-lock run stopped with "timestep too small" at tt and ff
+    (10.8 and 54.8 ns, 2 ps and 1.5 ps steps alike), and a copy of the cell cut down in turn put
+    the stop in its two delay copies, while the window bench runs the cell whole at every corner.
+    The input gate keeps the window's load on the PFD's outputs, and wide is held low."""
+    text = (ROOT / "cells" / "pll.sp").read_text()
+    if text.count(WINDOW_LINE) != 1:
+        raise SimulationError("the analog top does not hold the lock window's instance line once")
+    return text.replace(WINDOW_LINE, "xwindow vdd vss up dn window_input\nRwide wide vss 1meg")
 
 
 def fitted_ring(volts, hertz, vmid=0.35):
@@ -753,10 +796,17 @@ def transistor_settling(context, band, code):
     """The all-transistor run from the preset, timed."""
     started, cpu = clock.monotonic(), cpu_seconds()
     stop = BIAS_WAIT_NS + TRANSISTOR_SETTLE_NS
+    # reference edges at FIRST_REF_NS and every period; the enabling edge is the first at or after
+    # the bias wait, and the controller's lines switch ENABLE_DELAY_PS after it
+    period_ns = 1e9 / REFERENCE_HZ
+    enabling_ns = FIRST_REF_NS + math.ceil((BIAS_WAIT_NS - FIRST_REF_NS) / period_ns) * period_ns
+    enable_ns = enabling_ns + ENABLE_DELAY_PS * 1e-3
     figures = context.run("transistor_settling", transistor_deck(band, code, PRESET * context.vdd, "transistor_settling", stop,
-                                                                  0.5, BIAS_WAIT_NS, preset=True))
+                                                                  FIRST_REF_NS, enable_ns, preset=True))
     time, ref, fb, vctrl, ring, _ = measure.read_columns(context.folder / "transistor_settling.txt", 6)
-    ref_edges, fb_edges = rising(time, ref, context.vdd / 2, BIAS_WAIT_NS * 1e-9), rising(time, fb, context.vdd / 2, BIAS_WAIT_NS * 1e-9)
+    # the first counted reference edge is the one after the enabling edge
+    ref_edges = rising(time, ref, context.vdd / 2, enable_ns * 1e-9)
+    fb_edges = rising(time, fb, context.vdd / 2, enable_ns * 1e-9)
     errors = measure.edge_errors(ref_edges, fb_edges)
     locked = settled_cycle(errors) is not None and abs(len(fb_edges) - len(ref_edges)) <= 1
     ring_edges = rising(time, ring, context.vdd / 2, time[-1] - LOCK_CYCLES / REFERENCE_HZ)

@@ -122,6 +122,21 @@ band, code, ratio and settled vctrl, with parameters measured on the cells at th
 loop gain off by a factor of two gives over 20 %, and so does a response of the wrong sign
 (``tests/test_model.py``).
 
+The row ``model_agreement_transistor`` reads ``loop.model_error_transistor_pct``, the same
+figure taken against the loop bench's all-transistor in-lock run, which starts with the
+feedback about 200 ps late:
+
+.. math::
+
+   \text{model\_error\_transistor\_pct} = 100 \max_k |e_\text{run}[k] - e_\text{model}[k]| / |e_\text{run}[0]|
+
+over the run's twelve reference edges, k = 0 its first. The time-domain model starts from the
+run's first error and control voltage, runs its ring at the run's own free-running frequency
+and carries the settling run's static phase error as the pump's zero-charge offset, since the
+transistor ring runs 0.04 to 0.1 % off its fitted tuning and the pump's zero sits a few ps from
+zero. A gain off by two, a correction of the wrong sign and a start with either offset left out
+are unit tests (``tests/test_loop_judges.py``).
+
 Band search and lock points
 ---------------------------
 

@@ -345,7 +345,9 @@ first_window            with the preset at the manual band's own frequency, the 
                         its 32), where a window opened on the acquire edge read -4
 rail_short_fails        band 15 0.5 % and 0.02 % short of 4.5 GHz at the rail,      passed
                         relock on and off: never in the window, cal_fail 3.47 us
-                        after the ratio write
+                        after the ratio write; the model's rail is its last
+                        measured tuning point, 0.55 V, past which it holds the
+                        frequency flat (Loop model, Band search and lock points)
 short_locks_fail        after each lock the ring runs 3 % slow until the loss:      passed
                         the third short lock ends in cal_fail, 5.53 us after the
                         first lock with relock and 2.82 us without
@@ -400,8 +402,9 @@ search keeping a bit only below 64 edges            3         every_ratio_locks 
 
 With ``div_hold`` the case code_leads_enable also checks, at every rise of ``cp_en``, that
 ``div_hold`` was high through load, falls on the edge that raises ``cp_en`` and stays low
-while it is high, and that it is low in every cycle of the search. The bench's model keeps its
-divider running whatever ``div_hold`` says, so the lock times do not move. From ``signoff sim
+while it is high, and that it is low in every cycle of the search. At that commit the bench's
+model kept its divider running whatever ``div_hold`` said; it now holds it and restarts a full
+count on release (case first_window). From ``signoff sim
 signoff/loupe_lock.toml logic`` at commit 601430a the bench printed ``unknown_outputs = 0``,
 ``failures = 0`` and ``code_lead_ns = 16`` and met rows ``logic_bench`` and ``logic_reset``.
 Two slips in copies of that RTL were each caught by code_leads_enable alone (one failure

@@ -17,16 +17,30 @@ band line's time constant. Nothing is shared with the model bench or kept betwee
 and dividers (``ring_model`` in ``behavioural/models.sp``). The ring's frequency is a table of
 the measured tuning against vctrl: the search tuning until acquire, then the lock tuning,
 reached with the band line's measured time constant, as when fast falls. pre holds vctrl and
-the filter's C1 node at the preset from the operating point until acquire at 10 ns, when pre
-falls and the pump starts, as the controller does it. The first reference edge after acquire
-comes 250 ps ahead of a feedback edge. The run lasts until 1.2 times the cycle at which the
-time-domain model (``model.Loop``) settles from the same start, plus 32 cycles (64 to 300
-cycles). It is settled when those last 32 cycles lie within 1.5 ps of their mean, and lock, the
-static phase error and the reference spur are judged on them. The fitted feedback then steps
-back by 300 ps, ramped in while the feedback is low, and the run goes on for 40 cycles.
-model_error_pct is the largest difference between that response and the z-domain model's
-response to the same step at the run's lock voltage, as a share of the step (defined in
-Loop model, section Response to a phase step).
+the filter's C1 node at the preset from the operating point on. The run starts as the
+controller does (design review, cases Q1 and T3): the enabling reference edge comes just after
+10 ns, and 50 ps after it (the controller's clock to output and its wire) pre and fast fall and
+cp_en rises, so the PFD misses that edge. The counter, held until that edge, gives its first
+feedback edge at the early end of its release window, N - 2 ring cycles and the divider's delay
+after the edge (the note PFD and divider, Hold), so that the feedback leads the next reference
+edge and dn comes first, the worse end for the start. The reference is held low until a
+quarter period before the enabling edge, so that no edge comes in the run's first picoseconds.
+The time-domain model (``model.Loop``) starts in the same way: its PFD misses the enabling edge
+and its divider restarts a full count from the same release phase. The run lasts until 1.2
+times the cycle at which the model settles from that start, plus 32 cycles (64 to 300 cycles),
+but never less than the model's settling plus the 32 judged cycles and 8 more, so that the cap
+never opens the judged window before the model has settled (case T4). It is settled when those
+last 32 cycles lie within 1.5 ps of their mean, and lock, the static phase error and the
+reference spur are judged on them. The fitted feedback then steps back by 300 ps, ramped in
+while the feedback is low, and the run goes on for 40 cycles. model_error_pct is the largest
+difference between that response and the z-domain model's response to the same step at the
+run's lock voltage, as a share of the step (defined in Loop model, section Response to a phase
+step). Over the first 40 cycles the bench prints vctrl's lowest level (``start_vctrl_min_v``)
+and the time from the enabling edge after which the pump's replica stays within 2 mV of vctrl,
+sampled 1 ns before each reference edge, where the pump is quiet (``replica_recovery_ns``).
+The lock window's input gate and its inverter load the PFD's outputs as the window cell does in
+the top; the whole cell doubled the run's CPU at tt (1287 s against about 600 s), and its wide
+output goes nowhere in this run.
 
 The ring's phase is integrated on a capacitor as cycles less ``fnom * time``, so the node stays
 small and keeps its precision. The run takes gear steps of up to 40 ps between clock edges.
@@ -34,15 +48,26 @@ A chain of XSPICE delay events, 16 ps apart from 80 ps ahead of each reference a
 edge, puts breakpoints there, so that ngspice takes short steps across each edge. The chain
 carries no signal into the loop.
 
-**In-lock transistor run.** The whole top runs on transistors, in one ngspice run. With the
-pump off, ngspice pauses 2 ns in and then at each feedback edge. At the second edge the bench
-sets the pump's enable 1 ns later and starts the reference so that the next feedback edge,
-foretold from the ring's last four periods, is 60 ps late at the source (about 41 ps at the
-PFD, after the reference's two driver inverters). The run then goes on for ten reference
-cycles. Every feedback period must hold exactly 16
-ring periods, and on every cycle whose phase error is over 15 ps the filter's charge must move
-with the sign of the error. The figure ``locked`` is 1 only when the settling run settled and
-both checks of the transistor run hold.
+**In-lock transistor run.** The whole top runs on transistors, in one ngspice run, but for
+the lock window cell, which is replaced by its input gate with wide held low (see Design failures
+met, Window cell in the in-lock run). With the pump off, ngspice pauses 2 ns in and then at each
+feedback edge. At the second edge the bench sets the pump's enable 1 ns later and starts the
+reference so that the next feedback edge, foretold from the ring's last four periods, is 200 ps
+late at the source. The run then goes on for twelve reference cycles. Every feedback period
+must hold exactly 16 ring periods, and on every cycle whose phase error is over 15 ps the
+filter's charge must move with the sign of the error. The figure ``locked`` is 1 only when the
+settling run settled and both checks of the transistor run hold.
+
+**The model against the transistor run.** The same run's phase errors at its twelve reference
+edges are compared with the time-domain model's, started from the run's first error and its
+control voltage, with the run's own free-running ring (its last four periods before the pump
+starts, against the model's tuning at that voltage) and the settling run's static phase error
+as the pump's zero-charge offset (design review, cases M4 and P3). model_error_transistor_pct
+is the largest difference over the cycles in percent of the first error (defined in Loop
+model, section Response to a phase step), held by the project row
+model_agreement_transistor at 20 % at every corner. The 200 ps start is far past the few ps by
+which the transistor ring and the pump's zero differ from the model's, so a loop gain off by
+two reads well over 20 % (unit tests in ``tests/test_loop_judges.py``).
 
 Results
 -------

@@ -156,9 +156,14 @@ Rows
 lock tuning reaches that ratio's frequency within 0.2 to 0.5 V, each at its own lock point, with
 the pump code of the controller's table. ``vctrl_lock_min_v`` and ``vctrl_lock_max_v`` are the
 lowest and highest lock points that the band search can leave, over the four ratios and the
-count's quantisation. ``lock_us`` is the worst over the four ratios of the controller RTL run
-against the model with this parameter file, each ratio in a folder of its own, since the logic
-bench clears its folder first. ``line_jitter_ps`` is the band line's share of the jitter at
+count's quantisation. ``lock_us`` is the worst over the four ratios and both ends of the
+counter's release window (the earliest release, N - 2 counter clocks' worth of ring cycles
+before the next reference edge, and the full count) of the controller RTL run against the model
+with this parameter file, each run in a folder of its own, since the logic bench clears its
+folder first. The model holds its divider while ``div_hold`` is high, misses the enabling edge
+and takes the controller's phase criterion, with the lock window's margin that the bench
+measures on the window cell (``window_margin_ps``, from the window deck of the lock window
+bench) as its window. ``line_jitter_ps`` is the band line's share of the jitter at
 N = 16, worst over the bands that the search can give, each at its lock point. The line's noise
 on ``vb`` from .noise, times the square of the line gain measured at that band, is taken as the
 ring's frequency noise and passed through the loop. It is only that share, and the row
