@@ -4,7 +4,7 @@ PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export OPENBLAS_NUM_THREADS := 1
 
-.PHONY: test pytest signoff cpu-table loop loop-transistor crossings range-box follower-seeds plots clean
+.PHONY: test pytest signoff cpu-table loop loop-transistor crossings range-box follower-seeds tuning-plots clean
 
 $(VENV)/installed: requirements.txt
 	python3 -m venv $(VENV)
@@ -82,6 +82,10 @@ build/wire_loads/$(WIRE)/%.log:
 wire-table: $(VENV)/installed
 	$(PYTHON) -m loupe_lock.wire_table --thin build/wire_loads/0.15 --doubled build/wire_loads/0.30 \
 		--out doc/wire_loads.rst
+
+# the oscillator bench at every corner, and its tuning curves
+tuning-plots: $(VENV)/installed
+	for corner in tt ss ff; do $(PYTHON) -m benches.vco --corner $$corner --plot doc/plots/tuning_$$corner.png || exit 1; done
 
 # the model bench at tt, and its estimated phase noise by source
 .PHONY: phase-noise-plot

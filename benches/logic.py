@@ -18,9 +18,9 @@ CASES = ROOT / "tests" / "cases"
 RESET_TESTBENCH = ROOT / "benches" / "logic_reset_tb.sv"
 TOP = "controller"
 TIMESCALE = ("1ns", "1ps")
-CASE_NAMES = ("every_ratio_locks", "calibration_fails", "end_band_locks", "loss_of_lock", "ratio_write_relocks",
-              "relock_on_loss", "manual_codes", "first_window", "rail_short_fails", "short_locks_fail",
-              "lock_in_window", "noisy_lock_holds", "release_window_ends", "code_leads_enable",
+CASE_NAMES = ("every_ratio_locks", "calibration_fails", "end_band_locks", "loss_of_lock", "count_backstop",
+              "ratio_write_relocks", "relock_on_loss", "manual_codes", "first_window", "rail_short_fails",
+              "short_locks_fail", "lock_in_window", "noisy_lock_holds", "release_window_ends", "code_leads_enable",
               "reset_mid_search", "unused_address_write")
 UNKNOWN_LINE = re.compile(r"^unknown_outputs = (\S+)$", re.MULTILINE)
 LEAD_FIGURE = ("code_leads_enable", "code_lead_ns")

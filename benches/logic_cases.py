@@ -72,6 +72,7 @@ class Bench:
         self.pending_fall = None
         self.last_rise = None
         self.fb_period = None
+        self.window_flag = True
 
     async def start(self, parameters, ratio=16):
         """Reset asserted, the clock running and a fresh model at the ratio the controller will ask for."""
@@ -169,7 +170,7 @@ class Bench:
                 raise RuntimeError("the model's parameters hold no lock window margin")
             self.trace.append(Sample(edge_ps, state, *values.values(), self.loop.vctrl, len(edges), self.loop.wide,
                                      phase_error_ps(edges)))
-            if self.loop.wide:
+            if self.loop.wide and self.window_flag:
                 cocotb.start_soon(self.toggle_wide())
             transitions = self.transitions(edge_ps, [edge_ps + round(edge * 1e12) for edge in edges])
             await Timer(EARLIEST_PS, unit="ps")
@@ -386,11 +387,43 @@ async def loss_of_lock(dut):
             record.figures["last window difference at the loss"] = difference
             record.check("past the control range: vctrl at the rail", lost.vctrl > model.CONTROL_RANGE[1],
                          f"{lost.vctrl:.3f} V")
-            record.check("past the control range: slow slip caught by the running sum", abs(difference) < 4,
+            record.check("past the control range: flagged before a window is off by four", abs(difference) < 4,
                          f"last window {difference}")
             record.check("past the control range: loss flag set", await loss_sticky(bench))
             await bench.write(STATUS, 0x02)
             record.check("loss flag clears on a write of 1", not await loss_sticky(bench))
+    record.finish()
+
+
+@cocotb.test()
+async def count_backstop(dut):
+    """With the window's flag stuck low, a slow slip at the rail is still flagged by the count."""
+    record = Record("count_backstop")
+    bench = Bench(dut)
+    bench.window_flag = False
+    parameters = case_parameters("nominal")
+    await bench.start(parameters)
+    release = await start_at(bench, parameters, 16)
+    if await lock_from(bench, record, "ratio 16", release, 16):
+        # as loss_of_lock, down to 20 % slower over 16384 cycles
+        lost = None
+        for step in range(1, 16385):
+            bench.loop.frequency_scale = 1 - 0.2 * step / 16384
+            await bench.cycles(1)
+            if not bench.trace[-1].locked:
+                lost = bench.trace[-2]
+                break
+        if record.check("past the control range: lock lost", lost is not None, "within 16384 cycles"):
+            difference = await bench.read(LAST_COUNT)
+            difference -= 256 if difference > 127 else 0
+            record.figures["frequency scale at the loss"] = round(bench.loop.frequency_scale, 4)
+            record.figures["vctrl at the loss"] = round(lost.vctrl, 3)
+            record.figures["last window difference at the loss"] = difference
+            record.check("past the control range: vctrl at the rail", lost.vctrl > model.CONTROL_RANGE[1],
+                         f"{lost.vctrl:.3f} V")
+            record.check("past the control range: caught by the running sum", abs(difference) < 4,
+                         f"last window {difference}")
+            record.check("past the control range: loss flag set", await loss_sticky(bench))
     record.finish()
 
 

@@ -204,9 +204,11 @@ magnitude means the divider has slipped at least a cycle. A single window that d
 four or more (the loss threshold field) is also a loss. A loss drops ``locked``, sets the
 sticky loss flag, and restarts the detector on fresh windows.
 
-The running sum is what catches a slow slip. A loop that sits at a rail and slips once every
-hundred cycles shows windows of 0 and -1 only, which no per-window threshold would flag, while
-the running sum reaches -2 within about two hundred cycles.
+A loop that sits at a rail and slips once every hundred cycles shows windows of 0 and -1 only,
+which no per-window threshold would flag. Its phase passes the window's margin long before the
+first whole slip, so the wide pulses flag it first (case loss_of_lock). The running sum, which
+reaches -2 within about two hundred cycles, is the backstop for a slip that the window's flag
+misses, and the case count_backstop holds that flag low to show that it acts alone.
 
 The windows to lock field is held to 1 to 8, the depth of the detector's history, and the loss
 threshold to at least 2, since a single window can be off by one in true lock.
@@ -330,6 +332,9 @@ loss_of_lock            a 1 % slowing over 256 cycles stays locked 768 cycles   
                         is lost at the rail (vctrl 0.655 V, scale 0.840, last
                         window 0),
                         and the loss flag clears on a write of 1
+count_backstop          with ``wide`` held low, the same ramp from lock is lost     passed
+                        by the running sum alone (vctrl 0.700 V, scale 0.818,
+                        last window -1)
 ratio_write_relocks     a write of N = 18 while locked at 16 drops ``locked`` at    passed
                         once, goes through bias wait and search, and relocks on
                         band 9 in 1.998 us from the write
@@ -389,6 +394,7 @@ the bench run on each. Every one was caught.
 slip                                                failures  cases that missed
 ==================================================  ========  ==============================
 no running sum after lock                           2         loss_of_lock, relock_on_loss
+                                                              (before the phase criterion)
 no lock wait time-out                               2         calibration_fails,
                                                               relock_on_loss
 table (band + 8) / 2                                7         every case that locks, and
@@ -399,6 +405,12 @@ ratio write without a restart                       2         ratio_write_relock
 search keeping a bit only below 64 edges            3         every_ratio_locks and two
                                                               relocks at N = 18
 ==================================================  ========  ==============================
+
+Once the detector had its phase criterion, the slip "no running sum after lock" was planted
+again, in a copy of the RTL of c7131b0, and no case caught it: loss_of_lock and relock_on_loss
+lost lock on the window's wide pulses, before any whole slip. The case count_backstop, which
+holds ``wide`` low, now catches it (one failure, no loss within the 16384 cycles of the ramp),
+and it is the planted logic fault of the sign-off, aimed at row logic_bench.
 
 With ``div_hold`` the case code_leads_enable also checks, at every rise of ``cp_en``, that
 ``div_hold`` was high through load, falls on the edge that raises ``cp_en`` and stays low
@@ -454,5 +466,6 @@ The bench now waits for ``locked`` to rise.
 **A loss case that never reached the rail.** The first loss case stepped the ring 20 % slower
 at once, and the single-window rule flagged it within 30 cycles, before vctrl had reached the
 rail and without the running sum having to act. The case now ramps the ring down slowly, so
-the loop follows until it sits at the rail and then slips a little each window, which only the
-running sum sees.
+the loop follows until it sits at the rail and then slips a little each window, which no
+single window flags. Since the phase criterion the wide pulses flag that slip first, and the
+case count_backstop covers the running sum.

@@ -72,37 +72,47 @@ two reads well over 20 % (unit tests in ``tests/test_loop_judges.py``).
 Results
 -------
 
-Schematic, N = 16, from the loop bench of the clean-clone CI run recorded under CPU below, with
-the cells as committed. The plot ``doc/plots/lock_tt.png`` comes from an earlier ``make loop`` at
-tt, which took the step after 1.1 times the model's settling (214 cycles) and gave the same
-pull-in, 1.45 ps, -100.1 dBc and 10.8 %.
+Schematic, N = 16, from the loop bench at tt, ss and ff on c7131b0, run one corner a process
+outside CI (``python3 -m benches.loop --corner CORNER``, the tt run with ``--plot``, which made
+``doc/plots/lock_tt.png``). The settling run starts from the controller's own start, with the
+feedback released at the early end of its window.
 
-=====================================  ========  ========  ========
-figure                                 tt        ss        ff
-=====================================  ========  ========  ========
-band, pump code                        6, 7      6, 7      6, 7
-preset level (V)                       0.298     0.264     0.329
-peak phase error from the preset (ps)  820       1270      429
-settled after (ns from acquire)        576       936       448
-cycles before the step                 300       300       178
-lock voltage (V)                       0.359     0.355     0.360
-static phase error (ps)                1.23      0.44      1.16
-reference spur (dBc)                   -104.8    -89.4     -102.2
-model_error_pct, 300 ps step           10.8      8.8       12.9
-undershoot, run and model (ps)         -64, -41  -55, -36  -78, -52
-first cycle, run and model (ps)        276, 274  282, 282  267, 264
-transistor run: count                  16 each   16 each   16 each
-transistor run: correction sign        right     right     right
-=====================================  ========  ========  ========
+======================================  ========  ========  ========
+figure                                  tt        ss        ff
+======================================  ========  ========  ========
+band, pump code                         7, 8      8, 8      5, 7
+preset level (V)                        0.298     0.264     0.329
+first phase error after enable (ps)     -486      -293      -299
+peak phase error from the preset (ps)   486       1320      856
+lowest vctrl, first 40 cycles (V)       0.265     0.255     0.306
+replica within 2 mV of vctrl (ns)       3.0       199.0     3.0
+settled after (ns from acquire)         520       1056      404
+model's settling (ns)                   548       1120      416
+cycles before the step                  197       320       157
+lock voltage (V)                        0.306     0.358     0.399
+static phase error (ps)                 1.63      2.76      0.64
+reference spur (dBc)                    -87.8     -84.3     -87.0
+model_error_pct, 300 ps step            0.78      0.66      0.79
+undershoot, run and model (ps)          -37.5,    -33.8,    -45.1,
+                                        -37.2     -33.7     -44.7
+first cycle, run and model (ps)         267, 269  278, 280  251, 254
+transistor run: first error (ps)        182       179       184
+transistor run: count                   16 each   16 each   16 each
+transistor run: correction sign         right     right     right
+model_error_transistor_pct              2.14      0.67      2.06
+settling run's CPU (s)                  786       1091      760
+======================================  ========  ========  ========
 
-The CI run after the PFD's reset path was rebuilt (reset pulse 36.3, 42.4 and 31.7 ps) gave
-static phase errors of 1.45, 0.77 and 1.18 ps, spurs of -102.2, -92.0 and -93.3 dBc and
-model_error_pct of 11.3, 9.4 and 13.2 % at tt, ss and ff, locked at each.
+The model and the settling run agree within 1 % of the step at every corner, the undershoot
+included. The earlier gap of 20 to 26 ps in the undershoot (model_error_pct of 8.8 to 12.9 %)
+was measured before the pump's dump follower was added, and the CI run of 80b2247, the first with
+it, gave 0.93, 0.54 and 0.77 %. The all-transistor in-lock run, started
+200 ps late, follows the model within 2.2 % of its first error at every corner.
 
-The model's first cycle after the step agrees within 3 ps at every corner. The largest
-difference comes in the undershoot, which the run takes 20 to 26 ps deeper than the model, and
-its slow tail after the undershoot also lasts longer than the model's. We have not traced the
-cause of that difference yet.
+At ss the pump's replica comes within 2 mV of vctrl for good only 199 ns after the enabling
+edge, while vctrl swings down to 0.255 V and the phase error reaches 1.3 ns. We have not traced
+which of the amplifier's limits sets that time. At tt and ff the replica is within 2 mV from the
+first sample, 3 ns after the enabling edge.
 
 The reference spur is computed from the fitted ring's edges, so it holds the ripple on vctrl
 that the transistor pump and filter make, through the fitted tuning. It does not hold the
@@ -210,6 +220,20 @@ its charge with C1 for about 5 ns, so vctrl falls between pulses that add charge
 takes the filter's charge, C1 v(c1) + C2 v(vctrl), which rose on every such cycle. It judges
 only cycles over 15 ps, the static phase error limit, since the pump's zero-charge point can
 stand anywhere inside it (the settling runs put it 3 to 6 ps from zero).
+
+**Window cell in the in-lock run.** With the whole lock window cell in the top, the in-lock
+transistor run stopped with "timestep too small" at ff (10.8 ns, about 95 ps after the first
+reference edge) and at tt (54.8 ns), the trouble node reported as the reference driver's middle
+node and KLU reporting a singular matrix at a resistor of the window's second delay copy; ss
+ran through. Gear integration, the sparse solver, ``itl4=100``, ``xmu=0.2``, a larger gmin,
+``rshunt``, an ``.ic`` of the window's nodes, 40 ps reference edges, 1 fF or gate loads on the
+delay copies' nodes and a 1.5 ps maximum step (which then stopped at 14.98 ns) each failed; a
+1 ps step passed the first edge, at a cost that the run cannot carry. Cutting a copy of the cell
+down in turn put the stop in the two delay copies: without them the run passed, and with them
+and the clock inverters alone it failed. The in-lock and settling runs now load the PFD's
+outputs with the window's input gate and its inverter only (``window_input``), with wide held
+low. The lock window bench runs the whole cell at every corner, and the model bench times lock
+with the window's margin measured there.
 
 Timing
 ------

@@ -124,8 +124,8 @@ corners. Its last line is the verdict, and only SIGNOFF PASS is signed off. Whil
 open, the run ends SIGNOFF OPEN and `signoff/pending` lists each one with its reason.
 `signoff/pending` also holds the parts and figures that no signoff item judges yet, such as
 the datasheet, the release run that catches the two release-only planted faults, and the
-review cases of the phase-lock and start work, so a SIGNOFF PASS of `signoff run` is not yet a
-release.
+controller's RTL acting inside the loop bench's settling run, so a SIGNOFF PASS of `signoff run`
+is not yet a release.
 
 ## Layout of the tree
 
