@@ -143,6 +143,14 @@ and the run of 80b2247's bench there is met. The divider at its slowest clock (f
 (the design review, case T5). The filter, PFD and divider decks do not run at the passive
 crossings through signoff (the tool item on the pending list).
 
+The lock window cell came after that run, so its bench was run on its own at the four
+crossings, on the cells of a96178c. Its margin past the reset pulse was 50.0 ps with slow parts
+at -40 C and 44.6 ps with fast parts at 100 C and 0.665 V (``signoff sim``), and 50.6 ps with
+slow parts and R and C at -20 % and 46.9 ps with fast parts and R and C at +20 % (by hand
+through the project's deck runner, since its deck is one that signoff refuses there). Each is
+inside the 35 to 70 ps of its project rows, and at each crossing the window stayed quiet on the
+aligned and short pulses and toggled once on the long one, as at the corners.
+
 The range is no longer judged at these crossings alone. The box of process, supply, temperature
 and passives has its own run, ``make range-box``, whose table Range over the box holds every
 corner at 3 sd of mismatch, and its two worst points are rows in CI.

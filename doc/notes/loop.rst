@@ -238,62 +238,71 @@ with the window's margin measured there.
 Timing
 ------
 
-In the CI run below the loop bench took 1632 s of CPU at tt, of which the settling run (300
-cycles) took 1322 s and the two in-lock transistor runs 593 s, with two runs at once and the
-parameter runs alongside. The settling run takes about 4.4 s of CPU a reference cycle at tt and
-5.3 s at ff, where the tighter tolerances cost about a quarter more.
+In the clean-clone CI run of a96178c the loop bench took 1218, 1514 and 953 s of CPU at tt, ss
+and ff (61.4 core-minutes) with two benches sharing two cores, against 957, 1353 and 1045 s in
+that of 80b2247. From the controller's start the settling run lasts 197, 320 and 157 cycles
+before the step at tt, ss and ff, where it lasted 300, 300 and 178 from the chosen start, and
+the in-lock run now holds the window's input gate and twelve cycles in place of ten. Run by hand
+on c7131b0 with four such runs on eight cores, the settling runs took 786, 1091 and 760 s and
+the whole bench 1268, 1555 and 1252 s.
 
 The all-transistor run from the preset (``make loop-transistor``, outside CI) holds every block
-on transistors, 2 ps steps, with the supply ramped at the start, ``pre`` and ``fast`` high for
-the bias wait and then the pump enabled, for 800 ns more. Its last recorded run, with a 100 ns
-bias wait and the cells of the first transistor pump and filter, used 5505 s of ngspice CPU
-(92 min 48 s) for 452,718 time points. It locked: vctrl came from the preset (0.294 V) to
-0.361 V within 60 ns of the pump's start, the phase error stayed within 15 ps from 460 ns after
-it, and the last 32 cycles gave a static phase error of 6.2 ps and a reference spur of
--83.6 dBc from the transistor ring's own edges. It has not been run again since the pump, the
-band line and the filter changed, and the target now holds the controller's 300 ns bias wait.
-At over 90 minutes a corner it cannot replace the two-run form, which stays at every corner.
+on transistors, 2 ps steps, with the supply ramped at the start and the controller's start: the
+counter held, ``pre`` and ``fast`` high through the 300 ns bias wait, then all of them switched
+50 ps after the enabling reference edge, and 800 ns more. Its last run, at tt on c7131b0, used
+6829 s of CPU (114 minutes) for 553,318 time points. It locked. The released counter gave a
+first phase error of -104 ps, inside the release window whose early end (-486 ps) the settling
+run takes, and that error was the largest. vctrl came down from the preset (0.298 V) to no
+lower than 0.292 V and ended at 0.305 V. The error stayed within 15 ps from 256 ns after the
+enable, and the bench's settling criterion held from cycle 111 (448 ns). Its last 32 of 199
+cycles gave a static phase error of 1.55 ps and a reference spur of -87.4 dBc from the
+transistor ring's own edges, against 1.63 ps and -87.8 dBc from the settling run of the CI run
+of a96178c at tt. The mean error of the 32 cycles before those was 1.90 ps, so the run had not
+quite stopped creeping. At about two hours a corner it cannot replace the two-run form, which
+stays at every corner.
 
 CPU of every bench in CI
 ------------------------
 
-Core-minutes of each bench run in the clean-clone CI run of 80b2247 (empty HOME, the run held
+Core-minutes of each bench run in the clean-clone CI run of a96178c (empty HOME, the run held
 to two cores by ``taskset -c 0,1``, so that signoff ran two benches at a time as on a machine of
-two cores; 85 minutes of wall time, SIGNOFF PASS with every spec item and both planted faults of
-every landing in it), as ``make cpu-table`` printed them. It sums to 165.6 core-minutes, under
-the 200 of the budget. The two planted faults that run only with ``--release`` are not in it.
+two cores; 82 minutes of wall time, SIGNOFF PASS with every spec item and both planted faults of
+every landing in it), as ``make cpu-table`` printed them. It sums to 156.2 core-minutes, under
+the 200 of the budget. The two planted faults that run only with ``--release`` are not in it;
+in the release run of the same commit the faults took 734 s of wall time on five cores (note
+Release run).
 
 =================  ====  =========  ===============================================
 bench              runs  core-min   runs (s)
 =================  ====  =========  ===============================================
-bias               3     0.8        ff 15, ss 19, tt 17
-divider            3     7.7        ff 174, ss 149, tt 137
-filter             3     0.0        ff 1, ss 0, tt 0
-flow               1     7.3        tt 436
-logic              2     0.7        planted fault 21, tt 19
-loop               3     55.9       ff 1045, ss 1353, tt 957
-model              3     22.2       ff 425, ss 486, tt 419
-pfd                3     1.5        ff 28, ss 26, tt 37
-pfdcp              3     22.1       ff 422, ss 461, tt 444
-power              1     4.4        tt 264
-pump               5     2.4        planted fault 31, ff 29, ss 27, ss with R and C
-                                    at -20 % 31, tt 26
-pump_start         3     8.1        ff 155, ss 166, tt 166
-range_ends         2     0.4        ff, 100 C, R and C +20 % 14, ss, -40 C, R and C
-                                    -20 % 12
-vco                6     16.6       ff 159, ff 100 C 164, ss 167, ss -40 C 164, ss
-                                    doubled wires 178, tt 166
-vco_mismatch       1     15.4       tt 925
-total              42    165.6
+bias               3     0.6        ff 11, ss 11, tt 12
+divider            3     5.0        ff 92, ss 113, tt 95
+filter             3     0.0        ff 0, ss 0, tt 0
+flow               1     5.1        tt 304
+lock_window        3     1.7        ff 35, ss 35, tt 31
+logic              2     2.7        planted fault 83, tt 79
+loop               3     61.4       ff 953, ss 1514, tt 1218
+model              3     25.8       ff 515, ss 570, tt 465
+pfd                3     0.9        ff 17, ss 17, tt 18
+pfdcp              3     15.1       ff 303, ss 283, tt 316
+power              1     3.4        tt 202
+pump               5     2.2        planted fault 30, ff 30, ss 24, ss with R and C
+                                    at -20 % 19, tt 30
+pump_start         3     6.6        ff 147, ss 128, tt 122
+range_ends         2     0.3        ff, 100 C, R and C +20 % 10, ss, -40 C, R and C
+                                    -20 % 9
+vco                6     15.3       ff 156, ff 100 C 165, ss 152, ss -40 C 164, ss
+                                    doubled wires 131, tt 150
+vco_mismatch       1     10.2       tt 615
+total              45    156.2
 =================  ====  =========  ===============================================
 
-Against the run of 0b3ea0a held to two cores in the same way (215.3 core-minutes, 110 minutes),
-the cells differ only in the bias cell, which has six fewer PMOS copies and one transistor fewer
-in its boost, and the benches add the end bands bench (0.4). The loop bench fell from 80.1 to
-55.9, the model bench from 30.0 to 22.2, and the divider and ladder mismatch benches, whose decks
-did not change beyond the bias cell, by 16 and 8 %. We take much of the fall to be the host's:
-the design review's clean-clone run of a0f0776, also held to two cores, gave 178.7. The
-recorded CPU moves with the host by a quarter or more, which the budget's margin has to absorb.
+Against the run of 80b2247 (165.6 core-minutes, 85 minutes), the loop bench rose by 5.5
+core-minutes, the model bench by 3.6 (lock time at both ends of the release window) and the
+logic bench by 2.0 (the phase-lock cases), and the lock window bench is new (1.7). The pfdcp,
+ladder mismatch, divider and flow benches, whose decks did not change, fell by 7.0, 5.2, 2.7
+and 2.2, which we take to be the host's. The recorded CPU moves with the host by a quarter or
+more, which the budget's margin has to absorb.
 
 Cutting the CPU
 ---------------
@@ -338,7 +347,7 @@ of a band in one run, one ring period a    0.06 % and worst overlaps within 0.02
 point                                      run's, seeds 1 and 2 at tt (``build/vmm2``)
 =========================================  ==========================================================  =========
 
-The clean-clone run of a604e91 then took 244.9 core-minutes (CPU of every bench in CI above).
+The clean-clone run of a604e91 then took 244.9 core-minutes.
 The changes below were measured on copies of a bench's decks or on a run of the bench at one
 corner beside a run of the base, with ngspice's own time points and iterations beside the CPU,
 since the CPU moves with the load:
@@ -489,7 +498,7 @@ margin under 200, so the budget stays on the pending list until an idle run meas
 Most of the CPU left is in the loop's settling run (about 63 core-minutes), whose rejected step
 schemes are listed above.
 
-The clean-clone run of ebe0272 then took 243.2 core-minutes (CPU of every bench in CI above).
+The clean-clone run of ebe0272 then took 243.2 core-minutes.
 Two cuts followed, each measured at tt by hand on this tree against a run of the bench on
 70f5884 (``signoff sim signoff/loupe_lock.toml loop --corner tt``, ``build/signoff/loupe_lock.sim.loop``),
 on a machine shared with three to seven other simulations. The CPU of ngspice moves with that

@@ -26,10 +26,12 @@ flat across the band.
 
 Every figure below is from the schematic (transistors, with 0.15 fF on every local net) unless
 its run says otherwise. The figures at tt, ss and ff come from `signoff run
-signoff/loupe_lock.toml` in a `.ci/run` on a clean clone of 80b2247 with an empty HOME, held
-to two cores (`taskset -c 0,1`, so that signoff ran two benches at a time; pytest 638 passed;
-85 minutes; every spec item and both planted faults of every landing passed, SIGNOFF PASS;
-165.6 core-minutes of bench CPU). The model rows come from the loop model, with parameters
+signoff/loupe_lock.toml` in a `.ci/run` on a clean clone of a96178c with an empty HOME, held
+to two cores (`taskset -c 0,1`, so that signoff ran two benches at a time; pytest 662 passed;
+82 minutes; every spec item and both planted faults of every landing passed, SIGNOFF PASS;
+156.2 core-minutes of bench CPU). The release run of the same commit (`--release`, which adds
+the two costly planted faults) also ended SIGNOFF PASS, with all four faults caught (note
+Release run). The model rows come from the loop model, with parameters
 measured on the cells at that corner by the same script (the model bench). The rows that are not
 met yet, and the parts not built yet, are listed in `signoff/pending`.
 
@@ -47,6 +49,7 @@ met yet, and the parts not built yet, are listed in `signoff/pending`.
 | band line shift when fast falls (uV) | -100 to 100 | -37.2 | -76.5 | -15.9 | oscillator bench `vco` |
 | divider miscounts at band 15, vctrl at supply | at most 0 | 0 | 0 | 0 | divider bench `divider` |
 | PFD reset pulse (ps) | 30 to 50 | 36.3 | 42.4 | 31.7 | PFD bench `pfd` |
+| lock window margin past the reset pulse (ps) | 35 to 70 | 45.8 | 55.5 | 38.9 | lock window bench `lock_window` (project rows) |
 | bias start-up (ns) | at most 100 | 33.0 | 24.9 | 24.6 | bias bench `bias`, lines loaded with the ring's band line and the pump's bias unit |
 | pump up/down mismatch over 0.2 to 0.5 V, codes 4 to 12 (%) | at most 2.0 | 0.044 | 0.127 | 0.074 | pump bench `pump` |
 | pump mismatch, R and C at -20 % (%) | at most 2.0 |  | 0.223 |  | pump bench `pump`, rscale = cscale = 0.8 |
@@ -59,12 +62,13 @@ met yet, and the parts not built yet, are listed in `signoff/pending`.
 | phase margin, lowest (deg) | at least 50 | 66.0 | 64.9 | 65.5 | model bench `model` (model) |
 | lowest lock point from the search (V) | at least 0.2 | 0.306 | 0.254 | 0.325 | model bench `model` (model) |
 | highest lock point from the search (V) | at most 0.5 | 0.399 | 0.358 | 0.423 | model bench `model` (model) |
-| lock time from reset, worst ratio (us) | at most 3 | 2.002 | 2.002 | 2.002 | model bench `model`, controller RTL against the model, code loaded 16 ns ahead of cp_en |
+| lock time from reset, worst ratio (us) | at most 3 | 2.270 | 2.270 | 2.014 | model bench `model`, controller RTL against the model, with the counter's hold, both ends of its release window and lock on the count and the phase window |
 | random jitter 1 to 100 MHz (ps rms, estimate) | at most 5 | 3.27 | 3.92 | 2.66 | model bench `model` (estimate from .noise and the ring's impulse sensitivity) (sources at tt / ss / ff: ring devices 2.15 / 2.67 / 1.70, control path 2.27 / 2.70 / 1.84, band line 0.75 / 0.70 / 0.72, filter resistor 0.54 / 0.60 / 0.48, pump 0.19 / 0.23 / 0.16, PFD 0.07 / 0.10 / 0.05, divider 0.09 / 0.12 / 0.06 ps; the reference taken as noiseless) |
 | locked | 1 | 1 | 1 | 1 | loop bench `loop`, settling run and transistor run |
-| static phase error (ps) | at most 15 | 1.92 | 3.12 | 0.66 | loop bench `loop`, settling run (fitted ring and dividers) |
-| reference spur (dBc) | at most -35 | -85.9 | -81.3 | -87.1 | loop bench `loop`, settling run (fitted ring and dividers) |
-| model against the run, 300 ps phase step (%) | at most 20 | 0.93 | 0.54 | 0.77 | loop bench `loop` |
+| static phase error (ps) | at most 15 | 1.63 | 2.76 | 0.64 | loop bench `loop`, settling run (fitted ring and dividers) |
+| reference spur (dBc) | at most -35 | -87.8 | -84.3 | -87.0 | loop bench `loop`, settling run (fitted ring and dividers) |
+| model against the run, 300 ps phase step (%) | at most 20 | 0.78 | 0.66 | 0.79 | loop bench `loop`, settling run |
+| model against the all-transistor run, 200 ps late start (%) | at most 20 | 2.14 | 0.67 | 2.06 | loop bench `loop`, in-lock transistor run, 12 cycles (project row) |
 | static phase error, worst of 30 mismatch seeds (ps) | at most 15 | 7.69 | 7.34 | 8.04 | mismatch bench `pfdcp`, 30 seeds, 10 mV sigma |
 | static phase error over mismatch, abs(mean) + 3 sd (ps) | at most 15 | 7.90 | 7.79 | 8.32 | mismatch bench `pfdcp`, 30 seeds (project row) |
 | power at 4.5 GHz (mW) | at most 12.5 | 1.281 |  |  | power bench `power`, whole top on transistors in lock |
@@ -85,14 +89,17 @@ table Range over the box, on the cells of 2e28545, which 80b2247 leaves unchange
 the box's two worst points with the end bands bench.
 
 The loop bench runs at every corner in two parts. Its settling run starts from the preset with
-the band and pump code that the search gives, and closes the loop with the bias cell, PFD,
-pump and filter on transistors around a ring and dividers fitted to the ring cell at the same
-corner. Once it has settled it takes a 300 ps phase step, and the model's response to the same
-step is compared with the run's. Its second part puts the whole top on transistors for ten
-reference cycles from lock and checks the count and the sign of each correction. The
-reference spur comes from the fitted ring, so it holds the ripple that the transistor pump and
-filter put on vctrl and no supply or substrate coupling. The lock time misses its stretch row
-(1.5 us). The jitter row is an estimate from .noise of the devices and the ring's impulse
+the band and pump code that the search gives, and starts as the controller does: the counter
+is held through the bias wait and released by the edge that enables the pump, at the early end
+of its release window. It closes the loop with the bias cell, PFD, pump and filter on
+transistors around a ring and dividers fitted to the ring cell at the same corner. Once it has
+settled it takes a 300 ps phase step, and the model's response to the same step is compared
+with the run's. Its second part puts the whole top on transistors, starts the pump 200 ps late
+and runs twelve reference cycles. It checks the count and the sign of each correction, and
+compares the phase errors with the model's from the same start. The reference spur comes from
+the fitted ring, so it holds the ripple that the transistor pump and filter put on vctrl and
+no supply or substrate coupling. Lock is declared on the divider count and on the phase, read
+from the lock window cell, and the lock time misses its stretch row (1.5 us). The jitter row is an estimate from .noise of the devices and the ring's impulse
 sensitivity, with the reference taken as noiseless; the stretch row jitter_low (1.5 ps) is
 missed. The static phase error over mismatch takes 30 fixed seeds with a 10 mV sigma threshold
 offset on every transistor of the bias, PFD and pump cells at the lowest pump code. It meets its
