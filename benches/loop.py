@@ -58,6 +58,14 @@ QUIET_LEAD_NS = 1.0
 
 # settled judgement and the run's length
 LOCK_CYCLES = 32
+# the controller's lock detector, at its register defaults
+DETECTOR_WINDOW = 32
+DETECTOR_LAG = 3
+DETECTOR_SYNC = 2
+WINDOWS_TO_LOCK = 4
+WIDE_LOCK = 2
+WIDE_LOSS = 16
+LOSS_THRESHOLD = 4
 SETTLED_PS = 1.5
 # The step waits 1.2 times the model's settling. The runs settled at 1.02, 0.93 and 0.95 of the
 # model's time at tt, ss and ff on the pump with double slices, and the margin leaves about 33
@@ -431,6 +439,59 @@ def reference_cycles(reference_edges, first_s, count):
     return edges
 
 
+def window_counts(enabling_s, feedback_edges, windows):
+    """Feedback edges in each detector window of 32 reference periods from the enabling edge."""
+    feedback_edges = np.asarray(feedback_edges, dtype=float)
+    bounds = enabling_s + np.arange(windows + 1) * DETECTOR_WINDOW * PERIOD_S
+    return np.histogram(feedback_edges, bins=bounds)[0]
+
+
+def controller_lock(errors, counts, margin_s):
+    """Where the controller's lock detector would declare lock on a run, and where it would lose it.
+
+    errors[i] is the phase error at reference edge i + 1 after the enabling edge, NaN where no
+    single feedback edge lies near it, and counts[k] the feedback edges of window k. Each cycle
+    whose error passes margin_s, or that has no single feedback edge, is a wide pulse, which the
+    detector sees DETECTOR_SYNC cycles later. Its windows open DETECTOR_LAG cycles after the
+    enabling edge, and each sees the count of DETECTOR_LAG cycles before. Lock comes at the end of
+    the first window that closes WINDOWS_TO_LOCK windows whose differences sum to at most one and
+    two windows with at most WIDE_LOCK wide pulses. After it a window with WIDE_LOSS wide pulses,
+    a running sum of two or a window off by LOSS_THRESHOLD is a loss. Both are cycles from the
+    enabling edge, None where they did not come within the windows that the run closes."""
+    errors = np.asarray(errors, dtype=float)
+    counts = np.asarray(counts)
+    if errors.ndim != 1 or len(errors) == 0:
+        raise ValueError("the lock detector needs the run's phase errors")
+    if margin_s is None or not margin_s > 0:
+        raise ValueError(f"the lock window's margin must be positive, not {margin_s}")
+    wide = np.isnan(errors) | (np.abs(np.nan_to_num(errors)) > margin_s)
+    seen = np.zeros(len(errors) + 1 + DETECTOR_SYNC, dtype=int)
+    seen[1 + DETECTOR_SYNC:] = wide
+    windows = min(len(counts), (len(seen) - DETECTOR_LAG) // DETECTOR_WINDOW)
+    differences = counts[:windows].astype(int) - DETECTOR_WINDOW
+    lock = loss = None
+    running = valid = 0
+    last_wide = 0
+    for window in range(windows):
+        start = DETECTOR_LAG + window * DETECTOR_WINDOW
+        end = start + DETECTOR_WINDOW
+        wide_count = int(seen[start:end].sum())
+        difference = int(differences[window])
+        if lock is None:
+            recent = differences[window + 1 - WINDOWS_TO_LOCK:window + 1] if valid + 1 >= WINDOWS_TO_LOCK else None
+            if recent is not None and abs(int(recent.sum())) <= 1 and wide_count + last_wide <= WIDE_LOCK:
+                lock = end
+            else:
+                valid += 1
+        elif abs(running + difference) >= 2 or abs(difference) >= LOSS_THRESHOLD or wide_count >= WIDE_LOSS:
+            loss = end
+            break
+        else:
+            running += difference
+        last_wide = wide_count
+    return lock, loss
+
+
 def step_response(errors, step_cycle, cycles, baseline):
     """Errors from the cycle whose reference edge first sees the step, less the settled baseline."""
     errors = np.asarray(errors, dtype=float)
@@ -442,25 +503,37 @@ def step_response(errors, step_cycle, cycles, baseline):
     return response - baseline
 
 
-def judge_settling(path, timing, vdd):
+def judge_settling(path, timing, vdd, margin_s):
     """Lock, static phase error, spur and the step response of the settling run.
 
     The run is settled when the LOCK_CYCLES cycles before the step all lie within SETTLED_PS of
-    their mean. The ring's edges for the spur come from the fitted ring's phase over those cycles."""
+    their mean, and locked when it has settled and the controller's lock detector, with the lock
+    window's margin margin_s, would have declared lock before the step and kept it. The ring's
+    edges for the spur come from the fitted ring's phase over those cycles."""
     time, ref, fb, vctrl, phase, replica = measure.read_columns(path, 6)
     cycles = timing["step_cycle"] + RESPONSE_CYCLES
     ref_edges = reference_cycles(rising(time, ref, vdd / 2, timing["enable_s"]), timing["first_s"], cycles)
-    errors = cycle_errors(ref_edges, rising(time, fb, vdd / 2, timing["enable_s"]))
+    fb_edges = rising(time, fb, vdd / 2, timing["enable_s"])
+    errors = cycle_errors(ref_edges, fb_edges)
     before = errors[:timing["step_cycle"]]
     settle = settled_cycle(before)
     window = before[-LOCK_CYCLES:]
     start, end = ref_edges[timing["step_cycle"] - LOCK_CYCLES], ref_edges[timing["step_cycle"] - 1]
     inside = (time >= start) & (time <= end)
-    figures = {"settling_locked": int(settle is not None), "start_error_ps": errors[0] * 1e12,
+
+    # the detector's windows that close by the step
+    windows = (timing["step_cycle"] + 1 - DETECTOR_LAG) // DETECTOR_WINDOW
+    counts = window_counts(timing["enable_s"], fb_edges, windows)
+    lock, loss = controller_lock(before, counts, margin_s)
+    held = lock is not None and loss is None
+    figures = {"settling_locked": int(settle is not None and held), "settled": int(settle is not None),
+               "controller_locked": int(held), "start_error_ps": errors[0] * 1e12,
                "peak_error_ps": np.nanmax(np.abs(before)) * 1e12,
                "vctrl_lock_v": float(np.mean(vctrl[inside])), "settling_cycles": timing["step_cycle"]}
+    if lock is not None:
+        figures["controller_lock_ns"] = lock * PERIOD_S * 1e9
     figures |= start_figures(time, vctrl, replica, ref_edges[:timing["step_cycle"]], timing["enable_s"])
-    if settle is None:
+    if settle is None or not held:
         return figures, ref_edges, errors, None
     cycles_done = RATIO * REFERENCE_HZ * time[inside] + phase[inside]
     ring_edges = np.interp(np.arange(np.ceil(cycles_done[0]), np.floor(cycles_done[-1])), cycles_done, time[inside])
@@ -843,7 +916,7 @@ def main():
     with ThreadPoolExecutor(WORKERS) as pool:
         floor = None if preset_hz is None else TUNING_FLOOR * preset_hz
         measured = measure_parameters(context, bands=[band], codes=[code], pool=pool, figures=figures,
-                                      volts=RANGE_VOLTS, floor_hz=floor)
+                                      volts=RANGE_VOLTS, floor_hz=floor, window=True)
         measured.save(context.folder / "loop_parameters.json")
         parameters = every_band(measured)
         timing = plan(parameters, band, code, preset_v)
@@ -859,7 +932,9 @@ def main():
         transistor_figures_found, transistor_run = transistors.result()
         figures |= settling.result() | transistor_figures_found
 
-    settled, ref_edges, errors, response = judge_settling(context.folder / "settling.txt", timing, context.vdd)
+    settled, ref_edges, errors, response = judge_settling(context.folder / "settling.txt", timing, context.vdd,
+                                                          parameters.window_margin_s)
+    settled["window_margin_ps"] = parameters.window_margin_s * 1e12
     figures |= settled
     model_response = None
     if response is not None:

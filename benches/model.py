@@ -709,16 +709,45 @@ def lock_time(parameters_path, folder, pool, ratios=model.RATIOS):
     return max(pool.map(one, [(ratio, end) for ratio in ratios for end in RELEASE_ENDS]))
 
 
+def scaled_pump(parameters, share):
+    """The parameters with every pump current scaled by share, as on a part whose pump runs weak."""
+    if not 0 < share <= 1:
+        raise ValueError(f"a pump share must lie in (0, 1], not {share}")
+    data = parameters.to_dict()
+    data["pump"] = {**data["pump"], "up": (np.asarray(data["pump"]["up"]) * share).tolist(),
+                    "down": (np.asarray(data["pump"]["down"]) * share).tolist()}
+    return model.Parameters.from_dict(data)
+
+
+def weak_pump_lock(parameters_path, share, folder):
+    """Worst lock time and its ratio with the pump of a run's parameters scaled by share."""
+    parameters = scaled_pump(model.Parameters.load(parameters_path), share)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "weak_pump_parameters.json"
+    parameters.save(path)
+    with ThreadPoolExecutor(WORKERS) as pool:
+        return lock_time(path, folder, pool)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", help="corner when run by hand; signoff sets it otherwise")
     parser.add_argument("--plot", help="PNG of the estimated phase noise by source")
     parser.add_argument("--replot", metavar="JSON", help="only draw --plot from the phase_noise.json of a run")
+    parser.add_argument("--weak-pump", nargs=2, metavar=("JSON", "SHARE"),
+                        help="only the lock time, from the model_parameters.json of a run with every pump current "
+                             "scaled by SHARE")
     arguments = parser.parse_args()
     if arguments.replot:
         if not arguments.plot:
             parser.error("--replot needs --plot")
         plot_noise(arguments.replot, arguments.plot)
+        return
+    if arguments.weak_pump:
+        source, share = arguments.weak_pump
+        folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "weak_pump").resolve()
+        lock_us, lock_ratio = weak_pump_lock(Path(source), float(share), folder)
+        print(f"pump_share = {float(share):.6g}\nlock_us = {lock_us:.6g}\nlock_us_ratio = {lock_ratio}")
         return
     context = Context(corner=arguments.corner)
 

@@ -10,6 +10,7 @@ VDD = 0.7
 PERIOD = 1 / loop.REFERENCE_HZ
 STEP = loop.STEP_PS * 1e-12
 VOLTS = np.linspace(0.1, 0.6, 6)
+MARGIN = 40e-12
 
 
 def square(time, rises, width):
@@ -128,7 +129,7 @@ def test_a_settled_run_gives_its_offset_spur_and_step_response(tmp_path):
     response = model.phase_step_response(parameters(), 6, 16, 0.35, STEP, loop.RESPONSE_CYCLES)
     errors = np.r_[from_preset(TIMES["step_cycle"], offset=-4e-12), -4e-12 + response]
     path = settling_file(tmp_path / "run.txt", errors, TIMES)
-    figures, ref_edges, measured, run = loop.judge_settling(path, TIMES, VDD)
+    figures, ref_edges, measured, run = loop.judge_settling(path, TIMES, VDD, MARGIN)
     assert figures["settling_locked"] == 1
     window = errors[TIMES["step_cycle"] - loop.LOCK_CYCLES:TIMES["step_cycle"]]
     assert figures["spe_signed_ps"] == pytest.approx(np.mean(window) * 1e12, abs=0.01)
@@ -145,23 +146,49 @@ def test_a_settled_run_gives_its_offset_spur_and_step_response(tmp_path):
 def test_a_run_still_moving_at_the_step_is_not_locked(tmp_path):
     errors = np.r_[from_preset(TIMES["step_cycle"], slow=60.0), np.zeros(loop.RESPONSE_CYCLES)]
     path = settling_file(tmp_path / "run.txt", errors, TIMES)
-    figures, _, _, run = loop.judge_settling(path, TIMES, VDD)
+    figures, _, _, run = loop.judge_settling(path, TIMES, VDD, MARGIN)
     assert figures["settling_locked"] == 0
     assert run is None
     assert "spe_ps" not in figures and "spur_dbc" not in figures
 
 
+def test_a_run_that_the_detector_never_locks_is_not_locked(tmp_path):
+    # settled at 45 ps, past a 40 ps window but inside a 90 ps one
+    errors = np.r_[from_preset(TIMES["step_cycle"], offset=45e-12), np.zeros(loop.RESPONSE_CYCLES)]
+    path = settling_file(tmp_path / "run.txt", errors, TIMES)
+    figures, _, _, run = loop.judge_settling(path, TIMES, VDD, MARGIN)
+    assert figures["settled"] == 1 and figures["controller_locked"] == 0
+    assert figures["settling_locked"] == 0 and run is None
+    figures, _, _, run = loop.judge_settling(path, TIMES, VDD, 90e-12)
+    assert figures["settling_locked"] == 1 and run is not None
+
+
+def test_a_settled_run_locks_by_the_detector_before_the_step(tmp_path):
+    errors = np.r_[from_preset(TIMES["step_cycle"], offset=-4e-12), np.zeros(loop.RESPONSE_CYCLES)]
+    path = settling_file(tmp_path / "run.txt", errors, TIMES)
+    figures, _, _, _ = loop.judge_settling(path, TIMES, VDD, MARGIN)
+    assert figures["controller_locked"] == 1
+    assert figures["controller_lock_ns"] <= TIMES["step_cycle"] * 4.0
+
+
+def test_a_settling_run_without_a_window_margin_fails(tmp_path):
+    errors = np.r_[from_preset(TIMES["step_cycle"]), np.zeros(loop.RESPONSE_CYCLES)]
+    path = settling_file(tmp_path / "run.txt", errors, TIMES)
+    with pytest.raises(ValueError):
+        loop.judge_settling(path, TIMES, VDD, None)
+
+
 def test_a_garbled_settling_file_fails(tmp_path):
     (tmp_path / "run.txt").write_text("time v(ref) v(fb) v(vctrl) v(xring.phase)\n1e-9 0.0 0.7 x 0\n")
     with pytest.raises(ValueError):
-        loop.judge_settling(tmp_path / "run.txt", TIMES, VDD)
+        loop.judge_settling(tmp_path / "run.txt", TIMES, VDD, MARGIN)
 
 
 def test_a_run_cut_short_fails(tmp_path):
     errors = from_preset(TIMES["step_cycle"] + 10)
     path = settling_file(tmp_path / "run.txt", errors, TIMES)
     with pytest.raises(ValueError):
-        loop.judge_settling(path, TIMES, VDD)
+        loop.judge_settling(path, TIMES, VDD, MARGIN)
 
 
 # step alignment and agreement
@@ -464,3 +491,76 @@ def test_the_model_takes_the_runs_ring_and_offset():
 def test_an_agreement_of_broken_errors_fails(run, other):
     with pytest.raises(ValueError):
         loop.transistor_agreement(run, other)
+
+
+# the controller's lock detector on a run
+
+FULL = [loop.DETECTOR_WINDOW] * 12
+
+
+def first_window_end(window):
+    return loop.DETECTOR_LAG + (window + 1) * loop.DETECTOR_WINDOW
+
+
+def test_a_quiet_run_locks_at_the_fourth_window():
+    assert loop.controller_lock(np.zeros(400), FULL, MARGIN) == (first_window_end(3), None)
+
+
+def test_wide_pulses_hold_lock_off_until_two_quiet_windows():
+    errors = np.r_[np.full(150, 100e-12), np.zeros(250)]
+    # seen two cycles late, the last wide pulse falls in window 4, so windows 5 and 6 are quiet
+    assert loop.controller_lock(errors, FULL, MARGIN) == (first_window_end(6), None)
+    assert loop.controller_lock(-errors, FULL, MARGIN) == (first_window_end(6), None)
+    # a window of twice the error passes none of them
+    assert loop.controller_lock(errors, FULL, 200e-12) == (first_window_end(3), None)
+
+
+def test_two_wide_pulses_are_allowed_and_three_are_not():
+    errors = np.zeros(400)
+    errors[[100, 110]] = 60e-12
+    assert loop.controller_lock(errors, FULL, MARGIN)[0] == first_window_end(3)
+    errors[120] = 60e-12
+    assert loop.controller_lock(errors, FULL, MARGIN)[0] == first_window_end(5)
+
+
+def test_a_missing_feedback_edge_is_a_wide_pulse():
+    errors = np.zeros(400)
+    errors[[100, 110, 120]] = np.nan
+    assert loop.controller_lock(errors, FULL, MARGIN)[0] == first_window_end(5)
+
+
+def test_a_run_of_wide_pulses_after_lock_is_a_loss():
+    errors = np.zeros(400)
+    errors[200:216] = 80e-12
+    lock, loss = loop.controller_lock(errors, FULL, MARGIN)
+    assert lock == first_window_end(3)
+    assert loss == first_window_end(6)
+    errors[215] = 0
+    assert loop.controller_lock(errors, FULL, MARGIN)[1] is None
+
+
+def test_the_count_holds_lock_off_and_a_slip_is_a_loss():
+    counts = [32, 34, 32, 32, 32, 32, 32, 32, 32, 32, 32, 32]
+    # the window off by two stays among the last four until window 5
+    assert loop.controller_lock(np.zeros(400), counts, MARGIN)[0] == first_window_end(5)
+    counts = [32] * 5 + [31, 31] + [32] * 5
+    assert loop.controller_lock(np.zeros(400), counts, MARGIN) == (first_window_end(3), first_window_end(6))
+
+
+def test_no_lock_within_a_short_run():
+    assert loop.controller_lock(np.zeros(100), FULL, MARGIN) == (None, None)
+
+
+def test_the_detector_needs_errors_and_a_margin():
+    with pytest.raises(ValueError):
+        loop.controller_lock(np.array([]), FULL, MARGIN)
+    with pytest.raises(ValueError):
+        loop.controller_lock(np.zeros(400), FULL, 0.0)
+    with pytest.raises(ValueError):
+        loop.controller_lock(np.zeros(400), FULL, None)
+
+
+def test_window_counts_split_the_feedback_edges_at_the_reference_edges():
+    edges = 1e-9 + PERIOD * np.arange(1, 65) + 10e-12
+    assert list(loop.window_counts(1e-9, edges, 2)) == [31, 32]
+    assert list(loop.window_counts(1e-9, edges - 20e-12, 2)) == [32, 32]

@@ -8,7 +8,9 @@ import pytest
 from benches import model as bench
 from benches import ring_noise, vco
 from loupe_lock import model
-from loupe_lock.spice import SimulationError
+from loupe_lock.spice import ROOT, SimulationError
+
+CASES = ROOT / "tests" / "cases"
 
 VOLTS = bench.TUNING_VOLTS
 FREQ_HZ = np.geomspace(1e4, 1e9, 51)
@@ -505,3 +507,28 @@ def test_a_floor_sizes_every_window_of_the_first_band(monkeypatch):
     assert seen[0] == [2.5e9] * len(volts)
     assert seen[1] == [pytest.approx(3e9 + vctrl * 1e9) for vctrl in volts]
     assert found[7][0.3] == pytest.approx(3.3e9)
+
+
+# weak pump
+
+def test_a_weak_pump_scales_every_current_and_nothing_else():
+    parameters = model.Parameters.load(CASES / "logic_nominal.json")
+    weak = bench.scaled_pump(parameters, 0.85)
+    assert np.allclose(weak.pump.up, 0.85 * np.asarray(parameters.pump.up))
+    assert np.allclose(weak.pump.down, 0.85 * np.asarray(parameters.pump.down))
+    assert weak.r_ohm == parameters.r_ohm and weak.c1_f == parameters.c1_f
+    assert np.allclose(weak.lock.hertz, parameters.lock.hertz)
+
+
+@pytest.mark.parametrize("share", [0.0, -0.5, 1.2, float("nan")])
+def test_a_weak_pump_refuses_a_share_outside_zero_to_one(share):
+    with pytest.raises(ValueError):
+        bench.scaled_pump(model.Parameters.load(CASES / "logic_nominal.json"), share)
+
+
+def test_a_weak_pump_lock_needs_a_parameter_file(tmp_path):
+    (tmp_path / "garbled.json").write_text("{not json")
+    with pytest.raises(ValueError):
+        bench.weak_pump_lock(tmp_path / "garbled.json", 0.85, tmp_path / "run")
+    with pytest.raises(OSError):
+        bench.weak_pump_lock(tmp_path / "missing.json", 0.85, tmp_path / "run")

@@ -30,8 +30,15 @@ and its divider restarts a full count from the same release phase. The run lasts
 times the cycle at which the model settles from that start, plus 32 cycles (64 to 300 cycles),
 but never less than the model's settling plus the 32 judged cycles and 8 more, so that the cap
 never opens the judged window before the model has settled (case T4). It is settled when those
-last 32 cycles lie within 1.5 ps of their mean, and lock, the static phase error and the
-reference spur are judged on them. The fitted feedback then steps back by 300 ps, ramped in
+last 32 cycles lie within 1.5 ps of their mean, and the static phase error and the reference
+spur are judged on them. Lock takes the controller's own criterion as well. The bench runs the
+lock window bench's deck for the window's margin (``window_margin_ps``) and replays the lock
+detector on the run's cycles: a cycle whose error passes the margin, or that has no single
+feedback edge, is a wide pulse seen two cycles later through the synchroniser, and the windows
+of 32 cycles open three cycles after the enabling edge, with the register defaults (four windows
+to lock, at most two wide pulses over two windows, a loss at sixteen in one window, a running
+sum of two or a window off by four). The run is locked only if it has settled and the detector
+declared lock before the step (``controller_lock_ns``, from the enabling edge) and kept it. The fitted feedback then steps back by 300 ps, ramped in
 while the feedback is low, and the run goes on for 40 cycles. model_error_pct is the largest
 difference between that response and the z-domain model's response to the same step at the
 run's lock voltage, as a share of the step (defined in Loop model, section Response to a phase
@@ -56,7 +63,8 @@ reference so that the next feedback edge, foretold from the ring's last four per
 late at the source. The run then goes on for twelve reference cycles. Every feedback period
 must hold exactly 16 ring periods, and on every cycle whose phase error is over 15 ps the
 filter's charge must move with the sign of the error. The figure ``locked`` is 1 only when the
-settling run settled and both checks of the transistor run hold.
+settling run settled with the detector's lock held and both checks of the transistor run
+hold.
 
 **The model against the transistor run.** The same run's phase errors at its twelve reference
 edges are compared with the time-domain model's, started from the run's first error and its

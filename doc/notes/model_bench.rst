@@ -166,8 +166,16 @@ measures on the window cell (``window_margin_ps``, from the window deck of the l
 bench) as its window. ``line_jitter_ps`` is the band line's share of the jitter at
 N = 16, worst over the bands that the search can give, each at its lock point. The line's noise
 on ``vb`` from .noise, times the square of the line gain measured at that band, is taken as the
-ring's frequency noise and passed through the loop. It is only that share, and the row
-``jitter`` stays open.
+ring's frequency noise and passed through the loop. It is one share of ``jitter_ps``, the
+whole estimate that the row ``jitter`` reads.
+
+A part whose pump runs weak by mismatch locks no later. ``python3 -m benches.model --weak-pump
+JSON SHARE`` runs only the lock time, from a run's ``model_parameters.json`` with every pump
+current scaled by SHARE. With the parameters of the clean-clone CI run of a96178c and the
+weakest seed's share of the pump current from that run's mismatch bench (seed 13 at each
+corner, 0.857, 0.878 and 0.847 at tt, ss and ff), it gave 2.270, 2.270 and 2.014 us, the same as
+the nominal part. The detector decides on whole windows of 32 cycles, and the 12 to 15 % less
+current did not move lock into a later window.
 
 Besides these the bench prints each ratio's search outcomes and lock points, the Kvco and pump
 current ranges, the fitted R, C1 and C2, the preset, the line's time constant, the reset pulse,
