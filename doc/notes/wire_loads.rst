@@ -49,6 +49,19 @@ with doubled wire loads, ss included, which stopped at its first time point on t
 cell, and its spreads at 3 sd stay under the limits that the box leaves (s15 12.5 % at ff, s0
 17.4 % at ff).
 
+The lock window cell, the counter's hold in the model and the loop's start from the
+controller's sequence came after that table, so the benches that they changed were run again
+at 0.30 fF on a clean clone of a96178c (``signoff sim ... --at wire=0.30e-15``, folders
+``build/wire_loads/0.30`` of that clone), outside the generated table. Every row that they hold
+is met. The lock window's margin past the reset pulse grows to 52.7, 64.4 and 43.9 ps at tt, ss
+and ff (45.8, 55.5 and 38.9 ps at 0.15 fF), inside its 35 to 70 ps. The model bench gives the
+same lock times (2.270, 2.270 and 2.014 us), a lowest bandwidth of 6.18, 5.96 and 7.43 MHz and
+jitter within 0.02 ps. The loop stays locked from the controller's start at every corner, with
+static phase errors of 1.60, 2.68 and 0.62 ps, spurs of -87.5, -88.8 and -87.3 dBc, the model
+against the settling run within 0.82 % and against the all-transistor run within 2.7 %. At ss
+the pump's replica is back within 2 mV of vctrl 3.0 ns after the enabling edge, against 199 ns
+at 0.15 fF, while vctrl dips to 0.234 V against 0.255 V.
+
 Misses
 ------
 
