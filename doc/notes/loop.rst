@@ -80,8 +80,9 @@ two reads well over 20 % (unit tests in ``tests/test_loop_judges.py``).
 Results
 -------
 
-Schematic, N = 16, from the loop bench at tt, ss and ff on c7131b0, run one corner a process
-outside CI (``python3 -m benches.loop --corner CORNER``, the tt run with ``--plot``, which made
+Schematic, N = 16, from the loop bench in the clean-clone CI run of a4501d8, whose figures equal
+those of the runs at tt, ss and ff on c7131b0 made one corner a process outside CI (``python3 -m
+benches.loop --corner CORNER``, the tt run with ``--plot``, which made
 ``doc/plots/lock_tt.png``). The settling run starts from the controller's own start, with the
 feedback released at the early end of its window.
 
@@ -95,6 +96,7 @@ peak phase error from the preset (ps)   486       1320      856
 lowest vctrl, first 40 cycles (V)       0.265     0.255     0.306
 replica within 2 mV of vctrl (ns)       3.0       199.0     3.0
 settled after (ns from acquire)         520       1056      404
+detector's lock (ns from enable)        524       908       524
 model's settling (ns)                   548       1120      416
 cycles before the step                  197       320       157
 lock voltage (V)                        0.306     0.358     0.399
@@ -108,7 +110,7 @@ transistor run: first error (ps)        182       179       184
 transistor run: count                   16 each   16 each   16 each
 transistor run: correction sign         right     right     right
 model_error_transistor_pct              2.14      0.67      2.06
-settling run's CPU (s)                  786       1091      760
+settling run's CPU, by hand (s)         786       1091      760
 ======================================  ========  ========  ========
 
 The model and the settling run agree within 1 % of the step at every corner, the undershoot
@@ -246,9 +248,9 @@ with the window's margin measured there.
 Timing
 ------
 
-In the clean-clone CI run of a96178c the loop bench took 1218, 1514 and 953 s of CPU at tt, ss
-and ff (61.4 core-minutes) with two benches sharing two cores, against 957, 1353 and 1045 s in
-that of 80b2247. From the controller's start the settling run lasts 197, 320 and 157 cycles
+In the clean-clone CI run of a4501d8 the loop bench took 1094, 1340 and 966 s of CPU at tt, ss
+and ff (56.7 core-minutes) with two benches sharing two cores, against 1218, 1514 and 953 s in
+that of a96178c, which ran the same decks, and 957, 1353 and 1045 s in that of 80b2247. From the controller's start the settling run lasts 197, 320 and 157 cycles
 before the step at tt, ss and ff, where it lasted 300, 300 and 178 from the chosen start, and
 the in-lock run now holds the window's input gate and twelve cycles in place of ten. Run by hand
 on c7131b0 with four such runs on eight cores, the settling runs took 786, 1091 and 760 s and
@@ -272,45 +274,46 @@ stays at every corner.
 CPU of every bench in CI
 ------------------------
 
-Core-minutes of each bench run in the clean-clone CI run of a96178c (empty HOME, the run held
+Core-minutes of each bench run in the clean-clone CI run of a4501d8 (empty HOME, the run held
 to two cores by ``taskset -c 0,1``, so that signoff ran two benches at a time as on a machine of
-two cores; 82 minutes of wall time, SIGNOFF PASS with every spec item and both planted faults of
-every landing in it), as ``make cpu-table`` printed them. It sums to 156.2 core-minutes, under
+two cores; 79 minutes of wall time, SIGNOFF PASS with every spec item and both planted faults of
+every landing in it), as ``make cpu-table`` printed them. It sums to 151.8 core-minutes, under
 the 200 of the budget. The two planted faults that run only with ``--release`` are not in it;
-in the release run of the same commit the faults took 734 s of wall time on five cores (note
-Release run).
+in the release run of a96178c the faults took 734 s of wall time on five cores (note Release
+run).
 
 =================  ====  =========  ===============================================
 bench              runs  core-min   runs (s)
 =================  ====  =========  ===============================================
-bias               3     0.6        ff 11, ss 11, tt 12
-divider            3     5.0        ff 92, ss 113, tt 95
+bias               3     0.7        ff 14, ss 14, tt 14
+divider            3     5.8        ff 105, ss 123, tt 123
 filter             3     0.0        ff 0, ss 0, tt 0
-flow               1     5.1        tt 304
-lock_window        3     1.7        ff 35, ss 35, tt 31
-logic              2     2.7        planted fault 83, tt 79
-loop               3     61.4       ff 953, ss 1514, tt 1218
-model              3     25.8       ff 515, ss 570, tt 465
-pfd                3     0.9        ff 17, ss 17, tt 18
-pfdcp              3     15.1       ff 303, ss 283, tt 316
-power              1     3.4        tt 202
-pump               5     2.2        planted fault 30, ff 30, ss 24, ss with R and C
-                                    at -20 % 19, tt 30
-pump_start         3     6.6        ff 147, ss 128, tt 122
-range_ends         2     0.3        ff, 100 C, R and C +20 % 10, ss, -40 C, R and C
-                                    -20 % 9
-vco                6     15.3       ff 156, ff 100 C 165, ss 152, ss -40 C 164, ss
-                                    doubled wires 131, tt 150
-vco_mismatch       1     10.2       tt 615
-total              45    156.2
+flow               1     6.0        tt 360
+lock_window        3     1.7        ff 37, ss 33, tt 34
+logic              2     2.7        planted fault 74, tt 85
+loop               3     56.7       ff 966, ss 1340, tt 1094
+model              3     22.4       ff 417, ss 474, tt 450
+pfd                3     0.9        ff 19, ss 19, tt 18
+pfdcp              3     15.8       ff 308, ss 306, tt 336
+power              1     3.5        tt 207
+pump               5     1.9        planted fault 21, ff 23, ss 22, ss with R and C
+                                    at -20 % 21, tt 26
+pump_start         3     6.0        ff 119, ss 124, tt 119
+range_ends         2     0.5        ff, 100 C, R and C +20 % 15, ss, -40 C, R and C
+                                    -20 % 13
+vco                6     15.3       ff 175, ff 100 C 167, ss 127, ss -40 C 182, ss
+                                    doubled wires 142, tt 125
+vco_mismatch       1     12.0       tt 719
+total              45    151.8
 =================  ====  =========  ===============================================
 
-Against the run of 80b2247 (165.6 core-minutes, 85 minutes), the loop bench rose by 5.5
-core-minutes, the model bench by 3.6 (lock time at both ends of the release window) and the
-logic bench by 2.0 (the phase-lock cases), and the lock window bench is new (1.7). The pfdcp,
-ladder mismatch, divider and flow benches, whose decks did not change, fell by 7.0, 5.2, 2.7
-and 2.2, which we take to be the host's. The recorded CPU moves with the host by a quarter or
-more, which the budget's margin has to absorb.
+The clean-clone run of a96178c, whose decks are the same, summed 156.2 core-minutes (loop 61.4,
+model 25.8), and that of 80b2247 165.6. Against 80b2247 the loop bench, with its longer start from the
+controller's sequence and its twelve-cycle in-lock run, rose by 0.8 core-minutes and the model
+bench by 0.2, the logic bench's phase-lock cases add 2.0 and the lock window bench is new (1.7). The pfdcp, ladder mismatch,
+divider and flow benches, whose decks did not change, moved by 1 to 6 core-minutes between these
+runs, which we take to be the host's. The recorded CPU moves with the host by a quarter or more,
+which the budget's margin has to absorb.
 
 Cutting the CPU
 ---------------

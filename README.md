@@ -26,12 +26,12 @@ flat across the band.
 
 Every figure below is from the schematic (transistors, with 0.15 fF on every local net) unless
 its run says otherwise. The figures at tt, ss and ff come from `signoff run
-signoff/loupe_lock.toml` in a `.ci/run` on a clean clone of a96178c with an empty HOME, held
-to two cores (`taskset -c 0,1`, so that signoff ran two benches at a time; pytest 662 passed;
-82 minutes; every spec item and both planted faults of every landing passed, SIGNOFF PASS;
-156.2 core-minutes of bench CPU). The release run of the same commit (`--release`, which adds
-the two costly planted faults) also ended SIGNOFF PASS, with all four faults caught (note
-Release run). The model rows come from the loop model, with parameters
+signoff/loupe_lock.toml` in a `.ci/run` on a clean clone of a4501d8 with an empty HOME, held
+to two cores (`taskset -c 0,1`, so that signoff ran two benches at a time; pytest 680 passed;
+79 minutes; every spec item and both planted faults of every landing passed, SIGNOFF PASS;
+151.8 core-minutes of bench CPU). Every figure equals that of the same run of a96178c, whose
+release run (`--release`, which adds the two costly planted faults) also ended SIGNOFF PASS,
+with all four faults caught (note Release run). The model rows come from the loop model, with parameters
 measured on the cells at that corner by the same script (the model bench). The rows that are not
 met yet, and the parts not built yet, are listed in `signoff/pending`.
 
@@ -64,7 +64,7 @@ met yet, and the parts not built yet, are listed in `signoff/pending`.
 | highest lock point from the search (V) | at most 0.5 | 0.399 | 0.358 | 0.423 | model bench `model` (model) |
 | lock time from reset, worst ratio (us) | at most 3 | 2.270 | 2.270 | 2.014 | model bench `model`, controller RTL against the model, with the counter's hold, both ends of its release window and lock on the count and the phase window |
 | random jitter 1 to 100 MHz (ps rms, estimate) | at most 5 | 3.27 | 3.92 | 2.66 | model bench `model` (estimate from .noise and the ring's impulse sensitivity) (sources at tt / ss / ff: ring devices 2.15 / 2.67 / 1.70, control path 2.27 / 2.70 / 1.84, band line 0.75 / 0.70 / 0.72, filter resistor 0.54 / 0.60 / 0.48, pump 0.19 / 0.23 / 0.16, PFD 0.07 / 0.10 / 0.05, divider 0.09 / 0.12 / 0.06 ps; the reference taken as noiseless) |
-| locked | 1 | 1 | 1 | 1 | loop bench `loop`, settling run and transistor run |
+| locked | 1 | 1 | 1 | 1 | loop bench `loop`, settling run (settled, and the controller's lock detector replayed on its cycles locks at 524, 908 and 524 ns and holds) and transistor run |
 | static phase error (ps) | at most 15 | 1.63 | 2.76 | 0.64 | loop bench `loop`, settling run (fitted ring and dividers) |
 | reference spur (dBc) | at most -35 | -87.8 | -84.3 | -87.0 | loop bench `loop`, settling run (fitted ring and dividers) |
 | model against the run, 300 ps phase step (%) | at most 20 | 0.78 | 0.66 | 0.79 | loop bench `loop`, settling run |
