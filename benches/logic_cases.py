@@ -277,6 +277,35 @@ async def loss_sticky(bench):
     return bool(await bench.read(STATUS) & 2)
 
 
+RAMP_CYCLES = 16384
+
+
+async def ramp_to_loss(bench, record, scale_at, slip):
+    """The ring's frequency scale stepped each cycle by scale_at(step) until lock drops, and the
+    loss checked: at the rail, with the last window under four (the check named slip) and the
+    loss flag set. False if lock held through the ramp."""
+    lost = None
+    for step in range(1, RAMP_CYCLES + 1):
+        bench.loop.frequency_scale = scale_at(step)
+        await bench.cycles(1)
+        if not bench.trace[-1].locked:
+            # vctrl from the cycle before, since the relock's preset starts at once
+            lost = bench.trace[-2]
+            break
+    if not record.check("past the control range: lock lost", lost is not None, f"within {RAMP_CYCLES} cycles"):
+        return False
+    difference = await bench.read(LAST_COUNT)
+    difference -= 256 if difference > 127 else 0
+    record.figures["frequency scale at the loss"] = round(bench.loop.frequency_scale, 4)
+    record.figures["vctrl at the loss"] = round(lost.vctrl, 3)
+    record.figures["last window difference at the loss"] = difference
+    record.check("past the control range: vctrl at the rail", lost.vctrl > model.CONTROL_RANGE[1],
+                 f"{lost.vctrl:.3f} V")
+    record.check(f"past the control range: {slip}", abs(difference) < 4, f"last window {difference}")
+    record.check("past the control range: loss flag set", await loss_sticky(bench))
+    return True
+
+
 def first(samples, condition):
     return next((sample for sample in samples if condition(sample)), None)
 
@@ -370,26 +399,8 @@ async def loss_of_lock(dut):
         # supply, where the pump's up current fades, and then slips a little more each window.
         # Over 4096 cycles the loop's lag behind the ramp passed the lock window at about 7 %
         # and read as a loss there, well inside the control range.
-        pushed = now_ps()
-        lost = None
-        for step in range(1, 16385):
-            bench.loop.frequency_scale = 0.99 - 0.19 * step / 16384
-            await bench.cycles(1)
-            if not bench.trace[-1].locked:
-                # vctrl from the cycle before, since the relock's preset starts at once
-                lost = bench.trace[-2]
-                break
-        if record.check("past the control range: lock lost", lost is not None, "within 16384 cycles"):
-            difference = await bench.read(LAST_COUNT)
-            difference -= 256 if difference > 127 else 0
-            record.figures["frequency scale at the loss"] = round(bench.loop.frequency_scale, 4)
-            record.figures["vctrl at the loss"] = round(lost.vctrl, 3)
-            record.figures["last window difference at the loss"] = difference
-            record.check("past the control range: vctrl at the rail", lost.vctrl > model.CONTROL_RANGE[1],
-                         f"{lost.vctrl:.3f} V")
-            record.check("past the control range: flagged before a window is off by four", abs(difference) < 4,
-                         f"last window {difference}")
-            record.check("past the control range: loss flag set", await loss_sticky(bench))
+        if await ramp_to_loss(bench, record, lambda step: 0.99 - 0.19 * step / RAMP_CYCLES,
+                              "flagged before a window is off by four"):
             await bench.write(STATUS, 0x02)
             record.check("loss flag clears on a write of 1", not await loss_sticky(bench))
     record.finish()
@@ -405,25 +416,8 @@ async def count_backstop(dut):
     await bench.start(parameters)
     release = await start_at(bench, parameters, 16)
     if await lock_from(bench, record, "ratio 16", release, 16):
-        # as loss_of_lock, down to 20 % slower over 16384 cycles
-        lost = None
-        for step in range(1, 16385):
-            bench.loop.frequency_scale = 1 - 0.2 * step / 16384
-            await bench.cycles(1)
-            if not bench.trace[-1].locked:
-                lost = bench.trace[-2]
-                break
-        if record.check("past the control range: lock lost", lost is not None, "within 16384 cycles"):
-            difference = await bench.read(LAST_COUNT)
-            difference -= 256 if difference > 127 else 0
-            record.figures["frequency scale at the loss"] = round(bench.loop.frequency_scale, 4)
-            record.figures["vctrl at the loss"] = round(lost.vctrl, 3)
-            record.figures["last window difference at the loss"] = difference
-            record.check("past the control range: vctrl at the rail", lost.vctrl > model.CONTROL_RANGE[1],
-                         f"{lost.vctrl:.3f} V")
-            record.check("past the control range: caught by the running sum", abs(difference) < 4,
-                         f"last window {difference}")
-            record.check("past the control range: loss flag set", await loss_sticky(bench))
+        # as loss_of_lock, down to 20 % slower
+        await ramp_to_loss(bench, record, lambda step: 1 - 0.2 * step / RAMP_CYCLES, "caught by the running sum")
     record.finish()
 
 
